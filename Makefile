@@ -1,0 +1,44 @@
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+CONFIG = signoff/rivulet_quad.toml
+
+.PHONY: all deps netlist lock lock-125 behavioural unit test signoff clean
+
+all: lock
+
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
+	@test -s $@
+
+lock: deps netlist
+	$(PYTHON) -m rivulet.loop --corner tt --folder build/lock --plot build/lock/lock_transient.png
+
+lock-125: deps netlist
+	$(PYTHON) -m rivulet.loop --corner tt --rate 125 --folder build/lock_125 --plot build/lock_125/lock_transient.png
+
+behavioural: deps
+	$(PYTHON) -m rivulet.loop --behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
+
+unit: deps
+	$(PYTHON) -m pytest -q tests
+
+test: unit netlist
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,89 @@
+.subckt delay_cell in out tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss
+.param cramp=1f
+* cell delay of 350 ps times 1.12 a band, falling by e over 1.06 V of vcn
+bramp vss x i = {cramp}*0.5*v(vdd)/(350p*pow(1.12,(v(band2)>0.5*v(vdd))*4+(v(band1)>0.5*v(vdd))*2+(v(band0)>0.5*v(vdd)))*exp(-(v(vcn)-0.68)/1.06))
++ * (v(in)>0.5*v(vdd) ? min(1,max(0,(v(vdd)-v(x))/0.02)) : -min(1,max(0,v(x)/0.02)))
+cramp x vss {cramp}
+bout out vss v = 0.5*v(vdd)*(1+tanh((v(x)-0.5*v(vdd))*10))
+btap tap_b vss v = 0.5*v(vdd)*(1-tanh((v(out)-0.5*v(vdd))*10))
+.ends delay_cell
+
+.subckt line_bias vctrl vcn vcp en vdd vss
+bn vcn vss v = v(vctrl)*(v(en)>0.5*v(vdd))
+bp vcp vss v = v(vdd)-v(vcn)
+.ends line_bias
+
+.subckt xor_combiner a0 a1 a2 a3 y vdd vss
+by y vss v = 0.5*v(vdd)*(1 - (-tanh((v(a0)-0.5*v(vdd))*10))*(-tanh((v(a1)-0.5*v(vdd))*10))*(-tanh((v(a2)-0.5*v(vdd))*10))*(-tanh((v(a3)-0.5*v(vdd))*10)))
+.ends xor_combiner
+
+.subckt clock_buffer a y yb vdd vss
+by y vss v = 0.5*v(vdd)*(1+tanh((v(a)-0.5*v(vdd))*10))
+byb yb vss v = 0.5*v(vdd)*(1-tanh((v(a)-0.5*v(vdd))*10))
+.ends clock_buffer
+
+.subckt pfd ref fb hold up upb dn dnb vdd vss
+aadc [ref fb hold] [dref dfb dhold] adc
+ainv_ref dref dref_b inv
+ainv_fb dfb dfb_b inv
+aone one high
+aboth [dup ddn] reset_now and
+adelay reset_now reset_late delay
+aref_rst [reset_late dhold] ref_rst or
+ahold_b dhold dhold_b inv
+afb_rst [reset_late dhold_b] fb_rst and
+affref one dref_b zero ref_rst dup dupb dff
+afffb one dfb_b dhold fb_rst ddn ddnb dff
+azero zero low
+adac [dup dupb ddn ddnb] [up upb dn dnb] dac
+.model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+.model dac dac_bridge(out_low=0 out_high=1.2 t_rise=40p t_fall=40p input_load=1f)
+.model inv d_inverter(rise_delay=1p fall_delay=1p input_load=1f)
+.model and d_and(rise_delay=1p fall_delay=1p input_load=1f)
+.model or d_or(rise_delay=1p fall_delay=1p input_load=1f)
+.model delay d_buffer(rise_delay=200p fall_delay=1p input_load=1f)
+.model dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p)
+.model high d_pullup(load=1f)
+.model low d_pulldown(load=1f)
+.ends pfd
+
+.subckt charge_pump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias vctrl vdd vss
+rbias ibias vss 60k
+bup vss vctrl i = 2.1u*(12+(v(trim3)>0.5*v(vdd))*8+(v(trim2)>0.5*v(vdd))*4+(v(trim1)>0.5*v(vdd))*2+(v(trim0)>0.5*v(vdd)))
++ * (0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15)) - 0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))) * (v(hold)<0.5*v(vdd))
+bhold vctrl vdd i = (v(hold)>0.5*v(vdd))*(v(vdd)-v(vctrl))/2k
+.ends charge_pump
+
+.subckt loop_filter vctrl vss
+c1 vctrl vss 2p
+.ends loop_filter
+
+.subckt bias en ibias_cp ibias_cmp vdd vss
+bcp vdd ibias_cp i = 10u*(v(en)>0.5*v(vdd))
+bcmp vdd ibias_cmp i = 10u*(v(en)>0.5*v(vdd))
+.ends bias
+
+.subckt window_comparator vctrl wide ibias vc_lo vc_hi vdd vss
+rbias ibias vss 60k
+blo vc_lo vss v = v(vdd)*(v(vctrl) < (v(wide)>0.5*v(vdd) ? 0.30 : 0.42)*v(vdd))
+bhi vc_hi vss v = v(vdd)*(v(vctrl) > (v(wide)>0.5*v(vdd) ? 0.82 : 0.72)*v(vdd))
+.ends window_comparator
+
+.subckt lock_sampler tap0 tap11 tap15 tap17 s11 s15 s17 vdd vss
+aadc [tap0 tap11 tap15 tap17] [d0 d11 d15 d17] adc
+aone one high
+azero zero low
+a11 d11 d0 zero zero q11 q11b dff
+a15 d15 d0 zero zero q15 q15b dff
+a17 d17 d0 zero zero q17 q17b dff
+adac [q11 q15 q17] [s11 s15 s17] dac
+.model adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
+.model dac dac_bridge(out_low=0 out_high=1.2 t_rise=40p t_fall=40p input_load=1f)
+.model dff d_dff(clk_delay=30p set_delay=30p reset_delay=30p ic=0 rise_delay=1p fall_delay=1p)
+.model high d_pullup(load=1f)
+.model low d_pulldown(load=1f)
+.ends lock_sampler
+
+.subckt ref_monitor ref ref_ok vdd vss
+bok ref_ok vss v = v(vdd)
+.ends ref_monitor

@@ -1,0 +1,84 @@
+* net pump charge per reference cycle with fb delayed by delta, or the static pump currents
+.param tref={1/fref} edge=80p
+.param active={tref/4+duty*tref}
+.param start={active+(first-0.125)*tref}
+.param middle={start+floor(cycles/2)*tref}
+
+* supplies
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+
+.if (currents == 1)
+
+* pump inputs held, UP alone then DN alone
+vhold hold 0 0
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+
+.else
+
+* two clocks through kit drivers, fb later by delta
+vsource_ref source_ref 0 pulse(0 {vdd} {tref/4} {edge} {edge} {duty*tref-edge} {tref})
+vsource_fb source_fb 0 pulse(0 {vdd} {tref/4+delta} {edge} {edge} {duty*tref-edge} {tref})
+xdriver_ref tap0 source_ref vdd_bench 0 sg13g2_inv_2
+xdriver_fb tap16 source_fb vdd_bench 0 sg13g2_inv_2
+
+* unit tap inverters of the line
+xtap_p0 tap_b0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xtap_n0 tap_b0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xtap_p16 tap_b16 tap16 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xtap_n16 tap_b16 tap16 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xwire_tap_b0 tap_b0 0 cparasitic C=5f
+xwire_tap_b16 tap_b16 0 cparasitic C=5f
+
+* hold presets the detector and steers both currents into the dump node until just before the first edge
+vhold hold 0 pwl(0 {vdd} {active-tref/8} {vdd} {active-tref/8+edge} 0)
+
+* detector and the sampler's load on tap_b0
+xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
+xsampler tap_b0 0 0 0 s11 s15 s17 vdd 0 lock_sampler
+.endif
+
+* bias and pump at the trim code, vctrl held
+ven en 0 {vdd}
+vtrim3 trim3 0 {trim3*vdd}
+vtrim2 trim2 0 {trim2*vdd}
+vtrim1 trim1 0 {trim1*vdd}
+vtrim0 trim0 0 {trim0*vdd}
+xbias en ibias_cp ibias_cmp vdd 0 bias
+xcomparator_input ibias_cmp ibias_cmp 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=5
+xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias_cp vctrl vdd 0 charge_pump
+xfilter vctrl 0 loop_filter
+xwire_vctrl vctrl 0 cparasitic C=30f
+xwire_hold hold 0 cparasitic C=5f
+xwire_ibias_cp ibias_cp 0 cparasitic C=5f
+xwire_ibias_cmp ibias_cmp 0 cparasitic C=5f
+vforce vctrl 0 {0.5*vdd}
+
+* trap rings on the current of the source that holds vctrl, so the charge is integrated with gear
+.option method=gear
+.csparam currents={currents}
+.csparam step={step}
+.csparam start={start}
+.csparam middle={middle}
+.csparam stop={start+cycles*tref}
+.control
+if currents = 1
+  op
+  let pumped_up = i(vforce)
+  echo "iup = $&pumped_up"
+  alter vup dc = 0
+  alter vupb dc = $&v(vdd)
+  alter vdn dc = $&v(vdd)
+  alter vdnb dc = 0
+  op
+  let pumped_dn = -i(vforce)
+  echo "idn = $&pumped_dn"
+else
+  tran $&step $&stop
+  meas tran charge_early integ i(vforce) from=$&start to=$&middle
+  meas tran charge_late integ i(vforce) from=$&middle to=$&stop
+end
+.endc

@@ -1,0 +1,119 @@
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BANDS = 8
+TAPS = 8
+CELLS = 16
+IQ_TAPS = (0, 2, 4, 6)
+EDGE_FILE = "line_edges.txt"
+
+
+class FigureError(Exception):
+    pass
+
+
+@dataclass
+class Edges:
+    control: float
+    line_delay: float
+    rise: list
+    fall: list
+
+    @property
+    def cell_ps(self):
+        return self.line_delay / CELLS * 1e12
+
+    def skew_ps(self, tap):
+        """Fall-minus-rise delay of a tap, referred to tap 0."""
+        return ((self.fall[tap] - self.fall[0]) - (self.rise[tap] - self.rise[0])) * 1e12
+
+
+def read_edges(path):
+    """The bench's rows keyed by (band, trip), trip 0 at the lower trip point and 1 at the upper."""
+    rows = {}
+    width = 4 + 2 * TAPS
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != width:
+            raise FigureError(f"{path}:{number}: {len(words)} fields where {width} are expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: a field is not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise FigureError(f"{path}:{number}: a field is not finite")
+        band, trip = int(values[0]), int(values[1])
+        if (band, trip) != (values[0], values[1]) or band not in range(BANDS) or trip not in (0, 1):
+            raise FigureError(f"{path}:{number}: no band {values[0]:g} or trip {values[1]:g}")
+        if (band, trip) in rows:
+            raise FigureError(f"{path}:{number}: band {band} trip {trip} appears twice")
+        rows[band, trip] = Edges(values[2], values[3], values[4:4 + TAPS], values[4 + TAPS:])
+
+    missing = [f"{band}/{trip}" for band in range(BANDS) for trip in (0, 1) if (band, trip) not in rows]
+    if missing:
+        raise FigureError(f"{path}: no edges for band/trip {', '.join(missing)}")
+    for (band, trip), row in rows.items():
+        if row.line_delay <= 0:
+            raise FigureError(f"{path}: band {band} trip {trip} has a line delay of {row.line_delay:g} s")
+        for edges, sense in ((row.rise, "rising"), (row.fall, "falling")):
+            if any(later <= earlier for earlier, later in zip(edges, edges[1:])):
+                raise FigureError(f"{path}: band {band} trip {trip} has {sense} tap edges out of order")
+    for band in range(BANDS):
+        if rows[band, 1].control <= rows[band, 0].control:
+            raise FigureError(f"{path}: band {band} has its upper trip point at or below its lower one")
+    return rows
+
+
+def figures(rows):
+    low = {band: rows[band, 0] for band in range(BANDS)}
+    high = {band: rows[band, 1] for band in range(BANDS)}
+    values = {}
+
+    # band coverage and overlap
+    overlaps = []
+    for band in range(BANDS - 1):
+        slow_end, fast_end = low[band].cell_ps, high[band + 1].cell_ps
+        overlaps.append((slow_end - fast_end) / ((slow_end + fast_end) / 2) * 100)
+    values["overlap_pct"] = min(overlaps)
+    values["fastest_ps"] = high[0].cell_ps
+    values["slowest_ps"] = low[BANDS - 1].cell_ps
+
+    # delay gain, positive when a higher vctrl makes the line faster
+    for band in range(BANDS):
+        change = (low[band].line_delay - high[band].line_delay) * 1e9
+        values[f"kdl_b{band}_ns_per_v"] = change / (high[band].control - low[band].control)
+
+    # rise and fall matching
+    skews = [row.skew_ps(tap) for row in rows.values() for tap in range(1, TAPS)]
+    values["fall_minus_rise_ps"] = max(map(abs, skews))
+    means = [sum(row.skew_ps(tap) for tap in IQ_TAPS) / len(IQ_TAPS) for row in rows.values()]
+    values["fall_minus_rise_iq_ps"] = max(map(abs, means))
+    return values
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if arguments:
+        path = Path(arguments[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / EDGE_FILE
+    else:
+        print("line_figures: name the edge file or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        values = figures(read_edges(path))
+    except (OSError, FigureError) as error:
+        print(f"line_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,70 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+CORNERS = {
+    "tt": ("tt", 1.2, 25, "typ"),
+    "slow": ("ss", 1.14, 125, "wcs"),
+    "fast": ("ff", 1.26, -40, "bcs"),
+}
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(corner):
+    """Model and corner lines for a deck run outside the sign-off command."""
+    process, vdd, temp, passive = CORNERS[corner]
+    lines = [f".lib {MODELS}/corner{part}.lib {section}" for part, section in (
+        ("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{passive}"),
+        ("CAP", f"cap_{passive}"), ("HBT", f"hbt_{passive}"), ("DIO", f"dio_{process}"))]
+    lines += [".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+              f".temp {temp}", f".param vdd={vdd}"]
+    return os.path.expandvars("\n".join(lines)) + "\n"
+
+
+def prepare(folder):
+    """A start-up file for ngspice that loads the kit's compiled models, unless one is already set."""
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        return {}
+    osdi = sorted(Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi")).glob("*.osdi"))
+    lines = ["set num_threads=1", "set ng_nomodcheck", *(f"osdi {path}" for path in osdi)]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    return {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2"}
+
+
+def deck(title, includes, parameters, body):
+    lines = [f"* {title}", *(f'.include "{path}"' for path in includes)]
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    return "\n".join(lines) + "\n" + Path(body).read_text() + "\n.end\n"
+
+
+def run(text, folder, name):
+    """Run one deck in folder and return its log. Any ngspice error or failed measure raises."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = os.environ | prepare(folder)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR.search(log):
+        found = ERROR.search(log)
+        raise SimulationError(f"{name}: ngspice failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {name}.log")
+    if failed := re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", log) + re.findall(r"(?i)measure\s+(\w+)\s*:?\s*failed", log):
+        raise SimulationError(f"{name}: measure {failed[0]} found nothing; see {name}.log")
+    return log
+
+
+def measured(log, name):
+    match = re.search(rf"(?im)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise SimulationError(f"no value of {name} in the log")
+    return float(match[1])

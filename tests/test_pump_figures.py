@@ -1,0 +1,93 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from rivulet import pump_figures
+from rivulet.pump_figures import PumpDataError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+
+
+def run(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "rivulet.pump_figures"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def printed(output):
+    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+
+
+def figures_of(text, tmp_path):
+    path = tmp_path / pump_figures.RESULTS
+    path.write_text(text)
+    return dict(pump_figures.figures(pump_figures.read(path)))
+
+
+def test_known_answer(tmp_path):
+    (tmp_path / pump_figures.RESULTS).write_text((CASES / "pump_known.txt").read_text())
+    result = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = printed(result.stdout)
+    assert values["iup_trim0_ua"] == pytest.approx(24.0, rel=1e-6)
+    assert values["idn_trim0_ua"] == pytest.approx(24.0, rel=1e-6)
+    assert values["iup_trim15_ua"] == pytest.approx(54.0, rel=1e-6)
+    assert values["idn_trim15_ua"] == pytest.approx(54.0, rel=1e-6)
+    assert values["icp_step_max_pct"] == pytest.approx(100 / 12, rel=1e-5)
+    assert values["mismatch_max_pct"] == pytest.approx(100 * 0.03 / 0.985, rel=1e-5)
+    assert values["leakage_na"] == pytest.approx(0.25, rel=1e-6)
+    assert values["charge_up_fc"] == pytest.approx(12.0, rel=1e-6)
+    assert values["charge_dn_fc"] == pytest.approx(11.0, rel=1e-6)
+    assert values["charge_error_fc"] == pytest.approx(0.3, rel=1e-6)
+    assert values["charge_error_ps"] == pytest.approx(3e-16 / 38e-6 * 1e12, rel=1e-5)
+    assert values["hold_drop_mv"] == pytest.approx(10.0, rel=1e-6)
+
+
+def test_worst_mismatch_in_either_order(tmp_path):
+    known = figures_of((CASES / "pump_known.txt").read_text(), tmp_path)
+    mirrored = figures_of((CASES / "pump_mirrored.txt").read_text(), tmp_path)
+    assert known["mismatch_max_pct"] == pytest.approx(100 * 0.03 / 0.985, rel=1e-5)
+    assert mirrored["mismatch_max_pct"] == pytest.approx(known["mismatch_max_pct"], rel=1e-9)
+    assert mirrored["leakage_na"] == known["leakage_na"]
+    assert mirrored["charge_error_fc"] == known["charge_error_fc"]
+
+
+def test_largest_step_in_either_order(tmp_path):
+    text = (CASES / "pump_known.txt").read_text()
+    early = text.replace("current up 2 0.56 2.800000E-05", "current up 2 0.56 2.900000E-05")
+    late = text.replace("current dn 14 0.3 5.200000E-05", "current dn 14 0.3 4.700000E-05")
+    assert figures_of(early, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 3 / 26, rel=1e-5)
+    assert figures_of(late, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 7 / 47, rel=1e-5)
+
+
+def test_negative_current_is_refused(tmp_path):
+    text = (CASES / "pump_known.txt").read_text()
+    flipped = text.replace("current dn 3 0.69 3.000000E-05", "current dn 3 0.69 -3.000000E-05")
+    with pytest.raises(PumpDataError, match="not positive"):
+        figures_of(flipped, tmp_path)
+
+
+@pytest.mark.parametrize("case", ["pump_garbled.txt", "pump_truncated.txt"])
+def test_bad_input_fails(tmp_path, case):
+    (tmp_path / pump_figures.RESULTS).write_text((CASES / case).read_text())
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "pump_figures:" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_file_fails(tmp_path):
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "missing" in result.stderr
+    assert result.stdout == ""
+
+
+def test_duplicate_point_fails(tmp_path):
+    text = (CASES / "pump_known.txt").read_text()
+    with pytest.raises(PumpDataError, match="twice"):
+        figures_of(text + "current up 4 0.56 3.200000E-05\n", tmp_path)
