@@ -2,11 +2,7 @@
 .include spice/delay_line.spice
 
 .param tref=6.6667n edge=80p
-* The search window's nominal thresholds stand in for the window comparator's measured trip points.
-.param vl_fraction=0.42 vh_fraction=0.72
 .csparam vhalf={vdd/2}
-.csparam vlow={vl_fraction*vdd}
-.csparam vhigh={vh_fraction*vdd}
 .csparam vsupply={vdd}
 
 * supplies
@@ -23,7 +19,17 @@ ven en 0 {vdd}
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
-vcontrol vctrl 0 {vl_fraction*vdd}
+vwide wide 0 0
+vcontrol vctrl 0 {vdd}
+
+* bias and window comparator on vctrl
+xbias en ibias_cp ibias_cmp vdd 0 bias
+xcomparator vctrl wide ibias_cmp vc_lo vc_hi vdd 0 window_comparator
+xwire_ibias_cmp ibias_cmp 0 cparasitic C=5f
+xwire_vc_lo vc_lo 0 cparasitic C=5f
+xwire_vc_hi vc_hi 0 cparasitic C=5f
+xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=2u m=5
+xwire_ibias_cp ibias_cp 0 cparasitic C=5f
 
 xline_bias vctrl vcn vcp en vdd 0 line_bias
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
@@ -68,11 +74,34 @@ xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 .nodeset v(xline.xcell10.mid)={vdd} v(xline.xcell11.mid)={vdd} v(xline.xcell12.mid)={vdd} v(xline.xcell13.mid)={vdd} v(xline.xcell14.mid)={vdd}
 .nodeset v(xline.xcell15.mid)={vdd} v(xline.xcell16.mid)={vdd} v(xline.xcell17.mid)={vdd} v(xline.xcell_dummy.mid)={vdd}
 
+* The comparator takes 14 to 17 ns to decide, so its trip points come from a dc sweep, not a ramp.
+* Each point of the sweep starts from the one before, which keeps the comparator on the hysteresis
+* branch that vctrl follows coming down from vdd.
+.control
+shell rm -f line_edges.txt line_sweep.txt
+save v(vctrl) v(vc_hi) v(vc_lo) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap_b0) v(tap_b16)
+
+* trip points coming down from vdd
+setplot const
+let trip_high = 0
+let trip_low = 0
+dc vcontrol $&vsupply 0 -0.5m
+set wr_singlescale
+set wr_vecnames
+wrdata line_sweep.txt v(vc_hi) v(vc_lo)
+meas dc vc_hi_fall find v(vctrl) when v(vc_hi)=$&vhalf fall=1
+meas dc vc_lo_rise find v(vctrl) when v(vc_lo)=$&vhalf rise=1
+let trip_high = vc_hi_fall
+let trip_low = vc_lo_rise
+if trip_low <= 0 or trip_high <= trip_low
+  echo "line bench: no trip point of vc_hi falling and vc_lo rising in the sweep"
+  quit 1
+end
+setplot const
+destroy all
+
 * Only the first reference edges are measured. Each run stops once the first falling edge has
 * passed tap 16, allowing 0.5 ns plus 80 ps a band for a cell at the slow corner.
-.control
-save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap_b0) v(tap_b16)
-setplot const
 let band = 0
 while band < 8
   alter vband2 dc = $&vsupply * floor(band / 4)
@@ -80,7 +109,7 @@ while band < 8
   alter vband0 dc = $&vsupply * (band - 2 * floor(band / 2))
   let trip = 0
   while trip < 2
-    let control = $&vlow + trip * ($&vhigh - $&vlow)
+    let control = trip_low + trip * (trip_high - trip_low)
     alter vcontrol dc = $&control
     let stop = 6e-9 + 17 * (0.5e-9 + 0.08e-9 * band)
     tran 25p $&stop

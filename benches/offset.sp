@@ -8,17 +8,6 @@
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-.if (currents == 1)
-
-* pump inputs held, UP alone then DN alone
-vhold hold 0 0
-vup up 0 {vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {vdd}
-
-.else
-
 * two clocks through kit drivers, fb later by delta
 vsource_ref source_ref 0 pulse(0 {vdd} {tref/4} {edge} {edge} {duty*tref-edge} {tref})
 vsource_fb source_fb 0 pulse(0 {vdd} {tref/4+delta} {edge} {edge} {duty*tref-edge} {tref})
@@ -33,13 +22,27 @@ xtap_n16 tap_b16 tap16 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xwire_tap_b0 tap_b0 0 cparasitic C=5f
 xwire_tap_b16 tap_b16 0 cparasitic C=5f
 
+* both modes keep the instances in one order, so a mismatch seed gives the pump the same draws in each
+.if (currents == 1)
+
+* detector outputs left open and the pump inputs held, UP alone then DN alone
+vhold hold 0 0
+vup up 0 {vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+xpfd tap_b0 tap_b16 hold open_up open_upb open_dn open_dnb vdd 0 pfd
+
+.else
+
 * hold presets the detector and steers both currents into the dump node until just before the first edge
 vhold hold 0 pwl(0 {vdd} {active-tref/8} {vdd} {active-tref/8+edge} 0)
-
-* detector and the sampler's load on tap_b0
 xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
-xsampler tap_b0 0 0 0 s11 s15 s17 vdd 0 lock_sampler
+
 .endif
+
+* the sampler's load on tap_b0
+xsampler tap_b0 0 0 0 s11 s15 s17 vdd 0 lock_sampler
 
 * bias and pump at the trim code, vctrl held
 ven en 0 {vdd}
@@ -58,7 +61,8 @@ xwire_ibias_cmp ibias_cmp 0 cparasitic C=5f
 vforce vctrl 0 {0.5*vdd}
 
 * trap rings on the current of the source that holds vctrl, so the charge is integrated with gear
-.option method=gear
+* default tolerances move the pump edges by about a picosecond from one delta to the next, so they are tightened
+.option method=gear reltol=1e-4 trtol=1
 .csparam currents={currents}
 .csparam step={step}
 .csparam start={start}

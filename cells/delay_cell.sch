@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 750 0 0 {name=l5 lab=nsrc}
 C {lab_pin.sym} -20 780 0 0 {name=l6 lab=vcn}
 C {lab_pin.sym} 20 810 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l8 lab=vss}
-T {2x min length for flicker, 4x the bias diode} 40 820 0 0 0.2 0.2 {}
+T {2x min length for flicker} 40 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MP1 l=0.13u w=2.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 280 260 0 0 {name=l10 lab=in}

@@ -62,3 +62,27 @@ Near 0.82 vdd the upper comparator's input pair had only about 50 mV across it a
 Hysteresis switches kick the reference
 --------------------------------------
 When the comparator's own output swapped ladder taps, charge injection pulled the lower reference 26 mV the wrong way for about 1 ns. A small cap_cmim on each reference node cut the dip to 9 mV, which no longer causes a false flip.
+
+Off bank loads too large and history dependent
+----------------------------------------------
+The first load bank left the source and drain of an off load floating. The off loads still added about 150 ps a cell to band 0, and at 125 C leakage set their state, which gave -44 ps of fall-minus-rise on the first edge. The loads are now long and narrow, and a small hold device pulls the channel of each off load to its far rail.
+
+Starver kickback on vcn and vcp
+-------------------------------
+Each switching cell moved vcn and vcp by about 10 mV, so the fall-minus-rise of a cell changed along the line by up to 15 ps in band 7. line_bias now decouples vcn and vcp with about 1 pF of cap_cmim each.
+
+Unequal starving mirror ratios
+------------------------------
+The first line_bias mirrored the NMOS starver at 2:1 and the PMOS starver at 4:1, which gave 14 to 20 ps a cell of fall-minus-rise. The ratios are now equal and the NMOS diode is trimmed.
+
+Cell rise and fall apart over corners
+-------------------------------------
+While the first inverter of a cell switches, the second inverter's conducting device ties its output to the moving shared source node, so the output edge starts early and the inner node's edges are about 6% slower. A wider first inverter and a trimmed NMOS diode centre the typical corner, but the compensation moves by about 10 ps a cell between fast and slow. The line bench reports about 3 ps a cell at tt and up to 7.5 ps at slow, against the budget of about 1 ps. This stays open and is the main cause of the 150 MHz spur.
+
+Line operating point did not converge
+-------------------------------------
+In some band settings the operating point of the long inverter chain failed gmin and source stepping and fell back to a transient operating point. The line bench now sets .nodeset on the taps and on each cell's inner node.
+
+Reference monitor held hold at start-up
+---------------------------------------
+In the first closed-loop run the monitor's ramp started full at the operating point, so ref_ok stayed low for about 7 ns after the reference started. hold stayed asserted through the macro's own gate and pulled vctrl from the 0.54 V preset to 0.85 V, and the loop then took 20 cycles to return. The loop bench now starts the monitor's ramp empty, since the reference is taken as running before the preset.

@@ -9,6 +9,8 @@ TAPS = 8
 CELLS = 16
 IQ_TAPS = (0, 2, 4, 6)
 EDGE_FILE = "line_edges.txt"
+SWEEP_FILE = "line_sweep.txt"
+SWEEP_STEP = 0.5e-3
 
 
 class FigureError(Exception):
@@ -29,6 +31,52 @@ class Edges:
     def skew_ps(self, tap):
         """Fall-minus-rise delay of a tap, referred to tap 0."""
         return ((self.fall[tap] - self.fall[0]) - (self.rise[tap] - self.rise[0])) * 1e12
+
+
+def crossing(points, column, threshold, rising):
+    """vctrl where a column first passes the threshold, interpolated between sweep points."""
+    sense = 1 if rising else -1
+    for before, after in zip(points, points[1:]):
+        if sense * before[column] < sense * threshold <= sense * after[column]:
+            share = (threshold - before[column]) / (after[column] - before[column])
+            return before[0] + share * (after[0] - before[0])
+    return None
+
+
+def read_trips(path):
+    """Lower and upper trip points of vctrl coming down from vdd, where vc_lo rises and vc_hi falls."""
+    points = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or (number == 1 and words[0] == "v-sweep"):
+            continue
+        if len(words) != 3:
+            raise FigureError(f"{path}:{number}: {len(words)} fields where 3 are expected")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: a field is not a number") from None
+        if not all(map(math.isfinite, values)):
+            raise FigureError(f"{path}:{number}: a field is not finite")
+        points.append(values)
+
+    if len(points) < 2:
+        raise FigureError(f"{path}: the sweep has fewer than two points")
+    if any(after[0] >= before[0] for before, after in zip(points, points[1:])):
+        raise FigureError(f"{path}: vctrl does not come down from vdd at every step")
+    # The sweep starts at vdd, so half its first value is the logic threshold.
+    threshold = points[0][0] / 2
+    if points[0][1] <= threshold or points[0][2] >= threshold:
+        raise FigureError(f"{path}: vc_hi is not set or vc_lo is not clear at the top of the sweep")
+    high = crossing(points, 1, threshold, rising=False)
+    low = crossing(points, 2, threshold, rising=True)
+    if high is None:
+        raise FigureError(f"{path}: vc_hi never falls")
+    if low is None:
+        raise FigureError(f"{path}: vc_lo never rises")
+    if low >= high:
+        raise FigureError(f"{path}: vc_lo rises at {low:g} V, not below where vc_hi falls at {high:g} V")
+    return low, high
 
 
 def read_edges(path):
@@ -69,10 +117,13 @@ def read_edges(path):
     return rows
 
 
-def figures(rows):
+def figures(rows, trips):
+    for (band, trip), row in rows.items():
+        if abs(row.control - trips[trip]) > SWEEP_STEP:
+            raise FigureError(f"band {band} ran at {row.control:g} V, not at the measured trip point of {trips[trip]:g} V")
     low = {band: rows[band, 0] for band in range(BANDS)}
     high = {band: rows[band, 1] for band in range(BANDS)}
-    values = {}
+    values = {"trip_high_v": trips[1], "trip_low_v": trips[0]}
 
     # band coverage and overlap
     overlaps = []
@@ -98,20 +149,21 @@ def figures(rows):
 
 def main(arguments=None):
     arguments = sys.argv[1:] if arguments is None else arguments
-    if arguments:
-        path = Path(arguments[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / EDGE_FILE
+    if len(arguments) == 2:
+        edge_path, sweep_path = map(Path, arguments)
+    elif not arguments and os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        edge_path, sweep_path = folder / EDGE_FILE, folder / SWEEP_FILE
     else:
-        print("line_figures: name the edge file or set SIGNOFF_DIR", file=sys.stderr)
+        print("line_figures: name the edge and sweep files or set SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        values = figures(read_edges(path))
+        values = figures(read_edges(edge_path), read_trips(sweep_path))
     except (OSError, FigureError) as error:
         print(f"line_figures: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
-        print(f"{name} = {value:.3f}")
+        print(f"{name} = {value:.4f}")
     return 0
 
 

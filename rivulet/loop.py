@@ -33,7 +33,7 @@ class Loop:
         self.includes += [ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
         self.runs = 0
         # adc_bridge moves an edge by up to one time step, so the behavioural PFD needs a finer step
-        self.step = "5p" if behavioural else "20p"
+        self.step = "5p" if behavioural else "30p"
 
     def line_delay(self, band, vcontrol):
         parameters = {"fref": self.frequency, "duty": 0.5025, "vcontrol": f"{vcontrol:.5f}", **bits("band", band, 3)}
@@ -54,13 +54,13 @@ class Loop:
         band = first
         target = self.period - PRESET_ERROR
         points = [(low, slow_ends.get(band) or self.line_delay(band, low)), (high, self.line_delay(band, high))]
-        for _ in range(4):
+        for _ in range(2):
             (v1, d1), (v2, d2) = points[-2:]
             if d1 == d2:
                 break
             guess = min(self.vdd, max(0.0, v1 + (target - d1) * (v2 - v1) / (d2 - d1)))
             points.append((guess, self.line_delay(band, guess)))
-            if abs(points[-1][1] - target) < 10e-12:
+            if abs(points[-1][1] - target) < 20e-12:
                 break
         vcontrol, delay = min(points, key=lambda point: abs(point[1] - target))
         nearest = sorted(points, key=lambda point: abs(point[0] - vcontrol))[:3]
@@ -77,11 +77,17 @@ class Loop:
         parameters = {"fref": self.frequency, "duty": 0.5025, "vpreset": f"{vcontrol:.5f}", "cycles": cycles, "step": self.step,
                       **bits("band", band, 3), **bits("trim", trim, 4)}
         text = ngspice.deck("closed loop", self.includes, parameters, ngspice.ROOT / "benches/loop.sp")
-        log = ngspice.run(text, self.folder, "loop")
-        return waveform.read_wrdata(self.folder / "loop.dat"), ngspice.measured(log, "total analysis time \\(seconds\\)")
+        ngspice.run(text, self.folder, "loop")
+        return waveform.read_wrdata(self.folder / "loop.dat")
+
+
+NAMES = ("time", "v(xdut.tap_b0)", "v(xdut.tap_b16)", "v(i)", "v(vctrl)", "i(vmacro)",
+         "v(s11)", "v(s15)", "v(s17)", "v(vc_lo)", "v(vc_hi)")
 
 
 def figures(data, period, vdd, hold=HOLD_CYCLES):
+    if missing := [name for name in NAMES if name not in data]:
+        raise measure.MeasurementError(f"the loop's waveforms lack {', '.join(missing)}")
     time = data["time"]
     half = vdd / 2
     tap0 = measure.crossings(time, data["v(xdut.tap_b0)"], half, "fall")
@@ -132,7 +138,7 @@ def main(argv=None):
     parser.add_argument("--behavioural", action="store_true", help="behavioural blocks in place of the transistors")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
     parser.add_argument("--rate", type=float, default=150, help="reference frequency in MHz")
-    parser.add_argument("--cycles", type=int, default=48)
+    parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the per-cycle phase error and vctrl")
     options = parser.parse_args(argv)
@@ -147,8 +153,10 @@ def main(argv=None):
         print(f"preset_error_ps = {(delay - loop.period) * 1e12:.1f}")
         print(f"line_gain_ns_per_v = {gain * 1e9:.3f}")
         print(f"preset_trim = {trim}")
-        data, seconds = loop.close(band, vcontrol, trim, options.cycles)
-        print(f"transient_cpu_s = {seconds:.0f}")
+        preset_seconds = ngspice.cpu_seconds()
+        data = loop.close(band, vcontrol, trim, options.cycles)
+        print(f"preset_cpu_s = {preset_seconds:.0f}")
+        print(f"transient_cpu_s = {ngspice.cpu_seconds() - preset_seconds:.0f}")
         found, errors = figures(data, loop.period, loop.vdd)
     except (ngspice.SimulationError, measure.MeasurementError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -43,6 +44,12 @@ def deck(title, includes, parameters, body):
     lines = [f"* {title}", *(f'.include "{path}"' for path in includes)]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n" + Path(body).read_text() + "\n.end\n"
+
+
+def cpu_seconds():
+    """CPU time of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(text, folder, name):

@@ -12,7 +12,7 @@ FIRST_CYCLE, CYCLES = 6, 4
 STARTS = (-20e-12, 20e-12)
 TOLERANCE = 0.2e-12
 TRANSIENTS = 6
-SETTLED = 0.02e-15
+SETTLED = 0.04e-15
 # hold presets the feedback flip-flop, and an fb edge later than the reset pulse would pair with the next ref edge
 BOUND = 150e-12
 

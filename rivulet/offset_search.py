@@ -14,22 +14,26 @@ class Zero(NamedTuple):
 def secant(charge, first, second, tolerance, evaluations, bound):
     """The delay at which charge(delay) crosses zero, found from two starting delays.
 
-    charge must rise with delay. The search fails when a pair of points shows it flat or falling,
-    when a step leaves [-bound, bound], or when evaluations are spent before a step is within tolerance.
+    Each secant runs from the newest point to the point farthest from it, because points near the zero lie
+    a fraction of a picosecond apart and the simulator's timing noise would swamp a slope taken between them.
+    charge must rise with delay. The search fails when a secant is flat or falling, when a step leaves
+    ±bound, or when the evaluations run out before a step is within tolerance.
     """
     if first == second:
         raise SearchError("the two starting delays are equal")
     points = [(first, charge(first)), (second, charge(second))]
     while True:
-        (x1, q1), (x2, q2) = points[-2:]
-        slope = (q2 - q1) / (x2 - x1)
+        newest, newest_charge = points[-1]
+        other, other_charge = max(points[:-1], key=lambda point: abs(point[0] - newest))
+        slope = (newest_charge - other_charge) / (newest - other)
         if not slope > 0:
-            raise SearchError(f"charge does not rise with delay between {x1:.4g} and {x2:.4g} (slope {slope:.4g})")
-        estimate = x2 - q2 / slope
+            low, high = sorted((other, newest))
+            raise SearchError(f"charge does not rise with delay between {low:.4g} and {high:.4g} (slope {slope:.4g})")
+        estimate = newest - newest_charge / slope
         if abs(estimate) > bound:
             raise SearchError(f"the next delay {estimate:.4g} lies outside ±{bound:.4g}")
-        if abs(estimate - x2) <= tolerance:
+        if abs(estimate - newest) <= tolerance:
             return Zero(estimate, slope, points)
         if len(points) >= evaluations:
-            raise SearchError(f"no zero within {tolerance:.3g} after {evaluations} evaluations, last step {estimate - x2:.4g}")
+            raise SearchError(f"no zero within {tolerance:.3g} after {evaluations} evaluations, last step {estimate - newest:.4g}")
         points.append((estimate, charge(estimate)))

@@ -10,13 +10,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def printed(capsys, case):
-    assert line_figures.main([str(CASES / case)]) == 0
+def printed(capsys, case, sweep="line_sweep.txt"):
+    assert line_figures.main([str(CASES / case), str(CASES / sweep)]) == 0
     values = {}
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
+
+
+def test_trip_points_between_sweep_points(capsys):
+    # vc_hi falls from 1.2 V to 0.2 V between 0.87 V and 0.86 V, vc_lo rises to 1.0 V between 0.51 V and 0.50 V
+    values = printed(capsys, "line_least_overlap_last.txt")
+    assert values["trip_high_v"] == pytest.approx(0.864, abs=1e-6)
+    assert values["trip_low_v"] == pytest.approx(0.504, abs=1e-6)
 
 
 def test_least_overlap_at_last_pair(capsys):
@@ -50,9 +57,19 @@ def test_largest_skew_of_the_other_sign(capsys):
     assert values["fall_minus_rise_iq_ps"] == pytest.approx(1.875, abs=1e-3)
 
 
-@pytest.mark.parametrize("case", ["line_truncated.txt", "line_garbled.txt", "line_negative_delay.txt", "line_absent.txt"])
-def test_bad_input_fails(case):
-    done = subprocess.run([sys.executable, "-m", "rivulet.line_figures", str(CASES / case)],
+@pytest.mark.parametrize("case, sweep", [
+    ("line_truncated.txt", "line_sweep.txt"),
+    ("line_garbled.txt", "line_sweep.txt"),
+    ("line_negative_delay.txt", "line_sweep.txt"),
+    ("line_absent.txt", "line_sweep.txt"),
+    ("line_least_overlap_last.txt", "line_sweep_absent.txt"),
+    ("line_least_overlap_last.txt", "line_sweep_garbled.txt"),
+    ("line_least_overlap_last.txt", "line_sweep_no_lower_trip.txt"),
+    ("line_least_overlap_last.txt", "line_sweep_rising.txt"),
+    ("line_least_overlap_last.txt", "line_sweep_other_trips.txt"),
+])
+def test_bad_input_fails(case, sweep):
+    done = subprocess.run([sys.executable, "-m", "rivulet.line_figures", str(CASES / case), str(CASES / sweep)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "line_figures:" in done.stderr
@@ -62,4 +79,13 @@ def test_bad_input_fails(case):
 def test_no_edge_file_named(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert line_figures.main([]) != 0
+    assert line_figures.main([str(CASES / "line_least_overlap_last.txt")]) != 0
     assert capsys.readouterr().out == ""
+
+
+def test_files_from_the_run_folder(monkeypatch, tmp_path, capsys):
+    (tmp_path / line_figures.EDGE_FILE).write_text((CASES / "line_least_overlap_first.txt").read_text())
+    (tmp_path / line_figures.SWEEP_FILE).write_text((CASES / "line_sweep.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert line_figures.main([]) == 0
+    assert "overlap_pct = 8.2192" in capsys.readouterr().out

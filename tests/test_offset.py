@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -51,6 +52,14 @@ def test_unequal_start_points_in_either_order(first, second):
     assert found.offset == pytest.approx(-6.4 * PS, abs=0.2 * PS)
 
 
+def test_timing_noise_near_the_zero():
+    # the simulator moves edges by a few hundredths of a picosecond from one delay to the next
+    clean = pump(-27.4 * PS)
+    found = search(lambda delay: clean(delay) + 3e-18 * math.sin(delay * 7e13))
+    assert found.offset == pytest.approx(-27.4 * PS, abs=0.2 * PS)
+    assert found.slope == pytest.approx(DOWN, rel=0.05)
+
+
 def test_swapped_sign_fails():
     rising = pump(7.3 * PS)
     with pytest.raises(SearchError, match="does not rise"):
@@ -76,10 +85,10 @@ def test_fold_after_the_start_fails():
 
 
 def test_evaluations_are_bounded():
-    # a cubic converges too slowly for six evaluations
-    charge, calls = counted(lambda delay: (delay / PS - 3) ** 3 * 1e-18)
+    # a fifth power converges too slowly for six evaluations
+    charge, calls = counted(lambda delay: (delay / PS - 3) ** 5 * 1e-20)
     with pytest.raises(SearchError, match="no zero"):
-        search(charge, -100 * PS, 100 * PS)
+        search(charge)
     assert len(calls) == 6
 
 
@@ -128,7 +137,7 @@ def test_charge_per_cycle_from_the_log(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", lambda text, folder, name: log)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     bench = offset.Offset("tt", 150e6, tmp_path, "20p")
-    assert bench.charge(0.0) == pytest.approx((2.52034e-15 + 2.52291e-15) / offset.CYCLES, rel=1e-6)
+    assert bench.charge(0.0) * 1e15 == pytest.approx((-0.232991 - 0.224506) / offset.CYCLES, rel=1e-6)
 
 
 def test_unsettled_pump_fails(monkeypatch, tmp_path):
@@ -145,4 +154,4 @@ def test_currents_from_the_log(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", lambda text, folder, name: log)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     bench = offset.Offset("tt", 150e6, tmp_path, "20p")
-    assert bench.currents() == pytest.approx((4.17360e-05, 4.15396e-05), rel=1e-6)
+    assert [current * 1e6 for current in bench.currents()] == pytest.approx([41.736, 41.5396], rel=1e-6)
