@@ -67,3 +67,25 @@ The plan was reviewed before design work by working concrete cases through it. E
      - moderate
      - The rows cover every band at each rate whose range holds that period.
      - A model unit test with a planted wrong table entry comes with the model and is pending.
+
+A second reading of the plan added two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Static phase error over mismatch
+     - The 10 ps budget for UP/DN mismatch allows only 4% mismatch with a 250 ps reset pulse, and the loop bench runs one nominal transient per corner, so the row can pass while many parts miss it.
+     - serious
+     - The project's own row static_phase_offset_mismatch holds the PFD and pump offset to 40 ps in each of 20 fixed-seed mismatch samples at every corner.
+     - The offset bench finds, in each sample, the tap 0 to tap 16 offset at which the PFD and pump deliver no net charge. The case holds: the nominal offset at tt is 27 ps and single samples reach 36 ps, so the row is open on the pending list.
+   * - Model agreement blind to loop gain
+     - Agreement as the largest difference of two decaying errors accepts a transistor loop gain 40% below the model's, which moves the bandwidth out of its row unseen.
+     - serious
+     - The model comparison will also fit the per-cycle gain g to the transistor settling run, hold it within 20% of the model's g, and scale the reported bandwidths by the fitted ratio at that corner.
+     - The loop bench already prints loop_gain, fitted to its settling run. The comparison comes with the model and is on the pending list.

@@ -24,7 +24,8 @@ class Loop:
         self.period = 1 / frequency
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
         if "SIGNOFF_HEADER" in os.environ:
-            self.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+            # the sign-off netlist holds only the kit cells that the leaf cells use, and the bench drives and loads with others
+            self.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.expandvars(ngspice.STANDARD_CELLS)]
         else:
             header = self.folder / "header.spice"
             header.write_text(ngspice.header(corner))

@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+STANDARD_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CORNERS = {
     "tt": ("tt", 1.2, 25, "typ"),
     "slow": ("ss", 1.14, 125, "wcs"),
@@ -25,8 +26,7 @@ def header(corner):
     lines = [f".lib {MODELS}/corner{part}.lib {section}" for part, section in (
         ("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{passive}"),
         ("CAP", f"cap_{passive}"), ("HBT", f"hbt_{passive}"), ("DIO", f"dio_{process}"))]
-    lines += [".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-              f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".include {STANDARD_CELLS}", f".temp {temp}", f".param vdd={vdd}"]
     return os.path.expandvars("\n".join(lines)) + "\n"
 
 

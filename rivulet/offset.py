@@ -8,6 +8,7 @@ from . import ngspice
 from .offset_search import SearchError, secant
 
 TRIM = 7
+# the pump's amplifiers need about five cycles after hold to reach their periodic state
 FIRST_CYCLE, CYCLES = 6, 4
 STARTS = (-20e-12, 20e-12)
 TOLERANCE = 0.2e-12
@@ -25,7 +26,8 @@ class Offset:
     def __init__(self, corner, frequency, folder, step):
         self.folder = Path(folder).resolve()
         if "SIGNOFF_HEADER" in os.environ:
-            self.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+            # the sign-off netlist holds only the kit cells that the leaf cells use, and the bench drives and loads with others
+            self.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.expandvars(ngspice.STANDARD_CELLS)]
         else:
             header = self.folder / "header.spice"
             header.write_text(ngspice.header(corner))
