@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-125 behavioural unit test signoff clean
+.PHONY: all deps netlist lock lock-125 behavioural pump unit test clean
 
 all: lock
 
@@ -31,6 +31,9 @@ lock-125: deps netlist
 
 behavioural: deps
 	$(PYTHON) -m rivulet.loop --behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
+
+pump: deps netlist
+	signoff sim $(CONFIG) pump --corner tt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -86,3 +86,11 @@ In some band settings the operating point of the long inverter chain failed gmin
 Reference monitor held hold at start-up
 ---------------------------------------
 In the first closed-loop run the monitor's ramp started full at the operating point, so ref_ok stayed low for about 7 ns after the reference started. hold stayed asserted through the macro's own gate and pulled vctrl from the 0.54 V preset to 0.85 V, and the loop then took 20 cycles to return. The loop bench now starts the monitor's ramp empty, since the reference is taken as running before the preset.
+
+Loop preset lands far from 300 ps
+---------------------------------
+To keep the loop bench's CPU time under 30 minutes a corner, its preset search stops after two secant steps on the line's delay. The line's gain is strongly nonlinear near the lower trip point (about 12 ns/V there against 5 ns/V across a band), so in CI the preset landed 606 ps short at tt, 106 ps at slow and 770 ps at fast instead of about 300 ps. The tt loop still locked. A bracketing search that keeps its last two points on either side of the target is the fix, and is not made yet.
+
+Loop rings at slow
+------------------
+At slow the trim rule chose code 15 from a low line gain measured between the preset points, and the loop overshot from -97 ps to +74 ps and -56 ps before drifting towards -32 ps. A first-order loop cannot ring, so another pole sits in the loop, most likely the 1 pF decoupling of vcn and vcp in line_bias or the pump's matching amplifier. This stays open with the lock_corners row.

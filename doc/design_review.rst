@@ -41,7 +41,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The transistor loop needs 40 to 65 reference cycles to settle and hold, not the 50 ns once planned.
      - serious
      - The loop run is sized from the loop gain and its CPU time is measured before anything is built on it.
-     - The loop bench runs 64 reference cycles and checks that the per-cycle error has settled and held for 16 cycles. Its CPU time is recorded in the datasheet. The comparison of one-transient and full-search quadrature errors comes with the iq bench and is pending.
+     - The loop bench runs 40 reference cycles and checks that the per-cycle error has settled within 2% of its first value and held for 16 cycles. It prints the CPU time of its preset and of its closed-loop transient, and the README records them. The comparison of one-transient and full-search quadrature errors comes with the iq bench and is pending.
    * - DR7
      - Sixteen logic cycles a band are shorter than the slew of vctrl from vdd into the window, so band 0 is reported too slow.
      - serious
