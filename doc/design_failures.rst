@@ -94,3 +94,7 @@ To keep the loop bench's CPU time under 30 minutes a corner, its preset search s
 Loop rings at slow
 ------------------
 At slow the trim rule chose code 15 from a low line gain measured between the preset points, and the loop overshot from -97 ps to +74 ps and -56 ps before drifting towards -32 ps. A first-order loop cannot ring, so another pole sits in the loop, most likely the 1 pF decoupling of vcn and vcp in line_bias or the pump's matching amplifier. This stays open with the lock_corners row.
+
+Behavioural loop slower than the transistor loop
+------------------------------------------------
+``make behavioural`` at tt took band 0, a preset 234 ps short and trim 0, and after 40 cycles its per-cycle error was still creeping from -266 ps towards about -20 ps, so it printed locked = 0. Its stand-in line follows an exponential law that is not yet fitted to the line bench, so its gain at the lock point is far from the transistor line's. Fitting the stand-ins to the block benches comes with the two-run form.
