@@ -43,6 +43,19 @@ def crossing(points, column, threshold, rising):
     return None
 
 
+def numbers(path, number, words, width):
+    """One row of a bench file as finite numbers, or an error naming the line."""
+    if len(words) != width:
+        raise FigureError(f"{path}:{number}: {len(words)} fields where {width} are expected")
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise FigureError(f"{path}:{number}: a field is not a number") from None
+    if not all(map(math.isfinite, values)):
+        raise FigureError(f"{path}:{number}: a field is not finite")
+    return values
+
+
 def read_trips(path):
     """Lower and upper trip points of vctrl coming down from vdd, where vc_lo rises and vc_hi falls."""
     points = []
@@ -50,15 +63,7 @@ def read_trips(path):
         words = line.split()
         if not words or (number == 1 and words[0] == "v-sweep"):
             continue
-        if len(words) != 3:
-            raise FigureError(f"{path}:{number}: {len(words)} fields where 3 are expected")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: a field is not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise FigureError(f"{path}:{number}: a field is not finite")
-        points.append(values)
+        points.append(numbers(path, number, words, 3))
 
     if len(points) < 2:
         raise FigureError(f"{path}: the sweep has fewer than two points")
@@ -86,15 +91,7 @@ def read_edges(path):
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         if not line.strip():
             continue
-        words = line.split()
-        if len(words) != width:
-            raise FigureError(f"{path}:{number}: {len(words)} fields where {width} are expected")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise FigureError(f"{path}:{number}: a field is not a number") from None
-        if not all(map(math.isfinite, values)):
-            raise FigureError(f"{path}:{number}: a field is not finite")
+        values = numbers(path, number, line.split(), width)
         band, trip = int(values[0]), int(values[1])
         if (band, trip) != (values[0], values[1]) or band not in range(BANDS) or trip not in (0, 1):
             raise FigureError(f"{path}:{number}: no band {values[0]:g} or trip {values[1]:g}")
