@@ -23,14 +23,7 @@ class Loop:
         self.corner, self.frequency, self.folder = corner, frequency, Path(folder).resolve()
         self.period = 1 / frequency
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
-        if "SIGNOFF_HEADER" in os.environ:
-            # the sign-off netlist holds only the kit cells that the leaf cells use, and the bench drives and loads with others
-            self.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.expandvars(ngspice.STANDARD_CELLS)]
-        else:
-            header = self.folder / "header.spice"
-            header.write_text(ngspice.header(corner))
-            blocks = [ngspice.ROOT / "behavioural/blocks.spice"] if behavioural else sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))
-            self.includes = [header, *blocks]
+        self.includes = ngspice.includes(corner, self.folder, behavioural)
         self.includes += [ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
         self.runs = 0
         # adc_bridge moves an edge by up to one time step, so the behavioural PFD needs a finer step

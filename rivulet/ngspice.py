@@ -30,6 +30,17 @@ def header(corner):
     return os.path.expandvars("\n".join(lines)) + "\n"
 
 
+def includes(corner, folder, behavioural=False):
+    """Models and leaf cells: sign-off's header and netlist under its command, else the kit's corner and build/netlist."""
+    if "SIGNOFF_HEADER" in os.environ:
+        # the sign-off netlist holds only the kit cells that the leaf cells use, and the benches drive and load with others
+        return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.expandvars(STANDARD_CELLS)]
+    models = Path(folder) / "header.spice"
+    models.write_text(header(corner))
+    blocks = [ROOT / "behavioural/blocks.spice"] if behavioural else sorted((ROOT / "build/netlist").glob("*.spice"))
+    return [models, *blocks]
+
+
 def prepare(folder):
     """A start-up file for ngspice that loads the kit's compiled models, unless one is already set."""
     if os.environ.get("SPICE_USERINIT_DIR"):

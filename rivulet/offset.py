@@ -25,13 +25,7 @@ def bits(name, value, count):
 class Offset:
     def __init__(self, corner, frequency, folder, step):
         self.folder = Path(folder).resolve()
-        if "SIGNOFF_HEADER" in os.environ:
-            # the sign-off netlist holds only the kit cells that the leaf cells use, and the bench drives and loads with others
-            self.includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.expandvars(ngspice.STANDARD_CELLS)]
-        else:
-            header = self.folder / "header.spice"
-            header.write_text(ngspice.header(corner))
-            self.includes = [header, *sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))]
+        self.includes = ngspice.includes(corner, self.folder)
         self.parameters = {"fref": frequency, "duty": 0.5025, "first": FIRST_CYCLE, "cycles": CYCLES,
                            "step": step, **bits("trim", TRIM, 4)}
         self.runs = 0
