@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first transistor cut was built, with its cause and the fix. Figures are from standalone block runs at the typical corner unless a corner is named.
+Each failure met while the first transistor cut was built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run.
 
 Combiner input path too slow and uneven
 ---------------------------------------
@@ -89,7 +89,7 @@ In the first closed-loop run the monitor's ramp started full at the operating po
 
 Loop preset lands far from 300 ps
 ---------------------------------
-To keep the loop bench's CPU time under 30 minutes a corner, its preset search stops after two secant steps on the line's delay. The line's gain is strongly nonlinear near the lower trip point (about 12 ns/V there against 5 ns/V across a band), so in CI the preset landed 606 ps short at tt, 106 ps at slow and 770 ps at fast instead of about 300 ps. The tt loop still locked. A bracketing search that keeps its last two points on either side of the target is the fix, and is not made yet.
+To keep the loop bench's CPU time under 30 minutes a corner, its preset search stops after two secant steps on the line's delay. The line's gain is strongly nonlinear near the lower trip point (about 12 ns/V there against 5 ns/V across a band), so in the clean-clone sign-off run the preset landed 606 ps short at tt, 106 ps at slow and 770 ps at fast instead of about 300 ps. The tt loop still locked. A bracketing search that keeps its last two points on either side of the target is the fix, and is not made yet.
 
 Loop rings at slow
 ------------------

@@ -83,7 +83,7 @@ A second reading of the plan added two cases.
      - The 10 ps budget for UP/DN mismatch allows only 4% mismatch with a 250 ps reset pulse, and the loop bench runs one nominal transient per corner, so the row can pass while many parts miss it.
      - serious
      - The project's own row static_phase_offset_mismatch holds the PFD and pump offset to 40 ps in each of 20 fixed-seed mismatch samples at every corner.
-     - The offset bench finds, in each sample, the tap 0 to tap 16 offset at which the PFD and pump deliver no net charge. The case holds: the nominal offset at tt is 27 ps and single samples reach 36 ps, so the row is open on the pending list.
+     - The offset bench finds, in each sample, the tap 0 to tap 16 offset at which the PFD and pump deliver no net charge. The case holds: in the clean-clone sign-off run the offset is 27 ps at tt without mismatch and the worst of 20 samples is 69.9 ps (schematic), so the row is open on the pending list.
    * - Model agreement blind to loop gain
      - Agreement as the largest difference of two decaying errors accepts a transistor loop gain 40% below the model's, which moves the bandwidth out of its row unseen.
      - serious
