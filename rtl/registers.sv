@@ -1,0 +1,130 @@
+`timescale 1ns / 1ps
+
+module registers #(
+  parameter logic [31:0] TRIM_TABLE = 32'h8888_8888
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  output logic [7:0]  reg_rdata,
+  input  logic [2:0]  state_code,
+  input  logic        locked,
+  input  logic        cal_fail,
+  input  logic        too_slow,
+  input  logic [2:0]  band,
+  input  logic [3:0]  trim,
+  input  logic        lost,
+  output logic        enable,
+  output logic        restart,
+  output logic        manual,
+  output logic [2:0]  manual_band,
+  output logic [3:0]  manual_trim,
+  output logic [31:0] trim_table,
+  output logic [7:0]  hold_count,
+  output logic [7:0]  settle_count,
+  output logic [7:0]  lock_count,
+  output logic [7:0]  loss_count
+);
+
+  localparam logic [3:0] CONTROL = 4'h0;
+  localparam logic [3:0] MANUAL = 4'h1;
+  localparam logic [3:0] STATUS = 4'h2;
+  localparam logic [3:0] SETTING = 4'h3;
+  localparam logic [3:0] HOLD_COUNT = 4'h4;
+  localparam logic [3:0] SETTLE_COUNT = 4'h5;
+  localparam logic [3:0] LOCK_COUNT = 4'h6;
+  localparam logic [3:0] LOSS_COUNT = 4'h7;
+  localparam logic [3:0] LOSS_EVENTS = 4'h8;
+  localparam logic [3:0] TABLE_01 = 4'hc;
+  localparam logic [3:0] TABLE_23 = 4'hd;
+  localparam logic [3:0] TABLE_45 = 4'he;
+  localparam logic [3:0] TABLE_67 = 4'hf;
+
+  logic       lost_sticky;
+  logic [7:0] loss_events;
+  logic [7:0] table_01;
+  logic [7:0] table_23;
+  logic [7:0] table_45;
+  logic [7:0] table_67;
+
+  assign {table_67, table_45, table_23, table_01} = trim_table;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      enable <= 1'b1;
+      restart <= 1'b0;
+      manual <= 1'b0;
+      manual_band <= 3'd0;
+      manual_trim <= 4'd8;
+      trim_table <= TRIM_TABLE;
+      hold_count <= 8'd2;
+      settle_count <= 8'd12;
+      lock_count <= 8'd8;
+      loss_count <= 8'd4;
+      lost_sticky <= 1'b0;
+      loss_events <= 8'd0;
+    end else begin
+      restart <= reg_we && reg_addr == CONTROL && reg_wdata[1];
+
+      // loss record
+      if (lost) begin
+        lost_sticky <= 1'b1;
+      end else if (reg_we && reg_addr == STATUS && reg_wdata[4]) begin
+        lost_sticky <= 1'b0;
+      end
+
+      if (lost) begin
+        if (loss_events != 8'hff) begin
+          loss_events <= loss_events + 8'd1;
+        end
+      end else if (reg_we && reg_addr == LOSS_EVENTS) begin
+        loss_events <= 8'd0;
+      end
+
+      // bus writes
+      if (reg_we) begin
+        case (reg_addr)
+          CONTROL: begin
+            enable <= reg_wdata[0];
+            manual <= reg_wdata[2];
+          end
+          MANUAL: begin
+            manual_band <= reg_wdata[2:0];
+            manual_trim <= reg_wdata[7:4];
+          end
+          HOLD_COUNT: hold_count <= reg_wdata;
+          SETTLE_COUNT: settle_count <= reg_wdata;
+          LOCK_COUNT: lock_count <= reg_wdata;
+          LOSS_COUNT: loss_count <= reg_wdata;
+          TABLE_01: trim_table[7:0] <= reg_wdata;
+          TABLE_23: trim_table[15:8] <= reg_wdata;
+          TABLE_45: trim_table[23:16] <= reg_wdata;
+          TABLE_67: trim_table[31:24] <= reg_wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  always_comb begin
+    case (reg_addr)
+      CONTROL: reg_rdata = {5'd0, manual, 1'b0, enable};
+      MANUAL: reg_rdata = {manual_trim, 1'b0, manual_band};
+      STATUS: reg_rdata = {1'b0, too_slow, cal_fail, lost_sticky, locked, state_code};
+      SETTING: reg_rdata = {trim, 1'b0, band};
+      HOLD_COUNT: reg_rdata = hold_count;
+      SETTLE_COUNT: reg_rdata = settle_count;
+      LOCK_COUNT: reg_rdata = lock_count;
+      LOSS_COUNT: reg_rdata = loss_count;
+      LOSS_EVENTS: reg_rdata = loss_events;
+      TABLE_01: reg_rdata = table_01;
+      TABLE_23: reg_rdata = table_23;
+      TABLE_45: reg_rdata = table_45;
+      TABLE_67: reg_rdata = table_67;
+      default: reg_rdata = 8'd0;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,138 @@
+`timescale 1ns / 1ps
+
+module rivulet_logic #(
+  parameter logic [31:0] TRIM_TABLE = 32'h8888_8888
+) (
+  input  logic       clk_ref,
+  input  logic       rst_n,
+  input  logic       vc_lo,
+  input  logic       vc_hi,
+  input  logic       s11,
+  input  logic       s15,
+  input  logic       s17,
+  input  logic       ref_ok,
+  output logic [2:0] band,
+  output logic [3:0] trim,
+  output logic       hold,
+  output logic       wide,
+  output logic       en,
+  output logic       clk_q,
+  output logic       locked,
+  output logic       cal_fail,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  input  logic       reg_we,
+  output logic [7:0] reg_rdata
+);
+
+  logic        reset_n;
+  logic        reference_reset_n;
+  logic        logic_reset_n;
+  logic [1:0]  divider;
+  logic        low;
+  logic        high;
+  logic [2:0]  pattern;
+
+  logic        enable;
+  logic        restart;
+  logic        manual;
+  logic [2:0]  manual_band;
+  logic [3:0]  manual_trim;
+  logic [31:0] trim_table;
+  logic [7:0]  hold_count;
+  logic [7:0]  settle_count;
+  logic [7:0]  lock_count;
+  logic [7:0]  loss_count;
+  logic        too_slow;
+  logic [2:0]  state_code;
+  logic        lost;
+
+  assign reset_n = rst_n && ref_ok;
+
+  // divide by four
+  reset_synchroniser reference_reset (
+    .clk(clk_ref),
+    .rst_n(reset_n),
+    .synchronised_n(reference_reset_n)
+  );
+
+  always_ff @(posedge clk_ref or negedge reference_reset_n) begin
+    if (!reference_reset_n) begin
+      divider <= 2'd0;
+    end else begin
+      divider <= divider + 2'd1;
+    end
+  end
+
+  assign clk_q = divider[1];
+
+  reset_synchroniser logic_reset (
+    .clk(clk_q),
+    .rst_n(reference_reset_n),
+    .synchronised_n(logic_reset_n)
+  );
+
+  // macro flags
+  synchroniser #(.WIDTH(5)) flags (
+    .clk(clk_q),
+    .rst_n(logic_reset_n),
+    .d({vc_lo, vc_hi, s11, s15, s17}),
+    .q({low, high, pattern})
+  );
+
+  sequencer control (
+    .clk(clk_q),
+    .rst_n(logic_reset_n),
+    .enable(enable),
+    .restart(restart),
+    .manual(manual),
+    .manual_band(manual_band),
+    .manual_trim(manual_trim),
+    .trim_table(trim_table),
+    .hold_count(hold_count),
+    .settle_count(settle_count),
+    .lock_count(lock_count),
+    .loss_count(loss_count),
+    .low(low),
+    .high(high),
+    .pattern(pattern),
+    .band(band),
+    .trim(trim),
+    .hold(hold),
+    .wide(wide),
+    .locked(locked),
+    .cal_fail(cal_fail),
+    .too_slow(too_slow),
+    .state_code(state_code),
+    .lost(lost)
+  );
+
+  registers #(.TRIM_TABLE(TRIM_TABLE)) bus (
+    .clk(clk_q),
+    .rst_n(logic_reset_n),
+    .reg_addr(reg_addr),
+    .reg_wdata(reg_wdata),
+    .reg_we(reg_we),
+    .reg_rdata(reg_rdata),
+    .state_code(state_code),
+    .locked(locked),
+    .cal_fail(cal_fail),
+    .too_slow(too_slow),
+    .band(band),
+    .trim(trim),
+    .lost(lost),
+    .enable(enable),
+    .restart(restart),
+    .manual(manual),
+    .manual_band(manual_band),
+    .manual_trim(manual_trim),
+    .trim_table(trim_table),
+    .hold_count(hold_count),
+    .settle_count(settle_count),
+    .lock_count(lock_count),
+    .loss_count(loss_count)
+  );
+
+  assign en = enable;
+
+endmodule

@@ -1,0 +1,214 @@
+`timescale 1ns / 1ps
+
+module sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        restart,
+  input  logic        manual,
+  input  logic [2:0]  manual_band,
+  input  logic [3:0]  manual_trim,
+  input  logic [31:0] trim_table,
+  input  logic [7:0]  hold_count,
+  input  logic [7:0]  settle_count,
+  input  logic [7:0]  lock_count,
+  input  logic [7:0]  loss_count,
+  input  logic        low,
+  input  logic        high,
+  input  logic [2:0]  pattern,
+  output logic [2:0]  band,
+  output logic [3:0]  trim,
+  output logic        hold,
+  output logic        wide,
+  output logic        locked,
+  output logic        cal_fail,
+  output logic        too_slow,
+  output logic [2:0]  state_code,
+  output logic        lost
+);
+
+  typedef enum logic [2:0] {
+    OFF      = 3'd0,
+    HOLD     = 3'd1,
+    SETTLE   = 3'd2,
+    CONFIRM  = 3'd3,
+    LOCKING  = 3'd4,
+    LOCKED   = 3'd5,
+    FAILED   = 3'd6
+  } state_t;
+
+  localparam logic [3:0] SEARCH_TRIM = 4'd15;
+  localparam logic [2:0] LOCK_PATTERN = 3'b110;
+  localparam logic [2:0] MULTIPLE_PATTERN = 3'b010;
+
+  state_t     state;
+  logic [2:0] band_index;
+  logic [7:0] timer;
+  logic [7:0] good_run;
+  logic [7:0] multiple_run;
+
+  logic in_window;
+  logic lock_pattern;
+  logic multiple_pattern;
+  logic timer_done;
+  logic good_done;
+  logic multiple_done;
+  logic loss_done;
+  logic [3:0] table_trim;
+
+  assign in_window = !low && !high;
+  assign lock_pattern = pattern == LOCK_PATTERN;
+  assign multiple_pattern = pattern == MULTIPLE_PATTERN;
+
+  // a count of 0 acts as 1
+  assign timer_done = {1'b0, timer} + 9'd1 >= {1'b0, state == HOLD ? hold_count : settle_count};
+  assign good_done = {1'b0, good_run} + 9'd1 >= {1'b0, lock_count};
+  assign multiple_done = {1'b0, multiple_run} + 9'd1 >= {1'b0, lock_count};
+  assign loss_done = {1'b0, timer} + 9'd1 >= {1'b0, loss_count};
+
+  assign table_trim = trim_table[{band_index, 2'b00} +: 4];
+
+  // outputs
+  assign band = manual ? manual_band : band_index;
+  assign trim = manual ? manual_trim : (state == LOCKING || state == LOCKED) ? table_trim : SEARCH_TRIM;
+  assign hold = state == OFF || state == HOLD || state == FAILED;
+  assign wide = state == LOCKED;
+  assign locked = state == LOCKED;
+  assign state_code = state;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= HOLD;
+      band_index <= 3'd0;
+      timer <= 8'd0;
+      good_run <= 8'd0;
+      multiple_run <= 8'd0;
+      cal_fail <= 1'b0;
+      too_slow <= 1'b0;
+      lost <= 1'b0;
+    end else begin
+      lost <= 1'b0;
+
+      if (!enable) begin
+        state <= OFF;
+        band_index <= 3'd0;
+        timer <= 8'd0;
+        cal_fail <= 1'b0;
+        too_slow <= 1'b0;
+      end else if (restart || state == OFF) begin
+        state <= HOLD;
+        band_index <= 3'd0;
+        timer <= 8'd0;
+        cal_fail <= 1'b0;
+        too_slow <= 1'b0;
+      end else begin
+        case (state)
+          HOLD: begin
+            if (timer_done) begin
+              state <= SETTLE;
+              timer <= 8'd0;
+            end else begin
+              timer <= timer + 8'd1;
+            end
+          end
+
+          SETTLE, CONFIRM: begin
+            if (low && !manual) begin
+              // next band, or too slow from band 7
+              timer <= 8'd0;
+              if (band_index == 3'd7) begin
+                state <= FAILED;
+                cal_fail <= 1'b1;
+                too_slow <= 1'b1;
+              end else begin
+                state <= HOLD;
+                band_index <= band_index + 3'd1;
+              end
+            end else if (state == CONFIRM && !high) begin
+              state <= LOCKING;
+              good_run <= 8'd0;
+              multiple_run <= 8'd0;
+            end else if (timer_done) begin
+              timer <= 8'd0;
+              good_run <= 8'd0;
+              multiple_run <= 8'd0;
+              if (!high || manual) begin
+                state <= LOCKING;
+              end else if (state == SETTLE) begin
+                state <= CONFIRM;
+              end else begin
+                state <= FAILED;
+                cal_fail <= 1'b1;
+              end
+            end else begin
+              timer <= timer + 8'd1;
+            end
+          end
+
+          LOCKING: begin
+            if (low && !manual) begin
+              timer <= 8'd0;
+              if (band_index == 3'd7) begin
+                state <= FAILED;
+                cal_fail <= 1'b1;
+                too_slow <= 1'b1;
+              end else begin
+                state <= HOLD;
+                band_index <= band_index + 3'd1;
+              end
+            end else if (high && !manual) begin
+              state <= CONFIRM;
+              timer <= 8'd0;
+            end else if (in_window && lock_pattern) begin
+              multiple_run <= 8'd0;
+              if (good_done) begin
+                state <= LOCKED;
+                timer <= 8'd0;
+              end else begin
+                good_run <= good_run + 8'd1;
+              end
+            end else if (in_window && multiple_pattern && !manual) begin
+              // the line sits at two or three periods
+              good_run <= 8'd0;
+              if (multiple_done) begin
+                state <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
+                multiple_run <= multiple_run + 8'd1;
+              end
+            end else begin
+              good_run <= 8'd0;
+              multiple_run <= 8'd0;
+            end
+          end
+
+          LOCKED: begin
+            if (in_window && lock_pattern) begin
+              timer <= 8'd0;
+            end else if (loss_done) begin
+              state <= HOLD;
+              timer <= 8'd0;
+              lost <= 1'b1;
+              if (!manual) begin
+                band_index <= 3'd0;
+              end
+            end else begin
+              timer <= timer + 8'd1;
+            end
+          end
+
+          FAILED: begin
+            state <= FAILED;
+          end
+
+          default: begin
+            state <= HOLD;
+            band_index <= 3'd0;
+            timer <= 8'd0;
+          end
+        endcase
+      end
+    end
+  end
+
+endmodule
