@@ -1,0 +1,103 @@
+`timescale 1ns / 1ps
+
+module reset_bench;
+
+  localparam int OUTPUT_BITS = 21;
+  localparam int RESET_CYCLES = 24;
+  localparam int RUN_CYCLES = 256;
+
+  logic       clk_ref = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       ref_ok = 1'b0;
+  logic       vc_lo = 1'b0;
+  logic       vc_hi = 1'b1;
+  logic       s11 = 1'b0;
+  logic       s15 = 1'b0;
+  logic       s17 = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_we = 1'b0;
+
+  logic [2:0] band;
+  logic [3:0] trim;
+  logic       hold;
+  logic       wide;
+  logic       en;
+  logic       clk_q;
+  logic       locked;
+  logic       cal_fail;
+  logic [7:0] reg_rdata;
+
+  logic [OUTPUT_BITS-1:0] outputs;
+  logic [OUTPUT_BITS-1:0] unknown;
+  int unknown_bits;
+  int samples;
+
+  rivulet_logic dut (
+    .clk_ref(clk_ref),
+    .rst_n(rst_n),
+    .vc_lo(vc_lo),
+    .vc_hi(vc_hi),
+    .s11(s11),
+    .s15(s15),
+    .s17(s17),
+    .ref_ok(ref_ok),
+    .band(band),
+    .trim(trim),
+    .hold(hold),
+    .wide(wide),
+    .en(en),
+    .clk_q(clk_q),
+    .locked(locked),
+    .cal_fail(cal_fail),
+    .reg_addr(reg_addr),
+    .reg_wdata(reg_wdata),
+    .reg_we(reg_we),
+    .reg_rdata(reg_rdata)
+  );
+
+  assign outputs = {band, trim, hold, wide, en, clk_q, locked, cal_fail, reg_rdata};
+
+  // 150 MHz reference
+  always #3.333 clk_ref = !clk_ref;
+
+  task automatic check();
+    for (int i = 0; i < OUTPUT_BITS; i++) begin
+      if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
+        unknown[i] = 1'b1;
+      end
+    end
+    samples++;
+  endtask
+
+  initial begin
+    unknown = '0;
+    samples = 0;
+
+    // reset with the clock running
+    repeat (2) @(negedge clk_ref);
+    for (int cycle = 0; cycle < RESET_CYCLES; cycle++) begin
+      reg_addr = cycle[3:0];
+      @(negedge clk_ref);
+      check();
+    end
+
+    // release and run
+    ref_ok = 1'b1;
+    for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
+      reg_addr = cycle[3:0];
+      @(negedge clk_ref);
+      check();
+    end
+
+    unknown_bits = 0;
+    for (int i = 0; i < OUTPUT_BITS; i++) begin
+      unknown_bits += unknown[i];
+    end
+    $display("samples = %0d", samples);
+    $display("unknown_bits = %0d", unknown_bits);
+    $display("checked_bits = %0d", OUTPUT_BITS);
+    $finish;
+  end
+
+endmodule
