@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-125 behavioural pump unit test clean
+.PHONY: all deps netlist lock lock-125 behavioural pump logic reset unit test clean
 
 all: lock
 
@@ -34,6 +34,12 @@ behavioural: deps
 
 pump: deps netlist
 	signoff sim $(CONFIG) pump --corner tt
+
+logic: deps
+	signoff sim $(CONFIG) logic --corner tt
+
+reset: deps
+	signoff sim $(CONFIG) reset --corner tt
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
