@@ -1,0 +1,262 @@
+Logic
+=====
+
+The logic of rivulet-quad is the SystemVerilog module ``rivulet_logic`` in ``rtl/``. It runs the start-up sequence of the macro, searches for the band that holds one reference period, applies a pump trim per band, watches lock and offers a register block to the host. Everything runs in one clock domain, clk_q, which a two-bit register divider makes from clk_ref at a quarter of the reference (37.5 MHz at 150 MHz, 31.25 MHz at 125 MHz).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - input
+     - reference clock, divided by four into clk_q
+   * - rst_n
+     - input
+     - asynchronous reset from the host, active low
+   * - vc_lo, vc_hi
+     - input
+     - window comparator flags from the macro
+   * - s11, s15, s17
+     - input
+     - lock sampler outputs from the macro
+   * - ref_ok
+     - input
+     - reference monitor from the macro, low resets the logic
+   * - band[2:0]
+     - output
+     - load bank code, 0 is the fastest band
+   * - trim[3:0]
+     - output
+     - pump current code
+   * - hold
+     - output
+     - 1 holds the line at minimum delay and presets the PFD
+   * - wide
+     - output
+     - 1 moves the comparator thresholds to the tracking range
+   * - en
+     - output
+     - enable of the macro
+   * - clk_q
+     - output
+     - logic clock, the clock of the register bus
+   * - locked, cal_fail
+     - output
+     - lock and calibration failure, for the host
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we
+     - input
+     - register bus, sampled on the rising edge of clk_q
+   * - reg_rdata[7:0]
+     - output
+     - read data of the register at reg_addr, combinational
+
+Clocking and reset
+------------------
+
+rst_n and ref_ok are combined into one asynchronous reset. Its release passes two flip-flops on clk_ref before it frees the divider, and two more on clk_q before it frees the rest of the logic, so every flip-flop leaves reset on an edge of its own clock. While the reset is asserted clk_q stays low, hold is 1 and every register returns to its reset value, the trim table included. hold resets to 1 because the macro forces hold only while ref_ok is low, and a reference that comes back must find hold already asserted.
+
+vc_lo, vc_hi, s11, s15 and s17 are asynchronous to clk_q and each passes a two-flip-flop synchroniser before any decision uses it. Every decision therefore sees the macro two to three logic cycles late, and the counts below include that delay.
+
+Start-up and band search
+------------------------
+
+After reset the sequencer asserts hold for the hold count and then releases it on a clk_q edge with band 0, the fastest band, and trim 15, the highest pump current. vctrl slews down from vdd into the search window. The settling count starts when hold falls.
+
+A synchronised vc_lo at any time before lock means that the band is too fast even at its slowest delay. The band is then stepped up at once through another hold, and the settling count starts again. vc_lo in band 7 ends the search with a calibration failure, the reference being too slow for every band.
+
+At the end of the settling count vctrl inside the window starts the lock count, with the band's entry of the trim table on the pump. vc_hi at that point starts a second settling count. vctrl that enters the window during it starts the lock count, and vc_hi that persists to its end is a calibration failure with the reference too fast.
+
+During the lock count every logic cycle must see vctrl inside the window and the sampler pattern s11 = 1, s15 = 1, s17 = 0. A cycle that does not restarts the count. When the count completes, locked and wide are set and the comparator thresholds move out to the tracking range. A line that settles at two or three periods reads s11 = 0 with s15 = 1 and s17 = 0. That pattern held for the lock count ends the search as a calibration failure with the reference too fast. vc_hi during the lock count returns the sequencer to the second settling count.
+
+After a calibration failure hold stays at 1 and cal_fail stays set until the host writes restart or the logic is reset. The status register gives the direction of the failure.
+
+The cold-start budget of the architecture follows from the reset values of the counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Logic cycles
+   * - Hold
+     - 2
+   * - vctrl slew from vdd to vl at trim 15, within the settling count
+     - 8
+   * - Synchroniser delay of vc_lo, within the settling count
+     - 2
+   * - Settling count
+     - 12
+   * - Lock count
+     - 8
+   * - Each band left through vc_lo
+     - 12
+   * - Final band, hold, settling and lock count
+     - 22
+
+Seven bands left through vc_lo and the final band take 106 logic cycles, 3.4 µs at 125 MHz and 2.8 µs at 150 MHz, plus about five logic cycles for the release of reset.
+
+Lock and loss of lock
+---------------------
+
+In lock the pump runs at the band's table trim and the comparator flags refer to vmin and vmax. A flag in wide mode, or a sampler pattern other than the lock pattern, held for the loss-of-lock count drops lock. The logic then increments the loss event counter, sets the sticky loss bit, clears wide and restarts the search from band 0 through a hold. A flag or pattern that recovers within the count only restarts the count.
+
+A stopped reference is handled by the macro. ref_ok falls, the logic is reset at once, locked falls and hold rises. When the reference returns the search starts again from band 0.
+
+Manual setting
+--------------
+
+With the manual bit set, band and trim come from the manual register. The sequencer still holds, settles and runs the lock count and the loss-of-lock detection, but it never steps the band and never declares a calibration failure. A write with restart applies a new manual setting through a hold. Clearing enable lowers en and holds the line until enable is set again.
+
+Registers
+---------
+
+Writes take effect on the rising edge of clk_q that samples reg_we. Reserved addresses and bits read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+   * - 0x0
+     - control
+     - 0
+     - enable
+     - read, write
+     - 1
+   * -
+     -
+     - 1
+     - restart, restarts the search from band 0
+     - write 1
+     - 0
+   * -
+     -
+     - 2
+     - manual
+     - read, write
+     - 0
+   * - 0x1
+     - manual
+     - 2:0
+     - band
+     - read, write
+     - 0
+   * -
+     -
+     - 7:4
+     - trim
+     - read, write
+     - 8
+   * - 0x2
+     - status
+     - 2:0
+     - sequencer state
+     - read
+     - 1
+   * -
+     -
+     - 3
+     - locked
+     - read
+     - 0
+   * -
+     -
+     - 4
+     - lock lost since last cleared
+     - read, write 1 to clear
+     - 0
+   * -
+     -
+     - 5
+     - calibration failure
+     - read
+     - 0
+   * -
+     -
+     - 6
+     - failure direction, 1 too slow, 0 too fast
+     - read
+     - 0
+   * - 0x3
+     - setting
+     - 2:0
+     - band on the macro
+     - read
+     - 0
+   * -
+     -
+     - 7:4
+     - trim on the macro
+     - read
+     - 15
+   * - 0x4
+     - hold count
+     - 7:0
+     - logic cycles of each hold
+     - read, write
+     - 2
+   * - 0x5
+     - settling count
+     - 7:0
+     - logic cycles of each settling count
+     - read, write
+     - 12
+   * - 0x6
+     - lock count
+     - 7:0
+     - logic cycles of the lock count
+     - read, write
+     - 8
+   * - 0x7
+     - loss count
+     - 7:0
+     - logic cycles of the loss-of-lock count
+     - read, write
+     - 4
+   * - 0x8
+     - loss events
+     - 7:0
+     - losses of lock, saturating at 255
+     - read, any write clears
+     - 0
+   * - 0xC to 0xF
+     - trim table
+     - 3:0, 7:4
+     - trim of the even and the odd band of each pair, bands 0 and 1 at 0xC
+     - read, write
+     - typical-corner table
+
+A count of 0 acts as 1. The hold count must cover the time that vctrl and the comparator need to leave a flag after hold rises, plus the synchroniser, or a stale vc_lo steps the band twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State code
+     - State
+   * - 0
+     - off, enable cleared
+   * - 1
+     - hold
+   * - 2
+     - settling count
+   * - 3
+     - second settling count, vc_hi seen
+   * - 4
+     - lock count
+   * - 5
+     - locked
+   * - 6
+     - calibration failure
+
+Verification
+------------
+
+The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle, on the parameter files of the three corners. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start. The reset test runs the logic through reset with the clock running and counts output bits that are X or Z.
