@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-125 behavioural pump unit test clean
+.PHONY: all deps netlist lock lock-125 behavioural pump parameters unit test clean
 
 all: lock
 
@@ -34,6 +34,11 @@ behavioural: deps
 
 pump: deps netlist
 	signoff sim $(CONFIG) pump --corner tt
+
+parameters: deps netlist
+	@for corner in tt slow fast; do \
+		$(PYTHON) -m rivulet.blocks --corner $$corner --output model/$$corner.json --folder build/parameters/$$corner || exit 1; \
+	done
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

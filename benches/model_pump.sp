@@ -1,0 +1,145 @@
+* pump currents through line_bias over trim and vctrl, and the capacitance of vctrl
+.csparam vsupply={vdd}
+.csparam vhalf={vdd/2}
+
+* supplies
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* controls
+ven en 0 {vdd}
+vup up 0 0
+vupb upb 0 {vdd}
+vdn dn 0 0
+vdnb dnb 0 {vdd}
+vhold hold 0 0
+vwide wide 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+vforce vctrl 0 dc {vdd} ac 1
+
+* blocks on vctrl
+xbias en ibias_cp ibias_cmp vdd vss bias
+xline_bias vctrl vcn vcp en vdd vss line_bias
+xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias_cp vctrl vdd vss charge_pump
+xfilter vctrl vss loop_filter
+xcomparator vctrl wide ibias_cmp vc_lo vc_hi vdd vss window_comparator
+
+* estimated wire loads
+xwire_vctrl vctrl vss cparasitic C=30f
+xwire_vcn vcn vss cparasitic C=5f
+xwire_vcp vcp vss cparasitic C=5f
+xwire_ibias_cp ibias_cp vss cparasitic C=5f
+xwire_ibias_cmp ibias_cmp vss cparasitic C=5f
+xwire_vc_lo vc_lo vss cparasitic C=5f
+xwire_vc_hi vc_hi vss cparasitic C=5f
+
+.control
+set results = model_pump.txt
+shell rm -f model_pump.txt
+set supply = "$&vsupply"
+
+* capacitance of vctrl with the pump idle
+foreach fraction 0.3 0.5 0.7 0.9
+  let level = $fraction * $&vsupply
+  alter vforce dc = $&level
+  ac lin 1 1e6 1e6
+  let capacitance = abs(imag(i(vforce))) / (2 * pi * 1e6)
+  echo "capacitance $&level $&capacitance" >> $results
+  setplot const
+  destroy all
+end
+
+* up and dn current at every trim code at mid-range, and over vctrl at the ends of the trim range
+let low = 0.1 * $supply
+let high = 1.0001 * $supply
+let step = 0.1 * $supply
+let middle = 0.6 * $supply
+dc vforce $&low $&high $&step
+let idle = i(vforce)
+let control = v(vctrl)
+let k = 0
+while k < length(idle)
+  let point_control = control[k]
+  let point_current = idle[k]
+  echo "idle $&point_control $&point_current" >> $results
+  let k = k + 1
+end
+setplot const
+destroy all
+
+* up
+alter vup dc = $supply
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $supply
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level3 = $supply * floor($code / 8)
+  let level2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
+  let level1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
+  let level0 = $supply * ($code - 2 * floor($code / 2))
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
+  if $code = 0 | $code = 15
+    dc vforce $&low $&high $&step
+    let pumped = i(vforce)
+    let control = v(vctrl)
+    let k = 0
+    while k < length(pumped)
+      let point_control = control[k]
+      let point_current = pumped[k]
+      echo "current up $code $&point_control $&point_current" >> $results
+      let k = k + 1
+    end
+  else
+    alter vforce dc = $&middle
+    op
+    let point_control = v(vctrl)
+    let point_current = i(vforce)
+    echo "current up $code $&point_control $&point_current" >> $results
+  end
+  setplot const
+  destroy all
+end
+
+* dn
+alter vdn dc = $supply
+alter vdnb dc = 0
+alter vup dc = 0
+alter vupb dc = $supply
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level3 = $supply * floor($code / 8)
+  let level2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
+  let level1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
+  let level0 = $supply * ($code - 2 * floor($code / 2))
+  alter vtrim3 dc = $&level3
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
+  if $code = 0 | $code = 15
+    dc vforce $&low $&high $&step
+    let pumped = i(vforce)
+    let control = v(vctrl)
+    let k = 0
+    while k < length(pumped)
+      let point_control = control[k]
+      let point_current = pumped[k]
+      echo "current dn $code $&point_control $&point_current" >> $results
+      let k = k + 1
+    end
+  else
+    alter vforce dc = $&middle
+    op
+    let point_control = v(vctrl)
+    let point_current = i(vforce)
+    echo "current dn $code $&point_control $&point_current" >> $results
+  end
+  setplot const
+  destroy all
+end
+
+.endc

@@ -1,0 +1,206 @@
+import argparse
+import math
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice
+from .model import BANDS, CODES, ParameterError, Parameters
+
+BENCHES = ngspice.ROOT / "benches"
+LINE_RATE = 150e6
+LINE_POINTS = 7
+POLE_POINTS = 3
+LOWEST_FRACTION = 0.25
+CHAIN_CELLS = 3
+PUMP_MIDDLE_FRACTION = 0.6
+CELLS = ["delay_cell", "line_bias", "charge_pump", "loop_filter", "bias", "window_comparator"]
+
+
+class BlockDataError(ValueError):
+    pass
+
+
+def _numbers(words, line_number, path):
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise BlockDataError(f"{path.name} line {line_number}: {' '.join(words)!r} holds something that is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BlockDataError(f"{path.name} line {line_number}: a value is not finite")
+    return values
+
+
+def _rows(path, shapes):
+    """Rows of a results file as (kind, fields); every row must match one of shapes, kind to field count."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockDataError(f"{path.name} is missing")
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0] if words[0] != "current" else f"current {words[1] if len(words) > 1 else ''}"
+        fields = words[1:] if words[0] != "current" else words[2:]
+        if kind not in shapes or len(fields) != shapes[kind]:
+            raise BlockDataError(f"{path.name} line {line_number}: cannot read {line.strip()!r}")
+        rows.append((kind, _numbers(fields, line_number, path)))
+    if not rows:
+        raise BlockDataError(f"{path.name} is empty")
+    return rows
+
+
+def read_thresholds(path):
+    found = {}
+    path = Path(path)
+    if not path.is_file():
+        raise BlockDataError(f"{path.name} is missing")
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 5 or words[0] != "trip" or words[1] not in ("0", "1") or words[2] not in ("down", "up"):
+            raise BlockDataError(f"{path.name} line {line_number}: cannot read {line.strip()!r}")
+        high, low = _numbers(words[3:], line_number, path)
+        lower, upper = ("vmin", "vmax") if words[1] == "1" else ("vl", "vh")
+        found.setdefault(lower, {})[words[2]] = low
+        found.setdefault(upper, {})[words[2]] = high
+    for name in ("vl", "vh", "vmin", "vmax"):
+        pair = found.get(name, {})
+        if sorted(pair) != ["down", "up"]:
+            raise BlockDataError(f"{path.name} lacks a trip point of {name}")
+        if pair["down"] > pair["up"]:
+            raise BlockDataError(f"{name} trips at {pair['down']:.3f} V coming down, above {pair['up']:.3f} V going up")
+    return found
+
+
+def read_delays(path):
+    """Cell delay of each band against vctrl, from the delay of the chain's measured cells."""
+    table = {}
+    for _, (band, control, delay) in _rows(path, {"delay": 3}):
+        if band not in range(BANDS):
+            raise BlockDataError(f"band {band:g} is not a band")
+        table.setdefault(int(band), []).append((control, delay / CHAIN_CELLS))
+    if sorted(table) != list(range(BANDS)):
+        raise BlockDataError(f"{Path(path).name} lacks band {min(set(range(BANDS)) - set(table))}")
+    controls = sorted(control for control, _ in table[0])
+    rows = []
+    for band in range(BANDS):
+        points = sorted(table[band])
+        if [control for control, _ in points] != controls:
+            raise BlockDataError(f"band {band} was measured at other vctrl points than band 0")
+        delays = [delay for _, delay in points]
+        if any(delay <= 0 for delay in delays) or any(later >= earlier for earlier, later in zip(delays, delays[1:])):
+            raise BlockDataError(f"band {band}'s cell delay does not fall steadily as vctrl rises")
+        rows.append(delays)
+    return controls, rows
+
+
+def read_pump(path, supply):
+    """Up and dn current into vctrl for every code over vctrl, and the capacitance of vctrl.
+
+    Codes 0 and 15 are swept over vctrl and the others measured at one point, so a middle code
+    takes its shape over vctrl from the two ends, weighted by its code."""
+    rows = _rows(path, {"capacitance": 2, "idle": 2, "current up": 3, "current dn": 3})
+    capacitance = sorted(values for kind, values in rows if kind == "capacitance")
+    idle = sorted(values for kind, values in rows if kind == "idle")
+    if len(capacitance) < 2 or len(idle) < 2:
+        raise BlockDataError(f"{Path(path).name} lacks the capacitance or the idle current of vctrl")
+    grid = np.array([control for control, _ in idle])
+    idle_current = np.array([current for _, current in idle])
+    middle = PUMP_MIDDLE_FRACTION * supply
+
+    tables = {}
+    for direction, sign in (("up", 1), ("dn", -1)):
+        sweeps, points = {}, {}
+        for kind, values in rows:
+            if kind != f"current {direction}":
+                continue
+            code, control, current = values
+            if code not in range(CODES):
+                raise BlockDataError(f"{code:g} is not a trim code")
+            pumped = sign * (current - np.interp(control, grid, idle_current))
+            sweeps.setdefault(int(code), []).append((control, pumped))
+        for code in range(CODES):
+            measured = sorted(sweeps.get(code, []))
+            if code in (0, CODES - 1):
+                if len(measured) != len(grid) or not np.allclose([control for control, _ in measured], grid, atol=1e-4):
+                    raise BlockDataError(f"{direction} code {code} was not swept over the idle points")
+            elif len(measured) != 1 or not math.isclose(measured[0][0], middle, abs_tol=1e-4):
+                raise BlockDataError(f"{direction} code {code} lacks its point at {middle:.3f} V")
+            points[code] = measured
+        ends = [np.array([current for _, current in points[code]]) for code in (0, CODES - 1)]
+        shapes = [end / np.interp(middle, grid, end) for end in ends]
+        table = []
+        for code in range(CODES):
+            at_middle = points[code][0][1] if code not in (0, CODES - 1) else np.interp(middle, grid, ends[code // (CODES - 1)])
+            weight = code / (CODES - 1)
+            table.append(np.maximum(at_middle * ((1 - weight) * shapes[0] + weight * shapes[1]), 0).tolist())
+        if min(np.interp(middle, grid, row) for row in table) <= 0:
+            raise BlockDataError(f"the pump's {direction} current is not positive at mid-range")
+        tables[direction] = table
+    return {
+        "pump_control_v": grid.tolist(),
+        "pump_up_a": tables["up"],
+        "pump_dn_a": tables["dn"],
+        "capacitance_control_v": [control for control, _ in capacitance],
+        "capacitance_f": [value for _, value in capacitance],
+    }
+
+
+def read_poles(path):
+    rows = sorted(_rows(path, {"pole": 3}))
+    if len(rows) < 2:
+        raise BlockDataError(f"{Path(path).name} holds fewer than two points")
+    return [values[0] for _, values in rows], [min(values[1], values[2]) for _, values in rows]
+
+
+class Blocks:
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
+        self.includes = ngspice.includes(corner, self.folder) + [ngspice.ROOT / "spice/delay_line.spice"]
+
+    def run(self, name, parameters=None):
+        text = ngspice.deck(f"model {name}", self.includes, parameters or {}, BENCHES / f"model_{name}.sp")
+        ngspice.run(text, self.folder, f"model_{name}")
+        return self.folder / f"model_{name}.txt"
+
+    def measure(self, generator):
+        lowest = LOWEST_FRACTION * self.vdd
+        thresholds = read_thresholds(self.run("comparator"))
+        pump = read_pump(self.run("pump"), self.vdd)
+        controls, delays = read_delays(self.run("line", {"fref": LINE_RATE, "vlowest": lowest, "vhighest": self.vdd, "points": LINE_POINTS}))
+        pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "points": POLE_POINTS}))
+        try:
+            return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
+                              cell_delay_s=delays, thresholds_v=thresholds, pole_control_v=pole_controls,
+                              pole_hz=poles, **pump)
+        except ParameterError as error:
+            raise BlockDataError(f"the block measurements do not make a parameter set: {error}") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rivulet.blocks")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--output", required=True, help="parameter file to write")
+    parser.add_argument("--folder", help="where the decks run")
+    options = parser.parse_args(argv)
+    folder = Path(options.folder or tempfile.mkdtemp(prefix=f"blocks_{options.corner}_"))
+    generator = f"python3 -m rivulet.blocks --corner {options.corner} --output {options.output} (make parameters)"
+    try:
+        parameters = Blocks(options.corner, folder).measure(generator)
+    except (ngspice.SimulationError, BlockDataError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    parameters.save(options.output)
+    print(f"{options.output}: {options.corner}, {ngspice.cpu_seconds():.0f} s of simulation CPU")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
