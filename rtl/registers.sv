@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module registers #(
-  parameter logic [31:0] TRIM_TABLE = 32'h8888_8888
+  parameter logic [31:0] TRIM_TABLE = 32'h0000_0000
 ) (
   input  logic        clk,
   input  logic        rst_n,

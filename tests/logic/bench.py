@@ -52,6 +52,10 @@ def main():
         else:
             failed += 1
 
+    for name, note in notes.items():
+        if name not in found:
+            print(f"note {name}: " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}" for key, value in note.items()))
+
     unreachable = [name for name in case_names() if name.startswith("unreachable_")]
     flagged = int(bool(unreachable) and all(found.get(name) for name in unreachable))
     print(f"failed = {failed}")

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import cocotb
 
+from rivulet.model import trim_table
+
 from rivulet.cosim import (
     CONTROL, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
     Bench, load_model,
@@ -14,9 +16,7 @@ CORNERS = ("tt", "slow", "fast")
 LOCK_LIMIT_S = 6e-6
 FAILURE_LIMIT_S = 12e-6
 RECORD = "RIVULET_CASE_RECORD"
-DROOP_SCALES = (0.95, 1.05, 1.0)
 DROOP_STEPS = 600
-RESET_TABLE = (0x88, 0x88, 0x88, 0x88)
 
 
 def parameter_file(corner):
@@ -31,17 +31,11 @@ def record(name, **values):
 
 
 def cell_delay(loop, vctrl, band):
-    scale = loop.delay_scale
-    loop.delay_scale = 1.0
-    try:
-        return loop.cell_delay(vctrl, band)
-    finally:
-        loop.delay_scale = scale
+    return loop.parameters.cell_delay(vctrl, band)
 
 
-def window(loop):
-    parameters = loop.p
-    return parameters.vl, parameters.vh, parameters.vdd
+def trip(loop, name):
+    return loop.parameters.trip(name, "down")
 
 
 def place_lock(loop, band, vctrl, reference_hz):
@@ -104,13 +98,13 @@ for corner in CORNERS:
 def unreachable_case(corner, too_slow):
     async def case(dut):
         loop = load_model(parameter_file(corner), 150e6)
-        vl, vh, vdd = window(loop)
         if too_slow:
-            reference_hz = 0.8 / (16 * cell_delay(loop, vl, 7))
+            reference_hz = 0.9 / (16 * cell_delay(loop, trip(loop, "vl"), 7))
             band = 7
         else:
             # between band 0 at vdd and at vh, so the line starts short of one period
-            reference_hz = 2 / (16 * (cell_delay(loop, vdd, 0) + cell_delay(loop, vh, 0)))
+            fastest = cell_delay(loop, loop.parameters.vdd, 0)
+            reference_hz = 2 / (16 * (fastest + cell_delay(loop, trip(loop, "vh"), 0)))
             band = 0
         bench = await start(dut, corner, reference_hz)
         result = await check_failure(bench, case.__name__, too_slow)
@@ -139,35 +133,66 @@ for corner in CORNERS:
         globals()[f"doubled_{corner}_{reference_hz / 1e6:g}"] = doubled_case(corner, reference_hz)
 
 
+async def droop(bench, name, band, lock_vctrl, locked_scale):
+    # The line is scaled until its lock point sits 20 mV inside vmin, then 20 mV inside vmax,
+    # because the model holds no supply or temperature data of its own and any drift inside
+    # the tracking range must keep lock.
+    loop = bench.loop
+    lock_delay = cell_delay(loop, lock_vctrl, band)
+    ends = [lock_delay / cell_delay(loop, trip(loop, name) + margin, band) for name, margin in (("vmin", 20e-3), ("vmax", -20e-3))]
+    lowest = highest = loop.vctrl
+    for target in (*ends, 1.0):
+        first = loop.delay_scale / locked_scale
+        for step in range(1, DROOP_STEPS + 1):
+            loop.delay_scale = locked_scale * (first + (target - first) * step / DROOP_STEPS)
+            await bench.run(1)
+            lowest, highest = min(lowest, loop.vctrl), max(highest, loop.vctrl)
+            assert bench.locked(), f"lock lost at a line scale of {loop.delay_scale / locked_scale:.4f}"
+    record(name + "_range", scale_low=ends[0], scale_high=ends[1], vctrl_low=lowest, vctrl_high=highest)
+    assert lowest < trip(loop, "vl") - 0.05 and highest > trip(loop, "vh") + 0.05
+    assert await bench.read(LOSS_EVENTS) == 0
+    assert await bench.read(STATUS) >> 4 & 1 == 0
+
+
 @cocotb.test()
 async def droop_after_lock(dut):
     reference_hz = 150e6
     bench = await start(dut, "tt", reference_hz)
-    loop = bench.loop
-    vl, vh, vdd = window(loop)
-    place_lock(loop, 0, vl + 5e-3, reference_hz)
-    locked_scale = loop.delay_scale
+    lock_vctrl = trip(bench.loop, "vl") + 5e-3
+    place_lock(bench.loop, 0, lock_vctrl, reference_hz)
     result = await check_lock(bench, "droop_after_lock")
+    assert result["band"] == 0, "the search left band 0, whose lock point is 5 mV above vl"
+    await droop(bench, "droop_after_lock", 0, lock_vctrl, bench.loop.delay_scale)
+
+
+@cocotb.test()
+async def droop_after_drift(dut):
+    reference_hz = 150e6
+    bench = await start(dut, "tt", reference_hz)
+    loop = bench.loop
+    middle = (trip(loop, "vl") + trip(loop, "vh")) / 2
+    place_lock(loop, 0, middle, reference_hz)
+    result = await check_lock(bench, "droop_after_drift")
     assert result["band"] == 0
 
-    # supply and temperature ramps
-    for target in DROOP_SCALES:
-        start_scale = loop.delay_scale / locked_scale
-        for step in range(1, DROOP_STEPS + 1):
-            loop.delay_scale = locked_scale * (start_scale + (target - start_scale) * step / DROOP_STEPS)
-            await bench.run(1)
-            assert bench.locked(), f"lock lost at line scale {loop.delay_scale / locked_scale:.4f}"
-    record("droop_after_lock_end", vctrl=bench.trace[-1][2]["vctrl"], scales=list(DROOP_SCALES))
-    assert await bench.read(LOSS_EVENTS) == 0
-    assert await bench.read(STATUS) >> 4 & 1 == 0
+    # drift in lock to 5 mV above vl
+    lock_vctrl = trip(loop, "vl") + 5e-3
+    first = loop.delay_scale
+    target = 1 / (16 * cell_delay(loop, lock_vctrl, 0) * reference_hz)
+    for step in range(1, DROOP_STEPS + 1):
+        loop.delay_scale = first + (target - first) * step / DROOP_STEPS
+        await bench.run(1)
+        assert bench.locked()
+    await bench.run(200)
+    assert abs(loop.vctrl - lock_vctrl) < 2e-3
+    await droop(bench, "droop_after_drift", 0, lock_vctrl, target)
 
 
 @cocotb.test()
 async def lock_near_upper_slow(dut):
     reference_hz = 150e6
     bench = await start(dut, "slow", reference_hz)
-    vl, vh, vdd = window(bench.loop)
-    place_lock(bench.loop, 0, vh - 2e-3, reference_hz)
+    place_lock(bench.loop, 0, trip(bench.loop, "vh") - 2e-3, reference_hz)
     result = await check_lock(bench, "lock_near_upper_slow")
     assert result["band"] == 0
     await bench.run(400)
@@ -178,8 +203,7 @@ async def lock_near_upper_slow(dut):
 async def lock_near_lower_125(dut):
     reference_hz = 125e6
     bench = await start(dut, "tt", reference_hz)
-    vl, vh, vdd = window(bench.loop)
-    place_lock(bench.loop, 6, vl - 1e-3, reference_hz)
+    place_lock(bench.loop, 6, trip(bench.loop, "vl") - 1e-3, reference_hz)
     result = await check_lock(bench, "lock_near_lower_125")
     assert result["band"] in (6, 7)
     await bench.run(400)
@@ -226,8 +250,11 @@ async def register_reset_values(dut):
     bench = await start(dut, "tt", 150e6)
     await bench.run(8)
     expected = {CONTROL: 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0}
-    for offset, byte in enumerate(RESET_TABLE):
-        expected[TABLE + offset] = byte
+
+    # the typical-corner table of the model at 150 MHz
+    table = trim_table(bench.loop.parameters, 150e6)
+    for offset in range(4):
+        expected[TABLE + offset] = table[2 * offset + 1] << 4 | table[2 * offset]
     for address, value in expected.items():
         assert await bench.read(address) == value, f"register {address:#x}"
 

@@ -1,0 +1,43 @@
+from pathlib import Path
+
+import pytest
+
+from rivulet.cosim import cold_start
+from rivulet.model import Parameters, lock_point
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+TYPICAL = ROOT / "model" / "tt.json"
+
+
+@pytest.mark.parametrize("reference_hz", [150e6, 125e6])
+def test_cold_start_known_band(tmp_path, reference_hz):
+    parameters = Parameters.load(TYPICAL)
+    lower = parameters.trip("vl", "down")
+    band = next(band for band in range(8) if (lock_point(parameters, band, reference_hz) or 0) >= lower)
+
+    result = cold_start(TYPICAL, reference_hz, folder=tmp_path)
+    assert result["locked"] and not result["cal_fail"]
+    assert result["band"] == band
+
+    # each band left costs at least a hold and a slew, at most a hold and a settling count
+    cycle_us = 4e6 / reference_hz
+    assert (22 + 4 * band) * cycle_us <= result["time_us"] <= (30 + 14 * band) * cycle_us
+
+
+def test_unreachable_reference_fails_too_slow(tmp_path):
+    parameters = Parameters.load(TYPICAL)
+    reference_hz = 0.9 / (16 * parameters.cell_delay(parameters.trip("vl", "down"), 7))
+    result = cold_start(TYPICAL, reference_hz, folder=tmp_path)
+    assert result["cal_fail"] and result["too_slow"] and not result["locked"]
+    assert result["band"] == 7
+
+
+def test_missing_parameter_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        cold_start(tmp_path / "absent.json", 150e6, folder=tmp_path)
+
+
+def test_garbled_parameter_file(tmp_path):
+    with pytest.raises(RuntimeError):
+        cold_start(CASES / "cosim_truncated.json", 150e6, folder=tmp_path)
