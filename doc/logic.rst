@@ -97,7 +97,7 @@ The cold-start budget of the architecture follows from the reset values of the c
    * - Final band, hold, settling and lock count
      - 22
 
-Seven bands left through vc_lo and the final band take 106 logic cycles, 3.4 µs at 125 MHz and 2.8 µs at 150 MHz, plus about five logic cycles for the release of reset.
+Seven bands left through vc_lo and the final band take 106 logic cycles, 3.4 µs at 125 MHz and 2.8 µs at 150 MHz, plus two logic cycles for the release of reset.
 
 Lock and loss of lock
 ---------------------
@@ -232,7 +232,9 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - 3:0, 7:4
      - trim of the even and the odd band of each pair, bands 0 and 1 at 0xC
      - read, write
-     - typical-corner table
+     - see below
+
+The trim table resets to the model's table for the typical corner at 150 MHz, the code per band that puts the loop gain nearest 0.123 per cycle (``trim_table`` in ``rivulet/model.py``). For bands 0 to 7 it is 15, 0, 2, 6, 15, 3, 1 and 1. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
 
 A count of 0 acts as 1. The hold count must cover the time that vctrl and the comparator need to leave a flag after hold rises, plus the synchroniser, or a stale vc_lo steps the band twice.
 

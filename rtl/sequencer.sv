@@ -48,6 +48,7 @@ module sequencer (
   logic [7:0] multiple_run;
 
   logic in_window;
+  logic step;
   logic lock_pattern;
   logic multiple_pattern;
   logic timer_done;
@@ -57,6 +58,7 @@ module sequencer (
   logic [3:0] table_trim;
 
   assign in_window = !low && !high;
+  assign step = low && !manual && (state == SETTLE || state == CONFIRM || state == LOCKING);
   assign lock_pattern = pattern == LOCK_PATTERN;
   assign multiple_pattern = pattern == MULTIPLE_PATTERN;
 
@@ -101,6 +103,17 @@ module sequencer (
         timer <= 8'd0;
         cal_fail <= 1'b0;
         too_slow <= 1'b0;
+      end else if (step) begin
+        // next band, or too slow from band 7
+        timer <= 8'd0;
+        if (band_index == 3'd7) begin
+          state <= FAILED;
+          cal_fail <= 1'b1;
+          too_slow <= 1'b1;
+        end else begin
+          state <= HOLD;
+          band_index <= band_index + 3'd1;
+        end
       end else begin
         case (state)
           HOLD: begin
@@ -113,18 +126,7 @@ module sequencer (
           end
 
           SETTLE, CONFIRM: begin
-            if (low && !manual) begin
-              // next band, or too slow from band 7
-              timer <= 8'd0;
-              if (band_index == 3'd7) begin
-                state <= FAILED;
-                cal_fail <= 1'b1;
-                too_slow <= 1'b1;
-              end else begin
-                state <= HOLD;
-                band_index <= band_index + 3'd1;
-              end
-            end else if (state == CONFIRM && !high) begin
+            if (state == CONFIRM && !high) begin
               state <= LOCKING;
               good_run <= 8'd0;
               multiple_run <= 8'd0;
@@ -146,17 +148,7 @@ module sequencer (
           end
 
           LOCKING: begin
-            if (low && !manual) begin
-              timer <= 8'd0;
-              if (band_index == 3'd7) begin
-                state <= FAILED;
-                cal_fail <= 1'b1;
-                too_slow <= 1'b1;
-              end else begin
-                state <= HOLD;
-                band_index <= band_index + 3'd1;
-              end
-            end else if (high && !manual) begin
+            if (high && !manual) begin
               state <= CONFIRM;
               timer <= 8'd0;
             end else if (in_window && lock_pattern) begin
