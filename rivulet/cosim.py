@@ -7,6 +7,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import Timer
 
+from rivulet.model import Loop, Parameters
+
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["synchroniser.sv", "reset_synchroniser.sv", "sequencer.sv", "registers.sv", "rivulet_logic.sv"]
 TOPLEVEL = "rivulet_logic"
@@ -33,7 +35,6 @@ class Bench:
         self.reference_hz = reference_hz
         self.time_s = 0.0
         self.quarters = 0
-        self.cycles = 0
         self.trace = []
 
     async def power_up(self):
@@ -79,7 +80,6 @@ class Bench:
         flags = self.loop.cycle(**controls)
         for name in ("vc_lo", "vc_hi", "s11", "s15", "s17"):
             getattr(dut, name).value = int(flags[name])
-        self.cycles += 1
         self.trace.append((self.time_s, controls, flags))
         await self._wait(1)
         return flags
@@ -145,8 +145,6 @@ class Bench:
 
 
 def load_model(parameter_file, reference_hz):
-    from rivulet.model import Loop, Parameters
-
     return Loop(Parameters.load(parameter_file), reference_hz)
 
 
