@@ -4,12 +4,11 @@ from pathlib import Path
 
 import cocotb
 
-from rivulet.model import trim_table
-
 from rivulet.cosim import (
     CONTROL, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
     Bench, load_model,
 )
+from rivulet.model import trim_table
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow", "fast")
@@ -76,61 +75,51 @@ async def check_failure(bench, name, too_slow):
     return result
 
 
-def cold_start_case(corner, reference_hz):
-    async def case(dut):
-        bench = await start(dut, corner, reference_hz)
-        await check_lock(bench, f"cold_start_{corner}_{reference_hz / 1e6:g}")
+def case(name, body, *arguments):
+    async def run(dut):
+        await body(dut, name, *arguments)
 
-        # lock holds
-        await bench.run(400)
-        assert bench.locked()
-        assert await bench.read(LOSS_EVENTS) == 0
+    run.__name__ = run.__qualname__ = name
+    globals()[name] = cocotb.test()(run)
 
-    case.__name__ = case.__qualname__ = f"cold_start_{corner}_{reference_hz / 1e6:g}"
-    return cocotb.test()(case)
+
+async def cold_start(dut, name, corner, reference_hz):
+    bench = await start(dut, corner, reference_hz)
+    await check_lock(bench, name)
+
+    # lock holds
+    await bench.run(400)
+    assert bench.locked()
+    assert await bench.read(LOSS_EVENTS) == 0
+
+
+async def unreachable(dut, name, corner, too_slow):
+    loop = load_model(parameter_file(corner), 150e6)
+    if too_slow:
+        reference_hz = 0.9 / (16 * cell_delay(loop, trip(loop, "vl"), 7))
+        band = 7
+    else:
+        # between band 0 at vdd and at vh, so the line starts short of one period
+        fastest = cell_delay(loop, loop.parameters.vdd, 0)
+        reference_hz = 2 / (16 * (fastest + cell_delay(loop, trip(loop, "vh"), 0)))
+        band = 0
+    bench = await start(dut, corner, reference_hz)
+    result = await check_failure(bench, name, too_slow)
+    assert result["band"] == band
+
+
+async def doubled(dut, name, corner, reference_hz):
+    bench = await start(dut, corner, reference_hz)
+    await check_failure(bench, name, too_slow=False)
 
 
 for corner in CORNERS:
     for reference_hz in (150e6, 125e6):
-        globals()[f"cold_start_{corner}_{reference_hz / 1e6:g}"] = cold_start_case(corner, reference_hz)
-
-
-def unreachable_case(corner, too_slow):
-    async def case(dut):
-        loop = load_model(parameter_file(corner), 150e6)
-        if too_slow:
-            reference_hz = 0.9 / (16 * cell_delay(loop, trip(loop, "vl"), 7))
-            band = 7
-        else:
-            # between band 0 at vdd and at vh, so the line starts short of one period
-            fastest = cell_delay(loop, loop.parameters.vdd, 0)
-            reference_hz = 2 / (16 * (fastest + cell_delay(loop, trip(loop, "vh"), 0)))
-            band = 0
-        bench = await start(dut, corner, reference_hz)
-        result = await check_failure(bench, case.__name__, too_slow)
-        assert result["band"] == band
-
-    case.__name__ = case.__qualname__ = f"unreachable_{'slow' if too_slow else 'fast'}_{corner}"
-    return cocotb.test()(case)
-
-
-for corner in CORNERS:
+        case(f"cold_start_{corner}_{reference_hz / 1e6:g}", cold_start, corner, reference_hz)
     for too_slow in (True, False):
-        globals()[f"unreachable_{'slow' if too_slow else 'fast'}_{corner}"] = unreachable_case(corner, too_slow)
-
-
-def doubled_case(corner, reference_hz):
-    async def case(dut):
-        bench = await start(dut, corner, reference_hz)
-        await check_failure(bench, case.__name__, too_slow=False)
-
-    case.__name__ = case.__qualname__ = f"doubled_{corner}_{reference_hz / 1e6:g}"
-    return cocotb.test()(case)
-
-
-for corner in CORNERS:
+        case(f"unreachable_{'slow' if too_slow else 'fast'}_{corner}", unreachable, corner, too_slow)
     for reference_hz in (250e6, 300e6):
-        globals()[f"doubled_{corner}_{reference_hz / 1e6:g}"] = doubled_case(corner, reference_hz)
+        case(f"doubled_{corner}_{reference_hz / 1e6:g}", doubled, corner, reference_hz)
 
 
 async def droop(bench, name, band, lock_vctrl, locked_scale):
@@ -139,7 +128,7 @@ async def droop(bench, name, band, lock_vctrl, locked_scale):
     # the tracking range must keep lock.
     loop = bench.loop
     lock_delay = cell_delay(loop, lock_vctrl, band)
-    ends = [lock_delay / cell_delay(loop, trip(loop, name) + margin, band) for name, margin in (("vmin", 20e-3), ("vmax", -20e-3))]
+    ends = [lock_delay / cell_delay(loop, trip(loop, threshold) + margin, band) for threshold, margin in (("vmin", 20e-3), ("vmax", -20e-3))]
     lowest = highest = loop.vctrl
     for target in (*ends, 1.0):
         first = loop.delay_scale / locked_scale
@@ -209,6 +198,29 @@ async def lock_near_lower_125(dut):
     await bench.run(400)
     assert bench.locked()
     assert await bench.read(LOSS_EVENTS) == 0
+
+
+@cocotb.test()
+async def loss_and_relock(dut):
+    reference_hz = 150e6
+    bench = await start(dut, "tt", reference_hz)
+    first = await check_lock(bench, "loss_and_relock_first")
+
+    # a line step beyond the tracking range
+    loop = bench.loop
+    loop.delay_scale = cell_delay(loop, loop.vctrl, first["band"]) / cell_delay(loop, trip(loop, "vmin") - 0.05, first["band"])
+    lost = await bench.run(200, lambda: not bench.locked())
+    assert lost
+    await bench.run(8)
+    assert await bench.read(LOSS_EVENTS) == 1
+    assert await bench.read(STATUS) >> 4 & 1 == 1
+    result = await check_lock(bench, "loss_and_relock")
+    assert result["band"] > first["band"]
+
+    # sticky bit cleared by writing 1
+    await bench.write(STATUS, 0x10)
+    assert await bench.read(STATUS) >> 4 & 1 == 0
+    assert await bench.read(LOSS_EVENTS) == 1
 
 
 async def stop_and_return(dut, new_hz, name):
