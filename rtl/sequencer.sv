@@ -27,14 +27,16 @@ module sequencer (
   output logic        lost
 );
 
-  typedef enum logic [2:0] {
-    OFF      = 3'd0,
-    HOLD     = 3'd1,
-    SETTLE   = 3'd2,
-    CONFIRM  = 3'd3,
-    LOCKING  = 3'd4,
-    LOCKED   = 3'd5,
-    FAILED   = 3'd6
+  // Bit 3 of the state is hold and bit 2 is wide, so both reach the macro straight from a
+  // flip-flop and never glitch while the state changes.
+  typedef enum logic [3:0] {
+    SETTLE   = 4'b0000,
+    CONFIRM  = 4'b0001,
+    LOCKING  = 4'b0010,
+    LOCKED   = 4'b0100,
+    OFF      = 4'b1000,
+    HOLD     = 4'b1001,
+    FAILED   = 4'b1010
   } state_t;
 
   localparam logic [3:0] SEARCH_TRIM = 4'd15;
@@ -56,6 +58,8 @@ module sequencer (
   logic multiple_done;
   logic loss_done;
   logic [3:0] table_trim;
+  logic [2:0] band_select;
+  logic [3:0] trim_select;
 
   assign in_window = !low && !high;
   assign step = low && !manual && (state == SETTLE || state == CONFIRM || state == LOCKING);
@@ -71,12 +75,34 @@ module sequencer (
   assign table_trim = trim_table[{band_index, 2'b00} +: 4];
 
   // outputs
-  assign band = manual ? manual_band : band_index;
-  assign trim = manual ? manual_trim : (state == LOCKING || state == LOCKED) ? table_trim : SEARCH_TRIM;
-  assign hold = state == OFF || state == HOLD || state == FAILED;
-  assign wide = state == LOCKED;
-  assign locked = state == LOCKED;
-  assign state_code = state;
+  assign band_select = manual ? manual_band : band_index;
+  assign trim_select = manual ? manual_trim : (state == LOCKING || state == LOCKED) ? table_trim : SEARCH_TRIM;
+  assign hold = state[3];
+  assign wide = state[2];
+  assign locked = state[2];
+
+  // band and trim follow one cycle later, inside the hold that a band step starts
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band <= 3'd0;
+      trim <= SEARCH_TRIM;
+    end else begin
+      band <= band_select;
+      trim <= trim_select;
+    end
+  end
+
+  always_comb begin
+    case (state)
+      OFF: state_code = 3'd0;
+      HOLD: state_code = 3'd1;
+      SETTLE: state_code = 3'd2;
+      CONFIRM: state_code = 3'd3;
+      LOCKING: state_code = 3'd4;
+      LOCKED: state_code = 3'd5;
+      default: state_code = 3'd6;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
