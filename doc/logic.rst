@@ -60,6 +60,8 @@ Clocking and reset
 
 rst_n and ref_ok are combined into one asynchronous reset. Its release passes two flip-flops on clk_ref before it frees the divider, and two more on clk_q before it frees the rest of the logic, so every flip-flop leaves reset on an edge of its own clock. While the reset is asserted clk_q stays low, hold is 1 and every register returns to its reset value, the trim table included. hold resets to 1 because the macro forces hold only while ref_ok is low, and a reference that comes back must find hold already asserted.
 
+hold and wide come straight from bits of the state register, and band and trim from their own flip-flops, so no input of the macro glitches while the state changes. band and trim follow the state one logic cycle later, which falls inside the hold that every band step starts.
+
 vc_lo, vc_hi, s11, s15 and s17 are asynchronous to clk_q and each passes a two-flip-flop synchroniser before any decision uses it. Every decision therefore sees the macro two to three logic cycles late, and the counts below include that delay.
 
 Start-up and band search
@@ -236,7 +238,7 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
 
 The trim table resets to the model's table for the typical corner at 150 MHz, the code per band that puts the loop gain nearest 0.123 per cycle (``trim_table`` in ``rivulet/model.py``). For bands 0 to 7 it is 15, 0, 2, 6, 15, 3, 1 and 1. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
 
-A count of 0 acts as 1. The hold count must cover the time that vctrl and the comparator need to leave a flag after hold rises, plus the synchroniser, or a stale vc_lo steps the band twice.
+A count of 0 acts as 1. The hold count must be at least 2, so that a new band reaches the macro before hold falls, and it must cover the time that vctrl and the comparator need to clear vc_lo after hold rises, or a stale vc_lo steps the band twice.
 
 .. list-table::
    :header-rows: 1
