@@ -181,6 +181,7 @@ def simulate(test_module, folder, environment=None, testcase=None):
             build_dir=folder / "build",
             test_dir=folder,
             testcase=testcase,
+            seed=1,
             extra_env=environment or {},
             results_xml=str(results),
             log_file=folder / "simulation.log",

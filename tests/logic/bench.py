@@ -24,13 +24,23 @@ def outcomes(results):
     return found
 
 
+def tally(names, found):
+    passed = sum(1 for name in names if found.get(name) is True)
+    unreachable = [name for name in names if name.startswith("unreachable_")]
+    flagged = int(bool(unreachable) and all(found.get(name) is True for name in unreachable))
+    return passed, len(names) - passed, flagged
+
+
+def describe(note):
+    return ", ".join(f"{key} {value:.3g}" if isinstance(value, float) else f"{key} {value}" for key, value in note.items())
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     record = folder / "cases.jsonl"
     record.unlink(missing_ok=True)
-    results = simulate("cases", folder, {cases.RECORD: str(record)})
-    found = outcomes(results)
+    found = outcomes(simulate("cases", folder, {cases.RECORD: str(record)}))
 
     notes = {}
     if record.is_file():
@@ -38,26 +48,15 @@ def main():
             entry = json.loads(line)
             notes[entry.pop("case")] = entry
 
-    passed = failed = 0
-    for name in case_names():
-        state = found.get(name)
-        if state is None:
-            print(f"case {name}: not run")
-        else:
-            note = notes.get(name, {})
-            detail = "".join(f", {key} {value:.3g}" if isinstance(value, float) else f", {key} {value}" for key, value in note.items())
-            print(f"case {name}: {'passed' if state else 'FAILED'}{detail}")
-        if state:
-            passed += 1
-        else:
-            failed += 1
-
+    names = case_names()
+    for name in names:
+        state = {True: "passed", False: "FAILED", None: "not run"}[found.get(name)]
+        print(f"case {name}: {state}" + (f", {describe(notes[name])}" if name in notes else ""))
     for name, note in notes.items():
-        if name not in found:
-            print(f"note {name}: " + ", ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}" for key, value in note.items()))
+        if name not in names:
+            print(f"note {name}: {describe(note)}")
 
-    unreachable = [name for name in case_names() if name.startswith("unreachable_")]
-    flagged = int(bool(unreachable) and all(found.get(name) for name in unreachable))
+    passed, failed, flagged = tally(names, found)
     print(f"failed = {failed}")
     print(f"passed = {passed}")
     print(f"unreachable_flagged = {flagged}")
