@@ -263,4 +263,46 @@ A count of 0 acts as 1. The hold count must be at least 2, so that a new band re
 Verification
 ------------
 
-The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle, on the parameter files of the three corners. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start. The reset test runs the logic through reset with the clock running and counts output bits that are X or Z.
+The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. The bench drives ref_ok and drops it 100 ns after the reference stops. Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cases
+     - Conditions
+     - Pass when
+   * - cold_start
+     - 150 and 125 MHz on each corner
+     - locked within 6 µs with the table trim, lock held for 400 cycles
+   * - unreachable_slow, unreachable_fast
+     - each corner, reference at 0.9 of the rate that band 7 holds at vl, or between the rates of band 0 at vdd and at vh
+     - calibration failure with the right direction, wide never set
+   * - doubled
+     - 250 and 300 MHz on each corner
+     - calibration failure, reference too fast, lock never declared
+   * - droop_after_lock
+     - tt, lock point of band 0 placed 5 mV above vl, line then scaled until its lock point is 20 mV inside vmin and then vmax
+     - locked throughout, no loss event
+   * - droop_after_drift
+     - as droop_after_lock, but lock is reached in mid window and the lock point then drifts to 5 mV above vl
+     - locked throughout, no loss event
+   * - lock_near_upper_slow
+     - slow, lock point of band 0 2 mV below vh
+     - locked in band 0 within 6 µs
+   * - lock_near_lower_125
+     - tt at 125 MHz, lock point of band 6 1 mV below vl
+     - locked in band 6 or 7 within 6 µs
+   * - loss_and_relock
+     - tt, lock point moved 50 mV below vmin in lock
+     - one loss event, sticky bit set and cleared by a write, relock in a higher band
+   * - stopped_reference
+     - tt, reference stopped for 1 µs after lock, back at 150 or 125 MHz
+     - locked and hold reset within 200 ns, relock within 6 µs
+   * - reset_mid_search
+     - tt at 125 MHz, rst_n pulsed in band 2
+     - band 0 and hold at once, then lock within 6 µs
+   * - register_reset_values, manual_setting
+     - tt
+     - reset values, the trim table against the model, write and read back, manual lock, power down
+
+The bench prints the number of failed and passed cases, and ``unreachable_flagged`` is 1 when every unreachable case passes. The reset test runs the logic through reset with the clock running, reads every register, and counts output bits that are X or Z at any sample.
