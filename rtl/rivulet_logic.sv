@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module rivulet_logic #(
-  parameter logic [31:0] TRIM_TABLE = 32'h113f_620f
+  parameter logic [31:0] TRIM_TABLE = 32'h1135_69cf
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,

@@ -263,8 +263,8 @@ async def register_reset_values(dut):
     await bench.run(8)
     expected = {CONTROL: 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0}
 
-    # the typical-corner table of the model at 150 MHz
-    table = trim_table(bench.loop.parameters, 150e6)
+    # the typical-corner table of the model, taken in mid window
+    table = trim_table(bench.loop.parameters)
     for offset in range(4):
         expected[TABLE + offset] = table[2 * offset + 1] << 4 | table[2 * offset]
     for address, value in expected.items():
