@@ -12,6 +12,7 @@ BANDS = 8
 CODES = 16
 TARGET_GAIN = 0.123
 THRESHOLDS = ("vl", "vh", "vmin", "vmax")
+TYPICAL = Path(__file__).resolve().parent.parent / "model" / "tt.json"
 
 
 class ParameterError(ValueError):
@@ -189,6 +190,22 @@ def trim_table(parameters, reference_hz=None):
         gains = [loop_gain(parameters, band, code, control) for code in range(CODES)]
         table.append(int(np.argmin([abs(gain - TARGET_GAIN) for gain in gains])))
     return table
+
+
+def rate_trim_table(parameters, rates=(150e6, 125e6)):
+    """One table for both rates: each band takes its code at the first rate that it holds."""
+    tables = [trim_table(parameters, rate) for rate in rates]
+    table = trim_table(parameters)
+    for band in range(BANDS):
+        held = [k for k, rate in enumerate(rates) if band_holds(parameters, band, rate)]
+        if held:
+            table[band] = tables[held[0]][band]
+    return table
+
+
+def reset_trim_table():
+    """The table that the logic takes at reset, made from the typical corner's parameters."""
+    return rate_trim_table(Parameters.load(TYPICAL))
 
 
 class Loop:

@@ -1,0 +1,46 @@
+* current noise at the switching nodes of a line cell, a combiner and a clock buffer, over their bias points
+
+* supplies and controls
+vsupply vdd 0 {vdd}
+ven en 0 {vdd}
+vband2 band2 0 {band2*vdd}
+vband1 band1 0 {band1*vdd}
+vband0 band0 0 {band0*vdd}
+vcontrol vctrl 0 {vcontrol}
+xband_b2 band_b2 band2 vdd 0 sg13g2_inv_1
+xband_b1 band_b1 band1 vdd 0 sg13g2_inv_1
+xband_b0 band_b0 band0 vdd 0 sg13g2_inv_1
+
+* line cell at the lock point, loaded as in the line
+xline_bias vctrl vcn vcp en vdd 0 line_bias
+xwire_vcn vcn 0 cparasitic C=5f
+xwire_vcp vcp 0 cparasitic C=5f
+vdrive_cell drive_cell 0 0
+xcell drive_cell noise_cell cell_tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
+xnext noise_cell next_out next_tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
+xdummy_n dummy_input noise_cell 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xdummy_p dummy_input noise_cell vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwire_dummy_input dummy_input 0 cparasitic C=2f
+xwire_cell noise_cell 0 cparasitic C=3f
+xwire_cell_tap_b cell_tap_b 0 cparasitic C=3f
+xwire_next_out next_out 0 cparasitic C=3f
+xwire_next_tap_b next_tap_b 0 cparasitic C=3f
+iinject_cell 0 noise_cell dc 0 ac 1
+
+* combiner, one input moving, into its buffer
+vdrive_combiner drive_combiner 0 0
+xcombiner drive_combiner 0 0 0 noise_combiner vdd 0 xor_combiner
+xcombiner_buffer noise_combiner combiner_i combiner_ib vdd 0 clock_buffer
+xwire_combiner noise_combiner 0 cparasitic C=10f
+xwire_combiner_i combiner_i 0 cparasitic C=20f
+xwire_combiner_ib combiner_ib 0 cparasitic C=20f
+iinject_combiner 0 noise_combiner dc 0 ac 1
+
+* buffer into one flip-flop clock pin on each output
+vdrive_buffer drive_buffer 0 0
+xbuffer drive_buffer noise_buffer buffer_ib vdd 0 clock_buffer
+xload_i load_i_q load_i_qb noise_buffer vdd vdd vdd 0 sg13g2_dfrbp_1
+xload_ib load_ib_q load_ib_qb buffer_ib vdd vdd vdd 0 sg13g2_dfrbp_1
+xwire_buffer noise_buffer 0 cparasitic C=20f
+xwire_buffer_ib buffer_ib 0 cparasitic C=20f
+iinject_buffer 0 noise_buffer dc 0 ac 1
