@@ -1,0 +1,52 @@
+from pathlib import Path
+
+import pytest
+
+from rivulet import blocks
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_thresholds_known_answer():
+    found = blocks.read_thresholds(CASES / "model_comparator.txt")
+    assert found["vl"] == {"down": 0.497, "up": 0.513}
+    assert found["vh"] == {"down": 0.855, "up": 0.871}
+    assert found["vmin"]["down"] == 0.353
+    assert found["vmax"]["up"] == 0.991
+
+
+def test_thresholds_with_hysteresis_the_wrong_way_fail():
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_thresholds(CASES / "model_comparator_swapped.txt")
+
+
+def test_cell_delay_is_a_third_of_the_chain():
+    controls, delays = blocks.read_delays(CASES / "model_line.txt")
+    assert controls == [0.4, 0.8, 1.2]
+    assert delays[0][2] == pytest.approx(250e-12)
+    assert delays[7][0] == pytest.approx(3 * 390e-12)
+
+
+@pytest.mark.parametrize("name", ["model_line_rising.txt", "model_line_garbled.txt", "model_absent.txt"])
+def test_bad_line_results_fail(name):
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_delays(CASES / name)
+
+
+def test_pump_currents_known_answer():
+    found = blocks.read_pump(CASES / "model_pump.txt", 1.2)
+    grid = found["pump_control_v"]
+    middle = grid.index(0.72)
+    assert found["pump_up_a"][7][middle] == pytest.approx(34e-6, rel=1e-6)
+    assert found["pump_dn_a"][7][middle] == pytest.approx(34e-6, rel=1e-6)
+    assert found["pump_up_a"][15][0] == pytest.approx(50e-6 * (0.5 + 0.12 / 1.44), rel=1e-6)
+    assert found["pump_up_a"][7][0] < found["pump_up_a"][7][-1]
+    assert found["capacitance_f"] == [2.2e-12, 2.3e-12]
+
+
+def test_pump_results_missing_a_code_fail(tmp_path):
+    lines = (CASES / "model_pump.txt").read_text().splitlines()
+    path = tmp_path / "pump.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith("current dn 9 ")) + "\n")
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_pump(path, 1.2)
