@@ -42,9 +42,8 @@ def search_band(parameters, rate):
     raise BlockDataError(f"no band holds {rate / 1e6:g} MHz at the {parameters.corner} corner")
 
 
-def cold_start(parameter_file):
+def cold_start(cosim, parameter_file):
     """Cold start of the logic's RTL under cocotb around the model, one run at each rate."""
-    from . import cosim
     figures = {}
     for rate in RATES:
         result = cosim.cold_start(str(parameter_file), rate)
@@ -59,7 +58,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.model_bench")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--no-cold-start", action="store_true", help="leave out the logic's cold start")
     options = parser.parse_args(argv)
     folder = Path(options.folder or tempfile.mkdtemp(prefix="model_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -93,14 +91,18 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"simulation_cpu_s = {simulation_seconds:.1f}")
 
-    if options.no_cold_start:
-        print("note: cold start left out on request")
+    # Without the logic's cosimulation the cold-start figures stay missing, which fails their rows,
+    # while the bandwidth and jitter figures above are still judged.
+    try:
+        from . import cosim
+    except ImportError as error:
+        print(f"error: the logic's cosimulation cannot be loaded ({error}), so the cold-start figures are missing", file=sys.stderr)
         return 0
     try:
-        for name, value in cold_start(parameter_file).items():
+        for name, value in cold_start(cosim, parameter_file).items():
             print(f"{name} = {value:.6g}")
-    except ImportError as error:
-        print(f"error: the logic's cosimulation cannot run ({error}), so the cold-start figures are missing", file=sys.stderr)
+    except Exception as error:
+        print(f"error: the cold start under cocotb failed: {error}", file=sys.stderr)
         return 1
     print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
