@@ -17,7 +17,6 @@ POLE_POINTS = 3
 LOWEST_FRACTION = 0.25
 CHAIN_CELLS = 3
 PUMP_MIDDLE_FRACTION = 0.6
-CELLS = ["delay_cell", "line_bias", "charge_pump", "loop_filter", "bias", "window_comparator"]
 
 
 class BlockDataError(ValueError):

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .model import CELLS, closed_loop_bandwidth, loop_gain
+from .model import CELLS, loop_gain
 
 NODES = ("cell", "combiner", "buffer")
 LEVELS = 8
@@ -245,5 +245,6 @@ class Jitter:
             levels, low, high = noise[node]
             found[node] = sensitivity(kick_times, shifts, voltage, levels, low, high)
         gain = loop_gain(self.parameters, self.band, self.trim, control)
-        closed_loop_bandwidth(gain, self.reference_hz)
+        if not 0 < gain < 2:
+            raise JitterError(f"a loop gain of {gain:g} per cycle is not stable")
         return integrated_jitter(found, gain, self.reference_hz), found, gain

@@ -36,6 +36,8 @@ class Parameters:
     thresholds_v: dict
     pole_control_v: list
     pole_hz: list
+    # The logic's flip-flop and the hold gate release hold this long after a reference edge. It is an
+    # estimate for kit cells, not a measurement, and only sets the width of the first DN pulse.
     release_delay_s: float = 0.3e-9
 
     def __post_init__(self):
