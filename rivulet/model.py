@@ -194,20 +194,9 @@ def trim_table(parameters, reference_hz=None):
     return table
 
 
-def rate_trim_table(parameters, rates=(150e6, 125e6)):
-    """One table for both rates: each band takes its code at the first rate that it holds."""
-    tables = [trim_table(parameters, rate) for rate in rates]
-    table = trim_table(parameters)
-    for band in range(BANDS):
-        held = [k for k, rate in enumerate(rates) if band_holds(parameters, band, rate)]
-        if held:
-            table[band] = tables[held[0]][band]
-    return table
-
-
 def reset_trim_table():
     """The table that the logic takes at reset, made from the typical corner's parameters."""
-    return rate_trim_table(Parameters.load(TYPICAL))
+    return trim_table(Parameters.load(TYPICAL))
 
 
 class Loop:

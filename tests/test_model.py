@@ -128,14 +128,14 @@ def test_delay_scale_speeds_the_line(parameters):
 
 
 def test_wrong_trim_entry_on_a_band_used_only_at_125_fails_the_bandwidth(parameters):
-    table = model.rate_trim_table(parameters)
+    table = model.trim_table(parameters)
     figures = bandwidth_figures(parameters, table)
     assert 2 <= figures["bw_min_mhz"] <= figures["bw_max_mhz"] <= 5
     planted = list(table)
-    planted[3] = 0
+    planted[3] = 15
     figures = bandwidth_figures(parameters, planted)
-    assert figures["bw_min_mhz"] < 2
-    assert figures["bw_125_band3_mhz"] == figures["bw_min_mhz"]
+    assert figures["bw_max_mhz"] > 5
+    assert figures["bw_125_band3_mhz"] == figures["bw_max_mhz"]
 
 
 def test_parameter_round_trip(parameters, tmp_path):
