@@ -8,7 +8,7 @@ from rivulet.cosim import (
     CONTROL, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
     Bench, load_model,
 )
-from rivulet.model import trim_table
+from rivulet.model import reset_trim_table
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow", "fast")
@@ -263,8 +263,8 @@ async def register_reset_values(dut):
     await bench.run(8)
     expected = {CONTROL: 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0}
 
-    # the typical-corner table of the model, taken in mid window
-    table = trim_table(bench.loop.parameters)
+    # the typical-corner table of the model
+    table = reset_trim_table()
     for offset in range(4):
         expected[TABLE + offset] = table[2 * offset + 1] << 4 | table[2 * offset]
     for address, value in expected.items():
