@@ -1,0 +1,232 @@
+`timescale 1ns / 1ps
+
+module sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        enable,
+  input  logic        restart,
+  input  logic        manual,
+  input  logic [2:0]  manual_band,
+  input  logic [3:0]  manual_trim,
+  input  logic [31:0] trim_table,
+  input  logic [7:0]  hold_count,
+  input  logic [7:0]  settle_count,
+  input  logic [7:0]  lock_count,
+  input  logic [7:0]  loss_count,
+  input  logic        low,
+  input  logic        high,
+  input  logic [2:0]  pattern,
+  output logic [2:0]  band,
+  output logic [3:0]  trim,
+  output logic        hold,
+  output logic        wide,
+  output logic        locked,
+  output logic        cal_fail,
+  output logic        too_slow,
+  output logic [2:0]  state_code,
+  output logic        lost
+);
+
+  // Bit 3 of the state is hold and bit 2 is wide, so both reach the macro straight from a
+  // flip-flop and never glitch while the state changes.
+  typedef enum logic [3:0] {
+    SETTLE   = 4'b0000,
+    CONFIRM  = 4'b0001,
+    LOCKING  = 4'b0010,
+    LOCKED   = 4'b0100,
+    OFF      = 4'b1000,
+    HOLD     = 4'b1001,
+    FAILED   = 4'b1010
+  } state_t;
+
+  localparam logic [3:0] SEARCH_TRIM = 4'd15;
+  localparam logic [2:0] LOCK_PATTERN = 3'b110;
+  localparam logic [2:0] MULTIPLE_PATTERN = 3'b010;
+
+  state_t     state;
+  logic [2:0] band_index;
+  logic [7:0] timer;
+  logic [7:0] good_run;
+  logic [7:0] multiple_run;
+
+  logic in_window;
+  logic step;
+  logic lock_pattern;
+  logic multiple_pattern;
+  logic timer_done;
+  logic good_done;
+  logic multiple_done;
+  logic loss_done;
+  logic [3:0] table_trim;
+  logic [2:0] band_select;
+  logic [3:0] trim_select;
+
+  assign in_window = !low && !high;
+  assign step = low && !manual && (state == SETTLE || state == CONFIRM || state == LOCKING);
+  assign lock_pattern = pattern == LOCK_PATTERN;
+  assign multiple_pattern = pattern == MULTIPLE_PATTERN;
+
+  // a count of 0 acts as 1
+  assign timer_done = {1'b0, timer} + 9'd1 >= {1'b0, state == HOLD ? hold_count : settle_count};
+  assign good_done = {1'b0, good_run} + 9'd1 >= {1'b0, lock_count};
+  assign multiple_done = {1'b0, multiple_run} + 9'd1 >= {1'b0, lock_count};
+  assign loss_done = {1'b0, timer} + 9'd1 >= {1'b0, loss_count};
+
+  assign table_trim = trim_table[{band_index, 2'b00} +: 4];
+
+  // outputs
+  assign band_select = manual ? manual_band : band_index;
+  assign trim_select = manual ? manual_trim : (state == LOCKING || state == LOCKED) ? table_trim : SEARCH_TRIM;
+  assign hold = state[3];
+  assign wide = state[2];
+  assign locked = state[2];
+
+  // band and trim follow one cycle later, inside the hold that a band step starts
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      band <= 3'd0;
+      trim <= SEARCH_TRIM;
+    end else begin
+      band <= band_select;
+      trim <= trim_select;
+    end
+  end
+
+  always_comb begin
+    case (state)
+      OFF: state_code = 3'd0;
+      HOLD: state_code = 3'd1;
+      SETTLE: state_code = 3'd2;
+      CONFIRM: state_code = 3'd3;
+      LOCKING: state_code = 3'd4;
+      LOCKED: state_code = 3'd5;
+      default: state_code = 3'd6;
+    endcase
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= HOLD;
+      band_index <= 3'd0;
+      timer <= 8'd0;
+      good_run <= 8'd0;
+      multiple_run <= 8'd0;
+      cal_fail <= 1'b0;
+      too_slow <= 1'b0;
+      lost <= 1'b0;
+    end else begin
+      lost <= 1'b0;
+
+      if (!enable) begin
+        state <= OFF;
+        band_index <= 3'd0;
+        timer <= 8'd0;
+        cal_fail <= 1'b0;
+        too_slow <= 1'b0;
+      end else if (restart || state == OFF) begin
+        state <= HOLD;
+        band_index <= 3'd0;
+        timer <= 8'd0;
+        cal_fail <= 1'b0;
+        too_slow <= 1'b0;
+      end else if (step) begin
+        // next band, or too slow from band 7
+        timer <= 8'd0;
+        if (band_index == 3'd7) begin
+          state <= FAILED;
+          cal_fail <= 1'b1;
+          too_slow <= 1'b1;
+        end else begin
+          state <= HOLD;
+          band_index <= band_index + 3'd1;
+        end
+      end else begin
+        case (state)
+          HOLD: begin
+            if (timer_done) begin
+              state <= SETTLE;
+              timer <= 8'd0;
+            end else begin
+              timer <= timer + 8'd1;
+            end
+          end
+
+          SETTLE, CONFIRM: begin
+            if (state == CONFIRM && !high) begin
+              state <= LOCKING;
+              good_run <= 8'd0;
+              multiple_run <= 8'd0;
+            end else if (timer_done) begin
+              timer <= 8'd0;
+              good_run <= 8'd0;
+              multiple_run <= 8'd0;
+              if (!high || manual) begin
+                state <= LOCKING;
+              end else if (state == SETTLE) begin
+                state <= CONFIRM;
+              end else begin
+                state <= FAILED;
+                cal_fail <= 1'b1;
+              end
+            end else begin
+              timer <= timer + 8'd1;
+            end
+          end
+
+          LOCKING: begin
+            if (high && !manual) begin
+              state <= CONFIRM;
+              timer <= 8'd0;
+            end else if (in_window && lock_pattern) begin
+              multiple_run <= 8'd0;
+              if (good_done) begin
+                state <= LOCKED;
+                timer <= 8'd0;
+              end else begin
+                good_run <= good_run + 8'd1;
+              end
+            end else if (in_window && multiple_pattern && !manual) begin
+              // the line sits at two or three periods
+              good_run <= 8'd0;
+              if (multiple_done) begin
+                state <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
+                multiple_run <= multiple_run + 8'd1;
+              end
+            end else begin
+              good_run <= 8'd0;
+              multiple_run <= 8'd0;
+            end
+          end
+
+          LOCKED: begin
+            if (in_window && lock_pattern) begin
+              timer <= 8'd0;
+            end else if (loss_done) begin
+              state <= HOLD;
+              timer <= 8'd0;
+              lost <= 1'b1;
+              if (!manual) begin
+                band_index <= 3'd0;
+              end
+            end else begin
+              timer <= timer + 8'd1;
+            end
+          end
+
+          FAILED: begin
+            state <= FAILED;
+          end
+
+          default: begin
+            state <= HOLD;
+            band_index <= 3'd0;
+            timer <= 8'd0;
+          end
+        endcase
+      end
+    end
+  end
+
+endmodule
