@@ -89,3 +89,55 @@ A second reading of the plan added two cases.
      - serious
      - The model comparison will also fit the per-cycle gain g to the transistor settling run, hold it within 20% of the model's g, and scale the reported bandwidths by the fitted ratio at that corner.
      - The loop bench already prints loop_gain, fitted to its settling run. The comparison comes with the model and is on the pending list.
+
+A second review read the first transistor loop as a designer would, with short single-block runs at tt to confirm each case. It replaced the fix of DR8 by that of DR18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - Cell 0 is driven by the sharp edge of the ref pin, so tap 0 alone carries 21 ps of fall-minus-rise and the 150 MHz spur on I is -24 to -27 dBc.
+     - serious
+     - The macro's input buffer drives a front cell, identical to the others and equally loaded, which drives cell 0.
+     - The line bench prints tap 0's fall-minus-rise referred to the ref pin. The loop and iq benches print the spur on I at every corner.
+   * - DR13
+     - Unequal stages and source nodes in the cell give a fall-minus-rise that follows the P to N ratio, up to 7.6 ps a cell at slow.
+     - serious
+     - Identical stages, equal node loads and equal source-node capacitance, with no diode-ratio trim. The starving pair stays shared.
+     - The line bench prints every tap's fall-minus-rise at every band and both trip points, at every corner.
+   * - DR14
+     - The combiner's rising-input path is 12 ps slower than its falling-input path, and the gap drifts with the P to N ratio.
+     - serious
+     - Both polarities of every combiner input pass devices of the same types.
+     - The iq bench prints each combiner input's rising-minus-falling delay at every corner.
+   * - DR15
+     - The hold device in the pump's output path has no match in the dump path and the source node steps 16 mV between steering states, so an overlapped pair leaves 1.15 fC, 27 ps of static offset.
+     - serious
+     - A dummy hold device in the dump path, equal switch drops, a nulled dump-buffer offset and a small source node.
+     - The pump bench prints the charge of an overlapped UP and DN pair at 150, 300 and 600 ps, with its intercept and slope.
+   * - DR16
+     - Narrow steering switches on an 85 fF source node spread the offset to about 70 ps in the worst of 20 samples.
+     - serious
+     - Wide, short steering switches on a small source node, and sources in strong inversion with long channels.
+     - The offset bench's 20 samples at every corner, held by the project's row static_phase_offset_mismatch.
+   * - DR17
+     - About 1 pF of decoupling on vcn and vcp, driven through small diodes, puts two poles at 10 to 20 MHz and the slow loop rings.
+     - serious
+     - vcn and vcp come from a low-impedance replica bias with little decoupling, so both poles lie at or above 100 MHz at slow.
+     - An AC bench of line_bias loaded by the line at every corner (``make line-bias-ac``), the pole in the model, and the loop bench's overshoot.
+   * - DR18
+     - With a fixed pump current the loop gain runs from 0.068 at tt to about 1 at slow, against a window of 0.080 to 0.188.
+     - serious
+     - The pump current mirrors the line's starving current, and line_bias degenerates its input device with rppd, so g = k T g_m / C depends on R, C and the mirror ratio k, which trim sets.
+     - The loop bench's fitted gain, and the model's bandwidth rows at the ends and middle of every band at every corner.
+   * - DR19
+     - The loop bench spent 6 to 13 CPU minutes on its preset, whose secant on delay landed 106 to 770 ps from its target, released hold at an arbitrary time and assumed its constants.
+     - moderate
+     - The preset runs a secant on 1/delay from line runs of two periods, hold falls on a logic clock edge, and trip points, filter capacitance and pump current are measured in the same run.
+     - The CPU time that the loop bench prints at every corner.
