@@ -8,9 +8,10 @@ bout out vss v = 0.5*v(vdd)*(1+tanh((v(x)-0.5*v(vdd))*10))
 btap tap_b vss v = 0.5*v(vdd)*(1-tanh((v(out)-0.5*v(vdd))*10))
 .ends delay_cell
 
-.subckt line_bias vctrl vcn vcp en vdd vss
+.subckt line_bias vctrl vcn vcp ipump en vdd vss
 bn vcn vss v = v(vctrl)*(v(en)>0.5*v(vdd))
 bp vcp vss v = v(vdd)-v(vcn)
+bpump ipump vss i = (v(en)>0.5*v(vdd))*max(v(vctrl)-0.45,0)/1.5k
 .ends line_bias
 
 .subckt xor_combiner a0 a1 a2 a3 y vdd vss

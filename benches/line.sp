@@ -31,10 +31,12 @@ xwire_vc_hi vc_hi 0 cparasitic C=5f
 xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=2u m=5
 xwire_ibias_cp ibias_cp 0 cparasitic C=5f
 
-xline_bias vctrl vcn vcp en vdd 0 line_bias
+xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xpump_diode ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
+xwire_ipump ipump 0 cparasitic C=5f
 
 * combiner input inverters on taps 0 to 7
 xcombiner_n0 combiner_input0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -68,6 +70,7 @@ xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 * that a low reference gives.
 .nodeset v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
 .nodeset v(xline.tap8)=0 v(xline.tap9)=0 v(xline.tap10)=0 v(xline.tap11)=0 v(xline.tap12)=0
+.nodeset v(xline.front_in)=0 v(xline.front)=0 v(xline.ref_b)={vdd} v(xline.xcell_front.mid)={vdd}
 .nodeset v(xline.tap13)=0 v(xline.tap14)=0 v(xline.tap15)=0 v(xline.tap16)=0 v(xline.tap17)=0
 .nodeset v(xline.xcell0.mid)={vdd} v(xline.xcell1.mid)={vdd} v(xline.xcell2.mid)={vdd} v(xline.xcell3.mid)={vdd} v(xline.xcell4.mid)={vdd}
 .nodeset v(xline.xcell5.mid)={vdd} v(xline.xcell6.mid)={vdd} v(xline.xcell7.mid)={vdd} v(xline.xcell8.mid)={vdd} v(xline.xcell9.mid)={vdd}

@@ -8,8 +8,13 @@ xband_b0 band_b0 band0 vdd vss sg13g2_inv_1
 * The line is folded in two rows so that taps 0, 11, 15, 16 and 17 lie together beside the PFD and
 * the lock sampler. Every tap then has a wire of about the same length and takes the same estimate.
 
+* input buffer and front cell
+xinput_a ref_b ref vdd vss sg13g2_inv_1
+xinput_b front_in ref_b vdd vss sg13g2_inv_1
+xcell_front front_in front tap_b_front vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
+
 * cells
-xcell0 ref tap0 tap_b0 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
+xcell0 front tap0 tap_b0 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
 xcell1 tap0 tap1 tap_b1 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
 xcell2 tap1 tap2 tap_b2 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
 xcell3 tap2 tap3 tap_b3 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
@@ -33,7 +38,10 @@ xcell_dummy tap17 dummy_out dummy_tap_b vcn vcp band2 band1 band0 band_b2 band_b
 xwire_dummy_out dummy_out vss cparasitic C=3f
 xwire_dummy_tap_b dummy_tap_b vss cparasitic C=3f
 
-* dummy combiner inputs on taps 8 to 17
+* dummy combiner inputs on the front cell and taps 8 to 17
+xdummy_n_front dummy_input_front front vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdummy_p_front dummy_input_front front vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwire_dummy_input_front dummy_input_front vss cparasitic C=2f
 xdummy_n8 dummy_input8 tap8 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xdummy_p8 dummy_input8 tap8 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwire_dummy_input8 dummy_input8 vss cparasitic C=2f
@@ -66,6 +74,10 @@ xdummy_p17 dummy_input17 tap17 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwire_dummy_input17 dummy_input17 vss cparasitic C=2f
 
 * estimated wire loads
+xwire_ref_b ref_b vss cparasitic C=3f
+xwire_front_in front_in vss cparasitic C=3f
+xwire_front front vss cparasitic C=3f
+xwire_tap_b_front tap_b_front vss cparasitic C=3f
 xwire_tap0 tap0 vss cparasitic C=3f
 xwire_tap1 tap1 vss cparasitic C=3f
 xwire_tap2 tap2 vss cparasitic C=3f
