@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-125 behavioural pump unit test clean
+.PHONY: all deps netlist lock lock-125 behavioural pump line-bias-ac unit test clean
 
 all: lock
 
@@ -34,6 +34,9 @@ behavioural: deps
 
 pump: deps netlist
 	signoff sim $(CONFIG) pump --corner tt
+
+line-bias-ac: deps netlist
+	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

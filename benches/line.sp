@@ -1,7 +1,7 @@
 * rivulet-quad delay line, every band at both window trip points
 .include spice/delay_line.spice
 
-.param tref=6.6667n edge=80p
+.param edge=80p
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
 
@@ -10,7 +10,7 @@ vline vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * reference through a two-stage driver
-vsource source 0 pulse(0 {vdd} 0.2n {edge} {edge} {tref/2-edge} {tref})
+vsource source 0 pulse(0 {vdd} 0.2n {edge} {edge} 2n 100n)
 xdriver1 source_b source vdd_bench 0 sg13g2_inv_2
 xdriver2 ref source_b vdd_bench 0 sg13g2_inv_4
 
@@ -31,12 +31,15 @@ xwire_vc_hi vc_hi 0 cparasitic C=5f
 xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=2u m=5
 xwire_ibias_cp ibias_cp 0 cparasitic C=5f
 
+* line bias into the pump's input diode
 xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
-xpump_diode ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
+vpump_current vdd pump_supply 0
+xpump_diode ipump ipump pump_supply pump_supply sg13_lv_pmos w=4u l=2u m=40
+xwire_ipump ipump 0 cparasitic C=5f
+
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
-xwire_ipump ipump 0 cparasitic C=5f
 
 * combiner input inverters on taps 0 to 7
 xcombiner_n0 combiner_input0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u
@@ -68,9 +71,9 @@ xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 
 * The long inverter chain defeats gmin stepping, so the operating point starts from the levels
 * that a low reference gives.
+.nodeset v(ref)=0 v(xline.ref_b)={vdd} v(xline.front_in)=0 v(xline.front)=0 v(xline.xcell_front.mid)={vdd}
 .nodeset v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
 .nodeset v(xline.tap8)=0 v(xline.tap9)=0 v(xline.tap10)=0 v(xline.tap11)=0 v(xline.tap12)=0
-.nodeset v(xline.front_in)=0 v(xline.front)=0 v(xline.ref_b)={vdd} v(xline.xcell_front.mid)={vdd}
 .nodeset v(xline.tap13)=0 v(xline.tap14)=0 v(xline.tap15)=0 v(xline.tap16)=0 v(xline.tap17)=0
 .nodeset v(xline.xcell0.mid)={vdd} v(xline.xcell1.mid)={vdd} v(xline.xcell2.mid)={vdd} v(xline.xcell3.mid)={vdd} v(xline.xcell4.mid)={vdd}
 .nodeset v(xline.xcell5.mid)={vdd} v(xline.xcell6.mid)={vdd} v(xline.xcell7.mid)={vdd} v(xline.xcell8.mid)={vdd} v(xline.xcell9.mid)={vdd}
@@ -81,17 +84,18 @@ xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 * Each point of the sweep starts from the one before, which keeps the comparator on the hysteresis
 * branch that vctrl follows coming down from vdd.
 .control
-shell rm -f line_edges.txt line_sweep.txt
-save v(vctrl) v(vc_hi) v(vc_lo) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap_b0) v(tap_b16)
+shell rm -f line_edges.txt line_sweep.txt line_current.txt
+save v(vctrl) v(vc_hi) v(vc_lo) i(vpump_current) v(ref) v(xline.front) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(xline.tap8)
 
 * trip points coming down from vdd
 setplot const
 let trip_high = 0
 let trip_low = 0
-dc vcontrol $&vsupply 0 -0.5m
+dc vcontrol $&vsupply 0.35 -2m
 set wr_singlescale
 set wr_vecnames
 wrdata line_sweep.txt v(vc_hi) v(vc_lo)
+wrdata line_current.txt i(vpump_current)
 meas dc vc_hi_fall find v(vctrl) when v(vc_hi)=$&vhalf fall=1
 meas dc vc_lo_rise find v(vctrl) when v(vc_lo)=$&vhalf rise=1
 let trip_high = vc_hi_fall
@@ -103,20 +107,36 @@ end
 setplot const
 destroy all
 
-* Only the first reference edges are measured. Each run stops once the first falling edge has
-* passed tap 16, allowing 0.5 ns plus 80 ps a band for a cell at the slow corner.
+* One rising and one falling reference edge a run. The rising edge is timed to tap 8 and the
+* falling edge to tap 7, and each run stops just after both have arrived, which keeps the bench
+* near 3 CPU minutes a corner. The stop time comes from a guess of the cell delay with some
+* margin, taken from the runs before it, so a missed edge fails a measure and never passes.
+let cell_upper = 0.45e-9
+let spread = 2
 let band = 0
 while band < 8
   alter vband2 dc = $&vsupply * floor(band / 4)
   alter vband1 dc = $&vsupply * (floor(band / 2) - 2 * floor(band / 4))
   alter vband0 dc = $&vsupply * (band - 2 * floor(band / 2))
-  let trip = 0
-  while trip < 2
+  let trip = 1
+  while trip >= 0
     let control = trip_low + trip * (trip_high - trip_low)
     alter vcontrol dc = $&control
-    let stop = 6e-9 + 17 * (0.5e-9 + 0.08e-9 * band)
-    tran 25p $&stop
-    meas tran line_delay trig v(tap_b0) val=$&vhalf rise=1 targ v(tap_b16) val=$&vhalf rise=1
+    if band = 0 and trip = 1
+      let guess = cell_upper
+    else
+      if trip = 1
+        let guess = 1.25 * cell_upper
+      else
+        let guess = 1.1 * spread * cell_upper
+      end
+    end
+    let width = 1.1 * guess + 0.3e-9
+    let stop = 0.5e-9 + width + 9.8 * guess
+    alter @vsource[pulse] = [ 0 $&vsupply 0.2e-9 80e-12 80e-12 $&width 100e-9 ]
+    tran 30p $&stop
+    meas tran rise_ref when v(ref)=$&vhalf rise=1
+    meas tran rise_front when v(xline.front)=$&vhalf rise=1
     meas tran rise0 when v(tap0)=$&vhalf rise=1
     meas tran rise1 when v(tap1)=$&vhalf rise=1
     meas tran rise2 when v(tap2)=$&vhalf rise=1
@@ -125,6 +145,9 @@ while band < 8
     meas tran rise5 when v(tap5)=$&vhalf rise=1
     meas tran rise6 when v(tap6)=$&vhalf rise=1
     meas tran rise7 when v(tap7)=$&vhalf rise=1
+    meas tran rise8 when v(xline.tap8)=$&vhalf rise=1
+    meas tran fall_ref when v(ref)=$&vhalf fall=1
+    meas tran fall_front when v(xline.front)=$&vhalf fall=1
     meas tran fall0 when v(tap0)=$&vhalf fall=1
     meas tran fall1 when v(tap1)=$&vhalf fall=1
     meas tran fall2 when v(tap2)=$&vhalf fall=1
@@ -133,10 +156,15 @@ while band < 8
     meas tran fall5 when v(tap5)=$&vhalf fall=1
     meas tran fall6 when v(tap6)=$&vhalf fall=1
     meas tran fall7 when v(tap7)=$&vhalf fall=1
-    echo "$&band $&trip $&control $&line_delay $&rise0 $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7 $&fall0 $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7" >> line_edges.txt
+    echo "$&band $&trip $&control $&rise_ref $&rise_front $&rise0 $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7 $&rise8 $&fall_ref $&fall_front $&fall0 $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7" >> line_edges.txt
+    if trip = 1
+      let const.cell_upper = (rise8 - rise0) / 8
+    else
+      let const.spread = (rise8 - rise0) / 8 / const.cell_upper
+    end
     setplot const
     destroy all
-    let trip = trip + 1
+    let trip = trip - 1
   end
   let band = band + 1
 end
