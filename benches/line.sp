@@ -10,7 +10,7 @@ vline vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * reference through a two-stage driver
-vsource source 0 pulse(0 {vdd} 0.2n {edge} {edge} 2n 100n)
+vsource source 0 pulse(0 {vdd} 0.2n {edge} {edge} 3.2533n 100n)
 xdriver1 source_b source vdd_bench 0 sg13g2_inv_2
 xdriver2 ref source_b vdd_bench 0 sg13g2_inv_4
 
@@ -91,7 +91,7 @@ save v(vctrl) v(vc_hi) v(vc_lo) i(vpump_current) v(ref) v(xline.front) v(tap0) v
 setplot const
 let trip_high = 0
 let trip_low = 0
-dc vcontrol $&vsupply 0.35 -2m
+dc vcontrol $&vsupply 0.35 -4m
 set wr_singlescale
 set wr_vecnames
 wrdata line_sweep.txt v(vc_hi) v(vc_lo)
@@ -107,10 +107,10 @@ end
 setplot const
 destroy all
 
-* One rising and one falling reference edge a run. The rising edge is timed to tap 8 and the
-* falling edge to tap 7, and each run stops just after both have arrived, which keeps the bench
-* near 3 CPU minutes a corner. The stop time comes from a guess of the cell delay with some
-* margin, taken from the runs before it, so a missed edge fails a measure and never passes.
+* One rising and one falling reference edge a run, half a 150 MHz period apart as in lock. The
+* rising edge is timed to tap 8 and the falling edge to tap 7, and each run stops just after both
+* have arrived. The stop time comes from a guess of the cell delay with some margin, taken from
+* the runs before it, so a missed edge fails a measure and never passes.
 let cell_upper = 0.45e-9
 let spread = 2
 let band = 0
@@ -126,15 +126,13 @@ while band < 8
       let guess = cell_upper
     else
       if trip = 1
-        let guess = 1.25 * cell_upper
+        let guess = 1.12 * cell_upper
       else
-        let guess = 1.1 * spread * cell_upper
+        let guess = spread * cell_upper
       end
     end
-    let width = 1.1 * guess + 0.3e-9
-    let stop = 0.5e-9 + width + 9.8 * guess
-    alter @vsource[pulse] = [ 0 $&vsupply 0.2e-9 80e-12 80e-12 $&width 100e-9 ]
-    tran 30p $&stop
+    let stop = 3.75e-9 + 9.8 * guess
+    tran 40p $&stop
     meas tran rise_ref when v(ref)=$&vhalf rise=1
     meas tran rise_front when v(xline.front)=$&vhalf rise=1
     meas tran rise0 when v(tap0)=$&vhalf rise=1

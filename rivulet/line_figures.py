@@ -13,7 +13,7 @@ RATES_MHZ = (150, 125)
 EDGE_FILE = "line_edges.txt"
 SWEEP_FILE = "line_sweep.txt"
 CURRENT_FILE = "line_current.txt"
-SWEEP_STEP = 2e-3
+SWEEP_STEP = 4e-3
 SLOPE_SPAN = 10e-3
 
 # Rising edges are timed at ref, the front cell, taps 0 to 8, and falling edges at ref, the front cell, taps 0 to 7.
