@@ -11,7 +11,7 @@ btap tap_b vss v = 0.5*v(vdd)*(1-tanh((v(out)-0.5*v(vdd))*10))
 .subckt line_bias vctrl vcn vcp ipump en vdd vss
 bn vcn vss v = v(vctrl)*(v(en)>0.5*v(vdd))
 bp vcp vss v = v(vdd)-v(vcn)
-bpump ipump vss i = (v(en)>0.5*v(vdd))*max(v(vctrl)-0.45,0)/1.5k
+bpump ipump vss i = (v(en)>0.5*v(vdd))*max(472u*(v(vctrl)-0.3),3u)
 .ends line_bias
 
 .subckt xor_combiner a0 a1 a2 a3 y vdd vss

@@ -108,11 +108,8 @@ setplot const
 destroy all
 
 * One rising and one falling reference edge a run, half a 150 MHz period apart as in lock. The
-* rising edge is timed to tap 8 and the falling edge to tap 7, and each run stops just after both
-* have arrived. The stop time comes from a guess of the cell delay with some margin, taken from
-* the runs before it, so a missed edge fails a measure and never passes.
-let cell_upper = 0.45e-9
-let spread = 2
+* rising edge is timed to tap 8 and the falling edge to tap 7, and each run stops as soon as both
+* have passed, which keeps the bench near 3 CPU minutes a corner.
 let band = 0
 while band < 8
   alter vband2 dc = $&vsupply * floor(band / 4)
@@ -122,17 +119,8 @@ while band < 8
   while trip >= 0
     let control = trip_low + trip * (trip_high - trip_low)
     alter vcontrol dc = $&control
-    if band = 0 and trip = 1
-      let guess = cell_upper
-    else
-      if trip = 1
-        let guess = 1.12 * cell_upper
-      else
-        let guess = spread * cell_upper
-      end
-    end
-    let stop = 3.75e-9 + 9.8 * guess
-    tran 40p $&stop
+    stop when time > 3.5n when v(xline.tap8) > $&vhalf when v(tap7) < $&vhalf
+    tran 40p 40n
     meas tran rise_ref when v(ref)=$&vhalf rise=1
     meas tran rise_front when v(xline.front)=$&vhalf rise=1
     meas tran rise0 when v(tap0)=$&vhalf rise=1
@@ -155,11 +143,7 @@ while band < 8
     meas tran fall6 when v(tap6)=$&vhalf fall=1
     meas tran fall7 when v(tap7)=$&vhalf fall=1
     echo "$&band $&trip $&control $&rise_ref $&rise_front $&rise0 $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7 $&rise8 $&fall_ref $&fall_front $&fall0 $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7" >> line_edges.txt
-    if trip = 1
-      let const.cell_upper = (rise8 - rise0) / 8
-    else
-      let const.spread = (rise8 - rise0) / 8 / const.cell_upper
-    end
+    delete all
     setplot const
     destroy all
     let trip = trip - 1
