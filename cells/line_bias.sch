@@ -43,12 +43,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l18 lab=control_mirror}
 C {lab_pin.sym} 20 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l20 lab=vdd}
 T {low current density keeps MNI out of triode} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MND l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=MND l=0.26u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 230 0 0 {name=l21 lab=vcn}
 C {lab_pin.sym} 580 260 0 0 {name=l22 lab=vcn}
 C {lab_pin.sym} 620 290 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 620 260 0 0 {name=l24 lab=vss}
-T {same as the n starver of a cell} 640 300 0 0 0.2 0.2 {}
+T {two n starvers, twice the current for a fast vcn pole} 640 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l25 lab=ncopy}
 C {lab_pin.sym} 1480 0 0 0 {name=l26 lab=control_mirror}
@@ -61,24 +61,24 @@ C {lab_pin.sym} 1780 260 0 0 {name=l30 lab=ncopy}
 C {lab_pin.sym} 1820 290 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1820 260 0 0 {name=l32 lab=vss}
 T {wide and long, so MNR and MNO copy it closely} 1840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MNR l=0.5u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 260 0 0 {name=MNR l=0.5u w=8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 230 0 0 {name=l33 lab=vcp}
 C {lab_pin.sym} 880 260 0 0 {name=l34 lab=ncopy}
 C {lab_pin.sym} 920 290 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 920 260 0 0 {name=l36 lab=vss}
-T {sinks the same current from the vcp diode} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD l=0.26u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sinks twice the control current from the vcp diode} 940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPD l=0.26u w=12u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l37 lab=vcp}
 C {lab_pin.sym} 580 0 0 0 {name=l38 lab=vcp}
 C {lab_pin.sym} 620 -30 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 620 0 0 0 {name=l40 lab=vdd}
-T {same as the p starver of a cell} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPR l=0.26u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {two p starvers, twice the current for a fast vcp pole} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPR l=0.26u w=12u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l41 lab=vcn}
 C {lab_pin.sym} 280 0 0 0 {name=l42 lab=vcp}
 C {lab_pin.sym} 320 -30 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l44 lab=vdd}
-T {replica of the p starver into the n diode, so both starvers carry the same current} 340 40 0 0 0.2 0.2 {}
+T {replica of two p starvers into the n diode, so both starvers carry the same current} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNO l=0.5u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 0 {name=l45 lab=ipump}
 C {lab_pin.sym} 1180 260 0 0 {name=l46 lab=ncopy}
