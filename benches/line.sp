@@ -109,7 +109,7 @@ destroy all
 
 * One rising and one falling reference edge a run, half a 150 MHz period apart as in lock. The
 * rising edge is timed to tap 8 and the falling edge to tap 7, and each run stops as soon as both
-* have passed, which keeps the bench near 3 CPU minutes a corner.
+* have passed, because the transients take nearly all of the bench's CPU time.
 let band = 0
 while band < 8
   alter vband2 dc = $&vsupply * floor(band / 4)
