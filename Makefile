@@ -6,6 +6,8 @@ CONFIG = signoff/rivulet_quad.toml
 
 .PHONY: all deps netlist lock lock-125 behavioural pump parameters logic reset unit test clean
 
+.PHONY: all deps netlist lock lock-125 behavioural pump line-bias-ac unit test clean
+
 all: lock
 
 deps: build/deps.stamp
@@ -45,6 +47,9 @@ logic: deps
 
 reset: deps
 	signoff sim $(CONFIG) reset --corner tt
+
+line-bias-ac: deps netlist
+	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
