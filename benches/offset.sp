@@ -44,20 +44,21 @@ xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
 * the sampler's load on tap_b0
 xsampler tap_b0 0 0 0 s11 s15 s17 vdd 0 lock_sampler
 
-* bias and pump at the trim code, vctrl held
-ven en 0 {vdd}
+* line current into ipump through a kit mirror standing in for line_bias
+iline vdd_bench line_reference {iline}
+xline_diode line_reference line_reference 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+xline_mirror ipump line_reference 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+
+* pump at the trim code, vctrl held
 vtrim3 trim3 0 {trim3*vdd}
 vtrim2 trim2 0 {trim2*vdd}
 vtrim1 trim1 0 {trim1*vdd}
 vtrim0 trim0 0 {trim0*vdd}
-xbias en ibias_cp ibias_cmp vdd 0 bias
-xcomparator_input ibias_cmp ibias_cmp 0 0 sg13_lv_nmos w=4u l=2u ng=1 m=5
-xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias_cp vctrl vdd 0 charge_pump
+xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump vctrl vdd 0 charge_pump
 xfilter vctrl 0 loop_filter
 xwire_vctrl vctrl 0 cparasitic C=30f
 xwire_hold hold 0 cparasitic C=5f
-xwire_ibias_cp ibias_cp 0 cparasitic C=5f
-xwire_ibias_cmp ibias_cmp 0 cparasitic C=5f
+xwire_ipump ipump 0 cparasitic C=5f
 vforce vctrl 0 {0.5*vdd}
 
 * trap rings on the current of the source that holds vctrl, so the charge is integrated with gear

@@ -1,13 +1,24 @@
-* charge pump currents over trim code and tracking range
+* charge pump currents over trim code and tracking range, overlapped pulse pairs, hold
+.param iline=40u iline_top=150u edge=60p
 
-* supply
+* supplies
 vsupply vdd 0 {vdd}
-vground vss 0 0
+vbench vdd_bench 0 {vdd}
+
+* line current into ipump through a kit mirror standing in for line_bias, one for each instance
+iline_static vdd_bench line_static {iline}
+xline_static line_static line_static 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+vsense_static ipump_static line_static_sink 0
+xmirror_static line_static_sink line_static 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+iline_pulse vdd_bench line_pulse {iline}
+xline_pulse line_pulse line_pulse 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+vsense_pulse ipump_pulse line_pulse_sink 0
+xmirror_pulse line_pulse_sink line_pulse 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+iline_hold vdd_bench line_hold {iline}
+xline_hold line_hold line_hold 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+xmirror_hold ipump_hold line_hold 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
 
 * static instance, vctrl forced
-xbias en ibias_cp ibias_cmp vdd vss bias
-xcomparator_input ibias_cmp ibias_cmp vss vss sg13_lv_nmos w=4u l=2u m=5
-ven en 0 {vdd}
 vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
@@ -17,44 +28,53 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
-xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias_cp vctrl vdd vss charge_pump
-xfilter vctrl vss loop_filter
-xwire_vctrl vctrl vss cparasitic C=30f
+xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump_static vctrl vdd 0 charge_pump
+xfilter vctrl 0 loop_filter
+xwire_vctrl vctrl 0 cparasitic C=30f
+xwire_ipump ipump_static 0 cparasitic C=5f
 vforce vctrl 0 {0.56*vdd}
 
-* pulsed instance, trim 7, vctrl free on the filter
-xbias_pulse en ibias_pulse ibias_cmp_pulse vdd vss bias
-xcomparator_pulse ibias_cmp_pulse ibias_cmp_pulse vss vss sg13_lv_nmos w=4u l=2u m=5
-vset_up set_up 0 pwl(0 0 10n 0 10.06n {vdd} 10.3n {vdd} 10.36n 0 40n 0 40.06n {vdd} 40.3n {vdd} 40.36n 0)
-vset_upb set_upb 0 pwl(0 {vdd} 10n {vdd} 10.06n 0 10.3n 0 10.36n {vdd} 40n {vdd} 40.06n 0 40.3n 0 40.36n {vdd})
-vset_dn set_dn 0 pwl(0 0 25n 0 25.06n {vdd} 25.3n {vdd} 25.36n 0 40n 0 40.06n {vdd} 40.3n {vdd} 40.36n 0 60n 0 60.06n {vdd})
-vset_dnb set_dnb 0 pwl(0 {vdd} 25n {vdd} 25.06n 0 25.3n 0 25.36n {vdd} 40n {vdd} 40.06n 0 40.3n 0 40.36n {vdd} 60n {vdd} 60.06n 0)
-vset_hold set_hold 0 pwl(0 {vdd} 60n {vdd} 60.06n 0)
-xdrive_up up_pulse set_upb vdd vss sg13g2_inv_1
-xdrive_upb upb_pulse set_up vdd vss sg13g2_inv_1
-xdrive_dn dn_pulse set_dnb vdd vss sg13g2_inv_1
-xdrive_dnb dnb_pulse set_dn vdd vss sg13g2_inv_1
-xdrive_hold hold_pulse set_hold vdd vss sg13g2_inv_1
-xwire_up up_pulse vss cparasitic C=5f
-xwire_upb upb_pulse vss cparasitic C=5f
-xwire_dn dn_pulse vss cparasitic C=5f
-xwire_dnb dnb_pulse vss cparasitic C=5f
-xwire_hold hold_pulse vss cparasitic C=5f
-xwire_ibias ibias_pulse vss cparasitic C=5f
-xpump_pulse up_pulse upb_pulse dn_pulse dnb_pulse vss vdd vdd vdd hold_pulse ibias_pulse pump_output vdd vss charge_pump
-vsense pump_output vctrl_pulse 0
-xfilter_pulse vctrl_pulse vss loop_filter
-xwire_pulse vctrl_pulse vss cparasitic C=30f
-* the resistor only defines the operating point of the floating filter, 0.1 nA at 100 mV away
-rdefine vctrl_pulse vmid 1G
-vmid vmid 0 {0.56*vdd}
-.ic v(vctrl_pulse)={0.56*vdd}
+* pulsed instance at trim 7, overlapped pairs of 150, 300 and 600 ps, then UP alone and DN alone
+.param t1=20n t2=40n t3=60n t4=80n t5=100n
+vset_up set_up 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t1+150p} {vdd} {t1+150p+edge} 0 {t2} 0 {t2+edge} {vdd} {t2+300p} {vdd} {t2+300p+edge} 0
++ {t3} 0 {t3+edge} {vdd} {t3+600p} {vdd} {t3+600p+edge} 0 {t4} 0 {t4+edge} {vdd} {t4+300p} {vdd} {t4+300p+edge} 0)
+vset_upb set_upb 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t1+150p} 0 {t1+150p+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t2+300p} 0 {t2+300p+edge} {vdd}
++ {t3} {vdd} {t3+edge} 0 {t3+600p} 0 {t3+600p+edge} {vdd} {t4} {vdd} {t4+edge} 0 {t4+300p} 0 {t4+300p+edge} {vdd})
+vset_dn set_dn 0 pwl(0 0 {t1} 0 {t1+edge} {vdd} {t1+150p} {vdd} {t1+150p+edge} 0 {t2} 0 {t2+edge} {vdd} {t2+300p} {vdd} {t2+300p+edge} 0
++ {t3} 0 {t3+edge} {vdd} {t3+600p} {vdd} {t3+600p+edge} 0 {t5} 0 {t5+edge} {vdd} {t5+300p} {vdd} {t5+300p+edge} 0)
+vset_dnb set_dnb 0 pwl(0 {vdd} {t1} {vdd} {t1+edge} 0 {t1+150p} 0 {t1+150p+edge} {vdd} {t2} {vdd} {t2+edge} 0 {t2+300p} 0 {t2+300p+edge} {vdd}
++ {t3} {vdd} {t3+edge} 0 {t3+600p} 0 {t3+600p+edge} {vdd} {t5} {vdd} {t5+edge} 0 {t5+300p} 0 {t5+300p+edge} {vdd})
+xdrive_up up_pulse set_upb vdd_bench 0 sg13g2_inv_1
+xdrive_upb upb_pulse set_up vdd_bench 0 sg13g2_inv_1
+xdrive_dn dn_pulse set_dnb vdd_bench 0 sg13g2_inv_1
+xdrive_dnb dnb_pulse set_dn vdd_bench 0 sg13g2_inv_1
+xwire_up up_pulse 0 cparasitic C=5f
+xwire_upb upb_pulse 0 cparasitic C=5f
+xwire_dn dn_pulse 0 cparasitic C=5f
+xwire_dnb dnb_pulse 0 cparasitic C=5f
+xpump_pulse up_pulse upb_pulse dn_pulse dnb_pulse 0 vdd vdd vdd 0 ipump_pulse vctrl_pulse vdd 0 charge_pump
+xfilter_pulse vctrl_pulse 0 loop_filter
+xwire_vctrl_pulse vctrl_pulse 0 cparasitic C=30f
+xwire_ipump_pulse ipump_pulse 0 cparasitic C=5f
+vforce_pulse vctrl_pulse 0 {0.56*vdd}
 
+* hold instance, DN asserted as the preset detector leaves it, vctrl free on the filter
+xpump_hold 0 vdd vdd 0 vdd vdd vdd vdd vdd ipump_hold vctrl_hold vdd 0 charge_pump
+xfilter_hold vctrl_hold 0 loop_filter
+xwire_vctrl_hold vctrl_hold 0 cparasitic C=30f
+xwire_ipump_hold ipump_hold 0 cparasitic C=5f
+.ic v(vctrl_hold)={0.3*vdd}
+
+* trap rings on the current of the source that holds vctrl, so the charge is integrated with gear
+.option method=gear reltol=1e-4
+.csparam line_middle={iline}
+.csparam line_top={iline_top}
 .control
 set results = pump_currents.txt
 op
 set supply = "$&v(vdd)"
 echo "supply $supply" > $results
+echo "line $&i(vsense_static)" >> $results
 
 * every code over the tracking range
 let bound = 0.30 * $supply
@@ -99,27 +119,70 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* trim 15 near the top of the range with the largest line current
+alter iline_static dc = $&line_top
+op
+echo "top line $&i(vsense_static)" >> $results
+let bound = 0.69 * $supply
+set low = "$&bound"
+foreach direction up dn
+  if $direction eq up
+    alter vup dc = $supply
+    alter vupb dc = 0
+    alter vdn dc = 0
+    alter vdnb dc = $supply
+    set polarity = 1
+  else
+    alter vup dc = 0
+    alter vupb dc = $supply
+    alter vdn dc = $supply
+    alter vdnb dc = 0
+    set polarity = -1
+  end
+  dc vforce $low $high $step
+  let pumped = $polarity * i(vforce)
+  let fraction = v(vctrl) / $supply
+  let k = 0
+  while k < length(pumped)
+    let point_fraction = fraction[k]
+    let point_current = pumped[k]
+    echo "top $direction $&point_fraction $&point_current" >> $results
+    let k = k + 1
+  end
+end
+
 * leakage with the pump idle at mid-range
+alter iline_static dc = $&line_middle
 alter vtrim3 dc = 0
 alter vtrim2 dc = 0
 alter vtrim1 dc = 0
 alter vtrim0 dc = 0
 let force = 0.56 * $supply
 alter vforce dc = $&force
+alter vup dc = 0
+alter vupb dc = $supply
 alter vdn dc = 0
 alter vdnb dc = $supply
 op
 echo "leakage 0.56 $&i(vforce)" >> $results
 
-* pulses at trim 7, then hold with dn asserted as the preset PFD gives it
-tran 10p 110n
-meas tran charge_up integ i(vsense) from=9n to=24n
-meas tran charge_dn integ i(vsense) from=24n to=39n
-meas tran charge_both integ i(vsense) from=39n to=54n
-meas tran held find v(vctrl_pulse) at=110n
+* pulses at trim 7 and hold
+tran 5p 118n
+meas tran charge_idle integ i(vforce_pulse) from=2n to=18n
+meas tran charge_150 integ i(vforce_pulse) from=18n to=34n
+meas tran charge_300 integ i(vforce_pulse) from=38n to=54n
+meas tran charge_600 integ i(vforce_pulse) from=58n to=74n
+meas tran charge_up integ i(vforce_pulse) from=78n to=94n
+meas tran charge_dn integ i(vforce_pulse) from=98n to=114n
+meas tran line_pulse avg i(vsense_pulse) from=2n to=18n
+meas tran held find v(vctrl_hold) at=118n
+echo "pulse line $&line_pulse" >> $results
+echo "pair 150 $&charge_150" >> $results
+echo "pair 300 $&charge_300" >> $results
+echo "pair 600 $&charge_600" >> $results
+echo "charge idle $&charge_idle" >> $results
 echo "charge up $&charge_up" >> $results
 echo "charge dn $&charge_dn" >> $results
-echo "charge both $&charge_both" >> $results
 echo "hold $&held" >> $results
 .endc
 .end

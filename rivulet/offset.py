@@ -8,6 +8,7 @@ from . import ngspice
 from .offset_search import SearchError, secant
 
 TRIM = 7
+LINE_CURRENT = 40e-6
 # the pump's amplifiers need about five cycles after hold to reach their periodic state
 FIRST_CYCLE, CYCLES = 6, 4
 STARTS = (-20e-12, 20e-12)
@@ -27,7 +28,7 @@ class Offset:
         self.folder = Path(folder).resolve()
         self.includes = ngspice.includes(corner, self.folder)
         self.parameters = {"fref": frequency, "duty": 0.5025, "first": FIRST_CYCLE, "cycles": CYCLES,
-                           "step": step, **bits("trim", TRIM, 4)}
+                           "step": step, "iline": LINE_CURRENT, **bits("trim", TRIM, 4)}
         self.runs = 0
 
     def run(self, title, name, **parameters):

@@ -6,8 +6,10 @@ from pathlib import Path
 RESULTS = "pump_currents.txt"
 CODES = range(16)
 FRACTIONS = (0.30, 0.43, 0.56, 0.69, 0.82)
+TOP_FRACTIONS = (0.69, 0.82)
 MIDDLE = 0.56
 PULSE_CODE = 7
+WIDTHS = (150, 300, 600)
 
 
 class PumpDataError(ValueError):
@@ -24,18 +26,24 @@ def _number(text, line_number):
     return value
 
 
-def _fraction(value, line_number):
-    for fraction in FRACTIONS:
+def _fraction(value, line_number, fractions=FRACTIONS):
+    for fraction in fractions:
         if abs(value - fraction) < 1e-3:
             return fraction
     raise PumpDataError(f"line {line_number}: vctrl fraction {value:g} is not one of the bench's points")
+
+
+def _store(table, key, value, line_number):
+    if key in table:
+        raise PumpDataError(f"line {line_number}: {' '.join(map(str, key))} appears twice")
+    table[key] = value
 
 
 def read(path):
     path = Path(path)
     if not path.is_file():
         raise PumpDataError(f"{path} is missing")
-    data = {"current": {}, "charge": {}}
+    data = {"current": {}, "top": {}, "charge": {}, "pair": {}, "line": {}}
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
@@ -45,11 +53,18 @@ def read(path):
             if not words[2].isdigit() or int(words[2]) not in CODES:
                 raise PumpDataError(f"line {line_number}: {words[2]!r} is not a trim code")
             key = (words[1], int(words[2]), _fraction(_number(words[3], line_number), line_number))
-            if key in data["current"]:
-                raise PumpDataError(f"line {line_number}: {key[0]} code {key[1]} at {key[2]:.2f} vdd appears twice")
-            data["current"][key] = _number(words[4], line_number)
-        elif kind == "charge" and len(words) == 3 and words[1] in ("up", "dn", "both"):
-            data["charge"][words[1]] = _number(words[2], line_number)
+            _store(data["current"], key, _number(words[4], line_number), line_number)
+        elif kind == "top" and len(words) == 4 and words[1] in ("up", "dn"):
+            key = (words[1], _fraction(_number(words[2], line_number), line_number, TOP_FRACTIONS))
+            _store(data["top"], key, _number(words[3], line_number), line_number)
+        elif kind == "pair" and len(words) == 3 and words[1].isdigit() and int(words[1]) in WIDTHS:
+            _store(data["pair"], int(words[1]), _number(words[2], line_number), line_number)
+        elif kind == "charge" and len(words) == 3 and words[1] in ("up", "dn", "idle"):
+            _store(data["charge"], words[1], _number(words[2], line_number), line_number)
+        elif kind == "line" and len(words) == 2:
+            _store(data["line"], "middle", _number(words[1], line_number), line_number)
+        elif kind in ("top", "pulse") and len(words) == 3 and words[1] == "line":
+            _store(data["line"], kind, _number(words[2], line_number), line_number)
         elif kind == "leakage" and len(words) == 3:
             data["leakage"] = _number(words[2], line_number)
         elif kind in ("supply", "hold") and len(words) == 2:
@@ -59,24 +74,39 @@ def read(path):
 
     missing = [f"{d} code {c} at {f:.2f}" for d in ("up", "dn") for c in CODES for f in FRACTIONS
                if (d, c, f) not in data["current"]]
+    missing += [f"top {d} at {f:.2f}" for d in ("up", "dn") for f in TOP_FRACTIONS if (d, f) not in data["top"]]
+    missing += [f"pair of {w} ps" for w in WIDTHS if w not in data["pair"]]
+    missing += [f"{k} charge" for k in ("up", "dn", "idle") if k not in data["charge"]]
+    missing += [f"{k} line current" for k in ("middle", "top", "pulse") if k not in data["line"]]
+    missing += [name for name in ("supply", "leakage", "hold") if name not in data]
     if missing:
-        raise PumpDataError(f"{path} lacks {len(missing)} currents, first {missing[0]}")
-    for key, value in data["current"].items():
-        if value <= 0:
-            raise PumpDataError(f"{key[0]} current at code {key[1]}, {key[2]:.2f} vdd is {value:g} A, not positive")
-    for name in ("supply", "leakage", "hold"):
-        if name not in data:
-            raise PumpDataError(f"{path} has no {name} line")
-    for kind in ("up", "dn", "both"):
-        if kind not in data["charge"]:
-            raise PumpDataError(f"{path} has no {kind} charge")
+        raise PumpDataError(f"{path} lacks {len(missing)} values, first {missing[0]}")
+    for table in ("current", "top", "line"):
+        for key, value in data[table].items():
+            if value <= 0:
+                raise PumpDataError(f"{table} {key} is {value:g} A, not positive")
     if data["supply"] <= 0:
         raise PumpDataError(f"supply of {data['supply']:g} V is not positive")
     return data
 
 
+def fit(widths, charges):
+    """Least-squares line through (width, charge): intercept and slope."""
+    count = len(widths)
+    mean_width = sum(widths) / count
+    mean_charge = sum(charges) / count
+    spread = sum((w - mean_width) ** 2 for w in widths)
+    slope = sum((w - mean_width) * (q - mean_charge) for w, q in zip(widths, charges)) / spread
+    return mean_charge - slope * mean_width, slope
+
+
+def _mismatch(up, dn):
+    return abs(up - dn) / ((up + dn) / 2)
+
+
 def figures(data):
     current = data["current"]
+    line = data["line"]["middle"]
     steps = []
     mismatches = []
     for fraction in FRACTIONS:
@@ -86,26 +116,41 @@ def figures(data):
                 high = current[(direction, code + 1, fraction)]
                 steps.append(abs(high - low) / low)
         for code in CODES:
-            up = current[("up", code, fraction)]
-            dn = current[("dn", code, fraction)]
-            mismatches.append(abs(up - dn) / ((up + dn) / 2))
+            mismatches.append(_mismatch(current[("up", code, fraction)], current[("dn", code, fraction)]))
+    top = [_mismatch(data["top"][("up", f)], data["top"][("dn", f)]) for f in TOP_FRACTIONS]
 
     pump = (current[("up", PULSE_CODE, MIDDLE)] + current[("dn", PULSE_CODE, MIDDLE)]) / 2
-    overlap = data["charge"]["both"]
-    return [
+    pump *= data["line"]["pulse"] / line
+    idle = data["charge"]["idle"]
+    pairs = {w: data["pair"][w] - idle for w in WIDTHS}
+    intercept, slope = fit([w * 1e-12 for w in WIDTHS], [pairs[w] for w in WIDTHS])
+    results = [
+        ("iline_ua", line * 1e6),
         ("iup_trim0_ua", current[("up", 0, MIDDLE)] * 1e6),
         ("idn_trim0_ua", current[("dn", 0, MIDDLE)] * 1e6),
         ("iup_trim15_ua", current[("up", 15, MIDDLE)] * 1e6),
         ("idn_trim15_ua", current[("dn", 15, MIDDLE)] * 1e6),
+    ]
+    results += [(f"ratio_trim{code}", (current[("up", code, MIDDLE)] + current[("dn", code, MIDDLE)]) / 2 / line)
+                for code in CODES]
+    results += [
         ("icp_step_max_pct", max(steps) * 100),
         ("mismatch_max_pct", max(mismatches) * 100),
+        ("iline_top_ua", data["line"]["top"] * 1e6),
+        ("icp_top_ua", min(data["top"].values()) * 1e6),
+        ("mismatch_top_pct", max(top) * 100),
         ("leakage_na", abs(data["leakage"]) * 1e9),
-        ("charge_up_fc", abs(data["charge"]["up"]) * 1e15),
-        ("charge_dn_fc", abs(data["charge"]["dn"]) * 1e15),
-        ("charge_error_fc", abs(overlap) * 1e15),
-        ("charge_error_ps", abs(overlap) / pump * 1e12),
+        ("charge_up_fc", abs(data["charge"]["up"] - idle) * 1e15),
+        ("charge_dn_fc", abs(data["charge"]["dn"] - idle) * 1e15),
+        ("pair_150_fc", pairs[150] * 1e15),
+        ("pair_300_fc", pairs[300] * 1e15),
+        ("pair_600_fc", pairs[600] * 1e15),
+        ("pair_intercept_fc", abs(intercept) * 1e15),
+        ("pair_slope_pct", abs(slope) / pump * 100),
+        ("charge_error_ps", abs(pairs[300]) / pump * 1e12),
         ("hold_drop_mv", abs(data["supply"] - data["hold"]) * 1e3),
     ]
+    return results
 
 
 def main():

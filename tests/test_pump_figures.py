@@ -33,17 +33,26 @@ def test_known_answer(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert values["iup_trim0_ua"] == pytest.approx(24.0, rel=1e-6)
-    assert values["idn_trim0_ua"] == pytest.approx(24.0, rel=1e-6)
-    assert values["iup_trim15_ua"] == pytest.approx(54.0, rel=1e-6)
-    assert values["idn_trim15_ua"] == pytest.approx(54.0, rel=1e-6)
-    assert values["icp_step_max_pct"] == pytest.approx(100 / 12, rel=1e-5)
+    assert values["iline_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert values["iup_trim0_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert values["idn_trim0_ua"] == pytest.approx(10.0, rel=1e-6)
+    assert values["iup_trim15_ua"] == pytest.approx(25.0, rel=1e-6)
+    assert values["idn_trim15_ua"] == pytest.approx(25.0, rel=1e-6)
+    assert values["ratio_trim0"] == pytest.approx(0.25, rel=1e-6)
+    assert values["ratio_trim7"] == pytest.approx(17 / 40, rel=1e-6)
+    assert values["ratio_trim15"] == pytest.approx(25 / 40, rel=1e-6)
+    assert values["icp_step_max_pct"] == pytest.approx(10.0, rel=1e-5)
     assert values["mismatch_max_pct"] == pytest.approx(100 * 0.03 / 0.985, rel=1e-5)
+    assert values["iline_top_ua"] == pytest.approx(150.0, rel=1e-6)
+    assert values["icp_top_ua"] == pytest.approx(88.0, rel=1e-6)
+    assert values["mismatch_top_pct"] == pytest.approx(100 * 4 / 90, rel=1e-5)
     assert values["leakage_na"] == pytest.approx(0.25, rel=1e-6)
-    assert values["charge_up_fc"] == pytest.approx(12.0, rel=1e-6)
-    assert values["charge_dn_fc"] == pytest.approx(11.0, rel=1e-6)
-    assert values["charge_error_fc"] == pytest.approx(0.3, rel=1e-6)
-    assert values["charge_error_ps"] == pytest.approx(3e-16 / 38e-6 * 1e12, rel=1e-5)
+    assert values["charge_up_fc"] == pytest.approx(5.4, rel=1e-6)
+    assert values["charge_dn_fc"] == pytest.approx(5.4, rel=1e-6)
+    assert values["pair_300_fc"] == pytest.approx(0.251, rel=1e-6)
+    assert values["pair_intercept_fc"] == pytest.approx(0.2, rel=1e-4)
+    assert values["pair_slope_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert values["charge_error_ps"] == pytest.approx(0.251e-15 / 17e-6 * 1e12, rel=1e-5)
     assert values["hold_drop_mv"] == pytest.approx(10.0, rel=1e-6)
 
 
@@ -52,21 +61,38 @@ def test_worst_mismatch_in_either_order(tmp_path):
     mirrored = figures_of((CASES / "pump_mirrored.txt").read_text(), tmp_path)
     assert known["mismatch_max_pct"] == pytest.approx(100 * 0.03 / 0.985, rel=1e-5)
     assert mirrored["mismatch_max_pct"] == pytest.approx(known["mismatch_max_pct"], rel=1e-9)
+    assert mirrored["mismatch_top_pct"] == pytest.approx(known["mismatch_top_pct"], rel=1e-9)
+    assert mirrored["icp_top_ua"] == known["icp_top_ua"]
     assert mirrored["leakage_na"] == known["leakage_na"]
-    assert mirrored["charge_error_fc"] == known["charge_error_fc"]
 
 
 def test_largest_step_in_either_order(tmp_path):
     text = (CASES / "pump_known.txt").read_text()
-    early = text.replace("current up 2 0.56 2.800000E-05", "current up 2 0.56 2.900000E-05")
-    late = text.replace("current dn 14 0.3 5.200000E-05", "current dn 14 0.3 4.700000E-05")
-    assert figures_of(early, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 3 / 26, rel=1e-5)
-    assert figures_of(late, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 7 / 47, rel=1e-5)
+    early = text.replace("current up 2 0.56 1.200000E-05", "current up 2 0.56 1.300000E-05")
+    late = text.replace("current dn 14 0.3 2.400000E-05", "current dn 14 0.3 2.100000E-05")
+    assert figures_of(early, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 2 / 11, rel=1e-5)
+    assert figures_of(late, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 4 / 21, rel=1e-5)
+
+
+def test_intercept_and_slope_keep_their_size_when_negative(tmp_path):
+    text = (CASES / "pump_known.txt").read_text()
+    for width, charge in ((150, 0.3255), (300, 0.351), (600, 0.402)):
+        text = text.replace(f"pair {width} {charge}E-15", f"pair {width} {0.2 - charge:.4f}E-15")
+    values = figures_of(text, tmp_path)
+    assert values["pair_intercept_fc"] == pytest.approx(0.2, rel=1e-4)
+    assert values["pair_slope_pct"] == pytest.approx(1.0, rel=1e-4)
+    assert values["pair_300_fc"] == pytest.approx(-0.251, rel=1e-5)
+
+
+def test_missing_pair_fails(tmp_path):
+    text = (CASES / "pump_known.txt").read_text().replace("pair 600 0.402E-15\n", "")
+    with pytest.raises(PumpDataError, match="pair of 600 ps"):
+        figures_of(text, tmp_path)
 
 
 def test_negative_current_is_refused(tmp_path):
     text = (CASES / "pump_known.txt").read_text()
-    flipped = text.replace("current dn 3 0.69 3.000000E-05", "current dn 3 0.69 -3.000000E-05")
+    flipped = text.replace("current dn 3 0.69 1.300000E-05", "current dn 3 0.69 -1.300000E-05")
     with pytest.raises(PumpDataError, match="not positive"):
         figures_of(flipped, tmp_path)
 
@@ -90,4 +116,4 @@ def test_missing_file_fails(tmp_path):
 def test_duplicate_point_fails(tmp_path):
     text = (CASES / "pump_known.txt").read_text()
     with pytest.raises(PumpDataError, match="twice"):
-        figures_of(text + "current up 4 0.56 3.200000E-05\n", tmp_path)
+        figures_of(text + "current up 4 0.56 1.400000E-05\n", tmp_path)
