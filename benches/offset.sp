@@ -41,8 +41,9 @@ xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
 
 .endif
 
-* the sampler's load on tap_b0
-xsampler tap_b0 0 0 0 s11 s15 s17 vdd 0 lock_sampler
+* the sampler's clock buffer, its only load on tap_b0
+xsampler_clock sampler_clock tap_b0 vdd 0 sg13g2_buf_1
+xwire_sampler_clock sampler_clock 0 cparasitic C=15f
 
 * line current into ipump through a kit mirror standing in for line_bias
 iline vdd_bench line_reference {iline}

@@ -151,8 +151,45 @@ foreach direction up dn
   end
 end
 
-* leakage with the pump idle at mid-range
+* output compliance at trim 15
 alter iline_static dc = $&line_middle
+alter vtrim3 dc = $supply
+alter vtrim2 dc = $supply
+alter vtrim1 dc = $supply
+alter vtrim0 dc = $supply
+let bound = 0.10 * $supply
+set low = "$&bound"
+let bound = 0.9501 * $supply
+set high = "$&bound"
+let bound = 0.01 * $supply
+set step = "$&bound"
+foreach direction up dn
+  if $direction eq up
+    alter vup dc = $supply
+    alter vupb dc = 0
+    alter vdn dc = 0
+    alter vdnb dc = $supply
+    set polarity = 1
+  else
+    alter vup dc = 0
+    alter vupb dc = $supply
+    alter vdn dc = $supply
+    alter vdnb dc = 0
+    set polarity = -1
+  end
+  dc vforce $low $high $step
+  let pumped = $polarity * i(vforce)
+  let fraction = v(vctrl) / $supply
+  let k = 0
+  while k < length(pumped)
+    let point_fraction = fraction[k]
+    let point_current = pumped[k]
+    echo "sweep $direction $&point_fraction $&point_current" >> $results
+    let k = k + 1
+  end
+end
+
+* leakage with the pump idle at mid-range
 alter vtrim3 dc = 0
 alter vtrim2 dc = 0
 alter vtrim1 dc = 0

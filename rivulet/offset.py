@@ -5,17 +5,15 @@ import tempfile
 from pathlib import Path
 
 from . import ngspice
-from .offset_search import SearchError, secant
+from .offset_search import SearchError, zero
 
 TRIM = 7
 LINE_CURRENT = 40e-6
-# the pump's amplifiers need about five cycles after hold to reach their periodic state
-FIRST_CYCLE, CYCLES = 6, 4
-STARTS = (-20e-12, 20e-12)
-TOLERANCE = 0.2e-12
-TRANSIENTS = 6
-SETTLED = 0.04e-15
-# hold presets the feedback flip-flop, and an fb edge later than the reset pulse would pair with the next ref edge
+# the pump's amplifiers need about three cycles after hold to reach their periodic state
+FIRST_CYCLE, CYCLES = 4, 2
+# the simulator's timing moves one cycle's charge by a few hundredths of a femtocoulomb
+SETTLED = 0.1e-15
+# beyond about 150 ps the overlap of the pulse pair would change with the delay
 BOUND = 150e-12
 
 
@@ -64,16 +62,17 @@ def main(argv=None):
     bench = Offset(options.corner, options.rate * 1e6, folder, options.step)
     try:
         up, down = bench.currents()
-        zero = secant(bench.charge, *STARTS, TOLERANCE, TRANSIENTS, BOUND)
+        charge = bench.charge(0.0)
+        offset = zero(charge, up, down, BOUND)
     except (ngspice.SimulationError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"static_offset_ps = {abs(zero.offset) * 1e12:.4f}")
-    print(f"static_offset_signed_ps = {zero.offset * 1e12:.4f}")
-    print(f"charge_gain_fc_per_ps = {zero.slope * 1e3:.6g}")
+    print(f"static_offset_ps = {abs(offset) * 1e12:.4f}")
+    print(f"static_offset_signed_ps = {offset * 1e12:.4f}")
+    print(f"charge_per_cycle_fc = {charge * 1e15:.5f}")
     print(f"iup_trim{TRIM}_ua = {up * 1e6:.4f}")
     print(f"idn_trim{TRIM}_ua = {down * 1e6:.4f}")
-    print(f"offset_transients = {len(zero.points)}")
+    print(f"offset_cpu_s = {ngspice.cpu_seconds():.1f}")
     return 0
 
 

@@ -10,6 +10,7 @@ TOP_FRACTIONS = (0.69, 0.82)
 MIDDLE = 0.56
 PULSE_CODE = 7
 WIDTHS = (150, 300, 600)
+COMPLIANCE = 0.05
 
 
 class PumpDataError(ValueError):
@@ -43,7 +44,7 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise PumpDataError(f"{path} is missing")
-    data = {"current": {}, "top": {}, "charge": {}, "pair": {}, "line": {}}
+    data = {"current": {}, "top": {}, "charge": {}, "pair": {}, "line": {}, "sweep": {}}
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
@@ -57,6 +58,9 @@ def read(path):
         elif kind == "top" and len(words) == 4 and words[1] in ("up", "dn"):
             key = (words[1], _fraction(_number(words[2], line_number), line_number, TOP_FRACTIONS))
             _store(data["top"], key, _number(words[3], line_number), line_number)
+        elif kind == "sweep" and len(words) == 4 and words[1] in ("up", "dn"):
+            key = (words[1], round(_number(words[2], line_number), 2))
+            _store(data["sweep"], key, _number(words[3], line_number), line_number)
         elif kind == "pair" and len(words) == 3 and words[1].isdigit() and int(words[1]) in WIDTHS:
             _store(data["pair"], int(words[1]), _number(words[2], line_number), line_number)
         elif kind == "charge" and len(words) == 3 and words[1] in ("up", "dn", "idle"):
@@ -79,9 +83,12 @@ def read(path):
     missing += [f"{k} charge" for k in ("up", "dn", "idle") if k not in data["charge"]]
     missing += [f"{k} line current" for k in ("middle", "top", "pulse") if k not in data["line"]]
     missing += [name for name in ("supply", "leakage", "hold") if name not in data]
+    missing += [f"sweep {d} at {MIDDLE:.2f}" for d in ("up", "dn") if (d, MIDDLE) not in data["sweep"]]
+    if not missing and {f for d, f in data["sweep"] if d == "up"} != {f for d, f in data["sweep"] if d == "dn"}:
+        missing.append("sweep points common to UP and DN")
     if missing:
         raise PumpDataError(f"{path} lacks {len(missing)} values, first {missing[0]}")
-    for table in ("current", "top", "line"):
+    for table in ("current", "top", "line", "sweep"):
         for key, value in data[table].items():
             if value <= 0:
                 raise PumpDataError(f"{table} {key} is {value:g} A, not positive")
@@ -98,6 +105,27 @@ def fit(widths, charges):
     spread = sum((w - mean_width) ** 2 for w in widths)
     slope = sum((w - mean_width) * (q - mean_charge) for w, q in zip(widths, charges)) / spread
     return mean_charge - slope * mean_width, slope
+
+
+def compliance(sweep, tolerance=COMPLIANCE):
+    """Outermost vctrl fractions, scanning out from the middle, at which UP and DN both stay within tolerance of
+    their own value at the middle."""
+    fractions = sorted(f for d, f in sweep if d == "up")
+    middle = {d: sweep[(d, MIDDLE)] for d in ("up", "dn")}
+
+    def inside(fraction):
+        return all(abs(sweep[(d, fraction)] - middle[d]) <= tolerance * middle[d] for d in ("up", "dn"))
+
+    low = high = MIDDLE
+    for fraction in reversed([f for f in fractions if f < MIDDLE]):
+        if not inside(fraction):
+            break
+        low = fraction
+    for fraction in [f for f in fractions if f > MIDDLE]:
+        if not inside(fraction):
+            break
+        high = fraction
+    return low, high
 
 
 def _mismatch(up, dn):
@@ -121,6 +149,7 @@ def figures(data):
 
     pump = (current[("up", PULSE_CODE, MIDDLE)] + current[("dn", PULSE_CODE, MIDDLE)]) / 2
     pump *= data["line"]["pulse"] / line
+    low, high = compliance(data["sweep"])
     idle = data["charge"]["idle"]
     pairs = {w: data["pair"][w] - idle for w in WIDTHS}
     intercept, slope = fit([w * 1e-12 for w in WIDTHS], [pairs[w] for w in WIDTHS])
@@ -139,6 +168,8 @@ def figures(data):
         ("iline_top_ua", data["line"]["top"] * 1e6),
         ("icp_top_ua", min(data["top"].values()) * 1e6),
         ("mismatch_top_pct", max(top) * 100),
+        ("compliance_low_v", low * data["supply"]),
+        ("compliance_high_v", high * data["supply"]),
         ("leakage_na", abs(data["leakage"]) * 1e9),
         ("charge_up_fc", abs(data["charge"]["up"] - idle) * 1e15),
         ("charge_dn_fc", abs(data["charge"]["dn"] - idle) * 1e15),

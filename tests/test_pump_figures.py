@@ -117,3 +117,22 @@ def test_duplicate_point_fails(tmp_path):
     text = (CASES / "pump_known.txt").read_text()
     with pytest.raises(PumpDataError, match="twice"):
         figures_of(text + "current up 4 0.56 1.400000E-05\n", tmp_path)
+
+
+def test_compliance_in_either_order(tmp_path):
+    known = figures_of((CASES / "pump_known.txt").read_text(), tmp_path)
+    mirrored = figures_of((CASES / "pump_mirrored.txt").read_text(), tmp_path)
+    for values in (known, mirrored):
+        assert values["compliance_low_v"] == pytest.approx(0.25 * 1.2, rel=1e-9)
+        assert values["compliance_high_v"] == pytest.approx(0.88 * 1.2, rel=1e-9)
+
+
+def test_compliance_stops_at_the_first_point_outside(tmp_path):
+    text = (CASES / "pump_known.txt").read_text().replace("sweep dn 0.40 2.492000E-05", "sweep dn 0.40 2.000000E-05")
+    assert figures_of(text, tmp_path)["compliance_low_v"] == pytest.approx(0.41 * 1.2, rel=1e-9)
+
+
+def test_sweep_without_its_middle_fails(tmp_path):
+    text = (CASES / "pump_known.txt").read_text().replace("sweep up 0.56 2.500000E-05\n", "")
+    with pytest.raises(PumpDataError, match="sweep up at 0.56"):
+        figures_of(text, tmp_path)
