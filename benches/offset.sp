@@ -45,10 +45,11 @@ xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
 xsampler_clock sampler_clock tap_b0 vdd 0 sg13g2_buf_1
 xwire_sampler_clock sampler_clock 0 cparasitic C=15f
 
-* line current into ipump through a kit mirror standing in for line_bias
-iline vdd_bench line_reference {iline}
-xline_diode line_reference line_reference 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-xline_mirror ipump line_reference 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+* line_bias on the held vctrl sinks the line current from ipump
+ven en 0 {vdd}
+xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xwire_vcn vcn 0 cparasitic C=5f
+xwire_vcp vcp 0 cparasitic C=5f
 
 * pump at the trim code, vctrl held
 vtrim3 trim3 0 {trim3*vdd}

@@ -1,22 +1,12 @@
 * charge pump currents over trim code and tracking range, overlapped pulse pairs, hold
-.param iline=40u iline_top=150u edge=60p
+.param edge=60p
 
 * supplies
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* line current into ipump through a kit mirror standing in for line_bias, one for each instance
-iline_static vdd_bench line_static {iline}
-xline_static line_static line_static 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-vsense_static ipump_static line_static_sink 0
-xmirror_static line_static_sink line_static 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-iline_pulse vdd_bench line_pulse {iline}
-xline_pulse line_pulse line_pulse 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-vsense_pulse ipump_pulse line_pulse_sink 0
-xmirror_pulse line_pulse_sink line_pulse 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-iline_hold vdd_bench line_hold {iline}
-xline_hold line_hold line_hold 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
-xmirror_hold ipump_hold line_hold 0 0 sg13_lv_nmos w=10u l=2u ng=1 m=1
+* line_bias sinks the line current from ipump, each instance driven by its own vctrl
+ven en 0 {vdd}
 
 * static instance, vctrl forced
 vup up 0 0
@@ -29,6 +19,10 @@ vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump_static vctrl vdd 0 charge_pump
+vsense_static ipump_static line_static 0
+xline_bias vctrl vcn vcp line_static en vdd 0 line_bias
+xwire_vcn vcn 0 cparasitic C=5f
+xwire_vcp vcp 0 cparasitic C=5f
 xfilter vctrl 0 loop_filter
 xwire_vctrl vctrl 0 cparasitic C=30f
 xwire_ipump ipump_static 0 cparasitic C=5f
@@ -53,6 +47,10 @@ xwire_upb upb_pulse 0 cparasitic C=5f
 xwire_dn dn_pulse 0 cparasitic C=5f
 xwire_dnb dnb_pulse 0 cparasitic C=5f
 xpump_pulse up_pulse upb_pulse dn_pulse dnb_pulse 0 vdd vdd vdd 0 ipump_pulse vctrl_pulse vdd 0 charge_pump
+vsense_pulse ipump_pulse line_pulse 0
+xline_bias_pulse vctrl_pulse vcn_pulse vcp_pulse line_pulse en vdd 0 line_bias
+xwire_vcn_pulse vcn_pulse 0 cparasitic C=5f
+xwire_vcp_pulse vcp_pulse 0 cparasitic C=5f
 xfilter_pulse vctrl_pulse 0 loop_filter
 xwire_vctrl_pulse vctrl_pulse 0 cparasitic C=30f
 xwire_ipump_pulse ipump_pulse 0 cparasitic C=5f
@@ -60,6 +58,9 @@ vforce_pulse vctrl_pulse 0 {0.56*vdd}
 
 * hold instance, DN asserted as the preset detector leaves it, vctrl free on the filter
 xpump_hold 0 vdd vdd 0 vdd vdd vdd vdd vdd ipump_hold vctrl_hold vdd 0 charge_pump
+xline_bias_hold vctrl_hold vcn_hold vcp_hold ipump_hold en vdd 0 line_bias
+xwire_vcn_hold vcn_hold 0 cparasitic C=5f
+xwire_vcp_hold vcp_hold 0 cparasitic C=5f
 xfilter_hold vctrl_hold 0 loop_filter
 xwire_vctrl_hold vctrl_hold 0 cparasitic C=30f
 xwire_ipump_hold ipump_hold 0 cparasitic C=5f
@@ -67,14 +68,11 @@ xwire_ipump_hold ipump_hold 0 cparasitic C=5f
 
 * trap rings on the current of the source that holds vctrl, so the charge is integrated with gear
 .option method=gear reltol=1e-4
-.csparam line_middle={iline}
-.csparam line_top={iline_top}
 .control
 set results = pump_currents.txt
 op
 set supply = "$&v(vdd)"
 echo "supply $supply" > $results
-echo "line $&i(vsense_static)" >> $results
 
 * every code over the tracking range
 let bound = 0.30 * $supply
@@ -108,51 +106,20 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
     dc vforce $low $high $step
     let pumped = $polarity * i(vforce)
+    let line = i(vsense_static)
     let fraction = v(vctrl) / $supply
     let k = 0
     while k < length(pumped)
       let point_fraction = fraction[k]
       let point_current = pumped[k]
-      echo "current $direction $code $&point_fraction $&point_current" >> $results
+      let point_line = line[k]
+      echo "current $direction $code $&point_fraction $&point_current $&point_line" >> $results
       let k = k + 1
     end
   end
 end
 
-* trim 15 near the top of the range with the largest line current
-alter iline_static dc = $&line_top
-op
-echo "top line $&i(vsense_static)" >> $results
-let bound = 0.69 * $supply
-set low = "$&bound"
-foreach direction up dn
-  if $direction eq up
-    alter vup dc = $supply
-    alter vupb dc = 0
-    alter vdn dc = 0
-    alter vdnb dc = $supply
-    set polarity = 1
-  else
-    alter vup dc = 0
-    alter vupb dc = $supply
-    alter vdn dc = $supply
-    alter vdnb dc = 0
-    set polarity = -1
-  end
-  dc vforce $low $high $step
-  let pumped = $polarity * i(vforce)
-  let fraction = v(vctrl) / $supply
-  let k = 0
-  while k < length(pumped)
-    let point_fraction = fraction[k]
-    let point_current = pumped[k]
-    echo "top $direction $&point_fraction $&point_current" >> $results
-    let k = k + 1
-  end
-end
-
 * output compliance at trim 15
-alter iline_static dc = $&line_middle
 alter vtrim3 dc = $supply
 alter vtrim2 dc = $supply
 alter vtrim1 dc = $supply
@@ -179,12 +146,14 @@ foreach direction up dn
   end
   dc vforce $low $high $step
   let pumped = $polarity * i(vforce)
+  let line = i(vsense_static)
   let fraction = v(vctrl) / $supply
   let k = 0
   while k < length(pumped)
     let point_fraction = fraction[k]
     let point_current = pumped[k]
-    echo "sweep $direction $&point_fraction $&point_current" >> $results
+    let point_line = line[k]
+    echo "sweep $direction $&point_fraction $&point_current $&point_line" >> $results
     let k = k + 1
   end
 end
@@ -211,9 +180,9 @@ meas tran charge_300 integ i(vforce_pulse) from=38n to=54n
 meas tran charge_600 integ i(vforce_pulse) from=58n to=74n
 meas tran charge_up integ i(vforce_pulse) from=78n to=94n
 meas tran charge_dn integ i(vforce_pulse) from=98n to=114n
-meas tran line_pulse avg i(vsense_pulse) from=2n to=18n
+meas tran pulse_line_current avg i(vsense_pulse) from=2n to=18n
 meas tran held find v(vctrl_hold) at=118n
-echo "pulse line $&line_pulse" >> $results
+echo "pulse line $&pulse_line_current" >> $results
 echo "pair 150 $&charge_150" >> $results
 echo "pair 300 $&charge_300" >> $results
 echo "pair 600 $&charge_600" >> $results

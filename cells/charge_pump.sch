@@ -266,10 +266,10 @@ C {sg13g2_pr/cap_cmim.sym} 1680 2100 0 0 {name=C1 model=cap_cmim w=22u l=22u m=1
 C {lab_pin.sym} 1680 2070 0 0 {name=l167 lab=vbp}
 C {lab_pin.sym} 1680 2130 0 0 {name=l168 lab=compensation}
 T {0.75 pf miller, splits vbp and replica poles} 1720 2020 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 2100 0 0 {name=R1 w=0.5u l=23u m=1 model=rppd body=vss spiceprefix=X b=0}
+C {sg13g2_pr/rppd.sym} 2100 2100 0 0 {name=R1 w=0.5u l=11.5u m=1 model=rppd body=vss spiceprefix=X b=0}
 C {lab_pin.sym} 2100 2070 0 0 {name=l169 lab=compensation}
 C {lab_pin.sym} 2100 2130 0 0 {name=l170 lab=replica}
-T {12 kohm, zero of miller loop in left half} 2140 2020 0 0 0.2 0.2 {}
+T {6 kohm, zero of miller loop in left half over the whole line current range} 2140 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=M52 l=1u w=16u m=1 ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2400 0 0 {name=l171 lab=replica}
 C {lab_pin.sym} 20 2370 0 0 {name=l172 lab=match_source}

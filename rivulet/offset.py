@@ -8,7 +8,6 @@ from . import ngspice
 from .offset_search import SearchError, zero
 
 TRIM = 7
-LINE_CURRENT = 40e-6
 # the pump's amplifiers need about three cycles after hold to reach their periodic state
 FIRST_CYCLE, CYCLES = 4, 2
 # the simulator's timing moves one cycle's charge by a few hundredths of a femtocoulomb
@@ -26,7 +25,7 @@ class Offset:
         self.folder = Path(folder).resolve()
         self.includes = ngspice.includes(corner, self.folder)
         self.parameters = {"fref": frequency, "duty": 0.5025, "first": FIRST_CYCLE, "cycles": CYCLES,
-                           "step": step, "iline": LINE_CURRENT, **bits("trim", TRIM, 4)}
+                           "step": step, **bits("trim", TRIM, 4)}
         self.runs = 0
 
     def run(self, title, name, **parameters):

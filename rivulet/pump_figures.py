@@ -7,6 +7,7 @@ RESULTS = "pump_currents.txt"
 CODES = range(16)
 FRACTIONS = (0.30, 0.43, 0.56, 0.69, 0.82)
 TOP_FRACTIONS = (0.69, 0.82)
+TOP_CODE = 15
 MIDDLE = 0.56
 PULSE_CODE = 7
 WIDTHS = (150, 300, 600)
@@ -44,31 +45,28 @@ def read(path):
     path = Path(path)
     if not path.is_file():
         raise PumpDataError(f"{path} is missing")
-    data = {"current": {}, "top": {}, "charge": {}, "pair": {}, "line": {}, "sweep": {}}
+    data = {"current": {}, "line": {}, "charge": {}, "pair": {}, "sweep": {}, "sweep_line": {}}
     for line_number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words:
             continue
         kind = words[0]
-        if kind == "current" and len(words) == 5 and words[1] in ("up", "dn"):
+        if kind == "current" and len(words) == 6 and words[1] in ("up", "dn"):
             if not words[2].isdigit() or int(words[2]) not in CODES:
                 raise PumpDataError(f"line {line_number}: {words[2]!r} is not a trim code")
             key = (words[1], int(words[2]), _fraction(_number(words[3], line_number), line_number))
             _store(data["current"], key, _number(words[4], line_number), line_number)
-        elif kind == "top" and len(words) == 4 and words[1] in ("up", "dn"):
-            key = (words[1], _fraction(_number(words[2], line_number), line_number, TOP_FRACTIONS))
-            _store(data["top"], key, _number(words[3], line_number), line_number)
-        elif kind == "sweep" and len(words) == 4 and words[1] in ("up", "dn"):
+            data["line"][key] = _number(words[5], line_number)
+        elif kind == "sweep" and len(words) == 5 and words[1] in ("up", "dn"):
             key = (words[1], round(_number(words[2], line_number), 2))
             _store(data["sweep"], key, _number(words[3], line_number), line_number)
+            data["sweep_line"][key] = _number(words[4], line_number)
         elif kind == "pair" and len(words) == 3 and words[1].isdigit() and int(words[1]) in WIDTHS:
             _store(data["pair"], int(words[1]), _number(words[2], line_number), line_number)
         elif kind == "charge" and len(words) == 3 and words[1] in ("up", "dn", "idle"):
             _store(data["charge"], words[1], _number(words[2], line_number), line_number)
-        elif kind == "line" and len(words) == 2:
-            _store(data["line"], "middle", _number(words[1], line_number), line_number)
-        elif kind in ("top", "pulse") and len(words) == 3 and words[1] == "line":
-            _store(data["line"], kind, _number(words[2], line_number), line_number)
+        elif kind == "pulse" and len(words) == 3 and words[1] == "line":
+            data["pulse_line"] = _number(words[2], line_number)
         elif kind == "leakage" and len(words) == 3:
             data["leakage"] = _number(words[2], line_number)
         elif kind in ("supply", "hold") and len(words) == 2:
@@ -78,20 +76,20 @@ def read(path):
 
     missing = [f"{d} code {c} at {f:.2f}" for d in ("up", "dn") for c in CODES for f in FRACTIONS
                if (d, c, f) not in data["current"]]
-    missing += [f"top {d} at {f:.2f}" for d in ("up", "dn") for f in TOP_FRACTIONS if (d, f) not in data["top"]]
     missing += [f"pair of {w} ps" for w in WIDTHS if w not in data["pair"]]
     missing += [f"{k} charge" for k in ("up", "dn", "idle") if k not in data["charge"]]
-    missing += [f"{k} line current" for k in ("middle", "top", "pulse") if k not in data["line"]]
-    missing += [name for name in ("supply", "leakage", "hold") if name not in data]
+    missing += [name for name in ("supply", "leakage", "hold", "pulse_line") if name not in data]
     missing += [f"sweep {d} at {MIDDLE:.2f}" for d in ("up", "dn") if (d, MIDDLE) not in data["sweep"]]
     if not missing and {f for d, f in data["sweep"] if d == "up"} != {f for d, f in data["sweep"] if d == "dn"}:
         missing.append("sweep points common to UP and DN")
     if missing:
         raise PumpDataError(f"{path} lacks {len(missing)} values, first {missing[0]}")
-    for table in ("current", "top", "line", "sweep"):
+    for table in ("current", "line", "sweep", "sweep_line"):
         for key, value in data[table].items():
             if value <= 0:
                 raise PumpDataError(f"{table} {key} is {value:g} A, not positive")
+    if data["pulse_line"] <= 0:
+        raise PumpDataError(f"pulse line current of {data['pulse_line']:g} A is not positive")
     if data["supply"] <= 0:
         raise PumpDataError(f"supply of {data['supply']:g} V is not positive")
     return data
@@ -107,14 +105,15 @@ def fit(widths, charges):
     return mean_charge - slope * mean_width, slope
 
 
-def compliance(sweep, tolerance=COMPLIANCE):
-    """Outermost vctrl fractions, scanning out from the middle, at which UP and DN both stay within tolerance of
-    their own value at the middle."""
+def compliance(sweep, line, tolerance=COMPLIANCE):
+    """Outermost vctrl fractions, scanning out from the middle, at which the UP and DN currents, each as a share of
+    the line current, both stay within tolerance of their own share at the middle."""
     fractions = sorted(f for d, f in sweep if d == "up")
-    middle = {d: sweep[(d, MIDDLE)] for d in ("up", "dn")}
+    ratio = {key: sweep[key] / line[key] for key in sweep}
+    middle = {d: ratio[(d, MIDDLE)] for d in ("up", "dn")}
 
     def inside(fraction):
-        return all(abs(sweep[(d, fraction)] - middle[d]) <= tolerance * middle[d] for d in ("up", "dn"))
+        return all(abs(ratio[(d, fraction)] - middle[d]) <= tolerance * middle[d] for d in ("up", "dn"))
 
     low = high = MIDDLE
     for fraction in reversed([f for f in fractions if f < MIDDLE]):
@@ -134,7 +133,7 @@ def _mismatch(up, dn):
 
 def figures(data):
     current = data["current"]
-    line = data["line"]["middle"]
+    line = data["line"]
     steps = []
     mismatches = []
     for fraction in FRACTIONS:
@@ -145,28 +144,32 @@ def figures(data):
                 steps.append(abs(high - low) / low)
         for code in CODES:
             mismatches.append(_mismatch(current[("up", code, fraction)], current[("dn", code, fraction)]))
-    top = [_mismatch(data["top"][("up", f)], data["top"][("dn", f)]) for f in TOP_FRACTIONS]
+    top = [_mismatch(current[("up", TOP_CODE, f)], current[("dn", TOP_CODE, f)]) for f in TOP_FRACTIONS]
+
+    def ratio(code):
+        return sum(current[(d, code, MIDDLE)] / line[(d, code, MIDDLE)] for d in ("up", "dn")) / 2
+
+    def line_at(fraction):
+        return sum(line[(d, c, fraction)] for d in ("up", "dn") for c in CODES) / (2 * len(CODES))
 
     pump = (current[("up", PULSE_CODE, MIDDLE)] + current[("dn", PULSE_CODE, MIDDLE)]) / 2
-    pump *= data["line"]["pulse"] / line
-    low, high = compliance(data["sweep"])
+    pump *= data["pulse_line"] / line_at(MIDDLE)
+    low, high = compliance(data["sweep"], data["sweep_line"])
     idle = data["charge"]["idle"]
     pairs = {w: data["pair"][w] - idle for w in WIDTHS}
     intercept, slope = fit([w * 1e-12 for w in WIDTHS], [pairs[w] for w in WIDTHS])
-    results = [
-        ("iline_ua", line * 1e6),
+    results = [(f"iline_{round(f * 100)}_ua", line_at(f) * 1e6) for f in FRACTIONS]
+    results += [
         ("iup_trim0_ua", current[("up", 0, MIDDLE)] * 1e6),
         ("idn_trim0_ua", current[("dn", 0, MIDDLE)] * 1e6),
         ("iup_trim15_ua", current[("up", 15, MIDDLE)] * 1e6),
         ("idn_trim15_ua", current[("dn", 15, MIDDLE)] * 1e6),
     ]
-    results += [(f"ratio_trim{code}", (current[("up", code, MIDDLE)] + current[("dn", code, MIDDLE)]) / 2 / line)
-                for code in CODES]
+    results += [(f"ratio_trim{code}", ratio(code)) for code in CODES]
     results += [
         ("icp_step_max_pct", max(steps) * 100),
         ("mismatch_max_pct", max(mismatches) * 100),
-        ("iline_top_ua", data["line"]["top"] * 1e6),
-        ("icp_top_ua", min(data["top"].values()) * 1e6),
+        ("icp_top_ua", min(current[(d, TOP_CODE, f)] for d in ("up", "dn") for f in TOP_FRACTIONS) * 1e6),
         ("mismatch_top_pct", max(top) * 100),
         ("compliance_low_v", low * data["supply"]),
         ("compliance_high_v", high * data["supply"]),

@@ -33,7 +33,8 @@ def test_known_answer(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert values["iline_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert values["iline_56_ua"] == pytest.approx(40.0, rel=1e-6)
+    assert values["iline_30_ua"] == pytest.approx(40.0 * 0.30 / 0.56, rel=1e-5)
     assert values["iup_trim0_ua"] == pytest.approx(10.0, rel=1e-6)
     assert values["idn_trim0_ua"] == pytest.approx(10.0, rel=1e-6)
     assert values["iup_trim15_ua"] == pytest.approx(25.0, rel=1e-6)
@@ -42,10 +43,11 @@ def test_known_answer(tmp_path):
     assert values["ratio_trim7"] == pytest.approx(17 / 40, rel=1e-6)
     assert values["ratio_trim15"] == pytest.approx(25 / 40, rel=1e-6)
     assert values["icp_step_max_pct"] == pytest.approx(10.0, rel=1e-5)
-    assert values["mismatch_max_pct"] == pytest.approx(100 * 0.03 / 0.985, rel=1e-5)
-    assert values["iline_top_ua"] == pytest.approx(150.0, rel=1e-6)
-    assert values["icp_top_ua"] == pytest.approx(88.0, rel=1e-6)
-    assert values["mismatch_top_pct"] == pytest.approx(100 * 4 / 90, rel=1e-5)
+    assert values["mismatch_max_pct"] == pytest.approx(100 * 0.04, rel=1e-5)
+    assert values["icp_top_ua"] == pytest.approx(25.0 * 0.69 / 0.56, rel=1e-5)
+    assert values["mismatch_top_pct"] == pytest.approx(100 * 0.04, rel=1e-5)
+    assert values["compliance_low_v"] == pytest.approx(0.25 * 1.2, rel=1e-9)
+    assert values["compliance_high_v"] == pytest.approx(0.88 * 1.2, rel=1e-9)
     assert values["leakage_na"] == pytest.approx(0.25, rel=1e-6)
     assert values["charge_up_fc"] == pytest.approx(5.4, rel=1e-6)
     assert values["charge_dn_fc"] == pytest.approx(5.4, rel=1e-6)
@@ -57,21 +59,26 @@ def test_known_answer(tmp_path):
 
 
 def test_worst_mismatch_in_either_order(tmp_path):
-    known = figures_of((CASES / "pump_known.txt").read_text(), tmp_path)
-    mirrored = figures_of((CASES / "pump_mirrored.txt").read_text(), tmp_path)
+    text = (CASES / "pump_known.txt").read_text().replace(
+        "current up 15 0.82 3.587500E-05", "current up 15 0.82 3.660714E-05")
+    known = figures_of(text, tmp_path)
+    mirrored = figures_of((CASES / "pump_mirrored.txt").read_text().replace(
+        "current dn 15 0.82 3.587500E-05", "current dn 15 0.82 3.660714E-05"), tmp_path)
+    # the planted 3% at code 12 is now the worst, whichever side it sits on
     assert known["mismatch_max_pct"] == pytest.approx(100 * 0.03 / 0.985, rel=1e-5)
     assert mirrored["mismatch_max_pct"] == pytest.approx(known["mismatch_max_pct"], rel=1e-9)
+    assert known["mismatch_top_pct"] == pytest.approx(100 * 0.02 / 1.01, rel=1e-4)
     assert mirrored["mismatch_top_pct"] == pytest.approx(known["mismatch_top_pct"], rel=1e-9)
-    assert mirrored["icp_top_ua"] == known["icp_top_ua"]
+    assert mirrored["icp_top_ua"] == pytest.approx(known["icp_top_ua"], rel=1e-9)
     assert mirrored["leakage_na"] == known["leakage_na"]
 
 
 def test_largest_step_in_either_order(tmp_path):
     text = (CASES / "pump_known.txt").read_text()
     early = text.replace("current up 2 0.56 1.200000E-05", "current up 2 0.56 1.300000E-05")
-    late = text.replace("current dn 14 0.3 2.400000E-05", "current dn 14 0.3 2.100000E-05")
+    late = text.replace("current dn 14 0.3 1.285714E-05", "current dn 14 0.3 1.071429E-05")
     assert figures_of(early, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 2 / 11, rel=1e-5)
-    assert figures_of(late, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 4 / 21, rel=1e-5)
+    assert figures_of(late, tmp_path)["icp_step_max_pct"] == pytest.approx(100 * 5 / 20, rel=1e-4)
 
 
 def test_intercept_and_slope_keep_their_size_when_negative(tmp_path):
@@ -92,7 +99,7 @@ def test_missing_pair_fails(tmp_path):
 
 def test_negative_current_is_refused(tmp_path):
     text = (CASES / "pump_known.txt").read_text()
-    flipped = text.replace("current dn 3 0.69 1.300000E-05", "current dn 3 0.69 -1.300000E-05")
+    flipped = text.replace("current dn 3 0.69 1.601786E-05", "current dn 3 0.69 -1.601786E-05")
     with pytest.raises(PumpDataError, match="not positive"):
         figures_of(flipped, tmp_path)
 
@@ -116,7 +123,7 @@ def test_missing_file_fails(tmp_path):
 def test_duplicate_point_fails(tmp_path):
     text = (CASES / "pump_known.txt").read_text()
     with pytest.raises(PumpDataError, match="twice"):
-        figures_of(text + "current up 4 0.56 1.400000E-05\n", tmp_path)
+        figures_of(text + "current up 4 0.56 1.400000E-05 4.0E-05\n", tmp_path)
 
 
 def test_compliance_in_either_order(tmp_path):
@@ -128,11 +135,11 @@ def test_compliance_in_either_order(tmp_path):
 
 
 def test_compliance_stops_at_the_first_point_outside(tmp_path):
-    text = (CASES / "pump_known.txt").read_text().replace("sweep dn 0.40 2.492000E-05", "sweep dn 0.40 2.000000E-05")
+    text = (CASES / "pump_known.txt").read_text().replace("sweep dn 0.40 1.780000E-05", "sweep dn 0.40 1.580000E-05")
     assert figures_of(text, tmp_path)["compliance_low_v"] == pytest.approx(0.41 * 1.2, rel=1e-9)
 
 
 def test_sweep_without_its_middle_fails(tmp_path):
-    text = (CASES / "pump_known.txt").read_text().replace("sweep up 0.56 2.500000E-05\n", "")
+    text = (CASES / "pump_known.txt").read_text().replace("sweep up 0.56 2.500000E-05 4.000000E-05\n", "")
     with pytest.raises(PumpDataError, match="sweep up at 0.56"):
         figures_of(text, tmp_path)
