@@ -10,8 +10,8 @@ from .offset_search import SearchError, zero
 TRIM = 7
 # the pump's amplifiers need about three cycles after hold to reach their periodic state
 FIRST_CYCLE, CYCLES = 4, 2
-# the simulator's timing moves one cycle's charge by a few hundredths of a femtocoulomb
-SETTLED = 0.1e-15
+# settled when the charge of the two halves differs by less than the pump current passes in this time
+SETTLED = 3e-12
 # beyond about 150 ps the overlap of the pulse pair would change with the delay
 BOUND = 150e-12
 
@@ -32,7 +32,7 @@ class Offset:
         text = ngspice.deck(title, self.includes, self.parameters | parameters, ngspice.ROOT / "benches/offset.sp")
         return ngspice.run(text, self.folder, name)
 
-    def charge(self, delta):
+    def charge(self, delta, current):
         """Net pump charge per reference cycle, in coulombs, with fb later than ref by delta."""
         self.runs += 1
         name = f"offset_{self.runs}"
@@ -40,7 +40,7 @@ class Offset:
         half = CYCLES // 2
         early = ngspice.measured(log, "charge_early") / half
         late = ngspice.measured(log, "charge_late") / (CYCLES - half)
-        if abs(late - early) > SETTLED:
+        if abs(late - early) > SETTLED * current:
             raise ngspice.SimulationError(f"{name}: pump charge per cycle moved from {early:.4g} to {late:.4g} C, not settled")
         return (early * half + late * (CYCLES - half)) / CYCLES
 
@@ -61,7 +61,7 @@ def main(argv=None):
     bench = Offset(options.corner, options.rate * 1e6, folder, options.step)
     try:
         up, down = bench.currents()
-        charge = bench.charge(0.0)
+        charge = bench.charge(0.0, (up + down) / 2)
         offset = zero(charge, up, down, BOUND)
     except (ngspice.SimulationError, SearchError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -53,7 +53,7 @@ def test_charge_not_a_number_fails():
 
 
 def fake_bench(monkeypatch, charge, currents=(41.736e-6, 41.54e-6)):
-    monkeypatch.setattr(offset.Offset, "charge", lambda self, delta: charge(delta))
+    monkeypatch.setattr(offset.Offset, "charge", lambda self, delta, current: charge(delta))
     monkeypatch.setattr(offset.Offset, "currents", lambda self: currents)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
 
@@ -86,7 +86,7 @@ def test_charge_per_cycle_from_the_log(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "run", lambda text, folder, name: log)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     bench = offset.Offset("tt", 150e6, tmp_path, "20p")
-    assert bench.charge(0.0) * 1e15 == pytest.approx((-0.232991 - 0.224506) / offset.CYCLES, rel=1e-6)
+    assert bench.charge(0.0, UP) * 1e15 == pytest.approx((-0.232991 - 0.224506) / offset.CYCLES, rel=1e-6)
 
 
 def test_unsettled_pump_fails(monkeypatch, tmp_path):
@@ -95,7 +95,7 @@ def test_unsettled_pump_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     bench = offset.Offset("tt", 150e6, tmp_path, "20p")
     with pytest.raises(ngspice.SimulationError, match="settled"):
-        bench.charge(0.0)
+        bench.charge(0.0, UP)
 
 
 def test_currents_from_the_log(monkeypatch, tmp_path):
