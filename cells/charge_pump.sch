@@ -282,12 +282,12 @@ C {lab_pin.sym} 440 2370 0 0 {name=l176 lab=match_mirror}
 C {lab_pin.sym} 440 2430 0 0 {name=l177 lab=match_ntail}
 C {lab_pin.sym} 440 2400 0 0 {name=l178 lab=vss}
 T {matching n pair, long against dibl} 460 2320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2400 0 0 {name=M54 l=2u w=4u m=1 ng=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 2400 0 0 {name=M54 l=2u w=2u m=1 ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2400 0 0 {name=l179 lab=amplifier_bias}
 C {lab_pin.sym} 860 2370 0 0 {name=l180 lab=match_ntail}
 C {lab_pin.sym} 860 2430 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 860 2400 0 0 {name=l182 lab=vss}
-T {matching n tail, one unit} 880 2320 0 0 0.2 0.2 {}
+T {matching n tail, half a unit} 880 2320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2400 0 0 {name=M55 l=1u w=16u m=1 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1240 2400 0 0 {name=l183 lab=match_source}
 C {lab_pin.sym} 1280 2370 0 0 {name=l184 lab=vdd}
@@ -312,12 +312,12 @@ C {lab_pin.sym} 20 2670 0 0 {name=l196 lab=match_ptail}
 C {lab_pin.sym} 20 2730 0 0 {name=l197 lab=match_fold}
 C {lab_pin.sym} 20 2700 0 0 {name=l198 lab=vdd}
 T {matching p pair, covers low vctrl} 40 2620 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2700 0 0 {name=M59 w=4u l=2u m=4 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 2700 0 0 {name=M59 w=4u l=2u m=2 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 400 2700 0 0 {name=l199 lab=ipump}
 C {lab_pin.sym} 440 2670 0 0 {name=l200 lab=vdd}
 C {lab_pin.sym} 440 2730 0 0 {name=l201 lab=match_ptail}
 C {lab_pin.sym} 440 2700 0 0 {name=l202 lab=vdd}
-T {matching p tail, four units} 460 2620 0 0 0.2 0.2 {}
+T {matching p tail, two units} 460 2620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 2700 0 0 {name=M60 l=1u w=1u m=1 ng=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2700 0 0 {name=l203 lab=match_sink}
 C {lab_pin.sym} 860 2670 0 0 {name=l204 lab=match_sink}
