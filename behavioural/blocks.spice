@@ -49,9 +49,9 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] dac
 .ends pfd
 
 .subckt charge_pump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump vctrl vdd vss
-* ipump sits about 0.5 V below vdd at 40 uA, and the pump passes (10 + trim) / 40 of that current
-rdiode vdd ipump 12k
-bup vss vctrl i = (v(vdd)-v(ipump))/12k/40*(10+(v(trim3)>0.5*v(vdd))*8+(v(trim2)>0.5*v(vdd))*4+(v(trim1)>0.5*v(vdd))*2+(v(trim0)>0.5*v(vdd)))
+* ipump sits 0.3 V below vdd at 150 uA, and the pump passes (10 + trim) / 40 of that current
+rdiode vdd ipump 2k
+bup vss vctrl i = (v(vdd)-v(ipump))/2k/40*(10+(v(trim3)>0.5*v(vdd))*8+(v(trim2)>0.5*v(vdd))*4+(v(trim1)>0.5*v(vdd))*2+(v(trim0)>0.5*v(vdd)))
 + * (0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15)) - 0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))) * (v(hold)<0.5*v(vdd))
 bhold vctrl vdd i = (v(hold)>0.5*v(vdd))*(v(vdd)-v(vctrl))/2k
 .ends charge_pump
