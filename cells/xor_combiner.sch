@@ -23,13 +23,13 @@ C {lab_pin.sym} 20 170 0 0 {name=l6 lab=inverted0}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
 T {unit tap inverter, same as the dummies} 60 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MP2 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MP2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 0 0 0 {name=l9 lab=inverted0}
 C {lab_pin.sym} 340 30 0 0 {name=l10 lab=buffered0}
 C {lab_pin.sym} 340 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 340 0 0 0 {name=l12 lab=vdd}
 T {wide pmos offsets the tap inverter skew} 380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MN2 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 200 0 0 {name=l13 lab=inverted0}
 C {lab_pin.sym} 340 170 0 0 {name=l14 lab=buffered0}
 C {lab_pin.sym} 340 230 0 0 {name=l15 lab=vss}
@@ -95,13 +95,13 @@ C {lab_pin.sym} 2020 170 0 0 {name=l54 lab=inverted1}
 C {lab_pin.sym} 2020 230 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l56 lab=vss}
 T {unit tap inverter, same as the dummies} 2060 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MP8 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MP8 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2300 0 0 0 {name=l57 lab=inverted1}
 C {lab_pin.sym} 2340 30 0 0 {name=l58 lab=buffered1}
 C {lab_pin.sym} 2340 -30 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 2340 0 0 0 {name=l60 lab=vdd}
 T {wide pmos offsets the tap inverter skew} 2380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 200 0 0 {name=MN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 200 0 0 {name=MN8 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 200 0 0 {name=l61 lab=inverted1}
 C {lab_pin.sym} 2340 170 0 0 {name=l62 lab=buffered1}
 C {lab_pin.sym} 2340 230 0 0 {name=l63 lab=vss}
@@ -167,13 +167,13 @@ C {lab_pin.sym} 4020 170 0 0 {name=l102 lab=inverted2}
 C {lab_pin.sym} 4020 230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 4020 200 0 0 {name=l104 lab=vss}
 T {unit tap inverter, same as the dummies} 4060 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4320 0 0 0 {name=MP14 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4320 0 0 0 {name=MP14 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 0 0 0 {name=l105 lab=inverted2}
 C {lab_pin.sym} 4340 30 0 0 {name=l106 lab=buffered2}
 C {lab_pin.sym} 4340 -30 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 4340 0 0 0 {name=l108 lab=vdd}
 T {wide pmos offsets the tap inverter skew} 4380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 200 0 0 {name=MN14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 200 0 0 {name=MN14 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4300 200 0 0 {name=l109 lab=inverted2}
 C {lab_pin.sym} 4340 170 0 0 {name=l110 lab=buffered2}
 C {lab_pin.sym} 4340 230 0 0 {name=l111 lab=vss}
@@ -239,13 +239,13 @@ C {lab_pin.sym} 6020 170 0 0 {name=l150 lab=inverted3}
 C {lab_pin.sym} 6020 230 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 6020 200 0 0 {name=l152 lab=vss}
 T {unit tap inverter, same as the dummies} 6060 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6320 0 0 0 {name=MP20 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6320 0 0 0 {name=MP20 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6300 0 0 0 {name=l153 lab=inverted3}
 C {lab_pin.sym} 6340 30 0 0 {name=l154 lab=buffered3}
 C {lab_pin.sym} 6340 -30 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 6340 0 0 0 {name=l156 lab=vdd}
 T {wide pmos offsets the tap inverter skew} 6380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6320 200 0 0 {name=MN20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6320 200 0 0 {name=MN20 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6300 200 0 0 {name=l157 lab=inverted3}
 C {lab_pin.sym} 6340 170 0 0 {name=l158 lab=buffered3}
 C {lab_pin.sym} 6340 230 0 0 {name=l159 lab=vss}
