@@ -1,0 +1,335 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, ngspice, waveform
+
+DUTY = 0.5025
+BANDS = 8
+SECANT_RUNS = 3
+TOLERANCE = 10e-12
+TRIP_STEP = "1m"
+# the source edge leaves at 200 ps and tap 0 follows within two cell delays at the slowest band
+LAUNCH = 200e-12
+LINE_MARGIN = 1.2e-9
+SAMPLE_MARGIN = 1.4e-9
+SEARCH_STEP = "50p"
+SAMPLE_STEP = "20p"
+NAMES = ("time", *(f"v(tap{k})" for k in range(8)), "v(tap_b0)", "v(tap_b16)",
+         "v(combined_i)", "v(combined_q)", "v(i)", "v(q)")
+
+
+def bits(name, value, count):
+    return {f"{name}{k}": (value >> k) & 1 for k in range(count)}
+
+
+def nodesets(line_text):
+    """Every tap low, as a low reference leaves the line, so the operating point needs no gmin stepping."""
+    names = [f"v(tap{k})" for k in range(8)]
+    names += [f"v(xline.tap{k})" for k in range(8, 18) if re.search(rf"\btap{k}\b", line_text)]
+    return ".nodeset " + " ".join(f"{name}=0" for name in names)
+
+
+def with_lines(text, *lines):
+    return text.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
+
+
+class Session:
+    """One ngspice process in pipe mode, so a search parses the line and loads the models once."""
+
+    def __init__(self, text, folder, name):
+        self.folder, self.name = Path(folder), name
+        (self.folder / f"{name}.sp").write_text(text)
+        environment = os.environ | ngspice.prepare(self.folder)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, env=environment, text=True,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+
+    def command(self, *lines, may_fail=()):
+        self.count += 1
+        marker = f"done_{self.count}"
+        self.process.stdin.write("\n".join([*lines, f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        output = []
+        while (line := self.process.stdout.readline()) and line.strip() != marker:
+            output.append(line)
+        text = "".join(output)
+        self.log.write(text)
+        if not line:
+            raise ngspice.SimulationError(f"{self.name}: ngspice stopped; see {self.name}.log")
+        for name in may_fail:
+            text = re.sub(rf"(?im)^error: measure\s+{name}\b.*$|^.*\b{name}\b.*failed!\s*$", "", text)
+        if found := ngspice.ERROR.search(text):
+            raise ngspice.SimulationError(f"{self.name}: ngspice failed ({found[0].strip()}); see {self.name}.log")
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.log.write(self.process.stdout.read())
+        self.process.wait()
+        self.log.close()
+
+
+def value(text, name):
+    """A measure's value, or None where it found nothing."""
+    match = re.search(rf"(?im)^\s*{name}\s*=\s*([-+0-9.eE]+)", text)
+    return float(match[1]) if match else None
+
+
+class Search:
+    """The band and the vctrl that give one period without mismatch, as the loop's search and lock would."""
+
+    def __init__(self, corner, frequency, folder):
+        self.corner, self.frequency, self.folder = corner, frequency, Path(folder)
+        self.period = 1 / frequency
+        self.vdd = ngspice.CORNERS[corner][1]
+        self.includes = nominal_includes(corner, self.folder)
+        self.runs = 0
+        self.session = None
+
+    def trip_points(self):
+        text = ngspice.deck("window comparator trip points", self.includes, {"trip_step": TRIP_STEP},
+                            ngspice.ROOT / "benches/iq_trip.sp")
+        log = ngspice.run(text, self.folder, "iq_trip")
+        low, high = ngspice.measured(log, "trip_low"), ngspice.measured(log, "trip_high")
+        if not 0 < low < high < self.vdd:
+            raise measure.MeasurementError(f"trip points {low:.4g} and {high:.4g} V do not make a window")
+        return low, high
+
+    def open(self):
+        line = ngspice.ROOT / "spice/delay_line.spice"
+        text = ngspice.deck("line delay for the lock point", [*self.includes, line], {"fref": self.frequency},
+                            ngspice.ROOT / "benches/iq_line.sp")
+        self.session = Session(with_lines(text, nodesets(line.read_text())), self.folder, "iq_search")
+
+    def close(self):
+        if self.session:
+            self.session.close()
+
+    def delay(self, band, vcontrol):
+        """Delay from tap 0 to tap 16 of one rising edge, or None where tap 16 has not switched within a period."""
+        self.runs += 1
+        code = bits("band", band, 3)
+        stop = LAUNCH + self.period + LINE_MARGIN
+        text = self.session.command(
+            *(f"alter vband{k} dc={code[f'band{k}'] * self.vdd}" for k in range(3)),
+            f"alter vcontrol dc={vcontrol:.6f}",
+            f"tran {SEARCH_STEP} {stop:.6e}",
+            f"meas tran launch when v(tap_b0)={self.vdd / 2} fall=1",
+            f"meas tran arrival when v(tap_b16)={self.vdd / 2} fall=1",
+            "destroy all", may_fail=("arrival",))
+        launch, arrival = value(text, "launch"), value(text, "arrival")
+        if launch is None:
+            raise ngspice.SimulationError(f"search run {self.runs}: tap 0 did not switch")
+        if arrival is None:
+            if stop - launch < self.period:
+                raise ngspice.SimulationError(f"search run {self.runs}: tap 0 switched too late to time a period")
+            return None
+        return arrival - launch
+
+    def band(self, low):
+        """The fastest band whose delay at the lower trip point reaches one period, stepping up from band 0."""
+        for band in range(BANDS):
+            delay = self.delay(band, low)
+            if delay is None or delay >= self.period:
+                return band, delay
+        raise measure.MeasurementError("no band reaches one period at the lower trip point")
+
+    def lock(self, band, low, high, slow_delay):
+        """vctrl for one period, by a secant on 1/delay, which is nearly linear in vctrl, kept inside its bracket."""
+        fast_delay = self.delay(band, high)
+        if fast_delay is None or fast_delay > self.period:
+            raise measure.MeasurementError(f"band {band} is slower than one period at the upper trip point")
+        points = [(high, 1 / fast_delay)]
+        fast, slow = high, low
+        if slow_delay is None:
+            # A line slower than the run gives no point at the lower trip, so the midpoint gives the second one.
+            middle = (low + high) / 2
+            delay = self.delay(band, middle)
+            if delay is not None:
+                points.append((middle, 1 / delay))
+            fast, slow = (middle, low) if delay is not None and delay < self.period else (high, middle)
+        else:
+            points.append((low, 1 / slow_delay))
+        target = 1 / self.period
+        for _ in range(SECANT_RUNS):
+            if len(points) < 2:
+                guess = (fast + slow) / 2
+            else:
+                (v1, r1), (v2, r2) = points[-2:]
+                guess = v1 + (target - r1) * (v2 - v1) / (r2 - r1) if r1 != r2 else math.nan
+                if not min(fast, slow) < guess < max(fast, slow):
+                    guess = (fast + slow) / 2
+            delay = self.delay(band, guess)
+            if delay is None:
+                slow = guess
+                continue
+            points.append((guess, 1 / delay))
+            if abs(delay - self.period) < TOLERANCE:
+                break
+            fast, slow = (guess, slow) if delay < self.period else (fast, guess)
+        vcontrol, rate = min(points, key=lambda point: abs(1 / point[1] - self.period))
+        return vcontrol, 1 / rate
+
+
+def nominal_includes(corner, folder):
+    """The corner's models without mismatch, and the cells that sign-off netlisted where it runs the bench."""
+    models = Path(folder) / "nominal.spice"
+    models.write_text(ngspice.header(corner))
+    if "SIGNOFF_NETLIST" in os.environ:
+        return [models, os.environ["SIGNOFF_NETLIST"]]
+    return [models, *sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))]
+
+
+def sample(corner, frequency, folder, band, vcontrol):
+    """One transient of the sample's own line, combiners and buffers at the given band and vctrl."""
+    period = 1 / frequency
+    line = ngspice.ROOT / "spice/delay_line.spice"
+    parameters = {"fref": frequency, "duty": DUTY, "vcontrol": f"{vcontrol:.6f}", "step": SAMPLE_STEP,
+                  "stop": f"{LAUNCH + period + SAMPLE_MARGIN:.6e}", **bits("band", band, 3)}
+    text = ngspice.deck("line, combiners and buffers", [*ngspice.includes(corner, folder), line], parameters,
+                        ngspice.ROOT / "benches/iq.sp")
+    ngspice.run(with_lines(text, nodesets(line.read_text())), folder, "iq")
+    return waveform.read_wrdata(Path(folder) / "iq.dat")
+
+
+def fundamental_delay(time, value, frequency, start, stop):
+    """Delay of a waveform's fundamental after start, as a fraction of its period, in [0, 1)."""
+    harmonic = round(frequency * (stop - start))
+    if harmonic < 1 or abs(frequency * (stop - start) - harmonic) > 1e-6:
+        raise measure.MeasurementError("the window holds no whole number of periods of the fundamental")
+    points = 256 * harmonic
+    uniform = start + np.arange(points) * (stop - start) / points
+    spectrum = np.fft.rfft(np.interp(uniform, time, value))
+    return float((-np.angle(spectrum[harmonic]) / (2 * np.pi)) % 1)
+
+
+def all_edges(time, value, level):
+    return np.sort(np.concatenate([measure.crossings(time, value, level, edge) for edge in ("rise", "fall")]))
+
+
+def paired(inputs, outputs, limit):
+    """Delay from each input event to the output edge of the same rank, the output starting static."""
+    if outputs.size < inputs.size:
+        raise measure.MeasurementError(f"{outputs.size} output edges for {inputs.size} input edges")
+    delays = outputs[:inputs.size] - inputs
+    if np.any(delays <= 0) or np.any(delays > limit):
+        raise measure.MeasurementError("an output edge does not follow its input edge")
+    return delays
+
+
+def figures(data, period, vdd):
+    if missing := [name for name in NAMES if name not in data]:
+        raise measure.MeasurementError(f"the iq waveforms lack {', '.join(missing)}")
+    time, half, spacing = data["time"], vdd / 2, period / 16
+
+    # line error
+    tap0 = measure.crossings(time, data["v(tap_b0)"], half, "fall")
+    tap16 = measure.crossings(time, data["v(tap_b16)"], half, "fall")
+    errors = measure.phase_errors(tap0, tap16)
+    if errors.size != 1:
+        raise measure.MeasurementError(f"{errors.size} tap 16 edges pair with tap 0, not one")
+    delta = float(errors[0])
+    scale = period / (period + delta)
+
+    # first edge of every tap
+    rises = np.array([measure.crossings(time, data[f"v(tap{k})"], half, "rise")[0] for k in range(8)])
+    falls = np.array([measure.crossings(time, data[f"v(tap{k})"], half, "fall")[0] for k in range(8)])
+    if not (np.all(np.diff(rises) > 0) and np.all(np.diff(falls) > 0) and rises[7] < falls[0]):
+        raise measure.MeasurementError("tap edges are out of order")
+    found = {"line_error_ps": delta * 1e12}
+
+    # combiner input skew
+    skews = {}
+    for taps, output in ((range(0, 8, 2), "v(combined_i)"), (range(1, 8, 2), "v(combined_q)")):
+        events = sorted([(rises[k], k, "rise") for k in taps] + [(falls[k], k, "fall") for k in taps])
+        delays = paired(np.array([event[0] for event in events]), all_edges(time, data[output], half), period / 4)
+        for (_, k, edge), delay in zip(events, delays):
+            skews[k] = skews.get(k, 0.0) + (delay if edge == "rise" else -delay)
+    for k in range(8):
+        found[f"input_skew_tap{k}_ps"] = skews[k] * 1e12
+    found["input_skew_ps"] = max(abs(skew) for skew in skews.values()) * 1e12
+
+    # tap spacing with the line at one period
+    gaps = np.diff(rises) * scale
+    for k, gap in enumerate(gaps, start=1):
+        found[f"tap_spacing_{k}_ps"] = gap * 1e12
+    found["tap_spacing_error_ps"] = float(np.max(np.abs(gaps - spacing))) * 1e12
+
+    # Each half period is scaled about its own launching edge, because the reference, not the line,
+    # sets the time from the rising-edge taps to the falling-edge taps.
+    i_edges, q_edges = all_edges(time, data["v(i)"], half), all_edges(time, data["v(q)"], half)
+    if i_edges.size < 8 or q_edges.size < 8:
+        raise measure.MeasurementError("I and Q need eight edges each in the first period")
+    rising, falling = i_edges[0], i_edges[4]
+    stop = (q_edges[7] + rising + period) / 2
+    start = stop - period
+    middle_rising, middle_falling = (q_edges[3] + falling) / 2, (q_edges[7] + stop) / 2
+    if not (start < rising < q_edges[3] < middle_rising < falling < q_edges[7] < stop <= time[-1]
+            and q_edges[7] < rising + period):
+        raise measure.MeasurementError("the run does not hold one whole period of I and Q")
+    known = [start, rising, middle_rising, falling, middle_falling, stop]
+    moved = [start, rising, rising + (middle_rising - rising) * scale, falling,
+             falling + (middle_falling - falling) * scale, stop]
+    inside = (time >= start) & (time <= stop)
+    warped = np.where(inside, np.interp(time, known, moved), time)
+
+    # quadrature and spurs
+    i_delay = fundamental_delay(warped, data["v(i)"], 4 / period, start, stop)
+    q_delay = fundamental_delay(warped, data["v(q)"], 4 / period, start, stop)
+    error = ((q_delay - i_delay - 0.25 + 0.5) % 1 - 0.5) * 360
+    found["quad_error_deg"] = abs(error)
+    found["quad_error_signed_deg"] = error
+    found["spur_dbc"] = measure.spur_dbc(warped, data["v(i)"], 1 / period, 4 / period, start, 1)
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m rivulet.iq")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
+    parser.add_argument("--rate", type=float, default=150, help="reference frequency in MHz")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args(argv)
+    folder = Path(options.folder or tempfile.mkdtemp(prefix="iq_")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    frequency = options.rate * 1e6
+    search = Search(options.corner, frequency, folder)
+    try:
+        low, high = search.trip_points()
+        search.open()
+        band, slow_delay = search.band(low)
+        vcontrol, delay = search.lock(band, low, high, slow_delay)
+        search.close()
+        search_seconds = ngspice.cpu_seconds()
+        data = sample(options.corner, frequency, folder, band, vcontrol)
+        sample_seconds = ngspice.cpu_seconds() - search_seconds
+        found = figures(data, 1 / frequency, search.vdd)
+    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        search.close()
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"trip_low_v = {low:.4f}")
+    print(f"trip_high_v = {high:.4f}")
+    print(f"band = {band}")
+    print(f"lock_vctrl_v = {vcontrol:.5f}")
+    print(f"nominal_error_ps = {(delay - 1 / frequency) * 1e12:.3f}")
+    print(f"search_runs = {search.runs}")
+    print(f"search_cpu_s = {search_seconds:.1f}")
+    print(f"sample_cpu_s = {sample_seconds:.1f}")
+    for name, number in found.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
