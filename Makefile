@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-125 behavioural pump unit test clean
+.PHONY: all deps netlist lock lock-125 behavioural pump iq-search unit test clean
 
 all: lock
 
@@ -34,6 +34,9 @@ behavioural: deps
 
 pump: deps netlist
 	signoff sim $(CONFIG) pump --corner tt
+
+iq-search: deps netlist
+	$(PYTHON) -m rivulet.iq_search --corner tt --folder build/iq_search
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -16,8 +16,9 @@ BANDS = 8
 SECANT_RUNS = 3
 TOLERANCE = 10e-12
 TRIP_STEP = "1m"
-# the source edge leaves at 200 ps and tap 0 follows within two cell delays at the slowest band
 LAUNCH = 200e-12
+# Tap 0 switches within 1.2 ns of the source edge in every band, so a search run of one period and this
+# margin still times a line of one period. A later tap 0 fails the run rather than misjudging the band.
 LINE_MARGIN = 1.2e-9
 SAMPLE_MARGIN = 1.4e-9
 SEARCH_STEP = "50p"
@@ -31,7 +32,7 @@ def bits(name, value, count):
 
 
 def nodesets(line_text):
-    """Every tap low, as a low reference leaves the line, so the operating point needs no gmin stepping."""
+    """Every tap low, as a low reference leaves the line, to start the operating point near its solution."""
     names = [f"v(tap{k})" for k in range(8)]
     names += [f"v(xline.tap{k})" for k in range(8, 18) if re.search(rf"\btap{k}\b", line_text)]
     return ".nodeset " + " ".join(f"{name}=0" for name in names)
@@ -96,6 +97,7 @@ class Search:
         self.includes = nominal_includes(corner, self.folder)
         self.runs = 0
         self.session = None
+        self.points = []
 
     def trip_points(self):
         text = ngspice.deck("window comparator trip points", self.includes, {"trip_step": TRIP_STEP},
@@ -178,8 +180,14 @@ class Search:
             if abs(delay - self.period) < TOLERANCE:
                 break
             fast, slow = (guess, slow) if delay < self.period else (fast, guess)
+        self.points = points
         vcontrol, rate = min(points, key=lambda point: abs(1 / point[1] - self.period))
         return vcontrol, 1 / rate
+
+    def slope(self, vcontrol):
+        """d(1/delay)/dvctrl near vcontrol, from the two search points nearest it."""
+        (v1, r1), (v2, r2) = sorted(self.points, key=lambda point: abs(point[0] - vcontrol))[:2]
+        return (r2 - r1) / (v2 - v1)
 
 
 def nominal_includes(corner, folder):

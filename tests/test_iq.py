@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from rivulet import iq
+from rivulet.measure import MeasurementError
+
+PERIOD = 1 / 150e6
+SPACING = PERIOD / 16
+VDD = 1.2
+PS = 1e-12
+
+
+def wave(time, rises, falls, transition=40e-12):
+    """A rail-to-rail waveform that starts low and switches at the given mid-rail crossings."""
+    points = sorted([(t, 0.0, VDD) for t in rises] + [(t, VDD, 0.0) for t in falls])
+    knots, values = [0.0], [points[0][1]]
+    for centre, before, after in points:
+        knots += [centre - transition / 2, centre + transition / 2]
+        values += [before, after]
+    knots.append(time[-1])
+    values.append(values[-1])
+    return np.interp(time, knots, values)
+
+
+def run(delta=0.0, duty=0.5, skews=None, q_late=0.0, tap_shift=None, start=0.6e-9):
+    """Waveforms of the iq bench for a line delta long, with a rising-minus-falling skew on each combiner input."""
+    skews = skews or [0.0] * 8
+    tap_shift = tap_shift or [0.0] * 8
+    time = np.arange(0, start + PERIOD + 1.6e-9, 1e-12)
+    cell = (PERIOD + delta) / 16
+    rises = [start + k * cell + tap_shift[k] for k in range(8)]
+    falls = [start + duty * PERIOD + k * cell + tap_shift[k] for k in range(8)]
+    data = {"time": time}
+    for k in range(8):
+        data[f"v(tap{k})"] = wave(time, [rises[k], rises[k] + PERIOD], [falls[k]])
+    data["v(tap_b0)"] = wave(time, [falls[0] + 50e-12], [rises[0] + 50e-12, rises[0] + PERIOD + 50e-12])
+    data["v(tap_b16)"] = wave(time, [], [start + 16 * cell + 50e-12])
+
+    # each input edge toggles its combiner, 300 ps later on a falling input and 300 ps plus the skew on a rising one
+    for name, taps, late in (("i", range(0, 8, 2), 0.0), ("q", range(1, 8, 2), q_late)):
+        events = sorted([rises[k] + 300e-12 + skews[k] for k in taps] + [falls[k] + 300e-12 for k in taps])
+        events.append(rises[taps[0]] + PERIOD + 300e-12 + skews[taps[0]])
+        combined = wave(time, events[0::2], events[1::2])
+        data[f"v(combined_{name})"] = combined
+        data[f"v({name})"] = wave(time, [t + 150e-12 + late for t in events[0::2]],
+                                  [t + 150e-12 + late for t in events[1::2]])
+    return data
+
+
+def test_ideal_line_has_no_error():
+    found = iq.figures(run(), PERIOD, VDD)
+    assert found["line_error_ps"] == pytest.approx(0, abs=0.05)
+    assert found["quad_error_deg"] == pytest.approx(0, abs=0.02)
+    assert found["tap_spacing_error_ps"] == pytest.approx(0, abs=0.05)
+    assert found["input_skew_ps"] == pytest.approx(0, abs=0.05)
+    assert found["spur_dbc"] < -60
+
+
+def test_line_error_is_measured_and_scaled_out():
+    found = iq.figures(run(delta=40 * PS), PERIOD, VDD)
+    assert found["line_error_ps"] == pytest.approx(40, abs=0.05)
+    # without the scaling Q would sit 2.5 ps, 0.54 degrees, away from quadrature
+    assert found["quad_error_deg"] == pytest.approx(0, abs=0.02)
+    assert found["tap_spacing_1_ps"] == pytest.approx(SPACING / PS, abs=0.05)
+
+
+def test_short_line_gives_a_negative_error():
+    found = iq.figures(run(delta=-25 * PS), PERIOD, VDD)
+    assert found["line_error_ps"] == pytest.approx(-25, abs=0.05)
+    assert found["quad_error_deg"] == pytest.approx(0, abs=0.02)
+
+
+@pytest.mark.parametrize("late", [18.5 * PS, -18.5 * PS])
+def test_quadrature_error_is_a_magnitude_in_degrees(late):
+    found = iq.figures(run(q_late=late), PERIOD, VDD)
+    assert found["quad_error_deg"] == pytest.approx(18.5 / (SPACING / PS) * 90, abs=0.03)
+    assert np.sign(found["quad_error_signed_deg"]) == np.sign(late)
+
+
+def test_spur_of_late_falling_edges():
+    # 26 ps on every falling-made edge is 20 log(2 f delta) = -30.1 dBc at 600 MHz
+    found = iq.figures(run(duty=0.5 + 26 * PS / PERIOD), PERIOD, VDD)
+    assert found["spur_dbc"] == pytest.approx(20 * np.log10(2 * 600e6 * 26 * PS), abs=0.3)
+
+
+@pytest.mark.parametrize("worst", [0, 7])
+def test_input_skew_of_each_tap_and_the_worst(worst):
+    skews = [k * PS for k in range(8)]
+    skews[worst] = -12 * PS
+    found = iq.figures(run(skews=skews), PERIOD, VDD)
+    for k in range(8):
+        assert found[f"input_skew_tap{k}_ps"] == pytest.approx(skews[k] / PS, abs=0.05)
+    assert found["input_skew_ps"] == pytest.approx(12, abs=0.05)
+
+
+@pytest.mark.parametrize("tap", [1, 6])
+def test_tap_spacing_error(tap):
+    shift = [0.0] * 8
+    shift[tap] = 5 * PS
+    found = iq.figures(run(tap_shift=shift), PERIOD, VDD)
+    assert found[f"tap_spacing_{tap}_ps"] == pytest.approx(SPACING / PS + 5, abs=0.05)
+    assert found[f"tap_spacing_{tap + 1}_ps"] == pytest.approx(SPACING / PS - 5, abs=0.05)
+    assert found["tap_spacing_error_ps"] == pytest.approx(5, abs=0.05)
+
+
+def test_missing_waveform_fails():
+    data = run()
+    del data["v(q)"]
+    with pytest.raises(MeasurementError, match="v\\(q\\)"):
+        iq.figures(data, PERIOD, VDD)
+
+
+def test_run_too_short_for_a_period_fails():
+    data = run()
+    keep = data["time"] < 0.6e-9 + PERIOD
+    with pytest.raises(MeasurementError):
+        iq.figures({name: column[keep] for name, column in data.items()}, PERIOD, VDD)
+
+
+def test_stuck_combiner_fails():
+    data = run()
+    data["v(combined_q)"] = np.zeros_like(data["time"])
+    with pytest.raises(MeasurementError):
+        iq.figures(data, PERIOD, VDD)
+
+
+def test_garbled_tap_order_fails():
+    data = run()
+    data["v(tap3)"], data["v(tap4)"] = data["v(tap4)"], data["v(tap3)"]
+    with pytest.raises(MeasurementError):
+        iq.figures(data, PERIOD, VDD)
+
+
+class Line:
+    """A line whose 1/delay is linear in vctrl, band b being slower by the factor 1 + 0.15 b."""
+
+    def __init__(self, slowest=None):
+        self.calls, self.slowest = [], slowest
+
+    def __call__(self, band, vcontrol):
+        self.calls.append((band, vcontrol))
+        delay = (1 + 0.15 * band) / (1.818e8 + 1.948e8 * (vcontrol - 0.5))
+        return None if self.slowest and delay > self.slowest else delay
+
+
+def search(tmp_path, line):
+    bench = iq.Search("tt", 150e6, tmp_path)
+    bench.delay = line
+    return bench
+
+
+def test_search_takes_the_fastest_band_that_reaches_a_period(tmp_path):
+    line = Line()
+    bench = search(tmp_path, line)
+    band, slow = bench.band(0.5)
+    assert band == 2
+    assert slow >= PERIOD > line(1, 0.5)
+    assert [call[0] for call in line.calls[:3]] == [0, 1, 2]
+
+
+def test_search_finds_the_lock_point(tmp_path):
+    line = Line()
+    bench = search(tmp_path, line)
+    band, slow = bench.band(0.5)
+    vcontrol, delay = bench.lock(band, 0.5, 0.85, slow)
+    assert abs(delay - PERIOD) < iq.TOLERANCE
+    assert line(band, vcontrol) == pytest.approx(delay)
+
+
+def test_search_brackets_a_line_slower_than_its_run(tmp_path):
+    line = Line(slowest=PERIOD + 0.2e-9)
+    bench = search(tmp_path, line)
+    band, slow = bench.band(0.3)
+    assert slow is None
+    vcontrol, delay = bench.lock(band, 0.3, 0.85, slow)
+    assert abs(delay - PERIOD) < iq.TOLERANCE
+
+
+def test_band_too_slow_at_the_upper_trip_fails(tmp_path):
+    bench = search(tmp_path, Line())
+    with pytest.raises(MeasurementError):
+        bench.lock(7, 0.5, 0.52, 10e-9)
+
+
+def test_no_band_reaching_a_period_fails(tmp_path):
+    bench = search(tmp_path, Line())
+    with pytest.raises(MeasurementError):
+        bench.band(1.19)
