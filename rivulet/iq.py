@@ -23,6 +23,7 @@ LINE_MARGIN = 1.2e-9
 SAMPLE_MARGIN = 1.4e-9
 SEARCH_STEP = "50p"
 SAMPLE_STEP = "20p"
+SCALED_POINTS = 16384
 NAMES = ("time", *(f"v(tap{k})" for k in range(8)), "v(tap_b0)", "v(tap_b16)",
          "v(combined_i)", "v(combined_q)", "v(i)", "v(q)")
 
@@ -282,23 +283,24 @@ def figures(data, period, vdd):
     rising, falling = i_edges[0], i_edges[4]
     stop = (q_edges[7] + rising + period) / 2
     start = stop - period
-    middle_rising, middle_falling = (q_edges[3] + falling) / 2, (q_edges[7] + stop) / 2
-    if not (start < rising < q_edges[3] < middle_rising < falling < q_edges[7] < stop <= time[-1]
-            and q_edges[7] < rising + period):
+    if not (start < rising < q_edges[3] < falling < q_edges[7] < stop <= time[-1] and q_edges[7] < rising + period):
         raise measure.MeasurementError("the run does not hold one whole period of I and Q")
-    known = [start, rising, middle_rising, falling, middle_falling, stop]
-    moved = [start, rising, rising + (middle_rising - rising) * scale, falling,
-             falling + (middle_falling - falling) * scale, stop]
-    inside = (time >= start) & (time <= stop)
-    warped = np.where(inside, np.interp(time, known, moved), time)
+    boundary = (rising + (q_edges[3] - rising) * scale + falling) / 2
+    grid = start + np.arange(SCALED_POINTS + 1) * period / SCALED_POINTS
+    anchor = np.where(grid < boundary, rising, falling)
+    source = start + (anchor + (grid - anchor) / scale - start) % period
+    scaled = {name: np.interp(source, time, data[f"v({name})"]) for name in ("i", "q")}
+    for name, values in scaled.items():
+        if all_edges(grid, values, half).size != 8:
+            raise measure.MeasurementError(f"the line error of {delta * 1e12:.0f} ps leaves no quiet time to scale {name} about")
 
     # quadrature and spurs
-    i_delay = fundamental_delay(warped, data["v(i)"], 4 / period, start, stop)
-    q_delay = fundamental_delay(warped, data["v(q)"], 4 / period, start, stop)
+    i_delay = fundamental_delay(grid, scaled["i"], 4 / period, start, stop)
+    q_delay = fundamental_delay(grid, scaled["q"], 4 / period, start, stop)
     error = ((q_delay - i_delay - 0.25 + 0.5) % 1 - 0.5) * 360
     found["quad_error_deg"] = abs(error)
     found["quad_error_signed_deg"] = error
-    found["spur_dbc"] = measure.spur_dbc(warped, data["v(i)"], 1 / period, 4 / period, start, 1)
+    found["spur_dbc"] = measure.spur_dbc(grid, scaled["i"], 1 / period, 4 / period, start, 1)
     return found
 
 

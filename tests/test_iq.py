@@ -186,3 +186,16 @@ def test_no_band_reaching_a_period_fails(tmp_path):
     bench = search(tmp_path, Line())
     with pytest.raises(MeasurementError):
         bench.band(1.19)
+
+
+@pytest.mark.parametrize("delta", [-360 * PS, 200 * PS])
+def test_large_line_error_is_scaled_out(delta):
+    found = iq.figures(run(delta=delta), PERIOD, VDD)
+    assert found["line_error_ps"] == pytest.approx(delta / PS, abs=0.1)
+    assert found["quad_error_deg"] == pytest.approx(0, abs=0.03)
+    assert found["spur_dbc"] < -50
+
+
+def test_line_error_too_large_to_scale_fails():
+    with pytest.raises(MeasurementError):
+        iq.figures(run(delta=700 * PS), PERIOD, VDD)
