@@ -49,9 +49,8 @@ class Sample:
                              f"wrdata {name} {' '.join(iq.NAMES[1:])}", "destroy all")
         return iq.figures(waveform.read_wrdata(self.folder / name), self.period, self.vdd)
 
-    def own_lock(self, vcontrol, slope):
+    def own_lock(self, vcontrol, found, slope):
         """The sample's own lock point, by a secant on 1/delay that starts from the nominal line's slope."""
-        found = self.figures(vcontrol)
         points = [(vcontrol, 1 / (self.period + found["line_error_ps"] * 1e-12))]
         target = 1 / self.period
         guess = vcontrol + (target - points[0][1]) / slope
@@ -91,7 +90,7 @@ def main(argv=None):
             sample = Sample(options.corner, frequency, folder, seed, band, nominal)
             try:
                 single = sample.figures(nominal)
-                own, searched = sample.own_lock(nominal, slope)
+                own, searched = sample.own_lock(nominal, single, slope)
             finally:
                 sample.close()
             rows.append((seed, single, own, searched, sample.runs))
