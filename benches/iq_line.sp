@@ -12,7 +12,6 @@ vband1 band1 0 0
 vband0 band0 0 0
 vcontrol vctrl 0 {vdd}
 
-xline_bias vctrl vcn vcp en vdd 0 line_bias
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f

@@ -39,6 +39,24 @@ def nodesets(line_text):
     return ".nodeset " + " ".join(f"{name}=0" for name in names)
 
 
+def line_bias(includes):
+    """The line_bias instance for the port list that the netlisted cell has, with a pump input on ipump."""
+    for path in includes:
+        text = Path(path).read_text()
+        if match := re.search(r"(?im)^\.subckt\s+line_bias\s+(.*)$", text):
+            ports = match[1].split()
+            break
+    else:
+        raise ngspice.SimulationError("no line_bias cell among the included netlists")
+    nets = {"vss": "0"}
+    if unknown := [port for port in ports if port not in ("vctrl", "vcn", "vcp", "ipump", "en", "vdd", "vss")]:
+        raise ngspice.SimulationError(f"line_bias has ports the bench does not know: {', '.join(unknown)}")
+    lines = ["xline_bias " + " ".join(nets.get(port, port) for port in ports) + " line_bias"]
+    if "ipump" in ports:
+        lines += ["xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40", "xwire_ipump ipump 0 cparasitic C=5f"]
+    return lines
+
+
 def with_lines(text, *lines):
     return text.replace("\n.end\n", "\n" + "\n".join(lines) + "\n.end\n")
 
@@ -113,7 +131,8 @@ class Search:
         line = ngspice.ROOT / "spice/delay_line.spice"
         text = ngspice.deck("line delay for the lock point", [*self.includes, line], {"fref": self.frequency},
                             ngspice.ROOT / "benches/iq_line.sp")
-        self.session = Session(with_lines(text, nodesets(line.read_text())), self.folder, "iq_search")
+        self.session = Session(with_lines(text, nodesets(line.read_text()), *line_bias(self.includes)),
+                               self.folder, "iq_search")
 
     def close(self):
         if self.session:
@@ -206,9 +225,9 @@ def sample(corner, frequency, folder, band, vcontrol):
     line = ngspice.ROOT / "spice/delay_line.spice"
     parameters = {"fref": frequency, "duty": DUTY, "vcontrol": f"{vcontrol:.6f}", "step": SAMPLE_STEP,
                   "stop": f"{LAUNCH + period + SAMPLE_MARGIN:.6e}", **bits("band", band, 3)}
-    text = ngspice.deck("line, combiners and buffers", [*ngspice.includes(corner, folder), line], parameters,
-                        ngspice.ROOT / "benches/iq.sp")
-    ngspice.run(with_lines(text, nodesets(line.read_text())), folder, "iq")
+    includes = ngspice.includes(corner, folder)
+    text = ngspice.deck("line, combiners and buffers", [*includes, line], parameters, ngspice.ROOT / "benches/iq.sp")
+    ngspice.run(with_lines(text, nodesets(line.read_text()), *line_bias(includes)), folder, "iq")
     return waveform.read_wrdata(Path(folder) / "iq.dat")
 
 

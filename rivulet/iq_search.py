@@ -38,7 +38,8 @@ class Sample:
         text = ngspice.deck(f"iq sample {seed}", [models, *cells, line], parameters, ngspice.ROOT / "benches/iq.sp")
         text = re.sub(r"(?s)\n\.control\n.*?\n\.endc\n", "\n", text)
         self.stop = iq.LAUNCH + self.period + iq.SAMPLE_MARGIN
-        self.session = iq.Session(iq.with_lines(text, iq.nodesets(line.read_text())), self.folder, f"sample_{seed}")
+        self.session = iq.Session(iq.with_lines(text, iq.nodesets(line.read_text()), *iq.line_bias(cells)),
+                                  self.folder, f"sample_{seed}")
         self.runs = 0
 
     def figures(self, vcontrol):

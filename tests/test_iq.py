@@ -199,3 +199,23 @@ def test_large_line_error_is_scaled_out(delta):
 def test_line_error_too_large_to_scale_fails():
     with pytest.raises(MeasurementError):
         iq.figures(run(delta=700 * PS), PERIOD, VDD)
+
+
+def test_line_bias_follows_the_cell_ports(tmp_path):
+    old, new = tmp_path / "old.spice", tmp_path / "new.spice"
+    old.write_text(".subckt line_bias vctrl vcn vcp en vdd vss\n.ends\n")
+    new.write_text("* cells\n.subckt line_bias vctrl vcn vcp ipump en vdd vss\n.ends\n")
+    assert iq.line_bias([old]) == ["xline_bias vctrl vcn vcp en vdd 0 line_bias"]
+    lines = iq.line_bias([new])
+    assert lines[0] == "xline_bias vctrl vcn vcp ipump en vdd 0 line_bias"
+    assert any(line.startswith("xpump_input ipump ipump vdd") for line in lines)
+
+
+def test_line_bias_with_an_unknown_port_or_none_fails(tmp_path):
+    odd, empty = tmp_path / "odd.spice", tmp_path / "empty.spice"
+    odd.write_text(".subckt line_bias vctrl vcn vcp itrim en vdd vss\n.ends\n")
+    empty.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(iq.ngspice.SimulationError, match="itrim"):
+        iq.line_bias([odd])
+    with pytest.raises(iq.ngspice.SimulationError):
+        iq.line_bias([empty])
