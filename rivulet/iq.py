@@ -300,14 +300,17 @@ def figures(data, period, vdd):
     if i_edges.size < 8 or q_edges.size < 8:
         raise measure.MeasurementError("I and Q need eight edges each in the first period")
     rising, falling = i_edges[0], i_edges[4]
-    stop = (q_edges[7] + rising + period) / 2
-    start = stop - period
-    if not (start < rising < q_edges[3] < falling < q_edges[7] < stop <= time[-1] and q_edges[7] < rising + period):
+    if not rising < q_edges[3] < falling < q_edges[7] < rising + period:
         raise measure.MeasurementError("the run does not hold one whole period of I and Q")
-    boundary = (rising + (q_edges[3] - rising) * scale + falling) / 2
+    last_rising = rising + (q_edges[3] - rising) * scale
+    last_falling = falling + (q_edges[7] - falling) * scale
+    boundary, stop = (last_rising + falling) / 2, (last_falling + rising + period) / 2
+    start = stop - period
     grid = start + np.arange(SCALED_POINTS + 1) * period / SCALED_POINTS
     anchor = np.where(grid < boundary, rising, falling)
-    source = start + (anchor + (grid - anchor) / scale - start) % period
+    source = anchor + (grid - anchor) / scale
+    if source[0] < time[0] or source[-1] > min(rising + period, time[-1]):
+        raise measure.MeasurementError(f"the line error of {delta * 1e12:.0f} ps leaves no quiet time to scale about")
     scaled = {name: np.interp(source, time, data[f"v({name})"]) for name in ("i", "q")}
     for name, values in scaled.items():
         if all_edges(grid, values, half).size != 8:

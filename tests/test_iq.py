@@ -188,7 +188,7 @@ def test_no_band_reaching_a_period_fails(tmp_path):
         bench.band(1.19)
 
 
-@pytest.mark.parametrize("delta", [-360 * PS, 200 * PS])
+@pytest.mark.parametrize("delta", [-360 * PS, 300 * PS])
 def test_large_line_error_is_scaled_out(delta):
     found = iq.figures(run(delta=delta), PERIOD, VDD)
     assert found["line_error_ps"] == pytest.approx(delta / PS, abs=0.1)
