@@ -17,10 +17,10 @@ SECANT_RUNS = 3
 TOLERANCE = 10e-12
 TRIP_STEP = "1m"
 LAUNCH = 200e-12
-# Tap 0 switches within 1.2 ns of the source edge in every band, so a search run of one period and this
-# margin still times a line of one period. A later tap 0 fails the run rather than misjudging the band.
+# A search run lasts one period and this margin, which times a whole period after tap 0 at tt and fast.
 LINE_MARGIN = 1.2e-9
-SAMPLE_MARGIN = 1.4e-9
+LATE_GUARD = 0.4e-9
+SAMPLE_MARGIN = 2.2e-9
 SEARCH_STEP = "50p"
 SAMPLE_STEP = "20p"
 SCALED_POINTS = 16384
@@ -117,6 +117,7 @@ class Search:
         self.runs = 0
         self.session = None
         self.points = []
+        self.late = 0.0
 
     def trip_points(self):
         text = ngspice.deck("window comparator trip points", self.includes, {"trip_step": TRIP_STEP},
@@ -140,24 +141,27 @@ class Search:
 
     def delay(self, band, vcontrol):
         """Delay from tap 0 to tap 16 of one rising edge, or None where tap 16 has not switched within a period."""
-        self.runs += 1
-        code = bits("band", band, 3)
-        stop = LAUNCH + self.period + LINE_MARGIN
-        text = self.session.command(
-            *(f"alter vband{k} dc={code[f'band{k}'] * self.vdd}" for k in range(3)),
-            f"alter vcontrol dc={vcontrol:.6f}",
-            f"tran {SEARCH_STEP} {stop:.6e}",
-            f"meas tran launch when v(tap_b0)={self.vdd / 2} fall=1",
-            f"meas tran arrival when v(tap_b16)={self.vdd / 2} fall=1",
-            "destroy all", may_fail=("arrival",))
-        launch, arrival = value(text, "launch"), value(text, "arrival")
-        if launch is None:
-            raise ngspice.SimulationError(f"search run {self.runs}: tap 0 did not switch")
-        if arrival is None:
-            if stop - launch < self.period:
-                raise ngspice.SimulationError(f"search run {self.runs}: tap 0 switched too late to time a period")
-            return None
-        return arrival - launch
+        for _ in range(2):
+            self.runs += 1
+            code = bits("band", band, 3)
+            stop = LAUNCH + self.period + LINE_MARGIN + self.late
+            text = self.session.command(
+                *(f"alter vband{k} dc={code[f'band{k}'] * self.vdd}" for k in range(3)),
+                f"alter vcontrol dc={vcontrol:.6f}",
+                f"tran {SEARCH_STEP} {stop:.6e}",
+                f"meas tran launch when v(tap_b0)={self.vdd / 2} fall=1",
+                f"meas tran arrival when v(tap_b16)={self.vdd / 2} fall=1",
+                "destroy all", may_fail=("arrival",))
+            launch, arrival = value(text, "launch"), value(text, "arrival")
+            if launch is None:
+                raise ngspice.SimulationError(f"search run {self.runs}: tap 0 did not switch")
+            if arrival is not None:
+                return arrival - launch
+            if stop - launch >= self.period:
+                return None
+            # A run that cannot time a whole period after a late tap 0 is repeated once, and later runs keep its length.
+            self.late = launch + LATE_GUARD - LAUNCH - LINE_MARGIN
+        raise ngspice.SimulationError(f"search run {self.runs}: tap 0 switched too late to time a period")
 
     def band(self, low):
         """The fastest band whose delay at the lower trip point reaches one period, stepping up from band 0."""

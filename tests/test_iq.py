@@ -219,3 +219,35 @@ def test_line_bias_with_an_unknown_port_or_none_fails(tmp_path):
         iq.line_bias([odd])
     with pytest.raises(iq.ngspice.SimulationError):
         iq.line_bias([empty])
+
+
+class Session:
+    """Answers each search run as a line whose tap 0 switches at launch and tap 16 one delay later."""
+
+    def __init__(self, launch, delay):
+        self.launch, self.delay, self.stops = launch, delay, []
+
+    def command(self, *lines, may_fail=()):
+        stop = float(next(line for line in lines if line.startswith("tran")).split()[2])
+        self.stops.append(stop)
+        text = f"launch = {self.launch:.6e}\n"
+        if self.launch + self.delay <= stop:
+            text += f"arrival = {self.launch + self.delay:.6e}\n"
+        return text
+
+
+def test_search_run_repeats_after_a_late_tap_0(tmp_path):
+    bench = iq.Search("tt", 150e6, tmp_path)
+    bench.session = Session(1.6e-9, PERIOD + 0.2e-9)
+    assert bench.delay(0, 0.5) == pytest.approx(PERIOD + 0.2e-9)
+    assert len(bench.session.stops) == 2
+    assert bench.session.stops[1] - 1.6e-9 >= PERIOD
+    assert bench.delay(0, 0.5) == pytest.approx(PERIOD + 0.2e-9)
+    assert len(bench.session.stops) == 3
+
+
+def test_search_run_slower_than_a_period_gives_none(tmp_path):
+    bench = iq.Search("tt", 150e6, tmp_path)
+    bench.session = Session(0.8e-9, PERIOD + 0.9e-9)
+    assert bench.delay(0, 0.5) is None
+    assert len(bench.session.stops) == 1
