@@ -7,6 +7,7 @@ CONFIG = signoff/rivulet_quad.toml
 .PHONY: all deps netlist lock lock-125 behavioural pump parameters logic reset unit test clean
 
 .PHONY: all deps netlist lock lock-125 behavioural pump line-bias-ac unit test clean
+.PHONY: all deps netlist lock lock-125 behavioural pump iq-search unit test clean
 
 all: lock
 
@@ -50,6 +51,8 @@ reset: deps
 
 line-bias-ac: deps netlist
 	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
+iq-search: deps netlist
+	$(PYTHON) -m rivulet.iq_search --corner tt --folder build/iq_search
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
