@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-125 behavioural pump unit test clean
+.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump unit test clean
 
 all: lock
 
@@ -26,11 +26,21 @@ build/netlist/%.spice: cells/%.sch
 lock: deps netlist
 	$(PYTHON) -m rivulet.loop --corner tt --folder build/lock --plot build/lock/lock_transient.png
 
-lock-125: deps netlist
-	$(PYTHON) -m rivulet.loop --corner tt --rate 125 --folder build/lock_125 --plot build/lock_125/lock_transient.png
+lock-full: deps netlist
+	$(PYTHON) -m rivulet.loop --mode full --corner tt --folder build/lock_full --plot build/lock_full/lock_transient.png
 
-behavioural: deps
-	$(PYTHON) -m rivulet.loop --behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
+lock-125: deps netlist
+	$(PYTHON) -m rivulet.loop --mode full --corner tt --rate 125 --folder build/lock_125 --plot build/lock_125/lock_transient.png
+
+behavioural: deps netlist
+	$(PYTHON) -m rivulet.loop --mode behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
+
+doubled-reference: deps netlist
+	$(PYTHON) -m rivulet.loop --mode doubled --corner tt --rate 300 --folder build/doubled_reference
+
+reference-gap: deps netlist
+	$(PYTHON) -m rivulet.loop --mode gap --corner slow --folder build/reference_gap_slow
+	$(PYTHON) -m rivulet.loop --mode gap --corner fast --folder build/reference_gap_fast
 
 pump: deps netlist
 	signoff sim $(CONFIG) pump --corner tt

@@ -1,7 +1,8 @@
 .subckt delay_cell in out tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss
 .param cramp=1f
-* cell delay of 350 ps times 1.12 a band, falling by e over 1.06 V of vcn
-bramp vss x i = {cramp}*0.5*v(vdd)/(350p*pow(1.12,(v(band2)>0.5*v(vdd))*4+(v(band1)>0.5*v(vdd))*2+(v(band0)>0.5*v(vdd)))*exp(-(v(vcn)-0.68)/1.06))
+* The loop bench fits 1/delay of the whole line as line_rate_offset + line_rate_slope * vctrl at the
+* run's band, so the band pins are not read here.
+bramp vss x i = {cramp}*0.5*v(vdd)*16*max(1e7, {line_rate_offset}+{line_rate_slope}*v(vcn))
 + * (v(in)>0.5*v(vdd) ? min(1,max(0,(v(vdd)-v(x))/0.02)) : -min(1,max(0,v(x)/0.02)))
 cramp x vss {cramp}
 bout out vss v = 0.5*v(vdd)*(1+tanh((v(x)-0.5*v(vdd))*10))
@@ -49,13 +50,14 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] dac
 
 .subckt charge_pump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias vctrl vdd vss
 rbias ibias vss 60k
-bup vss vctrl i = 2.1u*(12+(v(trim3)>0.5*v(vdd))*8+(v(trim2)>0.5*v(vdd))*4+(v(trim1)>0.5*v(vdd))*2+(v(trim0)>0.5*v(vdd)))
-+ * (0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15)) - 0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))) * (v(hold)<0.5*v(vdd))
+* currents measured at the run's trim code, linear in vctrl about pump_point
+bup vss vctrl i = ({pump_up}+{pump_up_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15))*(v(hold)<0.5*v(vdd))
+bdown vctrl vss i = ({pump_down}+{pump_down_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))*(v(hold)<0.5*v(vdd))
 bhold vctrl vdd i = (v(hold)>0.5*v(vdd))*(v(vdd)-v(vctrl))/2k
 .ends charge_pump
 
 .subckt loop_filter vctrl vss
-c1 vctrl vss 2p
+c1 vctrl vss {filter_capacitance}
 .ends loop_filter
 
 .subckt bias en ibias_cp ibias_cmp vdd vss
@@ -65,8 +67,8 @@ bcmp vdd ibias_cmp i = 10u*(v(en)>0.5*v(vdd))
 
 .subckt window_comparator vctrl wide ibias vc_lo vc_hi vdd vss
 rbias ibias vss 60k
-blo vc_lo vss v = v(vdd)*(v(vctrl) < (v(wide)>0.5*v(vdd) ? 0.30 : 0.42)*v(vdd))
-bhi vc_hi vss v = v(vdd)*(v(vctrl) > (v(wide)>0.5*v(vdd) ? 0.82 : 0.72)*v(vdd))
+blo vc_lo vss v = v(vdd)*(v(vctrl) < (v(wide)>0.5*v(vdd) ? {trip_min} : {trip_low}))
+bhi vc_hi vss v = v(vdd)*(v(vctrl) > (v(wide)>0.5*v(vdd) ? {trip_max} : {trip_high}))
 .ends window_comparator
 
 .subckt lock_sampler tap0 tap11 tap15 tap17 s11 s15 s17 vdd vss

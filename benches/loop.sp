@@ -1,12 +1,14 @@
-* rivulet_quad closed loop from a preset band with a phase error
+* rivulet_quad closed loop from a preset band and control voltage
 .param tref={1/fref} edge=80p
 
 * supplies
 vmacro vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* reference through a two-stage driver
-vsource source 0 pulse(0 {vdd} 200p {edge} {edge} {duty*tref-edge} {tref})
+* reference through a two-stage driver, with a gap where a run asks for one
+vpulse pulse 0 pulse(0 {vdd} {start} {edge} {edge} {duty*tref-edge} {tref})
+vgate gate 0 pwl(0 1 {gap_start} 1 {gap_start+edge} 0 {gap_stop} 0 {gap_stop+edge} 1)
+bsource source 0 v = v(pulse)*v(gate)
 xdriver1 source_b source vdd_bench 0 sg13g2_inv_2
 xdriver2 ref source_b vdd_bench 0 sg13g2_inv_4
 
@@ -19,31 +21,31 @@ vtrim3 trim3 0 {trim3*vdd}
 vtrim2 trim2 0 {trim2*vdd}
 vtrim1 trim1 0 {trim1*vdd}
 vtrim0 trim0 0 {trim0*vdd}
-vhold hold 0 pwl(0 {vdd} 50p 0)
 vwide wide 0 0
+
+* The logic divides ref by four and releases hold from a register on that clock, so hold falls
+* a clock-to-output delay after a reference rising edge. The request is a bench control that rises
+* half a reference period before the releasing edge, or before the first edge.
+vreset reset_b 0 pwl(0 0 20p 0 40p {vdd})
+vrequest request 0 pwl(0 0 {release_request} 0 {release_request+edge} {vdd})
+xdivide_a clock_q clock_q_b ref reset_b divide_b_b vdd_bench 0 sg13g2_dfrbp_1
+xdivide_b divide_b divide_b_b ref reset_b clock_q vdd_bench 0 sg13g2_dfrbp_1
+xhold_register release hold clock_q reset_b request vdd_bench 0 sg13g2_dfrbp_1
+xwire_clock_q clock_q 0 cparasitic C=5f
+xwire_hold hold 0 cparasitic C=5f
 
 xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 ref_ok vctrl rivulet_quad
 
-* one flip-flop clock pin on each output
-xload_i load_i_q load_i_qb i vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
-xload_ib load_ib_q load_ib_qb ib vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
-xload_q load_q_q load_q_qb q vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
-xload_qb load_qb_q load_qb_qb qb vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
-
-* hold is high at the operating point, so the PFD starts preset
 .ic v(vctrl)={vpreset}
 
-* The reference is taken as running before the preset, so the monitor's ramp starts empty.
-* Without it ref_ok stays low for the first cycles and hold pulls vctrl towards vdd.
-.ic v(xdut.xmonitor.ramp)=0
-
 .option method=trap
-.csparam stop={cycles*tref}
+.csparam stop={cycles*tref+start}
 .csparam step={step}
 .control
+save v(xdut.tap_b0) v(xdut.tap_b16) v(i) v(vctrl) i(vmacro) v(ref) v(hold) v(s11) v(s15) v(s17) v(vc_lo) v(vc_hi) v(ref_ok) v(xdut.dn) v(xdut.up)
 tran $&step $&stop
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(xdut.tap_b0) v(xdut.tap_b16) v(i) v(q) v(vctrl) i(vmacro) v(ref) v(s11) v(s15) v(s17) v(vc_lo) v(vc_hi)
+wrdata loop.dat v(xdut.tap_b0) v(xdut.tap_b16) v(i) v(vctrl) i(vmacro) v(ref) v(hold) v(s11) v(s15) v(s17) v(vc_lo) v(vc_hi) v(ref_ok) v(xdut.dn) v(xdut.up)
 .endc

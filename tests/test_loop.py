@@ -6,6 +6,7 @@ from rivulet.measure import MeasurementError
 
 PERIOD = 1 / 150e6
 VDD = 1.2
+RELEASE = 0.5e-9
 
 
 def edges_to_wave(time, falls, rises, transition=40e-12):
@@ -19,7 +20,7 @@ def edges_to_wave(time, falls, rises, transition=40e-12):
     return np.interp(time, knots, values)
 
 
-def locked_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_lo=0.0):
+def loop_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_lo=0.0, vctrl_step=-0.05):
     time = np.arange(0, cycles * PERIOD, 2e-12)
     starts = np.arange(cycles) * PERIOD + PERIOD / 4
     errors = final + (first - final) * (1 - gain) ** np.arange(cycles)
@@ -27,69 +28,221 @@ def locked_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_l
     tap16 = edges_to_wave(time, starts + errors, starts + errors + PERIOD / 2)
     quarter = PERIOD / 4
     output = np.arange(4 * cycles) * quarter + quarter / 8
-    data = {
+    return {
         "time": time,
         "v(xdut.tap_b0)": tap0,
         "v(xdut.tap_b16)": tap16,
         "v(i)": edges_to_wave(time, output + quarter / 2, output),
-        "v(vctrl)": np.full_like(time, 0.6),
+        "v(vctrl)": 0.6 + vctrl_step * (1 - np.exp(-time / (10 * PERIOD))),
         "i(vmacro)": np.full_like(time, -1.5e-3),
+        "v(hold)": np.where(time < RELEASE, VDD, 0.0),
         "v(s11)": np.full_like(time, s11),
         "v(s15)": np.full_like(time, VDD),
         "v(s17)": np.zeros_like(time),
         "v(vc_lo)": np.full_like(time, vc_lo),
         "v(vc_hi)": np.zeros_like(time),
     }
-    return data
 
 
-def test_settled_loop_is_locked_with_its_error_gain_and_power():
-    found, errors = loop.figures(locked_run(), PERIOD, VDD)
+def hyperbola(offset=0.1e9, slope=0.08e9):
+    return lambda vcontrol: 1 / (offset + slope * vcontrol)
+
+
+def test_secant_on_inverse_delay_lands_on_a_hyperbolic_line_in_one_step():
+    delay = hyperbola()
+    target = PERIOD - 300e-12
+    guess = loop.secant([(0.5, delay(0.5)), (0.85, delay(0.85))], target)
+    assert delay(guess) == pytest.approx(target, abs=0.1e-12)
+
+
+def test_secant_on_delay_itself_would_miss():
+    delay = hyperbola()
+    target = PERIOD - 300e-12
+    v1, v2 = 0.5, 0.85
+    linear = v1 + (target - delay(v1)) * (v2 - v1) / (delay(v2) - delay(v1))
+    assert abs(delay(linear) - target) > 30e-12
+
+
+def test_secant_needs_two_runs():
+    with pytest.raises(MeasurementError):
+        loop.secant([(0.5, 7e-9)], PERIOD)
+
+
+def test_line_that_slows_as_vctrl_rises_fails():
+    line = loop.Line(0, [(0.5, 6e-9), (0.8, 7e-9)])
+    with pytest.raises(MeasurementError):
+        line.voltage(PERIOD)
+
+
+def test_line_gain_is_the_slope_of_delay():
+    delay = hyperbola()
+    line = loop.Line(3, [(0.4, delay(0.4)), (0.9, delay(0.9))])
+    vcontrol = line.voltage(PERIOD)
+    numeric = (delay(vcontrol - 1e-4) - delay(vcontrol + 1e-4)) / 2e-4
+    assert line.gain(PERIOD) == pytest.approx(numeric, rel=1e-3)
+
+
+def blocks(unit=2e-6, slope=0.0):
+    pump = {code: [(0.5, unit * (code + 8), unit * (code + 8)), (0.85, unit * (code + 8) + slope, unit * (code + 8) + slope)]
+            for code in range(16)}
+    return loop.Blocks(0.5, 0.85, 0.35, 0.97, 2e-12, pump)
+
+
+def test_trim_brings_the_gain_nearest_the_target():
+    code, gain = loop.choose_trim(blocks(), 8e-9, 0.6)
+    assert code == 7
+    assert gain == pytest.approx(8e-9 * 30e-6 / 2e-12)
+
+
+@pytest.mark.parametrize("line_gain, code", [(5.5e-9, 14), (12e-9, 2), (30e-9, 0), (2e-9, 15)])
+def test_trim_falls_as_the_line_gain_rises(line_gain, code):
+    assert loop.choose_trim(blocks(), line_gain, 0.6)[0] == code
+
+
+def test_pump_current_is_interpolated_in_vctrl():
+    up, down = blocks(slope=7e-6).pump_current(0, 0.675)
+    assert up == pytest.approx(16e-6 + 3.5e-6)
+    assert down == pytest.approx(16e-6 + 3.5e-6)
+
+
+def pump_log(codes=range(16), garble=None):
+    lines = []
+    for code in codes:
+        for vcontrol in (0.5, 0.85):
+            lines += [f"up {code} {vcontrol} {2e-6 * (code + 8):.6E}", f"down {code} {vcontrol} {2.1e-6 * (code + 8):.6E}"]
+    if garble is not None:
+        lines[garble] = "up 3 0.5 2.1E-0x"
+    return "\n".join(["Doing analysis at TEMP = 25", *lines])
+
+
+def test_pump_table_reads_every_code():
+    table = loop.pump_table(pump_log())
+    assert table[15][1] == (0.85, pytest.approx(46e-6), pytest.approx(48.3e-6))
+
+
+@pytest.mark.parametrize("log", [pump_log(range(15)), pump_log(garble=13), ""])
+def test_pump_table_with_a_missing_code_or_garbled_line_fails(log):
+    with pytest.raises(MeasurementError):
+        loop.pump_table(log)
+
+
+def test_pump_table_with_a_current_of_the_wrong_sign_fails():
+    with pytest.raises(MeasurementError):
+        loop.pump_table(pump_log().replace("down 4 0.5 2.520000E-05", "down 4 0.5 -2.520000E-05"))
+
+
+@pytest.mark.parametrize("first, final", [(-300e-12, -20e-12), (150e-12, 12e-12)])
+def test_fitted_step_finds_gain_and_final_error_of_either_sign(first, final):
+    errors = final + (first - final) * 0.85 ** np.arange(12)
+    gain, found = loop.fitted_step(errors)
+    assert gain == pytest.approx(0.15, abs=1e-6)
+    assert found == pytest.approx(final, abs=0.01e-12)
+
+
+def test_overshoot_is_the_excursion_past_the_final_value():
+    errors = np.array([-100, -20, 8, 3, 0, 0]) * 1e-12
+    assert loop.overshoot_pct(errors, 0.0) == pytest.approx(8)
+    assert loop.overshoot_pct(-errors, 0.0) == pytest.approx(8)
+    assert loop.overshoot_pct(np.array([-100, -50, -25, -12]) * 1e-12, 0.0) == 0
+
+
+def test_settled_loop_is_locked_with_its_error_gain_and_output():
+    data = loop_run()
+    found, errors = loop.settling_figures(data, PERIOD, VDD)
+    found.update(loop.output_figures(data, PERIOD, VDD))
     assert found["locked"] == 1
     assert found["static_phase_error_ps"] == pytest.approx(20, abs=0.5)
     assert found["initial_error_ps"] == pytest.approx(-300, abs=1)
     assert found["loop_gain"] == pytest.approx(0.2, abs=0.01)
+    assert found["overshoot_pct"] == pytest.approx(0, abs=0.5)
     assert found["power_mw"] == pytest.approx(1.8, rel=0.01)
     assert found["duty_i_pct"] == pytest.approx(50, abs=0.2)
     assert errors[0] < 0
 
 
 def test_error_of_either_sign_is_reported_as_a_magnitude():
-    late, _ = loop.figures(locked_run(first=300e-12, final=12e-12), PERIOD, VDD)
-    early, _ = loop.figures(locked_run(first=-300e-12, final=-30e-12), PERIOD, VDD)
+    late, _ = loop.settling_figures(loop_run(first=300e-12, final=12e-12), PERIOD, VDD)
+    early, _ = loop.settling_figures(loop_run(first=-300e-12, final=-30e-12), PERIOD, VDD)
     assert late["static_phase_error_ps"] == pytest.approx(12, abs=0.5)
     assert early["static_phase_error_ps"] == pytest.approx(30, abs=0.5)
     assert late["initial_error_ps"] > 0 > early["initial_error_ps"]
 
 
 def test_slow_loop_that_has_not_settled_is_not_locked():
-    found, _ = loop.figures(locked_run(gain=0.02), PERIOD, VDD)
+    found, _ = loop.settling_figures(loop_run(gain=0.02), PERIOD, VDD)
     assert found["locked"] == 0
 
 
 def test_wrong_sampler_pattern_is_not_locked():
-    found, _ = loop.figures(locked_run(s11=0.0), PERIOD, VDD)
+    found, _ = loop.settling_figures(loop_run(s11=0.0), PERIOD, VDD)
     assert found["locked"] == 0
 
 
 def test_control_voltage_outside_the_window_is_not_locked():
-    found, _ = loop.figures(locked_run(vc_lo=VDD), PERIOD, VDD)
+    found, _ = loop.settling_figures(loop_run(vc_lo=VDD), PERIOD, VDD)
     assert found["locked"] == 0
 
 
 def test_missing_waveform_fails():
-    data = locked_run()
-    del data["v(xdut.tap_b16)"]
+    data = loop_run()
+    del data["v(hold)"]
     with pytest.raises(MeasurementError):
-        loop.figures(data, PERIOD, VDD)
+        loop.settling_figures(data, PERIOD, VDD)
 
 
-@pytest.mark.parametrize("gain, trim", [(11e-9, 0), (7e-9, 7), (5e-9, 15), (2e-9, 15), (30e-9, 0)])
-def test_trim_brings_the_gain_towards_the_target(gain, trim):
-    assert loop.Loop.trim(gain) == trim
+def test_hold_that_never_falls_fails():
+    data = loop_run()
+    data["v(hold)"] = np.full_like(data["time"], VDD)
+    with pytest.raises(MeasurementError):
+        loop.settling_figures(data, PERIOD, VDD)
 
 
-def test_trim_falls_as_the_line_gain_rises():
-    codes = [loop.Loop.trim(gain) for gain in np.linspace(5.5e-9, 11e-9, 12)]
-    assert codes == sorted(codes, reverse=True)
-    assert codes[0] > codes[-1]
+def test_short_run_shows_count_correction_and_final_error():
+    found, errors = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=11), PERIOD, VDD)
+    assert found["count"] == 1
+    assert found["correction"] == 1
+    assert found["loop_gain"] == pytest.approx(0.15, abs=0.01)
+    assert found["static_phase_error_ps"] == pytest.approx(25, abs=1)
+    assert errors.size == 10
+
+
+def test_short_run_with_vctrl_moving_the_wrong_way_has_no_correction():
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=11, vctrl_step=0.05), PERIOD, VDD)
+    assert found["correction"] == 0
+
+
+def test_short_run_at_two_periods_has_the_wrong_count():
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, cycles=11, s11=0.0), PERIOD, VDD)
+    assert found["count"] == 0
+
+
+def test_short_run_that_grows_fails():
+    with pytest.raises(MeasurementError):
+        loop.short_figures(loop_run(gain=-0.1, first=-50e-12, final=0.0, cycles=11), PERIOD, VDD)
+
+
+def test_model_error_is_the_largest_difference_over_the_initial_error():
+    transistor = np.array([-100, -80, -60, -40]) * 1e-12
+    model = np.array([-100, -85, -52, -40]) * 1e-12
+    assert loop.model_error_pct(transistor, model) == pytest.approx(8)
+    assert loop.model_error_pct(-transistor, -model) == pytest.approx(8)
+
+
+def test_model_error_with_unequal_lengths_fails():
+    with pytest.raises(MeasurementError):
+        loop.model_error_pct([-1e-10, -5e-11], [-1e-10])
+
+
+def test_dn_pulse_widths():
+    time = np.arange(0, 4 * PERIOD, 2e-12)
+    rises = np.array([0.3, 1.3, 2.3, 3.3]) * PERIOD
+    widths = np.array([2.0, 1.5, 1.2, 1.0]) * 1e-9
+    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, rises + widths, rises)}
+    assert loop.dn_pulses(data, VDD, 0.2 * PERIOD) == pytest.approx(widths, abs=1e-12)
+    with pytest.raises(MeasurementError):
+        loop.dn_pulses(data, VDD, 3.5 * PERIOD)
+
+
+@pytest.mark.parametrize("gain, cycles", [(0.08, 69), (0.188, 41), (0.5, 40), (0.02, 80)])
+def test_settling_run_lasts_ln_50_over_g_and_the_hold(gain, cycles):
+    assert loop.settling_cycles(gain) == cycles
