@@ -288,19 +288,29 @@ def model_error_pct(transistor, model):
     return float(np.max(np.abs(model - transistor)) / abs(transistor[0]) * 100)
 
 
-def dn_pulses(data, vdd, after):
+def pulses(data, name, vdd, after):
+    """Rising edge and width of every whole pulse on a net after a time."""
     time, half = data["time"], vdd / 2
-    rises = measure.crossings(time, data["v(xdut.dn)"], half, "rise")
-    falls = measure.crossings(time, data["v(xdut.dn)"], half, "fall")
-    rises = rises[rises > after]
-    widths = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size:
-            widths.append(float(later[0] - rise))
-    if not widths:
-        raise measure.MeasurementError("no DN pulse after release")
-    return np.array(widths)
+    rises = measure.crossings(time, data[name], half, "rise")
+    falls = measure.crossings(time, data[name], half, "fall")
+    found = [(rise, falls[falls > rise][0] - rise) for rise in rises[rises > after] if np.any(falls > rise)]
+    if not found:
+        raise measure.MeasurementError(f"no whole pulse on {name} after {after:.4g} s")
+    return np.array(found)
+
+
+def net_down_pulses(data, vdd, after):
+    """DN pulses less the reset overlap, which is the UP pulse that ends with each of them."""
+    down = pulses(data, "v(xdut.dn)", vdd, after)
+    up = pulses(data, "v(xdut.up)", vdd, after - 1e-9)
+    ends = up[:, 0] + up[:, 1]
+    net = []
+    for rise, width in down:
+        nearest = np.argmin(np.abs(ends - (rise + width)))
+        if abs(ends[nearest] - (rise + width)) > 50e-12:
+            raise measure.MeasurementError(f"the DN pulse at {rise:.4g} s ends without an UP pulse beside it")
+        net.append((rise, width - up[nearest, 1]))
+    return np.array(net)
 
 
 def plot(data, errors, period, path):
@@ -432,20 +442,21 @@ def behavioural(bench, band, preset, options):
 def doubled(bench, options):
     """Band 0 released from hold at the doubled reference, where the PFD pairs each tap 16 edge with the reference edge after next."""
     top = bench.vdd
-    line = Line(0, [(top, bench.line_delay(0, top, bench.frequency / 2)),
-                    (top - 0.15, bench.line_delay(0, top - 0.15, bench.frequency / 2))])
+    controls = np.array([0.55, 0.8, 1.0]) * top
+    rates = np.array([1 / bench.line_delay(0, control, bench.frequency / 2) for control in controls])
     data = bench.close(0, 15, top, 12)
     released = release_time(data, bench.vdd)
-    widths = dn_pulses(data, bench.vdd, released + bench.period)
+    net = net_down_pulses(data, bench.vdd, released + bench.period)
     time = data["time"]
-    rises = measure.crossings(time, data["v(xdut.dn)"], bench.vdd / 2, "rise")
-    rises = rises[rises > released + bench.period][:widths.size]
-    offset, slope = line.fit()
-    expected = 2 * bench.period - 1 / (offset + slope * np.interp(rises, time, data["v(vctrl)"]))
+    def delay(instant):
+        return 1 / np.interp(np.interp(instant, time, data["v(vctrl)"]), controls, rates)
+    # Each tap 16 edge left tap 0 one line delay before its DN pulse, and the line delay follows vctrl at that time.
+    expected = 2 * bench.period - delay(net[:, 0] - delay(net[:, 0]))
     pattern, _ = sampler_state(data, bench.vdd)
-    report({"line_delay_at_vdd_ns": line.points[0][1] * 1e9, "dn_pulses": widths.size,
-            "dn_first_ps": widths[0] * 1e12, "dn_expected_first_ps": expected[0] * 1e12,
-            "dn_largest_difference_ps": float(np.max(np.abs(widths - expected))) * 1e12,
+    report({"line_delay_at_vdd_ns": 1e9 / rates[-1], "dn_pulses": len(net),
+            "dn_first_ps": net[0, 1] * 1e12, "dn_expected_first_ps": expected[0] * 1e12,
+            "dn_last_ps": net[-1, 1] * 1e12, "dn_expected_last_ps": expected[-1] * 1e12,
+            "dn_largest_difference_ps": float(np.max(np.abs(net[:, 1] - expected))) * 1e12,
             "s11": int(data["v(s11)"][-1] > bench.vdd / 2), "lock_pattern": int(pattern)},
            "doubled reference: band 0 on transistors, trim 15, released from hold")
 

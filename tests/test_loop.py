@@ -233,14 +233,31 @@ def test_model_error_with_unequal_lengths_fails():
         loop.model_error_pct([-1e-10, -5e-11], [-1e-10])
 
 
-def test_dn_pulse_widths():
+def test_net_down_pulses_lose_the_reset_overlap():
     time = np.arange(0, 4 * PERIOD, 2e-12)
-    rises = np.array([0.3, 1.3, 2.3, 3.3]) * PERIOD
+    starts = np.array([0.3, 1.3, 2.3, 3.3]) * PERIOD
     widths = np.array([2.0, 1.5, 1.2, 1.0]) * 1e-9
-    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, rises + widths, rises)}
-    assert loop.dn_pulses(data, VDD, 0.2 * PERIOD) == pytest.approx(widths, abs=1e-12)
+    overlap = 0.28e-9
+    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, starts + widths + overlap, starts),
+            "v(xdut.up)": edges_to_wave(time, starts + widths + overlap, starts + widths)}
+    net = loop.net_down_pulses(data, VDD, 0.2 * PERIOD)
+    assert net[:, 1] == pytest.approx(widths, abs=1e-12)
+    assert net[:, 0] == pytest.approx(starts, abs=1e-12)
+
+
+def test_down_pulse_without_its_up_pulse_fails():
+    time = np.arange(0, 2 * PERIOD, 2e-12)
+    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, [2.3e-9], [0.3e-9]),
+            "v(xdut.up)": edges_to_wave(time, [5.3e-9], [5.0e-9])}
     with pytest.raises(MeasurementError):
-        loop.dn_pulses(data, VDD, 3.5 * PERIOD)
+        loop.net_down_pulses(data, VDD, 0.1e-9)
+
+
+def test_no_pulse_after_the_time_fails():
+    time = np.arange(0, 2 * PERIOD, 2e-12)
+    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, [2.3e-9], [0.3e-9])}
+    with pytest.raises(MeasurementError):
+        loop.pulses(data, "v(xdut.dn)", VDD, 3e-9)
 
 
 @pytest.mark.parametrize("gain, cycles", [(0.08, 69), (0.188, 41), (0.5, 40), (0.02, 80)])
