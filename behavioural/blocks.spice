@@ -10,7 +10,10 @@ btap tap_b vss v = 0.5*v(vdd)*(1-tanh((v(out)-0.5*v(vdd))*10))
 .ends delay_cell
 
 .subckt line_bias vctrl vcn vcp en vdd vss
-bn vcn vss v = v(vctrl)*(v(en)>0.5*v(vdd))
+* one pole at line_pole, as measured on line_bias loaded by the line
+bdrive drive vss v = v(vctrl)*(v(en)>0.5*v(vdd))
+rpole drive vcn 1k
+cpole vcn vss {1/(6.283185*1000*line_pole)}
 bp vcp vss v = v(vdd)-v(vcn)
 .ends line_bias
 

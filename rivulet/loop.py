@@ -3,12 +3,14 @@ import math
 import os
 import sys
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice, waveform
+from scipy.optimize import brentq
+
+from . import blocks, measure, model, ngspice, waveform
 
 PRESET_ERROR = 300e-12
 PRESET_TOLERANCE = 30e-12
@@ -20,6 +22,8 @@ TRANSISTOR_CYCLES = 10
 SETTLING_SHARE = 0.02
 START = 300e-12
 GAP = 1e-6
+RESET_TABLE = ngspice.ROOT / "model/tt.json"
+GENERATOR = "python3 -m rivulet.loop, block measurements of the loop bench's own run"
 
 
 def bits(name, value, count):
@@ -27,46 +31,33 @@ def bits(name, value, count):
 
 
 @dataclass
-class Blocks:
-    """Block measurements at one corner that the loop bench reads."""
-    trip_low: float
-    trip_high: float
-    trip_min: float
-    trip_max: float
-    capacitance: float
-    pump: dict = field(default_factory=dict)
-
-    def pump_current(self, code, vcontrol):
-        """Mean of UP and DN current at a trim code, linear between the two measured control voltages."""
-        (v1, up1, down1), (v2, up2, down2) = self.pump[code]
-        share = (vcontrol - v1) / (v2 - v1)
-        return (up1 + share * (up2 - up1)), (down1 + share * (down2 - down1))
-
-
-@dataclass
 class Line:
-    """1/delay of the whole line at one band, fitted as offset + slope * vctrl."""
+    """1/delay of the whole line at one band, fitted as offset + slope * vctrl through the runs nearest
+    a delay, or through one run with the slope that the block measurements give."""
     band: int
     points: list
+    model_slope: float = None
 
-    def fit(self, near=None):
-        points = sorted(self.points, key=lambda point: abs(1 / point[1] - 1 / near)) if near else self.points
-        chosen = points[:max(2, len(points) if near is None else 2)]
-        voltages = np.array([v for v, _ in chosen])
-        if np.ptp(voltages) == 0:
-            raise measure.MeasurementError("the line runs share one control voltage, so they give no slope")
-        slope, offset = np.polyfit(voltages, [1 / d for _, d in chosen], 1)
+    def fit(self, near):
+        if len(self.points) == 1 and self.model_slope:
+            (control, delay), = self.points
+            return 1 / delay - self.model_slope * control, self.model_slope
+        chosen = sorted(self.points, key=lambda point: abs(1 / point[1] - 1 / near))[:2]
+        if len(chosen) < 2 or chosen[0][0] == chosen[1][0]:
+            raise measure.MeasurementError("the line runs give no slope of 1/delay against vctrl")
+        (v1, d1), (v2, d2) = chosen
+        slope = (1 / d2 - 1 / d1) / (v2 - v1)
         if not slope > 0:
             raise measure.MeasurementError("the line does not speed up as vctrl rises")
-        return offset, slope
+        return 1 / d1 - slope * v1, slope
 
     def voltage(self, delay):
-        offset, slope = self.fit(near=delay)
+        offset, slope = self.fit(delay)
         return (1 / delay - offset) / slope
 
     def gain(self, delay):
         """Delay gain |dD/dvctrl| of the whole line at a delay, in s/V."""
-        _, slope = self.fit(near=delay)
+        _, slope = self.fit(delay)
         return slope * delay ** 2
 
 
@@ -77,13 +68,30 @@ def secant(points, target):
     return Line(0, points).voltage(target)
 
 
-def choose_trim(blocks, line_gain, vcontrol, target=TARGET_GAIN):
-    """The trim code whose loop gain per cycle, K_DL I_cp / C, lies nearest the target."""
-    gains = {code: line_gain * sum(blocks.pump_current(code, vcontrol)) / 2 / blocks.capacitance for code in blocks.pump}
-    if not gains:
-        raise measure.MeasurementError("no pump current was measured")
-    code = min(gains, key=lambda code: abs(gains[code] - target))
-    return code, gains[code]
+def search_band(parameters, frequency):
+    """The band the search settles in. It steps up from band 0 while vc_lo appears, so it stops at the
+    first band whose lock point lies above vl, and that point must also lie below vh."""
+    for band in range(model.BANDS):
+        if model.band_holds(parameters, band, frequency):
+            return band
+    raise measure.MeasurementError(f"no band holds {frequency / 1e6:g} MHz inside the search window")
+
+
+def model_voltage(parameters, band, delay):
+    """vctrl at which the block measurements give a line delay, solved on their interpolation."""
+    low, high = float(parameters.delay_control_v[0]), float(parameters.delay_control_v[-1])
+    def error(control):
+        return model.CELLS * parameters.cell_delay(control, band) - delay
+    if error(low) < 0 or error(high) > 0:
+        raise measure.MeasurementError(f"band {band} cannot reach a line delay of {delay * 1e9:.3f} ns")
+    return brentq(error, low, high, xtol=1e-6)
+
+
+def model_slope(parameters, band, control, step=0.01):
+    """Slope of 1/delay of the whole line against vctrl in the block measurements."""
+    def rate(value):
+        return 1 / (model.CELLS * parameters.cell_delay(value, band))
+    return (rate(control + step) - rate(control - step)) / (2 * step)
 
 
 class Bench:
@@ -104,40 +112,24 @@ class Bench:
         return ngspice.run(text.replace("\n.end\n", f"\n{extra}.end\n"), self.folder, name), name
 
     def measure_blocks(self):
-        log, _ = self.simulate("window and filter", "benches/loop_window.sp", {})
-        trips = {name: ngspice.measured(log, name) for name in ("vl", "vh", "vmin", "vmax")}
-        capacitance = ngspice.measured(log, "filter_capacitance")
-        if not trips["vmin"] < trips["vl"] < trips["vh"] < trips["vmax"]:
-            raise measure.MeasurementError(f"trip points out of order: {trips}")
-        parameters = {"vfirst": f"{trips['vl']:.5f}", "vsecond": f"{trips['vh']:.5f}"}
-        log, _ = self.simulate("pump", "benches/loop_pump.sp", parameters)
-        return Blocks(trips["vl"], trips["vh"], trips["vmin"], trips["vmax"], capacitance, pump_table(log))
+        return blocks.Blocks(self.corner, self.folder / "blocks").measure(GENERATOR)
 
     def line_delay(self, band, vcontrol, frequency=None):
         parameters = {"fref": frequency or self.frequency, "duty": 0.5025, "vcontrol": f"{vcontrol:.5f}", **bits("band", band, 3)}
         log, _ = self.simulate(f"line at band {band}", "benches/loop_line.sp", parameters)
         return ngspice.measured(log, "line_delay")
 
-    def choose_band(self, trip_low):
-        """The band the search settles in: the first whose line reaches one period at the lower trip point."""
-        slow_ends, first, last = {}, 0, 8
-        while first < last:
-            middle = (first + last) // 2
-            slow_ends[middle] = self.line_delay(middle, trip_low)
-            first, last = (first, middle) if slow_ends[middle] >= self.period else (middle + 1, last)
-        if first == 8:
-            raise measure.MeasurementError("no band reaches one period at the lower trip point")
-        return first, slow_ends.get(first)
-
-    def preset(self, band, blocks, known=None):
+    def preset(self, parameters, band):
+        """vctrl that leaves the line PRESET_ERROR short, by a secant on 1/delay from line runs, started
+        from the block measurements."""
         target = self.period - PRESET_ERROR
-        line = Line(band, [(blocks.trip_low, known or self.line_delay(band, blocks.trip_low)),
-                           (blocks.trip_high, self.line_delay(band, blocks.trip_high))])
+        guess = model_voltage(parameters, band, target)
+        line = Line(band, [(guess, self.line_delay(band, guess))], model_slope(parameters, band, guess))
         for _ in range(PRESET_STEPS):
-            guess = min(self.vdd, max(0.0, line.voltage(target)))
-            line.points.append((guess, self.line_delay(band, guess)))
             if abs(line.points[-1][1] - target) <= PRESET_TOLERANCE:
                 break
+            guess = min(self.vdd, max(0.0, line.voltage(target)))
+            line.points.append((guess, self.line_delay(band, guess)))
         return line, min(line.points, key=lambda point: abs(point[1] - target))
 
     def close(self, band, trim, vpreset, cycles, behavioural=False, extra_parameters=None, frequency=None, step=None):
@@ -156,27 +148,6 @@ class Bench:
         _, name = self.simulate("closed loop", "benches/loop.sp", parameters, behavioural, extra)
         (self.folder / "loop.dat").rename(self.folder / f"{name}.dat")
         return waveform.read_wrdata(self.folder / f"{name}.dat")
-
-
-def pump_table(log):
-    found = {}
-    for line in log.splitlines():
-        fields = line.split()
-        if len(fields) == 4 and fields[0] in ("up", "down"):
-            try:
-                code, vcontrol, current = int(fields[1]), float(fields[2]), float(fields[3])
-            except ValueError as error:
-                raise measure.MeasurementError(f"unreadable pump line {line!r}") from error
-            found.setdefault(code, {}).setdefault(vcontrol, {})[fields[0]] = current
-    table = {}
-    for code, points in found.items():
-        rows = [(v, points[v].get("up"), points[v].get("down")) for v in sorted(points)]
-        if len(rows) != 2 or any(up is None or down is None or not up > 0 or not down > 0 for _, up, down in rows):
-            raise measure.MeasurementError(f"trim code {code} lacks a positive UP and DN current at two control voltages")
-        table[code] = rows
-    if sorted(table) != list(range(16)):
-        raise measure.MeasurementError(f"pump currents cover trim codes {sorted(table)}, not 0 to 15")
-    return table
 
 
 NAMES = ("time", "v(xdut.tap_b0)", "v(xdut.tap_b16)", "v(i)", "v(vctrl)", "i(vmacro)", "v(hold)",
@@ -343,29 +314,32 @@ def settling_cycles(gain):
     return min(80, max(40, math.ceil(math.log(1 / SETTLING_SHARE) / max(gain, 0.01)) + HOLD_CYCLES + 4))
 
 
-def model_errors(blocks, line, band, trim, frequency, start_error, cycles):
-    """The sampled model's per-cycle error from the transistor run's first full-cycle error."""
-    try:
-        from . import model
-    except ImportError as error:
-        raise measure.MeasurementError("the sampled loop model is not present, so it is not compared") from error
-    raise measure.MeasurementError(f"the sampled loop model in {model.__name__} has no entry for the loop bench yet")
+def model_errors(parameters, band, trim, frequency, start_error, cycles):
+    """The sampled model's per-cycle error, started from the transistor run's first full-cycle error."""
+    loop = model.Loop(parameters, frequency)
+    loop.vctrl = loop.line_control = model_voltage(parameters, band, 1 / frequency + start_error)
+    loop.pairing = 1
+    return np.array([loop.cycle(band, trim, False, False)["error_s"] for _ in range(cycles)])
 
 
-def behavioural_parameters(blocks, line, trim, vlock):
-    offset, slope = line.fit()
-    (v1, up1, down1), (v2, up2, down2) = blocks.pump[trim]
-    up, down = blocks.pump_current(trim, vlock)
-    return {"line_rate_offset": f"{offset:.6g}", "line_rate_slope": f"{slope:.6g}",
-            "pump_point": f"{vlock:.5f}", "pump_up": f"{up:.6g}", "pump_down": f"{down:.6g}",
-            "pump_up_slope": f"{(up2 - up1) / (v2 - v1):.6g}", "pump_down_slope": f"{(down2 - down1) / (v2 - v1):.6g}",
-            "filter_capacitance": f"{blocks.capacitance:.6g}", "trip_low": f"{blocks.trip_low:.5f}",
-            "trip_high": f"{blocks.trip_high:.5f}", "trip_min": f"{blocks.trip_min:.5f}", "trip_max": f"{blocks.trip_max:.5f}"}
+def behavioural_parameters(parameters, preset):
+    offset, slope = preset.line.fit(preset.delay)
+    vlock, trim, step = preset.vlock, preset.trim, 0.05
+    found = {"line_rate_offset": offset, "line_rate_slope": slope, "line_pole": parameters.pole(vlock),
+             "filter_capacitance": parameters.capacitance(vlock), "pump_point": vlock}
+    for direction, name in (("up", "pump_up"), ("dn", "pump_down")):
+        found[name] = parameters.pump_current(direction, trim, vlock)
+        found[f"{name}_slope"] = (parameters.pump_current(direction, trim, vlock + step)
+                                  - parameters.pump_current(direction, trim, vlock - step)) / (2 * step)
+    for threshold, name in (("vl", "trip_low"), ("vh", "trip_high"), ("vmin", "trip_min"), ("vmax", "trip_max")):
+        found[name] = parameters.trip(threshold, "down")
+    return {name: f"{value:.6g}" for name, value in found.items()}
 
 
 @dataclass
 class Preset:
-    blocks: Blocks
+    parameters: model.Parameters
+    band: int
     line: Line
     vpreset: float
     delay: float
@@ -376,25 +350,26 @@ class Preset:
 
 
 def prepare(bench):
-    blocks = bench.measure_blocks()
-    band, known = bench.choose_band(blocks.trip_low)
-    line, (vpreset, delay) = bench.preset(band, blocks, known)
+    parameters = bench.measure_blocks()
+    measured = ngspice.cpu_seconds()
+    band = search_band(parameters, bench.frequency)
+    trim = model.trim_table(model.Parameters.load(RESET_TABLE), bench.frequency)[band]
+    line, (vpreset, delay) = bench.preset(parameters, band)
     vlock = line.voltage(bench.period)
-    line_gain = line.gain(bench.period)
-    trim, gain = choose_trim(blocks, line_gain, vlock)
-    report({"trip_low_v": blocks.trip_low, "trip_high_v": blocks.trip_high, "trip_min_v": blocks.trip_min,
-            "trip_max_v": blocks.trip_max, "filter_capacitance_pf": blocks.capacitance * 1e12,
-            "preset_band": band, "preset_vctrl_v": vpreset, "preset_error_ps": (delay - bench.period) * 1e12,
-            "preset_line_runs": len(line.points), "lock_vctrl_v": vlock, "line_gain_ns_per_v": line_gain * 1e9,
-            "preset_trim": trim, "pump_current_ua": sum(blocks.pump_current(trim, vlock)) / 2 * 1e6,
-            "expected_gain": gain}, "preset: block benches and line runs on transistors")
-    return band, Preset(blocks, line, vpreset, delay, vlock, line_gain, trim, gain)
+    gain = model.loop_gain(parameters, band, trim, model.lock_point(parameters, band, bench.frequency))
+    preset = Preset(parameters, band, line, vpreset, delay, vlock, line.gain(bench.period), trim, gain)
+    report({"block_cpu_s": measured, "trip_low_v": parameters.trip("vl", "down"), "trip_high_v": parameters.trip("vh", "down"),
+            "filter_capacitance_pf": parameters.capacitance(vlock) * 1e12, "preset_band": band, "preset_trim": trim,
+            "preset_vctrl_v": vpreset, "preset_error_ps": (delay - bench.period) * 1e12, "preset_line_runs": len(line.points),
+            "lock_vctrl_v": vlock, "line_gain_ns_per_v": preset.line_gain * 1e9, "model_gain": gain},
+           "preset: block benches, the logic's reset trim table and line runs on transistors")
+    return preset
 
 
-def two_run(bench, band, preset, options):
-    parameters = behavioural_parameters(preset.blocks, preset.line, preset.trim, preset.vlock)
+def two_run(bench, preset, options):
     cycles = settling_cycles(preset.gain)
-    data = bench.close(band, preset.trim, preset.vpreset, cycles, behavioural=True, extra_parameters=parameters)
+    data = bench.close(preset.band, preset.trim, preset.vpreset, cycles, behavioural=True,
+                       extra_parameters=behavioural_parameters(preset.parameters, preset))
     settling, errors = settling_figures(data, bench.period, bench.vdd)
     report({f"settling_{name}": value for name, value in settling.items()},
            f"settling: {cycles} cycles with behavioural blocks fitted to this corner's block benches")
@@ -402,37 +377,38 @@ def two_run(bench, band, preset, options):
         plot(data, errors, bench.period, Path(options.plot).with_name("settling_" + Path(options.plot).name))
 
     vstart = preset.line.voltage(bench.period - LOCK_STEP)
-    data = bench.close(band, preset.trim, vstart, TRANSISTOR_CYCLES + 1)
+    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1)
     short, errors = short_figures(data, bench.period, bench.vdd)
-    found = {"start_vctrl_v": vstart, **short, **output_figures(data, bench.period, bench.vdd)}
-    found["gain_share_pct"] = short["loop_gain"] / preset.gain * 100
-    report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors from {LOCK_STEP * 1e12:.0f} ps short of the lock point")
+    modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
+    found = {"start_vctrl_v": vstart, **short, **output_figures(data, bench.period, bench.vdd),
+             "gain_share_pct": short["loop_gain"] / preset.gain * 100, "model_error_pct": model_error_pct(errors, modelled)}
+    report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors from {LOCK_STEP * 1e12:.0f} ps short of the lock point, "
+                  "and the model from the same first error")
     if options.plot:
         plot(data, errors, bench.period, options.plot)
     locked = int(settling["locked"] and short["count"] and short["correction"])
     report({"locked": locked}, "both: settling run locked, transistor run shows one period and a correction of the right sign")
-    modelled = model_errors(preset.blocks, preset.line, band, preset.trim, bench.frequency, errors[0], len(errors))
-    report({"model_error_pct": model_error_pct(errors, modelled)}, "model against the transistor run")
 
 
-def full(bench, band, preset, options):
+def full(bench, preset, options):
     cycles = settling_cycles(preset.gain)
-    data = bench.close(band, preset.trim, preset.vpreset, cycles)
+    data = bench.close(preset.band, preset.trim, preset.vpreset, cycles)
     found, errors = settling_figures(data, bench.period, bench.vdd)
     found.update(output_figures(data, bench.period, bench.vdd))
     if "loop_gain" in found:
         found["gain_share_pct"] = found["loop_gain"] / preset.gain * 100
-    report(found, f"transistor settling: {cycles} cycles on transistors from the preset")
+    # The first pair after release closes a DN pulse that started at the release, so the model starts one cycle later.
+    modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[1], len(errors) - 1)
+    found["model_error_pct"] = model_error_pct(errors[1:], modelled)
+    report(found, f"transistor settling: {cycles} cycles on transistors from the preset, and the model from its second error")
     if options.plot:
         plot(data, errors, bench.period, options.plot)
-    modelled = model_errors(preset.blocks, preset.line, band, preset.trim, bench.frequency, errors[0], len(errors))
-    report({"model_error_pct": model_error_pct(errors, modelled)}, "model against the transistor settling run")
 
 
-def behavioural(bench, band, preset, options):
-    parameters = behavioural_parameters(preset.blocks, preset.line, preset.trim, preset.vlock)
+def behavioural(bench, preset, options):
     cycles = settling_cycles(preset.gain)
-    data = bench.close(band, preset.trim, preset.vpreset, cycles, behavioural=True, extra_parameters=parameters)
+    data = bench.close(preset.band, preset.trim, preset.vpreset, cycles, behavioural=True,
+                       extra_parameters=behavioural_parameters(preset.parameters, preset))
     found, errors = settling_figures(data, bench.period, bench.vdd)
     report(found, f"settling: {cycles} cycles with behavioural blocks fitted to this corner's block benches")
     if options.plot:
@@ -461,12 +437,12 @@ def doubled(bench, options):
            "doubled reference: band 0 on transistors, trim 15, released from hold")
 
 
-def gap(bench, band, preset, options):
+def gap(bench, preset, options):
     """A stopped reference: ref_ok must fall and hold must pull vctrl to vdd."""
     lead = 4
     gap_start = START + (lead + 0.75) * bench.period
     cycles = math.ceil((gap_start + GAP - START) / bench.period)
-    data = bench.close(band, preset.trim, preset.vlock, cycles, step="100p",
+    data = bench.close(preset.band, preset.trim, preset.vlock, cycles, step="100p",
                        extra_parameters={"gap_start": gap_start, "gap_stop": gap_start + GAP + bench.period})
     time = data["time"]
     last_edge = measure.crossings(time, data["v(ref)"], bench.vdd / 2, "rise")
@@ -499,12 +475,12 @@ def main(argv=None):
         if options.mode == "doubled":
             doubled(bench, options)
         else:
-            band, preset = prepare(bench)
+            preset = prepare(bench)
             preset_seconds = ngspice.cpu_seconds() - started
             print(f"preset_cpu_s = {preset_seconds:.0f}")
-            MODES[options.mode](bench, band, preset, options)
+            MODES[options.mode](bench, preset, options)
             print(f"closed_loop_cpu_s = {ngspice.cpu_seconds() - started - preset_seconds:.0f}")
-    except (ngspice.SimulationError, measure.MeasurementError) as error:
+    except (ngspice.SimulationError, measure.MeasurementError, blocks.BlockDataError, model.ParameterError) as error:
         print(f"total_cpu_s = {ngspice.cpu_seconds() - started:.0f}")
         print(f"error: {error}", file=sys.stderr)
         return 1

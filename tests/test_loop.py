@@ -1,9 +1,13 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from rivulet import loop
+from rivulet import loop, model
 from rivulet.measure import MeasurementError
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 150e6
 VDD = 1.2
 RELEASE = 0.5e-9
@@ -82,53 +86,63 @@ def test_line_gain_is_the_slope_of_delay():
     assert line.gain(PERIOD) == pytest.approx(numeric, rel=1e-3)
 
 
-def blocks(unit=2e-6, slope=0.0):
-    pump = {code: [(0.5, unit * (code + 8), unit * (code + 8)), (0.85, unit * (code + 8) + slope, unit * (code + 8) + slope)]
-            for code in range(16)}
-    return loop.Blocks(0.5, 0.85, 0.35, 0.97, 2e-12, pump)
+def test_line_with_one_run_takes_the_slope_it_is_given():
+    delay = hyperbola()
+    line = loop.Line(2, [(0.6, delay(0.6))], 0.08e9)
+    assert line.voltage(PERIOD) == pytest.approx((1 / PERIOD - 0.1e9) / 0.08e9, rel=1e-9)
 
 
-def test_trim_brings_the_gain_nearest_the_target():
-    code, gain = loop.choose_trim(blocks(), 8e-9, 0.6)
-    assert code == 7
-    assert gain == pytest.approx(8e-9 * 30e-6 / 2e-12)
+@pytest.fixture(scope="module")
+def typical():
+    return model.Parameters.load(ROOT / "model/tt.json")
 
 
-@pytest.mark.parametrize("line_gain, code", [(5.5e-9, 14), (12e-9, 2), (30e-9, 0), (2e-9, 15)])
-def test_trim_falls_as_the_line_gain_rises(line_gain, code):
-    assert loop.choose_trim(blocks(), line_gain, 0.6)[0] == code
+def test_search_settles_in_the_first_band_that_holds_the_period(typical):
+    band = loop.search_band(typical, 150e6)
+    assert model.band_holds(typical, band, 150e6)
+    assert not any(model.band_holds(typical, lower, 150e6) for lower in range(band))
 
 
-def test_pump_current_is_interpolated_in_vctrl():
-    up, down = blocks(slope=7e-6).pump_current(0, 0.675)
-    assert up == pytest.approx(16e-6 + 3.5e-6)
-    assert down == pytest.approx(16e-6 + 3.5e-6)
-
-
-def pump_log(codes=range(16), garble=None):
-    lines = []
-    for code in codes:
-        for vcontrol in (0.5, 0.85):
-            lines += [f"up {code} {vcontrol} {2e-6 * (code + 8):.6E}", f"down {code} {vcontrol} {2.1e-6 * (code + 8):.6E}"]
-    if garble is not None:
-        lines[garble] = "up 3 0.5 2.1E-0x"
-    return "\n".join(["Doing analysis at TEMP = 25", *lines])
-
-
-def test_pump_table_reads_every_code():
-    table = loop.pump_table(pump_log())
-    assert table[15][1] == (0.85, pytest.approx(46e-6), pytest.approx(48.3e-6))
-
-
-@pytest.mark.parametrize("log", [pump_log(range(15)), pump_log(garble=13), ""])
-def test_pump_table_with_a_missing_code_or_garbled_line_fails(log):
+def test_search_with_no_band_for_the_reference_fails(typical):
     with pytest.raises(MeasurementError):
-        loop.pump_table(log)
+        loop.search_band(typical, 40e6)
 
 
-def test_pump_table_with_a_current_of_the_wrong_sign_fails():
+def test_model_voltage_gives_the_asked_line_delay(typical):
+    band = loop.search_band(typical, 150e6)
+    control = loop.model_voltage(typical, band, PERIOD - 300e-12)
+    assert 16 * typical.cell_delay(control, band) == pytest.approx(PERIOD - 300e-12, abs=0.01e-12)
+    assert control > loop.model_voltage(typical, band, PERIOD)
     with pytest.raises(MeasurementError):
-        loop.pump_table(pump_log().replace("down 4 0.5 2.520000E-05", "down 4 0.5 -2.520000E-05"))
+        loop.model_voltage(typical, band, 10 * PERIOD)
+
+
+def test_model_slope_of_inverse_delay_is_positive(typical):
+    band = loop.search_band(typical, 150e6)
+    control = loop.model_voltage(typical, band, PERIOD)
+    slope = loop.model_slope(typical, band, control)
+    gain = abs(typical.line_gain(control, band))
+    assert slope * PERIOD ** 2 == pytest.approx(gain, rel=0.05)
+
+
+@pytest.mark.parametrize("start", [-100e-12, 80e-12])
+def test_model_starts_from_the_given_error_and_corrects_it(typical, start):
+    band = loop.search_band(typical, 150e6)
+    errors = loop.model_errors(typical, band, 7, 150e6, start, 10)
+    assert errors[0] == pytest.approx(start, abs=0.5e-12)
+    assert abs(errors[-1]) < abs(start) / 2
+    assert np.all(np.sign(errors[:3]) == np.sign(start))
+
+
+def test_behavioural_run_gets_every_parameter_its_blocks_read(typical):
+    band = loop.search_band(typical, 150e6)
+    line = loop.Line(band, [(0.55, 6.3e-9), (0.5, 6.8e-9)])
+    preset = loop.Preset(typical, band, line, 0.55, 6.3e-9, 0.51, 0.0, 7, 0.12)
+    given = set(loop.behavioural_parameters(typical, preset))
+    text = (ROOT / "behavioural/blocks.spice").read_text()
+    expressions = re.findall(r"\{([^}]*)\}", text)
+    read = {name for expression in expressions for name in re.findall(r"[a-z_][a-z0-9_]*", expression)} - {"cramp"}
+    assert read == given
 
 
 @pytest.mark.parametrize("first, final", [(-300e-12, -20e-12), (150e-12, 12e-12)])
