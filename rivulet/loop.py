@@ -187,18 +187,19 @@ def fitted_step(errors):
 
 
 def overshoot_pct(errors, final):
-    """Largest excursion past the final value, away from the initial error, as a share of the step."""
-    errors = np.asarray(errors, dtype=float)
-    step = errors[0] - final
-    if step == 0:
-        raise measure.MeasurementError("the loop starts at its final value, so it has no step")
-    return float(max(0.0, np.max(-(errors - final) * np.sign(step))) / abs(step) * 100)
+    """Largest excursion past the final value after the largest error, as a share of that error."""
+    errors = np.asarray(errors, dtype=float) - final
+    peak = int(np.argmax(np.abs(errors)))
+    if errors[peak] == 0:
+        raise measure.MeasurementError("the loop never leaves its final value, so it has no step")
+    return float(max(0.0, np.max(-errors[peak:] * np.sign(errors[peak]))) / abs(errors[peak]) * 100)
 
 
 def settling_figures(data, period, vdd, hold=HOLD_CYCLES):
     errors = loop_errors(data, vdd)
-    found = {"initial_error_ps": errors[0] * 1e12}
-    tolerance = max(SETTLING_SHARE * abs(errors[0]), 2e-12)
+    found = {"initial_error_ps": errors[0] * 1e12, "largest_error_ps": float(np.max(np.abs(errors))) * 1e12}
+    # The release pulse can carry the error far past the preset, so the band is 2% of the preset error.
+    tolerance = max(SETTLING_SHARE * PRESET_ERROR, 2e-12)
     try:
         settled = measure.settling(errors, tolerance, hold)
     except measure.MeasurementError:

@@ -160,6 +160,11 @@ def test_overshoot_is_the_excursion_past_the_final_value():
     assert loop.overshoot_pct(np.array([-100, -50, -25, -12]) * 1e-12, 0.0) == 0
 
 
+def test_overshoot_counts_from_the_largest_error_after_a_release_pulse():
+    errors = np.array([100, 2000, 1000, 300, -60, -10, 0]) * 1e-12
+    assert loop.overshoot_pct(errors, 0.0) == pytest.approx(3)
+
+
 def test_settled_loop_is_locked_with_its_error_gain_and_output():
     data = loop_run()
     found, errors = loop.settling_figures(data, PERIOD, VDD)
