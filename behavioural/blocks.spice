@@ -52,9 +52,10 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] dac
 .model low d_pulldown(load=1f)
 .ends pfd
 
-.subckt charge_pump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias vctrl vdd vss
-rbias ibias vss 60k
-* currents measured at the run's trim code, linear in vctrl about pump_point
+.subckt charge_pump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump vctrl vdd vss
+* ipump only needs a load here, because the currents are those measured at the run's trim code,
+* linear in vctrl about pump_point
+rdiode vdd ipump 12k
 bup vss vctrl i = ({pump_up}+{pump_up_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15))*(v(hold)<0.5*v(vdd))
 bdown vctrl vss i = ({pump_down}+{pump_down_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))*(v(hold)<0.5*v(vdd))
 bhold vctrl vdd i = (v(hold)>0.5*v(vdd))*(v(vdd)-v(vctrl))/2k
