@@ -12,7 +12,9 @@ vband1 band1 0 {band1*vdd}
 vband0 band0 0 {band0*vdd}
 vcontrol vctrl 0 {vcontrol}
 
-xline_bias vctrl vcn vcp en vdd 0 line_bias
+xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
+xwire_ipump ipump 0 cparasitic C=5f
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
@@ -42,6 +44,17 @@ xwire_load4 load4 0 cparasitic C=2f
 xwire_load5 load5 0 cparasitic C=2f
 xwire_load6 load6 0 cparasitic C=2f
 xwire_load7 load7 0 cparasitic C=2f
+
+* The long inverter chain defeats gmin stepping, so the operating point starts from the levels
+* that a low reference gives.
+.nodeset v(xline.ref_b)={vdd} v(xline.front_in)=0 v(xline.front)=0 v(xline.xcell_front.mid)={vdd}
+.nodeset v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
+.nodeset v(xline.tap8)=0 v(xline.tap9)=0 v(xline.tap10)=0 v(xline.tap11)=0 v(xline.tap12)=0
+.nodeset v(xline.tap13)=0 v(xline.tap14)=0 v(xline.tap15)=0 v(xline.tap16)=0 v(xline.tap17)=0
+.nodeset v(xline.xcell0.mid)={vdd} v(xline.xcell1.mid)={vdd} v(xline.xcell2.mid)={vdd} v(xline.xcell3.mid)={vdd} v(xline.xcell4.mid)={vdd}
+.nodeset v(xline.xcell5.mid)={vdd} v(xline.xcell6.mid)={vdd} v(xline.xcell7.mid)={vdd} v(xline.xcell8.mid)={vdd} v(xline.xcell9.mid)={vdd}
+.nodeset v(xline.xcell10.mid)={vdd} v(xline.xcell11.mid)={vdd} v(xline.xcell12.mid)={vdd} v(xline.xcell13.mid)={vdd} v(xline.xcell14.mid)={vdd}
+.nodeset v(xline.xcell15.mid)={vdd} v(xline.xcell16.mid)={vdd} v(xline.xcell17.mid)={vdd} v(xline.xcell_dummy.mid)={vdd}
 
 * The first rising edge leaves at 100 ps and reaches tap 16 inside the second period, so two periods hold it.
 .option method=trap

@@ -97,6 +97,7 @@ def model_slope(parameters, band, control, step=0.01):
 class Bench:
     def __init__(self, corner, frequency, folder):
         self.corner, self.frequency, self.folder = corner, frequency, Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.period = 1 / frequency
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
         self.runs = 0
@@ -140,11 +141,9 @@ class Bench:
         parameters.update(extra_parameters or {})
         # adc_bridge moves an edge by up to one time step, so the behavioural PFD takes a 10 ps step.
         # The behavioural buffers are ideal sources, so the flip-flop loads on i, ib, q and qb are left
-        # out of the behavioural run, where they would take over half of its CPU time.
-        extra = "" if behavioural else (ngspice.ROOT / "benches/loop_loads.sp").read_text()
-        # The reference is taken as running before the preset, so the monitor's ramp starts empty.
-        # Without it ref_ok stays low for the first cycles and hold pulls vctrl towards vdd.
-        extra += "" if behavioural else ".ic v(xdut.xmonitor.ramp)=0\n"
+        # out of the behavioural run, where they would take over half of its CPU time. The operating
+        # point hints and the monitor's start name transistor nodes, so they go with the loads.
+        extra = "" if behavioural else (ngspice.ROOT / "benches/loop_transistor.sp").read_text()
         _, name = self.simulate("closed loop", "benches/loop.sp", parameters, behavioural, extra)
         (self.folder / "loop.dat").rename(self.folder / f"{name}.dat")
         return waveform.read_wrdata(self.folder / f"{name}.dat")

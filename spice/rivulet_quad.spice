@@ -19,7 +19,6 @@ xbuffer_q combined_q q qb vdd vss clock_buffer
 xpfd tap_b0 tap_b16 hold_int up upb dn dnb vdd vss pfd
 xpump up upb dn dnb trim3 trim2 trim1 trim0 hold_int ipump vctrl vdd vss charge_pump
 xfilter vctrl vss loop_filter
-xwire_ipump ipump vss cparasitic C=5f
 
 * monitors
 xcomparator vctrl wide ibias_cmp vc_lo vc_hi vdd vss window_comparator
