@@ -58,7 +58,7 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] dac
 rdiode vdd ipump 12k
 bup vss vctrl i = ({pump_up}+{pump_up_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15))*(v(hold)<0.5*v(vdd))
 bdown vctrl vss i = ({pump_down}+{pump_down_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))*(v(hold)<0.5*v(vdd))
-bhold vctrl vdd i = (v(hold)>0.5*v(vdd))*(v(vdd)-v(vctrl))/2k
+bhold vdd vctrl i = (v(hold)>0.5*v(vdd))*max(0,{hold_current}+{hold_slope}*(v(vctrl)-{pump_point}))*min(1,(v(vdd)-v(vctrl))/0.05)
 .ends charge_pump
 
 .subckt loop_filter vctrl vss

@@ -115,6 +115,11 @@ class Bench:
     def measure_blocks(self):
         return blocks.Blocks(self.corner, self.folder / "blocks").measure(GENERATOR)
 
+    def hold_pull(self):
+        """Current of the pump's hold device into vctrl, at 0.3 and 0.7 of vdd."""
+        log, _ = self.simulate("hold pull", "benches/loop_hold.sp", {})
+        return hold_points(log)
+
     def line_delay(self, band, vcontrol, frequency=None):
         parameters = {"fref": frequency or self.frequency, "duty": 0.5025, "vcontrol": f"{vcontrol:.5f}", **bits("band", band, 3)}
         log, _ = self.simulate(f"line at band {band}", "benches/loop_line.sp", parameters)
@@ -156,6 +161,31 @@ NAMES = ("time", "v(xdut.tap_b0)", "v(xdut.tap_b16)", "v(i)", "v(vctrl)", "i(vma
 def release_time(data, vdd):
     falls = measure.crossings(data["time"], data["v(hold)"], vdd / 2, "fall")
     return float(falls[0])
+
+
+def hold_points(log):
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] in ("idle", "held"):
+            try:
+                found.setdefault(float(fields[2]), {})[fields[0]] = float(fields[3])
+            except ValueError as error:
+                raise measure.MeasurementError(f"unreadable hold line {line!r}") from error
+    points = [(control, pair["held"] - pair["idle"]) for control, pair in sorted(found.items()) if len(pair) == 2]
+    if len(points) != 2 or not all(current > 0 for _, current in points):
+        raise measure.MeasurementError(f"the hold device's pull on vctrl was not measured at two points: {found}")
+    return points
+
+
+def release_shift(data, vdd, vpreset):
+    """Change of vctrl from its preset to the end of the first DN pulse after release."""
+    released = release_time(data, vdd)
+    ends = measure.crossings(data["time"], data["v(xdut.dn)"], vdd / 2, "fall")
+    ends = ends[ends > released]
+    if not ends.size:
+        raise measure.MeasurementError("DN never ends after the release")
+    return float(np.interp(ends[0] + 50e-12, data["time"], data["v(vctrl)"])) - vpreset
 
 
 def loop_errors(data, vdd):
@@ -325,8 +355,10 @@ def model_errors(parameters, band, trim, frequency, start_error, cycles):
 def behavioural_parameters(parameters, preset):
     offset, slope = preset.line.fit(preset.delay)
     vlock, trim, step = preset.vlock, preset.trim, 0.05
+    (v1, i1), (v2, i2) = preset.hold
     found = {"line_rate_offset": offset, "line_rate_slope": slope, "line_pole": parameters.pole(vlock),
-             "filter_capacitance": parameters.capacitance(vlock), "pump_point": vlock}
+             "filter_capacitance": parameters.capacitance(vlock), "pump_point": vlock,
+             "hold_current": i1 + (vlock - v1) * (i2 - i1) / (v2 - v1), "hold_slope": (i2 - i1) / (v2 - v1)}
     for direction, name in (("up", "pump_up"), ("dn", "pump_down")):
         found[name] = parameters.pump_current(direction, trim, vlock)
         found[f"{name}_slope"] = (parameters.pump_current(direction, trim, vlock + step)
@@ -347,17 +379,19 @@ class Preset:
     line_gain: float
     trim: int
     gain: float
+    hold: list
 
 
 def prepare(bench):
     parameters = bench.measure_blocks()
+    hold = bench.hold_pull()
     measured = ngspice.cpu_seconds()
     band = search_band(parameters, bench.frequency)
     trim = model.trim_table(model.Parameters.load(RESET_TABLE), bench.frequency)[band]
     line, (vpreset, delay) = bench.preset(parameters, band)
     vlock = line.voltage(bench.period)
     gain = model.loop_gain(parameters, band, trim, model.lock_point(parameters, band, bench.frequency))
-    preset = Preset(parameters, band, line, vpreset, delay, vlock, line.gain(bench.period), trim, gain)
+    preset = Preset(parameters, band, line, vpreset, delay, vlock, line.gain(bench.period), trim, gain, hold)
     report({"block_cpu_s": measured, "trip_low_v": parameters.trip("vl", "down"), "trip_high_v": parameters.trip("vh", "down"),
             "filter_capacitance_pf": parameters.capacitance(vlock) * 1e12, "preset_band": band, "preset_trim": trim,
             "preset_vctrl_v": vpreset, "preset_error_ps": (delay - bench.period) * 1e12, "preset_line_runs": len(line.points),
@@ -376,11 +410,14 @@ def two_run(bench, preset, options):
     if options.plot:
         plot(data, errors, bench.period, Path(options.plot).with_name("settling_" + Path(options.plot).name))
 
-    vstart = preset.line.voltage(bench.period - LOCK_STEP)
+    # Hold pulls vctrl up until the release, and the release pulse pulls it down, so the transistor run
+    # starts below its target by the shift that the same release gave the settling run.
+    shift = release_shift(data, bench.vdd, preset.vpreset)
+    vstart = preset.line.voltage(bench.period - LOCK_STEP) - shift
     data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1)
     short, errors = short_figures(data, bench.period, bench.vdd)
     modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
-    found = {"start_vctrl_v": vstart, **short, **output_figures(data, bench.period, bench.vdd),
+    found = {"start_vctrl_v": vstart, "release_shift_mv": shift * 1e3, **short, **output_figures(data, bench.period, bench.vdd),
              "gain_share_pct": short["loop_gain"] / preset.gain * 100, "model_error_pct": model_error_pct(errors, modelled)}
     report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors from {LOCK_STEP * 1e12:.0f} ps short of the lock point, "
                   "and the model from the same first error")

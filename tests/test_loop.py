@@ -137,12 +137,39 @@ def test_model_starts_from_the_given_error_and_corrects_it(typical, start):
 def test_behavioural_run_gets_every_parameter_its_blocks_read(typical):
     band = loop.search_band(typical, 150e6)
     line = loop.Line(band, [(0.55, 6.3e-9), (0.5, 6.8e-9)])
-    preset = loop.Preset(typical, band, line, 0.55, 6.3e-9, 0.51, 0.0, 7, 0.12)
+    preset = loop.Preset(typical, band, line, 0.55, 6.3e-9, 0.51, 0.0, 7, 0.12, [(0.36, 1e-4), (0.84, 8e-5)])
     given = set(loop.behavioural_parameters(typical, preset))
     text = (ROOT / "behavioural/blocks.spice").read_text()
     expressions = re.findall(r"\{([^}]*)\}", text)
     read = {name for expression in expressions for name in re.findall(r"[a-z_][a-z0-9_]*", expression)} - {"cramp"}
     assert read == given
+
+
+HOLD_LOG = """Doing analysis at TEMP = 25
+idle 0 0.36 1.2141E-10
+held 0 0.36 0.000105812
+idle 1 0.84 -6.70046E-11
+held 1 0.84 7.77051E-05
+"""
+
+
+def test_hold_points_take_the_idle_current_off():
+    assert loop.hold_points(HOLD_LOG) == [(0.36, pytest.approx(105.812e-6, rel=1e-5)), (0.84, pytest.approx(77.705e-6, rel=1e-5))]
+
+
+@pytest.mark.parametrize("log", [HOLD_LOG.replace("held 1 0.84 7.77051E-05", ""), HOLD_LOG.replace("7.77051E-05", "-7.77051E-05"),
+                                 HOLD_LOG.replace("0.000105812", "0.0001o5812"), ""])
+def test_hold_points_missing_negative_or_garbled_fail(log):
+    with pytest.raises(MeasurementError):
+        loop.hold_points(log)
+
+
+def test_release_shift_is_vctrl_after_the_first_dn_pulse_less_the_preset():
+    time = np.arange(0, 3e-9, 1e-12)
+    data = {"time": time, "v(hold)": np.where(time < 0.8e-9, VDD, 0.0),
+            "v(xdut.dn)": np.where((time > 0.5e-9) & (time < 1.5e-9), VDD, 0.0),
+            "v(vctrl)": 0.52 + np.clip(time, 0, 0.9e-9) * 30e6 - np.clip(time - 0.9e-9, 0, 0.6e-9) * 20e6}
+    assert loop.release_shift(data, VDD, 0.52) == pytest.approx(0.027 - 0.012, abs=1e-4)
 
 
 @pytest.mark.parametrize("first, final", [(-300e-12, -20e-12), (150e-12, 12e-12)])
