@@ -12,6 +12,7 @@ BANDS = 8
 CODES = 16
 TARGET_GAIN = 0.123
 THRESHOLDS = ("vl", "vh", "vmin", "vmax")
+TYPICAL = Path(__file__).resolve().parent.parent / "model" / "tt.json"
 
 
 class ParameterError(ValueError):
@@ -35,6 +36,8 @@ class Parameters:
     thresholds_v: dict
     pole_control_v: list
     pole_hz: list
+    # The logic's flip-flop and the hold gate release hold this long after a reference edge. It is an
+    # estimate for kit cells, not a measurement, and only sets the width of the first DN pulse.
     release_delay_s: float = 0.3e-9
 
     def __post_init__(self):
@@ -189,6 +192,11 @@ def trim_table(parameters, reference_hz=None):
         gains = [loop_gain(parameters, band, code, control) for code in range(CODES)]
         table.append(int(np.argmin([abs(gain - TARGET_GAIN) for gain in gains])))
     return table
+
+
+def reset_trim_table():
+    """The table that the logic takes at reset, made from the typical corner's parameters."""
+    return trim_table(Parameters.load(TYPICAL))
 
 
 class Loop:
