@@ -22,7 +22,6 @@ TRANSISTOR_CYCLES = 10
 SETTLING_SHARE = 0.02
 START = 300e-12
 GAP = 1e-6
-RESET_TABLE = ngspice.ROOT / "model/tt.json"
 GENERATOR = "python3 -m rivulet.loop, block measurements of the loop bench's own run"
 
 
@@ -387,7 +386,7 @@ def prepare(bench):
     hold = bench.hold_pull()
     measured = ngspice.cpu_seconds()
     band = search_band(parameters, bench.frequency)
-    trim = model.trim_table(model.Parameters.load(RESET_TABLE), bench.frequency)[band]
+    trim = model.reset_trim_table()[band]
     line, (vpreset, delay) = bench.preset(parameters, band)
     vlock = line.voltage(bench.period)
     gain = model.loop_gain(parameters, band, trim, model.lock_point(parameters, band, bench.frequency))
