@@ -5,6 +5,9 @@
 bramp vss x i = {cramp}*0.5*v(vdd)*16*max(1e7, {line_rate_offset}+{line_rate_slope}*v(vcn))
 + * (v(in)>0.5*v(vdd) ? min(1,max(0,(v(vdd)-v(x))/0.02)) : -min(1,max(0,v(x)/0.02)))
 cramp x vss {cramp}
+* The ramp node is set only by the clamped current, which leaves the operating point singular, so a
+* leak of about 0.1% of the ramp current ties it down.
+rleak x vss 1g
 bout out vss v = 0.5*v(vdd)*(1+tanh((v(x)-0.5*v(vdd))*10))
 btap tap_b vss v = 0.5*v(vdd)*(1-tanh((v(out)-0.5*v(vdd))*10))
 .ends delay_cell
@@ -68,6 +71,8 @@ c1 vctrl vss {filter_capacitance}
 .subckt bias en ibias_cp ibias_cmp vdd vss
 bcp vdd ibias_cp i = 10u*(v(en)>0.5*v(vdd))
 bcmp vdd ibias_cmp i = 10u*(v(en)>0.5*v(vdd))
+* the pump no longer takes ibias_cp, so a resistor stands for its former load to keep the node defined
+rcp ibias_cp vss 60k
 .ends bias
 
 .subckt window_comparator vctrl wide ibias vc_lo vc_hi vdd vss
