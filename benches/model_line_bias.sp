@@ -1,6 +1,6 @@
 * line_bias's response from vctrl to vcn and vcp, with the whole line at rest as its load
-.csparam vsupply={vdd}
 .csparam vlowest={vlowest}
+.csparam vhighest={vhighest}
 .csparam points={points}
 
 * supplies
@@ -22,22 +22,31 @@ xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
 
-* The pole is taken where each gain has fallen 3 dB from its value at 100 kHz.
+* The line's inverter chain defeats gmin stepping, so its outputs start from the levels of a low reference.
+.nodeset v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
+.nodeset v(tap_b0)={vdd} v(tap_b11)={vdd} v(tap_b15)={vdd} v(tap_b16)={vdd} v(tap_b17)={vdd}
+
+* Each gain is written over frequency, and the pole is read where it has fallen 3 dB from its
+* value at 100 kHz.
 .control
 set results = model_line_bias.txt
 shell rm -f model_line_bias.txt
 let k = 0
 while k < points
-  let control = vsupply - k * (vsupply - vlowest) / (points - 1)
+  let control = vhighest - k * (vhighest - vlowest) / (points - 1)
   alter vcontrol dc = $&control
-  ac dec 20 1e5 1e10
+  ac dec 10 1e5 1e10
+  let frequency_hz = real(frequency)
   let gain_n = abs(v(vcn))
   let gain_p = abs(v(vcp))
-  let corner_n = 0.7071 * gain_n[0]
-  let corner_p = 0.7071 * gain_p[0]
-  meas ac pole_n when gain_n=$&corner_n fall=1
-  meas ac pole_p when gain_p=$&corner_p fall=1
-  echo "pole $&control $&pole_n $&pole_p" >> $results
+  let index = 0
+  while index < length(frequency_hz)
+    let point_frequency = frequency_hz[index]
+    let point_n = gain_n[index]
+    let point_p = gain_p[index]
+    echo "gain $&control $&point_frequency $&point_n $&point_p" >> $results
+    let index = index + 1
+  end
   setplot const
   destroy all
   let k = k + 1

@@ -53,7 +53,7 @@ foreach fraction 0.3 0.5 0.7 0.9
 end
 
 * up and dn current at every trim code at mid-range, and over vctrl at the ends of the trim range
-let low = 0.1 * $supply
+let low = 0.2 * $supply
 let high = 1.0001 * $supply
 let step = 0.1 * $supply
 let middle = 0.6 * $supply

@@ -12,9 +12,11 @@ from .model import BANDS, CODES, ParameterError, Parameters
 
 BENCHES = ngspice.ROOT / "benches"
 LINE_RATE = 150e6
-LINE_POINTS = 7
+LINE_POINTS = 6
 POLE_POINTS = 3
 LOWEST_FRACTION = 0.25
+# above the tracking range the bias saturates and its gain, and with it the pole, is lost
+POLE_HIGHEST_FRACTION = 0.85
 CHAIN_CELLS = 3
 PUMP_MIDDLE_FRACTION = 0.6
 
@@ -150,10 +152,30 @@ def read_pump(path, supply):
 
 
 def read_poles(path):
-    rows = sorted(_rows(path, {"pole": 3}))
-    if len(rows) < 2:
-        raise BlockDataError(f"{Path(path).name} holds fewer than two points")
-    return [values[0] for _, values in rows], [min(values[1], values[2]) for _, values in rows]
+    """line_bias's pole at each vctrl, the lower of vcn's and vcp's 3 dB points. A gain that has not
+    fallen 3 dB by the end of the sweep puts its pole at the end, which is beyond any that matters."""
+    curves = {}
+    for _, (control, frequency, gain_n, gain_p) in _rows(path, {"gain": 4}):
+        curves.setdefault(control, []).append((frequency, gain_n, gain_p))
+    if len(curves) < 2:
+        raise BlockDataError(f"{Path(path).name} holds fewer than two vctrl points")
+    controls, poles = [], []
+    for control in sorted(curves):
+        points = np.array(sorted(curves[control]))
+        if len(points) < 10:
+            raise BlockDataError(f"{Path(path).name} holds a short sweep at {control:.3f} V")
+        found = []
+        for column in (1, 2):
+            gain = points[:, column]
+            if gain[0] <= 0:
+                continue
+            below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
+            found.append(points[below[0], 0] if len(below) else points[-1, 0])
+        if not found:
+            raise BlockDataError(f"line_bias passes nothing from vctrl at {control:.3f} V")
+        controls.append(control)
+        poles.append(float(min(found)))
+    return controls, poles
 
 
 class Blocks:
@@ -174,7 +196,7 @@ class Blocks:
         thresholds = read_thresholds(self.run("comparator"))
         pump = read_pump(self.run("pump"), self.vdd)
         controls, delays = read_delays(self.run("line", {"fref": LINE_RATE, "vlowest": lowest, "vhighest": self.vdd, "points": LINE_POINTS}))
-        pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "points": POLE_POINTS}))
+        pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS}))
         try:
             return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
                               cell_delay_s=delays, thresholds_v=thresholds, pole_control_v=pole_controls,

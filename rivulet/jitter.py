@@ -7,7 +7,7 @@ from . import ngspice
 from .model import CELLS, loop_gain
 
 NODES = ("cell", "combiner", "buffer")
-LEVELS = 8
+LEVELS = 6
 KICKS = 20
 KICK_RATE = 500e6
 STAGE_WINDOW = 0.2e-9
@@ -123,7 +123,7 @@ class Jitter:
     def noise(self, parameters):
         vdd = self.parameters.vdd
         sweep = "set wr_singlescale\nset wr_vecnames\n" \
-                f"dc vdrive_cell 0 {vdd:.4f} 5m\nwrdata noise_sweep_cell.txt v(noise_cell)"
+                f"dc vdrive_cell 0 {vdd:.4f} 8m\nwrdata noise_sweep_cell.txt v(noise_cell)"
         ngspice.run(self.deck("noise_sweep", "model_noise.sp", f".control\n{sweep}\n.endc", parameters),
                     self.blocks.folder, "model_noise_sweep")
         data = _table(self.blocks.folder / "noise_sweep_cell.txt", 2)
