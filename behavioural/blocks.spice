@@ -2,8 +2,10 @@
 .param cramp=1f
 * The loop bench fits 1/delay of the whole line as line_rate_offset + line_rate_slope * vctrl at the
 * run's band, so the band pins are not read here.
+* The ramp turns on a tanh of the input, not a comparison, because ngspice places no time point at
+* a comparison's switch, and up to a time step a cell would add up along the line.
 bramp vss x i = {cramp}*0.5*v(vdd)*16*max(1e7, {line_rate_offset}+{line_rate_slope}*v(vcn))
-+ * (v(in)>0.5*v(vdd) ? min(1,max(0,(v(vdd)-v(x))/0.02)) : -min(1,max(0,v(x)/0.02)))
++ * (0.5*(1+tanh((v(in)-0.5*v(vdd))*40))*min(1,max(0,(v(vdd)-v(x))/0.02)) - 0.5*(1-tanh((v(in)-0.5*v(vdd))*40))*min(1,max(0,v(x)/0.02)))
 cramp x vss {cramp}
 * The ramp node is set only by the clamped current, which leaves the operating point singular, so a
 * leak of about 0.1% of the ramp current ties it down.
