@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump parameters unit test clean
+.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump parameters line-bias-ac unit test clean
 
 all: lock
 
@@ -49,6 +49,9 @@ parameters: deps netlist
 	@for corner in tt slow fast; do \
 		$(PYTHON) -m rivulet.blocks --corner $$corner --output model/$$corner.json --folder build/parameters/$$corner || exit 1; \
 	done
+
+line-bias-ac: deps netlist
+	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
