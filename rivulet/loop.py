@@ -7,7 +7,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-
 from scipy.optimize import brentq
 
 from . import blocks, measure, model, ngspice, waveform
@@ -17,7 +16,6 @@ PRESET_TOLERANCE = 30e-12
 PRESET_STEPS = 4
 LOCK_STEP = 100e-12
 HOLD_CYCLES = 16
-TARGET_GAIN = 0.123
 TRANSISTOR_CYCLES = 10
 SETTLING_SHARE = 0.02
 START = 300e-12
@@ -60,13 +58,6 @@ class Line:
         return slope * delay ** 2
 
 
-def secant(points, target):
-    """Next vctrl for a line delay of target, by a secant on 1/delay through the two points nearest it."""
-    if len(points) < 2:
-        raise measure.MeasurementError("a secant needs two line runs")
-    return Line(0, points).voltage(target)
-
-
 def search_band(parameters, frequency):
     """The band the search settles in. It steps up from band 0 while vc_lo appears, so it stops at the
     first band whose lock point lies above vl, and that point must also lie below vh."""
@@ -81,6 +72,7 @@ def model_voltage(parameters, band, delay):
     low, high = float(parameters.delay_control_v[0]), float(parameters.delay_control_v[-1])
     def error(control):
         return model.CELLS * parameters.cell_delay(control, band) - delay
+
     if error(low) < 0 or error(high) > 0:
         raise measure.MeasurementError(f"band {band} cannot reach a line delay of {delay * 1e9:.3f} ns")
     return brentq(error, low, high, xtol=1e-6)
@@ -90,6 +82,7 @@ def model_slope(parameters, band, control, step=0.01):
     """Slope of 1/delay of the whole line against vctrl in the block measurements."""
     def rate(value):
         return 1 / (model.CELLS * parameters.cell_delay(value, band))
+
     return (rate(control + step) - rate(control - step)) / (2 * step)
 
 
@@ -137,9 +130,8 @@ class Bench:
             line.points.append((guess, self.line_delay(band, guess)))
         return line, min(line.points, key=lambda point: abs(point[1] - target))
 
-    def close(self, band, trim, vpreset, cycles, behavioural=False, extra_parameters=None, frequency=None, step=None):
-        frequency = frequency or self.frequency
-        parameters = {"fref": frequency, "duty": 0.5025, "vpreset": f"{vpreset:.5f}", "cycles": cycles,
+    def close(self, band, trim, vpreset, cycles, behavioural=False, extra_parameters=None, step=None):
+        parameters = {"fref": self.frequency, "duty": 0.5025, "vpreset": f"{vpreset:.5f}", "cycles": cycles,
                       "start": START, "release_request": START / 2, "gap_start": 1, "gap_stop": 2,
                       "step": step or ("10p" if behavioural else "30p"), **bits("band", band, 3), **bits("trim", trim, 4)}
         parameters.update(extra_parameters or {})
@@ -409,8 +401,8 @@ def two_run(bench, preset, options):
     if options.plot:
         plot(data, errors, bench.period, Path(options.plot).with_name("settling_" + Path(options.plot).name))
 
-    # Hold pulls vctrl up until the release, and the release pulse pulls it down, so the transistor run
-    # starts below its target by the shift that the same release gave the settling run.
+    # Hold pulls vctrl up until the release and the release pulse pulls it down, so the transistor run
+    # starts offset from its target by the shift that the same release gave the settling run.
     shift = release_shift(data, bench.vdd, preset.vpreset)
     vstart = preset.line.voltage(bench.period - LOCK_STEP) - shift
     data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1)
@@ -462,6 +454,7 @@ def doubled(bench, options):
     time = data["time"]
     def delay(instant):
         return 1 / np.interp(np.interp(instant, time, data["v(vctrl)"]), controls, rates)
+
     # Each tap 16 edge left tap 0 one line delay before its DN pulse, and the line delay follows vctrl at that time.
     expected = 2 * bench.period - delay(net[:, 0] - delay(net[:, 0]))
     pattern, _ = sampler_state(data, bench.vdd)

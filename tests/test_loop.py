@@ -55,7 +55,7 @@ def hyperbola(offset=0.1e9, slope=0.08e9):
 def test_secant_on_inverse_delay_lands_on_a_hyperbolic_line_in_one_step():
     delay = hyperbola()
     target = PERIOD - 300e-12
-    guess = loop.secant([(0.5, delay(0.5)), (0.85, delay(0.85))], target)
+    guess = loop.Line(0, [(0.5, delay(0.5)), (0.85, delay(0.85))]).voltage(target)
     assert delay(guess) == pytest.approx(target, abs=0.1e-12)
 
 
@@ -67,9 +67,9 @@ def test_secant_on_delay_itself_would_miss():
     assert abs(delay(linear) - target) > 30e-12
 
 
-def test_secant_needs_two_runs():
+def test_secant_needs_two_runs_or_a_slope():
     with pytest.raises(MeasurementError):
-        loop.secant([(0.5, 7e-9)], PERIOD)
+        loop.Line(0, [(0.5, 7e-9)]).voltage(PERIOD)
 
 
 def test_line_that_slows_as_vctrl_rises_fails():
