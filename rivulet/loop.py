@@ -218,8 +218,8 @@ def overshoot_pct(errors, final):
 def settling_figures(data, period, vdd, hold=HOLD_CYCLES):
     errors = loop_errors(data, vdd)
     found = {"initial_error_ps": errors[0] * 1e12, "largest_error_ps": float(np.max(np.abs(errors))) * 1e12}
-    # The release pulse can carry the error far past the preset, so the band is 2% of the preset error.
-    tolerance = max(SETTLING_SHARE * PRESET_ERROR, 2e-12)
+    # The release pulse can carry the error past the preset, so the band is 2% of the largest error.
+    tolerance = max(SETTLING_SHARE * found["largest_error_ps"] * 1e-12, 2e-12)
     try:
         settled = measure.settling(errors, tolerance, hold)
     except measure.MeasurementError:
@@ -332,7 +332,8 @@ def report(found, run=None):
 
 
 def settling_cycles(gain):
-    return min(80, max(40, math.ceil(math.log(1 / SETTLING_SHARE) / max(gain, 0.01)) + HOLD_CYCLES + 4))
+    """ln 50 / g cycles with half again for the release pulse and a gain below the model's, then the hold."""
+    return min(80, max(40, math.ceil(1.5 * math.log(1 / SETTLING_SHARE) / max(gain, 0.01)) + HOLD_CYCLES + 4))
 
 
 def model_errors(parameters, band, trim, frequency, start_error, cycles):

@@ -306,6 +306,6 @@ def test_no_pulse_after_the_time_fails():
         loop.pulses(data, "v(xdut.dn)", VDD, 3e-9)
 
 
-@pytest.mark.parametrize("gain, cycles", [(0.08, 69), (0.188, 41), (0.5, 40), (0.02, 80)])
+@pytest.mark.parametrize("gain, cycles", [(0.08, 80), (0.155, 58), (0.188, 52), (0.5, 40), (0.02, 80)])
 def test_settling_run_lasts_ln_50_over_g_and_the_hold(gain, cycles):
     assert loop.settling_cycles(gain) == cycles
