@@ -15,6 +15,7 @@ PRESET_ERROR = 300e-12
 PRESET_TOLERANCE = 30e-12
 PRESET_STEPS = 4
 LOCK_STEP = 100e-12
+FIT_STEP = 20e-12
 HOLD_CYCLES = 16
 TRANSISTOR_CYCLES = 10
 SETTLING_SHARE = 0.02
@@ -259,15 +260,18 @@ def short_figures(data, period, vdd):
     moved = float(data["v(vctrl)"][-1] - np.interp(released + period, time, data["v(vctrl)"]))
     step = fitted[0] - final
     # A short line (negative error) needs a lower vctrl, so vctrl must move with the sign of the step.
-    sign = abs(step) < 5e-12 or np.sign(moved) == np.sign(step)
+    # A step under FIT_STEP is lost in the cycle-to-cycle ripple, so it shows neither a gain nor a sign.
+    shown = abs(step) >= FIT_STEP
     found = {
         "initial_error_ps": fitted[0] * 1e12,
+        "step_ps": step * 1e12,
         "count": int(pattern),
-        "correction": int(bool(sign) and 0 < gain < 2),
-        "loop_gain": gain,
+        "correction": int(shown and np.sign(moved) == np.sign(step) and 0 < gain < 2),
         "static_phase_error_ps": abs(final) * 1e12,
         "overshoot_pct": overshoot_pct(fitted, final),
     }
+    if shown:
+        found["loop_gain"] = gain
     return found, fitted
 
 
@@ -410,7 +414,9 @@ def two_run(bench, preset, options):
     short, errors = short_figures(data, bench.period, bench.vdd)
     modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
     found = {"start_vctrl_v": vstart, "release_shift_mv": shift * 1e3, **short, **output_figures(data, bench.period, bench.vdd),
-             "gain_share_pct": short["loop_gain"] / preset.gain * 100, "model_error_pct": model_error_pct(errors, modelled)}
+             "model_error_pct": model_error_pct(errors, modelled)}
+    if "loop_gain" in short:
+        found["gain_share_pct"] = short["loop_gain"] / preset.gain * 100
     report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors from {LOCK_STEP * 1e12:.0f} ps short of the lock point, "
                   "and the model from the same first error")
     if options.plot:

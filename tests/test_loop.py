@@ -262,6 +262,12 @@ def test_short_run_at_two_periods_has_the_wrong_count():
     assert found["count"] == 0
 
 
+def test_short_run_with_a_step_lost_in_the_ripple_shows_no_gain_or_correction():
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-30e-12, final=-20e-12, cycles=11), PERIOD, VDD)
+    assert "loop_gain" not in found
+    assert found["correction"] == 0
+
+
 def test_short_run_that_grows_fails():
     with pytest.raises(MeasurementError):
         loop.short_figures(loop_run(gain=-0.1, first=-50e-12, final=0.0, cycles=11), PERIOD, VDD)
