@@ -453,7 +453,7 @@ def behavioural(bench, preset, options):
 def doubled(bench, options):
     """Band 0 released from hold at the doubled reference, where the PFD pairs each tap 16 edge with the reference edge after next."""
     top = bench.vdd
-    controls = np.array([0.55, 0.8, 1.0]) * top
+    controls = np.array([0.35, 0.55, 0.8, 1.0]) * top
     rates = np.array([1 / bench.line_delay(0, control, bench.frequency / 2) for control in controls])
     data = bench.close(0, 15, top, 12)
     released = release_time(data, bench.vdd)
@@ -463,12 +463,18 @@ def doubled(bench, options):
         return 1 / np.interp(np.interp(instant, time, data["v(vctrl)"]), controls, rates)
 
     # Each tap 16 edge left tap 0 one line delay before its DN pulse, and the line delay follows vctrl at that time.
-    expected = 2 * bench.period - delay(net[:, 0] - delay(net[:, 0]))
+    launched = net[:, 0] - delay(net[:, 0])
+    expected = 2 * bench.period - delay(launched)
+    # np.interp holds its end values, so only pulses launched inside the runs' vctrl range are compared.
+    inside = (np.interp(launched, time, data["v(vctrl)"]) >= controls[0]) & (launched > time[0])
+    if not np.any(inside):
+        raise measure.MeasurementError("no DN pulse was launched inside the vctrl range of the line runs")
     pattern, _ = sampler_state(data, bench.vdd)
     report({"line_delay_at_vdd_ns": 1e9 / rates[-1], "dn_pulses": len(net),
             "dn_first_ps": net[0, 1] * 1e12, "dn_expected_first_ps": expected[0] * 1e12,
             "dn_last_ps": net[-1, 1] * 1e12, "dn_expected_last_ps": expected[-1] * 1e12,
-            "dn_largest_difference_ps": float(np.max(np.abs(net[:, 1] - expected))) * 1e12,
+            "dn_compared": int(np.sum(inside)),
+            "dn_largest_difference_ps": float(np.max(np.abs(net[inside, 1] - expected[inside]))) * 1e12,
             "s11": int(data["v(s11)"][-1] > bench.vdd / 2), "lock_pattern": int(pattern)},
            "doubled reference: band 0 on transistors, trim 15, released from hold")
 
