@@ -8,6 +8,7 @@ CONFIG = signoff/rivulet_quad.toml
 
 .PHONY: all deps netlist lock lock-125 behavioural pump line-bias-ac unit test clean
 .PHONY: all deps netlist lock lock-125 behavioural pump iq-search unit test clean
+.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump parameters line-bias-ac unit test clean
 
 all: lock
 
@@ -29,11 +30,21 @@ build/netlist/%.spice: cells/%.sch
 lock: deps netlist
 	$(PYTHON) -m rivulet.loop --corner tt --folder build/lock --plot build/lock/lock_transient.png
 
-lock-125: deps netlist
-	$(PYTHON) -m rivulet.loop --corner tt --rate 125 --folder build/lock_125 --plot build/lock_125/lock_transient.png
+lock-full: deps netlist
+	$(PYTHON) -m rivulet.loop --mode full --corner tt --folder build/lock_full --plot build/lock_full/lock_transient.png
 
-behavioural: deps
-	$(PYTHON) -m rivulet.loop --behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
+lock-125: deps netlist
+	$(PYTHON) -m rivulet.loop --mode full --corner tt --rate 125 --folder build/lock_125 --plot build/lock_125/lock_transient.png
+
+behavioural: deps netlist
+	$(PYTHON) -m rivulet.loop --mode behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
+
+doubled-reference: deps netlist
+	$(PYTHON) -m rivulet.loop --mode doubled --corner tt --rate 300 --folder build/doubled_reference
+
+reference-gap: deps netlist
+	$(PYTHON) -m rivulet.loop --mode gap --corner slow --folder build/reference_gap_slow
+	$(PYTHON) -m rivulet.loop --mode gap --corner fast --folder build/reference_gap_fast
 
 pump: deps netlist
 	signoff sim $(CONFIG) pump --corner tt
@@ -53,6 +64,8 @@ line-bias-ac: deps netlist
 	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
 iq-search: deps netlist
 	$(PYTHON) -m rivulet.iq_search --corner tt --folder build/iq_search
+line-bias-ac: deps netlist
+	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -1,17 +1,26 @@
 .subckt delay_cell in out tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss
 .param cramp=1f
-* cell delay of 350 ps times 1.12 a band, falling by e over 1.06 V of vcn
-bramp vss x i = {cramp}*0.5*v(vdd)/(350p*pow(1.12,(v(band2)>0.5*v(vdd))*4+(v(band1)>0.5*v(vdd))*2+(v(band0)>0.5*v(vdd)))*exp(-(v(vcn)-0.68)/1.06))
-+ * (v(in)>0.5*v(vdd) ? min(1,max(0,(v(vdd)-v(x))/0.02)) : -min(1,max(0,v(x)/0.02)))
+* The loop bench fits 1/delay of the whole line as line_rate_offset + line_rate_slope * vctrl at the
+* run's band, so the band pins are not read here.
+* The ramp turns on a tanh of the input, not a comparison, because ngspice places no time point at
+* a comparison's switch, and up to a time step a cell would add up along the line.
+bramp vss x i = {cramp}*0.5*v(vdd)*16*max(1e7, {line_rate_offset}+{line_rate_slope}*v(vcn))
++ * (0.5*(1+tanh((v(in)-0.5*v(vdd))*40))*min(1,max(0,(v(vdd)-v(x))/0.02)) - 0.5*(1-tanh((v(in)-0.5*v(vdd))*40))*min(1,max(0,v(x)/0.02)))
 cramp x vss {cramp}
+* The ramp node is set only by the clamped current, which leaves the operating point singular, so a
+* leak of about 0.1% of the ramp current ties it down.
+rleak x vss 1g
 bout out vss v = 0.5*v(vdd)*(1+tanh((v(x)-0.5*v(vdd))*10))
 btap tap_b vss v = 0.5*v(vdd)*(1-tanh((v(out)-0.5*v(vdd))*10))
 .ends delay_cell
 
 .subckt line_bias vctrl vcn vcp ipump en vdd vss
-bn vcn vss v = v(vctrl)*(v(en)>0.5*v(vdd))
+* one pole at line_pole, as measured on line_bias loaded by the line
+bdrive drive vss v = v(vctrl)*(v(en)>0.5*v(vdd))
+rpole drive vcn 1k
+cpole vcn vss {1/(6.283185*1000*line_pole)}
 bp vcp vss v = v(vdd)-v(vcn)
-bpump ipump vss i = (v(en)>0.5*v(vdd))*max(472u*(v(vctrl)-0.3),3u)
+bpump ipump vss i = (v(en)>0.5*v(vdd))*max(v(vctrl)-0.45,0)/1.5k
 .ends line_bias
 
 .subckt xor_combiner a0 a1 a2 a3 y vdd vss
@@ -49,26 +58,29 @@ adac [dup dupb ddn ddnb] [up upb dn dnb] dac
 .ends pfd
 
 .subckt charge_pump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump vctrl vdd vss
-* ipump sits 0.3 V below vdd at 150 uA, and the pump passes (10 + trim) / 40 of that current
-rdiode vdd ipump 2k
-bup vss vctrl i = (v(vdd)-v(ipump))/2k/40*(10+(v(trim3)>0.5*v(vdd))*8+(v(trim2)>0.5*v(vdd))*4+(v(trim1)>0.5*v(vdd))*2+(v(trim0)>0.5*v(vdd)))
-+ * (0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15)) - 0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))) * (v(hold)<0.5*v(vdd))
-bhold vctrl vdd i = (v(hold)>0.5*v(vdd))*(v(vdd)-v(vctrl))/2k
+* ipump only needs a load here, because the currents are those measured at the run's trim code,
+* linear in vctrl about pump_point
+rdiode vdd ipump 12k
+bup vss vctrl i = ({pump_up}+{pump_up_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(up)-0.5*v(vdd))*20))*min(1,max(0,(v(vdd)-v(vctrl))/0.15))*(v(hold)<0.5*v(vdd))
+bdown vctrl vss i = ({pump_down}+{pump_down_slope}*(v(vctrl)-{pump_point}))*0.5*(1+tanh((v(dn)-0.5*v(vdd))*20))*min(1,max(0,v(vctrl)/0.15))*(v(hold)<0.5*v(vdd))
+bhold vdd vctrl i = (v(hold)>0.5*v(vdd))*max(0,{hold_current}+{hold_slope}*(v(vctrl)-{pump_point}))*min(1,(v(vdd)-v(vctrl))/0.05)
 .ends charge_pump
 
 .subckt loop_filter vctrl vss
-c1 vctrl vss 3p
+c1 vctrl vss {filter_capacitance}
 .ends loop_filter
 
 .subckt bias en ibias_cp ibias_cmp vdd vss
 bcp vdd ibias_cp i = 10u*(v(en)>0.5*v(vdd))
 bcmp vdd ibias_cmp i = 10u*(v(en)>0.5*v(vdd))
+* the pump no longer takes ibias_cp, so a resistor stands for its former load to keep the node defined
+rcp ibias_cp vss 60k
 .ends bias
 
 .subckt window_comparator vctrl wide ibias vc_lo vc_hi vdd vss
 rbias ibias vss 60k
-blo vc_lo vss v = v(vdd)*(v(vctrl) < (v(wide)>0.5*v(vdd) ? 0.30 : 0.42)*v(vdd))
-bhi vc_hi vss v = v(vdd)*(v(vctrl) > (v(wide)>0.5*v(vdd) ? 0.82 : 0.72)*v(vdd))
+blo vc_lo vss v = v(vdd)*(v(vctrl) < (v(wide)>0.5*v(vdd) ? {trip_min} : {trip_low}))
+bhi vc_hi vss v = v(vdd)*(v(vctrl) > (v(wide)>0.5*v(vdd) ? {trip_max} : {trip_high}))
 .ends window_comparator
 
 .subckt lock_sampler tap0 tap11 tap15 tap17 s11 s15 s17 vdd vss

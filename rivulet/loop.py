@@ -1,122 +1,322 @@
 import argparse
+import math
 import os
 import sys
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, ngspice, waveform
+import numpy as np
+from scipy.optimize import brentq
 
-SEARCH_LOW, SEARCH_HIGH = 0.42, 0.72
+from . import blocks, measure, model, ngspice, waveform
+
 PRESET_ERROR = 300e-12
+PRESET_TOLERANCE = 30e-12
+PRESET_STEPS = 4
+LOCK_STEP = 100e-12
+FIT_STEP = 20e-12
 HOLD_CYCLES = 16
-FILTER_CAPACITANCE = 2e-12
-PUMP_UNIT = 2.2e-6
-TARGET_GAIN = 0.15
+TRANSISTOR_CYCLES = 10
+SETTLING_SHARE = 0.02
+START = 300e-12
+GAP = 1e-6
+GENERATOR = "python3 -m rivulet.loop, block measurements of the loop bench's own run"
 
 
 def bits(name, value, count):
     return {f"{name}{k}": (value >> k) & 1 for k in range(count)}
 
 
-class Loop:
-    def __init__(self, corner, frequency, folder, behavioural):
+@dataclass
+class Line:
+    """1/delay of the whole line at one band, fitted as offset + slope * vctrl through the runs nearest
+    a delay, or through one run with the slope that the block measurements give."""
+    band: int
+    points: list
+    model_slope: float = None
+
+    def fit(self, near):
+        if len(self.points) == 1 and self.model_slope:
+            (control, delay), = self.points
+            return 1 / delay - self.model_slope * control, self.model_slope
+        chosen = sorted(self.points, key=lambda point: abs(1 / point[1] - 1 / near))[:2]
+        if len(chosen) < 2 or chosen[0][0] == chosen[1][0]:
+            raise measure.MeasurementError("the line runs give no slope of 1/delay against vctrl")
+        (v1, d1), (v2, d2) = chosen
+        slope = (1 / d2 - 1 / d1) / (v2 - v1)
+        if not slope > 0:
+            raise measure.MeasurementError("the line does not speed up as vctrl rises")
+        return 1 / d1 - slope * v1, slope
+
+    def voltage(self, delay):
+        offset, slope = self.fit(delay)
+        return (1 / delay - offset) / slope
+
+    def gain(self, delay):
+        """Delay gain |dD/dvctrl| of the whole line at a delay, in s/V."""
+        _, slope = self.fit(delay)
+        return slope * delay ** 2
+
+
+def search_band(parameters, frequency):
+    """The band the search settles in. It steps up from band 0 while vc_lo appears, so it stops at the
+    first band whose lock point lies above vl, and that point must also lie below vh."""
+    for band in range(model.BANDS):
+        if model.band_holds(parameters, band, frequency):
+            return band
+    raise measure.MeasurementError(f"no band holds {frequency / 1e6:g} MHz inside the search window")
+
+
+def model_voltage(parameters, band, delay):
+    """vctrl at which the block measurements give a line delay, solved on their interpolation."""
+    low, high = float(parameters.delay_control_v[0]), float(parameters.delay_control_v[-1])
+    def error(control):
+        return model.CELLS * parameters.cell_delay(control, band) - delay
+
+    if error(low) < 0 or error(high) > 0:
+        raise measure.MeasurementError(f"band {band} cannot reach a line delay of {delay * 1e9:.3f} ns")
+    return brentq(error, low, high, xtol=1e-6)
+
+
+def model_slope(parameters, band, control, step=0.01):
+    """Slope of 1/delay of the whole line against vctrl in the block measurements."""
+    def rate(value):
+        return 1 / (model.CELLS * parameters.cell_delay(value, band))
+
+    return (rate(control + step) - rate(control - step)) / (2 * step)
+
+
+class Bench:
+    def __init__(self, corner, frequency, folder):
         self.corner, self.frequency, self.folder = corner, frequency, Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.period = 1 / frequency
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
-        self.includes = ngspice.includes(corner, self.folder, behavioural)
-        self.includes += [ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
         self.runs = 0
-        # adc_bridge moves an edge by up to one time step, so the behavioural PFD needs a finer step
-        self.step = "5p" if behavioural else "30p"
 
-    def line_delay(self, band, vcontrol):
-        parameters = {"fref": self.frequency, "duty": 0.5025, "vcontrol": f"{vcontrol:.5f}", **bits("band", band, 3)}
+    def includes(self, behavioural=False):
+        return ngspice.includes(self.corner, self.folder, behavioural) + [
+            ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
+
+    def simulate(self, title, body, parameters, behavioural=False, extra=""):
         self.runs += 1
-        text = ngspice.deck(f"line point {self.runs}", self.includes, parameters, ngspice.ROOT / "benches/line_point.sp")
-        return ngspice.measured(ngspice.run(text, self.folder, f"line_point_{self.runs}"), "line_delay")
+        name = f"{Path(body).stem}_{self.runs}"
+        text = ngspice.deck(title, self.includes(behavioural), parameters, ngspice.ROOT / body)
+        return ngspice.run(text.replace("\n.end\n", f"\n{extra}.end\n"), self.folder, name), name
 
-    def preset(self):
-        """The band that the search would settle in, and the vctrl that leaves the line PRESET_ERROR short of a period."""
-        low, high = SEARCH_LOW * self.vdd, SEARCH_HIGH * self.vdd
-        slow_ends, first, last = {}, 0, 8
-        while first < last:
-            middle = (first + last) // 2
-            slow_ends[middle] = self.line_delay(middle, low)
-            first, last = (first, middle) if slow_ends[middle] >= self.period else (middle + 1, last)
-        if first == 8:
-            raise measure.MeasurementError("no band reaches one period at the lower trip point")
-        band = first
+    def measure_blocks(self):
+        return blocks.Blocks(self.corner, self.folder / "blocks").measure(GENERATOR)
+
+    def hold_pull(self):
+        """Current of the pump's hold device into vctrl, at 0.3 and 0.7 of vdd."""
+        log, _ = self.simulate("hold pull", "benches/loop_hold.sp", {})
+        return hold_points(log)
+
+    def line_delay(self, band, vcontrol, frequency=None):
+        parameters = {"fref": frequency or self.frequency, "duty": 0.5025, "vcontrol": f"{vcontrol:.5f}", **bits("band", band, 3)}
+        log, _ = self.simulate(f"line at band {band}", "benches/loop_line.sp", parameters)
+        return ngspice.measured(log, "line_delay")
+
+    def preset(self, parameters, band):
+        """vctrl that leaves the line PRESET_ERROR short, by a secant on 1/delay from line runs, started
+        from the block measurements."""
         target = self.period - PRESET_ERROR
-        points = [(low, slow_ends.get(band) or self.line_delay(band, low)), (high, self.line_delay(band, high))]
-        for _ in range(2):
-            (v1, d1), (v2, d2) = points[-2:]
-            if d1 == d2:
+        guess = model_voltage(parameters, band, target)
+        line = Line(band, [(guess, self.line_delay(band, guess))], model_slope(parameters, band, guess))
+        for _ in range(PRESET_STEPS):
+            if abs(line.points[-1][1] - target) <= PRESET_TOLERANCE:
                 break
-            guess = min(self.vdd, max(0.0, v1 + (target - d1) * (v2 - v1) / (d2 - d1)))
-            points.append((guess, self.line_delay(band, guess)))
-            if abs(points[-1][1] - target) < 20e-12:
-                break
-        vcontrol, delay = min(points, key=lambda point: abs(point[1] - target))
-        nearest = sorted(points, key=lambda point: abs(point[0] - vcontrol))[:3]
-        (v1, d1), (v2, d2) = min(((a, b) for a in nearest for b in nearest if a[0] < b[0]), key=lambda pair: pair[1][0] - pair[0][0])
-        return band, vcontrol, delay, (d1 - d2) / (v2 - v1)
+            guess = min(self.vdd, max(0.0, line.voltage(target)))
+            line.points.append((guess, self.line_delay(band, guess)))
+        return line, min(line.points, key=lambda point: abs(point[1] - target))
 
-    @staticmethod
-    def trim(gain):
-        """The trim code that brings the loop gain per cycle nearest TARGET_GAIN, as the trim table will."""
-        units = TARGET_GAIN * FILTER_CAPACITANCE / (gain * PUMP_UNIT)
-        return min(15, max(0, round(units) - 12))
-
-    def close(self, band, vcontrol, trim, cycles):
-        parameters = {"fref": self.frequency, "duty": 0.5025, "vpreset": f"{vcontrol:.5f}", "cycles": cycles, "step": self.step,
-                      **bits("band", band, 3), **bits("trim", trim, 4)}
-        text = ngspice.deck("closed loop", self.includes, parameters, ngspice.ROOT / "benches/loop.sp")
-        ngspice.run(text, self.folder, "loop")
-        return waveform.read_wrdata(self.folder / "loop.dat")
+    def close(self, band, trim, vpreset, cycles, behavioural=False, extra_parameters=None, step=None):
+        parameters = {"fref": self.frequency, "duty": 0.5025, "vpreset": f"{vpreset:.5f}", "cycles": cycles,
+                      "start": START, "release_request": START / 2, "gap_start": 1, "gap_stop": 2,
+                      "step": step or ("10p" if behavioural else "30p"), **bits("band", band, 3), **bits("trim", trim, 4)}
+        parameters.update(extra_parameters or {})
+        # adc_bridge moves an edge by up to one time step, so the behavioural PFD takes a 10 ps step.
+        # The behavioural buffers are ideal sources, so the flip-flop loads on i, ib, q and qb are left
+        # out of the behavioural run, where they would take over half of its CPU time. The operating
+        # point hints and the monitor's start name transistor nodes, so they go with the loads.
+        extra = "" if behavioural else (ngspice.ROOT / "benches/loop_transistor.sp").read_text()
+        _, name = self.simulate("closed loop", "benches/loop.sp", parameters, behavioural, extra)
+        (self.folder / "loop.dat").rename(self.folder / f"{name}.dat")
+        return waveform.read_wrdata(self.folder / f"{name}.dat")
 
 
-NAMES = ("time", "v(xdut.tap_b0)", "v(xdut.tap_b16)", "v(i)", "v(vctrl)", "i(vmacro)",
+NAMES = ("time", "v(xdut.tap_b0)", "v(xdut.tap_b16)", "v(i)", "v(vctrl)", "i(vmacro)", "v(hold)",
          "v(s11)", "v(s15)", "v(s17)", "v(vc_lo)", "v(vc_hi)")
 
 
-def figures(data, period, vdd, hold=HOLD_CYCLES):
+def release_time(data, vdd):
+    falls = measure.crossings(data["time"], data["v(hold)"], vdd / 2, "fall")
+    return float(falls[0])
+
+
+def hold_points(log):
+    found = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0] in ("idle", "held"):
+            try:
+                found.setdefault(float(fields[2]), {})[fields[0]] = float(fields[3])
+            except ValueError as error:
+                raise measure.MeasurementError(f"unreadable hold line {line!r}") from error
+    points = [(control, pair["held"] - pair["idle"]) for control, pair in sorted(found.items()) if len(pair) == 2]
+    if len(points) != 2 or not all(current > 0 for _, current in points):
+        raise measure.MeasurementError(f"the hold device's pull on vctrl was not measured at two points: {found}")
+    return points
+
+
+def release_shift(data, vdd, vpreset):
+    """Change of vctrl from its preset to the end of the first DN pulse after release."""
+    released = release_time(data, vdd)
+    ends = measure.crossings(data["time"], data["v(xdut.dn)"], vdd / 2, "fall")
+    ends = ends[ends > released]
+    if not ends.size:
+        raise measure.MeasurementError("DN never ends after the release")
+    return float(np.interp(ends[0] + 50e-12, data["time"], data["v(vctrl)"])) - vpreset
+
+
+def loop_errors(data, vdd):
+    """Per-cycle tap 16 minus tap 0 edge time, negative when the line is short, from the first pair after release."""
     if missing := [name for name in NAMES if name not in data]:
         raise measure.MeasurementError(f"the loop's waveforms lack {', '.join(missing)}")
-    time = data["time"]
-    half = vdd / 2
+    time, half = data["time"], vdd / 2
     tap0 = measure.crossings(time, data["v(xdut.tap_b0)"], half, "fall")
     tap16 = measure.crossings(time, data["v(xdut.tap_b16)"], half, "fall")
-    errors = measure.phase_errors(tap0, tap16)
-    end = time[-1]
-    start = end - hold * period
-    found = {"initial_error_ps": errors[0] * 1e12}
-    tolerance = max(0.02 * abs(errors[0]), 2e-12)
+    released = release_time(data, vdd)
+    return measure.phase_errors(tap0[tap0 > released], tap16[tap16 > released])
+
+
+def sampler_state(data, vdd):
+    last = {name: float(data[name][-1]) for name in ("v(s11)", "v(s15)", "v(s17)", "v(vc_lo)", "v(vc_hi)")}
+    half = vdd / 2
+    pattern = last["v(s11)"] > half and last["v(s15)"] > half and last["v(s17)"] < half
+    window = last["v(vc_lo)"] < half and last["v(vc_hi)"] < half
+    return pattern, window
+
+
+def fitted_step(errors):
+    """Gain and final value of e[n+1] = (1 - g) e[n] + g e_final, fitted over every cycle given."""
+    gain = measure.loop_gain(errors, 0, len(errors))
+    present, following = np.asarray(errors[:-1]), np.asarray(errors[1:])
+    intercept = float(np.mean(following - (1 - gain) * present))
+    return gain, intercept / gain
+
+
+def overshoot_pct(errors, final):
+    """Largest excursion past the final value after the largest error, as a share of that error."""
+    errors = np.asarray(errors, dtype=float) - final
+    peak = int(np.argmax(np.abs(errors)))
+    if errors[peak] == 0:
+        raise measure.MeasurementError("the loop never leaves its final value, so it has no step")
+    return float(max(0.0, np.max(-errors[peak:] * np.sign(errors[peak]))) / abs(errors[peak]) * 100)
+
+
+def settling_figures(data, period, vdd, hold=HOLD_CYCLES):
+    errors = loop_errors(data, vdd)
+    found = {"initial_error_ps": errors[0] * 1e12, "largest_error_ps": float(np.max(np.abs(errors))) * 1e12}
+    # The release pulse can carry the error past the preset, so the band is 2% of the largest error.
+    tolerance = max(SETTLING_SHARE * found["largest_error_ps"] * 1e-12, 2e-12)
     try:
         settled = measure.settling(errors, tolerance, hold)
     except measure.MeasurementError:
         settled = None
-    last = {name: float(data[name][-1]) for name in ("v(s11)", "v(s15)", "v(s17)", "v(vc_lo)", "v(vc_hi)")}
-    pattern = last["v(s11)"] > half and last["v(s15)"] > half and last["v(s17)"] < half
-    window = last["v(vc_lo)"] < half and last["v(vc_hi)"] < half
+    pattern, window = sampler_state(data, vdd)
+    final = measure.static_phase_error(errors, hold)
     found["locked"] = int(settled is not None and pattern and window)
     found["settling_cycles"] = settled if settled is not None else len(errors)
-    found["static_phase_error_ps"] = abs(measure.static_phase_error(errors, hold)) * 1e12
+    found["static_phase_error_ps"] = abs(final) * 1e12
+    found["overshoot_pct"] = overshoot_pct(errors, final)
     if settled is not None and settled > 3:
         found["loop_gain"] = measure.loop_gain(errors, 0, settled)
-    found["spur_dbc"] = measure.spur_dbc(time, data["v(i)"], 1 / period, 4 / period, end - 8 * period, 8)
-    found["duty_i_pct"] = measure.duty_cycle(time, data["v(i)"], half, start, end)
-    found["power_mw"] = measure.average(time, -data["i(vmacro)"], start, end) * vdd * 1e3
-    found["vctrl_v"] = measure.average(time, data["v(vctrl)"], start, end)
     return found, errors
+
+
+def output_figures(data, period, vdd, cycles=8):
+    time, half = data["time"], vdd / 2
+    end = time[-1]
+    start = end - cycles * period
+    return {
+        "spur_dbc": measure.spur_dbc(time, data["v(i)"], 1 / period, 4 / period, start, cycles),
+        "duty_i_pct": measure.duty_cycle(time, data["v(i)"], half, start, end),
+        "power_mw": measure.average(time, -data["i(vmacro)"], start, end) * vdd * 1e3,
+        "vctrl_v": measure.average(time, data["v(vctrl)"], start, end),
+    }
+
+
+def short_figures(data, period, vdd):
+    """Count, correction sign, gain and extrapolated final error of a short run started near lock."""
+    errors = loop_errors(data, vdd)
+    # The first pair after release closes a DN pulse that started at the release, so the fit starts one cycle later.
+    fitted = errors[1:]
+    gain, final = fitted_step(fitted)
+    pattern, _ = sampler_state(data, vdd)
+    released = release_time(data, vdd)
+    time = data["time"]
+    moved = float(data["v(vctrl)"][-1] - np.interp(released + period, time, data["v(vctrl)"]))
+    step = fitted[0] - final
+    # A short line (negative error) needs a lower vctrl, so vctrl must move with the sign of the step.
+    # A step under FIT_STEP is lost in the cycle-to-cycle ripple, so it shows neither a gain nor a sign.
+    shown = abs(step) >= FIT_STEP
+    found = {
+        "initial_error_ps": fitted[0] * 1e12,
+        "step_ps": step * 1e12,
+        "count": int(pattern),
+        "correction": int(shown and np.sign(moved) == np.sign(step) and 0 < gain < 2),
+        "static_phase_error_ps": abs(final) * 1e12,
+        "overshoot_pct": overshoot_pct(fitted, final),
+    }
+    if shown:
+        found["loop_gain"] = gain
+    return found, fitted
+
+
+def model_error_pct(transistor, model):
+    transistor, model = np.asarray(transistor, dtype=float), np.asarray(model, dtype=float)
+    if transistor.size < 2 or transistor.size != model.size:
+        raise measure.MeasurementError(f"{transistor.size} transistor and {model.size} model cycles do not pair up")
+    if transistor[0] == 0:
+        raise measure.MeasurementError("the transistor step has no initial error")
+    return float(np.max(np.abs(model - transistor)) / abs(transistor[0]) * 100)
+
+
+def pulses(data, name, vdd, after):
+    """Rising edge and width of every whole pulse on a net after a time."""
+    time, half = data["time"], vdd / 2
+    rises = measure.crossings(time, data[name], half, "rise")
+    falls = measure.crossings(time, data[name], half, "fall")
+    found = [(rise, falls[falls > rise][0] - rise) for rise in rises[rises > after] if np.any(falls > rise)]
+    if not found:
+        raise measure.MeasurementError(f"no whole pulse on {name} after {after:.4g} s")
+    return np.array(found)
+
+
+def net_down_pulses(data, vdd, after):
+    """DN pulses less the reset overlap, which is the UP pulse that ends with each of them."""
+    down = pulses(data, "v(xdut.dn)", vdd, after)
+    up = pulses(data, "v(xdut.up)", vdd, after - 1e-9)
+    ends = up[:, 0] + up[:, 1]
+    net = []
+    for rise, width in down:
+        nearest = np.argmin(np.abs(ends - (rise + width)))
+        if abs(ends[nearest] - (rise + width)) > 50e-12:
+            raise measure.MeasurementError(f"the DN pulse at {rise:.4g} s ends without an UP pulse beside it")
+        net.append((rise, width - up[nearest, 1]))
+    return np.array(net)
 
 
 def plot(data, errors, period, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5))
     top.plot(range(len(errors)), [e * 1e12 for e in errors], "o-", markersize=3)
     top.set_ylabel("tap 16 - tap 0 (ps)")
+    top.set_xlabel("cycle after release")
     top.axhline(0, color="grey", linewidth=0.5)
     top.grid(True, linewidth=0.3)
     bottom.plot(data["time"] / period, data["v(vctrl)"])
@@ -124,41 +324,209 @@ def plot(data, errors, period, path):
     bottom.set_xlabel("reference cycle")
     bottom.grid(True, linewidth=0.3)
     figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=90)
+
+
+def report(found, run=None):
+    if run:
+        print(f"run {run}")
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+def settling_cycles(gain):
+    """ln 50 / g cycles with half again for the release pulse and a gain below the model's, then the hold."""
+    return min(80, max(40, math.ceil(1.5 * math.log(1 / SETTLING_SHARE) / max(gain, 0.01)) + HOLD_CYCLES + 4))
+
+
+def model_errors(parameters, band, trim, frequency, start_error, cycles):
+    """The sampled model's per-cycle error, started from the transistor run's first full-cycle error."""
+    loop = model.Loop(parameters, frequency)
+    loop.vctrl = loop.line_control = model_voltage(parameters, band, 1 / frequency + start_error)
+    loop.pairing = 1
+    return np.array([loop.cycle(band, trim, False, False)["error_s"] for _ in range(cycles)])
+
+
+def behavioural_parameters(parameters, preset):
+    offset, slope = preset.line.fit(preset.delay)
+    vlock, trim, step = preset.vlock, preset.trim, 0.05
+    (v1, i1), (v2, i2) = preset.hold
+    found = {"line_rate_offset": offset, "line_rate_slope": slope, "line_pole": parameters.pole(vlock),
+             "filter_capacitance": parameters.capacitance(vlock), "pump_point": vlock,
+             "hold_current": i1 + (vlock - v1) * (i2 - i1) / (v2 - v1), "hold_slope": (i2 - i1) / (v2 - v1)}
+    for direction, name in (("up", "pump_up"), ("dn", "pump_down")):
+        found[name] = parameters.pump_current(direction, trim, vlock)
+        found[f"{name}_slope"] = (parameters.pump_current(direction, trim, vlock + step)
+                                  - parameters.pump_current(direction, trim, vlock - step)) / (2 * step)
+    for threshold, name in (("vl", "trip_low"), ("vh", "trip_high"), ("vmin", "trip_min"), ("vmax", "trip_max")):
+        found[name] = parameters.trip(threshold, "down")
+    return {name: f"{value:.6g}" for name, value in found.items()}
+
+
+@dataclass
+class Preset:
+    parameters: model.Parameters
+    band: int
+    line: Line
+    vpreset: float
+    delay: float
+    vlock: float
+    line_gain: float
+    trim: int
+    gain: float
+    hold: list
+
+
+def prepare(bench):
+    parameters = bench.measure_blocks()
+    hold = bench.hold_pull()
+    measured = ngspice.cpu_seconds()
+    band = search_band(parameters, bench.frequency)
+    trim = model.reset_trim_table()[band]
+    line, (vpreset, delay) = bench.preset(parameters, band)
+    vlock = line.voltage(bench.period)
+    gain = model.loop_gain(parameters, band, trim, model.lock_point(parameters, band, bench.frequency))
+    preset = Preset(parameters, band, line, vpreset, delay, vlock, line.gain(bench.period), trim, gain, hold)
+    report({"block_cpu_s": measured, "trip_low_v": parameters.trip("vl", "down"), "trip_high_v": parameters.trip("vh", "down"),
+            "filter_capacitance_pf": parameters.capacitance(vlock) * 1e12, "preset_band": band, "preset_trim": trim,
+            "preset_vctrl_v": vpreset, "preset_error_ps": (delay - bench.period) * 1e12, "preset_line_runs": len(line.points),
+            "lock_vctrl_v": vlock, "line_gain_ns_per_v": preset.line_gain * 1e9, "model_gain": gain},
+           "preset: block benches, the logic's reset trim table and line runs on transistors")
+    return preset
+
+
+def two_run(bench, preset, options):
+    cycles = settling_cycles(preset.gain)
+    data = bench.close(preset.band, preset.trim, preset.vpreset, cycles, behavioural=True,
+                       extra_parameters=behavioural_parameters(preset.parameters, preset))
+    settling, errors = settling_figures(data, bench.period, bench.vdd)
+    report({f"settling_{name}": value for name, value in settling.items()},
+           f"settling: {cycles} cycles with behavioural blocks fitted to this corner's block benches")
+    if options.plot:
+        plot(data, errors, bench.period, Path(options.plot).with_name("settling_" + Path(options.plot).name))
+
+    # Hold pulls vctrl up until the release and the release pulse pulls it down, so the transistor run
+    # starts offset from its target by the shift that the same release gave the settling run.
+    shift = release_shift(data, bench.vdd, preset.vpreset)
+    vstart = preset.line.voltage(bench.period - LOCK_STEP) - shift
+    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1)
+    short, errors = short_figures(data, bench.period, bench.vdd)
+    modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
+    found = {"start_vctrl_v": vstart, "release_shift_mv": shift * 1e3, **short, **output_figures(data, bench.period, bench.vdd),
+             "model_error_pct": model_error_pct(errors, modelled)}
+    if "loop_gain" in short:
+        found["gain_share_pct"] = short["loop_gain"] / preset.gain * 100
+    report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors from {LOCK_STEP * 1e12:.0f} ps short of the lock point, "
+                  "and the model from the same first error")
+    if options.plot:
+        plot(data, errors, bench.period, options.plot)
+    locked = int(settling["locked"] and short["count"] and short["correction"])
+    report({"locked": locked}, "both: settling run locked, transistor run shows one period and a correction of the right sign")
+
+
+def full(bench, preset, options):
+    cycles = settling_cycles(preset.gain)
+    data = bench.close(preset.band, preset.trim, preset.vpreset, cycles)
+    found, errors = settling_figures(data, bench.period, bench.vdd)
+    found.update(output_figures(data, bench.period, bench.vdd))
+    if "loop_gain" in found:
+        found["gain_share_pct"] = found["loop_gain"] / preset.gain * 100
+    # The first pair after release closes a DN pulse that started at the release, so the model starts one cycle later.
+    modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[1], len(errors) - 1)
+    found["model_error_pct"] = model_error_pct(errors[1:], modelled)
+    report(found, f"transistor settling: {cycles} cycles on transistors from the preset, and the model from its second error")
+    if options.plot:
+        plot(data, errors, bench.period, options.plot)
+
+
+def behavioural(bench, preset, options):
+    cycles = settling_cycles(preset.gain)
+    data = bench.close(preset.band, preset.trim, preset.vpreset, cycles, behavioural=True,
+                       extra_parameters=behavioural_parameters(preset.parameters, preset))
+    found, errors = settling_figures(data, bench.period, bench.vdd)
+    report(found, f"settling: {cycles} cycles with behavioural blocks fitted to this corner's block benches")
+    if options.plot:
+        plot(data, errors, bench.period, options.plot)
+
+
+def doubled(bench, options):
+    """Band 0 released from hold at the doubled reference, where the PFD pairs each tap 16 edge with the reference edge after next."""
+    top = bench.vdd
+    controls = np.array([0.35, 0.55, 0.8, 1.0]) * top
+    rates = np.array([1 / bench.line_delay(0, control, bench.frequency / 2) for control in controls])
+    data = bench.close(0, 15, top, 12)
+    released = release_time(data, bench.vdd)
+    net = net_down_pulses(data, bench.vdd, released + bench.period)
+    time = data["time"]
+    def delay(instant):
+        return 1 / np.interp(np.interp(instant, time, data["v(vctrl)"]), controls, rates)
+
+    # Each tap 16 edge left tap 0 one line delay before its DN pulse, and the line delay follows vctrl at that time.
+    launched = net[:, 0] - delay(net[:, 0])
+    expected = 2 * bench.period - delay(launched)
+    # np.interp holds its end values, so only pulses launched inside the runs' vctrl range are compared.
+    inside = (np.interp(launched, time, data["v(vctrl)"]) >= controls[0]) & (launched > time[0])
+    if not np.any(inside):
+        raise measure.MeasurementError("no DN pulse was launched inside the vctrl range of the line runs")
+    pattern, _ = sampler_state(data, bench.vdd)
+    report({"line_delay_at_vdd_ns": 1e9 / rates[-1], "dn_pulses": len(net),
+            "dn_first_ps": net[0, 1] * 1e12, "dn_expected_first_ps": expected[0] * 1e12,
+            "dn_last_ps": net[-1, 1] * 1e12, "dn_expected_last_ps": expected[-1] * 1e12,
+            "dn_compared": int(np.sum(inside)),
+            "dn_largest_difference_ps": float(np.max(np.abs(net[inside, 1] - expected[inside]))) * 1e12,
+            "s11": int(data["v(s11)"][-1] > bench.vdd / 2), "lock_pattern": int(pattern)},
+           "doubled reference: band 0 on transistors, trim 15, released from hold")
+
+
+def gap(bench, preset, options):
+    """A stopped reference: ref_ok must fall and hold must pull vctrl to vdd."""
+    lead = 4
+    gap_start = START + (lead + 0.75) * bench.period
+    cycles = math.ceil((gap_start + GAP - START) / bench.period)
+    data = bench.close(preset.band, preset.trim, preset.vlock, cycles, step="100p",
+                       extra_parameters={"gap_start": gap_start, "gap_stop": gap_start + GAP + bench.period})
+    time = data["time"]
+    last_edge = measure.crossings(time, data["v(ref)"], bench.vdd / 2, "rise")
+    last_edge = last_edge[last_edge < gap_start][-1]
+    falls = measure.crossings(time, data["v(ref_ok)"], bench.vdd / 2, "fall")
+    falls = falls[falls > last_edge]
+    if not falls.size:
+        raise measure.MeasurementError("ref_ok did not fall in the gap")
+    report({"ref_ok_delay_ns": (falls[0] - last_edge) * 1e9, "vctrl_end_v": float(data["v(vctrl)"][-1]),
+            "vctrl_below_vdd_mv": (bench.vdd - float(data["v(vctrl)"][-1])) * 1e3},
+           f"reference gap: {GAP * 1e6:.0f} us without reference edges on transistors, from the lock point")
+
+
+MODES = {"two-run": two_run, "full": full, "behavioural": behavioural, "gap": gap}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.loop")
-    parser.add_argument("--behavioural", action="store_true", help="behavioural blocks in place of the transistors")
+    parser.add_argument("--mode", default="two-run", choices=[*MODES, "doubled"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
     parser.add_argument("--rate", type=float, default=150, help="reference frequency in MHz")
-    parser.add_argument("--cycles", type=int, default=40)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="PNG of the per-cycle phase error and vctrl")
     options = parser.parse_args(argv)
     folder = Path(options.folder or tempfile.mkdtemp(prefix="loop_"))
     folder.mkdir(parents=True, exist_ok=True)
-    loop = Loop(options.corner, options.rate * 1e6, folder, options.behavioural)
+    bench = Bench(options.corner, options.rate * 1e6, folder)
+    started = ngspice.cpu_seconds()
     try:
-        band, vcontrol, delay, gain = loop.preset()
-        trim = loop.trim(gain)
-        print(f"preset_band = {band}")
-        print(f"preset_vctrl_v = {vcontrol:.4f}")
-        print(f"preset_error_ps = {(delay - loop.period) * 1e12:.1f}")
-        print(f"line_gain_ns_per_v = {gain * 1e9:.3f}")
-        print(f"preset_trim = {trim}")
-        preset_seconds = ngspice.cpu_seconds()
-        data = loop.close(band, vcontrol, trim, options.cycles)
-        print(f"preset_cpu_s = {preset_seconds:.0f}")
-        print(f"transient_cpu_s = {ngspice.cpu_seconds() - preset_seconds:.0f}")
-        found, errors = figures(data, loop.period, loop.vdd)
-    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        if options.mode == "doubled":
+            doubled(bench, options)
+        else:
+            preset = prepare(bench)
+            preset_seconds = ngspice.cpu_seconds() - started
+            print(f"preset_cpu_s = {preset_seconds:.0f}")
+            MODES[options.mode](bench, preset, options)
+            print(f"closed_loop_cpu_s = {ngspice.cpu_seconds() - started - preset_seconds:.0f}")
+    except (ngspice.SimulationError, measure.MeasurementError, blocks.BlockDataError, model.ParameterError) as error:
+        print(f"total_cpu_s = {ngspice.cpu_seconds() - started:.0f}")
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    if options.plot:
-        plot(data, errors, loop.period, options.plot)
+    print(f"total_cpu_s = {ngspice.cpu_seconds() - started:.0f}")
     return 0
 
 

@@ -1,11 +1,16 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from rivulet import loop
+from rivulet import loop, model
 from rivulet.measure import MeasurementError
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / 150e6
 VDD = 1.2
+RELEASE = 0.5e-9
 
 
 def edges_to_wave(time, falls, rises, transition=40e-12):
@@ -19,7 +24,7 @@ def edges_to_wave(time, falls, rises, transition=40e-12):
     return np.interp(time, knots, values)
 
 
-def locked_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_lo=0.0):
+def loop_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_lo=0.0, vctrl_step=-0.05):
     time = np.arange(0, cycles * PERIOD, 2e-12)
     starts = np.arange(cycles) * PERIOD + PERIOD / 4
     errors = final + (first - final) * (1 - gain) ** np.arange(cycles)
@@ -27,69 +32,286 @@ def locked_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_l
     tap16 = edges_to_wave(time, starts + errors, starts + errors + PERIOD / 2)
     quarter = PERIOD / 4
     output = np.arange(4 * cycles) * quarter + quarter / 8
-    data = {
+    return {
         "time": time,
         "v(xdut.tap_b0)": tap0,
         "v(xdut.tap_b16)": tap16,
         "v(i)": edges_to_wave(time, output + quarter / 2, output),
-        "v(vctrl)": np.full_like(time, 0.6),
+        "v(vctrl)": 0.6 + vctrl_step * (1 - np.exp(-time / (10 * PERIOD))),
         "i(vmacro)": np.full_like(time, -1.5e-3),
+        "v(hold)": np.where(time < RELEASE, VDD, 0.0),
         "v(s11)": np.full_like(time, s11),
         "v(s15)": np.full_like(time, VDD),
         "v(s17)": np.zeros_like(time),
         "v(vc_lo)": np.full_like(time, vc_lo),
         "v(vc_hi)": np.zeros_like(time),
     }
-    return data
 
 
-def test_settled_loop_is_locked_with_its_error_gain_and_power():
-    found, errors = loop.figures(locked_run(), PERIOD, VDD)
+def hyperbola(offset=0.1e9, slope=0.08e9):
+    return lambda vcontrol: 1 / (offset + slope * vcontrol)
+
+
+def test_secant_on_inverse_delay_lands_on_a_hyperbolic_line_in_one_step():
+    delay = hyperbola()
+    target = PERIOD - 300e-12
+    guess = loop.Line(0, [(0.5, delay(0.5)), (0.85, delay(0.85))]).voltage(target)
+    assert delay(guess) == pytest.approx(target, abs=0.1e-12)
+
+
+def test_secant_on_delay_itself_would_miss():
+    delay = hyperbola()
+    target = PERIOD - 300e-12
+    v1, v2 = 0.5, 0.85
+    linear = v1 + (target - delay(v1)) * (v2 - v1) / (delay(v2) - delay(v1))
+    assert abs(delay(linear) - target) > 30e-12
+
+
+def test_secant_needs_two_runs_or_a_slope():
+    with pytest.raises(MeasurementError):
+        loop.Line(0, [(0.5, 7e-9)]).voltage(PERIOD)
+
+
+def test_line_that_slows_as_vctrl_rises_fails():
+    line = loop.Line(0, [(0.5, 6e-9), (0.8, 7e-9)])
+    with pytest.raises(MeasurementError):
+        line.voltage(PERIOD)
+
+
+def test_line_gain_is_the_slope_of_delay():
+    delay = hyperbola()
+    line = loop.Line(3, [(0.4, delay(0.4)), (0.9, delay(0.9))])
+    vcontrol = line.voltage(PERIOD)
+    numeric = (delay(vcontrol - 1e-4) - delay(vcontrol + 1e-4)) / 2e-4
+    assert line.gain(PERIOD) == pytest.approx(numeric, rel=1e-3)
+
+
+def test_line_with_one_run_takes_the_slope_it_is_given():
+    delay = hyperbola()
+    line = loop.Line(2, [(0.6, delay(0.6))], 0.08e9)
+    assert line.voltage(PERIOD) == pytest.approx((1 / PERIOD - 0.1e9) / 0.08e9, rel=1e-9)
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return model.Parameters.load(ROOT / "model/tt.json")
+
+
+def test_search_settles_in_the_first_band_that_holds_the_period(typical):
+    band = loop.search_band(typical, 150e6)
+    assert model.band_holds(typical, band, 150e6)
+    assert not any(model.band_holds(typical, lower, 150e6) for lower in range(band))
+
+
+def test_search_with_no_band_for_the_reference_fails(typical):
+    with pytest.raises(MeasurementError):
+        loop.search_band(typical, 40e6)
+
+
+def test_model_voltage_gives_the_asked_line_delay(typical):
+    band = loop.search_band(typical, 150e6)
+    control = loop.model_voltage(typical, band, PERIOD - 300e-12)
+    assert 16 * typical.cell_delay(control, band) == pytest.approx(PERIOD - 300e-12, abs=0.01e-12)
+    assert control > loop.model_voltage(typical, band, PERIOD)
+    with pytest.raises(MeasurementError):
+        loop.model_voltage(typical, band, 10 * PERIOD)
+
+
+def test_model_slope_of_inverse_delay_is_positive(typical):
+    band = loop.search_band(typical, 150e6)
+    control = loop.model_voltage(typical, band, PERIOD)
+    slope = loop.model_slope(typical, band, control)
+    gain = abs(typical.line_gain(control, band))
+    assert slope * PERIOD ** 2 == pytest.approx(gain, rel=0.05)
+
+
+@pytest.mark.parametrize("start", [-100e-12, 80e-12])
+def test_model_starts_from_the_given_error_and_corrects_it(typical, start):
+    band = loop.search_band(typical, 150e6)
+    errors = loop.model_errors(typical, band, 7, 150e6, start, 10)
+    assert errors[0] == pytest.approx(start, abs=0.5e-12)
+    assert abs(errors[-1]) < abs(start) / 2
+    assert np.all(np.sign(errors[:3]) == np.sign(start))
+
+
+def test_behavioural_run_gets_every_parameter_its_blocks_read(typical):
+    band = loop.search_band(typical, 150e6)
+    line = loop.Line(band, [(0.55, 6.3e-9), (0.5, 6.8e-9)])
+    preset = loop.Preset(typical, band, line, 0.55, 6.3e-9, 0.51, 0.0, 7, 0.12, [(0.36, 1e-4), (0.84, 8e-5)])
+    given = set(loop.behavioural_parameters(typical, preset))
+    text = (ROOT / "behavioural/blocks.spice").read_text()
+    expressions = re.findall(r"\{([^}]*)\}", text)
+    read = {name for expression in expressions for name in re.findall(r"[a-z_][a-z0-9_]*", expression)} - {"cramp"}
+    assert read == given
+
+
+HOLD_LOG = """Doing analysis at TEMP = 25
+idle 0 0.36 1.2141E-10
+held 0 0.36 0.000105812
+idle 1 0.84 -6.70046E-11
+held 1 0.84 7.77051E-05
+"""
+
+
+def test_hold_points_take_the_idle_current_off():
+    assert loop.hold_points(HOLD_LOG) == [(0.36, pytest.approx(105.812e-6, rel=1e-5)), (0.84, pytest.approx(77.705e-6, rel=1e-5))]
+
+
+@pytest.mark.parametrize("log", [HOLD_LOG.replace("held 1 0.84 7.77051E-05", ""), HOLD_LOG.replace("7.77051E-05", "-7.77051E-05"),
+                                 HOLD_LOG.replace("0.000105812", "0.0001o5812"), ""])
+def test_hold_points_missing_negative_or_garbled_fail(log):
+    with pytest.raises(MeasurementError):
+        loop.hold_points(log)
+
+
+def test_release_shift_is_vctrl_after_the_first_dn_pulse_less_the_preset():
+    time = np.arange(0, 3e-9, 1e-12)
+    data = {"time": time, "v(hold)": np.where(time < 0.8e-9, VDD, 0.0),
+            "v(xdut.dn)": np.where((time > 0.5e-9) & (time < 1.5e-9), VDD, 0.0),
+            "v(vctrl)": 0.52 + np.clip(time, 0, 0.9e-9) * 30e6 - np.clip(time - 0.9e-9, 0, 0.6e-9) * 20e6}
+    assert loop.release_shift(data, VDD, 0.52) == pytest.approx(0.027 - 0.012, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, final", [(-300e-12, -20e-12), (150e-12, 12e-12)])
+def test_fitted_step_finds_gain_and_final_error_of_either_sign(first, final):
+    errors = final + (first - final) * 0.85 ** np.arange(12)
+    gain, found = loop.fitted_step(errors)
+    assert gain == pytest.approx(0.15, abs=1e-6)
+    assert found == pytest.approx(final, abs=0.01e-12)
+
+
+def test_overshoot_is_the_excursion_past_the_final_value():
+    errors = np.array([-100, -20, 8, 3, 0, 0]) * 1e-12
+    assert loop.overshoot_pct(errors, 0.0) == pytest.approx(8)
+    assert loop.overshoot_pct(-errors, 0.0) == pytest.approx(8)
+    assert loop.overshoot_pct(np.array([-100, -50, -25, -12]) * 1e-12, 0.0) == 0
+
+
+def test_overshoot_counts_from_the_largest_error_after_a_release_pulse():
+    errors = np.array([100, 2000, 1000, 300, -60, -10, 0]) * 1e-12
+    assert loop.overshoot_pct(errors, 0.0) == pytest.approx(3)
+
+
+def test_settled_loop_is_locked_with_its_error_gain_and_output():
+    data = loop_run()
+    found, errors = loop.settling_figures(data, PERIOD, VDD)
+    found.update(loop.output_figures(data, PERIOD, VDD))
     assert found["locked"] == 1
     assert found["static_phase_error_ps"] == pytest.approx(20, abs=0.5)
     assert found["initial_error_ps"] == pytest.approx(-300, abs=1)
     assert found["loop_gain"] == pytest.approx(0.2, abs=0.01)
+    assert found["overshoot_pct"] == pytest.approx(0, abs=0.5)
     assert found["power_mw"] == pytest.approx(1.8, rel=0.01)
     assert found["duty_i_pct"] == pytest.approx(50, abs=0.2)
     assert errors[0] < 0
 
 
 def test_error_of_either_sign_is_reported_as_a_magnitude():
-    late, _ = loop.figures(locked_run(first=300e-12, final=12e-12), PERIOD, VDD)
-    early, _ = loop.figures(locked_run(first=-300e-12, final=-30e-12), PERIOD, VDD)
+    late, _ = loop.settling_figures(loop_run(first=300e-12, final=12e-12), PERIOD, VDD)
+    early, _ = loop.settling_figures(loop_run(first=-300e-12, final=-30e-12), PERIOD, VDD)
     assert late["static_phase_error_ps"] == pytest.approx(12, abs=0.5)
     assert early["static_phase_error_ps"] == pytest.approx(30, abs=0.5)
     assert late["initial_error_ps"] > 0 > early["initial_error_ps"]
 
 
 def test_slow_loop_that_has_not_settled_is_not_locked():
-    found, _ = loop.figures(locked_run(gain=0.02), PERIOD, VDD)
+    found, _ = loop.settling_figures(loop_run(gain=0.02), PERIOD, VDD)
     assert found["locked"] == 0
 
 
 def test_wrong_sampler_pattern_is_not_locked():
-    found, _ = loop.figures(locked_run(s11=0.0), PERIOD, VDD)
+    found, _ = loop.settling_figures(loop_run(s11=0.0), PERIOD, VDD)
     assert found["locked"] == 0
 
 
 def test_control_voltage_outside_the_window_is_not_locked():
-    found, _ = loop.figures(locked_run(vc_lo=VDD), PERIOD, VDD)
+    found, _ = loop.settling_figures(loop_run(vc_lo=VDD), PERIOD, VDD)
     assert found["locked"] == 0
 
 
 def test_missing_waveform_fails():
-    data = locked_run()
-    del data["v(xdut.tap_b16)"]
+    data = loop_run()
+    del data["v(hold)"]
     with pytest.raises(MeasurementError):
-        loop.figures(data, PERIOD, VDD)
+        loop.settling_figures(data, PERIOD, VDD)
 
 
-@pytest.mark.parametrize("gain, trim", [(11e-9, 0), (7e-9, 7), (5e-9, 15), (2e-9, 15), (30e-9, 0)])
-def test_trim_brings_the_gain_towards_the_target(gain, trim):
-    assert loop.Loop.trim(gain) == trim
+def test_hold_that_never_falls_fails():
+    data = loop_run()
+    data["v(hold)"] = np.full_like(data["time"], VDD)
+    with pytest.raises(MeasurementError):
+        loop.settling_figures(data, PERIOD, VDD)
 
 
-def test_trim_falls_as_the_line_gain_rises():
-    codes = [loop.Loop.trim(gain) for gain in np.linspace(5.5e-9, 11e-9, 12)]
-    assert codes == sorted(codes, reverse=True)
-    assert codes[0] > codes[-1]
+def test_short_run_shows_count_correction_and_final_error():
+    found, errors = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=11), PERIOD, VDD)
+    assert found["count"] == 1
+    assert found["correction"] == 1
+    assert found["loop_gain"] == pytest.approx(0.15, abs=0.01)
+    assert found["static_phase_error_ps"] == pytest.approx(25, abs=1)
+    assert errors.size == 10
+
+
+def test_short_run_with_vctrl_moving_the_wrong_way_has_no_correction():
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=11, vctrl_step=0.05), PERIOD, VDD)
+    assert found["correction"] == 0
+
+
+def test_short_run_at_two_periods_has_the_wrong_count():
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, cycles=11, s11=0.0), PERIOD, VDD)
+    assert found["count"] == 0
+
+
+def test_short_run_with_a_step_lost_in_the_ripple_shows_no_gain_or_correction():
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-30e-12, final=-20e-12, cycles=11), PERIOD, VDD)
+    assert "loop_gain" not in found
+    assert found["correction"] == 0
+
+
+def test_short_run_that_grows_fails():
+    with pytest.raises(MeasurementError):
+        loop.short_figures(loop_run(gain=-0.1, first=-50e-12, final=0.0, cycles=11), PERIOD, VDD)
+
+
+def test_model_error_is_the_largest_difference_over_the_initial_error():
+    transistor = np.array([-100, -80, -60, -40]) * 1e-12
+    model = np.array([-100, -85, -52, -40]) * 1e-12
+    assert loop.model_error_pct(transistor, model) == pytest.approx(8)
+    assert loop.model_error_pct(-transistor, -model) == pytest.approx(8)
+
+
+def test_model_error_with_unequal_lengths_fails():
+    with pytest.raises(MeasurementError):
+        loop.model_error_pct([-1e-10, -5e-11], [-1e-10])
+
+
+def test_net_down_pulses_lose_the_reset_overlap():
+    time = np.arange(0, 4 * PERIOD, 2e-12)
+    starts = np.array([0.3, 1.3, 2.3, 3.3]) * PERIOD
+    widths = np.array([2.0, 1.5, 1.2, 1.0]) * 1e-9
+    overlap = 0.28e-9
+    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, starts + widths + overlap, starts),
+            "v(xdut.up)": edges_to_wave(time, starts + widths + overlap, starts + widths)}
+    net = loop.net_down_pulses(data, VDD, 0.2 * PERIOD)
+    assert net[:, 1] == pytest.approx(widths, abs=1e-12)
+    assert net[:, 0] == pytest.approx(starts, abs=1e-12)
+
+
+def test_down_pulse_without_its_up_pulse_fails():
+    time = np.arange(0, 2 * PERIOD, 2e-12)
+    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, [2.3e-9], [0.3e-9]),
+            "v(xdut.up)": edges_to_wave(time, [5.3e-9], [5.0e-9])}
+    with pytest.raises(MeasurementError):
+        loop.net_down_pulses(data, VDD, 0.1e-9)
+
+
+def test_no_pulse_after_the_time_fails():
+    time = np.arange(0, 2 * PERIOD, 2e-12)
+    data = {"time": time, "v(xdut.dn)": edges_to_wave(time, [2.3e-9], [0.3e-9])}
+    with pytest.raises(MeasurementError):
+        loop.pulses(data, "v(xdut.dn)", VDD, 3e-9)
+
+
+@pytest.mark.parametrize("gain, cycles", [(0.08, 80), (0.155, 58), (0.188, 52), (0.5, 40), (0.02, 80)])
+def test_settling_run_lasts_ln_50_over_g_and_the_hold(gain, cycles):
+    assert loop.settling_cycles(gain) == cycles

@@ -1,0 +1,63 @@
+* line delay at one band and control voltage, for the loop's preset
+.param tref={1/fref} edge=80p
+
+vsupply vdd 0 {vdd}
+vbench vdd_bench 0 {vdd}
+vsource source 0 pulse(0 {vdd} 100p {edge} {edge} {duty*tref-edge} {tref})
+xdriver1 source_b source vdd_bench 0 sg13g2_inv_2
+xdriver2 ref source_b vdd_bench 0 sg13g2_inv_4
+ven en 0 {vdd}
+vband2 band2 0 {band2*vdd}
+vband1 band1 0 {band1*vdd}
+vband0 band0 0 {band0*vdd}
+vcontrol vctrl 0 {vcontrol}
+
+xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
+xwire_ipump ipump 0 cparasitic C=5f
+xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
+xwire_vcn vcn 0 cparasitic C=5f
+xwire_vcp vcp 0 cparasitic C=5f
+
+* taps 0 to 7 carry the dummy combiner input of taps 8 to 17 in place of the combiners
+xload_n0 load0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p0 load0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n1 load1 tap1 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p1 load1 tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n2 load2 tap2 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p2 load2 tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n3 load3 tap3 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p3 load3 tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n4 load4 tap4 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p4 load4 tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n5 load5 tap5 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p5 load5 tap5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n6 load6 tap6 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p6 load6 tap6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n7 load7 tap7 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xload_p7 load7 tap7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xwire_load0 load0 0 cparasitic C=2f
+xwire_load1 load1 0 cparasitic C=2f
+xwire_load2 load2 0 cparasitic C=2f
+xwire_load3 load3 0 cparasitic C=2f
+xwire_load4 load4 0 cparasitic C=2f
+xwire_load5 load5 0 cparasitic C=2f
+xwire_load6 load6 0 cparasitic C=2f
+xwire_load7 load7 0 cparasitic C=2f
+
+* The long inverter chain defeats gmin stepping, so the operating point starts from the levels
+* that a low reference gives.
+.nodeset v(xline.ref_b)={vdd} v(xline.front_in)=0 v(xline.front)=0 v(xline.xcell_front.mid)={vdd}
+.nodeset v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
+.nodeset v(xline.tap8)=0 v(xline.tap9)=0 v(xline.tap10)=0 v(xline.tap11)=0 v(xline.tap12)=0
+.nodeset v(xline.tap13)=0 v(xline.tap14)=0 v(xline.tap15)=0 v(xline.tap16)=0 v(xline.tap17)=0
+.nodeset v(xline.xcell0.mid)={vdd} v(xline.xcell1.mid)={vdd} v(xline.xcell2.mid)={vdd} v(xline.xcell3.mid)={vdd} v(xline.xcell4.mid)={vdd}
+.nodeset v(xline.xcell5.mid)={vdd} v(xline.xcell6.mid)={vdd} v(xline.xcell7.mid)={vdd} v(xline.xcell8.mid)={vdd} v(xline.xcell9.mid)={vdd}
+.nodeset v(xline.xcell10.mid)={vdd} v(xline.xcell11.mid)={vdd} v(xline.xcell12.mid)={vdd} v(xline.xcell13.mid)={vdd} v(xline.xcell14.mid)={vdd}
+.nodeset v(xline.xcell15.mid)={vdd} v(xline.xcell16.mid)={vdd} v(xline.xcell17.mid)={vdd} v(xline.xcell_dummy.mid)={vdd}
+
+* The first rising edge leaves at 100 ps and reaches tap 16 inside the second period, so two periods hold it.
+.option method=trap
+.tran 50p {2*tref}
+.meas tran line_delay trig v(tap_b0) val={vdd/2} fall=1 targ v(tap_b16) val={vdd/2} fall=1
+.meas tran input_delay trig v(ref) val={vdd/2} rise=1 targ v(tap_b0) val={vdd/2} fall=1
