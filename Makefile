@@ -4,11 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-125 behavioural pump parameters logic reset unit test clean
-
-.PHONY: all deps netlist lock lock-125 behavioural pump line-bias-ac unit test clean
-.PHONY: all deps netlist lock lock-125 behavioural pump iq-search unit test clean
-.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump parameters line-bias-ac unit test clean
+.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search parameters logic reset crossings unit test clean
 
 all: lock
 
@@ -62,10 +58,12 @@ reset: deps
 
 line-bias-ac: deps netlist
 	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
+
 iq-search: deps netlist
 	$(PYTHON) -m rivulet.iq_search --corner tt --folder build/iq_search
-line-bias-ac: deps netlist
-	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
+
+crossings: deps netlist
+	$(PYTHON) -m rivulet.crossings --folder build/crossings
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
