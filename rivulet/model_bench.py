@@ -69,6 +69,7 @@ def main(argv=None):
         parameters.save(parameter_file)
         table = model.reset_trim_table()
         figures = bandwidth_figures(parameters, table)
+        block_seconds = ngspice.cpu_seconds()
 
         band = search_band(parameters, JITTER_RATE)
         control = model.lock_point(parameters, band, JITTER_RATE)
@@ -79,7 +80,7 @@ def main(argv=None):
         figures["rj_loop_gain"] = gain
         for node, found in sources.items():
             figures[f"rj_{node}_white_fs"] = found["white"] ** 0.5 * 1e15
-        simulation_seconds = ngspice.cpu_seconds()
+        jitter_seconds = ngspice.cpu_seconds() - block_seconds
     except (ngspice.SimulationError, BlockDataError, jitter.JitterError, model.ParameterError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -89,7 +90,8 @@ def main(argv=None):
     print(f"note: trim table {' '.join(map(str, table))} from the typical parameters, as the logic resets it")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"simulation_cpu_s = {simulation_seconds:.1f}")
+    print(f"blocks_cpu_s = {block_seconds:.1f}")
+    print(f"jitter_cpu_s = {jitter_seconds:.1f}")
 
     # Without the logic's cosimulation the cold-start figures stay missing, which fails their rows,
     # while the bandwidth and jitter figures above are still judged.
