@@ -36,7 +36,6 @@ xfront ref chain0 chain_b0 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd
 xcell1 chain0 chain1 chain_b1 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
 xcell2 chain1 chain2 chain_b2 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
 xcell3 chain2 chain3 chain_b3 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
-xcell4 chain3 chain4 chain_b4 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
 xdummy_n0 dummy_input0 chain0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xdummy_p0 dummy_input0 chain0 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwire_dummy_input0 dummy_input0 0 cparasitic C=2f
@@ -57,25 +56,20 @@ xdummy_p3 dummy_input3 chain3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xwire_dummy_input3 dummy_input3 0 cparasitic C=2f
 xwire_chain3 chain3 0 cparasitic C=3f
 xwire_chain_b3 chain_b3 0 cparasitic C=3f
-xdummy_n4 dummy_input4 chain4 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xdummy_p4 dummy_input4 chain4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xwire_dummy_input4 dummy_input4 0 cparasitic C=2f
-xwire_chain4 chain4 0 cparasitic C=3f
-xwire_chain_b4 chain_b4 0 cparasitic C=3f
 
 .option method=trap
 
 * The chain defeats gmin stepping, so the operating point starts from the levels that a low reference gives.
 .nodeset v(chain0)=0 v(xfront.mid)={vdd} v(chain_b0)={vdd}
-.nodeset v(chain1)=0 v(xcell1.mid)={vdd} v(chain_b1)={vdd} v(chain2)=0 v(xcell2.mid)={vdd} v(chain_b2)={vdd} v(chain3)=0 v(xcell3.mid)={vdd} v(chain_b3)={vdd} v(chain4)=0 v(xcell4.mid)={vdd} v(chain_b4)={vdd}
+.nodeset v(chain1)=0 v(xcell1.mid)={vdd} v(chain_b1)={vdd} v(chain2)=0 v(xcell2.mid)={vdd} v(chain_b2)={vdd} v(chain3)=0 v(xcell3.mid)={vdd} v(chain_b3)={vdd}
 
 
-* Each run is two reference periods and measures the second rising edge through cells 1 to 3. vctrl
-* steps down from vdd, closer together where the delay bends, and each run is made long enough for
-* 1.6 times the delay of the step before.
+* Each run is two reference periods and measures the second rising edge through cells 1 and 2, which
+* cell 3 loads. vctrl steps down from vdd, closer together where the delay bends, and each run is made
+* long enough for 1.6 times the delay of the step before.
 .control
 shell rm -f model_line.txt
-save v(chain_b0) v(chain_b3)
+save v(chain_b0) v(chain_b2)
 let band = 0
 while band < 8
   alter vband2 dc = $&vsupply * floor(band / 4)
@@ -88,7 +82,7 @@ while band < 8
     alter vcontrol dc = $&control
     let stop = 0.2e-9 + period + 1.6 * last + 1e-9
     tran 20p $&stop 0 50p
-    meas tran line_delay trig v(chain_b0) val=$&vhalf fall=2 targ v(chain_b3) val=$&vhalf fall=2
+    meas tran line_delay trig v(chain_b0) val=$&vhalf fall=2 targ v(chain_b2) val=$&vhalf fall=2
     echo "delay $&band $&control $&line_delay" >> model_line.txt
     let last = line_delay
     setplot const

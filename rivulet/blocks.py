@@ -12,12 +12,12 @@ from .model import BANDS, CODES, ParameterError, Parameters
 
 BENCHES = ngspice.ROOT / "benches"
 LINE_RATE = 150e6
-LINE_POINTS = 5
+LINE_POINTS = 6
 POLE_POINTS = 2
 LOWEST_FRACTION = 0.25
 # above the tracking range the bias saturates and its gain, and with it the pole, is lost
 POLE_HIGHEST_FRACTION = 0.85
-CHAIN_CELLS = 3
+CHAIN_CELLS = 2
 PUMP_MIDDLE_FRACTION = 0.6
 
 

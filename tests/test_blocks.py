@@ -20,7 +20,7 @@ def test_thresholds_with_hysteresis_the_wrong_way_fail():
         blocks.read_thresholds(CASES / "model_comparator_swapped.txt")
 
 
-def test_cell_delay_is_a_third_of_the_chain():
+def test_cell_delay_is_half_the_chain():
     controls, delays = blocks.read_delays(CASES / "model_line.txt")
     assert controls == [0.4, 0.8, 1.2]
     assert delays[0][2] == pytest.approx(250e-12)
