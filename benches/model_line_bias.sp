@@ -1,4 +1,4 @@
-* line_bias's response from vctrl to vcn and vcp, with the whole line at rest as its load
+* line_bias's response from vctrl to vcn and vcp, with every cell of the line at rest as its load
 .csparam vlowest={vlowest}
 .csparam vhighest={vhighest}
 .csparam points={points}
@@ -8,23 +8,23 @@ vline vdd 0 {vdd}
 
 * controls
 ven en 0 {vdd}
-vref ref 0 0
 vband2 band2 0 0
 vband1 band1 0 0
 vband0 band0 0 0
 vcontrol vctrl 0 dc {vdd} ac 1
 
-* line_bias and the line
+* line_bias and its load
 xline_bias vctrl vcn vcp en vdd 0 line_bias
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
-xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
+xband_b2 band_b2 band2 vdd 0 sg13g2_inv_1
+xband_b1 band_b1 band1 vdd 0 sg13g2_inv_1
+xband_b0 band_b0 band0 vdd 0 sg13g2_inv_1
+
+* The bench adds one delay_cell for each cell of delay_line, each with its input low. The whole line
+* in one chain defeats every method of finding its operating point at the fast corner.
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
-
-* The line's inverter chain defeats gmin stepping, so its outputs start from the levels of a low reference.
-.nodeset v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
-.nodeset v(tap_b0)={vdd} v(tap_b11)={vdd} v(tap_b15)={vdd} v(tap_b16)={vdd} v(tap_b17)={vdd}
 
 * Each gain is written over frequency, and the pole is read where it has fallen 3 dB from its
 * value at 100 kHz.
@@ -35,7 +35,7 @@ let k = 0
 while k < points
   let control = vhighest - k * (vhighest - vlowest) / (points - 1)
   alter vcontrol dc = $&control
-  ac dec 10 1e5 1e10
+  ac dec 20 1e5 1e10
   let frequency_hz = real(frequency)
   let gain_n = abs(v(vcn))
   let gain_p = abs(v(vcp))

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -169,13 +170,27 @@ def read_poles(path):
             gain = points[:, column]
             if gain[0] <= 0:
                 continue
-            below = np.nonzero(gain < gain[0] / math.sqrt(2))[0]
-            found.append(points[below[0], 0] if len(below) else points[-1, 0])
+            corner = gain[0] / math.sqrt(2)
+            below = np.nonzero(gain < corner)[0]
+            if len(below) == 0:
+                found.append(points[-1, 0])
+                continue
+            k = below[0]
+            share = (gain[k - 1] - corner) / (gain[k - 1] - gain[k])
+            found.append(points[k - 1, 0] * (points[k, 0] / points[k - 1, 0]) ** share)
         if not found:
             raise BlockDataError(f"line_bias passes nothing from vctrl at {control:.3f} V")
         controls.append(control)
         poles.append(float(min(found)))
     return controls, poles
+
+
+def line_load(path):
+    """One delay_cell at rest for each cell of delay_line, as line_bias's load."""
+    count = len(re.findall(r"(?m)^x\S+ .* delay_cell\s*$", Path(path).read_text()))
+    if count < 17:
+        raise BlockDataError(f"{Path(path).name} holds {count} delay cells, fewer than the line's seventeen")
+    return [f"xload{k} 0 load_out{k} load_tap{k} vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell" for k in range(count)]
 
 
 class Blocks:
@@ -186,8 +201,9 @@ class Blocks:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
         self.includes = ngspice.includes(corner, self.folder) + [ngspice.ROOT / "spice/delay_line.spice"]
 
-    def run(self, name, parameters=None):
+    def run(self, name, parameters=None, lines=()):
         text = ngspice.deck(f"model {name}", self.includes, parameters or {}, BENCHES / f"model_{name}.sp")
+        text = text.replace("\n.end\n", "\n" + "".join(f"{line}\n" for line in lines) + ".end\n")
         ngspice.run(text, self.folder, f"model_{name}")
         return self.folder / f"model_{name}.txt"
 
@@ -196,7 +212,8 @@ class Blocks:
         thresholds = read_thresholds(self.run("comparator"))
         pump = read_pump(self.run("pump"), self.vdd)
         controls, delays = read_delays(self.run("line", {"fref": LINE_RATE, "vlowest": lowest, "vhighest": self.vdd, "points": LINE_POINTS}))
-        pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS}))
+        pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS},
+                                                   line_load(ngspice.ROOT / "spice/delay_line.spice")))
         try:
             return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
                               cell_delay_s=delays, thresholds_v=thresholds, pole_control_v=pole_controls,
