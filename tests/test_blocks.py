@@ -50,3 +50,16 @@ def test_pump_results_missing_a_code_fail(tmp_path):
     path.write_text("\n".join(line for line in lines if not line.startswith("current dn 9 ")) + "\n")
     with pytest.raises(blocks.BlockDataError):
         blocks.read_pump(path, 1.2)
+
+
+def test_pole_known_answer():
+    controls, poles = blocks.read_poles(CASES / "model_line_bias.txt")
+    assert controls == [0.3, 0.9]
+    assert poles[0] == pytest.approx(12e6, rel=0.03)
+    assert poles[1] == pytest.approx(60e6, rel=0.03)
+
+
+def test_line_load_counts_the_cells_of_the_line():
+    assert len(blocks.line_load(blocks.ngspice.ROOT / "spice/delay_line.spice")) >= 19
+    with pytest.raises(blocks.BlockDataError):
+        blocks.line_load(CASES / "model_comparator.txt")
