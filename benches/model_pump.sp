@@ -22,8 +22,8 @@ vforce vctrl 0 dc {vdd} ac 1
 
 * blocks on vctrl
 xbias en ibias_cp ibias_cmp vdd vss bias
-xline_bias vctrl vcn vcp en vdd vss line_bias
-xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ibias_cp vctrl vdd vss charge_pump
+xline_bias vctrl vcn vcp ipump en vdd vss line_bias
+xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump vctrl vdd vss charge_pump
 xfilter vctrl vss loop_filter
 xcomparator vctrl wide ibias_cmp vc_lo vc_hi vdd vss window_comparator
 
@@ -32,6 +32,7 @@ xwire_vctrl vctrl vss cparasitic C=30f
 xwire_vcn vcn vss cparasitic C=5f
 xwire_vcp vcp vss cparasitic C=5f
 xwire_ibias_cp ibias_cp vss cparasitic C=5f
+xwire_ipump ipump vss cparasitic C=5f
 xwire_ibias_cmp ibias_cmp vss cparasitic C=5f
 xwire_vc_lo vc_lo vss cparasitic C=5f
 xwire_vc_hi vc_hi vss cparasitic C=5f
