@@ -66,7 +66,7 @@ xwire_chain_b3 chain_b3 0 cparasitic C=3f
 
 * Each run is two reference periods and measures the second rising edge through cells 1 and 2, which
 * cell 3 loads. vctrl steps down from vdd, closer together where the delay bends, and each run is made
-* long enough for 1.6 times the delay of the step before.
+* long enough for three times the delay of the step before, because the delay bends sharply below the search window.
 .control
 shell rm -f model_line.txt
 save v(chain_b0) v(chain_b2)
@@ -80,7 +80,7 @@ while band < 8
   while k < points
     let control = vlowest + (vhighest - vlowest) * ((points - 1 - k) / (points - 1)) ^ 1.6
     alter vcontrol dc = $&control
-    let stop = 0.2e-9 + period + 1.6 * last + 1e-9
+    let stop = 0.2e-9 + period + 3 * last + 1e-9
     tran 20p $&stop 0 50p
     meas tran line_delay trig v(chain_b0) val=$&vhalf fall=2 targ v(chain_b2) val=$&vhalf fall=2
     echo "delay $&band $&control $&line_delay" >> model_line.txt
