@@ -11,7 +11,13 @@ CORNERS = {
     "tt": ("tt", 1.2, 25, "typ"),
     "slow": ("ss", 1.14, 125, "wcs"),
     "fast": ("ff", 1.26, -40, "bcs"),
+    "slow_cold": ("ss", 1.14, -40, "wcs"),
+    "fast_hot_low": ("ff", 1.14, 125, "bcs"),
+    "slow_fast_passives": ("ss", 1.14, 125, "bcs"),
+    "fast_slow_passives": ("ff", 1.26, -40, "wcs"),
 }
+# crossings of the specification's ranges, run once outside sign-off
+CROSSINGS = ("slow_cold", "fast_hot_low", "slow_fast_passives", "fast_slow_passives")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
 
