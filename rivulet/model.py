@@ -11,6 +11,8 @@ CELLS = 16
 BANDS = 8
 CODES = 16
 TARGET_GAIN = 0.123
+RATES = (150e6, 125e6)
+BANDWIDTH_MIDDLE = math.sqrt(2e6 * 5e6)
 THRESHOLDS = ("vl", "vh", "vmin", "vmax")
 TYPICAL = Path(__file__).resolve().parent.parent / "model" / "tt.json"
 
@@ -194,9 +196,28 @@ def trim_table(parameters, reference_hz=None):
     return table
 
 
+def rate_trim_table(parameters, rates=RATES):
+    """Per band, the code whose bandwidth at the band's lock points lies nearest the middle of the
+    bandwidth window in the worst of the rates that the band holds. A band that holds neither rate
+    takes the code for the middle of the search window."""
+    middle = (parameters.trip("vl", "down") + parameters.trip("vh", "down")) / 2
+    fallback = trim_table(parameters)
+    table = []
+    for band in range(BANDS):
+        points = [(rate, lock_point(parameters, band, rate)) for rate in rates if band_holds(parameters, band, rate)]
+        if not points:
+            table.append(fallback[band])
+            continue
+        def distance(code):
+            return max(abs(math.log(closed_loop_bandwidth(loop_gain(parameters, band, code, control), rate) / BANDWIDTH_MIDDLE))
+                       for rate, control in points)
+        table.append(min(range(CODES), key=distance))
+    return table
+
+
 def reset_trim_table():
     """The table that the logic takes at reset, made from the typical corner's parameters."""
-    return trim_table(Parameters.load(TYPICAL))
+    return rate_trim_table(Parameters.load(TYPICAL))
 
 
 class Loop:
