@@ -1,100 +1,234 @@
 Design failures
 ===============
 
-Each failure met while the first transistor cut was built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run.
+Each failure met while the transistor cuts were built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run. The first section covers the first cut, the second the repairs that followed the second design review.
+
+First cut
+---------
 
 Combiner input path too slow and uneven
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first xor_combiner hung its true and complement splitter directly on the unit input inverter. That inverter then drove about 3 um of gate through the pass gate and the first XOR level, so the internal nodes came 250 ps after the tap and the delay spread over inputs and edges was 36 ps. A buffer inverter now sits between the unit input inverter and the splitter, and each tap still sees exactly one unit inverter. The spread fell to 2.0 ps at tt, 3.4 ps at slow and 1.1 ps at fast.
 
 Combiner spread follows the tap edges
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The unit input inverter is fixed by the line's dummy loads, and on slow tap edges it adds 6 to 8 ps to the rising-input path. The buffer and pass-gate PMOS widths compensate for it, but the compensation drifts with the PMOS to NMOS ratio over corners. The sizes chosen centre the spread over the three corners. The spread also grows by about 0.25 ps for each ps of difference between a tap's rise and fall times, so the tap edge shapes must stay matched.
 
 Clock buffer skew on falling edges
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first clock_buffer had three stages with an always-on pass gate on the complement side. The pass gate carried the output inverter's gate load back to the stage before it, the internal edges slowed to 100 to 170 ps, and y and yb differed by 18.6 ps on falling edges. A fanout-of-three second inverter before the split, a stronger cross-coupled pair and a trimmed middle PMOS brought the skew under 2 ps at every corner. The buffer still pulls the duty cycle of y about 1% low, which is inside the stretch row but has little margin at slow.
 
 PFD reset pulse too long
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 The first pfd cleared its flip-flops through a NOR of both Q_N outputs, four delay inverters and NOR gates that merged hold into RESET_B, which made a reset pulse of 415 ps. The NAND of the two Q outputs now drives both RESET_B pins directly, and hold acts on SET_B of the feedback flip-flop and on D of the reference flip-flop. The pulse is 280 ps at tt and 395 ps at slow, set by the kit flip-flop's reset-to-output time, so a shorter pulse needs a flip-flop of the project's own.
 
 PFD complementary outputs out of step
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Q lags Q_N by one internal stage, and only Q carried the reset NAND, so the crossings of up and upb were 17 ps apart. Dummy NAND inputs on Q_N and a cross-coupled inverter pair on each output pair brought them within 9 ps at every corner.
 
 Unequal load on the PFD inputs
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 tap_b0 drives both the PFD's reference input and the lock sampler's clock, while tap_b16 drives only the PFD. The sampler clock now passes one buffer, and the PFD carries an equal dummy buffer on its feedback input, which leaves 0.003 ps between the two paths.
 
 Reference monitor chattering on restart
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first ref_monitor used a plain inverter threshold with a weak feedback PMOS on the ramp. A reference pulse left the ramp just under the threshold, the feedback pulled it back over, and ref_ok rose, fell and rose again. A Schmitt trigger replaced both, and a smaller ramp capacitor restored the 100 ns time-out. The time-out still spans 58 to 180 ns over corners because the charging PMOS current moves by about 3:1.
 
 Pump unit current low
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 The pump's 2 um unit mirrored a 9.5 um diode, and narrow devices carry less current per width, so trim 7 came out 20% low. The diode is now made of five of the same unit devices.
 
 Pump replica off vctrl
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 The replica branch sat 30 to 60 mV away from vctrl, which gave up to 6.7% UP/DN mismatch. The bias node had too little loop gain with a diode load, and the PMOS input pair's output device went into triode near the top of the range. The PMOS pair now folds into NMOS diodes at the summing node, and the bias node is driven directly with Miller compensation. The worst mismatch over codes and the tracking range is now 1.6% at tt and 1.8% at slow.
 
 Pump matching loop slow or ringing
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With a 1.5 pF Miller capacitor the matching loop took about 30 ns to settle, and with 0.4 pF it overshot by a quarter. A 0.75 pF capacitor with 12 kohm in series overshoots by at most 7% and settles in 14 to 19 ns.
 
 Pump charge left by overlapping pulses
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Hold was first gated into the switch path through NAND and NOR gates, which gave UP and DN different effective widths and made the steering depend on the skew of the PFD's complementary outputs. Overlapping UP and DN pulses then left 2 to 3 fC, worth 50 to 70 ps of phase. Hold now acts through static series and diversion devices, and each output switch gate is made from its dump switch gate by a local inverter. The charge error of a 300 ps UP and DN pair is 1.2 ps at tt and 3.3 ps at slow, but 15.7 ps at fast, which is still above its 8 ps share and stays open.
 
 Pump dump node low at the top of the range
-------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The dump buffer's NMOS input device fell into triode below the drop of the PMOS summing diode, so the dump node sat 37 mV under vctrl at the top of the range and shared about 1.4 fC. A wide summing diode and long input pairs fixed it.
 
 Comparator lag on a ramp
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 The first window_comparator tripped 30 to 65 mV late on a 1 V/us ramp of vctrl, because its large second-stage gate slowed the first-stage output while the overdrive grew slowly. Smaller, shorter loads and a half-length second stage brought the lag to 14 to 17 mV. The comparator still needs 14 to 17 ns to decide, so trip points are taken from a slow sweep and never from a fast ramp.
 
 Upper comparator low in wide mode
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Near 0.82 vdd the upper comparator's input pair had only about 50 mV across it and fell into triode, so the second stage's offset showed and the trip sat 8 to 11 mV under its tap. A longer, narrower pair with short PMOS loads put every trip within 2.3 mV of its ladder tap.
 
 Hysteresis switches kick the reference
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 When the comparator's own output swapped ladder taps, charge injection pulled the lower reference 26 mV the wrong way for about 1 ns. A small cap_cmim on each reference node cut the dip to 9 mV, which no longer causes a false flip.
 
 Off bank loads too large and history dependent
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first load bank left the source and drain of an off load floating. The off loads still added about 150 ps a cell to band 0, and at 125 C leakage set their state, which gave -44 ps of fall-minus-rise on the first edge. The loads are now long and narrow, and a small hold device pulls the channel of each off load to its far rail.
 
 Starver kickback on vcn and vcp
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Each switching cell moved vcn and vcp by about 10 mV, so the fall-minus-rise of a cell changed along the line by up to 15 ps in band 7. line_bias now decouples vcn and vcp with about 1 pF of cap_cmim each.
 
 Unequal starving mirror ratios
-------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first line_bias mirrored the NMOS starver at 2:1 and the PMOS starver at 4:1, which gave 14 to 20 ps a cell of fall-minus-rise. The ratios are now equal and the NMOS diode is trimmed.
 
 Cell rise and fall apart over corners
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 While the first inverter of a cell switches, the second inverter's conducting device ties its output to the moving shared source node, so the output edge starts early and the inner node's edges are about 6% slower. A wider first inverter and a trimmed NMOS diode centre the typical corner, but the compensation moves by about 10 ps a cell between fast and slow. The line bench reports about 3 ps a cell at tt and up to 7.5 ps at slow, against the budget of about 1 ps. This stays open and is the main cause of the 150 MHz spur.
 
 Line operating point did not converge
--------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In some band settings the operating point of the long inverter chain failed gmin and source stepping and fell back to a transient operating point. The line bench now sets .nodeset on the taps and on each cell's inner node.
 
 Reference monitor held hold at start-up
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the first closed-loop run the monitor's ramp started full at the operating point, so ref_ok stayed low for about 7 ns after the reference started. hold stayed asserted through the macro's own gate and pulled vctrl from the 0.54 V preset to 0.85 V, and the loop then took 20 cycles to return. The loop bench now starts the monitor's ramp empty, since the reference is taken as running before the preset.
 
 Loop preset lands far from 300 ps
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 To keep the loop bench's CPU time under 30 minutes a corner, its preset search stops after two secant steps on the line's delay. The line's gain is strongly nonlinear near the lower trip point (about 12 ns/V there against 5 ns/V across a band), so in the clean-clone sign-off run the preset landed 606 ps short at tt, 106 ps at slow and 770 ps at fast instead of about 300 ps. The tt loop still locked. A bracketing search that keeps its last two points on either side of the target is the fix, and is not made yet.
 
 Loop rings at slow
-------------------
+~~~~~~~~~~~~~~~~~~
 At slow the trim rule chose code 15 from a low line gain measured between the preset points, and the loop overshot from -97 ps to +74 ps and -56 ps before drifting towards -32 ps. A first-order loop cannot ring, so another pole sits in the loop, most likely the 1 pF decoupling of vcn and vcp in line_bias or the pump's matching amplifier. This stays open with the lock_corners row.
 
 Behavioural loop slower than the transistor loop
-------------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 ``make behavioural`` at tt took band 0, a preset 234 ps short and trim 0, and after 40 cycles its per-cycle error was still creeping from -266 ps towards about -20 ps, so it printed locked = 0. Its stand-in line follows an exponential law that is not yet fitted to the line bench, so its gain at the lock point is far from the transistor line's. Fitting the stand-ins to the block benches comes with the two-run form.
+
+Second cut
+----------
+
+Cell fall-minus-rise follows the strength ratios
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Identical stages and equal source-node capacitance (psrc 14.9 fF, nsrc padded to 14.7 fF by an off NMOS) did not remove the cell's fall-minus-rise. It moves about 7 ps a cell for each micrometre of stage PMOS width in band 0 and 20 ps in band 7, and with the saturated current ratio of the two starvers, which the replica sets through its drain voltages (up to 9.5 ps a cell with an exact-copy replica). vcn now comes from a replica of the PMOS starver biased from vcp. The line bench reads a median of 0.2 ps a cell at the upper trip point at tt, but -2.3 ps at the lower trip, 2.5 ps at slow and -4.9 ps at fast, against 0.5 ps. This stays open on the pending list with the attempts (starver widths, stage PMOS width, bank PMOS load width, source-node padding, replica form).
+
+Measured skew depends on the edge spacing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first-edge fall-minus-rise in band 7 at the lower trip point at fast moved from -2.9 to -8.0 ps a cell as the bench's reference edges went from about 1 ns to 6 ns apart, because the cells and the bias nodes recover from the rising edge over nanoseconds. The line bench now spaces the two edges half a period apart, as in lock.
+
+Wide single-finger devices
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+A single 64 um PMOS finger carried less current than a 12 um finger at the same bias, and NMOS current per micrometre grows with finger width. line_bias is built from fingers of at most 8 um, and each copy uses the finger of its reference.
+
+Control device in triode at the top of the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the control NMOS draining straight into the vcp diode, its drain sat at about 0.45 V while its source rose to 0.37 V, and g_m fell from 305 to 250 uS across the window at tt. The control device now drains into a low-density PMOS mirror.
+
+Pump copy in triode
+~~~~~~~~~~~~~~~~~~~
+A 2 um copy on vcn left ipump 38% low at vdd - 0.9 V at slow. A 0.5 um long, 32 um wide pair now copies the control current. It has no knee, but its current still rises 26 to 36% between vdd - 0.9 V and vdd - 0.4 V, so the pump's diode voltage enters the mirror ratio.
+
+Band overlap lost at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~
+A floor current and a wide control device compressed the current ratio across the window, and band overlap fell to 9.1 to 9.9% at slow. A smaller control device, a 3 uA floor and a steeper degeneration resistor give 21.6%.
+
+vcn pole below 100 MHz
+~~~~~~~~~~~~~~~~~~~~~~
+With diodes at one starving current and no decoupling, vcn's pole was 93.7 MHz at slow. The diodes now carry twice the current, which gives 132.7 MHz at slow and 161.8 MHz at tt (``make line-bias-ac``).
+
+Degeneration short of 1/R
+~~~~~~~~~~~~~~~~~~~~~~~~~
+The control device's own g_m and body effect leave g_m at about half of 1/R, and it spreads 365, 473 and 586 uS over slow, tt and fast. The loop gain therefore follows the corner by about 1.6 to 1, with the filter capacitance adding about 1.2 to 1, which the 2.35 to 1 bandwidth window cannot hold with one trim table. This is the cause of the open bandwidth rows.
+
+Line bench over its CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench's 25 ps print step also capped the time step, and every run waited for tap 16. A 40 ps step (which moved the cell delay by 0.6% and the fall-minus-rise by 0.2 ps against a 10 ps step), timing taps 8 and 7 and stopping each run once both edges have passed brought it from 496 s to 199 to 222 s a corner, still above its 3 minute target.
+
+Pump steering broke before make
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the output switch gate taken one inverter after the dump gate, both switches of a side were off during every transition. The source nodes swung up to 250 mV and overlapped pairs left up to 1.8 fC. Both gates now come through equal inverters from the complementary PFD outputs.
+
+DN switch weak at mid-range vctrl
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With its source near 0.6 V the NMOS switch sat just above threshold because of body effect, the source node took over 300 ps to settle, and short DN pulses came out short. PMOS halves now sit in the DN switches, and half-size dummies cancel switch charge on vctrl.
+
+Replica amplifier could not pull vbp low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The NMOS pair drove vbp directly and fell into triode near the top of the range, so the replica sat 109 mV under vctrl at 0.82 vdd. Both halves of the pair are now mirrored to the output.
+
+Dump offset sets the pump's net charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each millivolt of dump above vctrl moves about -0.07 fC a cycle. A fourfold larger dump buffer settled so slowly that dump drifted 17 mV over eight cycles, so only the folding diodes grew, to 2 um by 2 um. The overlapped-pair charge still fits intercepts of 0.87, 3.34 and 0.36 fC at tt, slow and fast against 0.1 fC, and stays open.
+
+Matching loop rang at high line current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the pump fed from the line current, the matching amplifier's 12 kohm Miller resistor let its loop ring at 150 uA, and 6 kohm alone left it ringing at fast with 200 uA. The resistor is now 6 kohm and the amplifier tail is halved, and the loop is stable from 10 to 200 uA.
+
+Offset bench too costly
+~~~~~~~~~~~~~~~~~~~~~~~
+The offset search took up to six transients, about 160 s of CPU a sample. One transient at zero input offset, with the slope taken from the static currents, costs 20 to 38 s.
+
+Combiner skew follows the input inverter's trip point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Tap edges take about 290 ps from 20 to 80%, so any offset of the unit input inverter's trip point from mid-rail becomes rising-minus-falling delay. That inverter alone adds 13.5 to 19.6 ps, and the buffer and complement inverter that compensate for it drift differently over corners. A 2.5/0.95 um buffer centred the first line's skew at -10 to +9 ps over the corners, but the second line's tap edges moved it to about -22 ps at slow (mean of 20 iq samples). An input stage insensitive to the trip point is still to be built, and DR14 stays open.
+
+Combiner skew over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Vt mismatch of the small unit input inverter on slow tap edges gives 5 to 17 ps of random input skew per tap over 20 samples, more than the combiner's share of the quadrature and spur budgets, and a main cause of the spur_mismatch misses. A larger unit inverter would reduce it, with the line's dummy loads following.
+
+Line error over mismatch breaks the scaling window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Mismatch moves the whole line by -366 to +260 ps at the nominal lock vctrl. Scaling each half period in place then ran out of quiet time, first reversing time and then leaving too little margin at the period's end. The iq bench now resamples I and Q on a uniform grid and places its window after scaling.
+
+Search runs too short after the front cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The input buffer and front cell put tap 0 at 1.41 ns at slow, and a search run of one period plus 1.2 ns could no longer time a whole period. A run with a late tap 0 is now repeated once, longer, and later runs keep that length.
+
+Whole-line runs too costly for the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A two-period run of the whole line cost about 40 s of CPU, so eight bands at several points would take half an hour. The model takes the cell delay from two cells of a four-cell chain carrying the line's tap loads, which agreed with the whole line within 0.1 ps at two points at tt.
+
+Model line runs stopped before the delay's bend
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each model line run lasted long enough for 1.6 times the delay of the vctrl point before. With the second line_bias's small floor current the delay more than doubles between the two lowest points, the second edge fell outside the run and the measure failed in bands 2 to 7. Each run now lasts long enough for three times the previous delay.
+
+String tests in ngspice control blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Inside ``if`` blocks, ``$&vsupply`` set every source to 0, so UP and DN gave identical currents. The supply is now a shell variable and each direction has its own block.
+
+No dc bias inside a regenerative stage's edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The combiner's and buffer's outputs jump between rails within a 2 mV input step, so ``op`` at the crossing input lands on a rail. Their noise is taken in the settled states, and the jitter estimate leaves out their inner stages.
+
+Kick transient over budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+Four full paths kicked over 31 cycles at 150 MHz ran past 9 CPU minutes. Twin short paths at 500 MHz with 40 kicks cost 78 to 132 s.
+
+line_bias's operating point at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the second line, gmin and source stepping and the transient operating point all failed in the model's line_bias deck at fast. line_bias is now loaded by one resting delay_cell for each cell of the line, and the pole is read from its gain curves in Python.
+
+Hold decoded from a binary state could glitch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first sequencer decoded hold, band and trim from a three-bit state, so a change from settling to the lock count could pass through the off or failed codes and pulse hold into the macro. hold and wide are now bits of the state register and band and trim are registered. This was found by reading the RTL, since a zero-delay Icarus run cannot show it.
+
+Band search left a lock point just above vl
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the first cut's parameters, line_bias's 8 to 26 MHz pole let vctrl overshoot a lock point 5 mV above vl by about 11 mV at trim 15, the comparator's hysteresis kept vc_lo set, and the search stepped to band 1. On the second cut's parameters (poles above 100 MHz) the droop case locks in band 0.
+
+A doubled reference locks at one period at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Band 0 at fast spans about 183 ps a cell at vdd to 279 ps at vl, so 250 and 300 MHz lie inside it at one period, s11 reads 1 and lock is declared. DR1 assumed that band 0 at minimum delay lies between T and 2T at 300 MHz, which needs a cell of over 208 ps at vdd at every corner, while band 0 must still cover 415.6 ps at slow. Telling a doubled reference apart at fast needs a rate check against an absolute time, which the macro does not have. The two logic-bench cases stay as listed misses.
+
+Hold released after tap 0's first edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With hold released by the logic's register two clock-to-output delays after a reference edge, the first line (without a front cell) put tap_b0's first edge before the macro's hold fell at tt. The PFD missed it, DN stayed on for a whole period, and the behavioural loop paired tap 16 with the reference edge after next. The input buffer and front cell now put tap_b0's edge 0.96 ns after the reference edge, against 0.43 ns for hold.
+
+Loop operating point dropped its preset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once hold came from a kit register, the closed-loop deck's operating point failed gmin and source stepping, ngspice fell back to a transient operating point that ignores every .ic, and vctrl started at vdd. The deck now sets .nodeset on every tap and inner cell node, as the line bench does.
+
+Behavioural cell delay snapped to the time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The behavioural cell switched its ramp on a comparison, where ngspice places no time point, so each cell could move by up to one 10 ps step and the line error wandered by about 15 ps, wider than the 2% settling band. The ramp now switches on a tanh of its input.
+
+Behavioural hold pulled vctrl the wrong way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The stand-in hold current drew current out of vctrl. It now sources the pull measured on the pump's hold device, about 100 uA at tt.
