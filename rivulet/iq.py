@@ -13,15 +13,19 @@ from . import measure, ngspice, waveform
 
 DUTY = 0.5025
 BANDS = 8
-SECANT_RUNS = 3
+SECANT_RUNS = 4
 TOLERANCE = 10e-12
 TRIP_STEP = "1m"
 LAUNCH = 200e-12
-# A search run lasts one period and this margin, which times a whole period after tap 0 at tt and fast.
-LINE_MARGIN = 1.2e-9
+CELLS = 16
+MEASURED_CELLS = 2
+# A chain run times its two measured cells up to this multiple of their share of a period, so the
+# search gets a delay, not a bound, at the lower trip point of every band it needs.
+CHAIN_REACH = 1.5
+CHAIN_MARGIN = 1.2e-9
 LATE_GUARD = 0.4e-9
 SAMPLE_MARGIN = 2.2e-9
-SEARCH_STEP = "50p"
+SEARCH_STEP = "10p"
 SAMPLE_STEP = "20p"
 SCALED_POINTS = 16384
 NAMES = ("time", *(f"v(tap{k})" for k in range(8)), "v(tap_b0)", "v(tap_b16)",
@@ -129,47 +133,53 @@ class Search:
         return low, high
 
     def open(self):
-        line = ngspice.ROOT / "spice/delay_line.spice"
-        text = ngspice.deck("line delay for the lock point", [*self.includes, line], {"fref": self.frequency},
-                            ngspice.ROOT / "benches/iq_line.sp")
-        self.session = Session(with_lines(text, nodesets(line.read_text()), *line_bias(self.includes)),
-                               self.folder, "iq_search")
+        text = ngspice.deck("cell delay for the lock point", self.includes, {}, ngspice.ROOT / "benches/iq_chain.sp")
+        self.session = Session(with_lines(text, *line_bias(self.includes)), self.folder, "iq_chain")
 
     def close(self):
         if self.session:
             self.session.close()
+            self.session = None
 
     def delay(self, band, vcontrol):
-        """Delay from tap 0 to tap 16 of one rising edge, or None where tap 16 has not switched within a period."""
+        """Line delay of one rising edge, sixteen times the cell delay that the chain's measured cells give,
+        or None where the line is slower than the run can time."""
+        reach = CHAIN_REACH * self.period * MEASURED_CELLS / CELLS
         for _ in range(2):
             self.runs += 1
             code = bits("band", band, 3)
-            stop = LAUNCH + self.period + LINE_MARGIN + self.late
+            stop = LAUNCH + CHAIN_MARGIN + reach + self.late
             text = self.session.command(
                 *(f"alter vband{k} dc={code[f'band{k}'] * self.vdd}" for k in range(3)),
                 f"alter vcontrol dc={vcontrol:.6f}",
                 f"tran {SEARCH_STEP} {stop:.6e}",
-                f"meas tran launch when v(tap_b0)={self.vdd / 2} fall=1",
-                f"meas tran arrival when v(tap_b16)={self.vdd / 2} fall=1",
+                f"meas tran launch when v(chain_b0)={self.vdd / 2} fall=1",
+                f"meas tran arrival when v(chain_b{MEASURED_CELLS})={self.vdd / 2} fall=1",
                 "destroy all", may_fail=("arrival",))
             launch, arrival = value(text, "launch"), value(text, "arrival")
             if launch is None:
-                raise ngspice.SimulationError(f"search run {self.runs}: tap 0 did not switch")
+                raise ngspice.SimulationError(f"search run {self.runs}: the front cell did not switch")
             if arrival is not None:
-                return arrival - launch
-            if stop - launch >= self.period:
+                return (arrival - launch) * CELLS / MEASURED_CELLS
+            if stop - launch >= reach:
                 return None
-            # A run that cannot time a whole period after a late tap 0 is repeated once, and later runs keep its length.
-            self.late = launch + LATE_GUARD - LAUNCH - LINE_MARGIN
-        raise ngspice.SimulationError(f"search run {self.runs}: tap 0 switched too late to time a period")
+            # A run that cannot time its reach after a late front cell is repeated once, and later runs keep its length.
+            self.late = launch + LATE_GUARD - LAUNCH - CHAIN_MARGIN
+        raise ngspice.SimulationError(f"search run {self.runs}: the front cell switched too late to time the chain")
 
     def band(self, low):
-        """The fastest band whose delay at the lower trip point reaches one period, stepping up from band 0."""
-        for band in range(BANDS):
-            delay = self.delay(band, low)
-            if delay is None or delay >= self.period:
-                return band, delay
-        raise measure.MeasurementError("no band reaches one period at the lower trip point")
+        """The fastest band whose delay at the lower trip point reaches one period, by bisection over the bands."""
+        first, last, delays = 0, BANDS, {}
+        while first < last:
+            band = (first + last) // 2
+            delays[band] = self.delay(band, low)
+            if delays[band] is None or delays[band] >= self.period:
+                last = band
+            else:
+                first = band + 1
+        if last == BANDS:
+            raise measure.MeasurementError("no band reaches one period at the lower trip point")
+        return last, delays[last]
 
     def lock(self, band, low, high, slow_delay):
         """vctrl for one period, by a secant on 1/delay, which is nearly linear in vctrl, kept inside its bracket."""

@@ -155,7 +155,18 @@ def test_search_takes_the_fastest_band_that_reaches_a_period(tmp_path):
     band, slow = bench.band(0.5)
     assert band == 2
     assert slow >= PERIOD > line(1, 0.5)
-    assert [call[0] for call in line.calls[:3]] == [0, 1, 2]
+    assert [call[0] for call in line.calls[:3]] == [4, 2, 1]
+
+
+@pytest.mark.parametrize("low, expected", [(0.3, 0), (1.08, 7)])
+def test_search_reaches_either_end_of_the_bands_in_four_runs(tmp_path, low, expected):
+    line = Line()
+    bench = search(tmp_path, line)
+    band, slow = bench.band(low)
+    assert len(line.calls) <= 4
+    assert band == expected
+    assert slow == pytest.approx(line(expected, low))
+    assert expected == 0 or line(expected - 1, low) < PERIOD
 
 
 def test_search_finds_the_lock_point(tmp_path):
@@ -222,7 +233,7 @@ def test_line_bias_with_an_unknown_port_or_none_fails(tmp_path):
 
 
 class Session:
-    """Answers each search run as a line whose tap 0 switches at launch and tap 16 one delay later."""
+    """Answers each chain run as a front cell that switches at launch and a line of the given delay after it."""
 
     def __init__(self, launch, delay):
         self.launch, self.delay, self.stops = launch, delay, []
@@ -230,24 +241,33 @@ class Session:
     def command(self, *lines, may_fail=()):
         stop = float(next(line for line in lines if line.startswith("tran")).split()[2])
         self.stops.append(stop)
+        arrival = self.launch + self.delay * iq.MEASURED_CELLS / iq.CELLS
         text = f"launch = {self.launch:.6e}\n"
-        if self.launch + self.delay <= stop:
-            text += f"arrival = {self.launch + self.delay:.6e}\n"
+        if arrival <= stop:
+            text += f"arrival = {arrival:.6e}\n"
         return text
 
 
-def test_search_run_repeats_after_a_late_tap_0(tmp_path):
+def test_chain_run_gives_sixteen_cells_of_delay(tmp_path):
     bench = iq.Search("tt", 150e6, tmp_path)
-    bench.session = Session(1.6e-9, PERIOD + 0.2e-9)
+    bench.session = Session(0.8e-9, PERIOD - 40 * PS)
+    assert bench.delay(0, 0.5) == pytest.approx(PERIOD - 40 * PS, abs=0.01 * PS)
+    assert len(bench.session.stops) == 1
+
+
+def test_chain_run_repeats_after_a_late_front_cell(tmp_path):
+    bench = iq.Search("tt", 150e6, tmp_path)
+    reach = iq.CHAIN_REACH * PERIOD * iq.MEASURED_CELLS / iq.CELLS
+    bench.session = Session(2.0e-9, PERIOD + 0.2e-9)
     assert bench.delay(0, 0.5) == pytest.approx(PERIOD + 0.2e-9)
     assert len(bench.session.stops) == 2
-    assert bench.session.stops[1] - 1.6e-9 >= PERIOD
+    assert bench.session.stops[1] - 2.0e-9 >= reach
     assert bench.delay(0, 0.5) == pytest.approx(PERIOD + 0.2e-9)
     assert len(bench.session.stops) == 3
 
 
-def test_search_run_slower_than_a_period_gives_none(tmp_path):
+def test_chain_run_slower_than_its_reach_gives_none(tmp_path):
     bench = iq.Search("tt", 150e6, tmp_path)
-    bench.session = Session(0.8e-9, PERIOD + 0.9e-9)
+    bench.session = Session(0.8e-9, 2.5 * PERIOD)
     assert bench.delay(0, 0.5) is None
     assert len(bench.session.stops) == 1
