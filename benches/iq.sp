@@ -48,6 +48,7 @@ xload_qb load_qb_q load_qb_qb qb vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
 .csparam stop={stop}
 .csparam step={step}
 .control
+save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap_b0) v(tap_b16) v(combined_i) v(combined_q) v(i) v(q)
 tran $&step $&stop
 set numdgt=12
 set wr_singlescale

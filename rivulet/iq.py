@@ -24,7 +24,10 @@ MEASURED_CELLS = 2
 CHAIN_REACH = 1.5
 CHAIN_MARGIN = 1.2e-9
 LATE_GUARD = 0.4e-9
-SAMPLE_MARGIN = 2.2e-9
+# The scaled window ends a thirty-second of a period before I's second rising edge, which follows the second
+# reference edge by two cells and the gates from ref to I. Those gates take about 1 ns at slow, and the
+# rest of the margin covers the stretch of a sample's own line error.
+SAMPLE_MARGIN = 1.4e-9
 SEARCH_STEP = "10p"
 SAMPLE_STEP = "20p"
 SCALED_POINTS = 16384
@@ -233,12 +236,16 @@ def nominal_includes(corner, folder):
     return [models, *sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))]
 
 
+def sample_stop(period):
+    return LAUNCH + period * 35 / 32 + SAMPLE_MARGIN
+
+
 def sample(corner, frequency, folder, band, vcontrol):
     """One transient of the sample's own line, combiners and buffers at the given band and vctrl."""
     period = 1 / frequency
     line = ngspice.ROOT / "spice/delay_line.spice"
     parameters = {"fref": frequency, "duty": DUTY, "vcontrol": f"{vcontrol:.6f}", "step": SAMPLE_STEP,
-                  "stop": f"{LAUNCH + period + SAMPLE_MARGIN:.6e}", **bits("band", band, 3)}
+                  "stop": f"{sample_stop(period):.6e}", **bits("band", band, 3)}
     includes = ngspice.includes(corner, folder)
     text = ngspice.deck("line, combiners and buffers", [*includes, line], parameters, ngspice.ROOT / "benches/iq.sp")
     ngspice.run(with_lines(text, nodesets(line.read_text()), *line_bias(includes)), folder, "iq")

@@ -34,10 +34,10 @@ class Sample:
             sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))
         line = ngspice.ROOT / "spice/delay_line.spice"
         parameters = {"fref": frequency, "duty": iq.DUTY, "vcontrol": f"{vcontrol:.6f}", "step": iq.SAMPLE_STEP,
-                      "stop": f"{iq.LAUNCH + self.period + iq.SAMPLE_MARGIN:.6e}", **iq.bits("band", band, 3)}
+                      "stop": f"{iq.sample_stop(self.period):.6e}", **iq.bits("band", band, 3)}
         text = ngspice.deck(f"iq sample {seed}", [models, *cells, line], parameters, ngspice.ROOT / "benches/iq.sp")
         text = re.sub(r"(?s)\n\.control\n.*?\n\.endc\n", "\n", text)
-        self.stop = iq.LAUNCH + self.period + iq.SAMPLE_MARGIN
+        self.stop = iq.sample_stop(self.period)
         self.session = iq.Session(iq.with_lines(text, iq.nodesets(line.read_text()), *iq.line_bias(cells)),
                                   self.folder, f"sample_{seed}")
         self.runs = 0
@@ -45,7 +45,8 @@ class Sample:
     def figures(self, vcontrol):
         self.runs += 1
         name = f"sample_{self.seed}_{self.runs}.dat"
-        self.session.command(f"alter vcontrol dc={vcontrol:.6f}", f"tran {iq.SAMPLE_STEP} {self.stop:.6e}",
+        self.session.command(f"alter vcontrol dc={vcontrol:.6f}", f"save {' '.join(iq.NAMES[1:])}",
+                             f"tran {iq.SAMPLE_STEP} {self.stop:.6e}",
                              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                              f"wrdata {name} {' '.join(iq.NAMES[1:])}", "destroy all")
         return iq.figures(waveform.read_wrdata(self.folder / name), self.period, self.vdd)
