@@ -232,3 +232,15 @@ The behavioural cell switched its ramp on a comparison, where ngspice places no 
 Behavioural hold pulled vctrl the wrong way
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The stand-in hold current drew current out of vctrl. It now sources the pull measured on the pump's hold device, about 100 uA at tt.
+
+iq search stopped short of one period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first iq bench searched the lock point on whole-line runs with at most three secant steps. The lower trip sits where the line's delay bends, so the secant converged slowly, and at tt it stopped 268 ps short, so the nominal transient ran at 0.549 V instead of 0.525 V. The lock point now comes from a four-cell chain at about 1.3 s of CPU a run, with the band found by bisection and the secant run to 10 ps of the line. At the new lock point the nominal tt figures moved from 0.25 deg and -30.1 dBc to 0.30 deg and -29.2 dBc.
+
+Chain delay low where the line bends
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At band 0 and the lower trip at tt the four-cell chain predicts a line 44 ps shorter than a whole-line run (2.8 ps a cell), and 30 ps shorter at band 1 and the upper trip. At the lock point the whole-line transient lands within 8 ps of one period at every corner, so the chain serves only to find that point, and each sample's remaining error is scaled out.
+
+iq bench over its CPU share
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each iq run costs about 14 s for its search and 49 s for its transient, about 62 CPU minutes for the 60 sample runs against a share of 30 to 40. Of the transient, about 6 s load the kit's mismatch libraries, 9 s find the operating point and 30 s run the transient at a 20 ps step. A 30 or 40 ps step saves a quarter but moves the quadrature error by 0.3 deg, so the step stays at 20 ps.
