@@ -105,4 +105,41 @@ Pump and offset benches
 
 These four rows are from ``python3 -m rivulet.crossings --bench pump --bench offset`` on the merged design. At both hot crossings with the low supply the line current reaches 260 to 350 uA at the top of the range, the trimmed PMOS copies in the pump leave saturation, and the pump holds its share of the line current only over about 80 mV. The static offset stays well inside 40 ps at every crossing. The hot crossings are on the pending list.
 
-The iq bench at the crossings has not been run.
+iq and line_bias benches
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band
+     - Quadrature error, no mismatch
+     - Spur on I, no mismatch
+     - Worst combiner input skew
+     - Lowest line_bias pole
+   * - slow_cold
+     - 0
+     - 0.24 deg
+     - -28.1 dBc
+     - 20.8 ps
+     - 109 MHz
+   * - fast_hot_low
+     - 4
+     - 0.06 deg
+     - -28.9 dBc
+     - 10.7 ps
+     - 188 MHz
+   * - slow_fast_passives
+     - 0
+     - 0.04 deg
+     - -25.1 dBc
+     - 24.3 ps
+     - 138 MHz
+   * - fast_slow_passives
+     - 3
+     - 0.76 deg
+     - -35.1 dBc
+     - 1.6 ps
+     - 193 MHz
+
+These rows are from ``python3 -m rivulet.crossings --bench iq --bench line_bias_ac``, one nominal iq run at each crossing without mismatch. The quadrature error has wide margin everywhere. The spur misses -30 dBc at three crossings even without mismatch, from the combiner's input skew on the slow tap edges of the hot and cold slow crossings, which is the open DR14 case. line_bias keeps every pole above 100 MHz.
