@@ -6,7 +6,7 @@ vmacro vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * reference through a two-stage driver, with a gap where a run asks for one
-vpulse pulse 0 pulse(0 {vdd} {start} {edge} {edge} {duty*tref-edge} {tref})
+vpulse pulse 0 pulse({first} {second} {start} {edge} {edge} {width} {tref})
 vgate gate 0 pwl(0 1 {gap_start} 1 {gap_start+edge} 0 {gap_stop} 0 {gap_stop+edge} 1)
 bsource source 0 v = v(pulse)*v(gate)
 xdriver1 source_b source vdd_bench 0 sg13g2_inv_2
@@ -22,17 +22,6 @@ vtrim2 trim2 0 {trim2*vdd}
 vtrim1 trim1 0 {trim1*vdd}
 vtrim0 trim0 0 {trim0*vdd}
 vwide wide 0 0
-
-* The logic divides ref by four and releases hold from a register on that clock, so hold falls
-* a clock-to-output delay after a reference rising edge. The request is a bench control that rises
-* half a reference period before the releasing edge, or before the first edge.
-vreset reset_b 0 pwl(0 0 20p 0 40p {vdd})
-vrequest request 0 pwl(0 0 {release_request} 0 {release_request+edge} {vdd})
-xdivide_a clock_q clock_q_b ref reset_b divide_b_b vdd_bench 0 sg13g2_dfrbp_1
-xdivide_b divide_b divide_b_b ref reset_b clock_q vdd_bench 0 sg13g2_dfrbp_1
-xhold_register release hold clock_q reset_b request vdd_bench 0 sg13g2_dfrbp_1
-xwire_clock_q clock_q 0 cparasitic C=5f
-xwire_hold hold 0 cparasitic C=5f
 
 xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 ref_ok vctrl rivulet_quad
 

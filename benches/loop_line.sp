@@ -60,4 +60,5 @@ xwire_load7 load7 0 cparasitic C=2f
 .option method=trap
 .tran 50p {2*tref}
 .meas tran line_delay trig v(tap_b0) val={vdd/2} fall=1 targ v(tap_b16) val={vdd/2} fall=1
-.meas tran input_delay trig v(ref) val={vdd/2} rise=1 targ v(tap_b0) val={vdd/2} fall=1
+* The input delay is taken on the second edge, which follows a falling one as every edge of a running loop does.
+.meas tran input_delay trig v(source) val={vdd/2} rise=2 targ v(tap_b0) val={vdd/2} fall=2

@@ -17,9 +17,13 @@ PRESET_STEPS = 4
 LOCK_STEP = 100e-12
 FIT_STEP = 20e-12
 HOLD_CYCLES = 16
+IN_FLIGHT_CELL = 4
+FORCED_CROSSING = 1.04
 TRANSISTOR_CYCLES = 10
 SETTLING_SHARE = 0.02
 START = 300e-12
+DUTY = 0.5025
+EDGE = 80e-12
 GAP = 1e-6
 GENERATOR = "python3 -m rivulet.loop, block measurements of the loop bench's own run"
 
@@ -113,10 +117,14 @@ class Bench:
         log, _ = self.simulate("hold pull", "benches/loop_hold.sp", {})
         return hold_points(log)
 
-    def line_delay(self, band, vcontrol, frequency=None):
-        parameters = {"fref": frequency or self.frequency, "duty": 0.5025, "vcontrol": f"{vcontrol:.5f}", **bits("band", band, 3)}
+    def line_run(self, band, vcontrol, frequency=None):
+        """Line delay from tap 0 to tap 16 and input delay from the reference source to tap 0."""
+        parameters = {"fref": frequency or self.frequency, "duty": DUTY, "vcontrol": f"{vcontrol:.5f}", **bits("band", band, 3)}
         log, _ = self.simulate(f"line at band {band}", "benches/loop_line.sp", parameters)
-        return ngspice.measured(log, "line_delay")
+        return ngspice.measured(log, "line_delay"), ngspice.measured(log, "input_delay")
+
+    def line_delay(self, band, vcontrol, frequency=None):
+        return self.line_run(band, vcontrol, frequency)[0]
 
     def preset(self, parameters, band):
         """vctrl that leaves the line PRESET_ERROR short, by a secant on 1/delay from line runs, started
@@ -131,16 +139,22 @@ class Bench:
             line.points.append((guess, self.line_delay(band, guess)))
         return line, min(line.points, key=lambda point: abs(point[1] - target))
 
-    def close(self, band, trim, vpreset, cycles, behavioural=False, extra_parameters=None, step=None):
-        parameters = {"fref": self.frequency, "duty": 0.5025, "vpreset": f"{vpreset:.5f}", "cycles": cycles,
-                      "start": START, "release_request": START / 2, "gap_start": 1, "gap_stop": 2,
+    def close(self, band, trim, vpreset, cycles, behavioural=False, extra_parameters=None, step=None, state=None):
+        parameters = {"fref": self.frequency, "duty": DUTY, "vpreset": f"{vpreset:.5f}", "cycles": cycles,
+                      "first": 0, "second": f"{self.vdd:g}", "start": START, "width": f"{DUTY * self.period - EDGE:.6g}",
+                      "release_request": START / 2, "gap_start": 1, "gap_stop": 2,
                       "step": step or ("10p" if behavioural else "30p"), **bits("band", band, 3), **bits("trim", trim, 4)}
         parameters.update(extra_parameters or {})
         # adc_bridge moves an edge by up to one time step, so the behavioural PFD takes a 10 ps step.
         # The behavioural buffers are ideal sources, so the flip-flop loads on i, ib, q and qb are left
         # out of the behavioural run, where they would take over half of its CPU time. The operating
         # point hints and the monitor's start name transistor nodes, so they go with the loads.
-        extra = "" if behavioural else (ngspice.ROOT / "benches/loop_transistor.sp").read_text()
+        files = ["loop_in_lock.sp"] if state else ["loop_release.sp"] + ([] if behavioural else ["loop_start.sp"])
+        files += [] if behavioural else ["loop_transistor.sp"]
+        extra = "".join((ngspice.ROOT / "benches" / file).read_text() for file in files)
+        if state:
+            parameters.update(state.source)
+            extra += state.lines
         _, name = self.simulate("closed loop", "benches/loop.sp", parameters, behavioural, extra)
         (self.folder / "loop.dat").rename(self.folder / f"{name}.dat")
         return waveform.read_wrdata(self.folder / f"{name}.dat")
@@ -148,6 +162,44 @@ class Bench:
 
 NAMES = ("time", "v(xdut.tap_b0)", "v(xdut.tap_b16)", "v(i)", "v(vctrl)", "i(vmacro)", "v(hold)",
          "v(s11)", "v(s15)", "v(s17)", "v(vc_lo)", "v(vc_hi)")
+
+
+@dataclass
+class InLock:
+    source: dict
+    lines: str
+
+
+def in_lock_state(period, duty, line_delay, input_delay, vdd, edge=EDGE, cell=IN_FLIGHT_CELL):
+    """Initial levels of a line that has run at its present delay, with the last rising reference edge
+    a quarter cell past tap cell - 1, and the reference source that carries on from them."""
+    if not (0 < line_delay < 2 * period and 0 < input_delay < period):
+        raise measure.MeasurementError(f"no in-lock start from a line delay of {line_delay:.4g} s and an input delay of {input_delay:.4g} s")
+    cell_delay = line_delay / 16
+    rise = -input_delay - (cell - 0.75) * cell_delay
+    # A cell released from forced levels starts from the rail, so its output crosses about
+    # FORCED_CROSSING cell delays after time zero, and the next reference edge is timed from there.
+    launch = -input_delay - (cell - FORCED_CROSSING) * cell_delay
+    fall = launch + duty * period
+    if fall - edge / 2 < edge:
+        raise measure.MeasurementError("the reference would fall before the run starts, so the line holds no clean in-lock state")
+
+    def level(delay):
+        return vdd if (-delay - rise) % period < duty * period else 0.0
+
+    ics = []
+    for k in range(19):
+        node = "xdut.xline.dummy_out" if k == 18 else f"xdut.tap{k}" if k < 8 else f"xdut.xline.tap{k}"
+        mid = "xdut.xline.xcell_dummy.mid" if k == 18 else f"xdut.xline.xcell{k}.mid"
+        value = level(input_delay + k * cell_delay)
+        ics += [f"v({node})={value:g}", f"v({mid})={vdd - value:g}"]
+    # both PFD flip-flops reset with their clocks high
+    for flop in ("x3", "x4"):
+        ics += [f"v(xdut.xpfd.{flop}.{node})={value:g}" for node, value in
+                (("dbbtg", vdd), ("dblatchm", 0), ("dbblatch2", vdd), ("pre_q", 0))]
+    lines = "".join(f".ic {' '.join(ics[i:i + 6])}\n" for i in range(0, len(ics), 6))
+    source = {"first": f"{vdd:g}", "second": 0, "start": f"{fall - edge / 2:.6g}", "width": f"{(1 - duty) * period - edge:.6g}"}
+    return InLock(source, lines)
 
 
 def release_time(data, vdd):
@@ -170,25 +222,16 @@ def hold_points(log):
     return points
 
 
-def release_shift(data, vdd, vpreset):
-    """Change of vctrl from its preset to the end of the first DN pulse after release."""
-    released = release_time(data, vdd)
-    ends = measure.crossings(data["time"], data["v(xdut.dn)"], vdd / 2, "fall")
-    ends = ends[ends > released]
-    if not ends.size:
-        raise measure.MeasurementError("DN never ends after the release")
-    return float(np.interp(ends[0] + 50e-12, data["time"], data["v(vctrl)"])) - vpreset
-
-
-def loop_errors(data, vdd):
-    """Per-cycle tap 16 minus tap 0 edge time, negative when the line is short, from the first pair after release."""
+def loop_errors(data, vdd, after=None):
+    """Per-cycle tap 16 minus tap 0 edge time, negative when the line is short, from the first pair after
+    a time, by default the release."""
     if missing := [name for name in NAMES if name not in data]:
         raise measure.MeasurementError(f"the loop's waveforms lack {', '.join(missing)}")
     time, half = data["time"], vdd / 2
     tap0 = measure.crossings(time, data["v(xdut.tap_b0)"], half, "fall")
     tap16 = measure.crossings(time, data["v(xdut.tap_b16)"], half, "fall")
-    released = release_time(data, vdd)
-    return measure.phase_errors(tap0[tap0 > released], tap16[tap16 > released])
+    after = release_time(data, vdd) if after is None else after
+    return measure.phase_errors(tap0[tap0 > after], tap16[tap16 > after])
 
 
 def sampler_state(data, vdd):
@@ -249,15 +292,13 @@ def output_figures(data, period, vdd, cycles=8):
 
 
 def short_figures(data, period, vdd):
-    """Count, correction sign, gain and extrapolated final error of a short run started near lock."""
-    errors = loop_errors(data, vdd)
-    # The first pair after release closes a DN pulse that started at the release, so the fit starts one cycle later.
-    fitted = errors[1:]
+    """Count, correction sign, gain and extrapolated final error of a short run started in lock with a step."""
+    fitted = loop_errors(data, vdd, after=0.0)
     gain, final = fitted_step(fitted)
     pattern, _ = sampler_state(data, vdd)
-    released = release_time(data, vdd)
     time = data["time"]
-    moved = float(data["v(vctrl)"][-1] - np.interp(released + period, time, data["v(vctrl)"]))
+    first = measure.crossings(time, data["v(xdut.tap_b16)"], vdd / 2, "fall")[0]
+    moved = float(data["v(vctrl)"][-1] - np.interp(first, time, data["v(vctrl)"]))
     step = fitted[0] - final
     # A short line (negative error) needs a lower vctrl, so vctrl must move with the sign of the step.
     # A step under FIT_STEP is lost in the cycle-to-cycle ripple, so it shows neither a gain nor a sign.
@@ -406,19 +447,18 @@ def two_run(bench, preset, options):
     if options.plot:
         plot(data, errors, bench.period, Path(options.plot).with_name("settling_" + Path(options.plot).name))
 
-    # Hold pulls vctrl up until the release and the release pulse pulls it down, so the transistor run
-    # starts offset from its target by the shift that the same release gave the settling run.
-    shift = release_shift(data, bench.vdd, preset.vpreset)
-    vstart = preset.line.voltage(bench.period - LOCK_STEP) - shift
-    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1)
+    vstart = preset.line.voltage(bench.period - LOCK_STEP)
+    delay, input_delay = bench.line_run(preset.band, vstart)
+    state = in_lock_state(bench.period, DUTY, delay, input_delay, bench.vdd)
+    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1, state=state)
     short, errors = short_figures(data, bench.period, bench.vdd)
     modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
-    found = {"start_vctrl_v": vstart, "release_shift_mv": shift * 1e3, **short, **output_figures(data, bench.period, bench.vdd),
-             "model_error_pct": model_error_pct(errors, modelled)}
+    found = {"start_vctrl_v": vstart, "start_line_error_ps": (delay - bench.period) * 1e12, **short,
+             **output_figures(data, bench.period, bench.vdd), "model_error_pct": model_error_pct(errors, modelled)}
     if "loop_gain" in short:
         found["gain_share_pct"] = short["loop_gain"] / preset.gain * 100
-    report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors from {LOCK_STEP * 1e12:.0f} ps short of the lock point, "
-                  "and the model from the same first error")
+    report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors started in lock with vctrl {LOCK_STEP * 1e12:.0f} ps "
+                  "short of the lock point and no hold, and the model from the same first error")
     if options.plot:
         plot(data, errors, bench.period, options.plot)
     locked = int(settling["locked"] and short["count"] and short["correction"])

@@ -164,14 +164,6 @@ def test_hold_points_missing_negative_or_garbled_fail(log):
         loop.hold_points(log)
 
 
-def test_release_shift_is_vctrl_after_the_first_dn_pulse_less_the_preset():
-    time = np.arange(0, 3e-9, 1e-12)
-    data = {"time": time, "v(hold)": np.where(time < 0.8e-9, VDD, 0.0),
-            "v(xdut.dn)": np.where((time > 0.5e-9) & (time < 1.5e-9), VDD, 0.0),
-            "v(vctrl)": 0.52 + np.clip(time, 0, 0.9e-9) * 30e6 - np.clip(time - 0.9e-9, 0, 0.6e-9) * 20e6}
-    assert loop.release_shift(data, VDD, 0.52) == pytest.approx(0.027 - 0.012, abs=1e-4)
-
-
 @pytest.mark.parametrize("first, final", [(-300e-12, -20e-12), (150e-12, 12e-12)])
 def test_fitted_step_finds_gain_and_final_error_of_either_sign(first, final):
     errors = final + (first - final) * 0.85 ** np.arange(12)
@@ -249,7 +241,7 @@ def test_short_run_shows_count_correction_and_final_error():
     assert found["correction"] == 1
     assert found["loop_gain"] == pytest.approx(0.15, abs=0.01)
     assert found["static_phase_error_ps"] == pytest.approx(25, abs=1)
-    assert errors.size == 10
+    assert errors.size == 11
 
 
 def test_short_run_with_vctrl_moving_the_wrong_way_has_no_correction():
@@ -315,3 +307,33 @@ def test_no_pulse_after_the_time_fails():
 @pytest.mark.parametrize("gain, cycles", [(0.08, 80), (0.155, 58), (0.188, 52), (0.5, 40), (0.02, 80)])
 def test_settling_run_lasts_ln_50_over_g_and_the_hold(gain, cycles):
     assert loop.settling_cycles(gain) == cycles
+
+
+def in_lock_levels(state):
+    return dict(re.findall(r"v\(([\w.]+)\)=([\d.e+-]+)", state.lines))
+
+
+def test_in_lock_state_puts_the_last_rising_edge_past_tap_3_and_an_earlier_fall_past_tap_11():
+    cell = 410e-12
+    state = loop.in_lock_state(PERIOD, 0.5, 16 * cell, 500e-12, VDD)
+    levels = in_lock_levels(state)
+    taps = [float(levels[f"xdut.tap{k}" if k < 8 else f"xdut.xline.tap{k}"]) for k in range(18)]
+    assert taps == [VDD] * 4 + [0.0] * 8 + [VDD] * 6
+    assert float(levels["xdut.xline.xcell3.mid"]) == 0.0
+    assert float(levels["xdut.xline.xcell4.mid"]) == VDD
+
+
+def test_in_lock_source_falls_first_and_next_rises_one_period_after_the_edge_in_the_line():
+    cell, input_delay = 410e-12, 500e-12
+    state = loop.in_lock_state(PERIOD, 0.5, 16 * cell, input_delay, VDD)
+    assert float(state.source["first"]) == VDD and float(state.source["second"]) == 0.0
+    fall = float(state.source["start"]) + loop.EDGE / 2
+    rise = fall + float(state.source["width"]) + loop.EDGE
+    assert rise + input_delay + (4 - loop.FORCED_CROSSING) * cell == pytest.approx(PERIOD, abs=0.01e-12)
+    assert rise - fall == pytest.approx(PERIOD / 2, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("line_delay, input_delay", [(0.0, 500e-12), (6.5e-9, -1e-12), (6.5e-9, 3e-9)])
+def test_in_lock_state_from_a_missing_or_impossible_delay_fails(line_delay, input_delay):
+    with pytest.raises(MeasurementError):
+        loop.in_lock_state(PERIOD, 0.5, line_delay, input_delay, VDD)
