@@ -100,6 +100,11 @@ class Bench:
         self.runs = 0
 
     def includes(self, behavioural=False):
+        # Under sign-off the shared include list names the transistor netlist whatever the run, so the
+        # settling run takes the corner header, the kit's cells and the behavioural blocks itself.
+        if behavioural and "SIGNOFF_HEADER" in os.environ:
+            return [os.environ["SIGNOFF_HEADER"], os.path.expandvars(ngspice.STANDARD_CELLS), ngspice.ROOT / "behavioural/blocks.spice",
+                    ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
         return ngspice.includes(self.corner, self.folder, behavioural) + [
             ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
 
