@@ -19,6 +19,13 @@ xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
 
+* the macro's loads on ref, tap 0 and tap 16, so that the input delay is the one the loop sees
+vhold hold 0 {vdd}
+xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
+xsampler tap_b0 tap_b11 tap_b15 tap_b17 s11 s15 s17 vdd 0 lock_sampler
+xmonitor ref ref_ok vdd 0 ref_monitor
+xwire_ref ref 0 cparasitic C=5f
+
 * taps 0 to 7 carry the dummy combiner input of taps 8 to 17 in place of the combiners
 xload_n0 load0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u
 xload_p0 load0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -15,6 +15,8 @@ PRESET_ERROR = 300e-12
 PRESET_TOLERANCE = 30e-12
 PRESET_STEPS = 4
 LOCK_STEP = 100e-12
+START_STEPS = 2
+START_TOLERANCE = 10e-12
 FIT_STEP = 20e-12
 HOLD_CYCLES = 16
 IN_FLIGHT_CELL = 4
@@ -452,13 +454,21 @@ def two_run(bench, preset, options):
     if options.plot:
         plot(data, errors, bench.period, Path(options.plot).with_name("settling_" + Path(options.plot).name))
 
-    vstart = preset.line.voltage(bench.period - LOCK_STEP)
-    delay, input_delay = bench.line_run(preset.band, vstart)
+    target = bench.period - LOCK_STEP
+    line = Line(preset.band, list(preset.line.points), preset.line.model_slope)
+    for _ in range(START_STEPS):
+        vstart = min(bench.vdd, max(0.0, line.voltage(target)))
+        delay, input_delay = bench.line_run(preset.band, vstart)
+        line.points.append((vstart, delay))
+        if abs(delay - target) <= START_TOLERANCE:
+            break
     state = in_lock_state(bench.period, DUTY, delay, input_delay, bench.vdd)
-    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1, state=state)
+    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES, state=state)
     short, errors = short_figures(data, bench.period, bench.vdd)
+    if len(errors) < TRANSISTOR_CYCLES:
+        raise measure.MeasurementError(f"the transistor run gave {len(errors)} cycles, not {TRANSISTOR_CYCLES}")
     modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
-    found = {"start_vctrl_v": vstart, "start_line_error_ps": (delay - bench.period) * 1e12, **short,
+    found = {"start_vctrl_v": vstart, "start_line_error_ps": (delay - bench.period) * 1e12, "start_line_runs": len(line.points) - len(preset.line.points), **short,
              **output_figures(data, bench.period, bench.vdd), "model_error_pct": model_error_pct(errors, modelled)}
     if "loop_gain" in short:
         found["gain_share_pct"] = short["loop_gain"] / preset.gain * 100
