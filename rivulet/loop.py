@@ -300,7 +300,9 @@ def output_figures(data, period, vdd, cycles=8):
 
 def short_figures(data, period, vdd):
     """Count, correction sign, gain and extrapolated final error of a short run started in lock with a step."""
-    fitted = loop_errors(data, vdd, after=0.0)
+    # The first DN pulse leaves a pump and a line_bias that rest at their operating point, and the
+    # first tap 16 edge comes from a cell released from forced levels, so the fit starts at the second pair.
+    fitted = loop_errors(data, vdd, after=0.0)[1:]
     gain, final = fitted_step(fitted)
     pattern, _ = sampler_state(data, vdd)
     time = data["time"]
@@ -463,7 +465,7 @@ def two_run(bench, preset, options):
         if abs(delay - target) <= START_TOLERANCE:
             break
     state = in_lock_state(bench.period, DUTY, delay, input_delay, bench.vdd)
-    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES, state=state)
+    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1, state=state)
     short, errors = short_figures(data, bench.period, bench.vdd)
     if len(errors) < TRANSISTOR_CYCLES:
         raise measure.MeasurementError(f"the transistor run gave {len(errors)} cycles, not {TRANSISTOR_CYCLES}")

@@ -241,7 +241,7 @@ def test_short_run_shows_count_correction_and_final_error():
     assert found["correction"] == 1
     assert found["loop_gain"] == pytest.approx(0.15, abs=0.01)
     assert found["static_phase_error_ps"] == pytest.approx(25, abs=1)
-    assert errors.size == 11
+    assert errors.size == 10
 
 
 def test_short_run_with_vctrl_moving_the_wrong_way_has_no_correction():
