@@ -24,7 +24,39 @@ rivulet-quad is a multiplying delay-locked loop for IHP SG13G2 1.2 V CMOS. It ma
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (xschem leaf cells with estimated wire loads, no layout yet) or from the loop model fed by schematic block simulations, as its run says. Each comes from `signoff sim signoff/rivulet_quad.toml BENCH --corner tt,slow,fast` on the design as merged here, except where the run column names an earlier state.
+
+| Figure | Limit | tt | slow | fast | Run and source |
+|---|---|---|---|---|---|
+| Least overlap of adjacent bands | 10% | 26.7% | 21.6% | 23.8% | line bench, schematic |
+| Fastest cell delay, band 0 at the upper trip | 415.6 ps | 262.2 ps | 368.0 ps | 189.0 ps | line bench, schematic |
+| Slowest cell delay, band 7 at the lower trip | 501 ps | 784.6 ps | 985.0 ps | 582.4 ps | line bench, schematic |
+| Comparator trip points coming down from vdd | | 0.498 / 0.854 V | 0.474 / 0.814 V | 0.522 / 0.898 V | line bench, schematic |
+| Tap 0 fall-minus-rise referred to the ref pin, worst | | 5.8 ps | 11.4 ps | 4.9 ps | line bench, schematic |
+| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 4.9 ps | 6.5 ps | 8.5 ps | line bench, schematic |
+| Lowest line_bias pole over vctrl | 100 MHz (design target) | 161.8 MHz | 132.7 MHz | 203.0 MHz | line_bias_ac bench, schematic |
+| Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, ten-cycle transistor run |
+| Static phase error, no mismatch | 40 ps | 13.5 ps | 17.8 ps | 10.1 ps | loop bench, ten-cycle transistor run |
+| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -29.3 dBc | -24.8 dBc | -34.9 dBc | loop bench, ten-cycle transistor run |
+| Duty cycle of I (stretch) | 48 to 52% | 48.9% | 48.5% | 49.1% | loop bench, ten-cycle transistor run |
+| Power in lock at 150 MHz | 8 mW | 2.19 mW | | | loop bench, ten-cycle transistor run |
+| Model against transistors on the phase step | 20% | 14.8% | 2.8% | 16.5% | loop bench, transistor run and model |
+| Fitted transistor gain as a share of the model's | 80 to 120% | 111.5% | 80.6% | 115.0% | loop bench, transistor run and model |
+| Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, ten-cycle transistor run |
+| Settling of the behavioural run (cycles to 2%) | | 40 | 53 | 19 | loop bench, behavioural settling run |
+| Static phase offset, worst of 20 mismatch samples | 40 ps | 24.4 ps | 28.0 ps | 15.0 ps | offset bench, schematic, with the line_bias of the first second-cut commit |
+| Quadrature error, worst over mismatch samples | 4 deg | 2.85 deg | 2.13 deg | 1.56 deg | iq bench, schematic, 20 samples at tt, samples 1 to 10 at slow and fast |
+| Largest spur on I, worst over mismatch samples | -30 dBc | -24.4 dBc | -21.1 dBc | -28.3 dBc | iq bench, schematic, as above |
+| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 2.67 to 3.79 MHz | 1.13 to 3.61 MHz | 3.05 to 7.33 MHz | model bench, model |
+| Cold start to lock at 150 MHz | 6 us | 0.84 us | 0.65 us | 1.24 us | model bench, logic RTL under cocotb around the model |
+| Cold start to lock at 125 MHz | 6 us | 1.17 us | 0.78 us | 1.81 us | model bench, logic RTL under cocotb around the model |
+| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 4.4 ps | 14.2 ps | 3.0 ps | model bench, estimate from .noise and charge kicks |
+| UP/DN mismatch over trim codes and the tracking range | | 1.58% | 2.01% | 0.92% | pump bench, schematic, with the line_bias of the first second-cut commit |
+| Overlapped-pair charge, intercept | 0.1 fC (design target) | 0.87 fC | 3.34 fC | 0.36 fC | pump bench, as above |
+| Logic bench, failed cases | 0 | 3 of 28 | | | logic bench, RTL around the model at every corner's parameters |
+| Reset test, unknown output bits | 0 | 0 of 21 | | | reset test, RTL |
+
+The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. It took 13.4, 12.8 and 12.5 CPU minutes at tt, slow and fast. The model bench took about 3 CPU minutes a corner, and the iq bench about 1 CPU minute a sample run. The bandwidth spread follows line_bias's g_m over the corners (see the design failures), the spurs follow the falling-made edges of I, and the slow corner's jitter estimate follows its low loop gain in band 0. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ## Set-up and use
 
