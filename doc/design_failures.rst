@@ -244,3 +244,23 @@ At band 0 and the lower trip at tt the four-cell chain predicts a line 44 ps sho
 iq bench over its CPU share
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Each iq run costs about 14 s for its search and 49 s for its transient, about 62 CPU minutes for the 60 sample runs against a share of 30 to 40. Of the transient, about 6 s load the kit's mismatch libraries, 9 s find the operating point and 30 s run the transient at a 20 ps step. A 30 or 40 ps step saves a quarter but moves the quadrature error by 0.3 deg, so the step stays at 20 ps.
+
+Transistor loop run released from hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ten-cycle transistor run was first released from hold like the settling run, and its start was moved by the release shift measured in the behavioural run. At slow this left the run 7.7 ps from its final error, so it showed no correction and no gain. The transistor run now starts in lock: the line starts with the levels of a line running at its start delay, both PFD flip-flops start reset, a kit tie cell holds hold low, and vctrl starts where line runs put the line 100 ps short of the period, within 10 ps. The hold release stays in the settling run.
+
+Behavioural settling run on transistors under sign-off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Under sign-off the shared include list named the transistor netlist for every run, so the settling run simulated every block as transistors, and at fast it had used 9.8 CPU minutes for 43 cycles when it was stopped. The loop bench now includes the corner header, the kit cells and the behavioural blocks itself for that run, and 69 settling cycles take about 7 CPU minutes.
+
+In-lock start skewed by an unloaded line bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first in-lock run at tt paired the first tap 16 edge with a tap 0 edge 46 ps late, because the line runs that timed the start drove an unloaded ref, tap_b0 and tap_b16. They now carry the PFD, the lock sampler, the reference monitor and the ref wire, and their input delay went from 972 to 1017 ps, against 1018 ps in the loop.
+
+First pair of the in-lock run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first pair of the in-lock run is still 22 to 32 ps off at fast and slow, and at tt the first correction was 5 ps for a 100 ps error, against about 13 ps a cycle later. The first DN pulse finds the pump and line_bias at their operating point, and the first tap 16 edge comes from a cell released from forced levels. The gain fit and the model comparison start at the second pair, and the run takes eleven cycles to keep ten. The slow corner's gain share is 80.6%, close to its 80% limit.
+
+Loop preset and ringing of the first cut, closed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The preset now runs a secant on 1/delay from two-period line runs and landed 284 and 290 ps short at tt and slow against 300 ps. With line_bias's poles above 100 MHz (DR17) the loop no longer rings, and the transistor run's overshoot is 0% at every corner.
