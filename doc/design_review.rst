@@ -83,7 +83,7 @@ A second reading of the plan added two cases.
      - The 10 ps budget for UP/DN mismatch allows only 4% mismatch with a 250 ps reset pulse, and the loop bench runs one nominal transient per corner, so the row can pass while many parts miss it.
      - serious
      - The project's own row static_phase_offset_mismatch holds the PFD and pump offset to 40 ps in each of 20 fixed-seed mismatch samples at every corner.
-     - The offset bench finds, in each sample, the tap 0 to tap 16 offset at which the PFD and pump deliver no net charge. After DR15 and DR16 the worst of 20 samples is 24.4, 28.0 and 15.0 ps at tt, slow and fast (schematic).
+     - The offset bench finds, in each sample, the tap 0 to tap 16 offset at which the PFD and pump deliver no net charge. After DR15 and DR16 the worst of 20 samples is 15.8, 29.5 and 11.7 ps at tt, slow and fast (schematic, clean-clone CI run).
    * - Model agreement blind to loop gain
      - Agreement as the largest difference of two decaying errors accepts a transistor loop gain 40% below the model's, which moves the bandwidth out of its row unseen.
      - serious

@@ -24,7 +24,7 @@ rivulet-quad is a multiplying delay-locked loop for IHP SG13G2 1.2 V CMOS. It ma
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with estimated wire loads, no layout yet) or from the loop model fed by schematic block simulations, as its run says. Each comes from `signoff sim signoff/rivulet_quad.toml BENCH --corner tt,slow,fast` on the design as merged here, except where the run column names an earlier state.
+Every figure below is from the schematic (xschem leaf cells with estimated wire loads, no layout yet) or from the loop model fed by schematic block simulations, as its run says. The line, loop, model, logic and reset figures come from `signoff sim signoff/rivulet_quad.toml BENCH --corner tt,slow,fast` runs made while the design was merged, and the clean-clone CI run of `signoff run` repeated each of their worst figures exactly. The offset and iq figures are from that CI run. The pump figures are from the pump bench on the pump's own branch, with the line_bias of the first second-cut commit.
 
 | Figure | Limit | tt | slow | fast | Run and source |
 |---|---|---|---|---|---|
@@ -44,19 +44,19 @@ Every figure below is from the schematic (xschem leaf cells with estimated wire 
 | Fitted transistor gain as a share of the model's | 80 to 120% | 111.5% | 80.6% | 115.0% | loop bench, transistor run and model |
 | Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, ten-cycle transistor run |
 | Settling of the behavioural run (cycles to 2%) | | 40 | 53 | 19 | loop bench, behavioural settling run |
-| Static phase offset, worst of 20 mismatch samples | 40 ps | 24.4 ps | 28.0 ps | 15.0 ps | offset bench, schematic, with the line_bias of the first second-cut commit |
-| Quadrature error, worst over mismatch samples | 4 deg | 2.85 deg | 2.13 deg | 1.56 deg | iq bench, schematic, 20 samples at tt, samples 1 to 10 at slow and fast |
-| Largest spur on I, worst over mismatch samples | -30 dBc | -24.4 dBc | -21.1 dBc | -28.3 dBc | iq bench, schematic, as above |
+| Static phase offset, worst of 20 mismatch samples | 40 ps | 15.8 ps | 29.5 ps | 11.7 ps | offset bench, schematic, clean-clone CI run |
+| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.85 deg | 2.75 deg | 2.90 deg | iq bench, schematic, clean-clone CI run |
+| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -24.4 dBc | -21.1 dBc | -26.5 dBc | iq bench, schematic, clean-clone CI run |
 | Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 2.67 to 3.79 MHz | 1.13 to 3.61 MHz | 3.05 to 7.33 MHz | model bench, model |
 | Cold start to lock at 150 MHz | 6 us | 0.84 us | 0.65 us | 1.24 us | model bench, logic RTL under cocotb around the model |
 | Cold start to lock at 125 MHz | 6 us | 1.17 us | 0.78 us | 1.81 us | model bench, logic RTL under cocotb around the model |
 | Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 4.4 ps | 14.2 ps | 3.0 ps | model bench, estimate from .noise and charge kicks |
-| UP/DN mismatch over trim codes and the tracking range | | 1.58% | 2.01% | 0.92% | pump bench, schematic, with the line_bias of the first second-cut commit |
-| Overlapped-pair charge, intercept | 0.1 fC (design target) | 0.87 fC | 3.34 fC | 0.36 fC | pump bench, as above |
+| UP/DN mismatch over trim codes and the tracking range | | 1.58% | 2.01% | 0.92% | pump bench, schematic, earlier line_bias |
+| Overlapped-pair charge, intercept | 0.1 fC (design target) | 0.87 fC | 3.34 fC | 0.36 fC | pump bench, schematic, earlier line_bias |
 | Logic bench, failed cases | 0 | 3 of 28 | | | logic bench, RTL around the model at every corner's parameters |
 | Reset test, unknown output bits | 0 | 0 of 21 | | | reset test, RTL |
 
-The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. It took 13.4, 12.8 and 12.5 CPU minutes at tt, slow and fast. The model bench took about 3 CPU minutes a corner, and the iq bench about 1 CPU minute a sample run. The bandwidth spread follows line_bias's g_m over the corners (see the design failures), the spurs follow the falling-made edges of I, and the slow corner's jitter estimate follows its low loop gain in band 0. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. It took 13.4, 12.8 and 12.5 CPU minutes at tt, slow and fast. The model bench took about 3 CPU minutes a corner, and the iq bench about 1 CPU minute a sample run. The whole clean-clone `.ci/run` took 27 minutes of wall time and 160 CPU minutes on 8 cores. The bandwidth spread follows line_bias's g_m over the corners (see the design failures), the spurs follow the falling-made edges of I, and the slow corner's jitter estimate follows its low loop gain in band 0. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
 
 ## Set-up and use
 
