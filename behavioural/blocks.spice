@@ -98,6 +98,7 @@ adac [q11 q15 q17] [s11 s15 s17] dac
 .model low d_pulldown(load=1f)
 .ends lock_sampler
 
-.subckt ref_monitor ref ref_ok vdd vss
+.subckt ref_monitor ref ref_ok ref_fast vdd vss
 bok ref_ok vss v = v(vdd)
+bfast ref_fast vss v = 0
 .ends ref_monitor

@@ -23,7 +23,7 @@ vtrim1 trim1 0 {trim1*vdd}
 vtrim0 trim0 0 {trim0*vdd}
 vwide wide 0 0
 
-xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 ref_ok vctrl rivulet_quad
+xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 ref_ok ref_fast vctrl rivulet_quad
 
 .ic v(vctrl)={vpreset}
 

@@ -23,7 +23,7 @@ xwire_vcp vcp 0 cparasitic C=5f
 vhold hold 0 {vdd}
 xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
 xsampler tap_b0 tap_b11 tap_b15 tap_b17 s11 s15 s17 vdd 0 lock_sampler
-xmonitor ref ref_ok vdd 0 ref_monitor
+xmonitor ref ref_ok ref_fast vdd 0 ref_monitor
 xwire_ref ref 0 cparasitic C=5f
 
 * taps 0 to 7 carry the dummy combiner input of taps 8 to 17 in place of the combiners

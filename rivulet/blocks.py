@@ -20,6 +20,11 @@ LOWEST_FRACTION = 0.25
 POLE_HIGHEST_FRACTION = 0.85
 CHAIN_CELLS = 2
 PUMP_MIDDLE_FRACTION = 0.6
+RATE_LOWEST = 3e-9
+RATE_HIGHEST = 8e-9
+RATE_STEPS = 8
+RATE_CYCLES = 4
+RATE_DESIGN = 150e6
 
 
 class BlockDataError(ValueError):
@@ -152,6 +157,44 @@ def read_pump(path, supply):
     }
 
 
+def read_rate_limit(path, supply, steps=RATE_STEPS):
+    """ref_monitor's rate limit, the middle of the last bracket of the bench's bisection, and the
+    monitor's supply power at the design rate. The first two readings must be fast at the shortest
+    period and slow at the longest, and every later period must halve the bracket that the readings
+    before it left."""
+    rows = _rows(path, {"rate": 2, "supply": 1})
+    readings = [values for kind, values in rows if kind == "rate"]
+    currents = [values[0] for kind, values in rows if kind == "supply"]
+    if len(readings) != steps + 2:
+        raise BlockDataError(f"{Path(path).name} holds {len(readings)} rate readings, not {steps + 2}")
+    if len(currents) != 1:
+        raise BlockDataError(f"{Path(path).name} lacks the monitor's supply current")
+
+    def fast(period, level):
+        if level > 0.8 * supply:
+            return True
+        if level < 0.2 * supply:
+            return False
+        raise BlockDataError(f"ref_fast sits at {level:.3f} V at a period of {period * 1e9:.3f} ns, neither high nor low")
+
+    (low, low_level), (high, high_level) = readings[:2]
+    if not 0 < low < high:
+        raise BlockDataError("the bisection does not start from a shortest and a longest period")
+    if not fast(low, low_level) or fast(high, high_level):
+        raise BlockDataError(f"ref_fast is not high at {low * 1e9:.3f} ns and low at {high * 1e9:.3f} ns, so no limit lies between")
+    for period, level in readings[2:]:
+        if not math.isclose(period, (low + high) / 2, rel_tol=1e-4):
+            raise BlockDataError(f"a period of {period * 1e9:.4f} ns does not halve the bracket {low * 1e9:.4f} to {high * 1e9:.4f} ns")
+        if fast(period, level):
+            low = period
+        else:
+            high = period
+    power = -currents[0] * supply
+    if power <= 0:
+        raise BlockDataError(f"the monitor draws {currents[0]:.3g} A, not a supply current")
+    return (low + high) / 2, power
+
+
 def read_poles(path):
     """line_bias's pole at each vctrl, the lower of vcn's and vcp's 3 dB points. A gain that has not
     fallen 3 dB by the end of the sweep puts its pole at the end, which is beyond any that matters."""
@@ -200,6 +243,7 @@ class Blocks:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
         self.includes = ngspice.includes(corner, self.folder) + [ngspice.ROOT / "spice/delay_line.spice"]
+        self.monitor_power_w = None
 
     def run(self, name, parameters=None, lines=()):
         text = ngspice.deck(f"model {name}", self.includes, parameters or {}, BENCHES / f"model_{name}.sp")
@@ -214,10 +258,12 @@ class Blocks:
         controls, delays = read_delays(self.run("line", {"fref": LINE_RATE, "vlowest": lowest, "vhighest": self.vdd, "points": LINE_POINTS}))
         pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS},
                                                    line_load(ngspice.ROOT / "spice/delay_line.spice")))
+        rate_limit, self.monitor_power_w = read_rate_limit(self.run("rate", {"lowest": RATE_LOWEST, "highest": RATE_HIGHEST, "steps": RATE_STEPS,
+                                                                             "cycles": RATE_CYCLES, "rate": RATE_DESIGN}), self.vdd)
         try:
             return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
                               cell_delay_s=delays, thresholds_v=thresholds, pole_control_v=pole_controls,
-                              pole_hz=poles, **pump)
+                              pole_hz=poles, rate_limit_s=rate_limit, **pump)
         except ParameterError as error:
             raise BlockDataError(f"the block measurements do not make a parameter set: {error}") from None
 

@@ -42,7 +42,7 @@ class Bench:
         dut.clk_ref.value = 0
         dut.rst_n.value = 1
         dut.ref_ok.value = 0
-        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "reg_we"):
+        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast", "reg_we"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -78,7 +78,7 @@ class Bench:
         dut.ref_ok.value = 1
         controls = self.controls()
         flags = self.loop.cycle(**controls)
-        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17"):
+        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast"):
             getattr(dut, name).value = int(flags[name])
         self.trace.append((self.time_s, controls, flags))
         await self._wait(1)
@@ -140,6 +140,7 @@ class Bench:
             trim=int(self.dut.trim.value),
             cal_fail=self.failed(),
             too_slow=bool(status >> 6 & 1),
+            rate_fail=bool(status >> 7 & 1),
             loss_events=await self.read(LOSS_EVENTS),
         )
 

@@ -38,6 +38,7 @@ class Parameters:
     thresholds_v: dict
     pole_control_v: list
     pole_hz: list
+    rate_limit_s: float
     # The logic's flip-flop and the hold gate release hold this long after a reference edge. It is an
     # estimate for kit cells, not a measurement, and only sets the width of the first DN pulse.
     release_delay_s: float = 0.3e-9
@@ -77,6 +78,9 @@ class Parameters:
         poles = numbers("pole_hz", self.pole_hz, (len(grid("pole_control_v", self.pole_control_v)),))
         if np.any(poles <= 0):
             raise ParameterError("line_bias's pole must be positive")
+        if isinstance(self.rate_limit_s, bool) or not isinstance(self.rate_limit_s, (int, float)) \
+                or not 1e-9 < self.rate_limit_s < 100e-9:
+            raise ParameterError(f"rate_limit_s of {self.rate_limit_s!r} is not a reference period")
         if not isinstance(self.thresholds_v, dict) or sorted(self.thresholds_v) != sorted(THRESHOLDS):
             raise ParameterError(f"thresholds_v must hold {', '.join(THRESHOLDS)}")
         for name, pair in self.thresholds_v.items():
@@ -141,6 +145,10 @@ class Parameters:
 
     def trip(self, name, direction):
         return float(self.thresholds_v[name][direction])
+
+    def reference_fast(self, reference_hz):
+        """ref_monitor's ref_fast, high for a reference period below the measured rate limit."""
+        return int(1 / reference_hz < self.rate_limit_s)
 
 
 def closed_loop_bandwidth(gain, reference_hz):
@@ -291,4 +299,5 @@ class Loop:
         lag = 1 - math.exp(-2 * math.pi * self.parameters.pole(self.vctrl) * period)
         self.line_control += lag * (self.vctrl - self.line_control)
         self.comparator(wide)
-        return {"vc_lo": self.low, "vc_hi": self.high, **self.sampler(band), "vctrl": self.vctrl, "error_s": error}
+        return {"vc_lo": self.low, "vc_hi": self.high, **self.sampler(band), "ref_fast": self.parameters.reference_fast(self.reference_hz),
+                "vctrl": self.vctrl, "error_s": error}

@@ -69,6 +69,8 @@ def main(argv=None):
         parameters.save(parameter_file)
         table = model.reset_trim_table()
         figures = bandwidth_figures(parameters, table)
+        figures["rate_limit_ns"] = parameters.rate_limit_s * 1e9
+        figures["ref_monitor_power_uw"] = blocks.monitor_power_w * 1e6
         block_seconds = ngspice.cpu_seconds()
 
         band = search_band(parameters, JITTER_RATE)

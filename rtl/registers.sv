@@ -13,6 +13,7 @@ module registers #(
   input  logic        locked,
   input  logic        cal_fail,
   input  logic        too_slow,
+  input  logic        rate_fail,
   input  logic [2:0]  band,
   input  logic [3:0]  trim,
   input  logic        lost,
@@ -112,7 +113,7 @@ module registers #(
     case (reg_addr)
       CONTROL: reg_rdata = {5'd0, manual, 1'b0, enable};
       MANUAL: reg_rdata = {manual_trim, 1'b0, manual_band};
-      STATUS: reg_rdata = {1'b0, too_slow, cal_fail, lost_sticky, locked, state_code};
+      STATUS: reg_rdata = {rate_fail, too_slow, cal_fail, lost_sticky, locked, state_code};
       SETTING: reg_rdata = {trim, 1'b0, band};
       HOLD_COUNT: reg_rdata = hold_count;
       SETTLE_COUNT: reg_rdata = settle_count;

@@ -11,6 +11,7 @@ module rivulet_logic #(
   input  logic       s15,
   input  logic       s17,
   input  logic       ref_ok,
+  input  logic       ref_fast,
   output logic [2:0] band,
   output logic [3:0] trim,
   output logic       hold,
@@ -32,6 +33,7 @@ module rivulet_logic #(
   logic        low;
   logic        high;
   logic [2:0]  pattern;
+  logic        fast;
 
   logic        enable;
   logic        restart;
@@ -44,6 +46,7 @@ module rivulet_logic #(
   logic [7:0]  lock_count;
   logic [7:0]  loss_count;
   logic        too_slow;
+  logic        rate_fail;
   logic [2:0]  state_code;
   logic        lost;
 
@@ -73,11 +76,11 @@ module rivulet_logic #(
   );
 
   // macro flags
-  synchroniser #(.WIDTH(5)) flags (
+  synchroniser #(.WIDTH(6)) flags (
     .clk(clk_q),
     .rst_n(logic_reset_n),
-    .d({vc_lo, vc_hi, s11, s15, s17}),
-    .q({low, high, pattern})
+    .d({vc_lo, vc_hi, s11, s15, s17, ref_fast}),
+    .q({low, high, pattern, fast})
   );
 
   sequencer control (
@@ -96,6 +99,7 @@ module rivulet_logic #(
     .low(low),
     .high(high),
     .pattern(pattern),
+    .fast(fast),
     .band(band),
     .trim(trim),
     .hold(hold),
@@ -103,6 +107,7 @@ module rivulet_logic #(
     .locked(locked),
     .cal_fail(cal_fail),
     .too_slow(too_slow),
+    .rate_fail(rate_fail),
     .state_code(state_code),
     .lost(lost)
   );
@@ -118,6 +123,7 @@ module rivulet_logic #(
     .locked(locked),
     .cal_fail(cal_fail),
     .too_slow(too_slow),
+    .rate_fail(rate_fail),
     .band(band),
     .trim(trim),
     .lost(lost),

@@ -16,6 +16,7 @@ module sequencer (
   input  logic        low,
   input  logic        high,
   input  logic [2:0]  pattern,
+  input  logic        fast,
   output logic [2:0]  band,
   output logic [3:0]  trim,
   output logic        hold,
@@ -23,6 +24,7 @@ module sequencer (
   output logic        locked,
   output logic        cal_fail,
   output logic        too_slow,
+  output logic        rate_fail,
   output logic [2:0]  state_code,
   output logic        lost
 );
@@ -42,12 +44,14 @@ module sequencer (
   localparam logic [3:0] SEARCH_TRIM = 4'd15;
   localparam logic [2:0] LOCK_PATTERN = 3'b110;
   localparam logic [2:0] MULTIPLE_PATTERN = 3'b010;
+  localparam logic [2:0] FAST_COUNT = 3'd4;
 
   state_t     state;
   logic [2:0] band_index;
   logic [7:0] timer;
   logic [7:0] good_run;
   logic [7:0] multiple_run;
+  logic [2:0] fast_run;
 
   logic in_window;
   logic step;
@@ -57,6 +61,8 @@ module sequencer (
   logic good_done;
   logic multiple_done;
   logic loss_done;
+  logic watching;
+  logic fast_done;
   logic [3:0] table_trim;
   logic [2:0] band_select;
   logic [3:0] trim_select;
@@ -71,6 +77,10 @@ module sequencer (
   assign good_done = {1'b0, good_run} + 9'd1 >= {1'b0, lock_count};
   assign multiple_done = {1'b0, multiple_run} + 9'd1 >= {1'b0, lock_count};
   assign loss_done = {1'b0, timer} + 9'd1 >= {1'b0, loss_count};
+
+  // the rate check acts in every state of the search and in lock
+  assign watching = !manual && state != OFF && state != FAILED;
+  assign fast_done = fast && watching && {1'b0, fast_run} + 4'd1 >= {1'b0, FAST_COUNT};
 
   assign table_trim = trim_table[{band_index, 2'b00} +: 4];
 
@@ -111,11 +121,14 @@ module sequencer (
       timer <= 8'd0;
       good_run <= 8'd0;
       multiple_run <= 8'd0;
+      fast_run <= 3'd0;
       cal_fail <= 1'b0;
       too_slow <= 1'b0;
+      rate_fail <= 1'b0;
       lost <= 1'b0;
     end else begin
       lost <= 1'b0;
+      fast_run <= fast && watching ? fast_run + 3'd1 : 3'd0;
 
       if (!enable) begin
         state <= OFF;
@@ -123,12 +136,21 @@ module sequencer (
         timer <= 8'd0;
         cal_fail <= 1'b0;
         too_slow <= 1'b0;
+        rate_fail <= 1'b0;
       end else if (restart || state == OFF) begin
         state <= HOLD;
         band_index <= 3'd0;
         timer <= 8'd0;
         cal_fail <= 1'b0;
+        rate_fail <= 1'b0;
         too_slow <= 1'b0;
+      end else if (fast_done) begin
+        // reference period below the macro's rate limit
+        state <= FAILED;
+        timer <= 8'd0;
+        cal_fail <= 1'b1;
+        too_slow <= 1'b0;
+        rate_fail <= 1'b1;
       end else if (step) begin
         // next band, or too slow from band 7
         timer <= 8'd0;

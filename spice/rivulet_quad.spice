@@ -1,4 +1,4 @@
-.subckt rivulet_quad vdd vss ref en band2 band1 band0 trim3 trim2 trim1 trim0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 ref_ok vctrl
+.subckt rivulet_quad vdd vss ref en band2 band1 band0 trim3 trim2 trim1 trim0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 ref_ok ref_fast vctrl
 
 * hold, forced while the reference is missing
 xhold_inv hold_b hold vdd vss sg13g2_inv_1
@@ -23,7 +23,7 @@ xfilter vctrl vss loop_filter
 * monitors
 xcomparator vctrl wide ibias_cmp vc_lo vc_hi vdd vss window_comparator
 xsampler tap_b0 tap_b11 tap_b15 tap_b17 s11 s15 s17 vdd vss lock_sampler
-xmonitor ref ref_ok vdd vss ref_monitor
+xmonitor ref ref_ok ref_fast vdd vss ref_monitor
 
 * estimated wire loads, those on pfd, lock_sampler and ref_monitor outputs sit in the blocks
 xwire_vctrl vctrl vss cparasitic C=30f
