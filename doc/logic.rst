@@ -27,6 +27,9 @@ Ports
    * - ref_ok
      - input
      - reference monitor from the macro, low resets the logic
+   * - ref_fast
+     - input
+     - rate check of the reference monitor, high when the reference period is below the macro's rate limit
    * - band[2:0]
      - output
      - load bank code, 0 is the fastest band
@@ -62,7 +65,7 @@ rst_n and ref_ok are combined into one asynchronous reset. Its release passes tw
 
 hold and wide come straight from bits of the state register, and band and trim from their own flip-flops, so no input of the macro glitches while the state changes. band and trim follow the state one logic cycle later, which falls inside the hold that every band step starts.
 
-vc_lo, vc_hi, s11, s15 and s17 are asynchronous to clk_q and each passes a two-flip-flop synchroniser before any decision uses it. Every decision therefore sees the macro two to three logic cycles late, and the counts below include that delay.
+vc_lo, vc_hi, s11, s15, s17 and ref_fast are asynchronous to clk_q and each passes a two-flip-flop synchroniser before any decision uses it. Every decision therefore sees the macro two to three logic cycles late, and the counts below include that delay.
 
 Start-up and band search
 ------------------------
@@ -74,6 +77,8 @@ A synchronised vc_lo at any time before lock means that the band is too fast eve
 At the end of the settling count vctrl inside the window starts the lock count, with the band's entry of the trim table on the pump. vc_hi at that point starts a second settling count. vctrl that enters the window during it starts the lock count, and vc_hi that persists to its end is a calibration failure with the reference too fast.
 
 During the lock count every logic cycle must see vctrl inside the window and the sampler pattern s11 = 1, s15 = 1, s17 = 0. A cycle that does not restarts the count. When the count completes, locked and wide are set and the comparator thresholds move out to the tracking range. A line that settles at two or three periods reads s11 = 0 with s15 = 1 and s17 = 0. That pattern held for the lock count ends the search as a calibration failure with the reference too fast. vc_hi during the lock count returns the sequencer to the second settling count.
+
+A reference faster than the macro's rate limit is refused whatever the band. The reference monitor raises ref_fast when the time from one rising reference edge to the next is shorter than an rppd and cap_cmim ramp needs to reach 2/3 of vdd, and that limit lies between 4.0 ns (250 MHz) and 6.67 ns (150 MHz) at every corner. A synchronised ref_fast held for four consecutive logic cycles in hold, in the search or in lock ends in a calibration failure with the reference too fast, and the rate failure bit of the status register is set beside it. This catches a doubled reference (a bypassed divider) that band 0 could otherwise hold at one period. No sampler pattern can tell such a lock from a proper one, because the logic is clocked by the reference itself.
 
 After a calibration failure hold stays at 1 and cal_fail stays set until the host writes restart or the logic is reset. The status register gives the direction of the failure.
 
@@ -104,14 +109,14 @@ Seven bands left through vc_lo and the final band take 106 logic cycles, 3.4 µs
 Lock and loss of lock
 ---------------------
 
-In lock the pump runs at the band's table trim and the comparator flags refer to vmin and vmax. A flag in wide mode, or a sampler pattern other than the lock pattern, held for the loss-of-lock count drops lock. The logic then increments the loss event counter, sets the sticky loss bit, clears wide and restarts the search from band 0 through a hold. A flag or pattern that recovers within the count only restarts the count.
+In lock the pump runs at the band's table trim and the comparator flags refer to vmin and vmax. A flag in wide mode, or a sampler pattern other than the lock pattern, held for the loss-of-lock count drops lock. The logic then increments the loss event counter, sets the sticky loss bit, clears wide and restarts the search from band 0 through a hold. A flag or pattern that recovers within the count only restarts the count. The rate check stays active in lock, so a reference that becomes too fast ends in a calibration failure.
 
 A stopped reference is handled by the macro. ref_ok falls, the logic is reset at once, locked falls and hold rises. When the reference returns the search starts again from band 0.
 
 Manual setting
 --------------
 
-With the manual bit set, band and trim come from the manual register. The sequencer still holds, settles and runs the lock count and the loss-of-lock detection, but it never steps the band and never declares a calibration failure. A write with restart applies a new manual setting through a hold. Clearing enable lowers en and holds the line until enable is set again.
+With the manual bit set, band and trim come from the manual register. The sequencer still holds, settles and runs the lock count and the loss-of-lock detection, but it never steps the band and never declares a calibration failure, from the rate check or otherwise. A write with restart applies a new manual setting through a hold. Clearing enable lowers en and holds the line until enable is set again.
 
 Registers
 ---------
@@ -185,6 +190,12 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      -
      - 6
      - failure direction, 1 too slow, 0 too fast
+     - read
+     - 0
+   * -
+     -
+     - 7
+     - the failure came from the rate check (ref_fast)
      - read
      - 0
    * - 0x3
@@ -263,7 +274,7 @@ A count of 0 acts as 1. The hold count must be at least 2, so that a new band re
 Verification
 ------------
 
-The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. The bench drives ref_ok and drops it 100 ns after the reference stops. Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
+The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. It raises ref_fast when its reference period is below the rate limit that the model bench measures at the same corner (``rate_limit_s``). The bench drives ref_ok and drops it 100 ns after the reference stops. Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +290,10 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
      - calibration failure with the right direction, wide never set
    * - doubled
      - 250 and 300 MHz on each corner
-     - calibration failure, reference too fast, lock never declared
+     - calibration failure, reference too fast, rate failure bit set, lock never declared
+   * - doubled_in_lock
+     - tt, locked at 150 MHz, then the reference doubled to 300 MHz
+     - calibration failure from the rate check, wide and locked cleared, relock at 150 MHz after a restart
    * - droop_after_lock
      - tt, lock point of band 0 placed 5 mV above vl, line then scaled until its lock point is 20 mV inside vmin and then vmax
      - locked throughout, no loss event
@@ -305,4 +319,4 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
      - tt
      - reset values, the trim table against the model, write and read back, manual lock, power down
 
-The bench prints the number of failed and passed cases, and ``unreachable_flagged`` is 1 when every unreachable case passes. The reset test runs the logic through reset with the clock running, reads every register, and counts output bits that are X or Z at any sample.
+The bench prints the number of failed and passed cases, and ``unreachable_flagged`` is 1 when every unreachable case passes. The reset test runs the logic through reset with the clock running and ref_fast high, then releases it with ref_fast in bursts, reads every register, and counts output bits that are X or Z at any sample.

@@ -251,6 +251,12 @@ class Blocks:
         ngspice.run(text, self.folder, f"model_{name}")
         return self.folder / f"model_{name}.txt"
 
+    def rate_limit(self):
+        """ref_monitor's rate limit in s, keeping the monitor's supply power beside it."""
+        parameters = {"lowest": RATE_LOWEST, "highest": RATE_HIGHEST, "steps": RATE_STEPS, "cycles": RATE_CYCLES, "rate": RATE_DESIGN}
+        limit, self.monitor_power_w = read_rate_limit(self.run("rate", parameters), self.vdd)
+        return limit
+
     def measure(self, generator):
         lowest = LOWEST_FRACTION * self.vdd
         thresholds = read_thresholds(self.run("comparator"))
@@ -258,8 +264,7 @@ class Blocks:
         controls, delays = read_delays(self.run("line", {"fref": LINE_RATE, "vlowest": lowest, "vhighest": self.vdd, "points": LINE_POINTS}))
         pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS},
                                                    line_load(ngspice.ROOT / "spice/delay_line.spice")))
-        rate_limit, self.monitor_power_w = read_rate_limit(self.run("rate", {"lowest": RATE_LOWEST, "highest": RATE_HIGHEST, "steps": RATE_STEPS,
-                                                                             "cycles": RATE_CYCLES, "rate": RATE_DESIGN}), self.vdd)
+        rate_limit = self.rate_limit()
         try:
             return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
                               cell_delay_s=delays, thresholds_v=thresholds, pole_control_v=pole_controls,
@@ -271,10 +276,24 @@ class Blocks:
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.blocks")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
-    parser.add_argument("--output", required=True, help="parameter file to write")
+    parser.add_argument("--output", help="parameter file to write")
     parser.add_argument("--folder", help="where the decks run")
+    parser.add_argument("--rate", action="store_true", help="measure ref_monitor's rate limit alone and write nothing")
     options = parser.parse_args(argv)
+    if not options.rate and not options.output:
+        parser.error("--output is needed unless --rate is given")
     folder = Path(options.folder or tempfile.mkdtemp(prefix=f"blocks_{options.corner}_"))
+    if options.rate:
+        blocks = Blocks(options.corner, folder)
+        try:
+            limit = blocks.rate_limit()
+        except (ngspice.SimulationError, BlockDataError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"rate_limit_ns = {limit * 1e9:.4g}")
+        print(f"ref_monitor_power_uw = {blocks.monitor_power_w * 1e6:.4g}")
+        print(f"cpu_s = {ngspice.cpu_seconds():.1f}")
+        return 0
     generator = f"python3 -m rivulet.blocks --corner {options.corner} --output {options.output} (make parameters)"
     try:
         parameters = Blocks(options.corner, folder).measure(generator)

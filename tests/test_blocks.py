@@ -63,3 +63,33 @@ def test_line_load_counts_the_cells_of_the_line():
     assert len(blocks.line_load(blocks.ngspice.ROOT / "spice/delay_line.spice")) >= 19
     with pytest.raises(blocks.BlockDataError):
         blocks.line_load(CASES / "model_comparator.txt")
+
+
+def test_rate_limit_known_answer():
+    limit, power = blocks.read_rate_limit(CASES / "model_rate.txt", 1.2)
+    assert limit == pytest.approx(5.197e-9, abs=0.01e-9)
+    assert power == pytest.approx(79.2e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["model_rate_swapped.txt", "model_rate_short.txt", "model_rate_undecided.txt",
+                                  "model_line_garbled.txt", "model_absent.txt"])
+def test_bad_rate_results_fail(name):
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_rate_limit(CASES / name, 1.2)
+
+
+def test_rate_step_outside_the_bracket_fails(tmp_path):
+    lines = (CASES / "model_rate.txt").read_text().splitlines()
+    lines[4] = "rate 4.5E-09 1.2"
+    path = tmp_path / "rate.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_rate_limit(path, 1.2)
+
+
+def test_rate_results_without_the_supply_current_fail(tmp_path):
+    lines = (CASES / "model_rate.txt").read_text().splitlines()
+    path = tmp_path / "rate.txt"
+    path.write_text("\n".join(line for line in lines if not line.startswith("supply")) + "\n")
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_rate_limit(path, 1.2)

@@ -30,7 +30,16 @@ def test_unreachable_reference_fails_too_slow(tmp_path):
     reference_hz = 0.9 / (16 * parameters.cell_delay(parameters.trip("vl", "down"), 7))
     result = cold_start(TYPICAL, reference_hz, folder=tmp_path)
     assert result["cal_fail"] and result["too_slow"] and not result["locked"]
+    assert not result["rate_fail"]
     assert result["band"] == 7
+
+
+def test_doubled_reference_fails_on_the_rate_check(tmp_path):
+    result = cold_start(TYPICAL, 300e6, folder=tmp_path)
+    assert result["cal_fail"] and result["rate_fail"] and not result["too_slow"] and not result["locked"]
+
+    # synchroniser, count and the status read, in logic cycles at 75 MHz
+    assert result["time_us"] < 12 * 4e6 / 300e6
 
 
 def test_missing_parameter_file(tmp_path):

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 
@@ -89,6 +90,33 @@ def test_doubled_reference_settles_at_two_periods(parameters):
     assert results[0]["error_s"] < 0
     assert 16 * parameters.cell_delay(loop.line_control, 0) == pytest.approx(2 / 300e6, rel=1e-3)
     assert (results[-1]["s11"], results[-1]["s15"], results[-1]["s17"]) == (0, 1, 0)
+
+
+def test_reference_fast_follows_the_rate_limit(parameters):
+    assert parameters.rate_limit_s == pytest.approx(5.1e-9)
+    for reference_hz, expected in ((300e6, 1), (200e6, 1), (190e6, 0), (150e6, 0), (125e6, 0)):
+        loop = model.Loop(parameters, reference_hz)
+        assert loop.cycle(0, 15, 1, 0)["ref_fast"] == expected, f"{reference_hz / 1e6:g} MHz"
+        assert loop.cycle(0, 15, 0, 0)["ref_fast"] == expected, f"{reference_hz / 1e6:g} MHz"
+
+
+@pytest.mark.parametrize("value", [-5.1e-9, 0.0, 5.1, "5.1e-9", None, True])
+def test_bad_rate_limit_fails(tmp_path, value):
+    data = json.loads((CASES / "model_synthetic.json").read_text())
+    data["rate_limit_s"] = value
+    path = tmp_path / "rate.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError):
+        model.Parameters.load(path)
+
+
+def test_missing_rate_limit_fails(tmp_path):
+    data = json.loads((CASES / "model_synthetic.json").read_text())
+    del data["rate_limit_s"]
+    path = tmp_path / "rate.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError):
+        model.Parameters.load(path)
 
 
 def test_hold_forces_vctrl_to_vdd(parameters):

@@ -64,12 +64,14 @@ async def check_lock(bench, name, limit_s=LOCK_LIMIT_S):
     return result
 
 
-async def check_failure(bench, name, too_slow):
+async def check_failure(bench, name, too_slow, rate_fail=None):
     result = await bench.search(FAILURE_LIMIT_S)
     record(name, **result)
     assert result["cal_fail"], f"no calibration failure: {result}"
     assert not result["locked"]
     assert result["too_slow"] == too_slow
+    if rate_fail is not None:
+        assert result["rate_fail"] == rate_fail
     assert int(bench.dut.hold.value) == 1
     assert not any(controls["wide"] for _, controls, _ in bench.trace)
     return result
@@ -104,13 +106,13 @@ async def unreachable(dut, name, corner, too_slow):
         reference_hz = 2 / (16 * (fastest + cell_delay(loop, trip(loop, "vh"), 0)))
         band = 0
     bench = await start(dut, corner, reference_hz)
-    result = await check_failure(bench, name, too_slow)
+    result = await check_failure(bench, name, too_slow, False if too_slow else None)
     assert result["band"] == band
 
 
 async def doubled(dut, name, corner, reference_hz):
     bench = await start(dut, corner, reference_hz)
-    await check_failure(bench, name, too_slow=False)
+    await check_failure(bench, name, too_slow=False, rate_fail=True)
 
 
 for corner in CORNERS:
@@ -221,6 +223,28 @@ async def loss_and_relock(dut):
     await bench.write(STATUS, 0x10)
     assert await bench.read(STATUS) >> 4 & 1 == 0
     assert await bench.read(LOSS_EVENTS) == 1
+
+
+@cocotb.test()
+async def doubled_in_lock(dut):
+    bench = await start(dut, "tt", 150e6)
+    await check_lock(bench, "doubled_in_lock_first")
+
+    # divider bypassed while locked
+    bench.loop.reference_hz = 300e6
+    bench.retime(bench.loop, 300e6)
+    result = await bench.search(FAILURE_LIMIT_S)
+    record("doubled_in_lock", **result)
+    assert result["cal_fail"] and result["rate_fail"] and not result["too_slow"]
+    assert not result["locked"] and int(dut.wide.value) == 0 and int(dut.hold.value) == 1
+
+    # restart with the divider back
+    bench.loop.reference_hz = 150e6
+    bench.retime(bench.loop, 150e6)
+    await bench.write(CONTROL, 0x03)
+    status = await bench.read(STATUS)
+    assert status >> 5 & 1 == 0 and status >> 7 & 1 == 0
+    await check_lock(bench, "doubled_in_lock_restart")
 
 
 async def stop_and_return(dut, new_hz, name):

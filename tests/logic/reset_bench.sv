@@ -9,6 +9,7 @@ module reset_bench;
   logic       clk_ref = 1'b0;
   logic       rst_n = 1'b1;
   logic       ref_ok = 1'b0;
+  logic       ref_fast = 1'b1;
   logic       vc_lo = 1'b0;
   logic       vc_hi = 1'b1;
   logic       s11 = 1'b0;
@@ -42,6 +43,7 @@ module reset_bench;
     .s15(s15),
     .s17(s17),
     .ref_ok(ref_ok),
+    .ref_fast(ref_fast),
     .band(band),
     .trim(trim),
     .hold(hold),
@@ -82,10 +84,11 @@ module reset_bench;
       check();
     end
 
-    // release and run
+    // release and run, ref_fast high through reset and then in bursts
     ref_ok = 1'b1;
     for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
       reg_addr = cycle[3:0];
+      ref_fast = cycle[5];
       @(negedge clk_ref);
       check();
     end
