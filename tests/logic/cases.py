@@ -233,15 +233,19 @@ async def doubled_in_lock(dut):
     # divider bypassed while locked
     bench.loop.reference_hz = 300e6
     bench.retime(bench.loop, 300e6)
-    result = await bench.search(FAILURE_LIMIT_S)
-    record("doubled_in_lock", **result)
-    assert result["cal_fail"] and result["rate_fail"] and not result["too_slow"]
-    assert not result["locked"] and int(dut.wide.value) == 0 and int(dut.hold.value) == 1
+    start_s = bench.time_s
+    failed = await bench.run(int(FAILURE_LIMIT_S * 300e6), bench.failed)
+    status = await bench.read(STATUS)
+    record("doubled_in_lock", failed=failed, time_us=(bench.time_s - start_s) * 1e6, status=status)
+    assert failed, "no calibration failure after the reference doubled in lock"
+    assert status >> 7 & 1 == 1 and status >> 6 & 1 == 0
+    assert not bench.locked() and int(dut.wide.value) == 0 and int(dut.hold.value) == 1
 
     # restart with the divider back
     bench.loop.reference_hz = 150e6
     bench.retime(bench.loop, 150e6)
     await bench.write(CONTROL, 0x03)
+    await bench.run(8)
     status = await bench.read(STATUS)
     assert status >> 5 & 1 == 0 and status >> 7 & 1 == 0
     await check_lock(bench, "doubled_in_lock_restart")
