@@ -288,6 +288,9 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
    * - unreachable_slow, unreachable_fast
      - each corner, reference at 0.9 of the rate that band 7 holds at vl, or between the rates of band 0 at vdd and at vh
      - calibration failure with the right direction, wide never set
+   * - unreachable_scaled
+     - each corner, 150 MHz with the line slowed until the reference lies between the rates of band 0 at vdd and at vh
+     - calibration failure through vc_hi, reference too fast, rate failure bit clear
    * - doubled
      - 250 and 300 MHz on each corner
      - calibration failure, reference too fast, rate failure bit set, lock never declared

@@ -110,6 +110,18 @@ async def unreachable(dut, name, corner, too_slow):
     assert result["band"] == band
 
 
+async def unreachable_scaled(dut, name, corner):
+    # The line is slowed until 150 MHz lies between band 0 at vdd and at vh, so the search ends on
+    # vc_hi while the reference stays below the rate limit.
+    reference_hz = 150e6
+    bench = await start(dut, corner, reference_hz)
+    loop = bench.loop
+    fastest = cell_delay(loop, loop.parameters.vdd, 0)
+    loop.delay_scale = 2 / (16 * (fastest + cell_delay(loop, trip(loop, "vh"), 0)) * reference_hz)
+    result = await check_failure(bench, name, too_slow=False, rate_fail=False)
+    assert result["band"] == 0
+
+
 async def doubled(dut, name, corner, reference_hz):
     bench = await start(dut, corner, reference_hz)
     await check_failure(bench, name, too_slow=False, rate_fail=True)
@@ -120,6 +132,7 @@ for corner in CORNERS:
         case(f"cold_start_{corner}_{reference_hz / 1e6:g}", cold_start, corner, reference_hz)
     for too_slow in (True, False):
         case(f"unreachable_{'slow' if too_slow else 'fast'}_{corner}", unreachable, corner, too_slow)
+    case(f"unreachable_scaled_{corner}", unreachable_scaled, corner)
     for reference_hz in (250e6, 300e6):
         case(f"doubled_{corner}_{reference_hz / 1e6:g}", doubled, corner, reference_hz)
 
