@@ -31,8 +31,9 @@ def test_unreachable_flagged_only_when_every_such_case_passes():
 
 def test_every_case_is_listed():
     names = bench.case_names()
-    assert len(names) == len(set(names)) >= 28
-    assert sum(name.startswith("unreachable_") for name in names) == 6
+    assert len(names) == len(set(names)) >= 32
+    assert sum(name.startswith("unreachable_") for name in names) == 9
+    assert sum(name.startswith("doubled_") for name in names) == 7
 
 
 def test_truncated_results_fail():
