@@ -112,7 +112,7 @@ async def unreachable(dut, name, corner, too_slow):
 
 async def unreachable_scaled(dut, name, corner):
     # The line is slowed until 150 MHz lies between band 0 at vdd and at vh, so the search ends on
-    # vc_hi while the reference stays below the rate limit.
+    # vc_hi while the reference period stays above the rate limit.
     reference_hz = 150e6
     bench = await start(dut, corner, reference_hz)
     loop = bench.loop
