@@ -118,42 +118,42 @@ C {lab_pin.sym} 1720 -130 2 0 {name=l104 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1720 -70 2 0 {name=l105 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1720 -100 2 0 {name=l106 sig_type=std_logic lab=vss}
 T {tail, fires on each rising ref edge} 1640 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=M13 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -250 0 0 {name=l107 sig_type=std_logic lab=ramp_rate}
 C {lab_pin.sym} 1620 -280 2 0 {name=l108 sig_type=std_logic lab=node_p}
 C {lab_pin.sym} 1620 -220 2 0 {name=l109 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1620 -250 2 0 {name=l110 sig_type=std_logic lab=vss}
-T {input pair, twice min length for offset} 1540 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=M14 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, large area for a small offset} 1540 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=M14 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -250 0 0 {name=l111 sig_type=std_logic lab=threshold}
 C {lab_pin.sym} 1820 -280 2 0 {name=l112 sig_type=std_logic lab=node_n}
 C {lab_pin.sym} 1820 -220 2 0 {name=l113 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1820 -250 2 0 {name=l114 sig_type=std_logic lab=vss}
-T {input pair, twice min length for offset} 1740 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, large area for a small offset} 1740 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M15 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -400 0 0 {name=l115 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1620 -430 2 0 {name=l116 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1620 -370 2 0 {name=l117 sig_type=std_logic lab=node_p}
 C {lab_pin.sym} 1620 -400 2 0 {name=l118 sig_type=std_logic lab=vss}
-T {regenerative pair} 1540 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {regenerative pair, twice min length for offset} 1540 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=M16 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1780 -400 0 0 {name=l119 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1820 -430 2 0 {name=l120 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1820 -370 2 0 {name=l121 sig_type=std_logic lab=node_n}
 C {lab_pin.sym} 1820 -400 2 0 {name=l122 sig_type=std_logic lab=vss}
-T {regenerative pair} 1740 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regenerative pair, twice min length for offset} 1740 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=M17 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -550 0 0 {name=l123 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1620 -580 2 0 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -520 2 0 {name=l125 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1620 -550 2 0 {name=l126 sig_type=std_logic lab=vdd}
-T {regenerative pair} 1540 -505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -550 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {regenerative pair, twice min length for offset} 1540 -505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -550 0 0 {name=M18 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 -550 0 0 {name=l127 sig_type=std_logic lab=out_p}
 C {lab_pin.sym} 1820 -580 2 0 {name=l128 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1820 -520 2 0 {name=l129 sig_type=std_logic lab=out_n}
 C {lab_pin.sym} 1820 -550 2 0 {name=l130 sig_type=std_logic lab=vdd}
-T {regenerative pair} 1740 -505 0 0 0.2 0.2 {}
+T {regenerative pair, twice min length for offset} 1740 -505 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -550 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 -550 0 0 {name=l131 sig_type=std_logic lab=rate_clock}
 C {lab_pin.sym} 2020 -580 2 0 {name=l132 sig_type=std_logic lab=vdd}
@@ -227,14 +227,14 @@ C {lab_pin.sym} 2620 70 2 0 {name=l171 sig_type=std_logic lab=ramp_rate}
 C {lab_pin.sym} 2620 130 2 0 {name=l172 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2620 100 2 0 {name=l173 sig_type=std_logic lab=vss}
 T {empties the ramp to a few mV in the pulse} 2540 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 100 0 0 {name=R1 w=1e-6 l=82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 100 0 0 {name=R1 w=1e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 70 0 0 {name=l174 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2800 130 0 0 {name=l175 sig_type=std_logic lab=ramp_rate}
 T {ramp resistor, sets the rate limit with C4} 2740 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 100 0 0 {name=C4 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 70 0 0 {name=l176 sig_type=std_logic lab=ramp_rate}
 C {lab_pin.sym} 3000 130 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {about 200 fF, large against the comparator gate} 2940 145 0 0 0.2 0.2 {}
+T {about 200 fF, most of the ramp capacitance} 2940 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3200 -30 0 0 {name=l178 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3200 30 0 0 {name=l179 sig_type=std_logic lab=threshold}
