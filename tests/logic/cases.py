@@ -222,8 +222,15 @@ async def loss_and_relock(dut):
     first = await check_lock(bench, "loss_and_relock_first")
 
     # a line step beyond the tracking range
+    # The step leaves the locked band 5% short of the period even at its slowest, so vctrl runs out
+    # below vmin. A step sized from the delay just below vmin instead lands in the flat foot of the
+    # line's curve, where the loop can settle without crossing vmin.
     loop = bench.loop
-    loop.delay_scale = cell_delay(loop, loop.vctrl, first["band"]) / cell_delay(loop, trip(loop, "vmin") - 0.05, first["band"])
+    slowest = cell_delay(loop, float(loop.parameters.delay_control_v[0]), first["band"])
+    loop.delay_scale = 0.95 / (16 * slowest * reference_hz)
+    period = 1 / reference_hz
+    assert any(16 * loop.delay_scale * cell_delay(loop, trip(loop, "vl"), band) >= period
+               for band in range(first["band"] + 1, 8)), "no slower band covers the stepped line"
     lost = await bench.run(200, lambda: not bench.locked())
     assert lost
     await bench.run(8)
