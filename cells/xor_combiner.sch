@@ -23,18 +23,18 @@ C {lab_pin.sym} 20 170 0 0 {name=l6 lab=inverted0}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
 T {unit tap inverter, same as the dummies} 60 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MP2 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=MP2 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 0 0 0 {name=l9 lab=inverted0}
 C {lab_pin.sym} 340 30 0 0 {name=l10 lab=buffered0}
 C {lab_pin.sym} 340 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 340 0 0 0 {name=l12 lab=vdd}
-T {wide pmos offsets the tap inverter skew} 380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MN2 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {large gate slows the tap inverter, centres the skew over corners} 380 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 200 0 0 {name=MN2 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 200 0 0 {name=l13 lab=inverted0}
 C {lab_pin.sym} 340 170 0 0 {name=l14 lab=buffered0}
 C {lab_pin.sym} 340 230 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 340 200 0 0 {name=l16 lab=vss}
-T {light load on the tap inverter} 380 175 0 0 0.2 0.2 {}
+T {pmos 2.4 times the nmos sets the mean skew} 380 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MP3 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 0 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 660 30 0 0 {name=l18 lab=true0}
@@ -47,13 +47,13 @@ C {lab_pin.sym} 660 170 0 0 {name=l22 lab=true0}
 C {lab_pin.sym} 660 230 0 0 {name=l23 lab=buffered0}
 C {lab_pin.sym} 660 200 0 0 {name=l24 lab=vss}
 T {always on, matches the inverter delay} 700 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MP4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 0 0 0 {name=l25 lab=buffered0}
 C {lab_pin.sym} 980 30 0 0 {name=l26 lab=complement0}
 C {lab_pin.sym} 980 -30 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 980 0 0 0 {name=l28 lab=vdd}
 T {drives eight gate legs} 1020 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN4 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=MN4 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 200 0 0 {name=l29 lab=buffered0}
 C {lab_pin.sym} 980 170 0 0 {name=l30 lab=complement0}
 C {lab_pin.sym} 980 230 0 0 {name=l31 lab=vss}
@@ -95,18 +95,18 @@ C {lab_pin.sym} 2020 170 0 0 {name=l54 lab=inverted1}
 C {lab_pin.sym} 2020 230 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 2020 200 0 0 {name=l56 lab=vss}
 T {unit tap inverter, same as the dummies} 2060 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MP8 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 0 0 0 {name=MP8 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2300 0 0 0 {name=l57 lab=inverted1}
 C {lab_pin.sym} 2340 30 0 0 {name=l58 lab=buffered1}
 C {lab_pin.sym} 2340 -30 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 2340 0 0 0 {name=l60 lab=vdd}
-T {wide pmos offsets the tap inverter skew} 2380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 200 0 0 {name=MN8 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {large gate slows the tap inverter, centres the skew over corners} 2380 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 200 0 0 {name=MN8 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2300 200 0 0 {name=l61 lab=inverted1}
 C {lab_pin.sym} 2340 170 0 0 {name=l62 lab=buffered1}
 C {lab_pin.sym} 2340 230 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 2340 200 0 0 {name=l64 lab=vss}
-T {light load on the tap inverter} 2380 175 0 0 0.2 0.2 {}
+T {pmos 2.4 times the nmos sets the mean skew} 2380 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2640 0 0 0 {name=MP9 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 0 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 2660 30 0 0 {name=l66 lab=true1}
@@ -119,13 +119,13 @@ C {lab_pin.sym} 2660 170 0 0 {name=l70 lab=true1}
 C {lab_pin.sym} 2660 230 0 0 {name=l71 lab=buffered1}
 C {lab_pin.sym} 2660 200 0 0 {name=l72 lab=vss}
 T {always on, matches the inverter delay} 2700 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2960 0 0 0 {name=MP10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2960 0 0 0 {name=MP10 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2940 0 0 0 {name=l73 lab=buffered1}
 C {lab_pin.sym} 2980 30 0 0 {name=l74 lab=complement1}
 C {lab_pin.sym} 2980 -30 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} 2980 0 0 0 {name=l76 lab=vdd}
 T {drives eight gate legs} 3020 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2960 200 0 0 {name=MN10 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2960 200 0 0 {name=MN10 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2940 200 0 0 {name=l77 lab=buffered1}
 C {lab_pin.sym} 2980 170 0 0 {name=l78 lab=complement1}
 C {lab_pin.sym} 2980 230 0 0 {name=l79 lab=vss}
@@ -167,18 +167,18 @@ C {lab_pin.sym} 4020 170 0 0 {name=l102 lab=inverted2}
 C {lab_pin.sym} 4020 230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 4020 200 0 0 {name=l104 lab=vss}
 T {unit tap inverter, same as the dummies} 4060 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4320 0 0 0 {name=MP14 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4320 0 0 0 {name=MP14 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4300 0 0 0 {name=l105 lab=inverted2}
 C {lab_pin.sym} 4340 30 0 0 {name=l106 lab=buffered2}
 C {lab_pin.sym} 4340 -30 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 4340 0 0 0 {name=l108 lab=vdd}
-T {wide pmos offsets the tap inverter skew} 4380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 200 0 0 {name=MN14 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {large gate slows the tap inverter, centres the skew over corners} 4380 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 200 0 0 {name=MN14 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4300 200 0 0 {name=l109 lab=inverted2}
 C {lab_pin.sym} 4340 170 0 0 {name=l110 lab=buffered2}
 C {lab_pin.sym} 4340 230 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 4340 200 0 0 {name=l112 lab=vss}
-T {light load on the tap inverter} 4380 175 0 0 0.2 0.2 {}
+T {pmos 2.4 times the nmos sets the mean skew} 4380 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4640 0 0 0 {name=MP15 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4620 0 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 4660 30 0 0 {name=l114 lab=true2}
@@ -191,13 +191,13 @@ C {lab_pin.sym} 4660 170 0 0 {name=l118 lab=true2}
 C {lab_pin.sym} 4660 230 0 0 {name=l119 lab=buffered2}
 C {lab_pin.sym} 4660 200 0 0 {name=l120 lab=vss}
 T {always on, matches the inverter delay} 4700 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MP16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4960 0 0 0 {name=MP16 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4940 0 0 0 {name=l121 lab=buffered2}
 C {lab_pin.sym} 4980 30 0 0 {name=l122 lab=complement2}
 C {lab_pin.sym} 4980 -30 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 4980 0 0 0 {name=l124 lab=vdd}
 T {drives eight gate legs} 5020 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4960 200 0 0 {name=MN16 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 200 0 0 {name=MN16 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4940 200 0 0 {name=l125 lab=buffered2}
 C {lab_pin.sym} 4980 170 0 0 {name=l126 lab=complement2}
 C {lab_pin.sym} 4980 230 0 0 {name=l127 lab=vss}
@@ -239,18 +239,18 @@ C {lab_pin.sym} 6020 170 0 0 {name=l150 lab=inverted3}
 C {lab_pin.sym} 6020 230 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 6020 200 0 0 {name=l152 lab=vss}
 T {unit tap inverter, same as the dummies} 6060 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6320 0 0 0 {name=MP20 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6320 0 0 0 {name=MP20 l=0.13u w=6.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6300 0 0 0 {name=l153 lab=inverted3}
 C {lab_pin.sym} 6340 30 0 0 {name=l154 lab=buffered3}
 C {lab_pin.sym} 6340 -30 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 6340 0 0 0 {name=l156 lab=vdd}
-T {wide pmos offsets the tap inverter skew} 6380 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6320 200 0 0 {name=MN20 l=0.13u w=0.95u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {large gate slows the tap inverter, centres the skew over corners} 6380 -25 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6320 200 0 0 {name=MN20 l=0.13u w=2.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6300 200 0 0 {name=l157 lab=inverted3}
 C {lab_pin.sym} 6340 170 0 0 {name=l158 lab=buffered3}
 C {lab_pin.sym} 6340 230 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 6340 200 0 0 {name=l160 lab=vss}
-T {light load on the tap inverter} 6380 175 0 0 0.2 0.2 {}
+T {pmos 2.4 times the nmos sets the mean skew} 6380 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6640 0 0 0 {name=MP21 l=0.13u w=1.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6620 0 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 6660 30 0 0 {name=l162 lab=true3}
@@ -263,13 +263,13 @@ C {lab_pin.sym} 6660 170 0 0 {name=l166 lab=true3}
 C {lab_pin.sym} 6660 230 0 0 {name=l167 lab=buffered3}
 C {lab_pin.sym} 6660 200 0 0 {name=l168 lab=vss}
 T {always on, matches the inverter delay} 6700 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6960 0 0 0 {name=MP22 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6960 0 0 0 {name=MP22 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 6940 0 0 0 {name=l169 lab=buffered3}
 C {lab_pin.sym} 6980 30 0 0 {name=l170 lab=complement3}
 C {lab_pin.sym} 6980 -30 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 6980 0 0 0 {name=l172 lab=vdd}
 T {drives eight gate legs} 7020 -25 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6960 200 0 0 {name=MN22 l=0.13u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6960 200 0 0 {name=MN22 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6940 200 0 0 {name=l173 lab=buffered3}
 C {lab_pin.sym} 6980 170 0 0 {name=l174 lab=complement3}
 C {lab_pin.sym} 6980 230 0 0 {name=l175 lab=vss}
