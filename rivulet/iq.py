@@ -277,6 +277,41 @@ def paired(inputs, outputs, limit):
     return delays
 
 
+def first_edges(data, vdd):
+    """Mid-rail crossing times of the first rising and first falling edge of taps 0 to 7."""
+    time, half = data["time"], vdd / 2
+    rises = np.array([measure.crossings(time, data[f"v(tap{k})"], half, "rise")[0] for k in range(8)])
+    falls = np.array([measure.crossings(time, data[f"v(tap{k})"], half, "fall")[0] for k in range(8)])
+    if not (np.all(np.diff(rises) > 0) and np.all(np.diff(falls) > 0) and rises[7] < falls[0]):
+        raise measure.MeasurementError("tap edges are out of order")
+    return rises, falls
+
+
+def input_skews(data, period, vdd, rises, falls):
+    """Rising-minus-falling delay from each tap to its combiner's output, by tap."""
+    time, half = data["time"], vdd / 2
+    skews = {}
+    for taps, output in ((range(0, 8, 2), "v(combined_i)"), (range(1, 8, 2), "v(combined_q)")):
+        events = sorted([(rises[k], k, "rise") for k in taps] + [(falls[k], k, "fall") for k in taps])
+        delays = paired(np.array([event[0] for event in events]), all_edges(time, data[output], half), period / 4)
+        for (_, k, edge), delay in zip(events, delays):
+            skews[k] = skews.get(k, 0.0) + (delay if edge == "rise" else -delay)
+    return [skews[k] for k in range(8)]
+
+
+def edge_times(time, value, vdd):
+    """20 to 80% times of a waveform's first rising and first falling edge."""
+    times = []
+    for edge, start, end in (("rise", 0.2, 0.8), ("fall", 0.8, 0.2)):
+        first = measure.crossings(time, value, start * vdd, edge)[0]
+        later = measure.crossings(time, value, end * vdd, edge)
+        later = later[later > first]
+        if later.size == 0:
+            raise measure.MeasurementError(f"the first {edge} never reaches {end:.0%} of the supply")
+        times.append(later[0] - first)
+    return tuple(times)
+
+
 def figures(data, period, vdd):
     if missing := [name for name in NAMES if name not in data]:
         raise measure.MeasurementError(f"the iq waveforms lack {', '.join(missing)}")
@@ -291,23 +326,15 @@ def figures(data, period, vdd):
     delta = float(errors[0])
     scale = period / (period + delta)
 
-    # first edge of every tap
-    rises = np.array([measure.crossings(time, data[f"v(tap{k})"], half, "rise")[0] for k in range(8)])
-    falls = np.array([measure.crossings(time, data[f"v(tap{k})"], half, "fall")[0] for k in range(8)])
-    if not (np.all(np.diff(rises) > 0) and np.all(np.diff(falls) > 0) and rises[7] < falls[0]):
-        raise measure.MeasurementError("tap edges are out of order")
+    rises, falls = first_edges(data, vdd)
     found = {"line_error_ps": delta * 1e12}
 
     # combiner input skew
-    skews = {}
-    for taps, output in ((range(0, 8, 2), "v(combined_i)"), (range(1, 8, 2), "v(combined_q)")):
-        events = sorted([(rises[k], k, "rise") for k in taps] + [(falls[k], k, "fall") for k in taps])
-        delays = paired(np.array([event[0] for event in events]), all_edges(time, data[output], half), period / 4)
-        for (_, k, edge), delay in zip(events, delays):
-            skews[k] = skews.get(k, 0.0) + (delay if edge == "rise" else -delay)
-    for k in range(8):
-        found[f"input_skew_tap{k}_ps"] = skews[k] * 1e12
-    found["input_skew_ps"] = max(abs(skew) for skew in skews.values()) * 1e12
+    skews = input_skews(data, period, vdd, rises, falls)
+    for k, skew in enumerate(skews):
+        found[f"input_skew_tap{k}_ps"] = skew * 1e12
+    found["input_skew_mean_ps"] = float(np.mean(skews)) * 1e12
+    found["input_skew_ps"] = max(abs(skew) for skew in skews) * 1e12
 
     # tap spacing with the line at one period
     gaps = np.diff(rises) * scale
@@ -347,15 +374,43 @@ def figures(data, period, vdd):
     return found
 
 
+def fixed_point(corner, frequency, folder, band, vcontrol):
+    """Tap edge times and combiner input skews at a band and vctrl away from lock, where the line's period
+    is not the reference's and the quadrature figures mean nothing."""
+    vdd = ngspice.CORNERS[corner][1]
+    try:
+        data = sample(corner, frequency, folder, band, vcontrol)
+        rises, falls = first_edges(data, vdd)
+        skews = input_skews(data, 1 / frequency, vdd, rises, falls)
+        edges = np.array([edge_times(data["time"], data[f"v(tap{k})"], vdd) for k in range(8)])
+    except (ngspice.SimulationError, measure.MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"cell_delay_ps = {(rises[7] - rises[0]) / 7 * 1e12:.2f}")
+    print(f"tap_rise_2080_ps = {np.mean(edges[:, 0]) * 1e12:.2f}")
+    print(f"tap_fall_2080_ps = {np.mean(edges[:, 1]) * 1e12:.2f}")
+    for k, skew in enumerate(skews):
+        print(f"input_skew_tap{k}_ps = {skew * 1e12:.6g}")
+    print(f"input_skew_mean_ps = {np.mean(skews) * 1e12:.6g}")
+    print(f"sample_cpu_s = {ngspice.cpu_seconds():.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.iq")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
     parser.add_argument("--rate", type=float, default=150, help="reference frequency in MHz")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--band", type=int, choices=range(BANDS), help="with --vctrl, one run at this point, no search")
+    parser.add_argument("--vctrl", type=float, help="control voltage of the fixed point")
     options = parser.parse_args(argv)
+    if (options.band is None) != (options.vctrl is None):
+        parser.error("--band and --vctrl go together")
     folder = Path(options.folder or tempfile.mkdtemp(prefix="iq_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     frequency = options.rate * 1e6
+    if options.band is not None:
+        return fixed_point(options.corner, frequency, folder, options.band, options.vctrl)
     search = Search(options.corner, frequency, folder)
     try:
         low, high = search.trip_points()

@@ -271,3 +271,43 @@ def test_chain_run_slower_than_its_reach_gives_none(tmp_path):
     bench.session = Session(0.8e-9, 2.5 * PERIOD)
     assert bench.delay(0, 0.5) is None
     assert len(bench.session.stops) == 1
+
+
+def ramps(rise, fall):
+    """A waveform with one linear rise from 0.5 ns and one linear fall from 2 ns, each rail to rail."""
+    time = np.arange(0, 3e-9, 1e-12)
+    return time, np.interp(time, [0, 0.5e-9, 0.5e-9 + rise, 2e-9, 2e-9 + fall, 3e-9], [0, 0, VDD, VDD, 0, 0])
+
+
+@pytest.mark.parametrize("rise, fall", [(100 * PS, 250 * PS), (250 * PS, 100 * PS)])
+def test_edge_times_of_each_polarity(rise, fall):
+    time, value = ramps(rise, fall)
+    found = iq.edge_times(time, value, VDD)
+    assert found[0] == pytest.approx(0.6 * rise, abs=1.5 * PS)
+    assert found[1] == pytest.approx(0.6 * fall, abs=1.5 * PS)
+
+
+def test_edge_that_stops_short_of_the_level_fails():
+    time = np.arange(0, 3e-9, 1e-12)
+    value = np.interp(time, [0, 0.5e-9, 0.7e-9, 2e-9, 2.2e-9, 3e-9], [0, 0, 0.7 * VDD, 0.7 * VDD, 0, 0])
+    with pytest.raises(MeasurementError):
+        iq.edge_times(time, value, VDD)
+
+
+def test_flat_waveform_has_no_edge_times():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        iq.edge_times(time, np.full(time.size, VDD / 2 - 0.1), VDD)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_mean_input_skew_keeps_its_sign(sign):
+    skews = [sign * (k + 1) * PS for k in range(8)]
+    found = iq.figures(run(skews=skews), PERIOD, VDD)
+    assert found["input_skew_mean_ps"] == pytest.approx(sign * 4.5, abs=0.05)
+    assert found["input_skew_ps"] == pytest.approx(8, abs=0.05)
+
+
+def test_fixed_point_needs_both_band_and_vctrl():
+    with pytest.raises(SystemExit):
+        iq.main(["--band", "2"])
