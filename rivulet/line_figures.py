@@ -154,6 +154,14 @@ def lock_point(low, high, cell_ps):
     return low.control + share * (high.control - low.control)
 
 
+def starving(low, high, cell_ps, line_current, gain):
+    """K_DL I_line / (T g_m) at a lock point, 1 for a cell whose delay goes as 1/I_line and 0 for one
+    that the starving current does not move. K_DL comes from the same straight line in 1/delay as
+    the lock point."""
+    slope = (1 / high.cell_ps - 1 / low.cell_ps) / (high.control - low.control)
+    return slope * cell_ps * line_current / gain
+
+
 def current_at(points, control):
     """Line current and its slope against vctrl, by a straight-line fit within SLOPE_SPAN either side."""
     near = [(v, i) for v, i in points if abs(v - control) <= SLOPE_SPAN]
@@ -209,6 +217,7 @@ def figures(rows, trips, current):
             values[f"vlock_b{band}_{rate}_v"] = control
             values[f"iline_b{band}_{rate}_ua"] = line_current * 1e6
             values[f"gm_b{band}_{rate}_us"] = gain * 1e6
+            values[f"starving_b{band}_{rate}"] = starving(low[band], high[band], cell_ps, line_current, gain)
         values[f"lock_bands_{rate}"] = held
     return values
 

@@ -83,6 +83,26 @@ def test_lock_points(capsys):
     assert values["vlock_b4_125_v"] == pytest.approx(0.504 + share * 0.36, abs=1e-4)
 
 
+def test_starving_of_a_cell_whose_delay_goes_as_one_over_current(capsys):
+    # every band's delay is 62.5 fC / I_line, 8% more for each band, on 100 uA at 0.5 V rising 300 uA/V
+    values = printed(capsys, "line_starved.txt")
+    assert values["lock_bands_150"] == 5 and values["lock_bands_125"] == 7
+    assert values["iline_b0_150_ua"] == pytest.approx(150, abs=0.05)
+    for band in range(5):
+        assert values[f"starving_b{band}_150"] == pytest.approx(1, abs=1e-3)
+    for band in range(7):
+        assert values[f"starving_b{band}_125"] == pytest.approx(1, abs=1e-3)
+
+
+def test_starving_of_a_cell_whose_delay_goes_as_one_over_root_current(capsys):
+    # the same line with the delay as 1/sqrt(I_line), which the figure reads as about one half
+    values = printed(capsys, "line_half_starved.txt")
+    starving = [value for name, value in values.items() if name.startswith("starving_")]
+    assert len(starving) == values["lock_bands_150"] + values["lock_bands_125"] == 8
+    assert all(0.4 < value < 0.6 for value in starving)
+    assert values["starving_b0_125"] < values["starving_b4_125"]
+
+
 @pytest.mark.parametrize("case, sweep, current", [
     ("line_truncated.txt", "line_sweep.txt", "line_current.txt"),
     ("line_garbled.txt", "line_sweep.txt", "line_current.txt"),
