@@ -27,13 +27,13 @@ C {sg13g2_pr/rppd.sym} 20 520 0 0 {name=RDEG w=1e-6 l=18e-6 model=rppd body=vss 
 C {lab_pin.sym} 20 490 0 0 {name=l9 lab=degenerate}
 C {lab_pin.sym} 20 550 0 0 {name=l10 lab=vss}
 T {4.7 kohm sets g_m of 1/R} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPC l=0.26u w=8u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPC l=0.26u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=degenerate}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=follower_gate}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=vdd}
-T {feeds RDEG under the follower loop, short for a fast loop} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+T {feeds RDEG under the follower loop, small and short for a fast loop} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=ncopy}
 C {lab_pin.sym} 580 0 0 0 {name=l16 lab=follower_gate}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=vdd}
@@ -77,37 +77,37 @@ C {lab_pin.sym} 1780 0 0 0 {name=l40 lab=en_b}
 C {lab_pin.sym} 1820 -30 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 1820 0 0 0 {name=l42 lab=vdd}
 T {enable} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=MNQ l=0.5u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=MNQ l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 230 0 0 {name=l43 lab=ncopy}
 C {lab_pin.sym} 2080 260 0 0 {name=l44 lab=ncopy}
 C {lab_pin.sym} 2120 290 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 2120 260 0 0 {name=l46 lab=vss}
 T {wide and long, so MNR and MNO copy it closely} 2140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MNR l=0.5u w=8u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MNR l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 230 0 0 {name=l47 lab=vcp}
 C {lab_pin.sym} 2380 260 0 0 {name=l48 lab=ncopy}
 C {lab_pin.sym} 2420 290 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 2420 260 0 0 {name=l50 lab=vss}
-T {sinks twice the line current from the vcp diode} 2440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPD l=0.26u w=24u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {sinks three times the line current from the vcp diode} 2440 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPD l=0.26u w=24u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l51 lab=vcp}
 C {lab_pin.sym} 2080 0 0 0 {name=l52 lab=vcp}
 C {lab_pin.sym} 2120 -30 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2120 0 0 0 {name=l54 lab=vdd}
-T {two p starvers, twice the current for a fast vcp pole} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPR l=0.26u w=24u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {three p starvers, three times the current for a fast vcp pole} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPR l=0.26u w=24u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l55 lab=vcn}
 C {lab_pin.sym} 2380 0 0 0 {name=l56 lab=vcp}
 C {lab_pin.sym} 2420 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 2420 0 0 0 {name=l58 lab=vdd}
-T {replica of two p starvers into the n diode, so both starvers carry the same current} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 260 0 0 {name=MND l=0.26u w=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {replica of three p starvers into the n diode, so both starvers carry the same current} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 260 0 0 {name=MND l=0.26u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 230 0 0 {name=l59 lab=vcn}
 C {lab_pin.sym} 2680 260 0 0 {name=l60 lab=vcn}
 C {lab_pin.sym} 2720 290 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 2720 260 0 0 {name=l62 lab=vss}
-T {two n starvers, twice the current for a fast vcn pole} 2740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MNO l=0.5u w=8u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+T {three n starvers, three times the current for a fast vcn pole} 2740 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MNO l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 230 0 0 {name=l63 lab=ipump}
 C {lab_pin.sym} 2980 260 0 0 {name=l64 lab=ncopy}
 C {lab_pin.sym} 3020 290 0 0 {name=l65 lab=vss}
