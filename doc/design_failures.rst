@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the transistor cuts were built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run. The first section covers the first cut, the second the repairs that followed the second design review.
+Each failure met while the transistor cuts were built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run. The first section covers the first cut, the second the repairs that followed the second design review, and the third the cut that made the loop gain hold over corners and added the rate check.
 
 First cut
 ---------
@@ -264,3 +264,30 @@ The first pair of the in-lock run is still 22 to 32 ps off at fast and slow, and
 Loop preset and ringing of the first cut, closed
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The preset now runs a secant on 1/delay from two-period line runs and landed 284 and 290 ps short at tt and slow against 300 ps. With line_bias's poles above 100 MHz (DR17) the loop no longer rings, and the transistor run's overshoot is 0% at every corner.
+
+Third cut
+---------
+
+Cell delay not proportional to the starving current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Fitted as D = T0 + Q/I, the typical band 0 line carried T0 of about 3.1 ns, half of the 150 MHz period, so K_DL was (T - T0) g_m / I_line rather than T g_m / I_line. T0 is larger at slow and smaller at fast, which spread the loop gain 2 to 2.6 times between corners at the same period in the same band. The 2 um starving NMOS sat in triode through each edge, because the shared source node starts every edge at the rail, and the switches were barely stronger than the starving current. A four-cell chain on ideal bias showed the delay falling only as I^-0.4 between 120 and 180 uA. Starvers of 8 um and 24 um with 3 um and 6 um switches raise K_DL I_line / (T g_m), which the line bench now prints at every lock point, to 0.55 to 0.75 at every corner.
+
+line_bias g_m at half of 1/R
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The input device on about 1 kohm, with the enable switch in its source path, gave about 0.5/R. A follower loop now holds the input device at a constant current, so the 4.7 kohm rppd sees vctrl less a fixed gate voltage, and the enable switch sits in the drain. A reference mirror adds an offset current, which narrows the current span of a band. The follower's body effect still leaves g_m at 0.86, 0.80 and 0.92 of 1/R at tt, slow and fast. An isolated-well input device with its body on its source reached 0.94 to 1.11 but had a second operating point with about 755 uA through a forward-biased body junction, and was dropped.
+
+Bias poles fell with wider starvers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The gates of twenty wider starvers put the vcn and vcp poles at 68 MHz at slow. Replicas at three times the line current, a smaller follower PMOS and a narrower output mirror bring them to 104.6 MHz.
+
+Rate ramp reset lost in a race
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first reset of the rate check's ramp ran from the comparator's decision to a dlygate4sd1 delay after the clock. That gate's delay of about 150 ps was no longer than the decision, so no pulse formed and the ramp stayed at vdd. With a dlygate4sd3 the pulse lasted about 200 ps, but a 2 um device left 0.28 V on the ramp. The pulse now runs between two dlygate4sd2 delays of the clock, whatever the decision time, and a 6 um device empties the ramp to 5 mV at slow.
+
+Rate limit spread follows the passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The rate limit is R C ln 3 plus about 0.6 ns of reset delay. The kit's passive corners move rppd and cap_cmim by about 10% together, with rppd's 170 ppm/K on top, which is 0.80 to 1.23 times typical. The limit spans 4.18 ns at fast to 6.35 ns at slow, inside the 4.0 and 6.67 ns bounds but not the 4.6 to 6.0 ns aimed at. Replacing half of the capacitor with an accumulation-mode PMOS gave 4.53 to 6.72 ns and was dropped.
+
+Comparator offset moved the slow rate limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 2/0.26 um input pair and 1/0.13 um regenerative pairs, three slow mismatch samples spread the rate limit from 6.43 to 6.72 ns, above the 150 MHz period. A 4/0.5 um input pair and 2/0.26 um regenerative pairs, with the ramp resistor recentred, bring ten samples to 6.29 to 6.51 ns at slow and 4.16 to 4.28 ns at fast.

@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A reference at 300 MHz (divider bypassed) lets band 0 settle at two periods, and sampling taps 15 and 17 alone reads the lock pattern.
      - serious
      - A third sampler flip-flop on tap 11, so lock needs s11 = 1. The model pairs PFD edges from the state that hold leaves.
-     - The logic-bench cases at 250 and 300 MHz end in a too-fast failure on the tt and slow parameters, but lock at one period on the fast parameters, because band 0 at fast reaches both rates (see the design failures). ``make doubled-reference`` released band 0 at 300 MHz on transistors at tt: the first DN pulse less the reset overlap was 2588 ps against 2T - D of 2548 ps, and the run ended with s11 = 0.
+     - The logic-bench cases at 250 and 300 MHz end in a too-fast failure with the rate flag on every corner's parameters, through the rate check of the case "Doubled reference at fast" below. ``make doubled-reference`` released band 0 at 300 MHz on transistors at tt: the first DN pulse less the reset overlap was 2588 ps against 2T - D of 2548 ps, and the run ended with s11 = 0.
    * - DR2
      - A lock point just above vl drops lock after a 2% supply droop, and the restart stops the clocks for microseconds.
      - serious
@@ -156,5 +156,5 @@ The second cut added one case that the plan's arithmetic had missed.
    * - Doubled reference at fast
      - Band 0 at fast spans about 183 to 279 ps a cell, so a reference at 250 or 300 MHz locks at one period, s11 reads 1, and DR1's sampler cannot tell it from a true lock.
      - serious
-     - None yet. It needs a rate check against an absolute time, since no band 0 can both cover 415.6 ps at slow and stay above 250 ps at fast.
-     - The logic-bench cases doubled_fast_250 and doubled_fast_300, listed misses under the logic_bench row.
+     - ref_monitor checks every reference period against an rppd and cap_cmim ramp compared with 2/3 vdd at the next rising edge, and drives a new output ref_fast. A synchronised ref_fast held for four logic cycles in hold, search or lock ends in a too-fast calibration failure with status bit 7 set. No band plan serves instead, because no band 0 can both cover 415.6 ps at slow and stay above 250 ps at fast.
+     - The project's row reference_rate_limit holds the limit between 4.0 and 6.667 ns at every corner (model bench). The logic-bench cases doubled at 250 and 300 MHz on every corner's parameters, doubled_in_lock and unreachable_scaled, and the reset test with ref_fast driven. The rate bench at the four crossings (4.34 to 6.21 ns) and over ten mismatch seeds at slow and fast (4.16 to 6.51 ns) was run outside CI.

@@ -17,7 +17,7 @@ rivulet-quad is a multiplying delay-locked loop for IHP SG13G2 1.2 V CMOS. It ma
                                    vctrl -- loop_filter (cap_cmim)
                                      |--> line_bias --> vcn, vcp (starving currents), ipump
                                      '--> window_comparator --> vc_lo, vc_hi  <- bias (constant gm on rppd)
- ref --> ref_monitor --> ref_ok (low forces hold)
+ ref --> ref_monitor --> ref_ok (low forces hold), ref_fast (period under the rate limit)
 
  rivulet_logic (SystemVerilog, ref/4): start-up, band search, trim table, lock detection, registers
 ```
