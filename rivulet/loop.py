@@ -22,6 +22,8 @@ HOLD_CYCLES = 16
 IN_FLIGHT_CELL = 4
 FORCED_CROSSING = 1.04
 TRANSISTOR_CYCLES = 10
+TRANSISTOR_TIME_CONSTANTS = 1.5
+TRANSISTOR_CYCLES_MOST = 20
 SETTLING_SHARE = 0.02
 START = 300e-12
 DUTY = 0.5025
@@ -390,6 +392,12 @@ def settling_cycles(gain):
     return min(80, max(40, math.ceil(1.5 * math.log(1 / SETTLING_SHARE) / max(gain, 0.01)) + HOLD_CYCLES + 4))
 
 
+def transistor_cycles(gain):
+    """Ten cycles, or enough for 1.5 time constants 1/g where the model's gain is low, so that the
+    fitted gain and final error are not traded against each other on a nearly straight decay."""
+    return min(TRANSISTOR_CYCLES_MOST, max(TRANSISTOR_CYCLES, math.ceil(TRANSISTOR_TIME_CONSTANTS / max(gain, 0.01))))
+
+
 def model_errors(parameters, band, trim, frequency, start_error, cycles):
     """The sampled model's per-cycle error, started from the transistor run's first full-cycle error."""
     loop = model.Loop(parameters, frequency)
@@ -465,16 +473,17 @@ def two_run(bench, preset, options):
         if abs(delay - target) <= START_TOLERANCE:
             break
     state = in_lock_state(bench.period, DUTY, delay, input_delay, bench.vdd)
-    data = bench.close(preset.band, preset.trim, vstart, TRANSISTOR_CYCLES + 1, state=state)
+    transistor = transistor_cycles(preset.gain)
+    data = bench.close(preset.band, preset.trim, vstart, transistor + 1, state=state)
     short, errors = short_figures(data, bench.period, bench.vdd)
-    if len(errors) < TRANSISTOR_CYCLES:
-        raise measure.MeasurementError(f"the transistor run gave {len(errors)} cycles, not {TRANSISTOR_CYCLES}")
+    if len(errors) < transistor:
+        raise measure.MeasurementError(f"the transistor run gave {len(errors)} cycles, not {transistor}")
     modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
     found = {"start_vctrl_v": vstart, "start_line_error_ps": (delay - bench.period) * 1e12, "start_line_runs": len(line.points) - len(preset.line.points), **short,
              **output_figures(data, bench.period, bench.vdd), "model_error_pct": model_error_pct(errors, modelled)}
     if "loop_gain" in short:
         found["gain_share_pct"] = short["loop_gain"] / preset.gain * 100
-    report(found, f"transistor: {TRANSISTOR_CYCLES} cycles on transistors started in lock with vctrl {LOCK_STEP * 1e12:.0f} ps "
+    report(found, f"transistor: {transistor} cycles on transistors started in lock with vctrl {LOCK_STEP * 1e12:.0f} ps "
                   "short of the lock point and no hold, and the model from the same first error")
     if options.plot:
         plot(data, errors, bench.period, options.plot)

@@ -337,3 +337,10 @@ def test_in_lock_source_falls_first_and_next_rises_one_period_after_the_edge_in_
 def test_in_lock_state_from_a_missing_or_impossible_delay_fails(line_delay, input_delay):
     with pytest.raises(MeasurementError):
         loop.in_lock_state(PERIOD, 0.5, line_delay, input_delay, VDD)
+
+
+def test_transistor_cycles_follow_low_gain():
+    assert loop.transistor_cycles(0.2) == 10
+    assert loop.transistor_cycles(0.12) == 13
+    assert loop.transistor_cycles(0.086) == 18
+    assert loop.transistor_cycles(0.02) == 20
