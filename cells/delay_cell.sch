@@ -83,13 +83,13 @@ C {lab_pin.sym} 1180 520 0 0 {name=l142 lab=mid}
 C {lab_pin.sym} 1220 550 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 1220 520 0 0 {name=l144 lab=vss}
 T {matches the tap inverter on out} 1240 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MPC l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 260 0 0 {name=MPC l=0.16u w=2.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 290 0 0 {name=l145 lab=balance_combiner}
 C {lab_pin.sym} 1480 260 0 0 {name=l146 lab=mid}
 C {lab_pin.sym} 1520 230 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 1520 260 0 0 {name=l148 lab=vdd}
 T {matches the combiner input on out} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=MNC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 520 0 0 {name=MNC l=0.16u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 490 0 0 {name=l149 lab=balance_combiner}
 C {lab_pin.sym} 1480 520 0 0 {name=l150 lab=mid}
 C {lab_pin.sym} 1520 550 0 0 {name=l151 lab=vss}
@@ -103,7 +103,7 @@ C {sg13g2_pr/cap_cpara.sym} 1800 520 0 0 {name=CTAP model=cparasitic C=3f spicep
 C {lab_pin.sym} 1800 490 0 0 {name=l155 lab=balance_tap}
 C {lab_pin.sym} 1800 550 0 0 {name=l156 lab=vss}
 T {tap_b wire estimate} 1820 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 520 0 0 {name=CCOM model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2100 520 0 0 {name=CCOM model=cparasitic C=13f spiceprefix=X}
 C {lab_pin.sym} 2100 490 0 0 {name=l157 lab=balance_combiner}
 C {lab_pin.sym} 2100 550 0 0 {name=l158 lab=vss}
 T {combiner input wire estimate} 2120 560 0 0 0.2 0.2 {}
