@@ -42,29 +42,45 @@ xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
 
 * combiner input inverters on taps 0 to 7
-xcombiner_n0 combiner_input0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p0 combiner_input0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n0 combiner_input0 tap0 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p0 combiner_input0 tap0 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n0 combiner_buffered0 combiner_input0 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p0 combiner_buffered0 combiner_input0 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input0 combiner_input0 0 cparasitic C=2f
-xcombiner_n1 combiner_input1 tap1 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p1 combiner_input1 tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n1 combiner_input1 tap1 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p1 combiner_input1 tap1 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n1 combiner_buffered1 combiner_input1 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p1 combiner_buffered1 combiner_input1 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input1 combiner_input1 0 cparasitic C=2f
-xcombiner_n2 combiner_input2 tap2 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p2 combiner_input2 tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n2 combiner_input2 tap2 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p2 combiner_input2 tap2 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n2 combiner_buffered2 combiner_input2 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p2 combiner_buffered2 combiner_input2 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input2 combiner_input2 0 cparasitic C=2f
-xcombiner_n3 combiner_input3 tap3 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p3 combiner_input3 tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n3 combiner_input3 tap3 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p3 combiner_input3 tap3 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n3 combiner_buffered3 combiner_input3 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p3 combiner_buffered3 combiner_input3 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input3 combiner_input3 0 cparasitic C=2f
-xcombiner_n4 combiner_input4 tap4 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p4 combiner_input4 tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n4 combiner_input4 tap4 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p4 combiner_input4 tap4 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n4 combiner_buffered4 combiner_input4 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p4 combiner_buffered4 combiner_input4 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input4 combiner_input4 0 cparasitic C=2f
-xcombiner_n5 combiner_input5 tap5 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p5 combiner_input5 tap5 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n5 combiner_input5 tap5 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p5 combiner_input5 tap5 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n5 combiner_buffered5 combiner_input5 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p5 combiner_buffered5 combiner_input5 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input5 combiner_input5 0 cparasitic C=2f
-xcombiner_n6 combiner_input6 tap6 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p6 combiner_input6 tap6 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n6 combiner_input6 tap6 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p6 combiner_input6 tap6 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n6 combiner_buffered6 combiner_input6 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p6 combiner_buffered6 combiner_input6 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input6 combiner_input6 0 cparasitic C=2f
-xcombiner_n7 combiner_input7 tap7 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xcombiner_p7 combiner_input7 tap7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcombiner_n7 combiner_input7 tap7 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xcombiner_p7 combiner_input7 tap7 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xcombiner_buffer_n7 combiner_buffered7 combiner_input7 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xcombiner_buffer_p7 combiner_buffered7 combiner_input7 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 
 .option method=trap

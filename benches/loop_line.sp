@@ -27,22 +27,38 @@ xmonitor ref ref_ok ref_fast vdd 0 ref_monitor
 xwire_ref ref 0 cparasitic C=5f
 
 * taps 0 to 7 carry the dummy combiner input of taps 8 to 17 in place of the combiners
-xload_n0 load0 tap0 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p0 load0 tap0 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xload_n1 load1 tap1 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p1 load1 tap1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xload_n2 load2 tap2 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p2 load2 tap2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xload_n3 load3 tap3 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p3 load3 tap3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xload_n4 load4 tap4 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p4 load4 tap4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xload_n5 load5 tap5 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p5 load5 tap5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xload_n6 load6 tap6 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p6 load6 tap6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xload_n7 load7 tap7 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xload_p7 load7 tap7 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xload_n0 load0 tap0 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p0 load0 tap0 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n0 load_buffered0 load0 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p0 load_buffered0 load0 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xload_n1 load1 tap1 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p1 load1 tap1 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n1 load_buffered1 load1 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p1 load_buffered1 load1 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xload_n2 load2 tap2 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p2 load2 tap2 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n2 load_buffered2 load2 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p2 load_buffered2 load2 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xload_n3 load3 tap3 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p3 load3 tap3 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n3 load_buffered3 load3 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p3 load_buffered3 load3 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xload_n4 load4 tap4 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p4 load4 tap4 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n4 load_buffered4 load4 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p4 load_buffered4 load4 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xload_n5 load5 tap5 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p5 load5 tap5 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n5 load_buffered5 load5 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p5 load_buffered5 load5 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xload_n6 load6 tap6 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p6 load6 tap6 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n6 load_buffered6 load6 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p6 load_buffered6 load6 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xload_n7 load7 tap7 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xload_p7 load7 tap7 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xload_buffer_n7 load_buffered7 load7 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xload_buffer_p7 load_buffered7 load7 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_load0 load0 0 cparasitic C=2f
 xwire_load1 load1 0 cparasitic C=2f
 xwire_load2 load2 0 cparasitic C=2f

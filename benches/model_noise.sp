@@ -20,8 +20,10 @@ xwire_vcp vcp 0 cparasitic C=5f
 vdrive_cell drive_cell 0 0
 xcell drive_cell noise_cell cell_tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
 xnext noise_cell next_out next_tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
-xdummy_n dummy_input noise_cell 0 0 sg13_lv_nmos w=0.5u l=0.13u
-xdummy_p dummy_input noise_cell vdd vdd sg13_lv_pmos w=1u l=0.13u
+xdummy_n dummy_input noise_cell 0 0 sg13_lv_nmos w=0.75u l=0.16u
+xdummy_p dummy_input noise_cell vdd vdd sg13_lv_pmos w=2.35u l=0.16u
+xdummy_buffer_n dummy_buffered dummy_input 0 0 sg13_lv_nmos w=2.25u l=0.13u
+xdummy_buffer_p dummy_buffered dummy_input vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_dummy_input dummy_input 0 cparasitic C=2f
 xwire_cell noise_cell 0 cparasitic C=3f
 xwire_cell_tap_b cell_tap_b 0 cparasitic C=3f
