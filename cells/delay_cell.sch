@@ -106,7 +106,7 @@ T {tap_b wire estimate} 1820 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 520 0 0 {name=CCOM model=cparasitic C=13f spiceprefix=X}
 C {lab_pin.sym} 2100 490 0 0 {name=l157 lab=balance_combiner}
 C {lab_pin.sym} 2100 550 0 0 {name=l158 lab=vss}
-T {combiner input wire estimate} 2120 560 0 0 0.2 0.2 {}
+T {combiner input wire and buffer gate} 2120 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MCN0M l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l159 lab=load_n0_mid}
 C {lab_pin.sym} -20 1040 0 0 {name=l160 lab=mid}

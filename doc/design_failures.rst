@@ -291,3 +291,19 @@ The rate limit is R C ln 3 plus about 0.6 ns of reset delay. The kit's passive c
 Comparator offset moved the slow rate limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With a 2/0.26 um input pair and 1/0.13 um regenerative pairs, three slow mismatch samples spread the rate limit from 6.43 to 6.72 ns, above the 150 MHz period. A 4/0.5 um input pair and 2/0.26 um regenerative pairs, with the ramp resistor recentred, bring ten samples to 6.29 to 6.51 ns at slow and 4.16 to 4.28 ns at fast.
+
+Combiner skew set by the input inverter's trip point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The unit input inverter switched 20.5 to 25.7 mV above mid-rail at every corner, so on tap edges of 220 to 300 ps it delayed a rising tap more than a falling one. Its share of the skew was +9.2, +5.4 and +15.3 ps at tt, slow and fast, while every later stage scales with gate delay and is smallest at fast, so no later stage could follow it over corners. Resizing the buffer and complement inverter alone moved the mean skew about 1.3 times as much at slow and 0.75 times as much at fast as at tt. The input inverter's channel length set the pattern across corners (at 0.2 um the slow corner sat 9 to 17 ps above tt, at 0.16 um 5 ps below). The input inverter is now 2.35/0.75 um at 0.16 um with its trip point near mid-rail, and the buffer 6.75/2.25 um. The mean skew over 20 mismatch samples is -0.2, +1.4 and +1.4 ps at tt, slow and fast.
+
+Combiner random skew from the input inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the 1/0.5 um input inverter at 0.13 um each input's skew had a pooled sigma of 10.6, 12.0 and 8.8 ps over 20 samples at tt, slow and fast, about 9 ps of it from the inverter's Vt mismatch on tap edges of about 2.6 mV/ps. The new inverter has 2.5 times the area and brings the sigma to 7.7, 8.4 and 6.6 ps. Four times the area (2.6/0.7 um at 0.26 um) slowed every tap until band 0 at slow no longer reached one period at the upper trip, and was dropped.
+
+Tap load follows the combiner buffer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a larger buffer the input inverter's output moves more slowly and less of its Miller charge falls inside the tap edge, so taps 0 to 7 ran about 1.9 ps a cell faster than the taps with dummy inputs. The dummy inputs now copy the input inverter with the buffer's devices on its output, and the cell's balance copy carries 13 fF for the buffer's gate. A bench deck with identical drivers reads the dummy and the balance copy within 0.2 ps of a real input at tt and slow.
+
+Transistor run too short to separate gain from final error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At slow the loop gain is about 0.086, so ten transistor cycles cover less than one time constant and the decay is nearly straight. Fitting e[n+1] = (1 - g) e[n] + g e_final then traded g against e_final, and a weak first correction gave g = 0.046 and 55 ps of final error, although the cycle-to-cycle ratio of the same errors was about 0.09 with a final error near zero. The transistor run now lasts 1.5 time constants of the model's gain, between 10 and 20 cycles, which gave 10.7 ps and a gain share of 84.3% at slow.

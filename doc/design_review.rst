@@ -115,7 +115,7 @@ A second review read the first transistor loop as a designer would, with short s
      - The combiner's rising-input path is 12 ps slower than its falling-input path, and the gap drifts with the P to N ratio.
      - serious
      - Both polarities of every combiner input pass devices of the same types.
-     - The iq bench prints each combiner input's rising-minus-falling delay at every corner. It averages about -9, -22 and 0 ps at tt, slow and fast, so the case stays open.
+     - The iq bench prints each combiner input's rising-minus-falling delay and its mean at every corner. After the input inverter was centred at mid-rail the mean over 20 samples is -0.2, +1.4 and +1.4 ps at tt, slow and fast, within 2 ps. The random part (sigma 6.6 to 8.4 ps a tap) keeps the spur_mismatch row open.
    * - DR15
      - The hold device in the pump's output path has no match in the dump path and the source node steps 16 mV between steering states, so an overlapped pair leaves 1.15 fC, 27 ps of static offset.
      - serious
