@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module rivulet_logic #(
-  parameter logic [31:0] TRIM_TABLE = 32'h388b_9aab
+  parameter logic [31:0] TRIM_TABLE = 32'h2388_a9aa
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,

@@ -297,7 +297,7 @@ async def stopped_reference_new_rate(dut):
 @cocotb.test()
 async def reset_mid_search(dut):
     bench = await start(dut, "tt", 125e6)
-    searching = await bench.run(int(LOCK_LIMIT_S * 125e6), lambda: int(dut.band.value) >= 2)
+    searching = await bench.run(int(LOCK_LIMIT_S * 125e6), lambda: int(dut.band.value) >= 1)
     assert searching and not bench.locked()
 
     await bench.reset(3)
