@@ -307,3 +307,31 @@ With a larger buffer the input inverter's output moves more slowly and less of i
 Transistor run too short to separate gain from final error
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At slow the loop gain is about 0.086, so ten transistor cycles cover less than one time constant and the decay is nearly straight. Fitting e[n+1] = (1 - g) e[n] + g e_final then traded g against e_final, and a weak first correction gave g = 0.046 and 55 ps of final error, although the cycle-to-cycle ratio of the same errors was about 0.09 with a final error near zero. The transistor run now lasts 1.5 time constants of the model's gain, between 10 and 20 cycles, which gave 10.7 ps and a gain share of 84.3% at slow.
+
+Parameter files older than the line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model parameter files were made before the combiner input grew and its copies moved onto the line, so the logic's reset trim table and the loop bench's preset trim came from a faster line. Made again from the merged line with ``make parameters``, the typical table moved from 11, 10, 10, 9, 11, 8, 8, 3 to 10, 10, 9, 10, 8, 8, 3, 2, and at 125 MHz the typical line now locks in band 1, before the search that the mid-search reset case waited for reached band 2. The logic's reset table follows the new file, and that case now resets the search once it has left band 0.
+
+Combiner skew on the merged line
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the merged design the iq bench reads a mean rising-minus-falling delay of the combiner inputs of +13.5, +18.2 and +16.6 ps over 20 samples at tt, slow and fast, and +13.4, +17.8 and +16.4 ps in a nominal run at each lock point, against the -0.2, +1.4 and +1.4 ps recorded for the enlarged input. Tap edges in those nominal runs take 421 to 484 ps from 20 to 80%, longer than the 290 ps on which the input was centred, so the trip point's remaining offset counts for more. The skew now has the sign and about the size of the 16.7 ps by which the 50.25% reference delays every falling edge, so at tt and slow the two partly cancel, which fits the loop bench's nominal spur of -37.5 and -34.8 dBc there against -29.3 and -24.8 dBc when the skew was negative. With a 49.75% reference they would add. DR14 stays open.
+
+Fall-minus-rise builds along the line at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At fast the rising tap edges are slower than the falling ones, 484 against 444 ps from 20 to 80% in the nominal iq run, and each cell adds up to 21.5 ps of fall-minus-rise. Tap 7 carries 127 ps, taps 0, 2, 4 and 6 a mean of 55.6 ps (line bench, worst over bands and trips), and the spur on I is -25.7 dBc in the loop bench's transistor run and -19.8 dBc in the worst of 20 iq samples. At tt and slow the same figures are 10.6 and 16.7 ps a cell, and the loop's spur is -37.5 and -34.8 dBc. The cell's two stages share one starving pair, so their balance follows how well line_bias sets the NMOS and PMOS starving currents equal, which drifts at fast. The cell is not changed here, and the spur rows stay open.
+
+Loop gain on transistors above the model's at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At fast the transistor run's fitted gain is 0.221 against the model's 0.161 at band 2 and trim 9, a share of 137%, and the model misses the transistor errors by up to 21% of the first error. Sampling vctrl once a cycle in that run gives 0.0213 mV of vctrl change for each picosecond of error, 9% above I/C from the block benches, and the line gain in the run's own line runs (8.6 ns/V) agrees with the model's. The transistors settle to +4.3 ps rather than zero, from the PFD and pump offset, which the model leaves out, and that alone is about a tenth of the first error. The rest of the gain excess is not traced yet, and both rows stay open at fast.
+
+Doubled reference on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+``make doubled-reference`` releases band 0 at 300 MHz at tt with the line at its minimum delay of 4.69 ns. The model pairs each tap 16 edge with the reference edge after it and expects DN pulses of 2T - D, 1949 ps. On transistors the eleven pulses were UP pulses of about D - T (1342 to 1373 ps), so tap 16 was paired with the reference edge before it, vctrl stayed at vdd, s11 read 1 and the lock pattern 0. The logic still ends in a too-fast failure from ref_fast, so the part does not lock at two periods, but the model's pairing after hold is not what the transistors do in this case.
+
+Line too slow at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At the slow_cold crossing (ss, 1.14 V, -40 C) band 0's fastest cell is 547 ps at the upper trip, against 415.6 ps for 150 MHz, and no band holds 150 or 125 MHz. The degenerated control device gives a line current of about (vctrl - Vt) / R, and the cold slow threshold takes most of the window's headroom. The crossing stays on the pending list.
+
+Behavioural settling run spent its time on transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop bench's settling run took about ten CPU minutes a corner although its blocks are behavioural. The deck still held the line's dummy combiner inputs and the three kit flip-flops that release hold, all on transistors. In an eight-cycle copy of the tt deck the run took 154 s, 101 s with a behavioural line whose cells carry the fitted delay and no tap loads, and 19 s when XSPICE flip-flops wired as the kit registers, with the kit register's 200 ps clock-to-output at typical, released hold as well. Hold then fell 7 ps later than with the kit flip-flops and the cycle errors stayed within the behavioural cell's own spread. The settling run now uses both, and the loop bench took 15.9, 18.4 and 15.4 CPU minutes at tt, slow and fast instead of 22.8, 28.4 and 20.5, with the transistor run's figures unchanged.

@@ -104,13 +104,13 @@ class Bench:
         self.runs = 0
 
     def includes(self, behavioural=False):
+        line = ngspice.ROOT / ("behavioural/line.spice" if behavioural else "spice/delay_line.spice")
         # Under sign-off the shared include list names the transistor netlist whatever the run, so the
         # settling run takes the corner header, the kit's cells and the behavioural blocks itself.
         if behavioural and "SIGNOFF_HEADER" in os.environ:
             return [os.environ["SIGNOFF_HEADER"], os.path.expandvars(ngspice.STANDARD_CELLS), ngspice.ROOT / "behavioural/blocks.spice",
-                    ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
-        return ngspice.includes(self.corner, self.folder, behavioural) + [
-            ngspice.ROOT / "spice/delay_line.spice", ngspice.ROOT / "spice/rivulet_quad.spice"]
+                    line, ngspice.ROOT / "spice/rivulet_quad.spice"]
+        return ngspice.includes(self.corner, self.folder, behavioural) + [line, ngspice.ROOT / "spice/rivulet_quad.spice"]
 
     def simulate(self, title, body, parameters, behavioural=False, extra=""):
         self.runs += 1
@@ -158,7 +158,8 @@ class Bench:
         # The behavioural buffers are ideal sources, so the flip-flop loads on i, ib, q and qb are left
         # out of the behavioural run, where they would take over half of its CPU time. The operating
         # point hints and the monitor's start name transistor nodes, so they go with the loads.
-        files = ["loop_in_lock.sp"] if state else ["loop_release.sp"] + ([] if behavioural else ["loop_start.sp"])
+        release = "loop_release_behavioural.sp" if behavioural else "loop_release.sp"
+        files = ["loop_in_lock.sp"] if state else [release] + ([] if behavioural else ["loop_start.sp"])
         files += [] if behavioural else ["loop_transistor.sp"]
         extra = "".join((ngspice.ROOT / "benches" / file).read_text() for file in files)
         if state:
