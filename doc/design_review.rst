@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A reference at 300 MHz (divider bypassed) lets band 0 settle at two periods, and sampling taps 15 and 17 alone reads the lock pattern.
      - serious
      - A third sampler flip-flop on tap 11, so lock needs s11 = 1. The model pairs PFD edges from the state that hold leaves.
-     - The logic-bench cases at 250 and 300 MHz end in a too-fast failure with the rate flag on every corner's parameters, through the rate check of the case "Doubled reference at fast" below. ``make doubled-reference`` released band 0 at 300 MHz on transistors at tt: the first DN pulse less the reset overlap was 2588 ps against 2T - D of 2548 ps, and the run ended with s11 = 0.
+     - The logic-bench cases at 250 and 300 MHz end in a too-fast failure with the rate flag on every corner's parameters, through the rate check of the case "Doubled reference at fast" below. ``make doubled-reference`` released band 0 at 300 MHz on transistors at tt with the line at 4.69 ns. Its eleven pulses were UP pulses of 1342 to 1373 ps, about D - T, not the model's DN pulses of 2T - D (1949 ps), so the transistors paired tap 16 with the earlier reference edge. vctrl stayed at vdd, s11 read 1 and the lock pattern 0. The difference from the model is on the pending list.
    * - DR2
      - A lock point just above vl drops lock after a 2% supply droop, and the restart stops the clocks for microseconds.
      - serious
@@ -41,12 +41,12 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The transistor loop needs 40 to 65 reference cycles to settle and hold, not the 50 ns once planned.
      - serious
      - The loop run is sized from the loop gain and its CPU time is measured before anything is built on it.
-     - The loop bench runs the two-run form and prints its CPU time. ``make iq-search`` compared the one-transient quadrature error with a per-sample search on three tt samples of the first iq bench, with a largest difference of 0.050 deg.
+     - The loop bench runs the two-run form and prints its CPU time. ``make iq-search`` compared the one-transient quadrature error with a per-sample search on three tt samples of the first iq bench, with a largest difference of 0.092 deg on the current design.
    * - DR7
      - Sixteen logic cycles a band are shorter than the slew of vctrl from vdd into the window, so band 0 is reported too slow.
      - serious
      - The search runs the pump at its highest trim, steps the band on vc_lo at once, and takes vc_hi as final only after a second settling count.
-     - The model bench's cold start at both rates and three corners, 0.65 to 1.81 us.
+     - The model bench's cold start at both rates and three corners, 0.65 to 1.58 us.
    * - DR8
      - A pump current that tracks the line spreads the loop gain beyond the 2.35:1 bandwidth window.
      - serious
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A stopped reference leaves DN on and the lock flag set.
      - moderate
      - ref_monitor drops ref_ok after 100 ns without an edge, which asserts hold in the macro and resets the logic.
-     - The logic-bench cases stopped_reference and its change of rate relock. The transistor gap run (``make reference-gap``) is built and has not been run, and is on the pending list.
+     - The logic-bench cases stopped_reference and its change of rate relock. ``make reference-gap`` stopped the reference for 1 us on transistors at slow and fast: ref_ok fell 183 and 62 ns after the last edge, which resets the logic and drops locked, and vctrl ended within 0.01 mV of vdd.
    * - DR11
      - The bandwidth rows leave out bands used only at 125 MHz.
      - moderate
@@ -83,7 +83,7 @@ A second reading of the plan added two cases.
      - The 10 ps budget for UP/DN mismatch allows only 4% mismatch with a 250 ps reset pulse, and the loop bench runs one nominal transient per corner, so the row can pass while many parts miss it.
      - serious
      - The project's own row static_phase_offset_mismatch holds the PFD and pump offset to 40 ps in each of 20 fixed-seed mismatch samples at every corner.
-     - The offset bench finds, in each sample, the tap 0 to tap 16 offset at which the PFD and pump deliver no net charge. After DR15 and DR16 the worst of 20 samples is 15.8, 29.5 and 11.7 ps at tt, slow and fast (schematic, clean-clone CI run).
+     - The offset bench finds, in each sample, the tap 0 to tap 16 offset at which the PFD and pump deliver no net charge. After DR15 and DR16 the worst of 20 samples is 17.8, 22.8 and 13.2 ps at tt, slow and fast (schematic, clean-clone CI run).
    * - Model agreement blind to loop gain
      - Agreement as the largest difference of two decaying errors accepts a transistor loop gain 40% below the model's, which moves the bandwidth out of its row unseen.
      - serious
@@ -105,22 +105,22 @@ A second review read the first transistor loop as a designer would, with short s
      - Cell 0 is driven by the sharp edge of the ref pin, so tap 0 alone carries 21 ps of fall-minus-rise and the 150 MHz spur on I is -24 to -27 dBc.
      - serious
      - The macro's input buffer drives a front cell, identical to the others and equally loaded, which drives cell 0.
-     - The line bench prints tap 0's fall-minus-rise referred to the ref pin (worst 5.8, 11.4 and 4.9 ps at tt, slow and fast). The loop and iq benches print the spur on I at every corner, and both spur rows are still open.
+     - The line bench prints tap 0's fall-minus-rise referred to the ref pin (worst 9.0, 11.8 and 14.6 ps at tt, slow and fast). The loop and iq benches print the spur on I at every corner, and both spur rows are still open at fast.
    * - DR13
      - Unequal stages and source nodes in the cell give a fall-minus-rise that follows the P to N ratio, up to 7.6 ps a cell at slow.
      - serious
      - Identical stages, equal node loads and equal source-node capacitance, with no diode-ratio trim. The starving pair stays shared.
-     - The line bench prints every tap's fall-minus-rise at every band and both trip points, at every corner. Single cells reach 4.9, 6.5 and 8.5 ps at tt, slow and fast against 0.5 ps, so the case stays open.
+     - The line bench prints every tap's fall-minus-rise at every band and both trip points, at every corner. Single cells reach 10.6, 16.7 and 21.5 ps at tt, slow and fast against 0.5 ps, so the case stays open.
    * - DR14
      - The combiner's rising-input path is 12 ps slower than its falling-input path, and the gap drifts with the P to N ratio.
      - serious
      - Both polarities of every combiner input pass devices of the same types.
-     - The iq bench prints each combiner input's rising-minus-falling delay and its mean at every corner. After the input inverter was centred at mid-rail the mean over 20 samples is -0.2, +1.4 and +1.4 ps at tt, slow and fast, within 2 ps. The random part (sigma 6.6 to 8.4 ps a tap) keeps the spur_mismatch row open.
+     - The iq bench prints each combiner input's rising-minus-falling delay and its mean at every corner. On the merged design the mean over 20 samples is +13.5, +18.2 and +16.6 ps at tt, slow and fast, against 2 ps, so the case stays open, and the random part (sigma 6.6 to 8.4 ps a tap) keeps the spur_mismatch row open.
    * - DR15
      - The hold device in the pump's output path has no match in the dump path and the source node steps 16 mV between steering states, so an overlapped pair leaves 1.15 fC, 27 ps of static offset.
      - serious
      - A dummy hold device in the dump path, equal switch drops, a nulled dump-buffer offset and a small source node.
-     - The pump bench prints the charge of an overlapped UP and DN pair at 150, 300 and 600 ps, with its intercept and slope. The intercepts are 0.87, 3.34 and 0.36 fC against 0.1 fC, so the case stays open, although the offset row is met.
+     - The pump bench prints the charge of an overlapped UP and DN pair at 150, 300 and 600 ps, with its intercept and slope. The intercepts are 1.09, 2.70 and 0.60 fC against 0.1 fC, so the case stays open, although the offset row is met.
    * - DR16
      - Narrow steering switches on an 85 fF source node spread the offset to about 70 ps in the worst of 20 samples.
      - serious
@@ -130,17 +130,17 @@ A second review read the first transistor loop as a designer would, with short s
      - About 1 pF of decoupling on vcn and vcp, driven through small diodes, puts two poles at 10 to 20 MHz and the slow loop rings.
      - serious
      - vcn and vcp come from a low-impedance replica bias with little decoupling, so both poles lie at or above 100 MHz at slow.
-     - An AC bench of line_bias loaded by the line at every corner (``make line-bias-ac``, lowest pole 132.7 MHz at slow), the pole in the model, and the loop bench's overshoot (0% at every corner).
+     - An AC bench of line_bias loaded by the line at every corner (``make line-bias-ac``, lowest pole 104.6 MHz at slow), the pole in the model, and the loop bench's overshoot (0% at every corner).
    * - DR18
      - With a fixed pump current the loop gain runs from 0.068 at tt to about 1 at slow, against a window of 0.080 to 0.188.
      - serious
      - The pump current mirrors the line's starving current, and line_bias degenerates its input device with rppd, so g = k T g_m / C depends on R, C and the mirror ratio k, which trim sets.
-     - The loop bench's fitted gain (0.134, 0.090 and 0.242 at tt, slow and fast), and the model's bandwidth rows at the ends and middle of every band at every corner. g_m stays at about half of 1/R and follows the corner, so the bandwidth rows are open.
+     - The loop bench's fitted gain (0.132, 0.069 and 0.221 at tt, slow and fast, against 0.125, 0.083 and 0.161 in the model), and the model's bandwidth rows at the ends and middle of every band at every corner, met at 2.05 to 4.48 MHz. The fast corner's gain share of 137% is open.
    * - DR19
      - The loop bench spent 6 to 13 CPU minutes on its preset, whose secant on delay landed 106 to 770 ps from its target, released hold at an arbitrary time and assumed its constants.
      - moderate
      - The preset runs a secant on 1/delay from line runs of two periods, hold falls on a logic clock edge, and trip points, filter capacitance and pump current are measured in the same run.
-     - The CPU time that the loop bench prints at every corner, 12.5 to 13.4 minutes in the two-run form.
+     - The CPU time that the loop bench prints at every corner, 13.5, 15.7 and 12.9 minutes in the two-run form in the clean-clone CI run.
 
 The second cut added one case that the plan's arithmetic had missed.
 

@@ -24,39 +24,48 @@ rivulet-quad is a multiplying delay-locked loop for IHP SG13G2 1.2 V CMOS. It ma
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with estimated wire loads, no layout yet) or from the loop model fed by schematic block simulations, as its run says. The line, loop, model, logic and reset figures come from `signoff sim signoff/rivulet_quad.toml BENCH --corner tt,slow,fast` runs made while the design was merged, and the clean-clone CI run of `signoff run` repeated each of their worst figures exactly. The offset and iq figures are from that CI run. The pump figures are from the pump bench on the pump's own branch, with the line_bias of the first second-cut commit.
+Every figure below is from the schematic (xschem leaf cells, no layout yet) or from the loop model fed by schematic block simulations, as its run says. The line, offset, iq, model, loop, logic and reset figures come from the clean-clone CI run of `signoff run signoff/rivulet_quad.toml` on this design. The pump and line_bias figures come from `signoff sim signoff/rivulet_quad.toml pump --corner C` and `make line-bias-ac` on the same design, because no sign-off row uses those benches.
 
 | Figure | Limit | tt | slow | fast | Run and source |
 |---|---|---|---|---|---|
-| Least overlap of adjacent bands | 10% | 26.7% | 21.6% | 23.8% | line bench, schematic |
-| Fastest cell delay, band 0 at the upper trip | 415.6 ps | 262.2 ps | 368.0 ps | 189.0 ps | line bench, schematic |
-| Slowest cell delay, band 7 at the lower trip | 501 ps | 784.6 ps | 985.0 ps | 582.4 ps | line bench, schematic |
+| Least overlap of adjacent bands | 10% | 30.0% | 27.7% | 28.7% | line bench, schematic |
+| Fastest cell delay, band 0 at the upper trip | 415.6 ps | 326.2 ps | 406.8 ps | 248.8 ps | line bench, schematic |
+| Slowest cell delay, band 7 at the lower trip | 501 ps | 821.8 ps | 956.2 ps | 646.8 ps | line bench, schematic |
 | Comparator trip points coming down from vdd | | 0.498 / 0.854 V | 0.474 / 0.814 V | 0.522 / 0.898 V | line bench, schematic |
-| Tap 0 fall-minus-rise referred to the ref pin, worst | | 5.8 ps | 11.4 ps | 4.9 ps | line bench, schematic |
-| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 4.9 ps | 6.5 ps | 8.5 ps | line bench, schematic |
-| Lowest line_bias pole over vctrl | 100 MHz (design target) | 161.8 MHz | 132.7 MHz | 203.0 MHz | line_bias_ac bench, schematic |
-| Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, ten-cycle transistor run |
-| Static phase error, no mismatch | 40 ps | 13.5 ps | 17.8 ps | 10.1 ps | loop bench, ten-cycle transistor run |
-| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -29.3 dBc | -24.8 dBc | -34.9 dBc | loop bench, ten-cycle transistor run |
-| Duty cycle of I (stretch) | 48 to 52% | 48.9% | 48.5% | 49.1% | loop bench, ten-cycle transistor run |
-| Power in lock at 150 MHz | 8 mW | 2.19 mW | | | loop bench, ten-cycle transistor run |
-| Model against transistors on the phase step | 20% | 14.8% | 2.8% | 16.5% | loop bench, transistor run and model |
-| Fitted transistor gain as a share of the model's | 80 to 120% | 111.5% | 80.6% | 115.0% | loop bench, transistor run and model |
-| Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, ten-cycle transistor run |
-| Settling of the behavioural run (cycles to 2%) | | 40 | 53 | 19 | loop bench, behavioural settling run |
-| Static phase offset, worst of 20 mismatch samples | 40 ps | 15.8 ps | 29.5 ps | 11.7 ps | offset bench, schematic, clean-clone CI run |
-| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.85 deg | 2.75 deg | 2.90 deg | iq bench, schematic, clean-clone CI run |
-| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -24.4 dBc | -21.1 dBc | -26.5 dBc | iq bench, schematic, clean-clone CI run |
-| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 2.67 to 3.79 MHz | 1.13 to 3.61 MHz | 3.05 to 7.33 MHz | model bench, model |
-| Cold start to lock at 150 MHz | 6 us | 0.84 us | 0.65 us | 1.24 us | model bench, logic RTL under cocotb around the model |
-| Cold start to lock at 125 MHz | 6 us | 1.17 us | 0.78 us | 1.81 us | model bench, logic RTL under cocotb around the model |
-| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 4.4 ps | 14.2 ps | 3.0 ps | model bench, estimate from .noise and charge kicks |
-| UP/DN mismatch over trim codes and the tracking range | | 1.58% | 2.01% | 0.92% | pump bench, schematic, earlier line_bias |
-| Overlapped-pair charge, intercept | 0.1 fC (design target) | 0.87 fC | 3.34 fC | 0.36 fC | pump bench, schematic, earlier line_bias |
-| Logic bench, failed cases | 0 | 3 of 28 | | | logic bench, RTL around the model at every corner's parameters |
+| Tap 0 fall-minus-rise referred to the ref pin, worst | | 9.0 ps | 11.8 ps | 14.6 ps | line bench, schematic |
+| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 10.6 ps | 16.7 ps | 21.5 ps | line bench, schematic |
+| Lowest line_bias pole over vctrl | 100 MHz (design target) | 130.6 MHz | 104.6 MHz | 167.0 MHz | line_bias_ac bench, schematic |
+| Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run |
+| Static phase error, no mismatch | 40 ps | 10.4 ps | 14.2 ps | 4.3 ps | loop bench, transistor run |
+| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -37.5 dBc | -34.8 dBc | -25.7 dBc | loop bench, transistor run |
+| Duty cycle of I (stretch) | 48 to 52% | 49.3% | 49.2% | 48.9% | loop bench, transistor run |
+| Power in lock at 150 MHz | 8 mW | 2.78 mW | | | loop bench, transistor run |
+| Model against transistors on the phase step | 20% | 16.3% | 7.2% | 21.1% | loop bench, transistor run and model |
+| Fitted transistor gain as a share of the model's | 80 to 120% | 105.9% | 82.9% | 137.3% | loop bench, transistor run and model |
+| Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, transistor run |
+| Settling of the behavioural run (cycles to 2%) | | 37 | 53 | 25 | loop bench, behavioural settling run |
+| Static phase offset, worst of 20 mismatch samples | 40 ps | 17.8 ps | 22.8 ps | 13.2 ps | offset bench, schematic |
+| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.34 deg | 2.71 deg | 2.38 deg | iq bench, schematic |
+| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -26.9 dBc | -27.1 dBc | -19.8 dBc | iq bench, schematic |
+| Combiner input rising-minus-falling delay, mean of 20 samples | 2 ps (design target) | +13.5 ps | +18.2 ps | +16.6 ps | iq bench, schematic |
+| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 3.09 to 3.25 MHz | 2.05 to 2.21 MHz | 2.65 to 4.48 MHz | model bench, model |
+| Cold start to lock at 150 MHz | 6 us | 0.65 us | 0.65 us | 1.05 us | model bench, logic RTL under cocotb around the model |
+| Cold start to lock at 125 MHz | 6 us | 1.04 us | 0.78 us | 1.58 us | model bench, logic RTL under cocotb around the model |
+| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.75 ps | 3.76 ps | 2.12 ps | model bench, estimate from .noise and charge kicks |
+| Reference rate limit | 4.0 to 6.667 ns | 5.20 ns | 6.35 ns | 4.18 ns | model bench, schematic |
+| UP/DN mismatch over trim codes and the tracking range | | 0.28% | 1.02% | 0.41% | pump bench, schematic |
+| Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.09 fC | 2.70 fC | 0.60 fC | pump bench, schematic |
+| Logic bench, failed cases | 0 | 0 of 32 | | | logic bench, RTL around the model at every corner's parameters |
 | Reset test, unknown output bits | 0 | 0 of 21 | | | reset test, RTL |
 
-The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. It took 13.4, 12.8 and 12.5 CPU minutes at tt, slow and fast. The model bench took about 3 CPU minutes a corner, and the iq bench about 1 CPU minute a sample run. The whole clean-clone `.ci/run` took 27 minutes of wall time and 160 CPU minutes on 8 cores. The bandwidth spread follows line_bias's g_m over the corners (see the design failures), the spurs follow the falling-made edges of I, and the slow corner's jitter estimate follows its low loop gain in band 0. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints. The crossings of the specification's ranges are recorded in `doc/crossings.rst`.
+The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. The whole transistor settling was run outside CI at tt at both rates:
+
+| Run | Locked | Cycles to 2% | Static phase error | Spur on I | Power | Gain share | Model against transistors | CPU |
+|---|---|---|---|---|---|---|---|---|
+| `make lock-full`, 150 MHz, band 0, trim 10 | 1 | 23 | 1.3 ps | -35.2 dBc | 2.77 mW | 99.8% | 4.8% | 49 min |
+| `make lock-125`, 125 MHz, band 1, trim 10 | 1 | 23 | 9.1 ps | -35.3 dBc | 2.41 mW | 103.5% | 7.2% | 42 min |
+
+In the clean-clone CI run the loop bench took 13.5, 15.7 and 12.9 CPU minutes at tt, slow and fast, the iq bench 26.2, 24.5 and 26.3, the offset bench 11.9, 11.6 and 11.9, and the model bench 5.9, 5.4 and 5.6. The line bench took 5.2 CPU minutes at tt in a run of its own. The faults rerun the line bench and the model bench at every corner. The whole run took 42.6 minutes of wall time on 8 cores and, summed from the benches' own CPU reports, about 226 CPU minutes, over the 200 that CI allows. The spurs follow the falling-made edges of I, the fast corner's gain excess is not traced yet (see the design failures), and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
