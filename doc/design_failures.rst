@@ -322,7 +322,7 @@ At fast the rising tap edges are slower than the falling ones, 484 against 444 p
 
 Loop gain on transistors above the model's at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At fast the transistor run's fitted gain is 0.221 against the model's 0.161 at band 2 and trim 9, a share of 137%, and the model misses the transistor errors by up to 21% of the first error. Sampling vctrl once a cycle in that run gives 0.0213 mV of vctrl change for each picosecond of error, 9% above I/C from the block benches, and the line gain in the run's own line runs (8.6 ns/V) agrees with the model's. The transistors settle to +4.3 ps rather than zero, from the PFD and pump offset, which the model leaves out, and that alone is about a tenth of the first error. The rest of the gain excess is not traced yet, and both rows stay open at fast.
+At fast the transistor run's fitted gain is 0.221 against the model's 0.161 at band 2 and trim 9, a share of 137%, and the model misses the transistor errors by up to 21% of the first error. Sampling vctrl once a cycle in that run gives 0.0213 mV of vctrl change for each picosecond of error, 9% above I/C from the block benches, and the line gain in the run's own line runs (8.6 ns/V) agrees with the model's. The transistors settle to +4.3 ps rather than zero, from the PFD and pump offset, which the model leaves out, and that alone is about a tenth of the first error. A step of -3 mV on vctrl just before the tap 0 edge, in the loop bench's own fast line deck, lengthened that edge's trip to tap 16 by 20.8 ps against 24.4 ps for the same change held from the start, so the line answers a step with 85% of its static gain and cannot explain the excess either. The rest of the gain excess is not traced yet, and both rows stay open at fast.
 
 Doubled reference on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
