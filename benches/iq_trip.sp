@@ -17,8 +17,9 @@ xwire_vc_lo vc_lo 0 cparasitic C=5f
 xwire_vc_hi vc_hi 0 cparasitic C=5f
 
 * Each point of the sweep starts from the one before, so the comparator stays on the hysteresis
-* branch that vctrl follows coming down from vdd.
+* branch that vctrl follows coming down from vdd. The sweep stops at the first point past the lower trip.
 .control
+stop when v(vc_lo) > $&vhalf
 dc vcontrol $&vsupply 0 -$&step
 meas dc trip_high find v(vctrl) when v(vc_hi)=$&vhalf fall=1
 meas dc trip_low find v(vctrl) when v(vc_lo)=$&vhalf rise=1

@@ -155,10 +155,11 @@ class Search:
             text = self.session.command(
                 *(f"alter vband{k} dc={code[f'band{k}'] * self.vdd}" for k in range(3)),
                 f"alter vcontrol dc={vcontrol:.6f}",
+                f"stop when v(chain_b{MEASURED_CELLS}) < {self.vdd / 2}",
                 f"tran {SEARCH_STEP} {stop:.6e}",
                 f"meas tran launch when v(chain_b0)={self.vdd / 2} fall=1",
                 f"meas tran arrival when v(chain_b{MEASURED_CELLS})={self.vdd / 2} fall=1",
-                "destroy all", may_fail=("arrival",))
+                "delete all", "destroy all", may_fail=("arrival",))
             launch, arrival = value(text, "launch"), value(text, "arrival")
             if launch is None:
                 raise ngspice.SimulationError(f"search run {self.runs}: the front cell did not switch")
