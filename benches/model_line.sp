@@ -73,11 +73,14 @@ xwire_chain_b3 chain_b3 0 cparasitic C=3f
 
 
 * Each run is two reference periods and measures the second rising edge through cells 1 and 2, which
-* cell 3 loads. vctrl steps down from vdd, closer together where the delay bends, and each run is made
-* long enough for three times the delay of the step before, because the delay bends sharply below the search window.
+* cell 3 loads. vctrl steps down from vdd, closer together where the delay bends, and each run may last
+* three times the delay of the step before, because the delay bends sharply below the search window.
+* A run stops at the first point after that edge has passed chain_b2, where chain3 is still low from the
+* falling edge. The time condition goes last, because a stop whose first condition is on time makes ngspice
+* set a breakpoint there, which would move the time steps.
 .control
 shell rm -f model_line.txt
-save v(chain_b0) v(chain_b2)
+save v(chain_b0) v(chain_b2) v(chain3)
 let band = 0
 while band < 8
   alter vband2 dc = $&vsupply * floor(band / 4)
@@ -89,10 +92,13 @@ while band < 8
     let control = vlowest + (vhighest - vlowest) * ((points - 1 - k) / (points - 1)) ^ 1.6
     alter vcontrol dc = $&control
     let stop = 0.2e-9 + period + 3 * last + 1e-9
+    let second = 0.2e-9 + period
+    stop when v(chain_b2) < $&vhalf when v(chain3) < $&vhalf when time > $&second
     tran 20p $&stop 0 50p
     meas tran line_delay trig v(chain_b0) val=$&vhalf fall=2 targ v(chain_b2) val=$&vhalf fall=2
     echo "delay $&band $&control $&line_delay" >> model_line.txt
     let last = line_delay
+    delete all
     setplot const
     destroy all
     let k = k + 1
