@@ -80,8 +80,17 @@ xwire_load7 load7 0 cparasitic C=2f
 .nodeset v(xline.xcell15.mid)={vdd} v(xline.xcell16.mid)={vdd} v(xline.xcell17.mid)={vdd} v(xline.xcell_dummy.mid)={vdd}
 
 * The first rising edge leaves at 100 ps and reaches tap 16 inside the second period, so two periods hold it.
-.option method=trap
-.tran 50p {2*tref}
-.meas tran line_delay trig v(tap_b0) val={vdd/2} fall=1 targ v(tap_b16) val={vdd/2} fall=1
 * The input delay is taken on the second edge, which follows a falling one as every edge of a running loop does.
-.meas tran input_delay trig v(source) val={vdd/2} rise=2 targ v(tap_b0) val={vdd/2} fall=2
+* The run stops once tap_b0 and tap_b16 are both low after the second reference edge, so after both measured
+* edges. The time condition goes last, because a stop whose first condition is on time makes ngspice set a
+* breakpoint there, which would move the time steps.
+.option method=trap
+.csparam vhalf={vdd/2}
+.csparam stop={2*tref}
+.csparam second={100p+tref}
+.control
+stop when v(tap_b0) < $&vhalf when v(tap_b16) < $&vhalf when time > $&second
+tran 50p $&stop
+meas tran line_delay trig v(tap_b0) val=$&vhalf fall=1 targ v(tap_b16) val=$&vhalf fall=1
+meas tran input_delay trig v(source) val=$&vhalf rise=2 targ v(tap_b0) val=$&vhalf fall=2
+.endc
