@@ -48,3 +48,7 @@ xload_ib load_ib_q load_ib_qb buffer_ib vdd vdd vdd 0 sg13g2_dfrbp_1
 xwire_buffer noise_buffer 0 cparasitic C=20f
 xwire_buffer_ib buffer_ib 0 cparasitic C=20f
 iinject_buffer 0 noise_buffer dc 0 ac 1
+
+* Plain Newton iteration fails at every operating point here, so each goes straight to gmin stepping.
+* The deck keeps the default solver, because KLU breaks .noise.
+.option noopiter

@@ -37,6 +37,8 @@ xwire_ibias_cmp ibias_cmp vss cparasitic C=5f
 xwire_vc_lo vc_lo vss cparasitic C=5f
 xwire_vc_hi vc_hi vss cparasitic C=5f
 
+* Plain Newton iteration fails at every operating point here, so each goes straight to gmin stepping.
+.option noopiter
 .control
 set results = model_pump.txt
 shell rm -f model_pump.txt
