@@ -83,7 +83,7 @@ xcombiner_buffer_n7 combiner_buffered7 combiner_input7 0 0 sg13_lv_nmos w=2.25u 
 xcombiner_buffer_p7 combiner_buffered7 combiner_input7 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
 xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 
-.option method=trap
+.option method=trap klu
 
 * The long inverter chain defeats gmin stepping, so the operating point starts from the levels
 * that a low reference gives.

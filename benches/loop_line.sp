@@ -84,7 +84,7 @@ xwire_load7 load7 0 cparasitic C=2f
 * The run stops once tap_b0 and tap_b16 are both low after the second reference edge, so after both measured
 * edges. The time condition goes last, because a stop whose first condition is on time makes ngspice set a
 * breakpoint there, which would move the time steps.
-.option method=trap
+.option method=trap klu
 .csparam vhalf={vdd/2}
 .csparam stop={2*tref}
 .csparam second={100p+tref}

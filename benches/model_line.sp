@@ -65,7 +65,7 @@ xwire_dummy_input3 dummy_input3 0 cparasitic C=2f
 xwire_chain3 chain3 0 cparasitic C=3f
 xwire_chain_b3 chain_b3 0 cparasitic C=3f
 
-.option method=trap
+.option method=trap klu
 
 * The chain defeats gmin stepping, so the operating point starts from the levels that a low reference gives.
 .nodeset v(chain0)=0 v(xfront.mid)={vdd} v(chain_b0)={vdd}

@@ -21,6 +21,8 @@ xmonitor ref ref_ok ref_fast vdd_monitor 0 ref_monitor
 xline_input line_ref_b ref vdd 0 sg13g2_inv_1
 xwire_ref ref 0 cparasitic C=5f
 
+.option klu
+
 * The first reading is taken at the shortest period and the second at the longest, so that the
 * bisection starts from a bracket that the circuit itself has shown. Each run lasts a few periods
 * and reads ref_fast a tenth of a period before its last rising edge.
