@@ -44,11 +44,17 @@ xload_ib load_ib_q load_ib_qb ib vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
 xload_q load_q_q load_q_qb q vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
 xload_qb load_qb_q load_qb_qb qb vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
 
-.option method=trap noopiter
+* The run stops at I's first edge of the second period, once tap 0's second edge and tap 16's first edge
+* have passed, since the figures read nothing later. The time condition goes last, because a stop whose
+* first condition is on time makes ngspice set a breakpoint there, which would move the time steps.
+.option method=trap noopiter klu
 .csparam stop={stop}
 .csparam step={step}
+.csparam vhalf={vdd/2}
+.csparam second={200p+tref}
 .control
 save v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap_b0) v(tap_b16) v(combined_i) v(combined_q) v(i) v(q)
+stop when v(tap_b0) < $&vhalf when v(tap_b16) < $&vhalf when v(i) > $&vhalf when time > $&second
 tran $&step $&stop
 set numdgt=12
 set wr_singlescale
