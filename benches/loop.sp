@@ -27,7 +27,7 @@ xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 hold wide i ib q qb 
 
 .ic v(vctrl)={vpreset}
 
-.option method=trap klu
+.option method=trap
 .csparam stop={cycles*tref+start}
 .csparam step={step}
 .control
