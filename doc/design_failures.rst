@@ -335,3 +335,11 @@ At the slow_cold crossing (ss, 1.14 V, -40 C) band 0's fastest cell is 547 ps at
 Behavioural settling run spent its time on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The loop bench's settling run took about ten CPU minutes a corner although its blocks are behavioural. The deck still held the line's dummy combiner inputs and the three kit flip-flops that release hold, all on transistors. In an eight-cycle copy of the tt deck the run took 154 s, 101 s with a behavioural line whose cells carry the fitted delay and no tap loads, and 19 s when XSPICE flip-flops wired as the kit registers, with the kit register's 200 ps clock-to-output at typical, released hold as well. Hold then fell 7 ps later than with the kit flip-flops and the cycle errors stayed within the behavioural cell's own spread. The settling run now uses both, and the loop bench took 15.9, 18.4 and 15.4 CPU minutes at tt, slow and fast instead of 22.8, 28.4 and 20.5, with the transistor run's figures unchanged.
+
+Bench runs longer than their measurements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Several runs went on well past the last edge they measure. Each model_line run lasted a period, three times the previous delay and 1 ns after the second reference edge, and the first run of each band four periods, although the measured edge leaves chain_b2 about three cell delays after that reference edge. Each iq search run went on to its reach bound after the arrival, the iq trip sweep went down to 0 V past the lower trip near 0.5 V, each loop_line run lasted two periods although both measured edges pass within about 1.2, and the iq transient ran past I's first edge of the second period, the last edge its figures read. Each now stops at the first point past its edges with ngspice's stop command. Its time condition comes last, so ngspice sets no breakpoint, and the time steps and every measured value stay as they were. Run side by side at tt, the model_line deck took 89 s instead of 132 s with the same delay table and a loop_line run 36 s instead of 45 s with the same delays. Run one after the other at slow, the iq search took 13.5 s instead of 17.7 s with the same band, vctrl and run count. The iq transient keeps 95% of its time points at tt and 93% at fast, and the figures of all 40 samples are unchanged.
+
+Operating points retried plain Newton iteration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each of the 37 operating points of the model pump deck and the 20 of the model noise deck first spent 100 Newton iterations that never converged, then found its solution by gmin stepping from zero. With noopiter they go to gmin stepping at once. Run side by side at tt, the pump deck took 15.2 s instead of 20.1 s and the noise deck 21.0 s instead of 28.5 s, with every value they write unchanged.
