@@ -83,8 +83,9 @@ xwire_load7 load7 0 cparasitic C=2f
 * The input delay is taken on the second edge, which follows a falling one as every edge of a running loop does.
 * The run stops once tap_b0 and tap_b16 are both low after the second reference edge, so after both measured
 * edges. The time condition goes last, because a stop whose first condition is on time makes ngspice set a
-* breakpoint there, which would move the time steps.
-.option method=trap klu
+* breakpoint there, which would move the time steps. The deck keeps the default solver, because KLU moved a
+* line delay at fast by 1.2 ps, and the preset and start secants carry that into every transistor figure.
+.option method=trap
 .csparam vhalf={vdd/2}
 .csparam stop={2*tref}
 .csparam second={100p+tref}

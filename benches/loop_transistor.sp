@@ -7,7 +7,3 @@ xload_qb load_qb_q load_qb_qb qb vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
 * The reference is taken as running before the preset, so the monitor's ramp starts empty.
 * Without it ref_ok stays low for the first cycles and hold pulls vctrl towards vdd.
 .ic v(xdut.xmonitor.ramp)=0
-
-* The transistor run takes the KLU solver. The behavioural run keeps the default one, whose XSPICE
-* bridges move edges by up to a time step, so a change of solver moves its settling figures.
-.option klu
