@@ -343,3 +343,7 @@ Several runs went on well past the last edge they measure. Each model_line run l
 Operating points retried plain Newton iteration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Each of the 37 operating points of the model pump deck and the 20 of the model noise deck first spent 100 Newton iterations that never converged, then found its solution by gmin stepping from zero. With noopiter they go to gmin stepping at once. Run side by side at tt, the pump deck took 15.2 s instead of 20.1 s and the noise deck 21.0 s instead of 28.5 s, with every value they write unchanged.
+
+Transistor loop figures at fast hang on the start point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Trying the KLU solver in the loop bench's line runs and transistor run moved the first line delay at fast by 1.2 ps. The preset and start secants carried that into a start 101.9 ps short of one period instead of 98.8 ps, both inside the 10 ps start tolerance, and the transistor run then gave a gain share of 148.7% instead of 137.3%, a static phase error of 1.86 ps instead of 4.30 ps and a model error of 18.3% instead of 21.1%. Within its own start tolerance, then, the fast run's gain share moves by about 10 points and its final error by about 2 ps. The loop bench keeps the default solver, so its figures stay as they were, and the fit over so few cycles at fast stays open with the loop_gain_share and model_agreement rows.
