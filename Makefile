@@ -4,7 +4,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search parameters logic reset crossings unit test clean
+.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
 
 all: lock
 
@@ -61,6 +61,11 @@ line-bias-ac: deps netlist
 
 iq-search: deps netlist
 	$(PYTHON) -m rivulet.iq_search --corner tt --folder build/iq_search
+
+iq-nodesets: deps netlist
+	@for corner in tt slow fast; do \
+		$(PYTHON) -m rivulet.iq_nodesets --corner $$corner --output benches/iq_nodesets/$$corner.spice --folder build/iq_nodesets/$$corner || exit 1; \
+	done
 
 crossings: deps netlist
 	$(PYTHON) -m rivulet.crossings --folder build/crossings

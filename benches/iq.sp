@@ -47,7 +47,7 @@ xload_qb load_qb_q load_qb_qb qb vdd_bench vdd_bench vdd_bench 0 sg13g2_dfrbp_1
 * The run stops at I's first edge of the second period, once tap 0's second edge and tap 16's first edge
 * have passed, since the figures read nothing later. The time condition goes last, because a stop whose
 * first condition is on time makes ngspice set a breakpoint there, which would move the time steps.
-.option method=trap noopiter klu
+.option method=trap klu
 .csparam stop={stop}
 .csparam step={step}
 .csparam vhalf={vdd/2}

@@ -31,6 +31,7 @@ SAMPLE_MARGIN = 1.4e-9
 SEARCH_STEP = "10p"
 SAMPLE_STEP = "20p"
 SCALED_POINTS = 16384
+NODESETS = ngspice.ROOT / "benches/iq_nodesets"
 NAMES = ("time", *(f"v(tap{k})" for k in range(8)), "v(tap_b0)", "v(tap_b16)",
          "v(combined_i)", "v(combined_q)", "v(i)", "v(q)")
 
@@ -44,6 +45,21 @@ def nodesets(line_text):
     names = [f"v(tap{k})" for k in range(8)]
     names += [f"v(xline.tap{k})" for k in range(8, 18) if re.search(rf"\btap{k}\b", line_text)]
     return ".nodeset " + " ".join(f"{name}=0" for name in names)
+
+
+def gmin_start(line_text):
+    """Gmin stepping at once, since plain Newton iteration fails from the taps' levels alone."""
+    return [".option noopiter", nodesets(line_text)]
+
+
+def start(corner, line_text):
+    """The corner's generated nodesets, from which plain Newton iteration finds the operating point in a few steps,
+    else gmin stepping. ngspice ignores a nodeset on a node the deck lacks, and goes on to gmin stepping where
+    plain Newton iteration fails from stale ones."""
+    path = NODESETS / f"{corner}.spice"
+    if path.is_file():
+        return [f'.include "{path}"']
+    return gmin_start(line_text)
 
 
 def line_bias(includes):
@@ -241,15 +257,21 @@ def sample_stop(period):
     return LAUNCH + period * 35 / 32 + SAMPLE_MARGIN
 
 
-def sample(corner, frequency, folder, band, vcontrol):
-    """One transient of the sample's own line, combiners and buffers at the given band and vctrl."""
+def sample_deck(corner, frequency, folder, band, vcontrol, nodeset=True):
+    """The deck of the sample's own line, combiners and buffers at the given band and vctrl."""
     period = 1 / frequency
     line = ngspice.ROOT / "spice/delay_line.spice"
     parameters = {"fref": frequency, "duty": DUTY, "vcontrol": f"{vcontrol:.6f}", "step": SAMPLE_STEP,
                   "stop": f"{sample_stop(period):.6e}", **bits("band", band, 3)}
     includes = ngspice.includes(corner, folder)
     text = ngspice.deck("line, combiners and buffers", [*includes, line], parameters, ngspice.ROOT / "benches/iq.sp")
-    ngspice.run(with_lines(text, nodesets(line.read_text()), *line_bias(includes)), folder, "iq")
+    opening = start(corner, line.read_text()) if nodeset else gmin_start(line.read_text())
+    return with_lines(text, *opening, *line_bias(includes))
+
+
+def sample(corner, frequency, folder, band, vcontrol):
+    """One transient of the sample's own line, combiners and buffers at the given band and vctrl."""
+    ngspice.run(sample_deck(corner, frequency, folder, band, vcontrol), folder, "iq")
     return waveform.read_wrdata(Path(folder) / "iq.dat")
 
 

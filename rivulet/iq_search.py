@@ -38,7 +38,7 @@ class Sample:
         text = ngspice.deck(f"iq sample {seed}", [models, *cells, line], parameters, ngspice.ROOT / "benches/iq.sp")
         text = re.sub(r"(?s)\n\.control\n.*?\n\.endc\n", "\n", text)
         self.stop = iq.sample_stop(self.period)
-        self.session = iq.Session(iq.with_lines(text, iq.nodesets(line.read_text()), *iq.line_bias(cells)),
+        self.session = iq.Session(iq.with_lines(text, *iq.gmin_start(line.read_text()), *iq.line_bias(cells)),
                                   self.folder, f"sample_{seed}")
         self.runs = 0
 

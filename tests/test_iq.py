@@ -311,3 +311,17 @@ def test_mean_input_skew_keeps_its_sign(sign):
 def test_fixed_point_needs_both_band_and_vctrl():
     with pytest.raises(SystemExit):
         iq.main(["--band", "2"])
+
+
+def test_operating_point_starts_from_the_corner_nodesets(tmp_path, monkeypatch):
+    monkeypatch.setattr(iq, "NODESETS", tmp_path)
+    (tmp_path / "tt.spice").write_text(".nodeset v(tap0)=0\n")
+    lines = iq.start("tt", "xcell9 tap8 tap9 delay_cell\n")
+    assert lines == [f'.include "{tmp_path / "tt.spice"}"']
+
+
+def test_operating_point_without_nodesets_takes_gmin_stepping(tmp_path, monkeypatch):
+    monkeypatch.setattr(iq, "NODESETS", tmp_path)
+    lines = iq.start("slow_cold", "xcell9 tap8 tap9 delay_cell\n")
+    assert lines[0] == ".option noopiter"
+    assert "v(xline.tap9)=0" in lines[1] and "v(tap7)=0" in lines[1]
