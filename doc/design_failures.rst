@@ -347,3 +347,9 @@ Each of the 37 operating points of the model pump deck and the 20 of the model n
 Transistor loop figures at fast hang on the start point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Trying the KLU solver in the loop bench's line runs and transistor run moved the first line delay at fast by 1.2 ps. The preset and start secants carried that into a start 101.9 ps short of one period instead of 98.8 ps, both inside the 10 ps start tolerance, and the transistor run then gave a gain share of 148.7% instead of 137.3%, a static phase error of 1.86 ps instead of 4.30 ps and a model error of 18.3% instead of 21.1%. Within its own start tolerance, then, the fast run's gain share moves by about 10 points and its final error by about 2 ps. The loop bench keeps the default solver, so its figures stay as they were, and the fit over so few cycles at fast stays open with the loop_gain_share and model_agreement rows.
+
+iq operating point by gmin stepping in every sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each iq sample found its operating point by gmin stepping from zero, since plain Newton iteration fails from the taps' levels alone. In tt sample 1 that took 622 iterations and about 14 s of its 60 s ngspice run. ``make iq-nodesets`` now writes the nominal deck's own operating point at the nominal lock point for tt, slow and fast into ``benches/iq_nodesets/``, and each sample includes its corner's file in place of noopiter. Plain Newton iteration then converges in 7 iterations and 0.6 s in tt sample 1. ngspice ignores a nodeset on a node the deck lacks, and where plain Newton iteration fails from the nodesets it goes on to gmin stepping after its 100 iterations. That happened in 6 of the 20 fast samples, whose PFD found no operating point near the nominal deck's half-reset one. Run two at a time, the 20 samples' own ngspice runs took 930 CPU s instead of 1130 at tt and 1108 instead of 1168 at fast, and the whole bench 1234 instead of 1429 and 1365 instead of 1412.
+
+The PFD's two flip-flops have several operating points with both clocks at rest. Gmin stepping leaves each set, reset or held half reset by the NAND feedback, and which one it finds follows the solver's rounding, so the change to the KLU solver had already moved them in 13 of the 20 tt samples and 9 of the 20 fast ones. With the nodesets they start as in the nominal deck wherever plain Newton iteration converges, which moved them against the previous runs in 11 tt samples and 6 fast ones. No other node moved by more than 1.1 mV at the operating point, and against the previous runs no input skew of the 40 samples moved by more than 0.07 ps, no line error by more than 0.004 ps, no quadrature error by more than 0.004 deg and no spur by more than 0.003 dB.
