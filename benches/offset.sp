@@ -25,12 +25,13 @@ xwire_tap_b16 tap_b16 0 cparasitic C=5f
 * both modes keep the instances in one order, so a mismatch seed gives the pump the same draws in each
 .if (currents == 1)
 
-* detector outputs left open and the pump inputs held, UP alone then DN alone
+* detector outputs left open and one source steering the pump inputs from UP alone to DN alone
 vhold hold 0 0
-vup up 0 {vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+vsteer steer 0 {vdd}
+eup up 0 steer 0 1
+eupb upb 0 vdd steer 1
+edn dn 0 vdd steer 1
+ednb dnb 0 steer 0 1
 xpfd tap_b0 tap_b16 hold open_up open_upb open_dn open_dnb vdd 0 pfd
 
 .else
@@ -67,21 +68,19 @@ vforce vctrl 0 {0.5*vdd}
 * default tolerances move the pump edges by about a picosecond from one delta to the next, so they are tightened
 .option method=gear reltol=1e-4 trtol=1
 .csparam currents={currents}
+.csparam supply={vdd}
+.csparam steer_step={-vdd}
 .csparam step={step}
 .csparam start={start}
 .csparam middle={middle}
 .csparam stop={start+cycles*tref}
 .control
 if currents = 1
-  op
-  let pumped_up = i(vforce)
+* the DN point starts from the UP solution, where a second op went through gmin stepping again
+  dc vsteer $&supply 0 $&steer_step
+  let pumped_up = i(vforce)[0]
   echo "iup = $&pumped_up"
-  alter vup dc = 0
-  alter vupb dc = $&v(vdd)
-  alter vdn dc = $&v(vdd)
-  alter vdnb dc = 0
-  op
-  let pumped_dn = -i(vforce)
+  let pumped_dn = -i(vforce)[length(i(vforce))-1]
   echo "idn = $&pumped_dn"
 else
   tran $&step $&stop
