@@ -1,6 +1,6 @@
 * net pump charge per reference cycle with fb delayed by delta, or the static pump currents
 .param tref={1/fref} edge=80p
-.param active={tref/4+duty*tref}
+.param active={tref/4}
 .param start={active+(first-0.125)*tref}
 .param middle={start+floor(cycles/2)*tref}
 
@@ -8,9 +8,9 @@
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* two clocks through kit drivers, fb later by delta
-vsource_ref source_ref 0 pulse(0 {vdd} {tref/4} {edge} {edge} {duty*tref-edge} {tref})
-vsource_fb source_fb 0 pulse(0 {vdd} {tref/4+delta} {edge} {edge} {duty*tref-edge} {tref})
+* two clocks through kit drivers, fb later by delta, both high until the first active edge
+vsource_ref source_ref 0 pulse({vdd} 0 {active} {edge} {edge} {(1-duty)*tref-edge} {tref})
+vsource_fb source_fb 0 pulse({vdd} 0 {active+delta} {edge} {edge} {(1-duty)*tref-edge} {tref})
 xdriver_ref tap0 source_ref vdd_bench 0 sg13g2_inv_2
 xdriver_fb tap16 source_fb vdd_bench 0 sg13g2_inv_2
 
@@ -39,6 +39,10 @@ xpfd tap_b0 tap_b16 hold open_up open_upb open_dn open_dnb vdd 0 pfd
 * hold presets the detector and steers both currents into the dump node until just before the first edge
 vhold hold 0 pwl(0 {vdd} {active-tref/8} {vdd} {active-tref/8+edge} 0)
 xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
+* the operating point otherwise balances the reference flip-flop against its reset between the rails,
+* which resolves at a random time during hold, so the detector starts in the state that hold gives it
+.ic v(xpfd.q_up)=0 v(xpfd.q_up_b)={vdd} v(xpfd.q_dn)={vdd} v(xpfd.q_dn_b)=0 v(xpfd.reset_b)={vdd}
+.ic v(xpfd.x3.pre_q)=0 v(xpfd.x3.pre_qb)={vdd} v(xpfd.x3.dblatchm)=0 v(xpfd.x3.dbblatch2)={vdd}
 
 .endif
 
@@ -66,7 +70,7 @@ vforce vctrl 0 {0.5*vdd}
 
 * trap rings on the current of the source that holds vctrl, so the charge is integrated with gear
 * default tolerances move the pump edges by about a picosecond from one delta to the next, so they are tightened
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 noopiter
 .csparam currents={currents}
 .csparam supply={vdd}
 .csparam steer_step={-vdd}

@@ -19,7 +19,7 @@ CORNERS = {
 # crossings of the specification's ranges, run once outside sign-off
 CROSSINGS = ("slow_cold", "fast_hot_low", "slow_fast_passives", "fast_slow_passives")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
-                   r"unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+                   r"unable to open|undefined parameter|too (few|many) parameters|on non-existent node", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

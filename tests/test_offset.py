@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -104,3 +105,11 @@ def test_currents_from_the_log(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     bench = offset.Offset("tt", 150e6, tmp_path, "20p")
     assert [current * 1e6 for current in bench.currents()] == pytest.approx([41.736, 41.5396], rel=1e-6)
+
+
+def test_initial_state_on_a_missing_node_fails(monkeypatch, tmp_path):
+    log = "Warning : IC on non-existent node - xpfd.x3.pre_q, ignored\n"
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, log, ""))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="non-existent node"):
+        ngspice.run("* deck\n.end\n", tmp_path, "offset_1")
