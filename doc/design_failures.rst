@@ -347,3 +347,11 @@ Each of the 37 operating points of the model pump deck and the 20 of the model n
 Transistor loop figures at fast hang on the start point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Trying the KLU solver in the loop bench's line runs and transistor run moved the first line delay at fast by 1.2 ps. The preset and start secants carried that into a start 101.9 ps short of one period instead of 98.8 ps, both inside the 10 ps start tolerance, and the transistor run then gave a gain share of 148.7% instead of 137.3%, a static phase error of 1.86 ps instead of 4.30 ps and a model error of 18.3% instead of 21.1%. Within its own start tolerance, then, the fast run's gain share moves by about 10 points and its final error by about 2 ps. The loop bench keeps the default solver, so its figures stay as they were, and the fit over so few cycles at fast stays open with the loop_gain_share and model_agreement rows.
+
+Offset runs spent time before the measured cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+tt sample 1 of the offset bench took 13,350 Newton iterations in its transient and 1,322 in its static currents. Gmin stepping left the transient's operating point with the reference flip-flop balanced against its own reset, q_up and reset_b near 0.6 V, and that state fell to one side at a random time in the 4.2 ns of hold, which also carried an unused clock edge. Each of the two static currents went through gmin stepping as well. The transient now starts 0.83 ns before hold releases, with both clocks high and the detector in the state that hold gives it, and the DN current comes from a two-point sweep that starts from the UP solution. tt sample 1 now takes 12,181 and 436 iterations. Run side by side on one core each, the 20 samples took 762 CPU seconds at tt and 814 at fast, against 824 and 893 for the previous bench. The offset moved by at most 0.15, 0.06 and 0.08 ps at tt, fast and slow, and the currents not at all. The charge per cycle moved by up to 0.0059 fC, more than 0.5% of it in 8, 10 and 5 of the samples at those corners, because the previous start left each sample's hold in a slightly different state.
+
+Measuring one cycle earlier saved another 15% of the transient's iterations but moved the offset at slow by up to 0.81 ps, so the bench still measures the fifth and sixth cycles after hold. At slow those cycles are not settled either. Slow sample 16 gives -0.098 fC a cycle there and about -0.052 fC from the tenth cycle on, 1.4 ps of offset apart. The settled check passes it, as it compares only the two measured cycles and lets them differ by the pump current for 3 ps.
+
+The 20 ps step limit stays over the whole run. A limit that followed the pulses, made by a dummy capacitor on a piecewise cubic source that held the step near 20 ps from each edge through the pump's recovery, cut another 15% of the transient's iterations but moved the charge by up to 0.008 fC in the three samples tried. The integ measure uses Simpson's rule only where steps are equal, as the 20 ps limit makes them through each pulse's tail, and the trapezoidal rule elsewhere. The step limit itself biases the figure, since a 10 ps limit moves the charge of tt sample 1 by 0.024 fC, about 0.6 ps of offset.
