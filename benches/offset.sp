@@ -1,6 +1,6 @@
 * net pump charge per reference cycle with fb delayed by delta, or the static pump currents
 .param tref={1/fref} edge=80p
-.param active={tref/4+duty*tref}
+.param active={tref/4}
 .param start={active+(first-0.125)*tref}
 .param middle={start+floor(cycles/2)*tref}
 
@@ -8,9 +8,9 @@
 vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* two clocks through kit drivers, fb later by delta
-vsource_ref source_ref 0 pulse(0 {vdd} {tref/4} {edge} {edge} {duty*tref-edge} {tref})
-vsource_fb source_fb 0 pulse(0 {vdd} {tref/4+delta} {edge} {edge} {duty*tref-edge} {tref})
+* two clocks through kit drivers, fb later by delta, both high until the first active edge
+vsource_ref source_ref 0 pulse({vdd} 0 {active} {edge} {edge} {(1-duty)*tref-edge} {tref})
+vsource_fb source_fb 0 pulse({vdd} 0 {active+delta} {edge} {edge} {(1-duty)*tref-edge} {tref})
 xdriver_ref tap0 source_ref vdd_bench 0 sg13g2_inv_2
 xdriver_fb tap16 source_fb vdd_bench 0 sg13g2_inv_2
 
@@ -25,12 +25,13 @@ xwire_tap_b16 tap_b16 0 cparasitic C=5f
 * both modes keep the instances in one order, so a mismatch seed gives the pump the same draws in each
 .if (currents == 1)
 
-* detector outputs left open and the pump inputs held, UP alone then DN alone
+* detector outputs left open and one source steering the pump inputs from UP alone to DN alone
 vhold hold 0 0
-vup up 0 {vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {vdd}
+vsteer steer 0 {vdd}
+eup up 0 steer 0 1
+eupb upb 0 vdd steer 1
+edn dn 0 vdd steer 1
+ednb dnb 0 steer 0 1
 xpfd tap_b0 tap_b16 hold open_up open_upb open_dn open_dnb vdd 0 pfd
 
 .else
@@ -38,6 +39,10 @@ xpfd tap_b0 tap_b16 hold open_up open_upb open_dn open_dnb vdd 0 pfd
 * hold presets the detector and steers both currents into the dump node until just before the first edge
 vhold hold 0 pwl(0 {vdd} {active-tref/8} {vdd} {active-tref/8+edge} 0)
 xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
+* the operating point otherwise balances the reference flip-flop against its reset between the rails,
+* which resolves at a random time during hold, so the detector starts in the state that hold gives it
+.ic v(xpfd.q_up)=0 v(xpfd.q_up_b)={vdd} v(xpfd.q_dn)={vdd} v(xpfd.q_dn_b)=0 v(xpfd.reset_b)={vdd}
+.ic v(xpfd.x3.pre_q)=0 v(xpfd.x3.pre_qb)={vdd} v(xpfd.x3.dblatchm)=0 v(xpfd.x3.dbblatch2)={vdd}
 
 .endif
 
@@ -65,23 +70,21 @@ vforce vctrl 0 {0.5*vdd}
 
 * trap rings on the current of the source that holds vctrl, so the charge is integrated with gear
 * default tolerances move the pump edges by about a picosecond from one delta to the next, so they are tightened
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear reltol=1e-4 trtol=1 noopiter
 .csparam currents={currents}
+.csparam supply={vdd}
+.csparam steer_step={-vdd}
 .csparam step={step}
 .csparam start={start}
 .csparam middle={middle}
 .csparam stop={start+cycles*tref}
 .control
 if currents = 1
-  op
-  let pumped_up = i(vforce)
+* the DN point starts from the UP solution, where a second op went through gmin stepping again
+  dc vsteer $&supply 0 $&steer_step
+  let pumped_up = i(vforce)[0]
   echo "iup = $&pumped_up"
-  alter vup dc = 0
-  alter vupb dc = $&v(vdd)
-  alter vdn dc = $&v(vdd)
-  alter vdnb dc = 0
-  op
-  let pumped_dn = -i(vforce)
+  let pumped_dn = -i(vforce)[length(i(vforce))-1]
   echo "idn = $&pumped_dn"
 else
   tran $&step $&stop

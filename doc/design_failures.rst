@@ -353,3 +353,11 @@ iq operating point by gmin stepping in every sample
 Each iq sample found its operating point by gmin stepping from zero, since plain Newton iteration fails from the taps' levels alone. In tt sample 1 that took 622 iterations and about 14 s of its 60 s ngspice run. ``make iq-nodesets`` now writes the nominal deck's own operating point at the nominal lock point for tt, slow and fast into ``benches/iq_nodesets/``, and each sample includes its corner's file in place of noopiter. Plain Newton iteration then converges in 7 iterations and 0.6 s in tt sample 1. ngspice ignores a nodeset on a node the deck lacks, and where plain Newton iteration fails from the nodesets it goes on to gmin stepping after its 100 iterations. That happened in 6 of the 20 fast samples, whose PFD found no operating point near the nominal deck's half-reset one. Run two at a time, the 20 samples' own ngspice runs took 930 CPU s instead of 1130 at tt and 1108 instead of 1168 at fast, and the whole bench 1234 instead of 1429 and 1365 instead of 1412.
 
 The PFD's two flip-flops have several operating points with both clocks at rest. Gmin stepping leaves each set, reset or held half reset by the NAND feedback, and which one it finds follows the solver's rounding, so the change to the KLU solver had already moved them in 13 of the 20 tt samples and 9 of the 20 fast ones. With the nodesets they start as in the nominal deck wherever plain Newton iteration converges, which moved them against the previous runs in 11 tt samples and 6 fast ones. No other node moved by more than 1.1 mV at the operating point, and against the previous runs no input skew of the 40 samples moved by more than 0.07 ps, no line error by more than 0.004 ps, no quadrature error by more than 0.004 deg and no spur by more than 0.003 dB.
+
+Offset runs spent time before the measured cycles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+tt sample 1 of the offset bench took 13,350 Newton iterations in its transient and 1,322 in its static currents. Gmin stepping left the transient's operating point with the reference flip-flop balanced against its own reset, q_up and reset_b near 0.6 V, and that state fell to one side at a random time in the 4.2 ns of hold, which also carried an unused clock edge. Each of the two static currents went through gmin stepping as well. The transient now starts 0.83 ns before hold releases, with both clocks high and the detector in the state that hold gives it, and the DN current comes from a two-point sweep that starts from the UP solution. tt sample 1 now takes 12,181 and 436 iterations. Run side by side on one core each, the 20 samples took 762 CPU seconds at tt and 814 at fast, against 824 and 893 for the previous bench. The offset moved by at most 0.15, 0.06 and 0.08 ps at tt, fast and slow, and the currents not at all. The charge per cycle moved by up to 0.0059 fC, more than 0.5% of it in 8, 10 and 5 of the samples at those corners, because the previous start left each sample's hold in a slightly different state.
+
+Measuring one cycle earlier saved another 15% of the transient's iterations but moved the offset at slow by up to 0.81 ps, so the bench still measures the fifth and sixth cycles after hold. At slow those cycles are not settled either. Slow sample 16 gives -0.098 fC a cycle there and about -0.052 fC from the tenth cycle on, 1.4 ps of offset apart. The settled check passes it, as it compares only the two measured cycles and lets them differ by the pump current for 3 ps.
+
+The 20 ps step limit stays over the whole run. A limit that followed the pulses, made by a dummy capacitor on a piecewise cubic source that held the step near 20 ps from each edge through the pump's recovery, cut another 15% of the transient's iterations but moved the charge by up to 0.008 fC in the three samples tried. The integ measure uses Simpson's rule only where steps are equal, as the 20 ps limit makes them through each pulse's tail, and the trapezoidal rule elsewhere. The step limit itself biases the figure, since a 10 ps limit moves the charge of tt sample 1 by 0.024 fC, about 0.6 ps of offset.
