@@ -354,6 +354,10 @@ Each iq sample found its operating point by gmin stepping from zero, since plain
 
 The PFD's two flip-flops have several operating points with both clocks at rest. Gmin stepping leaves each set, reset or held half reset by the NAND feedback, and which one it finds follows the solver's rounding, so the change to the KLU solver had already moved them in 13 of the 20 tt samples and 9 of the 20 fast ones. With the nodesets they start as in the nominal deck wherever plain Newton iteration converges, which moved them against the previous runs in 11 tt samples and 6 fast ones. No other node moved by more than 1.1 mV at the operating point, and against the previous runs no input skew of the 40 samples moved by more than 0.07 ps, no line error by more than 0.004 ps, no quadrature error by more than 0.004 deg and no spur by more than 0.003 dB.
 
+Every iq sample repeated the nominal search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each iq sample searched the nominal band and vctrl on its own, without mismatch, in about eight chain runs, so the 20 samples of a corner found the same lock point 20 times, 302 CPU s at tt and 255 s at fast. ``make iq-nodesets`` now records the nominal lock point beside its nodesets, and a sample takes it after one chain run confirms it within the search's 10 ps and one more shows that the next faster band does not reach a period at the lower trip point. Anything else, such as a changed netlist, sends the sample to the full search. Run side by side with the full search, all 20 samples at tt and at fast took the recorded point and printed every figure unchanged, and the search took 95 s instead of 302 s at tt and 132 s instead of 255 s at fast.
+
 Offset runs spent time before the measured cycles
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 tt sample 1 of the offset bench took 13,350 Newton iterations in its transient and 1,322 in its static currents. Gmin stepping left the transient's operating point with the reference flip-flop balanced against its own reset, q_up and reset_b near 0.6 V, and that state fell to one side at a random time in the 4.2 ns of hold, which also carried an unused clock edge. Each of the two static currents went through gmin stepping as well. The transient now starts 0.83 ns before hold releases, with both clocks high and the detector in the state that hold gives it, and the DN current comes from a two-point sweep that starts from the UP solution. tt sample 1 now takes 12,181 and 436 iterations. Run side by side on one core each, the 20 samples took 762 CPU seconds at tt and 814 at fast, against 824 and 893 for the previous bench. The offset moved by at most 0.15, 0.06 and 0.08 ps at tt, fast and slow, and the currents not at all. The charge per cycle moved by up to 0.0059 fC, more than 0.5% of it in 8, 10 and 5 of the samples at those corners, because the previous start left each sample's hold in a slightly different state.

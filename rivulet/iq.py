@@ -1,4 +1,5 @@
 import argparse
+import json
 import math
 import os
 import re
@@ -238,6 +239,26 @@ class Search:
         vcontrol, rate = min(points, key=lambda point: abs(1 / point[1] - self.period))
         return vcontrol, 1 / rate
 
+    def recorded(self, low, high):
+        """The lock point that make iq-nodesets recorded for the corner, where it still holds. It holds inside the
+        window, within the tolerance of one period, in the fastest band that reaches one period at the lower
+        trip point, which is what the search would return. Anything else sends the sample to the full search."""
+        path = NODESETS / f"{self.corner}.json"
+        if not path.is_file():
+            return None
+        record = json.loads(path.read_text())
+        band, vcontrol = int(record["band"]), float(record["vctrl"])
+        if record.get("frequency") != self.frequency or not low < vcontrol < high:
+            return None
+        delay = self.delay(band, vcontrol)
+        if delay is None or abs(delay - self.period) >= TOLERANCE:
+            return None
+        if band > 0:
+            faster = self.delay(band - 1, low)
+            if faster is None or faster >= self.period:
+                return None
+        return band, vcontrol, delay
+
     def slope(self, vcontrol):
         """d(1/delay)/dvctrl near vcontrol, from the two search points nearest it."""
         (v1, r1), (v2, r2) = sorted(self.points, key=lambda point: abs(point[0] - vcontrol))[:2]
@@ -438,8 +459,11 @@ def main(argv=None):
     try:
         low, high = search.trip_points()
         search.open()
-        band, slow_delay = search.band(low)
-        vcontrol, delay = search.lock(band, low, high, slow_delay)
+        if (recorded := search.recorded(low, high)) is not None:
+            band, vcontrol, delay = recorded
+        else:
+            band, slow_delay = search.band(low)
+            vcontrol, delay = search.lock(band, low, high, slow_delay)
         search.close()
         search_seconds = ngspice.cpu_seconds()
         data = sample(options.corner, frequency, folder, band, vcontrol)
@@ -455,6 +479,7 @@ def main(argv=None):
     print(f"lock_vctrl_v = {vcontrol:.5f}")
     print(f"nominal_error_ps = {(delay - 1 / frequency) * 1e12:.3f}")
     print(f"search_runs = {search.runs}")
+    print(f"recorded_lock = {int(recorded is not None)}")
     print(f"search_cpu_s = {search_seconds:.1f}")
     print(f"sample_cpu_s = {sample_seconds:.1f}")
     for name, number in found.items():

@@ -1,4 +1,5 @@
 import argparse
+import json
 import os
 import re
 import sys
@@ -57,7 +58,10 @@ def main(argv=None):
     output = Path(options.output)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines) + "\n")
-    print(f"{output}: {len(values)} nodes")
+    record = {"generator": f"make iq-nodesets, from the nominal {options.corner} search; run it again after any netlist change",
+              "frequency": options.rate * 1e6, "band": band, "vctrl": vcontrol}
+    output.with_suffix(".json").write_text(json.dumps(record, indent=1) + "\n")
+    print(f"{output}: {len(values)} nodes, lock at band {band} and {vcontrol:.6f} V")
     return 0
 
 

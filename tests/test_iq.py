@@ -1,3 +1,5 @@
+import json
+
 import numpy as np
 import pytest
 
@@ -325,3 +327,36 @@ def test_operating_point_without_nodesets_takes_gmin_stepping(tmp_path, monkeypa
     lines = iq.start("slow_cold", "xcell9 tap8 tap9 delay_cell\n")
     assert lines[0] == ".option noopiter"
     assert "v(xline.tap9)=0" in lines[1] and "v(tap7)=0" in lines[1]
+
+
+def recorded(tmp_path, monkeypatch, band, vcontrol, frequency=150e6):
+    monkeypatch.setattr(iq, "NODESETS", tmp_path)
+    (tmp_path / "tt.json").write_text(json.dumps({"generator": "test", "frequency": frequency, "band": band, "vctrl": vcontrol}))
+
+
+def lock_point(band):
+    """vctrl at which the test line gives one period in band."""
+    return 0.5 + ((1 + 0.15 * band) / PERIOD - 1.818e8) / 1.948e8
+
+
+def test_recorded_lock_point_that_holds_takes_two_runs(tmp_path, monkeypatch):
+    recorded(tmp_path, monkeypatch, 2, lock_point(2))
+    line = Line()
+    bench = search(tmp_path, line)
+    band, vcontrol, delay = bench.recorded(0.5, 0.85)
+    assert (band, vcontrol) == (2, pytest.approx(lock_point(2)))
+    assert abs(delay - PERIOD) < iq.TOLERANCE
+    assert line.calls == [(2, pytest.approx(lock_point(2))), (1, 0.5)]
+
+
+@pytest.mark.parametrize("band, shift, frequency", [(3, 0.0, 150e6), (2, 0.01, 150e6), (2, 0.0, 125e6)])
+def test_recorded_lock_point_that_no_longer_holds_is_refused(tmp_path, monkeypatch, band, shift, frequency):
+    recorded(tmp_path, monkeypatch, band, lock_point(band) + shift, frequency)
+    assert search(tmp_path, Line()).recorded(0.5, 0.85) is None
+
+
+def test_missing_or_outside_recorded_lock_point_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(iq, "NODESETS", tmp_path)
+    assert search(tmp_path, Line()).recorded(0.5, 0.85) is None
+    recorded(tmp_path, monkeypatch, 2, lock_point(2))
+    assert search(tmp_path, Line()).recorded(0.5, lock_point(2) - 0.01) is None

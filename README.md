@@ -91,7 +91,7 @@ Other targets, each run by hand and recorded where its result is quoted:
 | `make logic`, `make reset` | the logic bench and the reset test |
 | `make pump`, `make line-bias-ac` | the pump bench at tt, and line_bias's poles at every corner |
 | `make iq-search` | the one-transient quadrature figure against a per-sample lock search on three tt samples |
-| `make iq-nodesets` | the nominal iq deck's operating point at tt, slow and fast into `benches/iq_nodesets/`, from which every iq sample starts its own, to be run again after any change to the netlist |
+| `make iq-nodesets` | the nominal iq deck's operating point and lock point at tt, slow and fast into `benches/iq_nodesets/`, from which every iq sample starts its own, to be run again after any change to the netlist |
 | `make crossings` | the line, line_bias, pump, offset and iq benches at the crossings of the specification's ranges |
 
 `signoff sim signoff/rivulet_quad.toml BENCH --corner tt` runs one bench at one corner.
