@@ -1,4 +1,4 @@
-* cell delay against vctrl in every band, from a short stretch of line cells
+* cell delay against vctrl in a range of bands, from a short stretch of line cells
 .param tref={1/fref} edge=80p
 .csparam period={1/fref}
 .csparam vhalf={vdd/2}
@@ -6,6 +6,8 @@
 .csparam vlowest={vlowest}
 .csparam vhighest={vhighest}
 .csparam points={points}
+.csparam lowest_band={lowest_band}
+.csparam highest_band={highest_band}
 
 * supplies
 vline vdd 0 {vdd}
@@ -81,8 +83,8 @@ xwire_chain_b3 chain_b3 0 cparasitic C=3f
 .control
 shell rm -f model_line.txt
 save v(chain_b0) v(chain_b2) v(chain3)
-let band = 0
-while band < 8
+let band = lowest_band
+while band <= highest_band
   alter vband2 dc = $&vsupply * floor(band / 4)
   alter vband1 dc = $&vsupply * (floor(band / 2) - 2 * floor(band / 4))
   alter vband0 dc = $&vsupply * (band - 2 * floor(band / 2))

@@ -347,3 +347,7 @@ Each of the 37 operating points of the model pump deck and the 20 of the model n
 Transistor loop figures at fast hang on the start point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Trying the KLU solver in the loop bench's line runs and transistor run moved the first line delay at fast by 1.2 ps. The preset and start secants carried that into a start 101.9 ps short of one period instead of 98.8 ps, both inside the 10 ps start tolerance, and the transistor run then gave a gain share of 148.7% instead of 137.3%, a static phase error of 1.86 ps instead of 4.30 ps and a model error of 18.3% instead of 21.1%. Within its own start tolerance, then, the fast run's gain share moves by about 10 points and its final error by about 2 ps. The loop bench keeps the default solver, so its figures stay as they were, and the fit over so few cycles at fast stays open with the loop_gain_share and model_agreement rows.
+
+Loop bench measured blocks that it never read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop bench ran the model bench's whole block measurement, with the line deck over all eight bands and the rate bisection, although its band search stops at the first band that holds the rate and none of its figures reads the rate limit. It now runs the line deck one band at a time from band 0 up to that band (band 0 at tt and slow, band 2 at fast) and leaves the rate deck out. A band run alone gives the same delays as in the eight-band run. The block measurements took 47.5 s instead of 194.8 s at tt and 78.0 s instead of 182.6 s at fast, the whole bench 812 s instead of 932 s at tt and 771 s instead of 863 s at fast, and every figure that it prints stayed as it was.

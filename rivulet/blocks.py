@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .model import BANDS, CODES, ParameterError, Parameters
+from .model import BANDS, CODES, ParameterError, Parameters, band_holds
 
 BENCHES = ngspice.ROOT / "benches"
 LINE_RATE = 150e6
@@ -83,21 +83,21 @@ def read_thresholds(path):
     return found
 
 
-def read_delays(path):
-    """Cell delay of each band against vctrl, from the delay of the chain's measured cells."""
+def read_delays(path, bands=range(BANDS)):
+    """Cell delay of each of the bands against vctrl, from the delay of the chain's measured cells."""
     table = {}
     for _, (band, control, delay) in _rows(path, {"delay": 3}):
-        if band not in range(BANDS):
-            raise BlockDataError(f"band {band:g} is not a band")
+        if band not in bands:
+            raise BlockDataError(f"band {band:g} is not a band of this run")
         table.setdefault(int(band), []).append((control, delay / CHAIN_CELLS))
-    if sorted(table) != list(range(BANDS)):
-        raise BlockDataError(f"{Path(path).name} lacks band {min(set(range(BANDS)) - set(table))}")
-    controls = sorted(control for control, _ in table[0])
+    if sorted(table) != list(bands):
+        raise BlockDataError(f"{Path(path).name} lacks band {min(set(bands) - set(table))}")
+    controls = sorted(control for control, _ in table[bands[0]])
     rows = []
-    for band in range(BANDS):
+    for band in bands:
         points = sorted(table[band])
         if [control for control, _ in points] != controls:
-            raise BlockDataError(f"band {band} was measured at other vctrl points than band 0")
+            raise BlockDataError(f"band {band} was measured at other vctrl points than band {bands[0]}")
         delays = [delay for _, delay in points]
         if any(delay <= 0 for delay in delays) or any(later >= earlier for earlier, later in zip(delays, delays[1:])):
             raise BlockDataError(f"band {band}'s cell delay does not fall steadily as vctrl rises")
@@ -245,11 +245,22 @@ class Blocks:
         self.includes = ngspice.includes(corner, self.folder) + [ngspice.ROOT / "spice/delay_line.spice"]
         self.monitor_power_w = None
 
-    def run(self, name, parameters=None, lines=()):
+    def run(self, name, parameters=None, lines=(), label=None):
         text = ngspice.deck(f"model {name}", self.includes, parameters or {}, BENCHES / f"model_{name}.sp")
         text = text.replace("\n.end\n", "\n" + "".join(f"{line}\n" for line in lines) + ".end\n")
-        ngspice.run(text, self.folder, f"model_{name}")
+        ngspice.run(text, self.folder, label or f"model_{name}")
         return self.folder / f"model_{name}.txt"
+
+    def line(self, lowest=0, highest=BANDS - 1):
+        """Cell delay over vctrl in the bands from lowest to highest, from one run of the line deck."""
+        parameters = {"fref": LINE_RATE, "vlowest": LOWEST_FRACTION * self.vdd, "vhighest": self.vdd, "points": LINE_POINTS,
+                      "lowest_band": lowest, "highest_band": highest}
+        label = "model_line" if (lowest, highest) == (0, BANDS - 1) else f"model_line_band{lowest}"
+        return read_delays(self.run("line", parameters, label=label), range(lowest, highest + 1))
+
+    def poles(self):
+        parameters = {"vlowest": LOWEST_FRACTION * self.vdd, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS}
+        return read_poles(self.run("line_bias", parameters, line_load(ngspice.ROOT / "spice/delay_line.spice")))
 
     def rate_limit(self):
         """ref_monitor's rate limit in s, keeping the monitor's supply power beside it."""
@@ -258,16 +269,35 @@ class Blocks:
         return limit
 
     def measure(self, generator):
-        lowest = LOWEST_FRACTION * self.vdd
         thresholds = read_thresholds(self.run("comparator"))
         pump = read_pump(self.run("pump"), self.vdd)
-        controls, delays = read_delays(self.run("line", {"fref": LINE_RATE, "vlowest": lowest, "vhighest": self.vdd, "points": LINE_POINTS}))
-        pole_controls, poles = read_poles(self.run("line_bias", {"vlowest": lowest, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS},
-                                                   line_load(ngspice.ROOT / "spice/delay_line.spice")))
+        controls, delays = self.line()
+        pole_controls, poles = self.poles()
         rate_limit = self.rate_limit()
+        return self.parameters(generator, thresholds, pump, controls, delays, pole_controls, poles, rate_limit)
+
+    def measure_search(self, generator, reference_hz):
+        """The measurements that the band search at one rate reads: the line from band 0 up to the
+        first band that holds the rate, and no rate limit."""
+        thresholds = read_thresholds(self.run("comparator"))
+        pump = read_pump(self.run("pump"), self.vdd)
+        pole_controls, poles = self.poles()
+        controls, delays = None, []
+        for band in range(BANDS):
+            found, (row,) = self.line(band, band)
+            if controls is not None and found != controls:
+                raise BlockDataError(f"band {band} was measured at other vctrl points than band 0")
+            controls = found
+            delays.append(row)
+            parameters = self.parameters(generator, thresholds, pump, controls, delays, pole_controls, poles, None)
+            if band_holds(parameters, band, reference_hz):
+                return parameters
+        raise BlockDataError(f"no band holds {reference_hz / 1e6:g} MHz at the {self.corner} corner")
+
+    def parameters(self, generator, thresholds, pump, controls, delays, pole_controls, poles, rate_limit):
         try:
             return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
-                              cell_delay_s=delays, thresholds_v=thresholds, pole_control_v=pole_controls,
+                              cell_delay_s=list(delays), thresholds_v=thresholds, pole_control_v=pole_controls,
                               pole_hz=poles, rate_limit_s=rate_limit, **pump)
         except ParameterError as error:
             raise BlockDataError(f"the block measurements do not make a parameter set: {error}") from None

@@ -119,7 +119,7 @@ class Bench:
         return ngspice.run(text.replace("\n.end\n", f"\n{extra}.end\n"), self.folder, name), name
 
     def measure_blocks(self):
-        return blocks.Blocks(self.corner, self.folder / "blocks").measure(GENERATOR)
+        return blocks.Blocks(self.corner, self.folder / "blocks").measure_search(GENERATOR, self.frequency)
 
     def hold_pull(self):
         """Current of the pump's hold device into vctrl, at 0.3 and 0.7 of vdd."""
@@ -404,7 +404,7 @@ def model_errors(parameters, band, trim, frequency, start_error, cycles):
     loop = model.Loop(parameters, frequency)
     loop.vctrl = loop.line_control = model_voltage(parameters, band, 1 / frequency + start_error)
     loop.pairing = 1
-    return np.array([loop.cycle(band, trim, False, False)["error_s"] for _ in range(cycles)])
+    return np.array([loop.step(band, trim, False, False) for _ in range(cycles)])
 
 
 def behavioural_parameters(parameters, preset):

@@ -23,7 +23,8 @@ class ParameterError(ValueError):
 
 @dataclasses.dataclass
 class Parameters:
-    """Block measurements at one corner, as the loop model reads them."""
+    """Block measurements at one corner, as the loop model reads them. The loop bench measures only
+    the bands that its band search passes and no rate limit, and such a set is never written to a file."""
 
     corner: str
     vdd: float
@@ -65,7 +66,10 @@ class Parameters:
 
         if not isinstance(self.vdd, (int, float)) or not 0.5 < self.vdd < 2:
             raise ParameterError(f"vdd of {self.vdd!r} is not a supply voltage")
-        delay = numbers("cell_delay_s", self.cell_delay_s, (BANDS, len(grid("delay_control_v", self.delay_control_v))))
+        bands = len(self.cell_delay_s) if isinstance(self.cell_delay_s, list) else 0
+        if not 1 <= bands <= BANDS:
+            raise ParameterError(f"cell_delay_s must hold from 1 to {BANDS} bands")
+        delay = numbers("cell_delay_s", self.cell_delay_s, (bands, len(grid("delay_control_v", self.delay_control_v))))
         if np.any(delay <= 0) or np.any(np.diff(delay, axis=1) >= 0):
             raise ParameterError("every band's cell delay must be positive and fall as vctrl rises")
         points = len(grid("pump_control_v", self.pump_control_v))
@@ -78,8 +82,8 @@ class Parameters:
         poles = numbers("pole_hz", self.pole_hz, (len(grid("pole_control_v", self.pole_control_v)),))
         if np.any(poles <= 0):
             raise ParameterError("line_bias's pole must be positive")
-        if isinstance(self.rate_limit_s, bool) or not isinstance(self.rate_limit_s, (int, float)) \
-                or not 1e-9 < self.rate_limit_s < 100e-9:
+        if self.rate_limit_s is not None and (isinstance(self.rate_limit_s, bool) or not isinstance(self.rate_limit_s, (int, float))
+                                              or not 1e-9 < self.rate_limit_s < 100e-9):
             raise ParameterError(f"rate_limit_s of {self.rate_limit_s!r} is not a reference period")
         if not isinstance(self.thresholds_v, dict) or sorted(self.thresholds_v) != sorted(THRESHOLDS):
             raise ParameterError(f"thresholds_v must hold {', '.join(THRESHOLDS)}")
@@ -109,18 +113,32 @@ class Parameters:
         if unknown := sorted(set(data) - names):
             raise ParameterError(f"{path} has unknown entries {', '.join(unknown)}")
         try:
-            return cls(**data)
+            parameters = cls(**data)
         except (TypeError, ValueError) as error:
             raise ParameterError(f"{path}: {error}") from None
+        if not parameters.complete:
+            raise ParameterError(f"{path} lacks a band or the rate limit")
+        return parameters
+
+    @property
+    def complete(self):
+        return len(self.cell_delay_s) == BANDS and self.rate_limit_s is not None
 
     def save(self, path):
+        if not self.complete:
+            raise ParameterError("a parameter set without every band and the rate limit is not written to a file")
         data = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+    def _band_speed(self, band):
+        if not 0 <= band < len(self._speed):
+            raise ParameterError(f"band {band} was not measured at the {self.corner} corner")
+        return self._speed[band]
 
     def cell_delay(self, control, band):
         """One cell's delay, interpolated in 1/delay, which is the smoother of the two in vctrl."""
         lowest = float(self.delay_control_v[0])
-        speed = self._speed[band]
+        speed = self._band_speed(band)
         if control < lowest:
             slope = float(speed(lowest, 1))
             value = float(speed(lowest)) + slope * (control - lowest)
@@ -129,7 +147,7 @@ class Parameters:
 
     def line_gain(self, control, band):
         """K_DL, the change of the sixteen-cell delay with vctrl, in s/V (negative)."""
-        speed = self._speed[band]
+        speed = self._band_speed(band)
         control = min(max(control, float(self.delay_control_v[0])), float(self.delay_control_v[-1]))
         return -CELLS * float(speed(control, 1)) / float(speed(control)) ** 2
 
@@ -148,6 +166,8 @@ class Parameters:
 
     def reference_fast(self, reference_hz):
         """ref_monitor's ref_fast, high for a reference period below the measured rate limit."""
+        if self.rate_limit_s is None:
+            raise ParameterError(f"the rate limit was not measured at the {self.corner} corner")
         return int(1 / reference_hz < self.rate_limit_s)
 
 
@@ -281,7 +301,8 @@ class Loop:
         self.pump(trim, -((tap0 - self.parameters.release_delay_s) % period))
         self.pairing = max(1, math.ceil(self.line_delay(band) / period))
 
-    def cycle(self, band, trim, hold, wide):
+    def step(self, band, trim, hold, wide):
+        """One reference cycle, returning the line error that the PFD compared."""
         period = self.period
         if hold:
             self.vctrl = self.parameters.vdd
@@ -299,5 +320,9 @@ class Loop:
         lag = 1 - math.exp(-2 * math.pi * self.parameters.pole(self.vctrl) * period)
         self.line_control += lag * (self.vctrl - self.line_control)
         self.comparator(wide)
+        return error
+
+    def cycle(self, band, trim, hold, wide):
+        error = self.step(band, trim, hold, wide)
         return {"vc_lo": self.low, "vc_hi": self.high, **self.sampler(band), "ref_fast": self.parameters.reference_fast(self.reference_hz),
                 "vctrl": self.vctrl, "error_s": error}

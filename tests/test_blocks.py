@@ -33,6 +33,19 @@ def test_bad_line_results_fail(name):
         blocks.read_delays(CASES / name)
 
 
+def test_one_band_of_the_line(tmp_path):
+    path = tmp_path / "band.txt"
+    path.write_text("".join(line for line in (CASES / "model_line.txt").read_text().splitlines(True) if line.split()[1] == "2"))
+    controls, delays = blocks.read_delays(path, range(2, 3))
+    every_control, every_band = blocks.read_delays(CASES / "model_line.txt")
+    assert controls == every_control
+    assert delays == [every_band[2]]
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_delays(path)
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_delays(CASES / "model_line.txt", range(2, 3))
+
+
 def test_pump_currents_known_answer():
     found = blocks.read_pump(CASES / "model_pump.txt", 1.2)
     grid = found["pump_control_v"]

@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -117,6 +118,33 @@ def test_missing_rate_limit_fails(tmp_path):
     path.write_text(json.dumps(data))
     with pytest.raises(model.ParameterError):
         model.Parameters.load(path)
+
+
+def test_search_set_holds_only_the_bands_it_measured(parameters, tmp_path):
+    search = dataclasses.replace(parameters, cell_delay_s=parameters.cell_delay_s[:3], rate_limit_s=None)
+    assert search.cell_delay(0.6, 2) == parameters.cell_delay(0.6, 2)
+    assert model.band_holds(search, 2, 150e6)
+    for call in (lambda: search.cell_delay(0.6, 3), lambda: search.line_gain(0.6, 3), lambda: model.band_holds(search, 3, 150e6),
+                 lambda: search.reference_fast(150e6), lambda: search.save(tmp_path / "search.json")):
+        with pytest.raises(model.ParameterError):
+            call()
+    assert not (tmp_path / "search.json").exists()
+
+
+def test_parameter_file_lacking_a_band_fails(tmp_path):
+    data = json.loads((CASES / "model_synthetic.json").read_text())
+    data["cell_delay_s"] = data["cell_delay_s"][:7]
+    path = tmp_path / "bands.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError):
+        model.Parameters.load(path)
+
+
+def test_step_gives_the_error_of_a_cycle(parameters):
+    stepped, cycled = model.Loop(parameters, 150e6), model.Loop(parameters, 150e6)
+    for hold in (1, 0, 0, 0, 0):
+        assert stepped.step(1, 9, hold, 0) == cycled.cycle(1, 9, hold, 0)["error_s"]
+    assert stepped.vctrl == cycled.vctrl
 
 
 def test_hold_forces_vctrl_to_vdd(parameters):
