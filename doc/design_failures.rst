@@ -351,3 +351,7 @@ Trying the KLU solver in the loop bench's line runs and transistor run moved the
 Loop bench measured blocks that it never read
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The loop bench ran the model bench's whole block measurement, with the line deck over all eight bands and the rate bisection, although its band search stops at the first band that holds the rate and none of its figures reads the rate limit. It now runs the line deck one band at a time from band 0 up to that band (band 0 at tt and slow, band 2 at fast) and leaves the rate deck out. A band run alone gives the same delays as in the eight-band run. The block measurements took 47.5 s instead of 194.8 s at tt and 78.0 s instead of 182.6 s at fast, the whole bench 812 s instead of 932 s at tt and 771 s instead of 863 s at fast, and every figure that it prints stayed as it was.
+
+Kick transient ran past its last moved edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench's kick transient lasted 1.5 periods past the last kicked reference edge, although the last edge that it reads passes the measured output about one stage delay after that edge. It now ends a quarter period after the last output edge that a kick moved. The time steps up to there are unchanged, and the run took 9717 Newton iterations instead of 10052 and 119.7 s instead of 124.9 s at tt, with every jitter figure as it was at tt and fast.

@@ -202,7 +202,7 @@ class Jitter:
                 pulses += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {KICK_CHARGE / KICK_WIDTH:.6e}",
                            f"{start + 1e-12 + KICK_WIDTH:.6e} {KICK_CHARGE / KICK_WIDTH:.6e}", f"{start + 2e-12 + KICK_WIDTH:.6e} 0"]
             sources.setdefault(f"kick_{node}", []).extend(pulses)
-        stop = max(first.values()) + (KICKS + 1.5) * period
+        stop = max(first[node] + cycles[node][-1] * period + lag[node] for node in NODES) + period / 4
         names = sorted({twins[node] for node in NODES} | {name for node in NODES for name in outputs[node]})
         lines = [f"i{net} 0 {net} pwl({' '.join(pulses)})" for net, pulses in sources.items()]
         control = "\n".join(lines) + "\n.control\nset wr_singlescale\nset wr_vecnames\n" \
