@@ -55,7 +55,9 @@ foreach fraction 0.3 0.5 0.7 0.9
   destroy all
 end
 
-* up and dn current at every trim code at mid-range, and over vctrl at the ends of the trim range
+* up and dn current over vctrl at the ends of the trim range, and at every other code at mid-range.
+* The middle codes come from dc runs over the two lower trim bits, so each code starts from the
+* solution of the one before instead of a fresh operating point.
 let low = 0.2 * $supply
 let high = 1.0001 * $supply
 let step = 0.1 * $supply
@@ -78,32 +80,44 @@ alter vup dc = $supply
 alter vupb dc = 0
 alter vdn dc = 0
 alter vdnb dc = $supply
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level3 = $supply * floor($code / 8)
-  let level2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
-  let level1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
-  let level0 = $supply * ($code - 2 * floor($code / 2))
+foreach code 0 15
+  let level = $supply * $code / 15
+  alter vtrim3 dc = $&level
+  alter vtrim2 dc = $&level
+  alter vtrim1 dc = $&level
+  alter vtrim0 dc = $&level
+  dc vforce $&low $&high $&step
+  let pumped = i(vforce)
+  let control = v(vctrl)
+  let k = 0
+  while k < length(pumped)
+    let point_control = control[k]
+    let point_current = pumped[k]
+    echo "current up $code $&point_control $&point_current" >> $results
+    let k = k + 1
+  end
+  setplot const
+  destroy all
+end
+alter vforce dc = $&middle
+foreach upper 0 1 2 3
+  let level3 = $supply * floor($upper / 2)
+  let level2 = $supply * ($upper - 2 * floor($upper / 2))
   alter vtrim3 dc = $&level3
   alter vtrim2 dc = $&level2
-  alter vtrim1 dc = $&level1
-  alter vtrim0 dc = $&level0
-  if $code = 0 | $code = 15
-    dc vforce $&low $&high $&step
-    let pumped = i(vforce)
-    let control = v(vctrl)
-    let k = 0
-    while k < length(pumped)
+  dc vtrim0 0 $supply $supply vtrim1 0 $supply $supply
+  let pumped = i(vforce)
+  let control = v(vctrl)
+  let codes = 4 * $upper + 2 * floor(v(trim1) / $supply + 0.5) + floor(v(trim0) / $supply + 0.5)
+  let k = 0
+  while k < length(pumped)
+    let code = codes[k]
+    if (code > 0) & (code < 15)
       let point_control = control[k]
       let point_current = pumped[k]
-      echo "current up $code $&point_control $&point_current" >> $results
-      let k = k + 1
+      echo "current up $&code $&point_control $&point_current" >> $results
     end
-  else
-    alter vforce dc = $&middle
-    op
-    let point_control = v(vctrl)
-    let point_current = i(vforce)
-    echo "current up $code $&point_control $&point_current" >> $results
+    let k = k + 1
   end
   setplot const
   destroy all
@@ -114,32 +128,44 @@ alter vdn dc = $supply
 alter vdnb dc = 0
 alter vup dc = 0
 alter vupb dc = $supply
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level3 = $supply * floor($code / 8)
-  let level2 = $supply * (floor($code / 4) - 2 * floor($code / 8))
-  let level1 = $supply * (floor($code / 2) - 2 * floor($code / 4))
-  let level0 = $supply * ($code - 2 * floor($code / 2))
+foreach code 0 15
+  let level = $supply * $code / 15
+  alter vtrim3 dc = $&level
+  alter vtrim2 dc = $&level
+  alter vtrim1 dc = $&level
+  alter vtrim0 dc = $&level
+  dc vforce $&low $&high $&step
+  let pumped = i(vforce)
+  let control = v(vctrl)
+  let k = 0
+  while k < length(pumped)
+    let point_control = control[k]
+    let point_current = pumped[k]
+    echo "current dn $code $&point_control $&point_current" >> $results
+    let k = k + 1
+  end
+  setplot const
+  destroy all
+end
+alter vforce dc = $&middle
+foreach upper 0 1 2 3
+  let level3 = $supply * floor($upper / 2)
+  let level2 = $supply * ($upper - 2 * floor($upper / 2))
   alter vtrim3 dc = $&level3
   alter vtrim2 dc = $&level2
-  alter vtrim1 dc = $&level1
-  alter vtrim0 dc = $&level0
-  if $code = 0 | $code = 15
-    dc vforce $&low $&high $&step
-    let pumped = i(vforce)
-    let control = v(vctrl)
-    let k = 0
-    while k < length(pumped)
+  dc vtrim0 0 $supply $supply vtrim1 0 $supply $supply
+  let pumped = i(vforce)
+  let control = v(vctrl)
+  let codes = 4 * $upper + 2 * floor(v(trim1) / $supply + 0.5) + floor(v(trim0) / $supply + 0.5)
+  let k = 0
+  while k < length(pumped)
+    let code = codes[k]
+    if (code > 0) & (code < 15)
       let point_control = control[k]
       let point_current = pumped[k]
-      echo "current dn $code $&point_control $&point_current" >> $results
-      let k = k + 1
+      echo "current dn $&code $&point_control $&point_current" >> $results
     end
-  else
-    alter vforce dc = $&middle
-    op
-    let point_control = v(vctrl)
-    let point_current = i(vforce)
-    echo "current dn $code $&point_control $&point_current" >> $results
+    let k = k + 1
   end
   setplot const
   destroy all

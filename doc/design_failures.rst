@@ -355,3 +355,7 @@ The loop bench ran the model bench's whole block measurement, with the line deck
 Kick transient ran past its last moved edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model bench's kick transient lasted 1.5 periods past the last kicked reference edge, although the last edge that it reads passes the measured output about one stage delay after that edge. It now ends a quarter period after the last output edge that a kick moved. The time steps up to there are unchanged, and the run took 9717 Newton iterations instead of 10052 and 119.7 s instead of 124.9 s at tt, with every jitter figure as it was at tt and fast.
+
+Pump deck solved every middle code from scratch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model pump deck found the current of each of the 28 middle trim codes at an operating point of its own, each by about 240 iterations of gmin stepping from zero. The middle codes now come from four dc runs a direction over the two lower trim bits, which carry each code's solution into the next, so the deck solves 17 operating points from scratch instead of 37. It took 6562 Newton iterations instead of 8911 at tt, and run side by side 14.2 s instead of 19.0 s at tt and 16.6 s instead of 20.5 s at fast. Every value it writes is unchanged at tt, slow and fast.
