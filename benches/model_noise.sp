@@ -50,5 +50,6 @@ xwire_buffer_ib buffer_ib 0 cparasitic C=20f
 iinject_buffer 0 noise_buffer dc 0 ac 1
 
 * Plain Newton iteration fails at every operating point here, so each goes straight to gmin stepping.
-* The deck keeps the default solver, because KLU breaks .noise.
-.option noopiter
+* The noise analysis keeps its operating point, which gives each bias point's node voltage without
+* an operating point of its own. The deck keeps the default solver, because KLU breaks .noise.
+.option noopiter keepopinfo

@@ -359,3 +359,7 @@ The model bench's kick transient lasted 1.5 periods past the last kicked referen
 Pump deck solved every middle code from scratch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model pump deck found the current of each of the 28 middle trim codes at an operating point of its own, each by about 240 iterations of gmin stepping from zero. The middle codes now come from four dc runs a direction over the two lower trim bits, which carry each code's solution into the next, so the deck solves 17 operating points from scratch instead of 37. It took 6562 Newton iterations instead of 8911 at tt, and run side by side 14.2 s instead of 19.0 s at tt and 16.6 s instead of 20.5 s at fast. Every value it writes is unchanged at tt, slow and fast.
+
+Noise deck solved each bias point twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model noise deck ran an operating point to read each bias point's node voltage, and the noise analysis then solved the same point again from zero. With keepopinfo the noise analysis keeps its own operating point, which gives the node voltage, and the separate one is gone. The deck took 2246 Newton iterations instead of 4492 and 11.1 s instead of 18.2 s at tt, and every value it writes is unchanged.

@@ -135,10 +135,10 @@ class Jitter:
         points = ["shell rm -f model_noise.txt"]
         for node in NODES:
             for drive in drives[node]:
-                points += [f"alter vdrive_{node} dc = {drive:.6f}", "op", f"let level = v(noise_{node})",
-                           "setplot const", f"noise v(noise_{node}) iinject_{node} lin 2 {LOW_FREQUENCY:g} {HIGH_FREQUENCY:g}",
-                           "let low = noise1.inoise_spectrum[0]", "let high = noise1.inoise_spectrum[1]",
-                           f'echo "{node} $&op1.level $&low $&high" >> model_noise.txt', "destroy all"]
+                points += [f"alter vdrive_{node} dc = {drive:.6f}",
+                           f"noise v(noise_{node}) iinject_{node} lin 2 {LOW_FREQUENCY:g} {HIGH_FREQUENCY:g}",
+                           f"let level = op1.noise_{node}", "let low = noise1.inoise_spectrum[0]", "let high = noise1.inoise_spectrum[1]",
+                           f'echo "{node} $&level $&low $&high" >> model_noise.txt', "destroy all"]
         ngspice.run(self.deck("noise", "model_noise.sp", ".control\n" + "\n".join(points) + "\n.endc", parameters),
                     self.blocks.folder, "model_noise")
         return self.read_noise(self.blocks.folder / "model_noise.txt")
