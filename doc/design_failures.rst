@@ -363,3 +363,7 @@ The model pump deck found the current of each of the 28 middle trim codes at an 
 Noise deck solved each bias point twice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model noise deck ran an operating point to read each bias point's node voltage, and the noise analysis then solved the same point again from zero. With keepopinfo the noise analysis keeps its own operating point, which gives the node voltage, and the separate one is gone. The deck took 2246 Newton iterations instead of 4492 and 11.1 s instead of 18.2 s at tt, and every value it writes is unchanged.
+
+Rate limit follows the bench's step and run length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The rate bisection runs each transient at a 20 ps largest step over four reference periods, which is about 30 s of the rate deck's 39 s at tt. A 50 ps step moved the limit at tt from 5.197 to 5.158 ns and a 200 ps step to 5.217 ns, and three periods a run instead of four moved it to 5.158 ns at tt and from 4.182 to 4.162 ns at fast, each time because one decision of the bisection changed. The limit therefore carries about 0.04 ns from the bench's own numerics, four times the resolution to which it is printed, and the deck keeps its step and length.
