@@ -350,7 +350,7 @@ Trying the KLU solver in the loop bench's line runs and transistor run moved the
 
 Loop bench measured blocks that it never read
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The loop bench ran the model bench's whole block measurement, with the line deck over all eight bands and the rate bisection, although its band search stops at the first band that holds the rate and none of its figures reads the rate limit. It now runs the line deck one band at a time from band 0 up to that band (band 0 at tt and slow, band 2 at fast) and leaves the rate deck out. A band run alone gives the same delays as in the eight-band run. The block measurements took 47.5 s instead of 194.8 s at tt and 78.0 s instead of 182.6 s at fast, the whole bench 812 s instead of 932 s at tt and 771 s instead of 863 s at fast, and every figure that it prints stayed as it was.
+The loop bench ran the model bench's whole block measurement, with the line deck over all eight bands and the rate bisection, although its band search stops at the first band that holds the rate and none of its figures reads the rate limit. It now runs the line deck one band at a time from band 0 up to that band (band 0 at tt and slow, band 2 at fast) and leaves the rate deck out. A band run alone gives the same delays as in the eight-band run. Run side by side with the earlier bench, and with the pump deck's change below, the block measurements took 27.9 s instead of 133.6 s at tt and 61.7 s instead of 151.5 s at fast, and the whole bench 695 s instead of 814 s at tt and 682 s instead of 795 s at fast. Every figure that it prints stayed as it was at tt, slow and fast.
 
 Kick transient ran past its last moved edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
