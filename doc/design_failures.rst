@@ -365,3 +365,23 @@ tt sample 1 of the offset bench took 13,350 Newton iterations in its transient a
 Measuring one cycle earlier saved another 15% of the transient's iterations but moved the offset at slow by up to 0.81 ps, so the bench still measures the fifth and sixth cycles after hold. At slow those cycles are not settled either. Slow sample 16 gives -0.098 fC a cycle there and about -0.052 fC from the tenth cycle on, 1.4 ps of offset apart. The settled check passes it, as it compares only the two measured cycles and lets them differ by the pump current for 3 ps.
 
 The 20 ps step limit stays over the whole run. A limit that followed the pulses, made by a dummy capacitor on a piecewise cubic source that held the step near 20 ps from each edge through the pump's recovery, cut another 15% of the transient's iterations but moved the charge by up to 0.008 fC in the three samples tried. The integ measure uses Simpson's rule only where steps are equal, as the 20 ps limit makes them through each pulse's tail, and the trapezoidal rule elsewhere. The step limit itself biases the figure, since a 10 ps limit moves the charge of tt sample 1 by 0.024 fC, about 0.6 ps of offset.
+
+Loop bench measured blocks that it never read
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop bench ran the model bench's whole block measurement, with the line deck over all eight bands and the rate bisection, although its band search stops at the first band that holds the rate and none of its figures reads the rate limit. It now runs the line deck one band at a time from band 0 up to that band (band 0 at tt and slow, band 2 at fast) and leaves the rate deck out. A band run alone gives the same delays as in the eight-band run. Run side by side with the earlier bench, and with the pump deck's change below, the block measurements took 27.9 s instead of 133.6 s at tt and 61.7 s instead of 151.5 s at fast, and the whole bench 695 s instead of 814 s at tt and 682 s instead of 795 s at fast. Every figure that it prints stayed as it was at tt, slow and fast.
+
+Kick transient ran past its last moved edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench's kick transient lasted 1.5 periods past the last kicked reference edge, although the last edge that it reads passes the measured output about one stage delay after that edge. It now ends a quarter period after the last output edge that a kick moved. The time steps up to there are unchanged, and the run took 9717 Newton iterations instead of 10052 and 119.7 s instead of 124.9 s at tt, with every jitter figure as it was at tt and fast.
+
+Pump deck solved every middle code from scratch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model pump deck found the current of each of the 28 middle trim codes at an operating point of its own, each by about 240 iterations of gmin stepping from zero. The middle codes now come from four dc runs a direction over the two lower trim bits, which carry each code's solution into the next, so the deck solves 17 operating points from scratch instead of 37. It took 6562 Newton iterations instead of 8911 at tt, and run side by side 14.2 s instead of 19.0 s at tt and 16.6 s instead of 20.5 s at fast. Every value it writes is unchanged at tt, slow and fast.
+
+Noise deck solved each bias point twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model noise deck ran an operating point to read each bias point's node voltage, and the noise analysis then solved the same point again from zero. With keepopinfo the noise analysis keeps its own operating point, which gives the node voltage, and the separate one is gone. The deck took 2246 Newton iterations instead of 4492 and 11.1 s instead of 18.2 s at tt, and every value it writes is unchanged.
+
+Rate limit follows the bench's step and run length
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The rate bisection runs each transient at a 20 ps largest step over four reference periods, which is about 30 s of the rate deck's 39 s at tt. A 50 ps step moved the limit at tt from 5.197 to 5.158 ns and a 200 ps step to 5.217 ns, and three periods a run instead of four moved it to 5.158 ns at tt and from 4.182 to 4.162 ns at fast, each time because one decision of the bisection changed. The limit therefore carries about 0.04 ns from the bench's own numerics, four times the resolution to which it is printed, and the deck keeps its step and length.

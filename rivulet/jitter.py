@@ -135,10 +135,10 @@ class Jitter:
         points = ["shell rm -f model_noise.txt"]
         for node in NODES:
             for drive in drives[node]:
-                points += [f"alter vdrive_{node} dc = {drive:.6f}", "op", f"let level = v(noise_{node})",
-                           "setplot const", f"noise v(noise_{node}) iinject_{node} lin 2 {LOW_FREQUENCY:g} {HIGH_FREQUENCY:g}",
-                           "let low = noise1.inoise_spectrum[0]", "let high = noise1.inoise_spectrum[1]",
-                           f'echo "{node} $&op1.level $&low $&high" >> model_noise.txt', "destroy all"]
+                points += [f"alter vdrive_{node} dc = {drive:.6f}",
+                           f"noise v(noise_{node}) iinject_{node} lin 2 {LOW_FREQUENCY:g} {HIGH_FREQUENCY:g}",
+                           f"let level = op1.noise_{node}", "let low = noise1.inoise_spectrum[0]", "let high = noise1.inoise_spectrum[1]",
+                           f'echo "{node} $&level $&low $&high" >> model_noise.txt', "destroy all"]
         ngspice.run(self.deck("noise", "model_noise.sp", ".control\n" + "\n".join(points) + "\n.endc", parameters),
                     self.blocks.folder, "model_noise")
         return self.read_noise(self.blocks.folder / "model_noise.txt")
@@ -202,7 +202,7 @@ class Jitter:
                 pulses += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {KICK_CHARGE / KICK_WIDTH:.6e}",
                            f"{start + 1e-12 + KICK_WIDTH:.6e} {KICK_CHARGE / KICK_WIDTH:.6e}", f"{start + 2e-12 + KICK_WIDTH:.6e} 0"]
             sources.setdefault(f"kick_{node}", []).extend(pulses)
-        stop = max(first.values()) + (KICKS + 1.5) * period
+        stop = max(first[node] + cycles[node][-1] * period + lag[node] for node in NODES) + period / 4
         names = sorted({twins[node] for node in NODES} | {name for node in NODES for name in outputs[node]})
         lines = [f"i{net} 0 {net} pwl({' '.join(pulses)})" for net, pulses in sources.items()]
         control = "\n".join(lines) + "\n.control\nset wr_singlescale\nset wr_vecnames\n" \
