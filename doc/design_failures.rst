@@ -385,3 +385,7 @@ The model noise deck ran an operating point to read each bias point's node volta
 Rate limit follows the bench's step and run length
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The rate bisection runs each transient at a 20 ps largest step over four reference periods, which is about 30 s of the rate deck's 39 s at tt. A 50 ps step moved the limit at tt from 5.197 to 5.158 ns and a 200 ps step to 5.217 ns, and three periods a run instead of four moved it to 5.158 ns at tt and from 4.182 to 4.162 ns at fast, each time because one decision of the bisection changed. The limit therefore carries about 0.04 ns from the bench's own numerics, four times the resolution to which it is printed, and the deck keeps its step and length.
+
+Impulse sensitivity taken over the wrong charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each kick of the model bench's kick transient is a trapezoid of 50 uA, flat for 10 ps between edges of 1 ps, which carries 0.55 fC, but the edge shifts were divided by 0.5 fC. The impulse sensitivities, and the random jitter built on them, were therefore about 10% high. The kick transient is unchanged, and the shifts are now divided by the charge that the trapezoid carries.

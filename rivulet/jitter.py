@@ -11,8 +11,11 @@ LEVELS = 6
 KICKS = 20
 KICK_RATE = 500e6
 STAGE_WINDOW = 0.2e-9
-KICK_CHARGE = 0.5e-15
+KICK_CURRENT = 50e-6
 KICK_WIDTH = 10e-12
+KICK_EDGE = 1e-12
+# a trapezoid of the current, flat for the width between edges of their own
+KICK_CHARGE = KICK_CURRENT * (KICK_WIDTH + KICK_EDGE)
 LOW_FREQUENCY = 1e4
 HIGH_FREQUENCY = 1e8
 BAND_LOW = 10e3
@@ -199,8 +202,9 @@ class Jitter:
             pulses = []
             for cycle, offset in zip(cycles[node], offsets[node]):
                 start = first[node] + cycle * period + offset
-                pulses += [f"{start:.6e} 0", f"{start + 1e-12:.6e} {KICK_CHARGE / KICK_WIDTH:.6e}",
-                           f"{start + 1e-12 + KICK_WIDTH:.6e} {KICK_CHARGE / KICK_WIDTH:.6e}", f"{start + 2e-12 + KICK_WIDTH:.6e} 0"]
+                pulses += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {KICK_CURRENT:.6e}",
+                           f"{start + KICK_EDGE + KICK_WIDTH:.6e} {KICK_CURRENT:.6e}",
+                           f"{start + 2 * KICK_EDGE + KICK_WIDTH:.6e} 0"]
             sources.setdefault(f"kick_{node}", []).extend(pulses)
         stop = max(first[node] + cycles[node][-1] * period + lag[node] for node in NODES) + period / 4
         names = sorted({twins[node] for node in NODES} | {name for node in NODES for name in outputs[node]})
