@@ -389,3 +389,7 @@ The rate bisection runs each transient at a 20 ps largest step over four referen
 Impulse sensitivity taken over the wrong charge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Each kick of the model bench's kick transient is a trapezoid of 50 uA, flat for 10 ps between edges of 1 ps, which carries 0.55 fC, but the edge shifts were divided by 0.5 fC. The impulse sensitivities, and the random jitter built on them, were therefore about 10% high. The kick transient is unchanged, and the shifts are now divided by the charge that the trapezoid carries.
+
+Line bench operating points by gmin stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Plain Newton iteration failed at the operating point of every lower-trip transient of the line bench, from whatever state the run before had left, and gmin stepping then took about 450 iterations, about a fifth of the bench's iterations. The comparator outputs and the inverted enables of line_bias and bias sit at 0 V at both trip points, and holding them there through the operating point lets it converge in tens of iterations. Run side by side with the old deck, the bench took 231 CPU s instead of 327 s at tt and 244 s instead of 280 s at fast, with every figure unchanged but one transconductance at fast, which moved in its last printed digit.
