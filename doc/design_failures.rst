@@ -392,4 +392,4 @@ Each kick of the model bench's kick transient is a trapezoid of 50 uA, flat for 
 
 Line bench operating points by gmin stepping
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Plain Newton iteration failed at the operating point of every lower-trip transient of the line bench, from whatever state the run before had left, and gmin stepping then took about 450 iterations, about a fifth of the bench's iterations. The comparator outputs and the inverted enables of line_bias and bias sit at 0 V at both trip points, and holding them there through the operating point lets it converge in tens of iterations. Run side by side with the old deck, the bench took 231 CPU s instead of 327 s at tt and 244 s instead of 280 s at fast, with every figure unchanged but one transconductance at fast, which moved in its last printed digit.
+Plain Newton iteration failed at the operating point of every lower-trip transient of the line bench, from whatever state the run before had left, and gmin stepping then took about 450 iterations, about a fifth of the bench's iterations. The comparator outputs and the inverted enables of line_bias and bias sit at 0 V at both trip points, and holding them there through the operating point lets it converge in tens of iterations. Against the old deck on the same shared machine, the bench took 231 CPU s instead of 327 s at tt and 244 s instead of 280 s at fast, with every figure unchanged but one transconductance at fast, which moved in its last printed digit.
