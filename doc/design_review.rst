@@ -140,7 +140,7 @@ A second review read the first transistor loop as a designer would, with short s
      - The loop bench spent 6 to 13 CPU minutes on its preset, whose secant on delay landed 106 to 770 ps from its target, released hold at an arbitrary time and assumed its constants.
      - moderate
      - The preset runs a secant on 1/delay from line runs of two periods, hold falls on a logic clock edge, and trip points, filter capacitance and pump current are measured in the same run.
-     - The CPU time that the loop bench prints at every corner, 13.5, 15.7 and 12.9 minutes in the two-run form in the clean-clone CI run.
+     - The CPU time that the loop bench prints at every corner, 11.3, 14.0 and 10.8 minutes in the two-run form in the clean-clone CI run.
 
 The second cut added one case that the plan's arithmetic had missed.
 

@@ -51,7 +51,7 @@ Every figure below is from the schematic (xschem leaf cells, no layout yet) or f
 | Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 3.09 to 3.25 MHz | 2.05 to 2.21 MHz | 2.65 to 4.48 MHz | model bench, model |
 | Cold start to lock at 150 MHz | 6 us | 0.65 us | 0.65 us | 1.05 us | model bench, logic RTL under cocotb around the model |
 | Cold start to lock at 125 MHz | 6 us | 1.04 us | 0.78 us | 1.58 us | model bench, logic RTL under cocotb around the model |
-| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.75 ps | 3.76 ps | 2.12 ps | model bench, estimate from .noise and charge kicks |
+| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.50 ps | 3.42 ps | 1.93 ps | model bench, estimate from .noise and charge kicks |
 | Reference rate limit | 4.0 to 6.667 ns | 5.20 ns | 6.35 ns | 4.18 ns | model bench, schematic |
 | UP/DN mismatch over trim codes and the tracking range | | 0.28% | 1.02% | 0.41% | pump bench, schematic |
 | Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.09 fC | 2.70 fC | 0.60 fC | pump bench, schematic |
@@ -65,7 +65,7 @@ The loop bench runs the specification's two-run form. Its settling run uses beha
 | `make lock-full`, 150 MHz, band 0, trim 10 | 1 | 23 | 1.3 ps | -35.2 dBc | 2.77 mW | 99.8% | 4.8% | 49 min |
 | `make lock-125`, 125 MHz, band 1, trim 10 | 1 | 23 | 9.1 ps | -35.3 dBc | 2.41 mW | 103.5% | 7.2% | 42 min |
 
-In the clean-clone CI run the loop bench took 13.5, 15.7 and 12.9 CPU minutes at tt, slow and fast, the iq bench 26.2, 24.5 and 26.3, the offset bench 11.9, 11.6 and 11.9, and the model bench 5.9, 5.4 and 5.6. The line bench took 5.2 CPU minutes at tt in a run of its own. The faults rerun the line bench and the model bench at every corner. The whole run took 42.6 minutes of wall time on 8 cores and, summed from the benches' own CPU reports, about 226 CPU minutes, over the 200 that CI allows. The spurs follow the falling-made edges of I, the fast corner's gain excess is not traced yet (see the design failures), and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+In the clean-clone CI run, by the benches' own CPU reports, the iq bench took 17.6, 15.0 and 18.0 CPU minutes at tt, slow and fast, the offset bench 11.8, 11.8 and 13.5, the loop bench 11.3, 14.0 and 10.8, and the model bench 4.7, 4.4 and 4.9. The line bench prints no CPU figure of its own. The faults rerun the line bench and the model bench at every corner. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 36.9 minutes of wall time on 8 cores and 179.2 CPU minutes, under the 200 that CI allows. The spurs follow the falling-made edges of I, the fast corner's gain excess is not traced yet (see the design failures), and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
