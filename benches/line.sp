@@ -96,12 +96,6 @@ xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 .nodeset v(xline.xcell10.mid)={vdd} v(xline.xcell11.mid)={vdd} v(xline.xcell12.mid)={vdd} v(xline.xcell13.mid)={vdd} v(xline.xcell14.mid)={vdd}
 .nodeset v(xline.xcell15.mid)={vdd} v(xline.xcell16.mid)={vdd} v(xline.xcell17.mid)={vdd} v(xline.xcell_dummy.mid)={vdd}
 
-* From the levels above alone, plain Newton iteration failed at every transient's operating point, which then took
-* gmin stepping. The comparator outputs and the inverted enables of line_bias and bias are low at both trip points,
-* and holding them there through the operating point lets it converge in tens of iterations. Every hold is at 0 V,
-* as a nonzero .ic would become a starting guess for the dc sweep and move its points within tolerance.
-.ic v(vc_hi)=0 v(vc_lo)=0 v(xline_bias.en_b)=0 v(xbias.en_b)=0
-
 * The comparator takes 14 to 17 ns to decide, so its trip points come from a dc sweep, not a ramp.
 * Each point of the sweep starts from the one before, which keeps the comparator on the hysteresis
 * branch that vctrl follows coming down from vdd.

@@ -392,4 +392,4 @@ Each kick of the model bench's kick transient is a trapezoid of 50 uA, flat for 
 
 Line bench operating points by gmin stepping
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Plain Newton iteration failed at the operating point of every lower-trip transient of the line bench, from whatever state the run before had left, and gmin stepping then took about 450 iterations, about a fifth of the bench's iterations. The comparator outputs and the inverted enables of line_bias and bias sit at 0 V at both trip points, and holding them there through the operating point lets it converge in tens of iterations. Against the old deck on the same shared machine, the bench took 231 CPU s instead of 327 s at tt and 244 s instead of 280 s at fast, with every figure at tt unchanged. At fast the clean-clone CI run then moved tap 0's fall-minus-rise referred to the ref pin from 14.57 to 12.83 ps, the slowest cell from 646.754 to 646.759 ps and K_DL in band 0 from 5.0064 to 5.0058 ns/V. Holding vc_lo low while its complement is free lets the fast lower-trip operating point settle with that complement low, so the comparator flips as each run starts, the time steps change and the reference edge moves by 2.2 ps in every lower-trip run. A deck that instead carries the bias and comparator nodes of the band 0 run to the other bands as nodesets keeps every figure and is not merged yet.
+Plain Newton iteration fails at the operating point of the line bench's transients, and gmin stepping then takes 250 to 450 iterations each, about a fifth of the bench's iterations. Holding the comparator outputs and the inverted enables of line_bias and bias at 0 V through each operating point let it converge in tens of iterations and cut the bench from 327 to 231 CPU s at tt, but at fast it moved tap 0's fall-minus-rise referred to the ref pin from 14.57 to 12.83 ps and the slowest cell by 0.005 ps. With vc_lo held low and its complement free, the lower-trip operating point at fast settled with the complement low, so the comparator flipped as each run started and the reference edge moved by 2.2 ps. The hold is taken out and the bench solves its operating points as before. Starting each band from the bias, comparator and line_bias nodes that the first band's run solved kept every figure at all three corners and cut the bench by about a fifth, but it names 48 inner nodes of three blocks in the deck and is not taken in.

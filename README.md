@@ -32,7 +32,7 @@ Every figure below is from the schematic (xschem leaf cells, no layout yet) or f
 | Fastest cell delay, band 0 at the upper trip | 415.6 ps | 326.2 ps | 406.8 ps | 248.8 ps | line bench, schematic |
 | Slowest cell delay, band 7 at the lower trip | 501 ps | 821.8 ps | 956.2 ps | 646.8 ps | line bench, schematic |
 | Comparator trip points coming down from vdd | | 0.498 / 0.854 V | 0.474 / 0.814 V | 0.522 / 0.898 V | line bench, schematic |
-| Tap 0 fall-minus-rise referred to the ref pin, worst | | 9.0 ps | 11.8 ps | 12.8 ps | line bench, schematic |
+| Tap 0 fall-minus-rise referred to the ref pin, worst | | 9.0 ps | 11.8 ps | 14.6 ps | line bench, schematic |
 | Worst single-cell fall-minus-rise | 0.5 ps (design target) | 10.6 ps | 16.7 ps | 21.5 ps | line bench, schematic |
 | Lowest line_bias pole over vctrl | 100 MHz (design target) | 130.6 MHz | 104.6 MHz | 167.0 MHz | line_bias_ac bench, schematic |
 | Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run |
