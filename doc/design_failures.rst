@@ -350,7 +350,7 @@ Trying the KLU solver in the loop bench's line runs and transistor run moved the
 
 iq operating point by gmin stepping in every sample
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Each iq sample found its operating point by gmin stepping from zero, since plain Newton iteration fails from the taps' levels alone. In tt sample 1 that took 622 iterations and about 14 s of its 60 s ngspice run. ``make iq-nodesets`` now writes the nominal deck's own operating point at the nominal lock point for tt, slow and fast into ``benches/iq_nodesets/``, and each sample includes its corner's file in place of noopiter. Plain Newton iteration then converges in 7 iterations and 0.6 s in tt sample 1. ngspice ignores a nodeset on a node the deck lacks, and where plain Newton iteration fails from the nodesets it goes on to gmin stepping after its 100 iterations. That happened in 6 of the 20 fast samples, whose PFD found no operating point near the nominal deck's half-reset one. Run two at a time, the 20 samples' own ngspice runs took 930 CPU s instead of 1130 at tt and 1108 instead of 1168 at fast, and the whole bench 1234 instead of 1429 and 1365 instead of 1412.
+Each iq sample found its operating point by gmin stepping from zero, since plain Newton iteration fails from the taps' levels alone. In tt sample 1 that took 622 iterations and about 14 s of its 60 s ngspice run. ``make iq-nodesets`` now writes the nominal deck's own operating point at the nominal lock point for tt, slow and fast into ``benches/iq_nodesets/``, and each sample includes its corner's file in place of noopiter. Plain Newton iteration then converges in 7 iterations and 0.6 s in tt sample 1. A nodeset on a node the deck lacks fails the run, as every bench's runs fail on a node that ngspice reports missing, so the files are made again after any netlist change, and where plain Newton iteration fails from the nodesets ngspice goes on to gmin stepping after its 100 iterations. That happened in 6 of the 20 fast samples, whose PFD found no operating point near the nominal deck's half-reset one. Run two at a time, the 20 samples' own ngspice runs took 930 CPU s instead of 1130 at tt and 1108 instead of 1168 at fast, and the whole bench 1234 instead of 1429 and 1365 instead of 1412.
 
 The PFD's two flip-flops have several operating points with both clocks at rest. Gmin stepping leaves each set, reset or held half reset by the NAND feedback, and which one it finds follows the solver's rounding, so the change to the KLU solver had already moved them in 13 of the 20 tt samples and 9 of the 20 fast ones. With the nodesets they start as in the nominal deck wherever plain Newton iteration converges, which moved them against the previous runs in 11 tt samples and 6 fast ones. No other node moved by more than 1.1 mV at the operating point, and against the previous runs no input skew of the 40 samples moved by more than 0.07 ps, no line error by more than 0.004 ps, no quadrature error by more than 0.004 deg and no spur by more than 0.003 dB.
 
