@@ -55,8 +55,8 @@ def gmin_start(line_text):
 
 def start(corner, line_text):
     """The corner's generated nodesets, from which plain Newton iteration finds the operating point in a few steps,
-    else gmin stepping. ngspice ignores a nodeset on a node the deck lacks, and goes on to gmin stepping where
-    plain Newton iteration fails from stale ones."""
+    else gmin stepping. A nodeset on a node the deck lacks fails the run, so the files are made again after a
+    netlist change, and where plain Newton iteration fails from them ngspice goes on to gmin stepping."""
     path = NODESETS / f"{corner}.spice"
     if path.is_file():
         return [f'.include "{path}"']
@@ -238,6 +238,12 @@ class Search:
         self.points = points
         vcontrol, rate = min(points, key=lambda point: abs(1 / point[1] - self.period))
         return vcontrol, 1 / rate
+
+    def lock_point(self, low, high):
+        """Band, vctrl and line delay of the nominal lock point, by the full search."""
+        band, slow_delay = self.band(low)
+        vcontrol, delay = self.lock(band, low, high, slow_delay)
+        return band, vcontrol, delay
 
     def recorded(self, low, high):
         """The lock point that make iq-nodesets recorded for the corner, where it still holds. It holds inside the
@@ -459,11 +465,8 @@ def main(argv=None):
     try:
         low, high = search.trip_points()
         search.open()
-        if (recorded := search.recorded(low, high)) is not None:
-            band, vcontrol, delay = recorded
-        else:
-            band, slow_delay = search.band(low)
-            vcontrol, delay = search.lock(band, low, high, slow_delay)
+        recorded = search.recorded(low, high)
+        band, vcontrol, delay = recorded or search.lock_point(low, high)
         search.close()
         search_seconds = ngspice.cpu_seconds()
         data = sample(options.corner, frequency, folder, band, vcontrol)

@@ -17,8 +17,7 @@ def operating_point(corner, frequency, folder):
     try:
         low, high = search.trip_points()
         search.open()
-        band, slow_delay = search.band(low)
-        vcontrol, _ = search.lock(band, low, high, slow_delay)
+        band, vcontrol, _ = search.lock_point(low, high)
     finally:
         search.close()
     text = iq.sample_deck(corner, frequency, folder, band, vcontrol, nodeset=False)

@@ -84,8 +84,7 @@ def main(argv=None):
     try:
         low, high = search.trip_points()
         search.open()
-        band, slow_delay = search.band(low)
-        nominal, _ = search.lock(band, low, high, slow_delay)
+        band, nominal, _ = search.lock_point(low, high)
         search.close()
         slope = search.slope(nominal)
         for seed in SEEDS:
