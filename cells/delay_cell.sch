@@ -95,18 +95,18 @@ C {lab_pin.sym} 1480 520 0 0 {name=l150 lab=mid}
 C {lab_pin.sym} 1520 550 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 520 0 0 {name=l152 lab=vss}
 T {matches the combiner input on out} 1540 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 260 0 0 {name=CMID model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 230 0 0 {name=l153 lab=mid}
-C {lab_pin.sym} 1800 290 0 0 {name=l154 lab=vss}
-T {tap wire estimate, as on out} 1820 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 520 0 0 {name=CTAP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1800 490 0 0 {name=l155 lab=balance_tap}
-C {lab_pin.sym} 1800 550 0 0 {name=l156 lab=vss}
-T {tap_b wire estimate} 1820 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 520 0 0 {name=CCOM model=cparasitic C=13f spiceprefix=X}
-C {lab_pin.sym} 2100 490 0 0 {name=l157 lab=balance_combiner}
-C {lab_pin.sym} 2100 550 0 0 {name=l158 lab=vss}
-T {combiner input wire and buffer gate} 2120 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPBUFFER l=0.13u w=6.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 290 0 0 {name=l153 lab=balance_buffered}
+C {lab_pin.sym} 1780 260 0 0 {name=l154 lab=balance_combiner}
+C {lab_pin.sym} 1820 230 0 0 {name=l155 lab=vdd}
+C {lab_pin.sym} 1820 260 0 0 {name=l156 lab=vdd}
+T {matches the combiner's buffer on out} 1840 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=MNBUFFER l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 490 0 0 {name=l157 lab=balance_buffered}
+C {lab_pin.sym} 1780 520 0 0 {name=l158 lab=balance_combiner}
+C {lab_pin.sym} 1820 550 0 0 {name=l303 lab=vss}
+C {lab_pin.sym} 1820 520 0 0 {name=l304 lab=vss}
+T {matches the combiner's buffer on out} 1840 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MCN0M l=0.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l159 lab=load_n0_mid}
 C {lab_pin.sym} -20 1040 0 0 {name=l160 lab=mid}

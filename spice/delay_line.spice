@@ -6,7 +6,7 @@ xband_b1 band_b1 band1 vdd vss sg13g2_inv_1
 xband_b0 band_b0 band0 vdd vss sg13g2_inv_1
 
 * The line is folded in two rows so that taps 0, 11, 15, 16 and 17 lie together beside the PFD and
-* the lock sampler. Every tap then has a wire of about the same length and takes the same estimate.
+* the lock sampler.
 
 * input buffer and front cell
 xinput_a ref_b ref vdd vss sg13g2_inv_1
@@ -35,111 +35,50 @@ xcell17 tap16 tap17 tap_b17 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vd
 
 * dummy cell loading tap 17 as the next cell loads every other tap
 xcell_dummy tap17 dummy_out dummy_tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
-xwire_dummy_out dummy_out vss cparasitic C=3f
-xwire_dummy_tap_b dummy_tap_b vss cparasitic C=3f
 
 * dummy combiner inputs on the front cell and taps 8 to 17
 xdummy_n_front dummy_input_front front vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p_front dummy_input_front front vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n_front dummy_buffered_front dummy_input_front vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p_front dummy_buffered_front dummy_input_front vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input_front dummy_input_front vss cparasitic C=2f
 xdummy_n8 dummy_input8 tap8 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p8 dummy_input8 tap8 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n8 dummy_buffered8 dummy_input8 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p8 dummy_buffered8 dummy_input8 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input8 dummy_input8 vss cparasitic C=2f
 xdummy_n9 dummy_input9 tap9 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p9 dummy_input9 tap9 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n9 dummy_buffered9 dummy_input9 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p9 dummy_buffered9 dummy_input9 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input9 dummy_input9 vss cparasitic C=2f
 xdummy_n10 dummy_input10 tap10 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p10 dummy_input10 tap10 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n10 dummy_buffered10 dummy_input10 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p10 dummy_buffered10 dummy_input10 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input10 dummy_input10 vss cparasitic C=2f
 xdummy_n11 dummy_input11 tap11 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p11 dummy_input11 tap11 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n11 dummy_buffered11 dummy_input11 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p11 dummy_buffered11 dummy_input11 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input11 dummy_input11 vss cparasitic C=2f
 xdummy_n12 dummy_input12 tap12 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p12 dummy_input12 tap12 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n12 dummy_buffered12 dummy_input12 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p12 dummy_buffered12 dummy_input12 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input12 dummy_input12 vss cparasitic C=2f
 xdummy_n13 dummy_input13 tap13 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p13 dummy_input13 tap13 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n13 dummy_buffered13 dummy_input13 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p13 dummy_buffered13 dummy_input13 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input13 dummy_input13 vss cparasitic C=2f
 xdummy_n14 dummy_input14 tap14 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p14 dummy_input14 tap14 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n14 dummy_buffered14 dummy_input14 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p14 dummy_buffered14 dummy_input14 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input14 dummy_input14 vss cparasitic C=2f
 xdummy_n15 dummy_input15 tap15 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p15 dummy_input15 tap15 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n15 dummy_buffered15 dummy_input15 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p15 dummy_buffered15 dummy_input15 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input15 dummy_input15 vss cparasitic C=2f
 xdummy_n16 dummy_input16 tap16 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p16 dummy_input16 tap16 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n16 dummy_buffered16 dummy_input16 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p16 dummy_buffered16 dummy_input16 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input16 dummy_input16 vss cparasitic C=2f
 xdummy_n17 dummy_input17 tap17 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p17 dummy_input17 tap17 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n17 dummy_buffered17 dummy_input17 vss vss sg13_lv_nmos w=2.25u l=0.13u
 xdummy_buffer_p17 dummy_buffered17 dummy_input17 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
-xwire_dummy_input17 dummy_input17 vss cparasitic C=2f
-
-* estimated wire loads
-xwire_ref_b ref_b vss cparasitic C=3f
-xwire_front_in front_in vss cparasitic C=3f
-xwire_front front vss cparasitic C=3f
-xwire_tap_b_front tap_b_front vss cparasitic C=3f
-xwire_tap0 tap0 vss cparasitic C=3f
-xwire_tap1 tap1 vss cparasitic C=3f
-xwire_tap2 tap2 vss cparasitic C=3f
-xwire_tap3 tap3 vss cparasitic C=3f
-xwire_tap4 tap4 vss cparasitic C=3f
-xwire_tap5 tap5 vss cparasitic C=3f
-xwire_tap6 tap6 vss cparasitic C=3f
-xwire_tap7 tap7 vss cparasitic C=3f
-xwire_tap8 tap8 vss cparasitic C=3f
-xwire_tap9 tap9 vss cparasitic C=3f
-xwire_tap10 tap10 vss cparasitic C=3f
-xwire_tap11 tap11 vss cparasitic C=3f
-xwire_tap12 tap12 vss cparasitic C=3f
-xwire_tap13 tap13 vss cparasitic C=3f
-xwire_tap14 tap14 vss cparasitic C=3f
-xwire_tap15 tap15 vss cparasitic C=3f
-xwire_tap16 tap16 vss cparasitic C=3f
-xwire_tap17 tap17 vss cparasitic C=3f
-xwire_tap_b0 tap_b0 vss cparasitic C=5f
-xwire_tap_b1 tap_b1 vss cparasitic C=3f
-xwire_tap_b2 tap_b2 vss cparasitic C=3f
-xwire_tap_b3 tap_b3 vss cparasitic C=3f
-xwire_tap_b4 tap_b4 vss cparasitic C=3f
-xwire_tap_b5 tap_b5 vss cparasitic C=3f
-xwire_tap_b6 tap_b6 vss cparasitic C=3f
-xwire_tap_b7 tap_b7 vss cparasitic C=3f
-xwire_tap_b8 tap_b8 vss cparasitic C=3f
-xwire_tap_b9 tap_b9 vss cparasitic C=3f
-xwire_tap_b10 tap_b10 vss cparasitic C=3f
-xwire_tap_b11 tap_b11 vss cparasitic C=5f
-xwire_tap_b12 tap_b12 vss cparasitic C=3f
-xwire_tap_b13 tap_b13 vss cparasitic C=3f
-xwire_tap_b14 tap_b14 vss cparasitic C=3f
-xwire_tap_b15 tap_b15 vss cparasitic C=5f
-xwire_tap_b16 tap_b16 vss cparasitic C=5f
-xwire_tap_b17 tap_b17 vss cparasitic C=5f
-xwire_band2 band2 vss cparasitic C=5f
-xwire_band_b2 band_b2 vss cparasitic C=5f
-xwire_band1 band1 vss cparasitic C=5f
-xwire_band_b1 band_b1 vss cparasitic C=5f
-xwire_band0 band0 vss cparasitic C=5f
-xwire_band_b0 band_b0 vss cparasitic C=5f
 .ends delay_line
