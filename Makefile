@@ -1,10 +1,12 @@
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS = build/layout/delay_cell.gds build/layout/delay_line.gds
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
+.PHONY: all deps netlist layout lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
 
 all: lock
 
@@ -22,6 +24,12 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o build/netlist -N $*.spice $<
 	@test -s $@
+
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/delay_line.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl < /dev/null
 
 lock: deps netlist
 	$(PYTHON) -m rivulet.loop --corner tt --folder build/lock --plot build/lock/lock_transient.png

@@ -1,0 +1,387 @@
+units internal
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+
+set output build/layout
+
+# vertical plan in microns
+set rail 0.6
+set n_top 3.95
+set p_bottom 11.25
+set height 15.85
+set gap 0.5
+
+set row_track [dict create \
+    n,nsrc 3.45 n,local1 2.95 n,local2 2.45 \
+    p,psrc 11.75 p,local1 12.25 p,local2 12.75]
+
+# Each node has a track near each row; the A node's is the closer one at the p row and the B node's at the n row.
+set gate_track [dict create \
+    n,B 4.7 n,A 5.2 vcn 5.7 band2 6.2 band1 6.7 band0 7.2 combiner 7.7 \
+    band_b2 8.2 band_b1 8.7 band_b0 9.2 vcp 9.7 p,B 10.2 p,A 10.7]
+
+proc internal {x} {
+    return [expr {int(round($x / 0.005))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
+        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# device cells, made once for each size
+set devices [dict create]
+
+proc device_cell {type w l nf} {
+    global devices
+    set key "$type $w $l $nf"
+    if {![dict exists $devices $key]} {
+        if {$type eq "pmos"} {set top 0; set bottom 1} else {set top 1; set bottom 0}
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$type generated w $w l $l nf $nf guard 0 \
+            topc $top botc $bottom viagate 0 viasrc 0 viadrn 0 conn_gates 1 doports 0
+        dict set devices $key [instance list celldef generated]
+        select cell generated
+        delete
+    }
+    return [dict get $devices $key]
+}
+
+# connection points, gathered per net and track and drawn once a cell is complete
+proc reset_wiring {} {
+    global points joints
+    set points [dict create]
+    set joints [dict create]
+}
+
+proc touch {layer y net x} {
+    global points
+    dict lappend points "$layer $y $net" $x
+}
+
+# Narrow devices come with wider contact ends, which move their contacts and gate pad out.
+proc geometry {w l} {
+    if {$w < 0.3} {
+        return [list [expr {$l + 0.44}] 0.135 0.295]
+    }
+    return [list [expr {$l + 0.38}] 0.095 0.22]
+}
+
+proc half_width {w l nf} {
+    lassign [geometry $w $l] pitch
+    return [expr {$nf * $pitch / 2.0 + 0.15}]
+}
+
+# Place one device centred at x with its channel-side edge on the row line, and wire its
+# strips and gate. Strips on a supply go to the rail in metal1, others to a metal3 track
+# over the row through the device's own metal2, and the gate to a metal2 track in the band.
+proc device {type w l nf x strips gate {gate_x ""}} {
+    global n_top p_bottom rail height row_track gate_track
+    lassign [geometry $w $l] pitch shift pad
+    set cell [device_cell $type $w $l $nf]
+    if {$type eq "pmos"} {
+        set row p
+        set origin [expr {$p_bottom + $w / 2.0 - $shift}]
+        set centre [expr {$p_bottom + $w / 2.0}]
+        set pad_y [expr {$p_bottom - $pad}]
+        set supply vdd
+        set rail_y [expr {$height - $rail / 2.0}]
+        set sense -1
+    } else {
+        set row n
+        set origin [expr {$n_top - $w / 2.0 + $shift}]
+        set centre [expr {$n_top - $w / 2.0}]
+        set pad_y [expr {$n_top + $pad}]
+        set supply vss
+        set rail_y [expr {$rail / 2.0}]
+        set sense 1
+    }
+    box values [internal $x] [internal $origin] [internal $x] [internal $origin]
+    getcell $cell child 0 0
+
+    set index 0
+    foreach net $strips {
+        set sx [expr {$x + ($index - $nf / 2.0) * $pitch}]
+        if {$net eq $supply} {
+            rect metal1 [expr {$sx - 0.13}] $centre [expr {$sx + 0.13}] $rail_y
+        } else {
+            # A narrow device's contact pad is under the metal1 area rule, so it grows away from the gate.
+            if {$w < 1} {
+                rect metal1 [expr {$sx - 0.15}] [expr {$centre - 0.105}] [expr {$sx + 0.15}] [expr {$centre + 0.105}]
+                rect metal1 [expr {$sx - 0.15}] $centre [expr {$sx + 0.15}] [expr {$centre + $sense * -0.3}]
+            }
+            set y [row_y $row $net]
+            via via1 $sx $centre
+            set low [expr {min($centre - 0.145, $y - 0.145)}]
+            set high [expr {max($centre + 0.145, $y + 0.145)}]
+            if {$high - $low < 0.72} {
+                if {$sense > 0} {set low [expr {$high - 0.72}]} else {set high [expr {$low + 0.72}]}
+            }
+            rect metal2 [expr {$sx - 0.1}] $low [expr {$sx + 0.1}] $high
+            via via2 $sx $y
+            touch metal3 $y $net $sx
+        }
+        incr index
+    }
+
+    if {$gate eq "vss"} {
+        set sx [expr {$x - $nf / 2.0 * $pitch}]
+        rect metal1 [expr {$sx - 0.13}] $centre [expr {$sx + 0.13}] [expr {$pad_y + $sense * 0.08}]
+        return
+    }
+    if {$gate_x eq ""} {
+        set gate_x $x
+    }
+    set y [gate_y $row $gate]
+    rect metal1 [expr {$gate_x - 0.125}] $pad_y [expr {$gate_x + 0.125}] [expr {$y + $sense * 0.145}]
+    via via1 $gate_x $y
+    touch metal2 $y $gate $gate_x
+}
+
+proc gate_y {row net} {
+    global gate_track nodes
+    if {[dict exists $gate_track $net]} {
+        return [dict get $gate_track $net]
+    }
+    if {[dict exists $nodes $net]} {
+        return [dict get $gate_track $row,[dict get $nodes $net]]
+    }
+    return [dict get $gate_track combiner]
+}
+
+# Local row tracks: each net keeps to one track over its own stretch of the row.
+proc row_y {row net} {
+    global row_track locals
+    if {[dict exists $row_track $row,$net]} {
+        return [dict get $row_track $row,$net]
+    }
+    return [dict get $row_track $row,[dict get $locals $net]]
+}
+
+# A joint is a metal4 line across the band that ties a net's tracks together at x.
+proc joint {net x tracks} {
+    global joints
+    dict set joints $net $x
+    set low 1e9
+    set high -1e9
+    foreach {layer y} $tracks {
+        if {$layer eq "metal3"} {
+            via via3 $x $y
+        } else {
+            via via2 $x $y
+            via via3 $x $y
+            rect metal3 [expr {$x - 0.1}] [expr {$y - 0.37}] [expr {$x + 0.1}] [expr {$y + 0.37}]
+        }
+        touch $layer $y $net $x
+        set low [expr {min($low, $y)}]
+        set high [expr {max($high, $y)}]
+    }
+    rect metal4 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] [expr {$high + 0.145}]
+}
+
+# Draw every gathered track segment, at least 0.72 um long for the metal area rule.
+proc draw_tracks {{edges {}}} {
+    global points
+    dict for {key xs} $points {
+        lassign $key layer y net
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+        if {[dict exists $edges "$layer $net"]} {
+            lassign [dict get $edges "$layer $net"] left right
+            if {$left ne ""} {set low $left}
+            if {$right ne ""} {set high $right}
+        }
+        if {$high - $low < 0.72} {
+            set high [expr {$low + 0.72}]
+        }
+        rect $layer $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
+    }
+}
+
+proc node_joint {net x} {
+    joint $net $x [list metal3 [row_y p $net] metal2 [gate_y p $net] \
+        metal2 [gate_y n $net] metal3 [row_y n $net]]
+}
+
+proc input_joint {net x} {
+    joint $net $x [list metal2 [gate_y p $net] metal2 [gate_y n $net]]
+}
+
+proc row_joint {net x} {
+    joint $net $x [list metal3 [row_y p $net] metal3 [row_y n $net]]
+}
+
+# the combiner's input inverter and its buffer on a node, from the left edge x
+proc combiner {x node input buffered} {
+    global gap
+    set half [half_width 2.35 0.16 1]
+    set centre [expr {$x + $half}]
+    device pmos 2.35 0.16 1 $centre [list vdd $input] $node
+    device nmos 0.75 0.16 1 $centre [list vss $input] $node
+    set drain [expr {$centre + 0.27}]
+    joint $input [expr {$drain + 0.25}] [list metal3 [row_y p $input] \
+        metal2 [gate_y p $input] metal3 [row_y n $input]]
+    set x [expr {$centre + $half + $gap}]
+    set half [half_width 3.375 0.13 2]
+    set centre [expr {$x + $half}]
+    device pmos 3.375 0.13 2 $centre [list vdd $buffered vdd] $input
+    device nmos 1.125 0.13 2 $centre [list vss $buffered vss] $input
+    row_joint $buffered [expr {$centre + 0.25}]
+    return [expr {$centre + $half + $gap}]
+}
+
+# One stage: its inverter, the tap inverter on its node, the combiner slot, the load bank
+# and half of the shared starving devices. Both stages of a cell are drawn by this.
+proc stage {x input node tap combiner_nets} {
+    global gap
+    input_joint $input [expr {$x + 0.3}]
+    set x [expr {$x + 0.8}]
+
+    # inverter
+    set half [half_width 3 0.13 2]
+    set centre [expr {$x + $half}]
+    device pmos 3 0.13 2 $centre [list psrc $node psrc] $input
+    device nmos 1.5 0.13 2 $centre [list nsrc $node nsrc] $input
+    node_joint $node [expr {$centre + 0.25}]
+    set x [expr {$centre + $half + $gap}]
+
+    # tap inverter
+    set half [half_width 1 0.13 1]
+    set centre [expr {$x + $half}]
+    device pmos 1 0.13 1 $centre [list vdd $tap] $node
+    device nmos 0.5 0.13 1 $centre [list vss $tap] $node
+    row_joint $tap [expr {$centre + 0.255 + 0.25}]
+    set x [expr {$centre + $half + $gap}]
+
+    # combiner slot, filled in the first stage and left for the line's dummy in the second
+    set slot $x
+    if {$combiner_nets ne ""} {
+        set x [combiner $x $node {*}$combiner_nets]
+    } else {
+        set x [expr {$x + 2 * [half_width 2.35 0.16 1] + 2 * [half_width 3.375 0.13 2] + 2 * $gap}]
+    }
+
+    # load bank, bit by bit
+    foreach bit {0 1 2} {
+        set units [expr {1 << $bit}]
+        set load_n load_n${bit}_$node
+        set load_p load_p${bit}_$node
+        set capacitor [half_width 0.3 0.8 $units]
+        set switch [half_width 0.3 0.13 $units]
+        set hold [half_width 0.15 0.13 1]
+        set centre [expr {$x + $capacitor}]
+        device pmos 0.3 0.8 $units $centre [lrepeat [expr {$units + 1}] $load_p] $node
+        device nmos 0.3 0.8 $units $centre [lrepeat [expr {$units + 1}] $load_n] $node
+        set after [expr {$x + 2 * $capacitor + $gap}]
+        set strips_p {}
+        set strips_n {}
+        for {set i 0} {$i <= $units} {incr i} {
+            lappend strips_p [expr {$i % 2 ? $load_p : "vdd"}]
+            lappend strips_n [expr {$i % 2 ? $load_n : "vss"}]
+        }
+        # Each switch takes its gate track where the hold device of the other row does.
+        set hold_n [expr {$after + $hold}]
+        set hold_p [expr {$after + 2 * $switch + $gap + $hold}]
+        device pmos 0.3 0.13 $units [expr {$after + $switch}] $strips_p band_b$bit $hold_n
+        device pmos 0.15 0.13 1 $hold_p [list vdd $load_n] band$bit
+        device nmos 0.15 0.13 1 $hold_n [list vss $load_p] band_b$bit
+        device nmos 0.3 0.13 $units [expr {$after + 2 * $hold + $gap + $switch}] $strips_n band$bit $hold_p
+        row_joint $load_p [expr {$after + $hold + 0.285 + 0.25}]
+        row_joint $load_n [expr {$after + 2 * $switch + $gap + $hold + 0.285 + 0.25}]
+        set x [expr {$after + 2 * $switch + $gap + 2 * $hold + $gap}]
+    }
+
+    # half of the starving devices; the off device pads nsrc as psrc is loaded
+    set wide [half_width 3 0.26 4]
+    set narrow [half_width 2 0.26 2]
+    set width [expr {max(2 * $wide, 4 * $narrow + $gap)}]
+    device pmos 3 0.26 4 [expr {$x + $width / 2.0}] {vdd psrc vdd psrc vdd} vcp
+    device nmos 2 0.26 2 [expr {$x + $narrow}] {vss nsrc vss} vcn
+    device nmos 2.75 0.26 2 [expr {$x + $width - $narrow}] {vss nsrc vss} vss
+    return [list $slot [expr {$x + $width + $gap}]]
+}
+
+proc node_tracks {} {
+    global nodes locals
+    set locals [dict create]
+    foreach node [dict keys $nodes] {
+        dict set locals $node local1
+        dict set locals balance_tap local1
+        dict set locals tap_b local1
+        dict set locals balance_combiner local1
+        dict set locals balance_buffered local1
+        dict set locals dummy_input local1
+        dict set locals dummy_buffered local1
+        foreach bit {0 1 2} {
+            dict set locals load_n${bit}_$node local1
+            dict set locals load_p${bit}_$node local1
+        }
+    }
+}
+
+# The n row carries the n-side loads over the whole bit, so the p-side load takes the second track there.
+proc n_locals {} {
+    global row_track
+    foreach node {mid out} {
+        foreach bit {0 1 2} {
+            dict set row_track n,load_p${bit}_$node [dict get $row_track n,local2]
+            dict set row_track p,load_n${bit}_$node [dict get $row_track p,local2]
+        }
+    }
+}
+
+proc supplies {width} {
+    global rail height p_bottom
+    rect metal1 0 0 $width $rail
+    rect psd 0.3 0.15 [expr {$width - 0.3}] [expr {$rail - 0.15}]
+    rect psc 0.37 0.22 [expr {$width - 0.37}] [expr {$rail - 0.22}]
+    rect nwell 0 [expr {$p_bottom - 0.45}] $width [expr {$height + 0.1}]
+    rect metal1 0 [expr {$height - $rail}] $width $height
+    rect nsd 0.3 [expr {$height - $rail + 0.15}] [expr {$width - 0.3}] [expr {$height - 0.15}]
+    rect nsc 0.37 [expr {$height - $rail + 0.22}] [expr {$width - 0.37}] [expr {$height - 0.22}]
+}
+
+# delay cell
+load delay_cell
+set nodes [dict create in B mid A out B]
+node_tracks
+n_locals
+reset_wiring
+lassign [stage 0 in mid balance_tap {balance_combiner balance_buffered}] first_slot tile
+lassign [stage $tile mid out tap_b {}] slot cell_width
+set tap_x [dict get $joints tap_b]
+supplies $cell_width
+set globals {vcn vcp band2 band1 band0 band_b2 band_b1 band_b0}
+set edges [dict create "metal2 in" {0 {}} "metal2 out" [list {} $cell_width]]
+foreach net $globals {
+    touch metal2 [dict get $gate_track $net] $net 0
+    dict set edges "metal2 $net" [list 0 $cell_width]
+}
+draw_tracks $edges
+
+# ports
+foreach net $globals {
+    set y [dict get $gate_track $net]
+    port_label $net metal2 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
+}
+set y [gate_y p in]
+port_label in metal2 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}]
+port_label out metal2 [expr {$cell_width - 0.2}] [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]
+set y [row_y n tap_b]
+port_label tap_b metal4 [expr {$tap_x - 0.1}] [expr {$y - 0.1}] [expr {$tap_x + 0.1}] [expr {$y + 0.1}]
+port_label vdd metal1 0 [expr {$height - $rail}] 0.4 $height
+port_label vss metal1 0 0 0.4 $rail
+
+gds write $output/delay_cell.gds
+quit -noprompt
