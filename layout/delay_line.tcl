@@ -34,10 +34,12 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-proc port_label {name layer x1 y1 x2 y2} {
+proc port_label {name layer x1 y1 x2 y2 {port 1}} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
-    port make
+    if {$port} {
+        port make
+    }
 }
 
 # device cells, made once for each size
@@ -384,4 +386,187 @@ port_label vdd metal1 0 [expr {$height - $rail}] 0.4 $height
 port_label vss metal1 0 0 0.4 $rail
 
 gds write $output/delay_cell.gds
+
+# the dummy combiner input, drawn where the second stage leaves its slot
+load combiner_load
+set nodes [dict create out B]
+reset_wiring
+combiner $slot out dummy_input dummy_buffered
+draw_tracks
+
+# line plan: the lower row runs from cell 11 to the dummy, then the input buffer, the front cell
+# and cell 0; the upper row, turned half round with its vdd rail against the lower row's, runs back
+# from cell 1 to cell 10
+load delay_line
+set W $cell_width
+set H $height
+set left 10.7
+set buffer_gap 4.3
+set right [expr {$left + 10 * $W + $buffer_gap}]
+set upper [expr {2 * $H}]
+set stdcell 1.44
+set stdcell_y [expr {$rail / 2.0}]
+
+proc place {cell name x y {orient ""}} {
+    box values [internal $x] [internal $y] [internal $x] [internal $y]
+    if {$orient eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orient child 0 0
+    }
+    identify $name
+}
+
+# Where a point of a cell lands in the line, for each of its places.
+proc point {cell x y} {
+    global placed
+    lassign [dict get $placed $cell] cx cy turned
+    if {$turned} {
+        return [list [expr {$cx - $x}] [expr {$cy - $y}]]
+    }
+    return [list [expr {$cx + $x}] [expr {$cy + $y}]]
+}
+
+set placed [dict create]
+set lower {11 12 13 14 15 16 17 dummy}
+set column 0
+foreach cell $lower {
+    dict set placed $cell [list [expr {$left + $column * $W}] 0 0]
+    incr column
+}
+dict set placed front [list [expr {$left + 8 * $W + $buffer_gap}] 0 0]
+dict set placed 0 [list [expr {$left + 9 * $W + $buffer_gap}] 0 0]
+for {set cell 1} {$cell <= 10} {incr cell} {
+    dict set placed $cell [list [expr {$right - ($cell - 1) * $W}] $upper 1]
+}
+dict for {cell where} $placed {
+    lassign $where x y turned
+    set name [expr {[string is integer $cell] ? "xcell$cell" : "xcell_$cell"}]
+    if {$turned} {
+        place delay_cell $name $x $y 180
+    } else {
+        place delay_cell $name $x $y
+    }
+    if {$cell eq "front" || ([string is integer $cell] && $cell >= 8)} {
+        if {$turned} {
+            place combiner_load x${name}_combiner $x $y 180
+        } else {
+            place combiner_load x${name}_combiner $x $y
+        }
+    }
+}
+
+# rails and wells over the margins and the buffer gap
+rect metal1 0 0 [expr {$right + 2.5}] $rail
+rect metal1 0 [expr {$H - $rail}] [expr {$right + 2.5}] [expr {$H + $rail}]
+rect metal1 0 [expr {$upper - $rail}] [expr {$right + 2.5}] $upper
+set gap_left [expr {$left + 8 * $W}]
+set gap_right [expr {$gap_left + $buffer_gap}]
+rect nwell $gap_left [expr {$p_bottom - 0.45}] $gap_right [expr {$H + 0.1}]
+foreach net $globals {
+    set y [dict get $gate_track $net]
+    rect metal2 $gap_left [expr {$y - 0.1}] $gap_right [expr {$y + 0.1}]
+}
+
+# vss straps at both ends, in metal3 across the shared vdd rail
+proc stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+    rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+}
+foreach x [list 0.5 [expr {$right + 1.5}]] {
+    stack $x [expr {$rail / 2.0}]
+    stack $x [expr {$upper - $rail / 2.0}]
+    rect metal3 [expr {$x - 0.1}] [expr {$rail / 2.0 - 0.145}] [expr {$x + 0.1}] [expr {$upper - $rail / 2.0 + 0.145}]
+}
+
+# Standard cells sit on the vss rail; a metal1 strap over their own vdd strap reaches the vdd rail.
+proc inverter {name x} {
+    global stdcell_y H rail
+    place sg13g2_inv_1 $name $x $stdcell_y
+    rect metal1 [expr {$x + 0.33}] [expr {$stdcell_y + 3.7}] [expr {$x + 0.59}] [expr {$H - $rail / 2.0}]
+}
+
+# input buffer in the gap before the front cell
+set buffer_a [expr {$gap_left + 0.7}]
+set buffer_b [expr {$buffer_a + $stdcell}]
+inverter xinput_a $buffer_a
+inverter xinput_b $buffer_b
+rect metal1 [expr {$buffer_a + 0.9}] [expr {$stdcell_y + 1.55}] [expr {$buffer_b + 0.5}] [expr {$stdcell_y + 1.8}]
+port_label ref metal1 [expr {$buffer_a + 0.31}] [expr {$stdcell_y + 1.52}] [expr {$buffer_a + 0.625}] [expr {$stdcell_y + 1.85}]
+set x [expr {$buffer_b + 0.97}]
+set y_in [dict get $gate_track n,B]
+via via1 $x [expr {$stdcell_y + 2.9}]
+rect metal2 [expr {$x - 0.1}] [expr {$stdcell_y + 2.755}] [expr {$x + 0.1}] [expr {$y_in + 0.1}]
+rect metal2 [expr {$x - 0.1}] [expr {$y_in - 0.1}] $gap_right [expr {$y_in + 0.1}]
+
+# Both folds and every line from the lower row to the upper one are metal3 in the margins, on
+# tracks that the rows carry out to them.
+proc fold {net x track_x y_lower y_upper upper_x} {
+    set end [expr {$track_x > $x ? $x - 0.145 : $x + 0.145}]
+    rect metal2 $end [expr {$y_lower - 0.1}] $track_x [expr {$y_lower + 0.1}]
+    rect metal2 $end [expr {$y_upper - 0.1}] $upper_x [expr {$y_upper + 0.1}]
+    via via2 $x $y_lower
+    via via2 $x $y_upper
+    rect metal3 [expr {$x - 0.1}] [expr {min($y_lower, $y_upper) - 0.145}] [expr {$x + 0.1}] [expr {max($y_lower, $y_upper) + 0.145}]
+}
+set y_node [dict get $gate_track p,B]
+fold tap10 [expr {$left - 0.5}] $left $y_node [expr {$upper - $y_node}] [expr {$left + $buffer_gap}]
+fold tap0 [expr {$right + 0.5}] $right $y_node [expr {$upper - $y_node}] $right
+
+# band complements; each of their pins climbs in metal2 to a metal3 jog that runs right to its
+# net's line, and a line further left takes a higher jog so that no jog crosses a line
+set lines {vcn vcp band0 band1 band2 band_b0 band_b1 band_b2}
+set jogs [dict create band0 0.8 band1 1.3 band2 1.8 band_b0 2.3 band_b1 2.8 band_b2 3.3]
+set index 0
+foreach net $lines {
+    set x [expr {$left - 1.0 - 0.5 * $index}]
+    set y [dict get $gate_track $net]
+    set low $y
+    if {[dict exists $jogs $net]} {
+        set low [dict get $jogs $net]
+    }
+    fold $net $x $left $y [expr {$upper - $y}] [expr {$left + $buffer_gap}]
+    rect metal3 [expr {$x - 0.1}] [expr {$low - 0.145}] [expr {$x + 0.1}] $y
+    dict set line_x $net $x
+    incr index
+}
+set x 1.2
+foreach bit {2 1 0} {
+    inverter xband_b$bit $x
+    set input_x [expr {$x + 0.4675}]
+    set output_x [expr {$x + 0.97}]
+    set input_y [expr {$stdcell_y + 1.685}]
+    set jog [dict get $jogs band$bit]
+    via via1 $input_x $input_y
+    via via2 $input_x $jog
+    set low [expr {min($input_y, $jog) - 0.145}]
+    set high [expr {max($input_y, $jog) + 0.145}]
+    if {$high - $low < 0.72} {set high [expr {$low + 0.72}]}
+    rect metal2 [expr {$input_x - 0.1}] $low [expr {$input_x + 0.1}] $high
+    rect metal3 [expr {$input_x - 0.145}] [expr {$jog - 0.1}] [dict get $line_x band$bit] [expr {$jog + 0.1}]
+    set jog [dict get $jogs band_b$bit]
+    stack $output_x $jog
+    rect metal3 [expr {$output_x - 0.145}] [expr {$jog - 0.1}] [dict get $line_x band_b$bit] [expr {$jog + 0.1}]
+    set x [expr {$x + $stdcell}]
+}
+
+# ports, and labels on the inner taps that the benches probe
+foreach net {vcn vcp band2 band1 band0} {
+    set x [dict get $line_x $net]
+    set y [dict get $gate_track $net]
+    port_label $net metal2 [expr {$x + 0.2}] [expr {$y - 0.1}] [expr {$x + 0.6}] [expr {$y + 0.1}]
+}
+port_label vdd metal1 0 [expr {$H - $rail}] 0.4 $H
+port_label vss metal1 0 0 0.4 $rail
+for {set cell 0} {$cell <= 17} {incr cell} {
+    lassign [point $cell [expr {$W - 0.4}] $y_node] x y
+    port_label tap$cell metal2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}] [expr {$cell < 8}]
+}
+foreach cell {0 11 15 16 17} {
+    lassign [point $cell $tap_x [row_y n tap_b]] x y
+    port_label tap_b$cell metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+gds write $output/delay_line.gds
 quit -noprompt
