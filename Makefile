@@ -6,7 +6,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist layout lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
+.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
 
 all: lock
 
@@ -30,6 +30,16 @@ layout: $(LAYOUTS)
 $(LAYOUTS) &: layout/delay_line.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/delay_line.tcl < /dev/null
+
+# Magic extracts every finger as a device, which doubles the benches' time, so parallel fingers are merged.
+extraction: layout netlist
+	@mkdir -p build/extracted
+	signoff extract -D line_netlist= -D cell_netlist= signoff/delay_line.toml delay_line delay_cell
+	$(PYTHON) -m rivulet.merge_fingers build/extracted/delay_line.spice build/extracted/delay_line_merged.spice
+	$(PYTHON) -m rivulet.merge_fingers build/extracted/delay_cell.spice build/extracted/delay_cell_merged.spice
+
+layout-png: layout
+	klayout -zz -r layout/delay_line_png.py
 
 lock: deps netlist
 	$(PYTHON) -m rivulet.loop --corner tt --folder build/lock --plot build/lock/lock_transient.png

@@ -7,18 +7,20 @@ set output build/layout
 # vertical plan in microns
 set rail 0.6
 set n_top 3.95
-set p_bottom 11.25
-set height 15.85
+set p_bottom 11.65
+set height 16.25
 set gap 0.5
 
 set row_track [dict create \
     n,nsrc 3.45 n,local1 2.95 n,local2 2.45 \
-    p,psrc 11.75 p,local1 12.25 p,local2 12.75]
+    p,psrc 12.15 p,local1 12.65 p,local2 13.15]
 
-# Each node has a track near each row; the A node's is the closer one at the p row and the B node's at the n row.
+# Each node has a metal3 track near each row, the A node's closer at the p row and the B node's at
+# the n row. They keep clear of the metal2 bias and band tracks, whose coupling would load them, and
+# the band mirrors about its middle so that both nodes see the same distances to psrc and nsrc.
 set gate_track [dict create \
-    n,B 4.7 n,A 5.2 vcn 5.7 band2 6.2 band1 6.7 band0 7.2 combiner 7.7 \
-    band_b2 8.2 band_b1 8.7 band_b0 9.2 vcp 9.7 p,B 10.2 p,A 10.7]
+    n,B 4.5 n,A 5.1 vcn 5.8 band2 6.3 band1 6.8 band0 7.3 combiner 7.8 \
+    band_b2 8.3 band_b1 8.8 band_b0 9.3 vcp 9.8 p,B 10.5 p,A 11.1]
 
 proc internal {x} {
     return [expr {int(round($x / 0.005))}]
@@ -142,13 +144,24 @@ proc device {type w l nf x strips gate {gate_x ""}} {
         rect metal1 [expr {$sx - 0.13}] $centre [expr {$sx + 0.13}] [expr {$pad_y + $sense * 0.08}]
         return
     }
+    # An even count of fingers has a strip at its centre, so the gate is reached at the next finger.
     if {$gate_x eq ""} {
-        set gate_x $x
+        set gate_x [expr {$nf % 2 ? $x : $x - $pitch / 2.0}]
     }
     set y [gate_y $row $gate]
+    set layer [gate_layer $gate]
     rect metal1 [expr {$gate_x - 0.125}] $pad_y [expr {$gate_x + 0.125}] [expr {$y + $sense * 0.145}]
     via via1 $gate_x $y
-    touch metal2 $y $gate $gate_x
+    if {$layer eq "metal3"} {
+        rect metal2 [expr {$gate_x - 0.1}] [expr {$y - 0.36}] [expr {$gate_x + 0.1}] [expr {$y + 0.36}]
+        via via2 $gate_x $y
+    }
+    touch $layer $y $gate $gate_x
+}
+
+proc gate_layer {net} {
+    global nodes
+    return [expr {[dict exists $nodes $net] ? "metal3" : "metal2"}]
 }
 
 proc gate_y {row net} {
@@ -199,8 +212,8 @@ proc draw_tracks {{edges {}}} {
         lassign $key layer y net
         set low [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
         set high [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
-        if {[dict exists $edges "$layer $net"]} {
-            lassign [dict get $edges "$layer $net"] left right
+        if {[dict exists $edges "$layer $y $net"]} {
+            lassign [dict get $edges "$layer $y $net"] left right
             if {$left ne ""} {set low $left}
             if {$right ne ""} {set high $right}
         }
@@ -212,12 +225,12 @@ proc draw_tracks {{edges {}}} {
 }
 
 proc node_joint {net x} {
-    joint $net $x [list metal3 [row_y p $net] metal2 [gate_y p $net] \
-        metal2 [gate_y n $net] metal3 [row_y n $net]]
+    joint $net $x [list metal3 [row_y p $net] metal3 [gate_y p $net] \
+        metal3 [gate_y n $net] metal3 [row_y n $net]]
 }
 
 proc input_joint {net x} {
-    joint $net $x [list metal2 [gate_y p $net] metal2 [gate_y n $net]]
+    joint $net $x [list metal3 [gate_y p $net] metal3 [gate_y n $net]]
 }
 
 proc row_joint {net x} {
@@ -365,10 +378,15 @@ lassign [stage $tile mid out tap_b {}] slot cell_width
 set tap_x [dict get $joints tap_b]
 supplies $cell_width
 set globals {vcn vcp band2 band1 band0 band_b2 band_b1 band_b0}
-set edges [dict create "metal2 in" {0 {}} "metal2 out" [list {} $cell_width]]
+set edges [dict create]
+foreach row {p n} {
+    dict set edges "metal3 [gate_y $row in] in" {0 {}}
+    dict set edges "metal3 [gate_y $row out] out" [list {} $cell_width]
+}
 foreach net $globals {
-    touch metal2 [dict get $gate_track $net] $net 0
-    dict set edges "metal2 $net" [list 0 $cell_width]
+    set y [dict get $gate_track $net]
+    touch metal2 $y $net 0
+    dict set edges "metal2 $y $net" [list 0 $cell_width]
 }
 draw_tracks $edges
 
@@ -378,8 +396,8 @@ foreach net $globals {
     port_label $net metal2 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
 }
 set y [gate_y p in]
-port_label in metal2 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}]
-port_label out metal2 [expr {$cell_width - 0.2}] [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]
+port_label in metal3 0 [expr {$y - 0.1}] 0.2 [expr {$y + 0.1}]
+port_label out metal3 [expr {$cell_width - 0.2}] [expr {$y - 0.1}] $cell_width [expr {$y + 0.1}]
 set y [row_y n tap_b]
 port_label tap_b metal4 [expr {$tap_x - 0.1}] [expr {$y - 0.1}] [expr {$tap_x + 0.1}] [expr {$y + 0.1}]
 port_label vdd metal1 0 [expr {$height - $rail}] 0.4 $height
@@ -497,8 +515,9 @@ port_label ref metal1 [expr {$buffer_a + 0.31}] [expr {$stdcell_y + 1.52}] [expr
 set x [expr {$buffer_b + 0.97}]
 set y_in [dict get $gate_track n,B]
 via via1 $x [expr {$stdcell_y + 2.9}]
-rect metal2 [expr {$x - 0.1}] [expr {$stdcell_y + 2.755}] [expr {$x + 0.1}] [expr {$y_in + 0.1}]
-rect metal2 [expr {$x - 0.1}] [expr {$y_in - 0.1}] $gap_right [expr {$y_in + 0.1}]
+via via2 $x $y_in
+rect metal2 [expr {$x - 0.1}] [expr {$stdcell_y + 2.755}] [expr {$x + 0.1}] [expr {$y_in + 0.145}]
+rect metal3 [expr {$x - 0.145}] [expr {$y_in - 0.1}] $gap_right [expr {$y_in + 0.1}]
 
 # Both folds and every line from the lower row to the upper one are metal3 in the margins, on
 # tracks that the rows carry out to them.
@@ -510,9 +529,16 @@ proc fold {net x track_x y_lower y_upper upper_x} {
     via via2 $x $y_upper
     rect metal3 [expr {$x - 0.1}] [expr {min($y_lower, $y_upper) - 0.145}] [expr {$x + 0.1}] [expr {max($y_lower, $y_upper) + 0.145}]
 }
+# The taps' tracks are metal3 already, so their folds turn in metal3.
+proc node_fold {x track_x y_lower y_upper upper_x} {
+    set end [expr {$track_x > $x ? $x - 0.1 : $x + 0.1}]
+    rect metal3 $end [expr {$y_lower - 0.1}] $track_x [expr {$y_lower + 0.1}]
+    rect metal3 $end [expr {$y_upper - 0.1}] $upper_x [expr {$y_upper + 0.1}]
+    rect metal3 [expr {$x - 0.1}] [expr {$y_lower - 0.1}] [expr {$x + 0.1}] [expr {$y_upper + 0.1}]
+}
 set y_node [dict get $gate_track p,B]
-fold tap10 [expr {$left - 0.5}] $left $y_node [expr {$upper - $y_node}] [expr {$left + $buffer_gap}]
-fold tap0 [expr {$right + 0.5}] $right $y_node [expr {$upper - $y_node}] $right
+node_fold [expr {$left - 0.5}] $left $y_node [expr {$upper - $y_node}] [expr {$left + $buffer_gap}]
+node_fold [expr {$right + 0.5}] $right $y_node [expr {$upper - $y_node}] $right
 
 # band complements; each of their pins climbs in metal2 to a metal3 jog that runs right to its
 # net's line, and a line further left takes a higher jog so that no jog crosses a line
@@ -561,7 +587,7 @@ port_label vdd metal1 0 [expr {$H - $rail}] 0.4 $H
 port_label vss metal1 0 0 0.4 $rail
 for {set cell 0} {$cell <= 17} {incr cell} {
     lassign [point $cell [expr {$W - 0.4}] $y_node] x y
-    port_label tap$cell metal2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}] [expr {$cell < 8}]
+    port_label tap$cell metal3 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}] [expr {$cell < 8}]
 }
 foreach cell {0 11 15 16 17} {
     lassign [point $cell $tap_x [row_y n tap_b]] x y
