@@ -87,11 +87,11 @@ proc half_width {w l nf} {
     return [expr {$nf * $pitch / 2.0 + 0.15}]
 }
 
-# Place one device centred at x with its channel-side edge on the row line, and wire its
-# strips and gate. Strips on a supply go to the rail in metal1, others to a metal3 track
-# over the row through the device's own metal2, and the gate to a metal2 track in the band.
+# Place one device centred at x with its channel-side edge on the row line, and wire its strips
+# and gate. Strips on a supply go to the rail in metal1, others through a metal2 stub to a metal3
+# track over the row, and the gate in metal1 to its track in the band.
 proc device {type w l nf x strips gate {gate_x ""}} {
-    global n_top p_bottom rail height row_track gate_track
+    global n_top p_bottom rail height
     lassign [geometry $w $l] pitch shift pad
     set cell [device_cell $type $w $l $nf]
     if {$type eq "pmos"} {
@@ -175,13 +175,13 @@ proc gate_y {row net} {
     return [dict get $gate_track combiner]
 }
 
-# Local row tracks: each net keeps to one track over its own stretch of the row.
+# Local nets share the first track over each row, each over its own stretch.
 proc row_y {row net} {
-    global row_track locals
+    global row_track
     if {[dict exists $row_track $row,$net]} {
         return [dict get $row_track $row,$net]
     }
-    return [dict get $row_track $row,[dict get $locals $net]]
+    return [dict get $row_track $row,local1]
 }
 
 # A joint is a metal4 line across the band that ties a net's tracks together at x.
@@ -305,7 +305,8 @@ proc stage {x input node tap combiner_nets} {
             lappend strips_p [expr {$i % 2 ? $load_p : "vdd"}]
             lappend strips_n [expr {$i % 2 ? $load_n : "vss"}]
         }
-        # Each switch takes its gate track where the hold device of the other row does.
+        # Each switch meets its band line where the other row's hold device on that line does,
+        # so that the two share one via.
         set hold_n [expr {$after + $hold}]
         set hold_p [expr {$after + 2 * $switch + $gap + $hold}]
         device pmos 0.3 0.13 $units [expr {$after + $switch}] $strips_p band_b$bit $hold_n
@@ -327,32 +328,11 @@ proc stage {x input node tap combiner_nets} {
     return [list $slot [expr {$x + $width + $gap}]]
 }
 
-proc node_tracks {} {
-    global nodes locals
-    set locals [dict create]
-    foreach node [dict keys $nodes] {
-        dict set locals $node local1
-        dict set locals balance_tap local1
-        dict set locals tap_b local1
-        dict set locals balance_combiner local1
-        dict set locals balance_buffered local1
-        dict set locals dummy_input local1
-        dict set locals dummy_buffered local1
-        foreach bit {0 1 2} {
-            dict set locals load_n${bit}_$node local1
-            dict set locals load_p${bit}_$node local1
-        }
-    }
-}
-
-# The n row carries the n-side loads over the whole bit, so the p-side load takes the second track there.
-proc n_locals {} {
-    global row_track
-    foreach node {mid out} {
-        foreach bit {0 1 2} {
-            dict set row_track n,load_p${bit}_$node [dict get $row_track n,local2]
-            dict set row_track p,load_n${bit}_$node [dict get $row_track p,local2]
-        }
+# A bit's two loads run side by side over both rows, so one of them takes the second track.
+foreach node {mid out} {
+    foreach bit {0 1 2} {
+        dict set row_track n,load_p${bit}_$node [dict get $row_track n,local2]
+        dict set row_track p,load_n${bit}_$node [dict get $row_track p,local2]
     }
 }
 
@@ -370,10 +350,8 @@ proc supplies {width} {
 # delay cell
 load delay_cell
 set nodes [dict create in B mid A out B]
-node_tracks
-n_locals
 reset_wiring
-lassign [stage 0 in mid balance_tap {balance_combiner balance_buffered}] first_slot tile
+set tile [lindex [stage 0 in mid balance_tap {balance_combiner balance_buffered}] 1]
 lassign [stage $tile mid out tap_b {}] slot cell_width
 set tap_x [dict get $joints tap_b]
 supplies $cell_width
