@@ -105,7 +105,7 @@ alter vcontrol dc = $control
 destroy all
 
 * one rising reference edge, stopped once it has passed tap 8
-stop when time > 1n when v(xline.tap8) > $&vhalf
+stop when v(xline.tap8) > $&vhalf
 tran 40p 40n
 meas tran rise0 when v(tap0)=$&vhalf rise=1
 meas tran rise8 when v(xline.tap8)=$&vhalf rise=1
