@@ -41,29 +41,29 @@ extraction: layout netlist
 layout-png: layout
 	klayout -zz -r layout/delay_line_png.py
 
-lock: deps netlist
+lock: deps extraction
 	$(PYTHON) -m rivulet.loop --corner tt --folder build/lock --plot build/lock/lock_transient.png
 
-lock-full: deps netlist
+lock-full: deps extraction
 	$(PYTHON) -m rivulet.loop --mode full --corner tt --folder build/lock_full --plot build/lock_full/lock_transient.png
 
-lock-125: deps netlist
+lock-125: deps extraction
 	$(PYTHON) -m rivulet.loop --mode full --corner tt --rate 125 --folder build/lock_125 --plot build/lock_125/lock_transient.png
 
-behavioural: deps netlist
+behavioural: deps extraction
 	$(PYTHON) -m rivulet.loop --mode behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
 
-doubled-reference: deps netlist
+doubled-reference: deps extraction
 	$(PYTHON) -m rivulet.loop --mode doubled --corner tt --rate 300 --folder build/doubled_reference
 
-reference-gap: deps netlist
+reference-gap: deps extraction
 	$(PYTHON) -m rivulet.loop --mode gap --corner slow --folder build/reference_gap_slow
 	$(PYTHON) -m rivulet.loop --mode gap --corner fast --folder build/reference_gap_fast
 
-pump: deps netlist
+pump: deps extraction
 	signoff sim $(CONFIG) pump --corner tt
 
-parameters: deps netlist
+parameters: deps extraction
 	@for corner in tt slow fast; do \
 		$(PYTHON) -m rivulet.blocks --corner $$corner --output model/$$corner.json --folder build/parameters/$$corner || exit 1; \
 	done
@@ -74,26 +74,27 @@ logic: deps
 reset: deps
 	signoff sim $(CONFIG) reset --corner tt
 
-line-bias-ac: deps netlist
+line-bias-ac: deps extraction
 	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
 
-iq-search: deps netlist
+iq-search: deps extraction
 	$(PYTHON) -m rivulet.iq_search --corner tt --folder build/iq_search
 
-iq-nodesets: deps netlist
+iq-nodesets: deps extraction
 	@for corner in tt slow fast; do \
 		$(PYTHON) -m rivulet.iq_nodesets --corner $$corner --output benches/iq_nodesets/$$corner.spice --folder build/iq_nodesets/$$corner || exit 1; \
 	done
 
-crossings: deps netlist
+crossings: deps extraction
 	$(PYTHON) -m rivulet.crossings --folder build/crossings
 
-unit: deps
+unit: deps extraction
 	$(PYTHON) -m pytest -q tests
 
-test: unit netlist
+test: unit
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	signoff run signoff/delay_line.toml
 	signoff run $(CONFIG)
 
 clean:

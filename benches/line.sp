@@ -1,5 +1,4 @@
 * rivulet-quad delay line, every band at both window trip points
-.include spice/delay_line.spice
 
 .param edge=80p
 .csparam vhalf={vdd/2}
@@ -87,14 +86,14 @@ xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 
 * The long inverter chain defeats gmin stepping, so the operating point starts from the levels
 * that a low reference gives.
-.nodeset v(ref)=0 v(xline.ref_b)={vdd} v(xline.front_in)=0 v(xline.front)=0 v(xline.xcell_front.mid)={vdd}
+.nodeset v(ref)=0 v(xline.ref_b)={vdd} v(xline.front_in)=0 v(xline.front)=0 v(xline.xcell_front_mid)={vdd}
 .nodeset v(tap0)=0 v(tap1)=0 v(tap2)=0 v(tap3)=0 v(tap4)=0 v(tap5)=0 v(tap6)=0 v(tap7)=0
 .nodeset v(xline.tap8)=0 v(xline.tap9)=0 v(xline.tap10)=0 v(xline.tap11)=0 v(xline.tap12)=0
 .nodeset v(xline.tap13)=0 v(xline.tap14)=0 v(xline.tap15)=0 v(xline.tap16)=0 v(xline.tap17)=0
-.nodeset v(xline.xcell0.mid)={vdd} v(xline.xcell1.mid)={vdd} v(xline.xcell2.mid)={vdd} v(xline.xcell3.mid)={vdd} v(xline.xcell4.mid)={vdd}
-.nodeset v(xline.xcell5.mid)={vdd} v(xline.xcell6.mid)={vdd} v(xline.xcell7.mid)={vdd} v(xline.xcell8.mid)={vdd} v(xline.xcell9.mid)={vdd}
-.nodeset v(xline.xcell10.mid)={vdd} v(xline.xcell11.mid)={vdd} v(xline.xcell12.mid)={vdd} v(xline.xcell13.mid)={vdd} v(xline.xcell14.mid)={vdd}
-.nodeset v(xline.xcell15.mid)={vdd} v(xline.xcell16.mid)={vdd} v(xline.xcell17.mid)={vdd} v(xline.xcell_dummy.mid)={vdd}
+.nodeset v(xline.xcell0_mid)={vdd} v(xline.xcell1_mid)={vdd} v(xline.xcell2_mid)={vdd} v(xline.xcell3_mid)={vdd} v(xline.xcell4_mid)={vdd}
+.nodeset v(xline.xcell5_mid)={vdd} v(xline.xcell6_mid)={vdd} v(xline.xcell7_mid)={vdd} v(xline.xcell8_mid)={vdd} v(xline.xcell9_mid)={vdd}
+.nodeset v(xline.xcell10_mid)={vdd} v(xline.xcell11_mid)={vdd} v(xline.xcell12_mid)={vdd} v(xline.xcell13_mid)={vdd} v(xline.xcell14_mid)={vdd}
+.nodeset v(xline.xcell15_mid)={vdd} v(xline.xcell16_mid)={vdd} v(xline.xcell17_mid)={vdd} v(xline.xcell_dummy_mid)={vdd}
 
 * The comparator takes 14 to 17 ns to decide, so its trip points come from a dc sweep, not a ramp.
 * Each point of the sweep starts from the one before, which keeps the comparator on the hysteresis

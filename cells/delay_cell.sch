@@ -17,43 +17,43 @@ C {ipin.sym} -200 -130 0 0 {name=p10 lab=band_b1}
 C {ipin.sym} -200 -100 0 0 {name=p11 lab=band_b0}
 C {iopin.sym} 0 -70 0 0 {name=p12 lab=vdd}
 C {iopin.sym} 0 -40 0 0 {name=p13 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS l=0.26u w=24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPS l=0.26u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l101 lab=psrc}
 C {lab_pin.sym} -20 0 0 0 {name=l102 lab=vcp}
 C {lab_pin.sym} 20 -30 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l104 lab=vdd}
 T {shared by both stages, 2x min length for flicker, wide to stay saturated through the edge} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNS l=0.26u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNS l=0.26u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l105 lab=nsrc}
 C {lab_pin.sym} -20 780 0 0 {name=l106 lab=vcn}
 C {lab_pin.sym} 20 810 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l108 lab=vss}
 T {shared by both stages, 2x min length for flicker, wide to stay saturated through the edge} 40 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=MNP l=0.26u w=11u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 780 0 0 {name=MNP l=0.26u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 750 0 0 {name=l109 lab=nsrc}
 C {lab_pin.sym} 280 780 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 320 810 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 320 780 0 0 {name=l112 lab=vss}
 T {off, pads nsrc to the capacitance of psrc, sized for least fall-minus-rise} 340 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MP1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 260 0 0 {name=MP1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 290 0 0 {name=l113 lab=mid}
 C {lab_pin.sym} 280 260 0 0 {name=l114 lab=in}
 C {lab_pin.sym} 320 230 0 0 {name=l115 lab=psrc}
 C {lab_pin.sym} 320 260 0 0 {name=l116 lab=vdd}
 T {stage one, same as stage two, about 2.5 times the p starver current capacity} 340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MN1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 520 0 0 {name=MN1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 490 0 0 {name=l117 lab=mid}
 C {lab_pin.sym} 280 520 0 0 {name=l118 lab=in}
 C {lab_pin.sym} 320 550 0 0 {name=l119 lab=nsrc}
 C {lab_pin.sym} 320 520 0 0 {name=l120 lab=vss}
 T {stage one, same as stage two, about 2.5 times the n starver current capacity} 340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP2 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 290 0 0 {name=l121 lab=out}
 C {lab_pin.sym} 580 260 0 0 {name=l122 lab=mid}
 C {lab_pin.sym} 620 230 0 0 {name=l123 lab=psrc}
 C {lab_pin.sym} 620 260 0 0 {name=l124 lab=vdd}
 T {strong against the starver} 640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=MN2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 520 0 0 {name=MN2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 490 0 0 {name=l125 lab=out}
 C {lab_pin.sym} 580 520 0 0 {name=l126 lab=mid}
 C {lab_pin.sym} 620 550 0 0 {name=l127 lab=nsrc}
@@ -95,13 +95,13 @@ C {lab_pin.sym} 1480 520 0 0 {name=l150 lab=mid}
 C {lab_pin.sym} 1520 550 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 1520 520 0 0 {name=l152 lab=vss}
 T {matches the combiner input on out} 1540 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPBUFFER l=0.13u w=6.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPBUFFER l=0.13u w=6.75u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 290 0 0 {name=l153 lab=balance_buffered}
 C {lab_pin.sym} 1780 260 0 0 {name=l154 lab=balance_combiner}
 C {lab_pin.sym} 1820 230 0 0 {name=l155 lab=vdd}
 C {lab_pin.sym} 1820 260 0 0 {name=l156 lab=vdd}
 T {matches the combiner's buffer on out} 1840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=MNBUFFER l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 520 0 0 {name=MNBUFFER l=0.13u w=2.25u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 0 {name=l157 lab=balance_buffered}
 C {lab_pin.sym} 1780 520 0 0 {name=l158 lab=balance_combiner}
 C {lab_pin.sym} 1820 550 0 0 {name=l303 lab=vss}

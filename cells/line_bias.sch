@@ -89,24 +89,24 @@ C {lab_pin.sym} 2380 260 0 0 {name=l48 lab=ncopy}
 C {lab_pin.sym} 2420 290 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 2420 260 0 0 {name=l50 lab=vss}
 T {sinks three times the line current from the vcp diode} 2440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPD l=0.26u w=24u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPD l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l51 lab=vcp}
 C {lab_pin.sym} 2080 0 0 0 {name=l52 lab=vcp}
 C {lab_pin.sym} 2120 -30 0 0 {name=l53 lab=vdd}
 C {lab_pin.sym} 2120 0 0 0 {name=l54 lab=vdd}
-T {three p starvers, three times the current for a fast vcp pole} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPR l=0.26u w=24u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+T {three p starvers in the cell's 3 um fingers, three times the current for a fast vcp pole} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPR l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l55 lab=vcn}
 C {lab_pin.sym} 2380 0 0 0 {name=l56 lab=vcp}
 C {lab_pin.sym} 2420 -30 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 2420 0 0 0 {name=l58 lab=vdd}
 T {replica of three p starvers into the n diode, so both starvers carry the same current} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 260 0 0 {name=MND l=0.26u w=8u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 260 0 0 {name=MND l=0.26u w=8u ng=4 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 230 0 0 {name=l59 lab=vcn}
 C {lab_pin.sym} 2680 260 0 0 {name=l60 lab=vcn}
 C {lab_pin.sym} 2720 290 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 2720 260 0 0 {name=l62 lab=vss}
-T {three n starvers, three times the current for a fast vcn pole} 2740 300 0 0 0.2 0.2 {}
+T {three n starvers in the cell's 2 um fingers, three times the current for a fast vcn pole} 2740 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MNO l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 230 0 0 {name=l63 lab=ipump}
 C {lab_pin.sym} 2980 260 0 0 {name=l64 lab=ncopy}

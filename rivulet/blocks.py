@@ -242,7 +242,7 @@ class Blocks:
         self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
-        self.includes = ngspice.includes(corner, self.folder) + [ngspice.ROOT / "spice/delay_line.spice"]
+        self.includes = ngspice.includes(corner, self.folder)
         self.monitor_power_w = None
 
     def run(self, name, parameters=None, lines=(), label=None):

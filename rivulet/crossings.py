@@ -24,7 +24,7 @@ def deck_text(crossing, bench):
     body = (ngspice.ROOT / bench["deck"]).read_text()
     title, _, body = body.partition("\n")
     body = re.sub(r"(?im)^\.include\s+(spice/\S+)", lambda match: f'.include "{ngspice.ROOT / match[1]}"', body)
-    netlists = sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))
+    netlists = ngspice.netlists()
     lines = [title, ngspice.header(crossing).rstrip(), *(f'.include "{path}"' for path in netlists)]
     return "\n".join(lines) + "\n" + body
 

@@ -63,6 +63,14 @@ def start(corner, line_text):
     return gmin_start(line_text)
 
 
+def line_text(includes):
+    """The delay_line subcircuit from the included netlists."""
+    for path in includes:
+        if match := re.search(r"(?ims)^\.subckt\s+delay_line\b.*?^\.ends", Path(path).read_text()):
+            return match[0]
+    raise ngspice.SimulationError("no delay_line cell among the included netlists")
+
+
 def line_bias(includes):
     """The line_bias instance for the port list that the netlisted cell has, with a pump input on ipump."""
     for path in includes:
@@ -277,7 +285,7 @@ def nominal_includes(corner, folder):
     models.write_text(ngspice.header(corner))
     if "SIGNOFF_NETLIST" in os.environ:
         return [models, os.environ["SIGNOFF_NETLIST"]]
-    return [models, *sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))]
+    return [models, *ngspice.netlists()]
 
 
 def sample_stop(period):
@@ -287,12 +295,12 @@ def sample_stop(period):
 def sample_deck(corner, frequency, folder, band, vcontrol, nodeset=True):
     """The deck of the sample's own line, combiners and buffers at the given band and vctrl."""
     period = 1 / frequency
-    line = ngspice.ROOT / "spice/delay_line.spice"
     parameters = {"fref": frequency, "duty": DUTY, "vcontrol": f"{vcontrol:.6f}", "step": SAMPLE_STEP,
                   "stop": f"{sample_stop(period):.6e}", **bits("band", band, 3)}
     includes = ngspice.includes(corner, folder)
-    text = ngspice.deck("line, combiners and buffers", [*includes, line], parameters, ngspice.ROOT / "benches/iq.sp")
-    opening = start(corner, line.read_text()) if nodeset else gmin_start(line.read_text())
+    text = ngspice.deck("line, combiners and buffers", includes, parameters, ngspice.ROOT / "benches/iq.sp")
+    line = line_text(includes)
+    opening = start(corner, line) if nodeset else gmin_start(line)
     return with_lines(text, *opening, *line_bias(includes))
 
 

@@ -30,15 +30,13 @@ class Sample:
         self.vdd = ngspice.CORNERS[corner][1]
         models = self.folder / f"mismatch_{seed}.spice"
         models.write_text(mismatch_header(corner, seed))
-        cells = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else \
-            sorted((ngspice.ROOT / "build/netlist").glob("*.spice"))
-        line = ngspice.ROOT / "spice/delay_line.spice"
+        cells = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else ngspice.netlists()
         parameters = {"fref": frequency, "duty": iq.DUTY, "vcontrol": f"{vcontrol:.6f}", "step": iq.SAMPLE_STEP,
                       "stop": f"{iq.sample_stop(self.period):.6e}", **iq.bits("band", band, 3)}
-        text = ngspice.deck(f"iq sample {seed}", [models, *cells, line], parameters, ngspice.ROOT / "benches/iq.sp")
+        text = ngspice.deck(f"iq sample {seed}", [models, *cells], parameters, ngspice.ROOT / "benches/iq.sp")
         text = re.sub(r"(?s)\n\.control\n.*?\n\.endc\n", "\n", text)
         self.stop = iq.sample_stop(self.period)
-        self.session = iq.Session(iq.with_lines(text, *iq.gmin_start(line.read_text()), *iq.line_bias(cells)),
+        self.session = iq.Session(iq.with_lines(text, *iq.gmin_start(iq.line_text(cells)), *iq.line_bias(cells)),
                                   self.folder, f"sample_{seed}")
         self.runs = 0
 

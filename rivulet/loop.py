@@ -104,13 +104,13 @@ class Bench:
         self.runs = 0
 
     def includes(self, behavioural=False):
-        line = ngspice.ROOT / ("behavioural/line.spice" if behavioural else "spice/delay_line.spice")
+        line = [ngspice.ROOT / "behavioural/line.spice"] if behavioural else []
         # Under sign-off the shared include list names the transistor netlist whatever the run, so the
         # settling run takes the corner header, the kit's cells and the behavioural blocks itself.
         if behavioural and "SIGNOFF_HEADER" in os.environ:
             return [os.environ["SIGNOFF_HEADER"], os.path.expandvars(ngspice.STANDARD_CELLS), ngspice.ROOT / "behavioural/blocks.spice",
-                    line, ngspice.ROOT / "spice/rivulet_quad.spice"]
-        return ngspice.includes(self.corner, self.folder, behavioural) + [line, ngspice.ROOT / "spice/rivulet_quad.spice"]
+                    *line, ngspice.ROOT / "spice/rivulet_quad.spice"]
+        return ngspice.includes(self.corner, self.folder, behavioural) + [*line, ngspice.ROOT / "spice/rivulet_quad.spice"]
 
     def simulate(self, title, body, parameters, behavioural=False, extra=""):
         self.runs += 1
@@ -200,7 +200,7 @@ def in_lock_state(period, duty, line_delay, input_delay, vdd, edge=EDGE, cell=IN
     ics = []
     for k in range(19):
         node = "xdut.xline.dummy_out" if k == 18 else f"xdut.tap{k}" if k < 8 else f"xdut.xline.tap{k}"
-        mid = "xdut.xline.xcell_dummy.mid" if k == 18 else f"xdut.xline.xcell{k}.mid"
+        mid = "xdut.xline.xcell_dummy_mid" if k == 18 else f"xdut.xline.xcell{k}_mid"
         value = level(input_delay + k * cell_delay)
         ics += [f"v({node})={value:g}", f"v({mid})={vdd - value:g}"]
     # both PFD flip-flops reset with their clocks high

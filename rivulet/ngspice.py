@@ -18,6 +18,7 @@ CORNERS = {
 }
 # crossings of the specification's ranges, run once outside sign-off
 CROSSINGS = ("slow_cold", "fast_hot_low", "slow_fast_passives", "fast_slow_passives")
+DRAWN = ("delay_cell", "delay_line")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters|on non-existent node", re.I | re.M)
 
@@ -36,14 +37,23 @@ def header(corner):
     return os.path.expandvars("\n".join(lines)) + "\n"
 
 
+def netlists():
+    """Leaf cells outside sign-off: the drawn blocks' merged extractions and the other cells' schematics."""
+    drawn = [ROOT / "build/extracted" / f"{cell}_merged.spice" for cell in DRAWN]
+    if missing := [path for path in drawn if not path.is_file()]:
+        raise SimulationError(f"{missing[0].relative_to(ROOT)} is missing; make extraction writes it")
+    schematics = [path for path in sorted((ROOT / "build/netlist").glob("*.spice")) if path.stem not in DRAWN]
+    return [*schematics, *drawn]
+
+
 def includes(corner, folder, behavioural=False):
-    """Models and leaf cells: sign-off's header and netlist under its command, else the kit's corner and build/netlist."""
+    """Models and leaf cells: sign-off's header and netlist under its command, else the kit's corner and the cells' netlists."""
     if "SIGNOFF_HEADER" in os.environ:
         # the sign-off netlist holds only the kit cells that the leaf cells use, and the benches drive and load with others
         return [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.path.expandvars(STANDARD_CELLS)]
     models = Path(folder) / "header.spice"
     models.write_text(header(corner))
-    blocks = [ROOT / "behavioural/blocks.spice"] if behavioural else sorted((ROOT / "build/netlist").glob("*.spice"))
+    blocks = [ROOT / "behavioural/blocks.spice"] if behavioural else netlists()
     return [models, *blocks]
 
 

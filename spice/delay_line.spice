@@ -39,46 +39,46 @@ xcell_dummy tap17 dummy_out dummy_tap_b vcn vcp band2 band1 band0 band_b2 band_b
 * dummy combiner inputs on the front cell and taps 8 to 17
 xdummy_n_front dummy_input_front front vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p_front dummy_input_front front vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n_front dummy_buffered_front dummy_input_front vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p_front dummy_buffered_front dummy_input_front vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n_front dummy_buffered_front dummy_input_front vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p_front dummy_buffered_front dummy_input_front vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n8 dummy_input8 tap8 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p8 dummy_input8 tap8 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n8 dummy_buffered8 dummy_input8 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p8 dummy_buffered8 dummy_input8 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n8 dummy_buffered8 dummy_input8 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p8 dummy_buffered8 dummy_input8 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n9 dummy_input9 tap9 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p9 dummy_input9 tap9 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n9 dummy_buffered9 dummy_input9 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p9 dummy_buffered9 dummy_input9 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n9 dummy_buffered9 dummy_input9 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p9 dummy_buffered9 dummy_input9 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n10 dummy_input10 tap10 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p10 dummy_input10 tap10 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n10 dummy_buffered10 dummy_input10 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p10 dummy_buffered10 dummy_input10 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n10 dummy_buffered10 dummy_input10 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p10 dummy_buffered10 dummy_input10 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n11 dummy_input11 tap11 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p11 dummy_input11 tap11 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n11 dummy_buffered11 dummy_input11 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p11 dummy_buffered11 dummy_input11 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n11 dummy_buffered11 dummy_input11 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p11 dummy_buffered11 dummy_input11 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n12 dummy_input12 tap12 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p12 dummy_input12 tap12 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n12 dummy_buffered12 dummy_input12 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p12 dummy_buffered12 dummy_input12 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n12 dummy_buffered12 dummy_input12 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p12 dummy_buffered12 dummy_input12 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n13 dummy_input13 tap13 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p13 dummy_input13 tap13 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n13 dummy_buffered13 dummy_input13 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p13 dummy_buffered13 dummy_input13 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n13 dummy_buffered13 dummy_input13 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p13 dummy_buffered13 dummy_input13 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n14 dummy_input14 tap14 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p14 dummy_input14 tap14 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n14 dummy_buffered14 dummy_input14 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p14 dummy_buffered14 dummy_input14 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n14 dummy_buffered14 dummy_input14 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p14 dummy_buffered14 dummy_input14 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n15 dummy_input15 tap15 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p15 dummy_input15 tap15 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n15 dummy_buffered15 dummy_input15 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p15 dummy_buffered15 dummy_input15 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n15 dummy_buffered15 dummy_input15 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p15 dummy_buffered15 dummy_input15 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n16 dummy_input16 tap16 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p16 dummy_input16 tap16 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n16 dummy_buffered16 dummy_input16 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p16 dummy_buffered16 dummy_input16 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n16 dummy_buffered16 dummy_input16 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p16 dummy_buffered16 dummy_input16 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n17 dummy_input17 tap17 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p17 dummy_input17 tap17 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n17 dummy_buffered17 dummy_input17 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p17 dummy_buffered17 dummy_input17 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n17 dummy_buffered17 dummy_input17 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p17 dummy_buffered17 dummy_input17 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 .ends delay_line
