@@ -96,12 +96,28 @@ xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 .nodeset v(xline.xcell10.mid)={vdd} v(xline.xcell11.mid)={vdd} v(xline.xcell12.mid)={vdd} v(xline.xcell13.mid)={vdd} v(xline.xcell14.mid)={vdd}
 .nodeset v(xline.xcell15.mid)={vdd} v(xline.xcell16.mid)={vdd} v(xline.xcell17.mid)={vdd} v(xline.xcell_dummy.mid)={vdd}
 
+* Plain Newton iteration fails on the window comparator from the levels above, and gmin stepping then takes
+* about 440 iterations a run. The band does not reach the comparator, so bands 1 to 7 start its output stages
+* from the levels that band 0 solved at the same trip point. There gmin stepping may leave one half part way up
+* its threshold, and a nodeset on its flag alone took it to its other solution.
+.param carried=0
+.param high_upper_out=0 high_vc_hi_b=0 high_vc_hi=0 high_lower_out=0 high_vc_lo_b=0 high_vc_lo=0
+.param low_upper_out=0 low_vc_hi_b=0 low_vc_hi=0 low_lower_out=0 low_vc_lo_b=0 low_vc_lo=0
+.if (carried == 1)
+.nodeset v(xcomparator.upper_out)={high_upper_out} v(xcomparator.vc_hi_b)={high_vc_hi_b} v(vc_hi)={high_vc_hi}
+.nodeset v(xcomparator.lower_out)={high_lower_out} v(xcomparator.vc_lo_b)={high_vc_lo_b} v(vc_lo)={high_vc_lo}
+.elseif (carried == 2)
+.nodeset v(xcomparator.upper_out)={low_upper_out} v(xcomparator.vc_hi_b)={low_vc_hi_b} v(vc_hi)={low_vc_hi}
+.nodeset v(xcomparator.lower_out)={low_lower_out} v(xcomparator.vc_lo_b)={low_vc_lo_b} v(vc_lo)={low_vc_lo}
+.endif
+
 * The comparator takes 14 to 17 ns to decide, so its trip points come from a dc sweep, not a ramp.
 * Each point of the sweep starts from the one before, which keeps the comparator on the hysteresis
 * branch that vctrl follows coming down from vdd.
 .control
 shell rm -f line_edges.txt line_sweep.txt line_current.txt
 save v(vctrl) v(vc_hi) v(vc_lo) i(vpump_current) v(ref) v(xline.front) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(xline.tap8)
+save v(xcomparator.upper_out) v(xcomparator.vc_hi_b) v(xcomparator.lower_out) v(xcomparator.vc_lo_b)
 
 * trip points coming down from vdd
 setplot const
@@ -125,46 +141,83 @@ destroy all
 
 * One rising and one falling reference edge a run, half a 150 MHz period apart as in lock. The
 * rising edge is timed to tap 8 and the falling edge to tap 7, and each run stops as soon as both
-* have passed, because the transients take nearly all of the bench's CPU time.
-let band = 0
-while band < 8
+* have passed, because the transients take nearly all of the bench's CPU time. Band 0 runs first at
+* both trip points, then bands 1 to 7 at the upper trip point and at the lower one.
+let run = 0
+while run < 16
+  if run < 2
+    let band = 0
+    let trip = 1 - run
+  else
+    if run < 9
+      let band = run - 1
+      let trip = 1
+    else
+      let band = run - 8
+      let trip = 0
+    end
+  end
+
+  * A reset reloads the circuit with the carried levels and drops every alter.
+  if run = 2
+    alterparam carried = 1
+    reset
+  end
+  if run = 9
+    alterparam carried = 2
+    reset
+  end
+
   alter vband2 dc = $&vsupply * floor(band / 4)
   alter vband1 dc = $&vsupply * (floor(band / 2) - 2 * floor(band / 4))
   alter vband0 dc = $&vsupply * (band - 2 * floor(band / 2))
-  let trip = 1
-  while trip >= 0
-    let control = trip_low + trip * (trip_high - trip_low)
-    alter vcontrol dc = $&control
-    stop when time > 3.5n when v(xline.tap8) > $&vhalf when v(tap7) < $&vhalf
-    tran 40p 40n
-    meas tran rise_ref when v(ref)=$&vhalf rise=1
-    meas tran rise_front when v(xline.front)=$&vhalf rise=1
-    meas tran rise0 when v(tap0)=$&vhalf rise=1
-    meas tran rise1 when v(tap1)=$&vhalf rise=1
-    meas tran rise2 when v(tap2)=$&vhalf rise=1
-    meas tran rise3 when v(tap3)=$&vhalf rise=1
-    meas tran rise4 when v(tap4)=$&vhalf rise=1
-    meas tran rise5 when v(tap5)=$&vhalf rise=1
-    meas tran rise6 when v(tap6)=$&vhalf rise=1
-    meas tran rise7 when v(tap7)=$&vhalf rise=1
-    meas tran rise8 when v(xline.tap8)=$&vhalf rise=1
-    meas tran fall_ref when v(ref)=$&vhalf fall=1
-    meas tran fall_front when v(xline.front)=$&vhalf fall=1
-    meas tran fall0 when v(tap0)=$&vhalf fall=1
-    meas tran fall1 when v(tap1)=$&vhalf fall=1
-    meas tran fall2 when v(tap2)=$&vhalf fall=1
-    meas tran fall3 when v(tap3)=$&vhalf fall=1
-    meas tran fall4 when v(tap4)=$&vhalf fall=1
-    meas tran fall5 when v(tap5)=$&vhalf fall=1
-    meas tran fall6 when v(tap6)=$&vhalf fall=1
-    meas tran fall7 when v(tap7)=$&vhalf fall=1
-    echo "$&band $&trip $&control $&rise_ref $&rise_front $&rise0 $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7 $&rise8 $&fall_ref $&fall_front $&fall0 $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7" >> line_edges.txt
-    delete all
-    setplot const
-    destroy all
-    let trip = trip - 1
+  let control = trip_low + trip * (trip_high - trip_low)
+  alter vcontrol dc = $&control
+  stop when time > 3.5n when v(xline.tap8) > $&vhalf when v(tap7) < $&vhalf
+  tran 40p 40n
+  meas tran rise_ref when v(ref)=$&vhalf rise=1
+  meas tran rise_front when v(xline.front)=$&vhalf rise=1
+  meas tran rise0 when v(tap0)=$&vhalf rise=1
+  meas tran rise1 when v(tap1)=$&vhalf rise=1
+  meas tran rise2 when v(tap2)=$&vhalf rise=1
+  meas tran rise3 when v(tap3)=$&vhalf rise=1
+  meas tran rise4 when v(tap4)=$&vhalf rise=1
+  meas tran rise5 when v(tap5)=$&vhalf rise=1
+  meas tran rise6 when v(tap6)=$&vhalf rise=1
+  meas tran rise7 when v(tap7)=$&vhalf rise=1
+  meas tran rise8 when v(xline.tap8)=$&vhalf rise=1
+  meas tran fall_ref when v(ref)=$&vhalf fall=1
+  meas tran fall_front when v(xline.front)=$&vhalf fall=1
+  meas tran fall0 when v(tap0)=$&vhalf fall=1
+  meas tran fall1 when v(tap1)=$&vhalf fall=1
+  meas tran fall2 when v(tap2)=$&vhalf fall=1
+  meas tran fall3 when v(tap3)=$&vhalf fall=1
+  meas tran fall4 when v(tap4)=$&vhalf fall=1
+  meas tran fall5 when v(tap5)=$&vhalf fall=1
+  meas tran fall6 when v(tap6)=$&vhalf fall=1
+  meas tran fall7 when v(tap7)=$&vhalf fall=1
+  echo "$&band $&trip $&control $&rise_ref $&rise_front $&rise0 $&rise1 $&rise2 $&rise3 $&rise4 $&rise5 $&rise6 $&rise7 $&rise8 $&fall_ref $&fall_front $&fall0 $&fall1 $&fall2 $&fall3 $&fall4 $&fall5 $&fall6 $&fall7" >> line_edges.txt
+
+  * comparator levels of band 0
+  if band = 0
+    if trip = 1
+      set side = high
+    else
+      set side = low
+    end
+    foreach node upper_out vc_hi_b lower_out vc_lo_b
+      let level = v(xcomparator.$node)[0]
+      alterparam {$side}_$node = $&level
+    end
+    foreach node vc_hi vc_lo
+      let level = v($node)[0]
+      alterparam {$side}_$node = $&level
+    end
   end
-  let band = band + 1
+  delete all
+  setplot const
+  destroy all
+  let run = run + 1
 end
 .endc
 
