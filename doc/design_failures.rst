@@ -393,3 +393,7 @@ Each kick of the model bench's kick transient is a trapezoid of 50 uA, flat for 
 Line bench operating points by gmin stepping
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Plain Newton iteration fails at the operating point of the line bench's transients, and gmin stepping then takes 250 to 450 iterations each, about a fifth of the bench's iterations. Holding the comparator outputs and the inverted enables of line_bias and bias at 0 V through each operating point let it converge in tens of iterations and cut the bench from 327 to 231 CPU s at tt, but at fast it moved tap 0's fall-minus-rise referred to the ref pin from 14.57 to 12.83 ps and the slowest cell by 0.005 ps. With vc_lo held low and its complement free, the lower-trip operating point at fast settled with the complement low, so the comparator flipped as each run started and the reference edge moved by 2.2 ps. The hold is taken out and the bench solves its operating points as before. Starting each band from the bias, comparator and line_bias nodes that the first band's run solved kept every figure at all three corners and cut the bench by about a fifth, but it names 48 inner nodes of three blocks in the deck and is not taken in.
+
+Of those blocks the window comparator is the one that defeats plain Newton iteration at the upper trip point. At each trip point gmin stepping can leave one half of it part way up its threshold, as at the lower trip point at tt, where lower_out rests at 0.37 V with vc_lo low. A nodeset on vc_lo alone sent that half to its other solution with vc_lo high, while nodesets on the second-stage output, the inverted flag and the flag of both halves, taken from band 0's run at the same trip point, gave band 1 the same operating point within 2 pV in 16 to 28 iterations. The bench now runs band 0 at both trip points as before, keeps those six levels from each run, and reloads the circuit with them as nodesets before bands 1 to 7 at the upper trip point and again before the lower one. The transients and every edge that the bench writes are unchanged at tt, slow and fast, so every figure is too. Run three corners at a time on the shared machine, the bench took 294, 316 and 309 CPU s at tt, slow and fast, against 386, 400 and 333 s for the old deck run the same way. At the lower trip point line_bias can defeat it as well, and there all seven runs at fast and one at slow still fall back to gmin stepping after 100 iterations from the nodesets, as they did from the taps' levels. Carrying line_bias's eight inner nodes with vcn, vcp and ipump as well let the fast band 1 run converge in 29 iterations.
+
+Each run's stop command names its time condition first. ngspice warns that the breakpoint at 3.5 ns lies in the past and is ignored, but each run still takes a time point there, also after the reload. Naming the time condition last removed that point and moved the slow corner's falling reference edge by 4.4 ps, so the stop stays as it was.
