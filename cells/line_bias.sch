@@ -23,10 +23,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=follower_drain}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 T {enable, in the drain so that RDEG sees no switch} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 520 0 0 {name=RDEG w=1e-6 l=18e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 520 0 0 {name=RDEG w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 490 0 0 {name=l9 lab=degenerate}
 C {lab_pin.sym} 20 550 0 0 {name=l10 lab=vss}
-T {4.7 kohm sets g_m of 1/R} 40 560 0 0 0.2 0.2 {}
+T {3.6 kohm sets g_m of 1/R} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPC l=0.26u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=degenerate}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=follower_gate}

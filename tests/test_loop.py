@@ -319,8 +319,8 @@ def test_in_lock_state_puts_the_last_rising_edge_past_tap_3_and_an_earlier_fall_
     levels = in_lock_levels(state)
     taps = [float(levels[f"xdut.tap{k}" if k < 8 else f"xdut.xline.tap{k}"]) for k in range(18)]
     assert taps == [VDD] * 4 + [0.0] * 8 + [VDD] * 6
-    assert float(levels["xdut.xline.xcell3.mid"]) == 0.0
-    assert float(levels["xdut.xline.xcell4.mid"]) == VDD
+    assert float(levels["xdut.xline.xcell3_mid"]) == 0.0
+    assert float(levels["xdut.xline.xcell4_mid"]) == VDD
 
 
 def test_in_lock_source_falls_first_and_next_rises_one_period_after_the_edge_in_the_line():
