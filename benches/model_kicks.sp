@@ -34,25 +34,17 @@ xcell3 tap out tap_b3 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss 
 xcell4 out tap4 tap_b4 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd vss delay_cell
 xdummy_n1 dummy_input1 tap1 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p1 dummy_input1 tap1 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n1 dummy_buffered1 dummy_input1 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p1 dummy_buffered1 dummy_input1 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n1 dummy_buffered1 dummy_input1 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p1 dummy_buffered1 dummy_input1 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n2 dummy_input2 tap vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p2 dummy_input2 tap vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n2 dummy_buffered2 dummy_input2 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p2 dummy_buffered2 dummy_input2 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n2 dummy_buffered2 dummy_input2 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p2 dummy_buffered2 dummy_input2 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n3 dummy_input3 out vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p3 dummy_input3 out vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n3 dummy_buffered3 dummy_input3 vss vss sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p3 dummy_buffered3 dummy_input3 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n3 dummy_buffered3 dummy_input3 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p3 dummy_buffered3 dummy_input3 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xwire_tap0 tap0 vss cparasitic C=3f
-xwire_tap1 tap1 vss cparasitic C=3f
-xwire_tap tap vss cparasitic C=3f
-xwire_out out vss cparasitic C=3f
-xwire_tap4 tap4 vss cparasitic C=3f
-xwire_tap_b1 tap_b1 vss cparasitic C=3f
-xwire_tap_b2 tap_b2 vss cparasitic C=3f
-xwire_tap_b3 tap_b3 vss cparasitic C=3f
-xwire_tap_b4 tap_b4 vss cparasitic C=3f
 xwire_dummy_input1 dummy_input1 vss cparasitic C=2f
 xwire_dummy_input2 dummy_input2 vss cparasitic C=2f
 xwire_dummy_input3 dummy_input3 vss cparasitic C=2f

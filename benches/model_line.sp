@@ -40,32 +40,24 @@ xcell2 chain1 chain2 chain_b2 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 
 xcell3 chain2 chain3 chain_b3 vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
 xdummy_n0 dummy_input0 chain0 0 0 sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p0 dummy_input0 chain0 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n0 dummy_buffered0 dummy_input0 0 0 sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p0 dummy_buffered0 dummy_input0 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n0 dummy_buffered0 dummy_input0 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p0 dummy_buffered0 dummy_input0 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xwire_dummy_input0 dummy_input0 0 cparasitic C=2f
-xwire_chain0 chain0 0 cparasitic C=3f
-xwire_chain_b0 chain_b0 0 cparasitic C=3f
 xdummy_n1 dummy_input1 chain1 0 0 sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p1 dummy_input1 chain1 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n1 dummy_buffered1 dummy_input1 0 0 sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p1 dummy_buffered1 dummy_input1 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n1 dummy_buffered1 dummy_input1 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p1 dummy_buffered1 dummy_input1 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xwire_dummy_input1 dummy_input1 0 cparasitic C=2f
-xwire_chain1 chain1 0 cparasitic C=3f
-xwire_chain_b1 chain_b1 0 cparasitic C=3f
 xdummy_n2 dummy_input2 chain2 0 0 sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p2 dummy_input2 chain2 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n2 dummy_buffered2 dummy_input2 0 0 sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p2 dummy_buffered2 dummy_input2 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n2 dummy_buffered2 dummy_input2 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p2 dummy_buffered2 dummy_input2 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xwire_dummy_input2 dummy_input2 0 cparasitic C=2f
-xwire_chain2 chain2 0 cparasitic C=3f
-xwire_chain_b2 chain_b2 0 cparasitic C=3f
 xdummy_n3 dummy_input3 chain3 0 0 sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p3 dummy_input3 chain3 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n3 dummy_buffered3 dummy_input3 0 0 sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p3 dummy_buffered3 dummy_input3 vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n3 dummy_buffered3 dummy_input3 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p3 dummy_buffered3 dummy_input3 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xwire_dummy_input3 dummy_input3 0 cparasitic C=2f
-xwire_chain3 chain3 0 cparasitic C=3f
-xwire_chain_b3 chain_b3 0 cparasitic C=3f
 
 .option method=trap klu
 

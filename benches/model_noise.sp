@@ -22,13 +22,9 @@ xcell drive_cell noise_cell cell_tap_b vcn vcp band2 band1 band0 band_b2 band_b1
 xnext noise_cell next_out next_tap_b vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell
 xdummy_n dummy_input noise_cell 0 0 sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p dummy_input noise_cell vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n dummy_buffered dummy_input 0 0 sg13_lv_nmos w=2.25u l=0.13u
-xdummy_buffer_p dummy_buffered dummy_input vdd vdd sg13_lv_pmos w=6.75u l=0.13u
+xdummy_buffer_n dummy_buffered dummy_input 0 0 sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p dummy_buffered dummy_input vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xwire_dummy_input dummy_input 0 cparasitic C=2f
-xwire_cell noise_cell 0 cparasitic C=3f
-xwire_cell_tap_b cell_tap_b 0 cparasitic C=3f
-xwire_next_out next_out 0 cparasitic C=3f
-xwire_next_tap_b next_tap_b 0 cparasitic C=3f
 iinject_cell 0 noise_cell dc 0 ac 1
 
 * combiner, one input moving, into its buffer

@@ -23,17 +23,17 @@ C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=follower_drain}
 C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 T {enable, in the drain so that RDEG sees no switch} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 520 0 0 {name=RDEG w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 520 0 0 {name=RDEG w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 490 0 0 {name=l9 lab=degenerate}
 C {lab_pin.sym} 20 550 0 0 {name=l10 lab=vss}
-T {3.6 kohm sets g_m of 1/R} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPC l=0.26u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {4.2 kohm sets g_m of 1/R} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPC l=0.26u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=degenerate}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=follower_gate}
 C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l14 lab=vdd}
-T {feeds RDEG under the follower loop, small and short for a fast loop} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+T {feeds RDEG under the follower loop, short for a fast loop and wide to keep its headroom at the top of vctrl} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 0 {name=l15 lab=ncopy}
 C {lab_pin.sym} 580 0 0 0 {name=l16 lab=follower_gate}
 C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=vdd}
@@ -61,12 +61,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=reference}
 C {lab_pin.sym} 1220 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l32 lab=vdd}
 T {follower current, one reference} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPO l=1u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPO l=1u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 30 0 0 {name=l33 lab=ncopy}
 C {lab_pin.sym} 1480 0 0 0 {name=l34 lab=reference}
 C {lab_pin.sym} 1520 -30 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1520 0 0 0 {name=l36 lab=vdd}
-T {offset, four references, narrows the current span of a band} 1540 40 0 0 0.2 0.2 {}
+T {offset, five references, narrows the current span of a band and speeds band 0 at slow} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1820 260 0 0 {name=RFIX w=0.5e-6 l=450e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 230 0 0 {name=l37 lab=floor_enable}
 C {lab_pin.sym} 1820 290 0 0 {name=l38 lab=ncopy}

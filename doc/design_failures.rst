@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the transistor cuts were built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run. The first section covers the first cut, the second the repairs that followed the second design review, and the third the cut that made the loop gain hold over corners and added the rate check.
+Each failure met while the transistor cuts were built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run. The first section covers the first cut, the second the repairs that followed the second design review, the third the cut that made the loop gain hold over corners and added the rate check, and the fourth the drawn delay line.
 
 First cut
 ---------
@@ -397,3 +397,15 @@ Plain Newton iteration fails at the operating point of the line bench's transien
 Of those blocks the window comparator is the one that defeats plain Newton iteration at the upper trip point. At each trip point gmin stepping can leave one half of it part way up its threshold, as at the lower trip point at tt, where lower_out rests at 0.37 V with vc_lo low. A nodeset on vc_lo alone sent that half to its other solution with vc_lo high, while nodesets on the second-stage output, the inverted flag and the flag of both halves, taken from band 0's run at the same trip point, gave band 1 the same operating point within 2 pV in 16 to 28 iterations. The bench now runs band 0 at both trip points as before, keeps those six levels from each run, and reloads the circuit with them as nodesets before bands 1 to 7 at the upper trip point and again before the lower one. The transients and every edge that the bench writes are unchanged at tt, slow and fast, so every figure is too. Run three corners at a time on the shared machine, the bench took 294, 316 and 309 CPU s at tt, slow and fast, against 386, 400 and 333 s for the old deck run the same way. At the lower trip point line_bias can defeat it as well, and there all seven runs at fast and one at slow still fall back to gmin stepping after 100 iterations from the nodesets, as they did from the taps' levels. Carrying line_bias's eight inner nodes with vcn, vcp and ipump as well let the fast band 1 run converge in 29 iterations.
 
 Each run's stop command names its time condition first. ngspice warns that the breakpoint at 3.5 ns lies in the past and is ignored, but each run still takes a time point there, also after the reload. Naming the time condition last removed that point and moved the slow corner's falling reference edge by 4.4 ps, so the stop stays as it was.
+
+Drawn line
+----------
+
+Starving current follows the finger width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The drawn cell splits its starving PMOS into eight fingers of 3 um and its starving NMOS into four of 2 um, while line_bias still mirrored them from single fingers of 24 um and 8 um. The kit's models carry a current per width that follows the finger width. At 0.6 V of gate drive at tt, eight 3 um PMOS fingers carry 165.9 uA and one 24 um finger 57.9 uA, and four 2 um NMOS fingers carry 260.2 uA against 324.6 uA for one 8 um finger (a dc run of the devices alone). The drawn cells therefore carried about three times the P current that line_bias meant, and the first line bench on the extraction gave 209.4 ps of fall-minus-rise in the worst cell and 1424 ps at tap 7 at tt. The schematics now carry the drawn finger counts, and line_bias's vcp and vcn diodes and its replica are split into fingers of the cell's widths, so the mirror copies the starvers finger for finger. The worst cell then gave 19.7 ps at tt with line_bias otherwise unchanged.
+
+Band 0 of the drawn line too slow at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the mirror matched, band 0 at the upper trip point of the extracted line was 434.6 ps at slow, against the 415.6 ps that the 150 MHz rate needs, because the drawn wiring adds about 17 fF to every node and slows band 0 by about a fifth. The follower's degeneration in line_bias went from 18 to 16 squares of rppd, which gave 417.4 ps, and then to 14 squares, which raises one cell's starving current at the slow upper trip point from 117.1 to 137.2 uA and gives 398.6 ps (line bench at slow). The delay moves only about half as much as the current, because part of each edge is set by the stage devices and not by the starvers. g_m of line_bias, and with it the loop gain, rises by the same share, so the model parameters and the reset trim table were made again from the drawn line.
+

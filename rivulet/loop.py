@@ -442,8 +442,13 @@ def prepare(bench):
     hold = bench.hold_pull()
     measured = ngspice.cpu_seconds()
     band = search_band(parameters, bench.frequency)
-    trim = model.reset_trim_table()[band]
     line, (vpreset, delay) = bench.preset(parameters, band)
+    # The search leaves every band whose lock point raises vc_lo. Where the block measurements put the lock
+    # point just above vl and the line runs put it below, the preset takes the next band, as the search would.
+    while line.voltage(bench.period) < parameters.trip("vl", "down") and band + 1 < model.BANDS:
+        band += 1
+        line, (vpreset, delay) = bench.preset(parameters, band)
+    trim = model.reset_trim_table()[band]
     vlock = line.voltage(bench.period)
     gain = model.loop_gain(parameters, band, trim, model.lock_point(parameters, band, bench.frequency))
     preset = Preset(parameters, band, line, vpreset, delay, vlock, line.gain(bench.period), trim, gain, hold)
