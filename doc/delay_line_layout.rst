@@ -44,7 +44,7 @@ Each node of the drawn line carries about 17 fF of wiring. Taps 0 to 7 carry abo
 Delay against the schematic
 ---------------------------
 
-The cell delays below come from the line bench at tt, with vctrl at the comparator's trip points, once on the extracted line (``signoff sim signoff/rivulet_quad.toml line --corner tt``) and once on the schematics of delay_line and delay_cell without wire loads (the same bench with ``--schematic`` and the schematic's node names in its nodesets). The drawn wiring slows band 0 most, because its load bank is off and the wires are a larger share of each node.
+The cell delays below come from the line bench at tt, with vctrl at the comparator's trip points, once on the extracted line (the clean-clone run of ``make test``) and once on the schematics of delay_line and delay_cell without wire loads (``signoff sim signoff/rivulet_quad.toml line --corner tt --schematic``, with the schematic's node names in the bench's nodesets). The drawn wiring slows band 0 most, because its load bank is off and the wires are a larger share of each node.
 
 .. list-table::
    :header-rows: 1
@@ -55,44 +55,44 @@ The cell delays below come from the line bench at tt, with vctrl at the comparat
      - Lower trip, schematic
      - Lower trip, extracted
    * - 0
-     - 255.2 ps
-     - 313.2 ps (+22.7%)
-     - 388.8 ps
-     - 470.2 ps (+20.9%)
+     - 258.4 ps
+     - 317.0 ps (+22.7%)
+     - 372.3 ps
+     - 450.4 ps (+21.0%)
    * - 1
-     - 281.5 ps
-     - 338.3 ps (+20.2%)
-     - 431.9 ps
-     - 511.1 ps (+18.3%)
+     - 285.2 ps
+     - 342.6 ps (+20.1%)
+     - 413.0 ps
+     - 489.4 ps (+18.5%)
    * - 2
-     - 308.2 ps
-     - 363.5 ps (+18.0%)
-     - 475.3 ps
-     - 552.4 ps (+16.2%)
+     - 312.3 ps
+     - 368.1 ps (+17.9%)
+     - 454.1 ps
+     - 528.5 ps (+16.4%)
    * - 3
-     - 334.7 ps
-     - 388.5 ps (+16.1%)
-     - 518.7 ps
-     - 593.6 ps (+14.4%)
+     - 339.5 ps
+     - 393.5 ps (+15.9%)
+     - 495.5 ps
+     - 568.0 ps (+14.6%)
    * - 4
-     - 361.4 ps
-     - 414.1 ps (+14.6%)
-     - 562.8 ps
-     - 635.3 ps (+12.9%)
+     - 366.2 ps
+     - 419.5 ps (+14.5%)
+     - 537.3 ps
+     - 607.4 ps (+13.1%)
    * - 5
-     - 387.7 ps
-     - 439.4 ps (+13.3%)
-     - 606.4 ps
-     - 676.9 ps (+11.6%)
+     - 393.0 ps
+     - 445.2 ps (+13.3%)
+     - 578.9 ps
+     - 647.0 ps (+11.8%)
    * - 6
-     - 414.4 ps
-     - 465.0 ps (+12.2%)
-     - 650.4 ps
-     - 718.3 ps (+10.5%)
+     - 420.2 ps
+     - 471.2 ps (+12.1%)
+     - 620.4 ps
+     - 686.6 ps (+10.7%)
    * - 7
-     - 441.0 ps
-     - 490.5 ps (+11.2%)
-     - 694.2 ps
-     - 760.0 ps (+9.5%)
+     - 447.2 ps
+     - 497.0 ps (+11.1%)
+     - 662.2 ps
+     - 726.1 ps (+9.6%)
 
-The worst single cell's fall-minus-rise is 17.4 ps on the extracted line and 11.4 ps on the schematic, and tap 7 carries 101.5 ps against 63.1 ps, from the same two runs.
+The worst single cell's fall-minus-rise is 15.8 ps on the extracted line and 10.2 ps on the schematic, and tap 7 carries 94.6 ps against 56.2 ps, from the same two runs.

@@ -407,5 +407,14 @@ The drawn cell splits its starving PMOS into eight fingers of 3 um and its starv
 
 Band 0 of the drawn line too slow at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the mirror matched, band 0 at the upper trip point of the extracted line was 434.6 ps at slow, against the 415.6 ps that the 150 MHz rate needs, because the drawn wiring adds about 17 fF to every node and slows band 0 by about a fifth. The follower's degeneration in line_bias went from 18 to 16 squares of rppd, which gave 417.4 ps, and then to 14 squares, which raises one cell's starving current at the slow upper trip point from 117.1 to 137.2 uA and gives 398.6 ps (line bench at slow). The delay moves only about half as much as the current, because part of each edge is set by the stage devices and not by the starvers. g_m of line_bias, and with it the loop gain, rises by the same share, so the model parameters and the reset trim table were made again from the drawn line.
+With the mirror matched, band 0 at the upper trip point of the extracted line was 434.6 ps at slow, against the 415.6 ps that the 150 MHz rate needs, because the drawn wiring adds about 17 fF to every node and slows band 0 by about a fifth. The follower's degeneration in line_bias went from 18 to 16 squares of rppd, which gave 417.4 ps, and then to 14 squares, which raised one cell's starving current at the slow upper trip point from 117.1 to 137.2 uA and gave 398.6 ps (line bench at slow). The delay moves only about half as much as the current, because part of each edge is set by the stage devices and not by the starvers.
 
+The 14-square resistor broke the bandwidth rows. Its larger current ran the follower's feed device out of headroom near the top of the window at slow, where g_m fell from about 190 to 110 uS (a dc sweep of line_bias alone), so the lowest bandwidth after trim fell to 1.73 MHz at slow while the highest rose to 5.08 MHz at fast (model bench in a clean-clone run of the whole configuration). An offset of six references with 18 squares instead gave 405.7 ps at slow and 536.5 ps for band 7 at fast (line bench), but 1.93 MHz at slow once the chain benches had lost their double wire estimate (below). The resistor is now 16 squares, the offset five references, and the feed device and its copy three times 8 um where they were twice. The wider feed keeps its headroom further up the window. Band 0 then reaches 399.7 ps at slow and band 7 562.9 ps at fast at the trip points in the model's parameter files, and the bandwidth after trim spans 2.07 to 2.30 MHz at slow, 2.98 to 3.31 MHz at tt and 3.99 to 4.60 MHz at fast (``make parameters`` and the model's bandwidth figures from its files). A feed of four times 8 um held g_m further but put line_bias's lowest pole at 95.3 MHz at slow, and three times gives 103.8 MHz (line_bias_ac bench at slow).
+
+Chain benches counted the cell's wiring twice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The chain benches of the model and of the iq search kept the 3 fF estimates on every chain node and tap_b after the delay cell became its extraction, which carries that wiring itself. The chains ran about 3% slower than the whole drawn line, so the iq search found band 0 slower than one period at the upper trip point at slow, where the line bench found 405.7 ps. The estimates inside the cells are gone from the chain, kick and noise decks, whose dummy combiner buffers now take the drawn line's two fingers, and the model's fastest band at slow now lies within 1 ps of the line bench.
+
+Lock point at the edge of a band at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At fast the block measurements put band 2's 150 MHz lock point just above vl, and the loop bench preset band 2, but the line runs on transistors put it at 0.519 V, 2 mV under the comparator's lower trip point. The settling run then ended with vc_lo high and the loop bench printed locked = 0, where the search would have stepped up a band. The preset now takes the next band while the line runs put the lock point under vl, as the search does on vc_lo.

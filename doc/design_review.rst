@@ -36,7 +36,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - PFD and sampler pins directly on taps 0, 15, 16 and 17 slow cells 15 and 16 and give a 300 MHz spur of about -29 dBc.
      - serious
      - Every tap drives the next cell, one combiner input or dummy, and one unit tap inverter. The PFD and sampler see only tap inverters, and the line is folded.
-     - delay_line carries equal tap loads. The iq bench prints the tap spacing in every sample, and the loop bench the spur at each corner.
+     - delay_line carries equal tap loads, and the drawn line folds so that taps 0, 11, 15, 16 and 17 lie together. Its extraction gives each node about 17 fF of wiring, with 17.4 fF on tap 0 and 19.5 fF on tap 10 at the fold (delay line layout note). The iq bench prints the tap spacing in every sample, and the loop bench the spur at each corner, both on the extracted line.
    * - DR6
      - The transistor loop needs 40 to 65 reference cycles to settle and hold, not the 50 ns once planned.
      - serious

@@ -24,48 +24,51 @@ rivulet-quad is a multiplying delay-locked loop for IHP SG13G2 1.2 V CMOS. It ma
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells, no layout yet) or from the loop model fed by schematic block simulations, as its run says. The line, offset, iq, model, loop, logic and reset figures come from the clean-clone CI run of `signoff run signoff/rivulet_quad.toml` on this design. The pump and line_bias figures come from `signoff sim signoff/rivulet_quad.toml pump --corner C` and `make line-bias-ac` on the same design, because no sign-off row uses those benches.
+The delay line is drawn in Magic and signed off alone in its own configuration, and every bench that holds it simulates its extraction with the parallel fingers merged (see `doc/delay_line_layout.rst`). Every other block is still its xschem schematic with estimated wire loads. Each figure below names its run and whether it comes from the extracted line, the schematics or the model. The line, offset, iq, model, loop, logic and reset figures and the drawn line's own figures come from a clean-clone run of `make test` with an empty HOME on this design. The pump and line_bias figures come from `signoff sim signoff/rivulet_quad.toml pump --corner C` and `make line-bias-ac` on the same design, because no sign-off row uses those benches.
 
 | Figure | Limit | tt | slow | fast | Run and source |
 |---|---|---|---|---|---|
-| Least overlap of adjacent bands | 10% | 30.0% | 27.7% | 28.7% | line bench, schematic |
-| Fastest cell delay, band 0 at the upper trip | 415.6 ps | 326.2 ps | 406.8 ps | 248.8 ps | line bench, schematic |
-| Slowest cell delay, band 7 at the lower trip | 501 ps | 821.8 ps | 956.2 ps | 646.8 ps | line bench, schematic |
-| Comparator trip points coming down from vdd | | 0.498 / 0.854 V | 0.474 / 0.814 V | 0.522 / 0.898 V | line bench, schematic |
-| Tap 0 fall-minus-rise referred to the ref pin, worst | | 9.0 ps | 11.8 ps | 14.6 ps | line bench, schematic |
-| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 10.6 ps | 16.7 ps | 21.5 ps | line bench, schematic |
-| Lowest line_bias pole over vctrl | 100 MHz (design target) | 130.6 MHz | 104.6 MHz | 167.0 MHz | line_bias_ac bench, schematic |
-| Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run |
-| Static phase error, no mismatch | 40 ps | 10.4 ps | 14.2 ps | 4.3 ps | loop bench, transistor run |
-| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -37.5 dBc | -34.8 dBc | -25.7 dBc | loop bench, transistor run |
-| Duty cycle of I (stretch) | 48 to 52% | 49.3% | 49.2% | 48.9% | loop bench, transistor run |
-| Power in lock at 150 MHz | 8 mW | 2.78 mW | | | loop bench, transistor run |
-| Model against transistors on the phase step | 20% | 16.3% | 7.2% | 21.1% | loop bench, transistor run and model |
-| Fitted transistor gain as a share of the model's | 80 to 120% | 105.9% | 82.9% | 137.3% | loop bench, transistor run and model |
+| Drawn line, DRC errors and LVS | 0, match | 0, match | | | delay_line configuration, extracted line |
+| Drawn line, area and wiring capacitance | | 21441 um2, 3484 fF | | | delay_line configuration, extracted line |
+| Fastest cell delay of the drawn line, band 0 at the upper trip | 415.6 ps | 317.0 ps | 402.7 ps | 238.4 ps | fastest-band bench of the delay_line configuration, extracted line |
+| Least overlap of adjacent bands | 10% | 27.2% | 25.4% | 25.8% | line bench, extracted line |
+| Fastest cell delay at the corner's own temperature | 415.6 ps | 317.0 ps | 402.7 ps | 238.4 ps | line bench, extracted line (the coverage rows at -40 and 125 C wait for the cover bench) |
+| Slowest cell delay at the corner's own temperature | 501 ps | 726.1 ps | 865.7 ps | 563.3 ps | line bench, extracted line |
+| Comparator trip points coming down from vdd | | 0.498 / 0.854 V | 0.474 / 0.814 V | 0.522 / 0.898 V | line bench, schematic comparator |
+| Tap 0 fall-minus-rise referred to the ref pin, worst | | 11.1 ps | 14.1 ps | 9.2 ps | line bench, extracted line |
+| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 15.8 ps | 10.4 ps | 22.4 ps | line bench, extracted line |
+| Lowest line_bias pole over vctrl | 100 MHz (design target) | 133.3 MHz | 103.8 MHz | 175.5 MHz | line_bias_ac bench, schematic line_bias loaded by the extracted line |
+| Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run on the extracted line |
+| Static phase error, no mismatch | 40 ps | 5.1 ps | 3.8 ps | 3.0 ps | loop bench, transistor run |
+| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -27.9 dBc | -30.6 dBc | -21.5 dBc | loop bench, transistor run |
+| Duty cycle of I (stretch) | 48 to 52% | 49.1% | 48.8% | 48.8% | loop bench, transistor run |
+| Power in lock at 150 MHz | 8 mW | 2.95 mW | | | loop bench, transistor run |
+| Model against transistors on the phase step | 20% | 17.9% | 3.7% | 16.8% | loop bench, transistor run and model |
+| Fitted transistor gain as a share of the model's | 80 to 120% | 134.8% | 99.2% | 138.9% | loop bench, transistor run and model |
 | Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, transistor run |
-| Settling of the behavioural run (cycles to 2%) | | 37 | 53 | 25 | loop bench, behavioural settling run |
-| Static phase offset, worst of 20 mismatch samples | 40 ps | 17.8 ps | 22.8 ps | 13.2 ps | offset bench, schematic |
-| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.34 deg | 2.71 deg | 2.38 deg | iq bench, schematic |
-| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -26.9 dBc | -27.1 dBc | -19.8 dBc | iq bench, schematic |
-| Combiner input rising-minus-falling delay, mean of 20 samples | 2 ps (design target) | +13.5 ps | +18.2 ps | +16.6 ps | iq bench, schematic |
-| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 3.09 to 3.25 MHz | 2.05 to 2.21 MHz | 2.65 to 4.48 MHz | model bench, model |
-| Cold start to lock at 150 MHz | 6 us | 0.65 us | 0.65 us | 1.05 us | model bench, logic RTL under cocotb around the model |
-| Cold start to lock at 125 MHz | 6 us | 1.04 us | 0.78 us | 1.58 us | model bench, logic RTL under cocotb around the model |
-| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.50 ps | 3.42 ps | 1.93 ps | model bench, estimate from .noise and charge kicks |
+| Settling of the behavioural run (cycles to 2%) | | 36 | 52 | 30 | loop bench, behavioural settling run |
+| Static phase offset, worst of 20 mismatch samples | 40 ps | 18.1 ps | 22.1 ps | 11.4 ps | offset bench, schematic |
+| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.07 deg | 2.68 deg | 2.55 deg | iq bench, extracted line and schematic combiners |
+| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -21.8 dBc | -24.6 dBc | -17.8 dBc | iq bench, extracted line and schematic combiners |
+| Combiner input rising-minus-falling delay, mean of 20 samples | 2 ps (design target) | +9.0 ps | +12.2 ps | +13.7 ps | iq bench, schematic combiners |
+| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 2.98 to 3.30 MHz | 2.07 to 2.30 MHz | 3.99 to 4.60 MHz | model bench, model from chains of the extracted cell |
+| Cold start to lock at 150 MHz | 6 us | 0.65 us | 0.65 us | 1.21 us | model bench, logic RTL under cocotb around the model |
+| Cold start to lock at 125 MHz | 6 us | 1.30 us | 0.78 us | 2.03 us | model bench, logic RTL under cocotb around the model |
+| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.61 ps | 3.23 ps | 1.84 ps | model bench, estimate from .noise and charge kicks on the extracted cell |
 | Reference rate limit | 4.0 to 6.667 ns | 5.20 ns | 6.35 ns | 4.18 ns | model bench, schematic |
-| UP/DN mismatch over trim codes and the tracking range | | 0.28% | 1.02% | 0.41% | pump bench, schematic |
-| Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.09 fC | 2.70 fC | 0.60 fC | pump bench, schematic |
+| UP/DN mismatch over trim codes and the tracking range | | 0.73% | 1.67% | 0.37% | pump bench, schematic |
+| Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.00 fC | 2.96 fC | 0.48 fC | pump bench, schematic |
 | Logic bench, failed cases | 0 | 0 of 32 | | | logic bench, RTL around the model at every corner's parameters |
 | Reset test, unknown output bits | 0 | 0 of 21 | | | reset test, RTL |
 
-The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. The whole transistor settling was run outside CI at tt at both rates:
+The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. The whole transistor settling was last run outside CI at tt at both rates on the schematic line, before the line was drawn, and has not been repeated on the extracted line:
 
 | Run | Locked | Cycles to 2% | Static phase error | Spur on I | Power | Gain share | Model against transistors | CPU |
 |---|---|---|---|---|---|---|---|---|
-| `make lock-full`, 150 MHz, band 0, trim 10 | 1 | 23 | 1.3 ps | -35.2 dBc | 2.77 mW | 99.8% | 4.8% | 49 min |
-| `make lock-125`, 125 MHz, band 1, trim 10 | 1 | 23 | 9.1 ps | -35.3 dBc | 2.41 mW | 103.5% | 7.2% | 42 min |
+| `make lock-full`, 150 MHz, band 0, trim 10, schematic line | 1 | 23 | 1.3 ps | -35.2 dBc | 2.77 mW | 99.8% | 4.8% | 49 min |
+| `make lock-125`, 125 MHz, band 1, trim 10, schematic line | 1 | 23 | 9.1 ps | -35.3 dBc | 2.41 mW | 103.5% | 7.2% | 42 min |
 
-In the clean-clone CI run, by the benches' own CPU reports, the iq bench took 17.6, 15.0 and 18.0 CPU minutes at tt, slow and fast, the offset bench 11.8, 11.8 and 13.5, the loop bench 11.3, 14.0 and 10.8, and the model bench 4.7, 4.4 and 4.9. The line bench prints no CPU figure of its own. The faults rerun the line bench and the model bench at every corner. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 36.9 minutes of wall time on 8 cores and 179.2 CPU minutes, under the 200 that CI allows. The spurs follow the falling-made edges of I, the fast corner's gain excess is not traced yet (see the design failures), and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+In the clean-clone run, by the benches' own CPU reports, the iq bench took 21.7, 15.6 and 18.9 CPU minutes at tt, slow and fast, the offset bench 11.5, 13.2 and 11.8, the loop bench 12.9, 13.4 and 12.0, and the model bench 4.8, 4.7 and 4.9. The line bench and the fastest-band bench print no CPU figure of their own. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 35.7 minutes of wall time on 8 cores and 194.0 CPU minutes, under the 200 that CI allows. The spurs follow the falling-made edges of I, the gain excess at tt and fast is not traced yet (see the design failures), and the crossings of the specification's ranges, last run on the schematic line, are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
