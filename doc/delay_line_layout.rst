@@ -96,3 +96,78 @@ The cell delays below come from the line bench at tt, with vctrl at the comparat
      - 726.1 ps (+9.6%)
 
 The worst single cell's fall-minus-rise is 15.8 ps on the extracted line and 10.2 ps on the schematic, and tap 7 carries 94.6 ps against 56.2 ps, from the same two runs.
+
+Change in the rows
+------------------
+
+The table compares the clean-clone run on the schematic line with estimated wire loads, before the line was drawn, with the clean-clone run on the extracted line, each at tt, slow and fast, except the line_bias pole, which comes from ``make line-bias-ac`` on each design. Between the two, line_bias also changed (its degeneration, offset, feed and finger widths, see the design failures), and the model's parameters and the reset trim table were made again, so the change is that of the whole step and not of the wiring alone. The logic and reset results did not move.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic line
+     - Extracted line
+   * - Least overlap of adjacent bands
+     - 30.0 / 27.7 / 28.7%
+     - 27.2 / 25.4 / 25.8%
+   * - Fastest cell delay, band 0 at the upper trip
+     - 326.2 / 406.8 / 248.8 ps
+     - 317.0 / 402.7 / 238.4 ps
+   * - Slowest cell delay, band 7 at the lower trip
+     - 821.8 / 956.2 / 646.8 ps
+     - 726.1 / 865.7 / 563.3 ps
+   * - Worst single-cell fall-minus-rise
+     - 10.6 / 16.7 / 21.5 ps
+     - 15.8 / 10.4 / 22.4 ps
+   * - Lowest line_bias pole over vctrl
+     - 130.6 / 104.6 / 167.0 MHz
+     - 133.3 / 103.8 / 175.5 MHz
+   * - Static phase error
+     - 10.4 / 14.2 / 4.3 ps
+     - 5.1 / 3.8 / 3.0 ps
+   * - Largest spur on I, transistor run
+     - -37.5 / -34.8 / -25.7 dBc
+     - -27.9 / -30.6 / -21.5 dBc
+   * - Duty cycle of I
+     - 49.3 / 49.2 / 48.9%
+     - 49.1 / 48.8 / 48.8%
+   * - Power at tt
+     - 2.78 mW
+     - 2.95 mW
+   * - Model against transistors
+     - 16.3 / 7.2 / 21.1%
+     - 17.9 / 3.7 / 16.8%
+   * - Fitted gain share
+     - 105.9 / 82.9 / 137.3%
+     - 134.8 / 99.2 / 138.9%
+   * - Static phase offset, worst of 20
+     - 17.8 / 22.8 / 13.2 ps
+     - 18.1 / 22.1 / 11.4 ps
+   * - Quadrature error, worst of 20
+     - 2.34 / 2.71 / 2.38 deg
+     - 2.07 / 2.68 / 2.55 deg
+   * - Largest spur on I, worst of 20
+     - -26.9 / -27.1 / -19.8 dBc
+     - -21.8 / -24.6 / -17.8 dBc
+   * - Combiner input skew, mean of 20
+     - +13.5 / +18.2 / +16.6 ps
+     - +9.0 / +12.2 / +13.7 ps
+   * - Loop bandwidth after trim, lowest
+     - 3.09 / 2.05 / 2.65 MHz
+     - 2.98 / 2.07 / 3.99 MHz
+   * - Loop bandwidth after trim, highest
+     - 3.25 / 2.21 / 4.48 MHz
+     - 3.30 / 2.30 / 4.60 MHz
+   * - Cold start at 150 MHz
+     - 0.65 / 0.65 / 1.05 us
+     - 0.65 / 0.65 / 1.21 us
+   * - Cold start at 125 MHz
+     - 1.04 / 0.78 / 1.58 us
+     - 1.30 / 0.78 / 2.03 us
+   * - Random jitter on I
+     - 2.50 / 3.42 / 1.93 ps
+     - 2.61 / 3.23 / 1.84 ps
+   * - Reference rate limit
+     - 5.20 / 6.35 / 4.18 ns
+     - 5.20 / 6.35 / 4.18 ns
