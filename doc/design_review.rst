@@ -41,7 +41,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The transistor loop needs 40 to 65 reference cycles to settle and hold, not the 50 ns once planned.
      - serious
      - The loop run is sized from the loop gain and its CPU time is measured before anything is built on it.
-     - The loop bench runs the two-run form and prints its CPU time. ``make iq-search`` compared the one-transient quadrature error with a per-sample search on three tt samples of the first iq bench, with a largest difference of 0.092 deg on the current design.
+     - The loop bench runs the two-run form and prints its CPU time. ``make iq-search`` compared the one-transient quadrature error with a per-sample search on three tt samples of the first iq bench, with a largest difference of 0.092 deg on the schematic line and 0.026 deg on the extracted line.
    * - DR7
      - Sixteen logic cycles a band are shorter than the slew of vctrl from vdd into the window, so band 0 is reported too slow.
      - serious
