@@ -61,12 +61,12 @@ The delay line is drawn in Magic and signed off alone in its own configuration, 
 | Logic bench, failed cases | 0 | 0 of 32 | | | logic bench, RTL around the model at every corner's parameters |
 | Reset test, unknown output bits | 0 | 0 of 21 | | | reset test, RTL |
 
-The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. The whole transistor settling was last run outside CI at tt at both rates on the schematic line, before the line was drawn, and has not been repeated on the extracted line:
+The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. The whole transistor settling was run outside CI at tt at both rates on the extracted line:
 
 | Run | Locked | Cycles to 2% | Static phase error | Spur on I | Power | Gain share | Model against transistors | CPU |
 |---|---|---|---|---|---|---|---|---|
-| `make lock-full`, 150 MHz, band 0, trim 10, schematic line | 1 | 23 | 1.3 ps | -35.2 dBc | 2.77 mW | 99.8% | 4.8% | 49 min |
-| `make lock-125`, 125 MHz, band 1, trim 10, schematic line | 1 | 23 | 9.1 ps | -35.3 dBc | 2.41 mW | 103.5% | 7.2% | 42 min |
+| `make lock-full`, 150 MHz, band 0, trim 10 | 1 | 23 | 3.1 ps | -27.4 dBc | 2.94 mW | 85.0% | 6.4% | 49 min |
+| `make lock-125`, 125 MHz, band 2, trim 9 | 1 | 20 | 5.7 ps | -27.6 dBc | 2.69 mW | 84.7% | 6.1% | 49 min |
 
 In the clean-clone run, by the benches' own CPU reports, the iq bench took 21.7, 15.6 and 18.9 CPU minutes at tt, slow and fast, the offset bench 11.5, 13.2 and 11.8, the loop bench 12.9, 13.4 and 12.0, and the model bench 4.8, 4.7 and 4.9. The line bench and the fastest-band bench print no CPU figure of their own. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 35.7 minutes of wall time on 8 cores and 194.0 CPU minutes, under the 200 that CI allows. The spurs follow the falling-made edges of I, the gain excess at tt and fast is not traced yet (see the design failures), and the crossings of the specification's ranges, last run on the schematic line, are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
