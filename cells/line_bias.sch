@@ -11,133 +11,213 @@ C {iopin.sym} 0 -310 0 0 {name=p4 lab=ipump}
 C {ipin.sym} -200 -280 0 0 {name=p5 lab=en}
 C {iopin.sym} 0 -250 0 0 {name=p6 lab=vdd}
 C {iopin.sym} 0 -220 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNI l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l1 lab=follower_drain}
-C {lab_pin.sym} -20 260 0 0 {name=l2 lab=vctrl}
-C {lab_pin.sym} 20 290 0 0 {name=l3 lab=degenerate}
-C {lab_pin.sym} 20 260 0 0 {name=l4 lab=vss}
-T {follower at the constant current of MPIB, so degenerate follows vctrl one to one} 40 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNE1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=follower_gate}
-C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en}
-C {lab_pin.sym} 20 30 0 0 {name=l7 lab=follower_drain}
-C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
-T {enable, in the drain so that RDEG sees no switch} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 520 0 0 {name=RDEG w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 20 490 0 0 {name=l9 lab=degenerate}
-C {lab_pin.sym} 20 550 0 0 {name=l10 lab=vss}
-T {4.2 kohm sets g_m of 1/R} 40 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPC l=0.26u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l11 lab=degenerate}
-C {lab_pin.sym} 280 0 0 0 {name=l12 lab=follower_gate}
-C {lab_pin.sym} 320 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 320 0 0 0 {name=l14 lab=vdd}
-T {feeds RDEG under the follower loop, short for a fast loop and wide to keep its headroom at the top of vctrl} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=ncopy}
-C {lab_pin.sym} 580 0 0 0 {name=l16 lab=follower_gate}
-C {lab_pin.sym} 620 -30 0 0 {name=l17 lab=vdd}
-C {lab_pin.sym} 620 0 0 0 {name=l18 lab=vdd}
-T {copy of MPC into the output diode} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPB l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 30 0 0 {name=l19 lab=reference}
-C {lab_pin.sym} 880 0 0 0 {name=l20 lab=reference}
-C {lab_pin.sym} 920 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 920 0 0 0 {name=l22 lab=vdd}
-T {reference diode, about 11 uA} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 260 0 0 {name=RREF w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 920 230 0 0 {name=l23 lab=reference}
-C {lab_pin.sym} 920 290 0 0 {name=l24 lab=reference_enable}
-T {sets the reference current} 940 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 520 0 0 {name=MNE2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 490 0 0 {name=l25 lab=reference_enable}
-C {lab_pin.sym} 880 520 0 0 {name=l26 lab=en}
-C {lab_pin.sym} 920 550 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 920 520 0 0 {name=l28 lab=vss}
-T {enable} 940 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPIB l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l29 lab=follower_gate}
-C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=reference}
-C {lab_pin.sym} 1220 -30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l32 lab=vdd}
-T {follower current, one reference} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPO l=1u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l33 lab=ncopy}
-C {lab_pin.sym} 1480 0 0 0 {name=l34 lab=reference}
-C {lab_pin.sym} 1520 -30 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 1520 0 0 0 {name=l36 lab=vdd}
-T {offset, five references, narrows the current span of a band and speeds band 0 at slow} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1820 260 0 0 {name=RFIX w=0.5e-6 l=450e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1820 230 0 0 {name=l37 lab=floor_enable}
-C {lab_pin.sym} 1820 290 0 0 {name=l38 lab=ncopy}
-T {floor of about 3 uA, independent of the reference} 1840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 30 0 0 {name=l39 lab=floor_enable}
-C {lab_pin.sym} 1780 0 0 0 {name=l40 lab=en_b}
-C {lab_pin.sym} 1820 -30 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1820 0 0 0 {name=l42 lab=vdd}
-T {enable} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=MNQ l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 230 0 0 {name=l43 lab=ncopy}
-C {lab_pin.sym} 2080 260 0 0 {name=l44 lab=ncopy}
-C {lab_pin.sym} 2120 290 0 0 {name=l45 lab=vss}
-C {lab_pin.sym} 2120 260 0 0 {name=l46 lab=vss}
-T {wide and long, so MNR and MNO copy it closely} 2140 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 260 0 0 {name=MNR l=0.5u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 230 0 0 {name=l47 lab=vcp}
-C {lab_pin.sym} 2380 260 0 0 {name=l48 lab=ncopy}
-C {lab_pin.sym} 2420 290 0 0 {name=l49 lab=vss}
-C {lab_pin.sym} 2420 260 0 0 {name=l50 lab=vss}
-T {sinks three times the line current from the vcp diode} 2440 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPD l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 0 {name=l51 lab=vcp}
-C {lab_pin.sym} 2080 0 0 0 {name=l52 lab=vcp}
-C {lab_pin.sym} 2120 -30 0 0 {name=l53 lab=vdd}
-C {lab_pin.sym} 2120 0 0 0 {name=l54 lab=vdd}
-T {three p starvers in the cell's 3 um fingers, three times the current for a fast vcp pole} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MPR l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 0 {name=l55 lab=vcn}
-C {lab_pin.sym} 2380 0 0 0 {name=l56 lab=vcp}
-C {lab_pin.sym} 2420 -30 0 0 {name=l57 lab=vdd}
-C {lab_pin.sym} 2420 0 0 0 {name=l58 lab=vdd}
-T {replica of three p starvers into the n diode, so both starvers carry the same current} 2440 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 260 0 0 {name=MND l=0.26u w=8u ng=4 m=3 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 230 0 0 {name=l59 lab=vcn}
-C {lab_pin.sym} 2680 260 0 0 {name=l60 lab=vcn}
-C {lab_pin.sym} 2720 290 0 0 {name=l61 lab=vss}
-C {lab_pin.sym} 2720 260 0 0 {name=l62 lab=vss}
-T {three n starvers in the cell's 2 um fingers, three times the current for a fast vcn pole} 2740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 260 0 0 {name=MNO l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 230 0 0 {name=l63 lab=ipump}
-C {lab_pin.sym} 2980 260 0 0 {name=l64 lab=ncopy}
-C {lab_pin.sym} 3020 290 0 0 {name=l65 lab=vss}
-C {lab_pin.sym} 3020 260 0 0 {name=l66 lab=vss}
-T {same as MNQ, so ipump is one cell starving current, saturated from 0.2 V up} 3040 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 30 0 0 {name=l67 lab=vcp}
-C {lab_pin.sym} 2680 0 0 0 {name=l68 lab=en}
-C {lab_pin.sym} 2720 -30 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 2720 0 0 0 {name=l70 lab=vdd}
-T {stops the p starvers when disabled} 2740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPCOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 30 0 0 {name=l71 lab=follower_gate}
-C {lab_pin.sym} 2980 0 0 0 {name=l72 lab=en}
-C {lab_pin.sym} 3020 -30 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 3020 0 0 0 {name=l74 lab=vdd}
-T {holds MPC and MPQ off when disabled} 3040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 260 0 0 {name=MNOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 230 0 0 {name=l75 lab=vcn}
-C {lab_pin.sym} 3280 260 0 0 {name=l76 lab=en_b}
-C {lab_pin.sym} 3320 290 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 3320 260 0 0 {name=l78 lab=vss}
-T {stops the n starvers when disabled} 3340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 260 0 0 {name=MNQOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 230 0 0 {name=l79 lab=ncopy}
-C {lab_pin.sym} 3580 260 0 0 {name=l80 lab=en_b}
-C {lab_pin.sym} 3620 290 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 3620 260 0 0 {name=l82 lab=vss}
-T {stops the vcp branch and the pump current when disabled} 3640 300 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 780 0 0 {name=XEN VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 860 780 0 0 {name=l83 lab=en}
-C {lab_pin.sym} 940 780 0 0 {name=l84 lab=en_b}
-T {enable complement} 860 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=follower_drain}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vctrl}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=degenerate}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {follower at the constant current of MPIB, degenerate is vctrl less its threshold} 40 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MNE1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=follower_gate}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=follower_drain}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
+T {enable, in the drain so that RDEG sees no switch} 340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 0 0 0 {name=RDEG w=1e-6 l=8.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=degenerate}
+C {lab_pin.sym} 620 30 0 0 {name=l10 lab=vss}
+T {8.75 squares, about 1.6 kohm, sets g_m} 640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPC l=0.26u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 880 0 0 0 {name=l12 lab=follower_gate}
+C {lab_pin.sym} 920 30 0 0 {name=l13 lab=degenerate}
+C {lab_pin.sym} 920 0 0 0 {name=l14 lab=vdd}
+T {feeds RDEG under the follower loop, short for a fast loop and wide for headroom at the top of vctrl} 940 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNK l=0.5u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=degenerate}
+C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=stack_middle}
+C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vss}
+T {eight references of standing current in MPC, so the follower loop stays fast at the bottom of the window} 1240 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=follower_gate}
+C {lab_pin.sym} 1520 30 0 0 {name=l21 lab=ncopy}
+C {lab_pin.sym} 1520 0 0 0 {name=l22 lab=vdd}
+T {copy of MPC into the output diode} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPB l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 1780 0 0 0 {name=l24 lab=reference}
+C {lab_pin.sym} 1820 30 0 0 {name=l25 lab=reference}
+C {lab_pin.sym} 1820 0 0 0 {name=l26 lab=vdd}
+T {reference diode, about 7 uA} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 0 0 0 {name=RREF w=0.5e-6 l=115e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 -30 0 0 {name=l27 lab=reference}
+C {lab_pin.sym} 2120 30 0 0 {name=l28 lab=reference_enable}
+T {sets the reference current} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=MNE2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -30 0 0 {name=l29 lab=reference_enable}
+C {lab_pin.sym} 2380 0 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 2420 30 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 2420 0 0 0 {name=l32 lab=vss}
+T {enable} 2440 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 0 0 0 {name=MPIB l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 -30 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 2680 0 0 0 {name=l34 lab=reference}
+C {lab_pin.sym} 2720 30 0 0 {name=l35 lab=follower_gate}
+C {lab_pin.sym} 2720 0 0 0 {name=l36 lab=vdd}
+T {follower current, one reference} 2740 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPSTACK l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -30 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 2980 0 0 0 {name=l38 lab=reference}
+C {lab_pin.sym} 3020 30 0 0 {name=l39 lab=stack_top}
+C {lab_pin.sym} 3020 0 0 0 {name=l40 lab=vdd}
+T {one reference into the threshold stack} 3040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=MNB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 0 {name=l41 lab=stack_top}
+C {lab_pin.sym} 3280 0 0 0 {name=l42 lab=stack_top}
+C {lab_pin.sym} 3320 30 0 0 {name=l43 lab=stack_middle}
+C {lab_pin.sym} 3320 0 0 0 {name=l44 lab=vss}
+T {upper stack diode, at MNT's current and source level, so the two thresholds cancel} 3340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 370 0 0 {name=l45 lab=stack_middle}
+C {lab_pin.sym} -20 400 0 0 {name=l46 lab=stack_middle}
+C {lab_pin.sym} 20 430 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l48 lab=vss}
+T {lower stack diode, the threshold that the replica puts back} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 370 0 0 {name=l49 lab=replica_drain}
+C {lab_pin.sym} 280 400 0 0 {name=l50 lab=stack_top}
+C {lab_pin.sym} 320 430 0 0 {name=l51 lab=replica_source}
+C {lab_pin.sym} 320 400 0 0 {name=l52 lab=vss}
+T {replica follower, as MNI, so replica_source sits at MNA's threshold} 340 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNE3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l53 lab=replica_gate}
+C {lab_pin.sym} 580 400 0 0 {name=l54 lab=en}
+C {lab_pin.sym} 620 430 0 0 {name=l55 lab=replica_drain}
+C {lab_pin.sym} 620 400 0 0 {name=l56 lab=vss}
+T {enable} 640 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPIR l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 370 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 880 400 0 0 {name=l58 lab=reference}
+C {lab_pin.sym} 920 430 0 0 {name=l59 lab=replica_gate}
+C {lab_pin.sym} 920 400 0 0 {name=l60 lab=vdd}
+T {replica follower current, one reference} 940 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 400 0 0 {name=RREP w=1e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 370 0 0 {name=l61 lab=replica_source}
+C {lab_pin.sym} 1220 430 0 0 {name=l62 lab=vss}
+T {four times RDEG} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MPT l=0.26u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 370 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 1480 400 0 0 {name=l64 lab=replica_gate}
+C {lab_pin.sym} 1520 430 0 0 {name=l65 lab=replica_source}
+C {lab_pin.sym} 1520 400 0 0 {name=l66 lab=vdd}
+T {feeds RREP under the replica loop} 1540 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPTQ l=0.26u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 370 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1780 400 0 0 {name=l68 lab=replica_gate}
+C {lab_pin.sym} 1820 430 0 0 {name=l69 lab=ncopy}
+C {lab_pin.sym} 1820 400 0 0 {name=l70 lab=vdd}
+T {eight times MPT, which adds back twice the threshold that MNI loses, so the line gets more current where the devices are slow} 1840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 400 0 0 {name=ROFF w=1e-6 l=58.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2120 370 0 0 {name=l71 lab=offset_enable}
+C {lab_pin.sym} 2120 430 0 0 {name=l72 lab=offset}
+T {takes vdd less a threshold, so the current taken out rises with supply and falls with threshold} 2140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MPE2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 370 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 2380 400 0 0 {name=l74 lab=en_b}
+C {lab_pin.sym} 2420 430 0 0 {name=l75 lab=offset_enable}
+C {lab_pin.sym} 2420 400 0 0 {name=l76 lab=vdd}
+T {enable} 2440 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MNF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 370 0 0 {name=l77 lab=offset}
+C {lab_pin.sym} 2680 400 0 0 {name=l78 lab=offset}
+C {lab_pin.sym} 2720 430 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 2720 400 0 0 {name=l80 lab=vss}
+T {offset diode} 2740 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MNG l=0.5u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 0 {name=l81 lab=ncopy}
+C {lab_pin.sym} 2980 400 0 0 {name=l82 lab=offset}
+C {lab_pin.sym} 3020 430 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 3020 400 0 0 {name=l84 lab=vss}
+T {six times MNF, out of the output diode} 3040 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3320 400 0 0 {name=RFIX w=0.5e-6 l=450e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3320 370 0 0 {name=l85 lab=floor_enable}
+C {lab_pin.sym} 3320 430 0 0 {name=l86 lab=ncopy}
+T {floor of about 3 uA, independent of the reference} 3340 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MPE l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} -20 800 0 0 {name=l88 lab=en_b}
+C {lab_pin.sym} 20 830 0 0 {name=l89 lab=floor_enable}
+C {lab_pin.sym} 20 800 0 0 {name=l90 lab=vdd}
+T {enable} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 800 0 0 {name=MNQ l=0.5u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 770 0 0 {name=l91 lab=ncopy}
+C {lab_pin.sym} 280 800 0 0 {name=l92 lab=ncopy}
+C {lab_pin.sym} 320 830 0 0 {name=l93 lab=vss}
+C {lab_pin.sym} 320 800 0 0 {name=l94 lab=vss}
+T {output diode, wide and long, so MNR and MNO copy it closely} 340 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 800 0 0 {name=MNR l=0.5u w=4u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 770 0 0 {name=l95 lab=vcp}
+C {lab_pin.sym} 580 800 0 0 {name=l96 lab=ncopy}
+C {lab_pin.sym} 620 830 0 0 {name=l97 lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l98 lab=vss}
+T {three times MNQ, sinks three times the line current from the vcp diode} 640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=MPD l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 770 0 0 {name=l99 lab=vdd}
+C {lab_pin.sym} 880 800 0 0 {name=l100 lab=vcp}
+C {lab_pin.sym} 920 830 0 0 {name=l101 lab=vcp}
+C {lab_pin.sym} 920 800 0 0 {name=l102 lab=vdd}
+T {three p starvers in the cell's 3 um fingers, three times the current for a fast vcp pole} 940 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=MPR l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 1180 800 0 0 {name=l104 lab=vcp}
+C {lab_pin.sym} 1220 830 0 0 {name=l105 lab=vcn}
+C {lab_pin.sym} 1220 800 0 0 {name=l106 lab=vdd}
+T {replica of three p starvers into the n diode, so both starvers carry the same current} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 800 0 0 {name=MND l=0.26u w=8u ng=4 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 770 0 0 {name=l107 lab=vcn}
+C {lab_pin.sym} 1480 800 0 0 {name=l108 lab=vcn}
+C {lab_pin.sym} 1520 830 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 1520 800 0 0 {name=l110 lab=vss}
+T {three n starvers in the cell's 2 um fingers, three times the current for a fast vcn pole} 1540 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MNO l=0.5u w=4u ng=1 m=3 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l111 lab=ipump}
+C {lab_pin.sym} 1780 800 0 0 {name=l112 lab=ncopy}
+C {lab_pin.sym} 1820 830 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 1820 800 0 0 {name=l114 lab=vss}
+T {three fifths of the line current, which keeps the loop gain of the pump's trim range at this g_m} 1840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 770 0 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 2080 800 0 0 {name=l116 lab=en}
+C {lab_pin.sym} 2120 830 0 0 {name=l117 lab=vcp}
+C {lab_pin.sym} 2120 800 0 0 {name=l118 lab=vdd}
+T {stops the p starvers when disabled} 2140 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPCOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 2380 800 0 0 {name=l120 lab=en}
+C {lab_pin.sym} 2420 830 0 0 {name=l121 lab=follower_gate}
+C {lab_pin.sym} 2420 800 0 0 {name=l122 lab=vdd}
+T {holds MPC and MPQ off when disabled} 2440 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 800 0 0 {name=MPTOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 770 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 2680 800 0 0 {name=l124 lab=en}
+C {lab_pin.sym} 2720 830 0 0 {name=l125 lab=replica_gate}
+C {lab_pin.sym} 2720 800 0 0 {name=l126 lab=vdd}
+T {holds MPT and MPTQ off when disabled} 2740 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MNOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 0 {name=l127 lab=vcn}
+C {lab_pin.sym} 2980 800 0 0 {name=l128 lab=en_b}
+C {lab_pin.sym} 3020 830 0 0 {name=l129 lab=vss}
+C {lab_pin.sym} 3020 800 0 0 {name=l130 lab=vss}
+T {stops the n starvers when disabled} 3040 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 800 0 0 {name=MNQOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3320 770 0 0 {name=l131 lab=ncopy}
+C {lab_pin.sym} 3280 800 0 0 {name=l132 lab=en_b}
+C {lab_pin.sym} 3320 830 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} 3320 800 0 0 {name=l134 lab=vss}
+T {stops the vcp branch and the pump current when disabled} 3340 840 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 1400 0 0 {name=XEN VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 860 1400 0 0 {name=l135 lab=en}
+C {lab_pin.sym} 940 1400 0 0 {name=l136 lab=en_b}
+T {enable complement} 860 1430 0 0 0.2 0.2 {}
