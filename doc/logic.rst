@@ -1,7 +1,7 @@
 Logic
 =====
 
-The logic of rivulet-quad is the SystemVerilog module ``rivulet_logic`` in ``rtl/``. It runs the start-up sequence of the macro, searches for the band that holds one reference period, applies a pump trim per band, watches lock and offers a register block to the host. Everything runs in one clock domain, clk_q, which a two-bit register divider makes from clk_ref at a quarter of the reference (37.5 MHz at 150 MHz, 31.25 MHz at 125 MHz).
+The logic of rivulet-quad is the SystemVerilog module ``rivulet_logic`` in ``rtl/``. It runs the start-up sequence of the macro, searches for the band that holds one reference period, applies a pump trim per band, watches lock and the lock point, and offers a register block to the host. Everything runs in one clock domain, clk_q, which a two-bit register divider makes from clk_ref at a quarter of the reference (37.5 MHz at 150 MHz, 31.25 MHz at 125 MHz).
 
 Ports
 -----
@@ -17,7 +17,7 @@ Ports
      - reference clock, divided by four into clk_q
    * - rst_n
      - input
-     - asynchronous reset from the host, active low
+     - asynchronous reset from the host, active low, the only reset of the register block
    * - vc_lo, vc_hi
      - input
      - window comparator flags from the macro
@@ -26,7 +26,7 @@ Ports
      - lock sampler outputs from the macro
    * - ref_ok
      - input
-     - reference monitor from the macro, low resets the logic
+     - reference monitor from the macro, low resets the sequencer and the macro controls
    * - ref_fast
      - input
      - rate check of the reference monitor, high when the reference period is below the macro's rate limit
@@ -61,7 +61,9 @@ Ports
 Clocking and reset
 ------------------
 
-rst_n and ref_ok are combined into one asynchronous reset. Its release passes two flip-flops on clk_ref before it frees the divider, and two more on clk_q before it frees the rest of the logic, so every flip-flop leaves reset on an edge of its own clock. While the reset is asserted clk_q stays low, hold is 1 and every register returns to its reset value, the trim table included. hold resets to 1 because the macro forces hold only while ref_ok is low, and a reference that comes back must find hold already asserted.
+The logic has two asynchronous resets. rst_n or a low ref_ok resets the divider, the synchronisers and the sequencer, which drives every macro control. Its release passes two flip-flops on clk_ref before it frees the divider, and two more on clk_q before it frees the sequencer, so every flip-flop leaves reset on an edge of its own clock. While it is asserted clk_q stays low and hold is 1. hold resets to 1 because the macro forces hold only while ref_ok is low, and a reference that comes back must find hold already asserted.
+
+rst_n alone resets the register block, which returns every register to its reset value, the trim table included. Its release passes two flip-flops on clk_ref and falls while the divider is still held, so clk_q has no edge near it. rst_n must be asserted at power-up, because ref_ok does not reset the registers.
 
 hold and wide come straight from bits of the state register, and band and trim from their own flip-flops, so no input of the macro glitches while the state changes. band and trim follow the state one logic cycle later, which falls inside the hold that every band step starts.
 
@@ -111,17 +113,30 @@ Lock and loss of lock
 
 In lock the pump runs at the band's table trim and the comparator flags refer to vmin and vmax. A flag in wide mode, or a sampler pattern other than the lock pattern, held for the loss-of-lock count drops lock. The logic then increments the loss event counter, sets the sticky loss bit, clears wide and restarts the search from band 0 through a hold. A flag or pattern that recovers within the count only restarts the count. The rate check stays active in lock, so a reference that becomes too fast ends in a calibration failure.
 
-A stopped reference is handled by the macro. ref_ok falls, the logic is reset at once, locked falls and hold rises. When the reference returns the search starts again from band 0.
+In wide mode the comparator tells nothing about the search window, so the sequencer returns the thresholds to vl and vh for a short window check. During a check wide is 0, locked stays 1 and the pump keeps the table trim. The verdict waits for synchronised flags that the comparator gave after a whole logic cycle at the window thresholds, so a check lasts four logic cycles. The tracking flags go unwatched for five logic cycles around each check, and the loss-of-lock count then follows the sampler pattern alone. A check runs every 64 logic cycles in lock, and after every break in the lock pattern once the pattern has held again for the settling count. A break during a check ends it without a verdict.
+
+A check that finds vctrl outside the window with no break since the last verdict sets the sticky drift bit and keeps lock. A supply droop inside the specification moves tap 16 by less than one cell and never breaks the pattern, so a lock point that drifts out of the window, or settles just below vl after a 2% droop, keeps the clocks running.
+
+A switch between 150 and 125 MHz in lock breaks the lock pattern for a few reference cycles, fewer than the loss-of-lock count, and the loop then settles in its old band at a new lock point. Where that point lies outside the search window the band's trim no longer sets the bandwidth. A check after a break that finds vctrl outside the window therefore starts a new search from band 0 through a hold and sets the sticky new-search bit. locked falls until the new lock, and the loss event counter does not count the search. A break whose lock point stays inside the window keeps lock, because the trim table serves each band at every rate that it holds inside the window.
+
+A check that ends with vctrl inside the comparator's hysteresis just above vmin or just below vmax returns to wide mode with that flag still set, because the comparator keeps its state until vctrl passes the release threshold. Near the ends of the tracking range a check can therefore become a loss of lock, and the usable range is narrower by the hysteresis at each end.
+
+Reference gap
+-------------
+
+A stopped reference is handled by the macro. ref_ok falls about 100 ns after the last reference edge, the sequencer is reset at once, locked falls and hold rises. The register block keeps the host's settings, the loss record and the other sticky bits. When the reference returns the sequencer leaves reset and searches from band 0 with those settings, and the register block sets the sticky gap bit on the first edge of clk_q.
+
+The register bus runs on clk_q, which stops with the reference. A write during a gap is therefore lost, while a read still returns the held contents, because read data is combinational. The gap bit reads 1 only once the reference is back. The first release of the sequencer after rst_n is not a gap, because ref_ok rises after rst_n at power-up.
 
 Manual setting
 --------------
 
-With the manual bit set, band and trim come from the manual register. The sequencer still holds, settles and runs the lock count and the loss-of-lock detection, but it never steps the band and never declares a calibration failure, from the rate check or otherwise. A write with restart applies a new manual setting through a hold. Clearing enable lowers en and holds the line until enable is set again.
+With the manual bit set, band and trim come from the manual register. The sequencer still holds, settles and runs the lock count, the loss-of-lock detection and the window checks, but it never steps the band and never declares a calibration failure, from the rate check or otherwise. A check that finds vctrl outside the window sets the drift bit and never starts a new search. A write with restart applies a new manual setting through a hold. Clearing enable lowers en and holds the line until enable is set again.
 
 Registers
 ---------
 
-Writes take effect on the rising edge of clk_q that samples reg_we. Reserved addresses and bits read 0.
+Writes take effect on the rising edge of clk_q that samples reg_we. Reserved addresses and bits read 0. Every register keeps its contents through a reference gap.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +255,24 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - losses of lock, saturating at 255
      - read, any write clears
      - 0
+   * - 0x9
+     - events
+     - 0
+     - drift, vctrl outside the search window at a check with no break in the lock pattern
+     - read, write 1 to clear
+     - 0
+   * -
+     -
+     - 1
+     - new search, after a break in the lock pattern with vctrl outside the search window
+     - read, write 1 to clear
+     - 0
+   * -
+     -
+     - 2
+     - gap, ref_ok fell after the sequencer had run
+     - read, write 1 to clear
+     - 0
    * - 0xC to 0xF
      - trim table
      - 3:0, 7:4
@@ -270,11 +303,13 @@ A count of 0 acts as 1. The hold count must be at least 2, so that a new band re
      - locked
    * - 6
      - calibration failure
+   * - 7
+     - locked, window check
 
 Verification
 ------------
 
-The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. It raises ref_fast when its reference period is below the rate limit that the model bench measures at the same corner (``rate_limit_s``). The bench drives ref_ok and drops it 100 ns after the reference stops. Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
+The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. It raises ref_fast when its reference period is below the rate limit that the model bench measures at the same corner (``rate_limit_s``). The bench drives ref_ok and drops it 100 ns after the reference stops, and it can change the model's reference rate in lock with the loop's state kept (``Bench.change_rate``). Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
 
 .. list-table::
    :header-rows: 1
@@ -299,10 +334,16 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
      - calibration failure from the rate check, wide and locked cleared, relock at 150 MHz after a restart
    * - droop_after_lock
      - tt, lock point of band 0 placed 5 mV above vl, line then scaled until its lock point is 20 mV inside vmin and then vmax
-     - locked throughout, no loss event
+     - locked throughout, no loss event, no new search, drift bit set
    * - droop_after_drift
      - as droop_after_lock, but lock is reached in mid window and the lock point then drifts to 5 mV above vl
-     - locked throughout, no loss event
+     - no event before the droop, then as droop_after_lock
+   * - rate_change
+     - each corner, locked in the band of a cold start at 150 or 125 MHz, then the reference switched to the other rate
+     - locked within 6 µs of the change with vctrl inside the window, a bandwidth of 2 to 5 MHz at the final band, trim and vctrl, no loss event, and a new search exactly where the old band's lock point at the new rate lies outside the window
+   * - rate_change_outside
+     - each corner, as rate_change, but the line drifts in lock until the old band's lock point at the new rate lies midway between the window and the tracking range, from band 1 at least when the rate rises
+     - no event before the switch, then a new search and the rest as rate_change
    * - lock_near_upper_slow
      - slow, lock point of band 0 2 mV below vh
      - locked in band 0 within 6 µs
@@ -315,6 +356,9 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
    * - stopped_reference
      - tt, reference stopped for 1 µs after lock, back at 150 or 125 MHz
      - locked and hold reset within 200 ns, relock within 6 µs
+   * - reference_gap
+     - tt, a loss of lock, registers written, reference stopped for 1 µs
+     - the written registers and the loss record read back during and after the gap, gap bit set and cleared by a write, relock
    * - reset_mid_search
      - tt at 125 MHz, rst_n pulsed in band 2
      - band 0 and hold at once, then lock within 6 µs
@@ -322,4 +366,4 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
      - tt
      - reset values, the trim table against the model, write and read back, manual lock, power down
 
-The bench prints the number of failed and passed cases, and ``unreachable_flagged`` is 1 when every unreachable case passes. The reset test runs the logic through reset with the clock running and ref_fast high, then releases it with ref_fast in bursts, reads every register, and counts output bits that are X or Z at any sample.
+The bench prints the number of failed and passed cases, and ``unreachable_flagged`` is 1 when every unreachable case passes. The reset test holds rst_n low for the first half of the reset and ref_ok low throughout it, with the clock running and ref_fast high, then releases ref_ok and runs with ref_fast in bursts. It then stops the clock with ref_ok low for a gap and runs again. It reads every register on the way and counts output bits that are X or Z at any sample.

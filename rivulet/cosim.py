@@ -25,6 +25,7 @@ SETTLE_COUNT = 0x5
 LOCK_COUNT = 0x6
 LOSS_COUNT = 0x7
 LOSS_EVENTS = 0x8
+EVENTS = 0x9
 TABLE = 0xC
 
 
@@ -40,19 +41,25 @@ class Bench:
     async def power_up(self):
         dut = self.dut
         dut.clk_ref.value = 0
-        dut.rst_n.value = 1
+        dut.rst_n.value = 0
         dut.ref_ok.value = 0
         for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast", "reg_we"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         await Timer(10, "ns")
+        dut.rst_n.value = 1
         self.time_s += 10e-9
 
     def retime(self, loop, reference_hz):
         self.loop = loop
         self.reference_hz = reference_hz
         self.quarters = 0
+
+    def change_rate(self, reference_hz):
+        # the model keeps vctrl, the line and the PFD pairing, as when the host switches its divider in lock
+        self.loop.reference_hz = reference_hz
+        self.retime(self.loop, reference_hz)
 
     async def _wait(self, quarters):
         quarter_ps = 0.25e12 / self.reference_hz
@@ -117,6 +124,12 @@ class Bench:
     async def read(self, address):
         self.dut.reg_addr.value = address
         await self.run(1)
+        return int(self.dut.reg_rdata.value)
+
+    async def peek(self, address):
+        # read data is combinational, so a register reads back while the reference is stopped
+        self.dut.reg_addr.value = address
+        await self.idle(1e-9)
         return int(self.dut.reg_rdata.value)
 
     def locked(self):

@@ -17,6 +17,9 @@ module registers #(
   input  logic [2:0]  band,
   input  logic [3:0]  trim,
   input  logic        lost,
+  input  logic        drift,
+  input  logic        moved,
+  input  logic        sequencer_running,
   output logic        enable,
   output logic        restart,
   output logic        manual,
@@ -38,12 +41,17 @@ module registers #(
   localparam logic [3:0] LOCK_COUNT = 4'h6;
   localparam logic [3:0] LOSS_COUNT = 4'h7;
   localparam logic [3:0] LOSS_EVENTS = 4'h8;
+  localparam logic [3:0] EVENTS = 4'h9;
   localparam logic [3:0] TABLE_01 = 4'hc;
   localparam logic [3:0] TABLE_23 = 4'hd;
   localparam logic [3:0] TABLE_45 = 4'he;
   localparam logic [3:0] TABLE_67 = 4'hf;
 
   logic       lost_sticky;
+  logic       drift_sticky;
+  logic       moved_sticky;
+  logic       gap_sticky;
+  logic       started;
   logic [7:0] loss_events;
   logic [7:0] table_01;
   logic [7:0] table_23;
@@ -65,6 +73,10 @@ module registers #(
       lock_count <= 8'd8;
       loss_count <= 8'd4;
       lost_sticky <= 1'b0;
+      drift_sticky <= 1'b0;
+      moved_sticky <= 1'b0;
+      gap_sticky <= 1'b0;
+      started <= 1'b0;
       loss_events <= 8'd0;
     end else begin
       restart <= reg_we && reg_addr == CONTROL && reg_wdata[1];
@@ -82,6 +94,31 @@ module registers #(
         end
       end else if (reg_we && reg_addr == LOSS_EVENTS) begin
         loss_events <= 8'd0;
+      end
+
+      // events in lock
+      if (drift) begin
+        drift_sticky <= 1'b1;
+      end else if (reg_we && reg_addr == EVENTS && reg_wdata[0]) begin
+        drift_sticky <= 1'b0;
+      end
+
+      if (moved) begin
+        moved_sticky <= 1'b1;
+      end else if (reg_we && reg_addr == EVENTS && reg_wdata[1]) begin
+        moved_sticky <= 1'b0;
+      end
+
+      // A sequencer reset counts as a gap only after the sequencer has run, because ref_ok rises
+      // after rst_n at power-up.
+      if (sequencer_running) begin
+        started <= 1'b1;
+      end
+
+      if (started && !sequencer_running) begin
+        gap_sticky <= 1'b1;
+      end else if (reg_we && reg_addr == EVENTS && reg_wdata[2]) begin
+        gap_sticky <= 1'b0;
       end
 
       // bus writes
@@ -120,6 +157,7 @@ module registers #(
       LOCK_COUNT: reg_rdata = lock_count;
       LOSS_COUNT: reg_rdata = loss_count;
       LOSS_EVENTS: reg_rdata = loss_events;
+      EVENTS: reg_rdata = {5'd0, gap_sticky, moved_sticky, drift_sticky};
       TABLE_01: reg_rdata = table_01;
       TABLE_23: reg_rdata = table_23;
       TABLE_45: reg_rdata = table_45;

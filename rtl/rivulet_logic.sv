@@ -29,6 +29,8 @@ module rivulet_logic #(
   logic        reset_n;
   logic        reference_reset_n;
   logic        logic_reset_n;
+  logic        register_reset_n;
+  logic        sequencer_running;
   logic [1:0]  divider;
   logic        low;
   logic        high;
@@ -49,6 +51,8 @@ module rivulet_logic #(
   logic        rate_fail;
   logic [2:0]  state_code;
   logic        lost;
+  logic        drift;
+  logic        moved;
 
   assign reset_n = rst_n && ref_ok;
 
@@ -73,6 +77,22 @@ module rivulet_logic #(
     .clk(clk_q),
     .rst_n(reference_reset_n),
     .synchronised_n(logic_reset_n)
+  );
+
+  always_ff @(posedge clk_q or negedge logic_reset_n) begin
+    if (!logic_reset_n) begin
+      sequencer_running <= 1'b0;
+    end else begin
+      sequencer_running <= 1'b1;
+    end
+  end
+
+  // The register block leaves reset on a reference edge while the divider is still held, so
+  // clk_q has no edge near the release, and ref_ok never resets it.
+  reset_synchroniser register_reset (
+    .clk(clk_ref),
+    .rst_n(rst_n),
+    .synchronised_n(register_reset_n)
   );
 
   // macro flags
@@ -109,12 +129,14 @@ module rivulet_logic #(
     .too_slow(too_slow),
     .rate_fail(rate_fail),
     .state_code(state_code),
-    .lost(lost)
+    .lost(lost),
+    .drift(drift),
+    .moved(moved)
   );
 
   registers #(.TRIM_TABLE(TRIM_TABLE)) bus (
     .clk(clk_q),
-    .rst_n(logic_reset_n),
+    .rst_n(register_reset_n),
     .reg_addr(reg_addr),
     .reg_wdata(reg_wdata),
     .reg_we(reg_we),
@@ -127,6 +149,9 @@ module rivulet_logic #(
     .band(band),
     .trim(trim),
     .lost(lost),
+    .drift(drift),
+    .moved(moved),
+    .sequencer_running(sequencer_running),
     .enable(enable),
     .restart(restart),
     .manual(manual),

@@ -26,25 +26,29 @@ module sequencer (
   output logic        too_slow,
   output logic        rate_fail,
   output logic [2:0]  state_code,
-  output logic        lost
+  output logic        lost,
+  output logic        drift,
+  output logic        moved
 );
 
-  // Bit 3 of the state is hold and bit 2 is wide, so both reach the macro straight from a
-  // flip-flop and never glitch while the state changes.
-  typedef enum logic [3:0] {
-    SETTLE   = 4'b0000,
-    CONFIRM  = 4'b0001,
-    LOCKING  = 4'b0010,
-    LOCKED   = 4'b0100,
-    OFF      = 4'b1000,
-    HOLD     = 4'b1001,
-    FAILED   = 4'b1010
+  // Bit 4 of the state is locked, bit 3 is hold and bit 2 is wide, so all three leave straight
+  // from a flip-flop and never glitch while the state changes.
+  typedef enum logic [4:0] {
+    SETTLE   = 5'b00000,
+    CONFIRM  = 5'b00001,
+    LOCKING  = 5'b00010,
+    LOCKED   = 5'b10100,
+    CHECK    = 5'b10000,
+    OFF      = 5'b01000,
+    HOLD     = 5'b01001,
+    FAILED   = 5'b01010
   } state_t;
 
   localparam logic [3:0] SEARCH_TRIM = 4'd15;
   localparam logic [2:0] LOCK_PATTERN = 3'b110;
   localparam logic [2:0] MULTIPLE_PATTERN = 3'b010;
   localparam logic [2:0] FAST_COUNT = 3'd4;
+  localparam logic [7:0] CHECK_INTERVAL = 8'd64;
 
   state_t     state;
   logic [2:0] band_index;
@@ -52,6 +56,9 @@ module sequencer (
   logic [7:0] good_run;
   logic [7:0] multiple_run;
   logic [2:0] fast_run;
+  logic [7:0] since_check;
+  logic       broken;
+  logic [2:0] wide_history;
 
   logic in_window;
   logic step;
@@ -63,6 +70,11 @@ module sequencer (
   logic loss_done;
   logic watching;
   logic fast_done;
+  logic wide_seen;
+  logic window_seen;
+  logic tracking;
+  logic steady_done;
+  logic check_due;
   logic [3:0] table_trim;
   logic [2:0] band_select;
   logic [3:0] trim_select;
@@ -77,6 +89,14 @@ module sequencer (
   assign good_done = {1'b0, good_run} + 9'd1 >= {1'b0, lock_count};
   assign multiple_done = {1'b0, multiple_run} + 9'd1 >= {1'b0, lock_count};
   assign loss_done = {1'b0, timer} + 9'd1 >= {1'b0, loss_count};
+  assign steady_done = {1'b0, good_run} + 9'd1 >= {1'b0, settle_count};
+  assign check_due = {1'b0, since_check} + 9'd1 >= {1'b0, CHECK_INTERVAL};
+
+  // A synchronised flag shows the comparator as wide set it two cycles earlier. A threshold change
+  // is given a further cycle to settle, so a flag counts only when wide held for both cycles.
+  assign wide_seen = wide_history[2] && wide_history[1];
+  assign window_seen = !wide_history[2] && !wide_history[1];
+  assign tracking = lock_pattern && (!wide_seen || in_window);
 
   // the rate check acts in every state of the search and in lock
   assign watching = !manual && state != OFF && state != FAILED;
@@ -86,10 +106,10 @@ module sequencer (
 
   // outputs
   assign band_select = manual ? manual_band : band_index;
-  assign trim_select = manual ? manual_trim : (state == LOCKING || state == LOCKED) ? table_trim : SEARCH_TRIM;
+  assign trim_select = manual ? manual_trim : (state == LOCKING || state == LOCKED || state == CHECK) ? table_trim : SEARCH_TRIM;
   assign hold = state[3];
   assign wide = state[2];
-  assign locked = state[2];
+  assign locked = state[4];
 
   // band and trim follow one cycle later, inside the hold that a band step starts
   always_ff @(posedge clk or negedge rst_n) begin
@@ -110,6 +130,7 @@ module sequencer (
       CONFIRM: state_code = 3'd3;
       LOCKING: state_code = 3'd4;
       LOCKED: state_code = 3'd5;
+      CHECK: state_code = 3'd7;
       default: state_code = 3'd6;
     endcase
   end
@@ -122,13 +143,21 @@ module sequencer (
       good_run <= 8'd0;
       multiple_run <= 8'd0;
       fast_run <= 3'd0;
+      since_check <= 8'd0;
+      broken <= 1'b0;
+      wide_history <= 3'd0;
       cal_fail <= 1'b0;
       too_slow <= 1'b0;
       rate_fail <= 1'b0;
       lost <= 1'b0;
+      drift <= 1'b0;
+      moved <= 1'b0;
     end else begin
       lost <= 1'b0;
+      drift <= 1'b0;
+      moved <= 1'b0;
       fast_run <= fast && watching ? fast_run + 3'd1 : 3'd0;
+      wide_history <= {wide_history[1:0], wide};
 
       if (!enable) begin
         state <= OFF;
@@ -204,6 +233,8 @@ module sequencer (
               if (good_done) begin
                 state <= LOCKED;
                 timer <= 8'd0;
+                since_check <= 8'd0;
+                broken <= 1'b0;
               end else begin
                 good_run <= good_run + 8'd1;
               end
@@ -222,10 +253,8 @@ module sequencer (
             end
           end
 
-          LOCKED: begin
-            if (in_window && lock_pattern) begin
-              timer <= 8'd0;
-            end else if (loss_done) begin
+          LOCKED, CHECK: begin
+            if (!tracking && loss_done) begin
               state <= HOLD;
               timer <= 8'd0;
               lost <= 1'b1;
@@ -233,7 +262,40 @@ module sequencer (
                 band_index <= 3'd0;
               end
             end else begin
-              timer <= timer + 8'd1;
+              timer <= tracking ? 8'd0 : timer + 8'd1;
+
+              // break in the lock pattern
+              if (!lock_pattern) begin
+                broken <= 1'b1;
+                good_run <= 8'd0;
+              end else if (broken && !steady_done) begin
+                good_run <= good_run + 8'd1;
+              end
+
+              if (state == LOCKED) begin
+                since_check <= check_due ? since_check : since_check + 8'd1;
+                if (tracking && (broken ? steady_done : check_due)) begin
+                  state <= CHECK;
+                end
+              end else if (!lock_pattern) begin
+                // a break during the check leaves no verdict
+                state <= LOCKED;
+              end else if (window_seen) begin
+                // window check verdict
+                since_check <= 8'd0;
+                broken <= 1'b0;
+                if (in_window) begin
+                  state <= LOCKED;
+                end else if (broken && !manual) begin
+                  state <= HOLD;
+                  band_index <= 3'd0;
+                  timer <= 8'd0;
+                  moved <= 1'b1;
+                end else begin
+                  state <= LOCKED;
+                  drift <= 1'b1;
+                end
+              end
             end
           end
 

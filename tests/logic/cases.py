@@ -5,10 +5,10 @@ from pathlib import Path
 import cocotb
 
 from rivulet.cosim import (
-    CONTROL, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
+    CONTROL, EVENTS, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
     Bench, load_model,
 )
-from rivulet.model import reset_trim_table
+from rivulet.model import closed_loop_bandwidth, lock_point, loop_gain, reset_trim_table
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow", "fast")
@@ -16,6 +16,8 @@ LOCK_LIMIT_S = 6e-6
 FAILURE_LIMIT_S = 12e-6
 RECORD = "RIVULET_CASE_RECORD"
 DROOP_STEPS = 600
+BANDWIDTH_HZ = (2e6, 5e6)
+DRIFT, NEW_SEARCH, GAP = 1, 2, 4
 
 
 def parameter_file(corner):
@@ -37,9 +39,32 @@ def trip(loop, name):
     return loop.parameters.trip(name, "down")
 
 
+def line_scale(loop, band, vctrl, reference_hz):
+    return 1 / (16 * cell_delay(loop, vctrl, band) * reference_hz)
+
+
 def place_lock(loop, band, vctrl, reference_hz):
     # scale the line so that the band's lock point falls at vctrl
-    loop.delay_scale = 1 / (16 * cell_delay(loop, vctrl, band) * reference_hz)
+    loop.delay_scale = line_scale(loop, band, vctrl, reference_hz)
+
+
+def in_window(loop, vctrl):
+    return trip(loop, "vl") <= vctrl <= trip(loop, "vh")
+
+
+def loop_bandwidth(loop, band, trim):
+    gain = loop.delay_scale * loop_gain(loop.parameters, band, trim, loop.vctrl)
+    return closed_loop_bandwidth(gain, loop.reference_hz)
+
+
+async def drift_line(bench, target, steps=DROOP_STEPS):
+    # move the line's scale in lock, slowly enough that the loop tracks it
+    loop = bench.loop
+    first = loop.delay_scale
+    for step in range(1, steps + 1):
+        loop.delay_scale = first + (target - first) * step / steps
+        await bench.run(1)
+        assert bench.locked(), f"lock lost at a line scale of {loop.delay_scale:.4f}"
 
 
 async def start(dut, corner, reference_hz):
@@ -152,10 +177,13 @@ async def droop(bench, name, band, lock_vctrl, locked_scale):
             await bench.run(1)
             lowest, highest = min(lowest, loop.vctrl), max(highest, loop.vctrl)
             assert bench.locked(), f"lock lost at a line scale of {loop.delay_scale / locked_scale:.4f}"
-    record(name + "_range", scale_low=ends[0], scale_high=ends[1], vctrl_low=lowest, vctrl_high=highest)
+    events = await bench.read(EVENTS)
+    record(name + "_range", scale_low=ends[0], scale_high=ends[1], vctrl_low=lowest, vctrl_high=highest, events=events)
     assert lowest < trip(loop, "vl") - 0.05 and highest > trip(loop, "vh") + 0.05
     assert await bench.read(LOSS_EVENTS) == 0
     assert await bench.read(STATUS) >> 4 & 1 == 0
+    assert events & DRIFT, "the lock point left the window and the drift bit stayed clear"
+    assert not events & NEW_SEARCH
 
 
 @cocotb.test()
@@ -181,14 +209,11 @@ async def droop_after_drift(dut):
 
     # drift in lock to 5 mV above vl
     lock_vctrl = trip(loop, "vl") + 5e-3
-    first = loop.delay_scale
-    target = 1 / (16 * cell_delay(loop, lock_vctrl, 0) * reference_hz)
-    for step in range(1, DROOP_STEPS + 1):
-        loop.delay_scale = first + (target - first) * step / DROOP_STEPS
-        await bench.run(1)
-        assert bench.locked()
+    target = line_scale(loop, 0, lock_vctrl, reference_hz)
+    await drift_line(bench, target)
     await bench.run(200)
     assert abs(loop.vctrl - lock_vctrl) < 2e-3
+    assert await bench.read(EVENTS) == 0
     await droop(bench, "droop_after_drift", 0, lock_vctrl, target)
 
 
@@ -215,6 +240,14 @@ async def lock_near_lower_125(dut):
     assert await bench.read(LOSS_EVENTS) == 0
 
 
+def step_past_tracking(loop, band, reference_hz):
+    # The step leaves the locked band 5% short of the period even at its slowest, so vctrl runs out
+    # below vmin. A step sized from the delay just below vmin instead lands in the flat foot of the
+    # line's curve, where the loop can settle without crossing vmin.
+    slowest = cell_delay(loop, float(loop.parameters.delay_control_v[0]), band)
+    loop.delay_scale = 0.95 / (16 * slowest * reference_hz)
+
+
 @cocotb.test()
 async def loss_and_relock(dut):
     reference_hz = 150e6
@@ -222,12 +255,8 @@ async def loss_and_relock(dut):
     first = await check_lock(bench, "loss_and_relock_first")
 
     # a line step beyond the tracking range
-    # The step leaves the locked band 5% short of the period even at its slowest, so vctrl runs out
-    # below vmin. A step sized from the delay just below vmin instead lands in the flat foot of the
-    # line's curve, where the loop can settle without crossing vmin.
     loop = bench.loop
-    slowest = cell_delay(loop, float(loop.parameters.delay_control_v[0]), first["band"])
-    loop.delay_scale = 0.95 / (16 * slowest * reference_hz)
+    step_past_tracking(loop, first["band"], reference_hz)
     period = 1 / reference_hz
     assert any(16 * loop.delay_scale * cell_delay(loop, trip(loop, "vl"), band) >= period
                for band in range(first["band"] + 1, 8)), "no slower band covers the stepped line"
@@ -251,8 +280,7 @@ async def doubled_in_lock(dut):
     await check_lock(bench, "doubled_in_lock_first")
 
     # divider bypassed while locked
-    bench.loop.reference_hz = 300e6
-    bench.retime(bench.loop, 300e6)
+    bench.change_rate(300e6)
     start_s = bench.time_s
     failed = await bench.run(int(FAILURE_LIMIT_S * 300e6), bench.failed)
     status = await bench.read(STATUS)
@@ -262,8 +290,7 @@ async def doubled_in_lock(dut):
     assert not bench.locked() and int(dut.wide.value) == 0 and int(dut.hold.value) == 1
 
     # restart with the divider back
-    bench.loop.reference_hz = 150e6
-    bench.retime(bench.loop, 150e6)
+    bench.change_rate(150e6)
     await bench.write(CONTROL, 0x03)
     await bench.run(8)
     status = await bench.read(STATUS)
@@ -309,7 +336,7 @@ async def reset_mid_search(dut):
 async def register_reset_values(dut):
     bench = await start(dut, "tt", 150e6)
     await bench.run(8)
-    expected = {CONTROL: 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0}
+    expected = {CONTROL: 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0, EVENTS: 0}
 
     # the typical-corner table of the model
     table = reset_trim_table()
@@ -346,3 +373,131 @@ async def manual_setting(dut):
     await bench.write(CONTROL, 0x00)
     await bench.run(8)
     assert int(dut.en.value) == 0 and int(dut.hold.value) == 1 and not bench.locked()
+
+
+async def follow_rate(bench, name, reference_hz, new_search):
+    # A new search drops lock, so the time runs to the rising edge of locked that follows. Without
+    # one the loop must hold lock for the whole limit.
+    loop = bench.loop
+    old_band = int(bench.dut.band.value)
+    bench.change_rate(reference_hz)
+    start_s = bench.time_s
+    dropped = False
+    relock_s = None
+    pattern_breaks = 0
+    for _ in range(int(LOCK_LIMIT_S * reference_hz)):
+        flags = await bench.cycle()
+        if not dropped:
+            pattern_breaks += (flags["s11"], flags["s15"], flags["s17"]) != (1, 1, 0)
+        if not bench.locked():
+            dropped = True
+        elif dropped:
+            relock_s = bench.time_s
+            break
+    assert dropped == new_search, f"new search {dropped}, expected {new_search}"
+    assert bench.locked(), f"no lock within {LOCK_LIMIT_S * 1e6:g} us of the change"
+    assert not bench.failed()
+
+    # lock holds at the new rate
+    await bench.run(200)
+    assert bench.locked()
+    band = int(bench.dut.band.value)
+    trim = int(bench.dut.trim.value)
+    bandwidth = loop_bandwidth(loop, band, trim)
+    events = await bench.read(EVENTS)
+    loss_events = await bench.read(LOSS_EVENTS)
+    record(name, relock_us=None if relock_s is None else (relock_s - start_s) * 1e6, break_cycles=pattern_breaks,
+           old_band=old_band, band=band, trim=trim, vctrl=loop.vctrl, bandwidth_mhz=bandwidth / 1e6, events=events)
+    assert in_window(loop, loop.vctrl), f"vctrl {loop.vctrl:.4f} V outside the search window"
+    assert BANDWIDTH_HZ[0] <= bandwidth <= BANDWIDTH_HZ[1], f"bandwidth {bandwidth / 1e6:.2f} MHz"
+    assert bool(events & NEW_SEARCH) == new_search
+    assert loss_events == 0
+    assert pattern_breaks > 0, "the change never broke the lock pattern"
+    assert await bench.read(TABLE + band // 2) >> 4 * (band % 2) & 0xF == trim
+
+
+async def rate_change(dut, name, corner, old_hz, new_hz):
+    bench = await start(dut, corner, old_hz)
+    first = await check_lock(bench, name + "_first")
+
+    # The comparator enters a window check with both flags clear, so the old band's lock point at
+    # the new rate counts as outside only below vl's falling trip point or above vh's rising one.
+    loop = bench.loop
+    point = lock_point(loop.parameters, first["band"], new_hz)
+    assert point is not None and trip(loop, "vmin") < point < trip(loop, "vmax")
+    outside = point < trip(loop, "vl") or point > loop.parameters.trip("vh", "up")
+    await follow_rate(bench, name, new_hz, outside)
+
+
+async def rate_change_outside(dut, name, corner, old_hz, new_hz):
+    # The line is scaled so that the locked band's lock point at the new rate falls midway between
+    # the search window and the tracking range. The band comes from a cold start at the old rate
+    # with its lock point placed 15 mV above vl, and the line then drifts in lock to that scale.
+    model = load_model(parameter_file(corner), old_hz)
+    parameters = model.parameters
+    if new_hz < old_hz:
+        target = (parameters.trip("vmin", "up") + trip(model, "vl")) / 2
+    else:
+        target = (parameters.trip("vh", "up") + trip(model, "vmax")) / 2
+    band = next(band for band in range(8) if (lock_point(parameters, band, old_hz) or 0) >= trip(model, "vl"))
+
+    # a lock point above the window needs a faster band to relock in
+    if new_hz > old_hz:
+        band = max(band, 1)
+
+    bench = await start(dut, corner, old_hz)
+    place_lock(bench.loop, band, trip(model, "vl") + 15e-3, old_hz)
+    first = await check_lock(bench, name + "_first")
+    assert first["band"] == band
+    await drift_line(bench, line_scale(bench.loop, band, target, new_hz))
+    await bench.run(200)
+    assert in_window(bench.loop, bench.loop.vctrl)
+    assert await bench.read(EVENTS) == 0
+    record(name + "_before", band=band, scale=bench.loop.delay_scale, vctrl=bench.loop.vctrl, target=target)
+    await follow_rate(bench, name, new_hz, True)
+
+
+for corner in CORNERS:
+    for old_hz, new_hz in ((150e6, 125e6), (125e6, 150e6)):
+        label = f"{corner}_{old_hz / 1e6:g}_{new_hz / 1e6:g}"
+        case(f"rate_change_{label}", rate_change, corner, old_hz, new_hz)
+        case(f"rate_change_outside_{label}", rate_change_outside, corner, old_hz, new_hz)
+
+
+@cocotb.test()
+async def reference_gap(dut):
+    reference_hz = 150e6
+    bench = await start(dut, "tt", reference_hz)
+    first = await check_lock(bench, "reference_gap_first")
+
+    # a loss to record
+    loop = bench.loop
+    step_past_tracking(loop, first["band"], reference_hz)
+    assert await bench.run(200, lambda: not bench.locked())
+    await check_lock(bench, "reference_gap_relock")
+
+    # host settings
+    settings = {MANUAL: 0x63, HOLD_COUNT: 3, SETTLE_COUNT: 14, LOCK_COUNT: 10, LOSS_COUNT: 5}
+    for address, value in settings.items():
+        await bench.write(address, value)
+    kept = {**settings, LOSS_EVENTS: 1}
+
+    # stopped reference
+    await bench.stop(1e-6)
+    assert int(dut.locked.value) == 0 and int(dut.hold.value) == 1
+    for address, value in kept.items():
+        assert await bench.peek(address) == value, f"register {address:#x} during the gap"
+
+    bench.retime(loop, reference_hz)
+    await bench.run(4)
+    for address, value in kept.items():
+        assert await bench.read(address) == value, f"register {address:#x} after the gap"
+    assert await bench.read(STATUS) >> 4 & 1 == 1
+    events = await bench.read(EVENTS)
+    record("reference_gap", events=events)
+    assert events == GAP
+    await check_lock(bench, "reference_gap")
+
+    # sticky bit cleared by writing 1
+    await bench.write(EVENTS, GAP)
+    assert await bench.read(EVENTS) == 0

@@ -5,9 +5,11 @@ module reset_bench;
   localparam int OUTPUT_BITS = 21;
   localparam int RESET_CYCLES = 24;
   localparam int RUN_CYCLES = 256;
+  localparam int GAP_SAMPLES = 32;
 
   logic       clk_ref = 1'b0;
-  logic       rst_n = 1'b1;
+  logic       running = 1'b1;
+  logic       rst_n = 1'b0;
   logic       ref_ok = 1'b0;
   logic       ref_fast = 1'b1;
   logic       vc_lo = 1'b0;
@@ -61,7 +63,7 @@ module reset_bench;
   assign outputs = {band, trim, hold, wide, en, clk_q, locked, cal_fail, reg_rdata};
 
   // 150 MHz reference
-  always #3.333 clk_ref = !clk_ref;
+  always #3.333 if (running) clk_ref = !clk_ref;
 
   task automatic check();
     for (int i = 0; i < OUTPUT_BITS; i++) begin
@@ -76,10 +78,11 @@ module reset_bench;
     unknown = '0;
     samples = 0;
 
-    // reset with the clock running
+    // power-on reset with the clock running, rst_n released halfway
     repeat (2) @(negedge clk_ref);
     for (int cycle = 0; cycle < RESET_CYCLES; cycle++) begin
       reg_addr = cycle[3:0];
+      rst_n = cycle >= RESET_CYCLES / 2;
       @(negedge clk_ref);
       check();
     end
@@ -89,6 +92,22 @@ module reset_bench;
     for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
       reg_addr = cycle[3:0];
       ref_fast = cycle[5];
+      @(negedge clk_ref);
+      check();
+    end
+
+    // reference gap with the clock stopped
+    running = 1'b0;
+    ref_ok = 1'b0;
+    for (int sample = 0; sample < GAP_SAMPLES; sample++) begin
+      reg_addr = sample[3:0];
+      #10;
+      check();
+    end
+    running = 1'b1;
+    ref_ok = 1'b1;
+    for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
+      reg_addr = cycle[3:0];
       @(negedge clk_ref);
       check();
     end
