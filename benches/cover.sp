@@ -83,6 +83,9 @@ xcombiner_buffer_p7 combiner_buffered7 combiner_input7 vdd vdd sg13_lv_pmos w=6.
 xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 
 .option method=trap klu
+* At ss, 1.14 V and -40 C the operating point of band 7 failed every gmin and source step without a
+* path to ground on each node, so each node gets one of 10 Gohm.
+.option rshunt=1e10
 
 * The long inverter chain defeats gmin stepping, so the operating point starts from the levels
 * that a low reference gives.
@@ -116,6 +119,10 @@ end
 print trip_high_v trip_low_v
 setplot const
 destroy all
+
+* vctrl sits on the comparator's trip points in the transients, where its operating point has no
+* single solution, so wide moves its thresholds away.
+alter vwide dc = $&vsupply
 
 * fastest band at the upper trip point
 alter vcontrol dc = $&trip_high_v

@@ -71,7 +71,9 @@ xwire_dummy_input3 dummy_input3 0 cparasitic C=2f
 * three times the delay of the step before, because the delay bends sharply below the search window.
 * A run stops at the first point after that edge has passed chain_b2, where chain3 is still low from the
 * falling edge. The time condition goes last, because a stop whose first condition is on time makes ngspice
-* set a breakpoint there, which would move the time steps.
+* set a breakpoint there, which would move the time steps. Below the window the floor current alone can
+* leave the cells slower than a third of a period, where the second edge would meet the first in the
+* chain, so those points time the first edge from rest.
 .control
 shell rm -f model_line.txt
 save v(chain_b0) v(chain_b2) v(chain3)
@@ -85,11 +87,18 @@ while band <= highest_band
   while k < points
     let control = vlowest + (vhighest - vlowest) * ((points - 1 - k) / (points - 1)) ^ 1.6
     alter vcontrol dc = $&control
-    let stop = 0.2e-9 + period + 3 * last + 1e-9
-    let second = 0.2e-9 + period
-    stop when v(chain_b2) < $&vhalf when v(chain3) < $&vhalf when time > $&second
-    tran 20p $&stop 0 50p
-    meas tran line_delay trig v(chain_b0) val=$&vhalf fall=2 targ v(chain_b2) val=$&vhalf fall=2
+    if last < period / 3
+      let stop = 0.2e-9 + period + 3 * last + 1e-9
+      let second = 0.2e-9 + period
+      stop when v(chain_b2) < $&vhalf when v(chain3) < $&vhalf when time > $&second
+      tran 20p $&stop 0 50p
+      meas tran line_delay trig v(chain_b0) val=$&vhalf fall=2 targ v(chain_b2) val=$&vhalf fall=2
+    else
+      let stop = 0.2e-9 + 9 * last + 1e-9
+      stop when v(chain_b2) < $&vhalf when time > 0.3e-9
+      tran 20p $&stop 0 50p
+      meas tran line_delay trig v(chain_b0) val=$&vhalf fall=1 targ v(chain_b2) val=$&vhalf fall=1
+    end
     echo "delay $&band $&control $&line_delay" >> model_line.txt
     let last = line_delay
     delete all
