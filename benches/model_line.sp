@@ -6,6 +6,7 @@
 .csparam vlowest={vlowest}
 .csparam vhighest={vhighest}
 .csparam points={points}
+.csparam spacing={spacing}
 .csparam lowest_band={lowest_band}
 .csparam highest_band={highest_band}
 
@@ -85,7 +86,7 @@ while band <= highest_band
   let last = period
   let k = 0
   while k < points
-    let control = vlowest + (vhighest - vlowest) * ((points - 1 - k) / (points - 1)) ^ 1.6
+    let control = vlowest + (vhighest - vlowest) * ((points - 1 - k) / (points - 1)) ^ spacing
     alter vcontrol dc = $&control
     if last < period / 3
       let stop = 0.2e-9 + period + 3 * last + 1e-9

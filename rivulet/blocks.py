@@ -13,7 +13,8 @@ from .model import BANDS, CODES, ParameterError, Parameters, band_holds
 
 BENCHES = ngspice.ROOT / "benches"
 LINE_RATE = 150e6
-LINE_POINTS = 6
+LINE_POINTS = 8
+LINE_SPACING = 1.3
 POLE_POINTS = 2
 LOWEST_FRACTION = 0.25
 # above the tracking range the bias saturates and its gain, and with it the pole, is lost
@@ -254,7 +255,7 @@ class Blocks:
     def line(self, lowest=0, highest=BANDS - 1):
         """Cell delay over vctrl in the bands from lowest to highest, from one run of the line deck."""
         parameters = {"fref": LINE_RATE, "vlowest": LOWEST_FRACTION * self.vdd, "vhighest": self.vdd, "points": LINE_POINTS,
-                      "lowest_band": lowest, "highest_band": highest}
+                      "spacing": LINE_SPACING, "lowest_band": lowest, "highest_band": highest}
         label = "model_line" if (lowest, highest) == (0, BANDS - 1) else f"model_line_band{lowest}"
         return read_delays(self.run("line", parameters, label=label), range(lowest, highest + 1))
 
