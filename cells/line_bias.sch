@@ -182,44 +182,38 @@ C {lab_pin.sym} 1520 770 0 0 {name=l109 lab=ipump}
 C {lab_pin.sym} 1480 800 0 0 {name=l110 lab=ncopy}
 C {lab_pin.sym} 1520 830 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 1520 800 0 0 {name=l112 lab=vss}
-T {three fifths of the line current, which keeps the loop gain of the pump's trim range at this g_m} 1540 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 800 0 0 {name=MNOFLOOR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l113 lab=ipump}
-C {lab_pin.sym} 1780 800 0 0 {name=l114 lab=stack_middle}
-C {lab_pin.sym} 1820 830 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 1820 800 0 0 {name=l116 lab=vss}
-T {three fifths of the floor, so ipump stays three fifths of the cell current} 1840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {three fifths of ncopy without the floor, which keeps the loop gain inside the trim range and takes a larger share off at fast, where the reference current is larger} 1540 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 800 0 0 {name=MPOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 770 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 1780 800 0 0 {name=l114 lab=en}
+C {lab_pin.sym} 1820 830 0 0 {name=l115 lab=vcp}
+C {lab_pin.sym} 1820 800 0 0 {name=l116 lab=vdd}
+T {stops the p starvers when disabled} 1840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 800 0 0 {name=MPCOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 770 0 0 {name=l117 lab=vdd}
 C {lab_pin.sym} 2080 800 0 0 {name=l118 lab=en}
-C {lab_pin.sym} 2120 830 0 0 {name=l119 lab=vcp}
+C {lab_pin.sym} 2120 830 0 0 {name=l119 lab=follower_gate}
 C {lab_pin.sym} 2120 800 0 0 {name=l120 lab=vdd}
-T {stops the p starvers when disabled} 2140 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPCOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {holds MPC and MPQ off when disabled} 2140 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 800 0 0 {name=MPTOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 770 0 0 {name=l121 lab=vdd}
 C {lab_pin.sym} 2380 800 0 0 {name=l122 lab=en}
-C {lab_pin.sym} 2420 830 0 0 {name=l123 lab=follower_gate}
+C {lab_pin.sym} 2420 830 0 0 {name=l123 lab=replica_gate}
 C {lab_pin.sym} 2420 800 0 0 {name=l124 lab=vdd}
-T {holds MPC and MPQ off when disabled} 2440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 800 0 0 {name=MPTOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 770 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 2680 800 0 0 {name=l126 lab=en}
-C {lab_pin.sym} 2720 830 0 0 {name=l127 lab=replica_gate}
-C {lab_pin.sym} 2720 800 0 0 {name=l128 lab=vdd}
-T {holds MPT and MPTQ off when disabled} 2740 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MNOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 770 0 0 {name=l129 lab=vcn}
+T {holds MPT and MPTQ off when disabled} 2440 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 800 0 0 {name=MNOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 770 0 0 {name=l125 lab=vcn}
+C {lab_pin.sym} 2680 800 0 0 {name=l126 lab=en_b}
+C {lab_pin.sym} 2720 830 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 2720 800 0 0 {name=l128 lab=vss}
+T {stops the n starvers when disabled} 2740 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 800 0 0 {name=MNQOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 770 0 0 {name=l129 lab=ncopy}
 C {lab_pin.sym} 2980 800 0 0 {name=l130 lab=en_b}
 C {lab_pin.sym} 3020 830 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 3020 800 0 0 {name=l132 lab=vss}
-T {stops the n starvers when disabled} 3040 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 800 0 0 {name=MNQOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3320 770 0 0 {name=l133 lab=ncopy}
-C {lab_pin.sym} 3280 800 0 0 {name=l134 lab=en_b}
-C {lab_pin.sym} 3320 830 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 3320 800 0 0 {name=l136 lab=vss}
-T {stops the vcp branch and the pump current when disabled} 3340 840 0 0 0.2 0.2 {}
+T {stops the vcp branch and the pump current when disabled} 3040 840 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 1400 0 0 {name=XEN VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 860 1400 0 0 {name=l137 lab=en}
-C {lab_pin.sym} 940 1400 0 0 {name=l138 lab=en_b}
+C {lab_pin.sym} 860 1400 0 0 {name=l133 lab=en}
+C {lab_pin.sym} 940 1400 0 0 {name=l134 lab=en_b}
 T {enable complement} 860 1430 0 0 0.2 0.2 {}

@@ -72,7 +72,7 @@ The first load bank left the source and drain of an off load floating. The off l
 
 Starver kickback on vcn and vcp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Each switching cell moved vcn and vcp by about 10 mV, so the fall-minus-rise of a cell changed along the line by up to 15 ps in band 7. line_bias now decouples vcn and vcp with about 1 pF of cap_cmim each.
+Each switching cell moved vcn and vcp by about 10 mV, so the fall-minus-rise of a cell changed along the line by up to 15 ps in band 7. line_bias then decoupled vcn and vcp with about 1 pF of cap_cmim each. That decoupling put two poles at 10 to 20 MHz and made the slow loop ring (below), so it was removed again, and vcn and vcp now come from a low-impedance replica whose poles lie at or above 100 MHz at slow. The kickback it was meant to absorb is measured by the model bench's kick transient instead.
 
 Unequal starving mirror ratios
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -96,7 +96,7 @@ To keep the loop bench's CPU time under 30 minutes a corner, its preset search s
 
 Loop rings at slow
 ~~~~~~~~~~~~~~~~~~
-At slow the trim rule chose code 15 from a low line gain measured between the preset points, and the loop overshot from -97 ps to +74 ps and -56 ps before drifting towards -32 ps. A first-order loop cannot ring, so another pole sits in the loop, most likely the 1 pF decoupling of vcn and vcp in line_bias or the pump's matching amplifier. This stays open with the lock_corners row.
+At slow the trim rule chose code 15 from a low line gain measured between the preset points, and the loop overshot from -97 ps to +74 ps and -56 ps before drifting towards -32 ps. A first-order loop cannot ring, so another pole sat in the loop. It was the 1 pF decoupling of vcn and vcp in line_bias, which was removed, and the loop bench's overshoot has been 0% at every corner since.
 
 Behavioural loop slower than the transistor loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

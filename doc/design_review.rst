@@ -60,7 +60,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - DR10
      - A stopped reference leaves DN on and the lock flag set.
      - moderate
-     - ref_monitor drops ref_ok after 100 ns without an edge, which asserts hold in the macro and resets the logic.
+     - ref_monitor drops ref_ok after 100 ns without an edge, which asserts hold in the macro and resets the sequencer and the macro controls. The register block keeps its settings through the gap (DR23).
      - The logic-bench cases stopped_reference and its change of rate relock. ``make reference-gap`` stopped the reference for 1 us on transistors at slow and fast: ref_ok fell 183 and 62 ns after the last edge, which resets the logic and drops locked, and vctrl ended within 0.01 mV of vdd.
    * - DR11
      - The bandwidth rows leave out bands used only at 125 MHz.
@@ -158,3 +158,73 @@ The second cut added one case that the plan's arithmetic had missed.
      - serious
      - ref_monitor checks every reference period against an rppd and cap_cmim ramp compared with 2/3 vdd at the next rising edge, and drives a new output ref_fast. A synchronised ref_fast held for four logic cycles in hold, search or lock ends in a too-fast calibration failure with status bit 7 set. No band plan serves instead, because no band 0 can both cover 415.6 ps at slow and stay above 250 ps at fast.
      - The project's row reference_rate_limit holds the limit between 4.0 and 6.667 ns at every corner (model bench). The logic-bench cases doubled at 250 and 300 MHz on every corner's parameters, doubled_in_lock and unreachable_scaled, and the reset test with ref_fast driven. The rate bench at the four crossings (4.34 to 6.21 ns) and over ten mismatch seeds at slow and fast (4.16 to 6.51 ns) was run outside CI.
+
+A third review read the schematic loop at tt, slow and fast, the line at both ends of the temperature range, and the logic closed around the model in cases that the logic bench did not yet hold. A further review of the changed plan added DR25 to DR30. DR20 and DR25 to DR29 belong to the edge calibration, which is not built yet, so their rows stand on the pending list under cell/edge_sampler and the two spur rows stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR20
+     - The shared source nodes make each cell's fall-minus-rise follow the P to N current ratio (about 1 to 1.6 ps a cell for each per cent), so the falling-made edges of tap 16 arrive 177 ps early at fast and 66 ps late at slow.
+     - serious
+     - A 6-bit equal-share P/N balance trim in line_bias, set by calibration from bang-bang edge samplers on the line.
+     - Not built yet. The line bench prints the per-cell and per-tap fall-minus-rise at every band and trip point, and the spur rows stay open.
+   * - DR21
+     - At ss, 1.14 V and -40 C no band holds 150 MHz (band 0 at 520.0 ps at the upper trip point on the extracted line, 442.9 ps even with vctrl at vdd), and at ff, 1.26 V and 125 C band 7 falls below 501 ps.
+     - serious
+     - line_bias's V-to-I puts back its follower's threshold from a matched replica, takes out a current that rises with supply and falls with threshold, and keeps its follower fast at the bottom of the window with a standing current. The window of each band now spans 35 to 53% of overlap.
+     - The cover bench at -40 and 125 C at every corner gives a fastest band of 348.8 ps at ss, 1.14 V and -40 C and a slowest of 568.7 ps at ff, 1.26 V and 125 C, both its worst (cover and line benches in a run of both on the final netlist, recorded in the design failures). line_bias's lowest pole at slow and the bandwidth rows are given in the datasheet.
+   * - DR22
+     - A change between 150 and 125 MHz in lock breaks the lock pattern for only 4 to 11 reference cycles, under the loss count, and the loop rests in its old band outside the search window.
+     - serious
+     - A break in the lock pattern followed by a lock point outside the search window starts a new search. The logic checks the window by dropping wide for four logic cycles after a break and every 64 cycles.
+     - The logic-bench cases rate_change and rate_change_outside in both directions on every corner's parameters.
+   * - DR23
+     - ref_ok low resets the whole logic, so the host's control word and the loss record are lost.
+     - moderate
+     - ref_ok low resets the sequencer, the synchronisers and the divider. The register block has its own reset from rst_n and records a gap in a sticky bit of the events register.
+     - The logic-bench case reference_gap writes registers, stops the reference for 1 us and reads them back with the gap recorded. The reset test starts from a true power-on reset and then stops the clock for a gap.
+   * - DR24
+     - The transistor loop gain at fast is 37% above the model's, untraced.
+     - serious
+     - See the design failures, loop gain on transistors.
+     - The project's rows loop_gain_share and model_agreement at every corner.
+   * - DR25
+     - A flip-flop sampler's setup time lands on the falling-made edges.
+     - serious
+     - Arbiters of cross-coupled NAND gates with metastability filters.
+     - Not built yet (edge calibration).
+   * - DR26
+     - A front-cell balance trim cannot reach the reference's duty error at slow.
+     - serious
+     - A duty corrector on the input buffer with its own rise and fall current trims of at least 30 ps in steps of at most 1 ps.
+     - Not built yet (edge calibration).
+   * - DR27
+     - A trim on vcp alone moves the line's delay and so its lock point and coverage.
+     - serious
+     - An equal-share DAC that raises one current and lowers the other.
+     - Not built yet (edge calibration).
+   * - DR28
+     - Nominal calibration codes in the mismatch run would hide per-part errors.
+     - moderate
+     - Each iq sample takes its calibration null from its own edge times.
+     - Not built yet (edge calibration).
+   * - DR29
+     - Calibration stepped one code at a time does not fit the cold start.
+     - moderate
+     - Both codes by successive approximation at once, then a short dither, and locked waits for the calibration.
+     - Not built yet (edge calibration).
+   * - DR30
+     - A restart on a lock point outside the window alone would stop the clocks for microseconds after a supply that settles 2% low.
+     - serious
+     - A new search needs a break in the lock pattern first. Drift outside the window with no break keeps lock and sets a sticky drift bit.
+     - The logic-bench droop cases hold lock with no loss event and no new search and set the drift bit.
+
+Smaller points of the same reading are handled as follows. The two design-failure notes that described about 1 pF of cap_cmim on vcn and vcp now say that the decoupling was removed. The heavier tap_b wiring of taps 0, 11, 15, 16 and 17 is carried by the extraction of the drawn line, which every bench that holds the line simulates. The off NMOS that pads nsrc is left as it is.
+

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module rivulet_logic #(
-  parameter logic [31:0] TRIM_TABLE = 32'h7677_7676
+  parameter logic [31:0] TRIM_TABLE = 32'h989a_a9ba
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,
