@@ -247,7 +247,7 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - read, write
      - see below
 
-The trim table resets to the model's table for the typical corner (``reset_trim_table`` in ``rivulet/model.py``). For each band it holds the code whose loop bandwidth at the band's own lock points, at whichever of 150 and 125 MHz the band holds, lies nearest the middle of the 2 to 5 MHz window, and a band that holds neither rate takes the code that puts the loop gain nearest 0.123 per cycle in the middle of the search window. For bands 0 to 7 it is 10, 9, 9, 8, 9, 8, 7 and 8, from the parameter files made by ``make parameters``. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
+The trim table resets to the model's table for the typical corner (``reset_trim_table`` in ``rivulet/model.py``). For each band it holds the code whose loop bandwidth at the band's own lock points, at whichever of 150 and 125 MHz the band holds, lies nearest the middle of the 2 to 5 MHz window, and a band that holds neither rate takes the code that puts the loop gain nearest 0.123 per cycle in the middle of the search window. For bands 0 to 7 it is 8, 6, 7, 6, 7, 6, 5 and 6, from the parameter files made by ``make parameters``. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
 
 A count of 0 acts as 1. The hold count must be at least 2, so that a new band reaches the macro before hold falls, and it must cover the time that vctrl and the comparator need to clear vc_lo after hold rises, or a stale vc_lo steps the band twice.
 

@@ -20,6 +20,10 @@ LOWEST_FRACTION = 0.25
 POLE_HIGHEST_FRACTION = 0.85
 CHAIN_CELLS = 2
 PUMP_MIDDLE_FRACTION = 0.6
+PULSE_CODE = 7
+PULSE_SETTLING = 3
+PULSE_ERRORS = (10e-12, 50e-12)
+PULSE_EDGE = 80e-12
 RATE_LOWEST = 3e-9
 RATE_HIGHEST = 8e-9
 RATE_STEPS = 8
@@ -157,6 +161,32 @@ def read_pump(path, supply):
     }
 
 
+def pulse_skews(errors=PULSE_ERRORS, settling=PULSE_SETTLING):
+    """fb against ref in each cycle of the pulse deck: none while the pump's amplifiers settle, then
+    each error late and early in the order early, late, late, early, so that a charge that drifts
+    from cycle to cycle cancels in the difference."""
+    return [0.0] * settling + [sign * error for error in errors for sign in (-1, 1, 1, -1)]
+
+
+def read_pulses(path, skews, current):
+    """The charge of a pulse pair beyond the pump current times the error, in seconds of that current,
+    at each error of the skews, from half the difference of the late and early cycles' charges."""
+    rows = _rows(path, {"charge": 2})
+    charges = {int(cycle): charge for _, (cycle, charge) in rows}
+    if sorted(charges) != list(range(len(skews))) or len(rows) != len(skews):
+        raise BlockDataError(f"{Path(path).name} holds {len(rows)} cycles, not one for each of {len(skews)}")
+    errors = sorted({abs(skew) for skew in skews if skew})
+    excess = []
+    for error in errors:
+        late = np.mean([charges[k] for k, skew in enumerate(skews) if skew == error])
+        early = np.mean([charges[k] for k, skew in enumerate(skews) if skew == -error])
+        if not early < 0 < late:
+            raise BlockDataError(f"at {error * 1e12:g} ps the pump moves {early:.3g} C early and {late:.3g} C late, "
+                                 "not against the error")
+        excess.append(float((late - early) / (2 * current) - error))
+    return {"pump_excess_error_s": errors, "pump_excess_s": excess}
+
+
 def read_rate_limit(path, supply, steps=RATE_STEPS):
     """ref_monitor's rate limit, the middle of the last bracket of the bench's bisection, and the
     monitor's supply power at the design rate. The first two readings must be fast at the shortest
@@ -262,6 +292,24 @@ class Blocks:
         parameters = {"vlowest": LOWEST_FRACTION * self.vdd, "vhighest": POLE_HIGHEST_FRACTION * self.vdd, "points": POLE_POINTS}
         return read_poles(self.run("line_bias", parameters, line_load(ngspice.ROOT / "spice/delay_line.spice")))
 
+    def pulses(self, pump):
+        """The pump's charge beyond its current times the error, for pulse pairs from the PFD at
+        PULSE_CODE and the middle vctrl of the pump table, against that table's current there."""
+        control = PUMP_MIDDLE_FRACTION * self.vdd
+        current = np.mean([np.interp(control, pump["pump_control_v"], pump[f"pump_{direction}_a"][PULSE_CODE])
+                           for direction in ("up", "dn")])
+        skews = pulse_skews()
+        period, duty, active = 1 / LINE_RATE, 0.5, 0.25 / LINE_RATE
+        points = [(0.0, self.vdd)]
+        for cycle, skew in enumerate(skews):
+            fall = active + cycle * period + skew
+            rise = fall + (1 - duty) * period
+            points += [(fall, self.vdd), (fall + PULSE_EDGE, 0.0), (rise, 0.0), (rise + PULSE_EDGE, self.vdd)]
+        source = "vsource_fb source_fb 0 pwl(" + " ".join(f"{time:.6e} {level:g}" for time, level in points) + ")"
+        parameters = {"fref": LINE_RATE, "duty": duty, "active": active, "edge": PULSE_EDGE, "cycles": len(skews),
+                      "vpump": control, **{f"trim{k}": (PULSE_CODE >> k) & 1 for k in range(4)}}
+        return read_pulses(self.run("pulses", parameters, [source]), skews, current)
+
     def rate_limit(self):
         """ref_monitor's rate limit in s, keeping the monitor's supply power beside it."""
         parameters = {"lowest": RATE_LOWEST, "highest": RATE_HIGHEST, "steps": RATE_STEPS, "cycles": RATE_CYCLES, "rate": RATE_DESIGN}
@@ -271,6 +319,7 @@ class Blocks:
     def measure(self, generator):
         thresholds = read_thresholds(self.run("comparator"))
         pump = read_pump(self.run("pump"), self.vdd)
+        pump.update(self.pulses(pump))
         controls, delays = self.line()
         pole_controls, poles = self.poles()
         rate_limit = self.rate_limit()
@@ -281,6 +330,7 @@ class Blocks:
         first band that holds the rate, and no rate limit."""
         thresholds = read_thresholds(self.run("comparator"))
         pump = read_pump(self.run("pump"), self.vdd)
+        pump.update(self.pulses(pump))
         pole_controls, poles = self.poles()
         controls, delays = None, []
         for band in range(BANDS):

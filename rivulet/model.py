@@ -34,6 +34,8 @@ class Parameters:
     pump_control_v: list
     pump_up_a: list
     pump_dn_a: list
+    pump_excess_error_s: list
+    pump_excess_s: list
     capacitance_control_v: list
     capacitance_f: list
     thresholds_v: dict
@@ -76,6 +78,12 @@ class Parameters:
         for name in ("pump_up_a", "pump_dn_a"):
             if np.any(numbers(name, getattr(self, name), (CODES, points)) < 0):
                 raise ParameterError(f"{name} holds a negative current")
+        errors = numbers("pump_excess_error_s", self.pump_excess_error_s, (len(self.pump_excess_error_s),))
+        excess = numbers("pump_excess_s", self.pump_excess_s, errors.shape)
+        if not len(errors) or np.any(np.diff([0, *errors]) <= 0):
+            raise ParameterError("pump_excess_error_s must be a rising list of positive errors")
+        if np.any(np.diff([0, *(errors + excess)]) <= 0):
+            raise ParameterError("the pump's charge must grow with the error")
         capacitance = numbers("capacitance_f", self.capacitance_f, (len(grid("capacitance_control_v", self.capacitance_control_v)),))
         if np.any(capacitance <= 0):
             raise ParameterError("the capacitance of vctrl must be positive")
@@ -155,6 +163,17 @@ class Parameters:
         table = self.pump_up_a if direction == "up" else self.pump_dn_a
         return float(np.interp(control, self.pump_control_v, table[trim]))
 
+    def pump_excess(self, error):
+        """The charge of a pulse pair beyond the pump current times the error, in seconds of that
+        current. It rises through the measured errors and holds beyond the last."""
+        size = float(np.interp(abs(error), [0, *self.pump_excess_error_s], [0, *self.pump_excess_s]))
+        return math.copysign(size, error)
+
+    @property
+    def pump_gain(self):
+        """Charge per second of error near zero error, as a share of the pump current."""
+        return 1 + self.pump_excess_s[0] / self.pump_excess_error_s[0]
+
     def capacitance(self, control):
         return float(np.interp(control, self.capacitance_control_v, self.capacitance_f))
 
@@ -199,7 +218,7 @@ def band_holds(parameters, band, reference_hz):
 
 
 def loop_gain(parameters, band, trim, control):
-    current = (parameters.pump_current("up", trim, control) + parameters.pump_current("dn", trim, control)) / 2
+    current = (parameters.pump_current("up", trim, control) + parameters.pump_current("dn", trim, control)) / 2 * parameters.pump_gain
     return abs(parameters.line_gain(control, band)) * current / parameters.capacitance(control)
 
 
@@ -286,10 +305,8 @@ class Loop:
 
     def pump(self, trim, width):
         parameters = self.parameters
-        if width > 0:
-            charge = parameters.pump_current("up", trim, self.vctrl) * width
-        else:
-            charge = -parameters.pump_current("dn", trim, self.vctrl) * -width
+        current = parameters.pump_current("up" if width > 0 else "dn", trim, self.vctrl)
+        charge = current * (width + parameters.pump_excess(width))
         self.vctrl = min(max(self.vctrl + charge / parameters.capacitance(self.vctrl), 0.0), parameters.vdd)
 
     def release(self, band, trim):

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module rivulet_logic #(
-  parameter logic [31:0] TRIM_TABLE = 32'h8789_899a
+  parameter logic [31:0] TRIM_TABLE = 32'h6567_6768
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,

@@ -65,6 +65,33 @@ def test_pump_results_missing_a_code_fail(tmp_path):
         blocks.read_pump(path, 1.2)
 
 
+def test_pulse_skews_take_each_error_early_late_late_early_after_the_settling():
+    assert blocks.pulse_skews((10e-12, 50e-12), 3) == [0, 0, 0, -10e-12, 10e-12, 10e-12, -10e-12, -50e-12, 50e-12, 50e-12, -50e-12]
+
+
+def test_pulse_excess_known_answer():
+    found = blocks.read_pulses(CASES / "model_pulses.txt", blocks.pulse_skews((10e-12, 50e-12), 3), 50e-6)
+    assert found["pump_excess_error_s"] == [10e-12, 50e-12]
+    assert found["pump_excess_s"][0] == pytest.approx((1.2e-15 / 2 / 50e-6) - 10e-12)
+    assert found["pump_excess_s"][1] == pytest.approx((6.0e-15 / 2 / 50e-6) - 50e-12)
+
+
+def test_pulse_charge_against_the_error_fails(tmp_path):
+    path = tmp_path / "pulses.txt"
+    path.write_text((CASES / "model_pulses.txt").read_text().replace("charge 8 2.9e-15", "charge 8 -2.9e-15").replace("charge 9 2.9e-15", "charge 9 -2.9e-15"))
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_pulses(path, blocks.pulse_skews((10e-12, 50e-12), 3), 50e-6)
+
+
+def test_pulse_results_missing_a_cycle_fail(tmp_path):
+    path = tmp_path / "pulses.txt"
+    path.write_text("".join(line for line in (CASES / "model_pulses.txt").read_text().splitlines(True) if not line.startswith("charge 10 ")))
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_pulses(path, blocks.pulse_skews((10e-12, 50e-12), 3), 50e-6)
+    with pytest.raises(blocks.BlockDataError):
+        blocks.read_pulses(CASES / "model_absent.txt", blocks.pulse_skews((10e-12, 50e-12), 3), 50e-6)
+
+
 def test_pole_known_answer():
     controls, poles = blocks.read_poles(CASES / "model_line_bias.txt")
     assert controls == [0.3, 0.9]

@@ -58,6 +58,35 @@ def test_trim_table_puts_gain_near_target(parameters):
     assert abs(gains[table[1]] - model.TARGET_GAIN) == pytest.approx(min(abs(gain - model.TARGET_GAIN) for gain in gains))
 
 
+def test_pump_excess_rises_through_its_points_and_holds(parameters):
+    assert parameters.pump_excess(5e-12) == pytest.approx(0.75e-12)
+    assert parameters.pump_excess(-30e-12) == pytest.approx(-3.25e-12)
+    assert parameters.pump_excess(200e-12) == pytest.approx(5e-12)
+    assert parameters.pump_excess(0.0) == 0
+    assert parameters.pump_gain == pytest.approx(1.15)
+
+
+def test_pump_charge_carries_the_excess(parameters):
+    loop = model.Loop(parameters, 150e6)
+    loop.vctrl = 0.6
+    loop.pump(9, -10e-12)
+    expected = parameters.pump_current("dn", 9, 0.6) * 11.5e-12 / parameters.capacitance(0.6)
+    assert 0.6 - loop.vctrl == pytest.approx(expected, rel=1e-3)
+
+
+def test_loop_gain_takes_the_pump_gain(parameters):
+    control = model.lock_point(parameters, 1, 150e6)
+    current = (parameters.pump_current("up", 9, control) + parameters.pump_current("dn", 9, control)) / 2
+    expected = abs(parameters.line_gain(control, 1)) * current * 1.15 / parameters.capacitance(control)
+    assert model.loop_gain(parameters, 1, 9, control) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("excess", [[1.5e-12], [-11e-12, 5e-12], [1.5e-12, -40e-12], [1.5e-12, float("nan")]])
+def test_pump_excess_of_the_wrong_shape_or_a_shrinking_charge_fails(parameters, excess):
+    with pytest.raises(model.ParameterError):
+        dataclasses.replace(parameters, pump_excess_s=excess)
+
+
 def settle(parameters, reference_hz, band, trim, cycles):
     loop = model.Loop(parameters, reference_hz)
     for _ in range(3):
