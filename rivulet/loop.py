@@ -18,6 +18,7 @@ LOCK_STEP = 100e-12
 START_STEPS = 2
 START_TOLERANCE = 10e-12
 FIT_STEP = 20e-12
+SKIPPED_PAIRS = 2
 HOLD_CYCLES = 16
 IN_FLIGHT_CELL = 4
 FORCED_CROSSING = 1.04
@@ -304,8 +305,10 @@ def output_figures(data, period, vdd, cycles=8):
 def short_figures(data, period, vdd):
     """Count, correction sign, gain and extrapolated final error of a short run started in lock with a step."""
     # The first DN pulse leaves a pump and a line_bias that rest at their operating point, and the
-    # first tap 16 edge comes from a cell released from forced levels, so the fit starts at the second pair.
-    fitted = loop_errors(data, vdd, after=0.0)[1:]
+    # first tap 16 edge comes from a cell released from forced levels, so the first pair is off by tens
+    # of picoseconds. The line takes part of each correction only on the edge after the one that tap 0
+    # launched with it, so that pair's pulse still moves the next step, and the fit starts at the third pair.
+    fitted = loop_errors(data, vdd, after=0.0)[SKIPPED_PAIRS:]
     gain, final = fitted_step(fitted)
     pattern, _ = sampler_state(data, vdd)
     time = data["time"]
@@ -480,7 +483,7 @@ def two_run(bench, preset, options):
             break
     state = in_lock_state(bench.period, DUTY, delay, input_delay, bench.vdd)
     transistor = transistor_cycles(preset.gain)
-    data = bench.close(preset.band, preset.trim, vstart, transistor + 1, state=state)
+    data = bench.close(preset.band, preset.trim, vstart, transistor + SKIPPED_PAIRS, state=state)
     short, errors = short_figures(data, bench.period, bench.vdd)
     if len(errors) < transistor:
         raise measure.MeasurementError(f"the transistor run gave {len(errors)} cycles, not {transistor}")

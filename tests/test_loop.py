@@ -236,7 +236,7 @@ def test_hold_that_never_falls_fails():
 
 
 def test_short_run_shows_count_correction_and_final_error():
-    found, errors = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=11), PERIOD, VDD)
+    found, errors = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=12), PERIOD, VDD)
     assert found["count"] == 1
     assert found["correction"] == 1
     assert found["loop_gain"] == pytest.approx(0.15, abs=0.01)
@@ -245,24 +245,24 @@ def test_short_run_shows_count_correction_and_final_error():
 
 
 def test_short_run_with_vctrl_moving_the_wrong_way_has_no_correction():
-    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=11, vctrl_step=0.05), PERIOD, VDD)
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, final=-25e-12, cycles=12, vctrl_step=0.05), PERIOD, VDD)
     assert found["correction"] == 0
 
 
 def test_short_run_at_two_periods_has_the_wrong_count():
-    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, cycles=11, s11=0.0), PERIOD, VDD)
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-100e-12, cycles=12, s11=0.0), PERIOD, VDD)
     assert found["count"] == 0
 
 
 def test_short_run_with_a_step_lost_in_the_ripple_shows_no_gain_or_correction():
-    found, _ = loop.short_figures(loop_run(gain=0.15, first=-30e-12, final=-20e-12, cycles=11), PERIOD, VDD)
+    found, _ = loop.short_figures(loop_run(gain=0.15, first=-30e-12, final=-20e-12, cycles=12), PERIOD, VDD)
     assert "loop_gain" not in found
     assert found["correction"] == 0
 
 
 def test_short_run_that_grows_fails():
     with pytest.raises(MeasurementError):
-        loop.short_figures(loop_run(gain=-0.1, first=-50e-12, final=0.0, cycles=11), PERIOD, VDD)
+        loop.short_figures(loop_run(gain=-0.1, first=-50e-12, final=0.0, cycles=12), PERIOD, VDD)
 
 
 def test_model_error_is_the_largest_difference_over_the_initial_error():
