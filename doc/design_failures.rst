@@ -418,3 +418,33 @@ The chain benches of the model and of the iq search kept the 3 fF estimates on e
 Lock point at the edge of a band at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At fast the block measurements put band 2's 150 MHz lock point just above vl, and the loop bench preset band 2, but the line runs on transistors put it at 0.519 V, 2 mV under the comparator's lower trip point. The settling run then ended with vc_lo high and the loop bench printed locked = 0, where the search would have stepped up a band. The preset now takes the next band while the line runs put the lock point under vl, as the search does on vc_lo.
+
+Range at both temperature ends
+------------------------------
+
+Fastest band too slow at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the drawn line and the first line_bias, band 0 at the upper trip point took 520.0 ps at ss, 1.14 V and -40 C, and 442.9 ps even with vctrl at vdd (the cover bench, and short runs of the same deck). line_bias gave 114.4 uA of ipump at the trip point and flattened near 146 uA. An ideal current into the output diode in place of the V-to-I showed what the line needs: band 0 reaches 415.6 ps at 161 uA at ss and -40 C, and band 7 stays at 501 ps or more at ff, 1.26 V and 125 C only below about 121 uA at the lower trip point. The follower's threshold, lost between vctrl and the degeneration, is largest exactly where the line needs the most current, and the reference offset of five references was largest where it needs the least, so the two ends asked for a current ratio of 1.6 that the old V-to-I turned into 0.85.
+
+line_bias now puts the threshold back and takes out a current that follows the supply. A replica follower, biased like the main one from a stack of two diodes, sits at one threshold above ground, and eight copies of its current add twice the threshold that the main follower loses. A resistor from vdd to a diode takes out six times vdd less a threshold over 58.5 squares. The degeneration, the replica's copy ratio and the offset were chosen from a grid of dc sweeps of line_bias at seven corner and temperature points against the two currents above. The first choice, with the main follower at 17.5 squares and its copy at twice its feed, gave a fastest band of 349.4 ps at ss and -40 C and a slowest of 700.5 ps at ff and -40 C in the cover bench.
+
+Follower pole at the bottom of the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+That first choice put line_bias's lowest pole at 65.9 MHz at slow, at vctrl 0.45 V, where the main follower carries little more than its own bias and its feed device is nearly off. Halving the degeneration and copying the feed one to one gave 81.5 MHz. A standing current of four references through the feed gave 115.8 MHz and eight gave 151.2 MHz, and a feed of four times 8 um for headroom at the top then gave 104.4 MHz (line_bias_ac bench at slow). A feed of six with six references of standing current kept more slope near vh but put the pole at 76.1 MHz and was not taken.
+
+Line stalls under the window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The subtracted current empties the output diode below about 0.4 V, so the model's line sweep found no edge at 0.25 vdd, where the old line_bias had left the line at its offset current. A floor of five references beside MNR keeps about five thirds of a reference in every cell. Below a third of a period the model's sweep now times the first edge from rest, because the second edge would meet the first in its short chain. At ss, 1.14 V and -40 C the cover bench's band 7 operating point then failed every gmin and source step with a floor in place (either a mirror or an rppd resistor), and a shunt of 10 Gohm on every node lets it converge.
+
+The floor adds to the current of band 7 at the lower trip point, most at ff and 125 C, where the reference current is largest. Six references took the slowest band there from 694.4 to 547.9 ps, and five give 568.7 ps (cover bench).
+
+Loop gain spread after the range repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each band now spans from 1.8 to 3.5 times its current over the search window, so more bands hold each rate and their lock points reach the ends of the window, where the cell's delay answers the current less at the top and more near the floor. The model's bandwidth after trim first spread from 1.60 MHz at slow to 6.77 MHz at fast (model bench). Recorded attempts:
+
+- Eight vctrl points a band in the model's line sweep, denser in the window, in place of six. The six-point curve had kinked near the floor and overstated the line's gain there. 1.43 to 5.29 MHz (the model's bandwidth figures from the parameter files).
+- A constant share taken off the pump current, 5 to 30 uA, in the model's pump tables. The spread over corners did not narrow, 1.60 to 5.09 MHz at best.
+- A share that follows the reference current, which is 8.5, 10.5 and 13.3 uA at slow, tt and fast. Leaving the floor out of ipump takes about one reference off the pump at every corner, and more at fast. 1.47 to 4.66 MHz, with tt at 3.00 to 3.31 MHz, which is the form taken.
+- A wider feed with less standing current for the slope near vh at slow, where the main follower's drain sits only 78 mV over its source at vctrl 0.85 V. The pole fell to 76.1 MHz, so it was not taken.
+
+The remaining miss is band 7 at 125 MHz at slow, whose lock point lies near vh at 1.47 MHz, and four lock points between 1.90 and 1.97 MHz. It stands on the pending list.
