@@ -36,6 +36,10 @@ module rivulet_logic #(
   logic        high;
   logic [2:0]  pattern;
   logic        fast;
+  logic [2:0]  reference_pattern;
+  logic [5:0]  slip_history;
+  logic        slip_stretched;
+  logic        slip;
 
   logic        enable;
   logic        restart;
@@ -95,12 +99,32 @@ module rivulet_logic #(
     .synchronised_n(register_reset_n)
   );
 
+  // A rate switch in lock can break the lock pattern for fewer reference cycles than a logic
+  // cycle lasts, so the pattern is also watched on clk_ref and each break is stretched over six
+  // reference cycles, longer than a logic cycle, before it crosses to clk_q.
+  synchroniser #(.WIDTH(3)) reference_flags (
+    .clk(clk_ref),
+    .rst_n(reference_reset_n),
+    .d({s11, s15, s17}),
+    .q(reference_pattern)
+  );
+
+  always_ff @(posedge clk_ref or negedge reference_reset_n) begin
+    if (!reference_reset_n) begin
+      slip_history <= 6'd0;
+      slip_stretched <= 1'b0;
+    end else begin
+      slip_history <= {slip_history[4:0], reference_pattern != 3'b110};
+      slip_stretched <= |slip_history;
+    end
+  end
+
   // macro flags
-  synchroniser #(.WIDTH(6)) flags (
+  synchroniser #(.WIDTH(7)) flags (
     .clk(clk_q),
     .rst_n(logic_reset_n),
-    .d({vc_lo, vc_hi, s11, s15, s17, ref_fast}),
-    .q({low, high, pattern, fast})
+    .d({vc_lo, vc_hi, s11, s15, s17, ref_fast, slip_stretched}),
+    .q({low, high, pattern, fast, slip})
   );
 
   sequencer control (
@@ -120,6 +144,7 @@ module rivulet_logic #(
     .high(high),
     .pattern(pattern),
     .fast(fast),
+    .slip(slip),
     .band(band),
     .trim(trim),
     .hold(hold),

@@ -17,6 +17,7 @@ module sequencer (
   input  logic        high,
   input  logic [2:0]  pattern,
   input  logic        fast,
+  input  logic        slip,
   output logic [2:0]  band,
   output logic [3:0]  trim,
   output logic        hold,
@@ -63,6 +64,7 @@ module sequencer (
   logic in_window;
   logic step;
   logic lock_pattern;
+  logic pattern_break;
   logic multiple_pattern;
   logic timer_done;
   logic good_done;
@@ -83,6 +85,7 @@ module sequencer (
   assign step = low && !manual && (state == SETTLE || state == CONFIRM || state == LOCKING);
   assign lock_pattern = pattern == LOCK_PATTERN;
   assign multiple_pattern = pattern == MULTIPLE_PATTERN;
+  assign pattern_break = !lock_pattern || slip;
 
   // a count of 0 acts as 1
   assign timer_done = {1'b0, timer} + 9'd1 >= {1'b0, state == HOLD ? hold_count : settle_count};
@@ -265,7 +268,7 @@ module sequencer (
               timer <= tracking ? 8'd0 : timer + 8'd1;
 
               // break in the lock pattern
-              if (!lock_pattern) begin
+              if (pattern_break) begin
                 broken <= 1'b1;
                 good_run <= 8'd0;
               end else if (broken && !steady_done) begin
@@ -277,7 +280,7 @@ module sequencer (
                 if (tracking && (broken ? steady_done : check_due)) begin
                   state <= CHECK;
                 end
-              end else if (!lock_pattern) begin
+              end else if (pattern_break) begin
                 // a break during the check leaves no verdict
                 state <= LOCKED;
               end else if (window_seen) begin
