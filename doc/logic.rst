@@ -69,6 +69,8 @@ hold and wide come straight from bits of the state register, and band and trim f
 
 vc_lo, vc_hi, s11, s15, s17 and ref_fast are asynchronous to clk_q and each passes a two-flip-flop synchroniser before any decision uses it. Every decision therefore sees the macro two to three logic cycles late, and the counts below include that delay.
 
+A logic cycle lasts four reference cycles, so a break in the sampler pattern can fall between two samples on clk_q. The sampler outputs therefore also pass a two-flip-flop synchroniser on clk_ref, and every reference cycle whose pattern differs from the lock pattern is stretched over six reference cycles before it crosses to clk_q. In lock the sequencer takes a break from either path as a break in the lock pattern, while the lock count and the loss-of-lock count follow the pattern on clk_q alone.
+
 Start-up and band search
 ------------------------
 
@@ -117,7 +119,7 @@ In wide mode the comparator tells nothing about the search window, so the sequen
 
 A check that finds vctrl outside the window with no break since the last verdict sets the sticky drift bit and keeps lock. A supply droop inside the specification moves tap 16 by less than one cell and never breaks the pattern, so a lock point that drifts out of the window, or settles just below vl after a 2% droop, keeps the clocks running.
 
-A switch between 150 and 125 MHz in lock breaks the lock pattern for a few reference cycles, fewer than the loss-of-lock count, and the loop then settles in its old band at a new lock point. Where that point lies outside the search window the band's trim no longer sets the bandwidth. A check after a break that finds vctrl outside the window therefore starts a new search from band 0 through a hold and sets the sticky new-search bit. locked falls until the new lock, and the loss event counter does not count the search. A break whose lock point stays inside the window keeps lock, because the trim table serves each band at every rate that it holds inside the window.
+A switch between 150 and 125 MHz in lock breaks the lock pattern for a few reference cycles, fewer than the loss-of-lock count and sometimes fewer than a logic cycle, and the loop then settles in its old band at a new lock point. Where that point lies outside the search window the band's trim no longer sets the bandwidth. A check after a break that finds vctrl outside the window therefore starts a new search from band 0 through a hold and sets the sticky new-search bit. locked falls until the new lock, and the loss event counter does not count the search. A break whose lock point stays inside the window keeps lock, because the trim table serves each band at every rate that it holds inside the window.
 
 A check that ends with vctrl inside the comparator's hysteresis just above vmin or just below vmax returns to wide mode with that flag still set, because the comparator keeps its state until vctrl passes the release threshold. Near the ends of the tracking range a check can therefore become a loss of lock, and the usable range is narrower by the hysteresis at each end.
 
@@ -342,22 +344,22 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
      - each corner, locked in the band of a cold start at 150 or 125 MHz, then the reference switched to the other rate
      - locked within 6 µs of the change with vctrl inside the window, a bandwidth of 2 to 5 MHz at the final band, trim and vctrl, no loss event, and a new search exactly where the old band's lock point at the new rate lies outside the window
    * - rate_change_outside
-     - each corner, as rate_change, but the line drifts in lock until the old band's lock point at the new rate lies midway between the window and the tracking range, from band 1 at least when the rate rises
+     - each corner, as rate_change, but the line drifts in lock until the old band's lock point at the new rate lies midway between the window and the tracking range, from band 1 at least when the rate rises. Where that would take the lock point at the old rate below the rising trip point of vl, the drift stops with it there.
      - no event before the switch, then a new search and the rest as rate_change
    * - lock_near_upper_slow
-     - slow, lock point of band 0 2 mV below vh
-     - locked in band 0 within 6 µs
+     - slow, lock point of band 0 so near vh that the model's vctrl, coming down from vdd at trim 15, enters the window halfway through the second settling count
+     - vc_hi still set at the end of the first settling count, locked in band 0 within 6 µs
    * - lock_near_lower_125
      - tt at 125 MHz, lock point of band 6 1 mV below vl
      - locked in band 6 or 7 within 6 µs
    * - loss_and_relock
-     - tt, lock point moved 50 mV below vmin in lock
-     - one loss event, sticky bit set and cleared by a write, relock in a higher band
+     - tt at 125 MHz, lock point moved in lock to midway between vmax and vdd, where a faster band holds the line
+     - one loss event, sticky bit set and cleared by a write, relock in a faster band
    * - stopped_reference
      - tt, reference stopped for 1 µs after lock, back at 150 or 125 MHz
      - locked and hold reset within 200 ns, relock within 6 µs
    * - reference_gap
-     - tt, a loss of lock, registers written, reference stopped for 1 µs
+     - tt at 125 MHz, a loss of lock as in loss_and_relock, registers written, reference stopped for 1 µs
      - the written registers and the loss record read back during and after the gap, gap bit set and cleared by a write, relock
    * - reset_mid_search
      - tt at 125 MHz, rst_n pulsed in band 2
@@ -366,4 +368,32 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
      - tt
      - reset values, the trim table against the model, write and read back, manual lock, power down
 
+The line steps of loss_and_relock and reference_gap go up because below vl the line spans more delay down to vmin than the eight bands span between them, so a lock point below vmin leaves no band to relock in. The rate_change cases check the bandwidth last, so a case that misses only the bandwidth has passed every other check.
+
 The bench prints the number of failed and passed cases, and ``unreachable_flagged`` is 1 when every unreachable case passes. The reset test holds rst_n low for the first half of the reset and ref_ok low throughout it, with the clock running and ref_fast high, then releases ref_ok and runs with ref_fast in bursts. It then stops the clock with ref_ok low for a gap and runs again. It reads every register on the way and counts output bits that are X or Z at any sample.
+
+Four rate_change cases miss only the bandwidth in the logic run of the sign-off tool (``signoff sim signoff/rivulet_quad.toml logic``). The reset trim table is the typical corner's, and it leaves the loop under the 2 MHz row at slow and over the 5 MHz row at fast, as the model's own bandwidth rows show for those corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Final band and trim
+     - vctrl
+     - Bandwidth
+   * - rate_change_slow_125_150
+     - 0, 6
+     - 0.592 V
+     - 1.97 MHz
+   * - rate_change_outside_slow_125_150
+     - 0, 6
+     - 0.753 V
+     - 1.69 MHz
+   * - rate_change_fast_150_125
+     - 4, 7
+     - 0.542 V
+     - 5.29 MHz
+   * - rate_change_outside_fast_150_125
+     - 3, 7
+     - 0.532 V
+     - 5.48 MHz

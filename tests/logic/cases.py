@@ -8,7 +8,7 @@ from rivulet.cosim import (
     CONTROL, EVENTS, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
     Bench, load_model,
 )
-from rivulet.model import closed_loop_bandwidth, lock_point, loop_gain, reset_trim_table
+from rivulet.model import Loop, closed_loop_bandwidth, lock_point, loop_gain, reset_trim_table
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow", "fast")
@@ -18,6 +18,8 @@ RECORD = "RIVULET_CASE_RECORD"
 DROOP_STEPS = 600
 BANDWIDTH_HZ = (2e6, 5e6)
 DRIFT, NEW_SEARCH, GAP = 1, 2, 4
+SEARCH_TRIM = 15
+LOGIC_CYCLE = 4
 
 
 def parameter_file(corner):
@@ -46,6 +48,15 @@ def line_scale(loop, band, vctrl, reference_hz):
 def place_lock(loop, band, vctrl, reference_hz):
     # scale the line so that the band's lock point falls at vctrl
     loop.delay_scale = line_scale(loop, band, vctrl, reference_hz)
+
+
+def scaled_lock_point(loop, band, reference_hz):
+    return lock_point(loop.parameters, band, reference_hz * loop.delay_scale)
+
+
+def holds(loop, band, reference_hz):
+    point = scaled_lock_point(loop, band, reference_hz)
+    return point is not None and in_window(loop, point)
 
 
 def in_window(loop, vctrl):
@@ -217,13 +228,48 @@ async def droop_after_drift(dut):
     await droop(bench, "droop_after_drift", 0, lock_vctrl, target)
 
 
+def release_to_window(parameters, band, vctrl, reference_hz, limit):
+    # reference cycles from the release of hold at the search trim until vc_hi clears
+    loop = Loop(parameters, reference_hz)
+    place_lock(loop, band, vctrl, reference_hz)
+    loop.step(band, SEARCH_TRIM, hold=1, wide=0)
+    for cycle in range(1, limit + 1):
+        loop.step(band, SEARCH_TRIM, hold=0, wide=0)
+        if not loop.high:
+            return cycle
+    return limit + 1
+
+
+def upper_lock_point(parameters, band, reference_hz, settle_cycles):
+    # The lock point is placed so near vh that vctrl, coming down from vdd, enters the window only
+    # halfway through the second settling count. How near that is depends on the slope of the line
+    # at vh, so it is found on the model.
+    target = 3 * settle_cycles // 2
+    low, high = parameters.trip("vl", "down"), parameters.trip("vh", "down")
+    for _ in range(24):
+        middle = (low + high) / 2
+        if release_to_window(parameters, band, middle, reference_hz, 2 * settle_cycles) > target:
+            high = middle
+        else:
+            low = middle
+    return low
+
+
 @cocotb.test()
 async def lock_near_upper_slow(dut):
     reference_hz = 150e6
     bench = await start(dut, "slow", reference_hz)
-    place_lock(bench.loop, 0, trip(bench.loop, "vh") - 2e-3, reference_hz)
+    loop = bench.loop
+    settle_cycles = LOGIC_CYCLE * await bench.read(SETTLE_COUNT)
+    lock_vctrl = upper_lock_point(loop.parameters, 0, reference_hz, settle_cycles)
+    place_lock(loop, 0, lock_vctrl, reference_hz)
     result = await check_lock(bench, "lock_near_upper_slow")
+    record("lock_near_upper_slow_point", vctrl=lock_vctrl, below_vh_mv=(trip(loop, "vh") - lock_vctrl) * 1e3)
     assert result["band"] == 0
+
+    # vc_hi outlasted the first settling count
+    release = next(index for index, (_, controls, _) in enumerate(bench.trace) if index and not controls["hold"])
+    assert bench.trace[release + settle_cycles][2]["vc_hi"], "vctrl entered the window within the first settling count"
     await bench.run(400)
     assert bench.locked()
 
@@ -241,32 +287,31 @@ async def lock_near_lower_125(dut):
 
 
 def step_past_tracking(loop, band, reference_hz):
-    # The step leaves the locked band 5% short of the period even at its slowest, so vctrl runs out
-    # below vmin. A step sized from the delay just below vmin instead lands in the flat foot of the
-    # line's curve, where the loop can settle without crossing vmin.
-    slowest = cell_delay(loop, float(loop.parameters.delay_control_v[0]), band)
-    loop.delay_scale = 0.95 / (16 * slowest * reference_hz)
+    # The line is slowed until the locked band's lock point lies midway between vmax and vdd. A step
+    # the other way leaves nothing to relock in, because the line spans more delay from vl down to
+    # vmin than from band 0 to band 7.
+    target = (loop.parameters.trip("vmax", "up") + loop.parameters.vdd) / 2
+    place_lock(loop, band, target, reference_hz)
+    assert any(holds(loop, faster, reference_hz) for faster in range(band)), "no faster band holds the stepped line"
 
 
 @cocotb.test()
 async def loss_and_relock(dut):
-    reference_hz = 150e6
+    # 125 MHz, where the search passes band 0, leaves a faster band to relock in
+    reference_hz = 125e6
     bench = await start(dut, "tt", reference_hz)
     first = await check_lock(bench, "loss_and_relock_first")
 
     # a line step beyond the tracking range
     loop = bench.loop
     step_past_tracking(loop, first["band"], reference_hz)
-    period = 1 / reference_hz
-    assert any(16 * loop.delay_scale * cell_delay(loop, trip(loop, "vl"), band) >= period
-               for band in range(first["band"] + 1, 8)), "no slower band covers the stepped line"
     lost = await bench.run(200, lambda: not bench.locked())
     assert lost
     await bench.run(8)
     assert await bench.read(LOSS_EVENTS) == 1
     assert await bench.read(STATUS) >> 4 & 1 == 1
     result = await check_lock(bench, "loss_and_relock")
-    assert result["band"] > first["band"]
+    assert result["band"] < first["band"], "the search after the loss did not start again from band 0"
 
     # sticky bit cleared by writing 1
     await bench.write(STATUS, 0x10)
@@ -409,11 +454,13 @@ async def follow_rate(bench, name, reference_hz, new_search):
     record(name, relock_us=None if relock_s is None else (relock_s - start_s) * 1e6, break_cycles=pattern_breaks,
            old_band=old_band, band=band, trim=trim, vctrl=loop.vctrl, bandwidth_mhz=bandwidth / 1e6, events=events)
     assert in_window(loop, loop.vctrl), f"vctrl {loop.vctrl:.4f} V outside the search window"
-    assert BANDWIDTH_HZ[0] <= bandwidth <= BANDWIDTH_HZ[1], f"bandwidth {bandwidth / 1e6:.2f} MHz"
     assert bool(events & NEW_SEARCH) == new_search
     assert loss_events == 0
     assert pattern_breaks > 0, "the change never broke the lock pattern"
     assert await bench.read(TABLE + band // 2) >> 4 * (band % 2) & 0xF == trim
+
+    # the bandwidth last, so that a miss here means every other check passed
+    assert BANDWIDTH_HZ[0] <= bandwidth <= BANDWIDTH_HZ[1], f"bandwidth {bandwidth / 1e6:.2f} MHz"
 
 
 async def rate_change(dut, name, corner, old_hz, new_hz):
@@ -429,21 +476,41 @@ async def rate_change(dut, name, corner, old_hz, new_hz):
     await follow_rate(bench, name, new_hz, outside)
 
 
-async def rate_change_outside(dut, name, corner, old_hz, new_hz):
-    # The line is scaled so that the locked band's lock point at the new rate falls midway between
-    # the search window and the tracking range. The band comes from a cold start at the old rate
-    # with its lock point placed 15 mV above vl, and the line then drifts in lock to that scale.
-    model = load_model(parameter_file(corner), old_hz)
+def outside_target(model, band, old_hz, new_hz):
+    # The lock point at the new rate goes midway between the search window and the tracking range,
+    # unless that pulls the lock point at the old rate out of the window before the switch. Below vl
+    # the line is steep, so there the target stops where the old rate's lock point meets the trip
+    # point that clears vc_lo.
     parameters = model.parameters
     if new_hz < old_hz:
-        target = (parameters.trip("vmin", "up") + trip(model, "vl")) / 2
+        middle = (parameters.trip("vmin", "up") + trip(model, "vl")) / 2
+        edge = parameters.trip("vl", "up")
     else:
-        target = (parameters.trip("vh", "up") + trip(model, "vmax")) / 2
+        middle = (parameters.trip("vh", "up") + trip(model, "vmax")) / 2
+        edge = trip(model, "vh")
+    place_lock(model, band, edge, old_hz)
+    limit = scaled_lock_point(model, band, new_hz)
+    if limit is None:
+        return middle
+    return max(middle, limit) if new_hz < old_hz else min(middle, limit)
+
+
+async def rate_change_outside(dut, name, corner, old_hz, new_hz):
+    # The line is scaled so that the locked band's lock point at the new rate falls between the
+    # search window and the tracking range. The band comes from a cold start at the old rate with
+    # its lock point placed 15 mV above vl, and the line then drifts in lock to that scale.
+    model = load_model(parameter_file(corner), old_hz)
+    parameters = model.parameters
     band = next(band for band in range(8) if (lock_point(parameters, band, old_hz) or 0) >= trip(model, "vl"))
 
     # a lock point above the window needs a faster band to relock in
     if new_hz > old_hz:
         band = max(band, 1)
+    target = outside_target(model, band, old_hz, new_hz)
+    if new_hz < old_hz:
+        assert parameters.trip("vmin", "up") < target < trip(model, "vl")
+    else:
+        assert parameters.trip("vh", "up") < target < trip(model, "vmax")
 
     bench = await start(dut, corner, old_hz)
     place_lock(bench.loop, band, trip(model, "vl") + 15e-3, old_hz)
@@ -466,7 +533,7 @@ for corner in CORNERS:
 
 @cocotb.test()
 async def reference_gap(dut):
-    reference_hz = 150e6
+    reference_hz = 125e6
     bench = await start(dut, "tt", reference_hz)
     first = await check_lock(bench, "reference_gap_first")
 
