@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the transistor cuts were built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run. The first section covers the first cut, the second the repairs that followed the second design review, the third the cut that made the loop gain hold over corners and added the rate check, and the fourth the drawn delay line.
+Each failure met while the transistor cuts were built, with its cause and the fix. Figures are from standalone schematic runs of each block while it was designed, at the typical corner unless a corner is named, except where a note names the sign-off run. The first section covers the first cut, the second the repairs that followed the second design review, the third the cut that made the loop gain hold over corners and added the rate check, the fourth the drawn delay line, the fifth the line_bias that holds the range at both temperature ends, and the sixth the model's gain against the transistor loop.
 
 First cut
 ---------
@@ -448,3 +448,49 @@ Each band now spans from 1.8 to 3.5 times its current over the search window, so
 - A wider feed with less standing current for the slope near vh at slow, where the main follower's drain sits only 78 mV over its source at vctrl 0.85 V. The pole fell to 76.1 MHz, so it was not taken.
 
 The remaining miss is band 7 at 125 MHz at slow, whose lock point lies near vh at 1.47 MHz, and four lock points between 1.90 and 1.97 MHz. It stands on the pending list.
+
+Loop gain against the model
+---------------------------
+Line's answer to a vctrl step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The transistor loop's gain was 134.8, 99.2 and 138.9% of the model's K_DL I_cp / C at tt, slow and fast, and four candidates were measured side by side at fast. In the loop bench's line deck at band 3, with vctrl held at 0.554 V by a source and stepped by -10 mV 0.3 ns after tap_b0's sixth edge, where the pump moves it in lock, that edge's trip to tap 16 lengthened by 63.5 ps and every later edge's by 81.4 ps, as much as the same change held from the start (twelve-period runs of the deck). The line thus takes 78% of a correction on the edge that tap 0 launched with it and the rest on the next edge, with no overshoot, so a line faster than its static sweep cannot explain the excess. The model leaves this split out, because it needs a whole-line transient of about 100 CPU seconds a corner.
+
+Kickback on vcn and vcp in the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With no decoupling capacitor on vcn and vcp, the fast transistor run, repeated with vcn, vcp and ipump saved, shows both swinging about 3 mV either way inside each cycle as the edges pass. Their means over each cycle moved by 0.15 to 0.19 and -0.17 to -0.21 times vctrl's, against 0.148 and -0.166 in static line runs at 0.549 and 0.559 V, and by the tenth cycle they lay within 0.01 mV of the static values at the same vctrl. Over nine pulses vctrl fell 10.02 mV, where the pulse-pair charges measured at the same trim and vctrl (below) give 9.77 mV on the filter capacitance, so the kickback does not reach the pump current through ipump either. It accounts for neither the gain excess nor the model's miss.
+
+Pump charge near zero error
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Pulse pairs from the PFD into vctrl held at 0.55 V, at fast and trim 8 as in the loop bench, carried 65.8 uA for each picosecond of the first 10 ps with fb early and 68.1 uA with fb late, against a static current of 58.2 uA (offset deck, one run a skew). The excess over the static current grows to 0.24 fC early and 0.40 fC late by 50 ps and stays there, so beyond 50 ps each further picosecond carries the static current. This is the 9% by which vctrl outran I/C in the loop. The pump bench's overlapped pairs of equal width, with a slope of 2.1% at fast, measure the pump's mismatch and not this.
+
+The model now lengthens the error of each pulse pair by the pump's excess, in seconds of the pump current, interpolated between the errors at which it was measured and held beyond the last. Its loop gain takes the slope near zero error, K_DL I_cp (1 + excess at 10 ps / 10 ps) / C. The block measurements take the excess at every corner from one pulse deck at trim 7 and 0.6 vdd, which holds the skew at zero for three cycles and then runs each error of 10 and 50 ps early, late, late and early, so that a charge drifting from cycle to cycle cancels. It reads the excess against the current of the pump table at the same point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Excess at 10 ps
+     - Excess at 50 ps
+     - Loop gain
+     - Pulse deck CPU
+   * - tt
+     - 1.36 ps
+     - 5.02 ps
+     - +13.6%
+     - 58 s
+   * - slow
+     - 0.99 ps
+     - 3.76 ps
+     - +9.9%
+     - 54 s
+   * - fast
+     - 1.66 ps
+     - 5.05 ps
+     - +16.6%
+     - 70 s
+
+On the first line_bias of the drawn line, the higher gain moved the logic's reset trim table from 10, 9, 9, 8, 9, 8, 7, 8 to 8, 6, 7, 6, 7, 6, 5, 6 (``make parameters``). The table now follows the line_bias of the range repair above.
+
+First pair's correction in the gain fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the loop bench runs on the extracted line behind the pending list, the first pair of the transistor run sat 81, 54 and 8 ps beyond the second at fast, tt and slow, because its tap 16 edge comes from a cell released from forced levels. Since the line takes part of each correction only on the next edge, that pair's large pulse still moved the second pair's step. At fast that step was 18.7 ps, where the pulse-pair charge and the static line give 12.4 ps. Fitted from the third pair, the same runs give a gain share of 114.5, 103.8 and 103.3% at tt, slow and fast, so the excess had followed the first pair's offset from corner to corner. The fit and the model comparison now start at the third pair, and the run takes twelve cycles to keep ten. The PFD shows no dead zone, since the net DN width followed the error within 1.5 to 3 ps down to 3.9 ps.
