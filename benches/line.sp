@@ -83,6 +83,9 @@ xcombiner_buffer_p7 combiner_buffered7 combiner_input7 vdd vdd sg13_lv_pmos w=6.
 xwire_combiner_input7 combiner_input7 0 cparasitic C=2f
 
 .option method=trap klu
+* At ss, 1.14 V and -40 C and at ff, 1.26 V and -40 C with wcs passives some operating points failed
+* every gmin and source step without a path to ground on each node, so each node gets one of 10 Gohm.
+.option rshunt=1e10
 
 * The long inverter chain defeats gmin stepping, so the operating point starts from the levels
 * that a low reference gives.

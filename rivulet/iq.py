@@ -29,6 +29,13 @@ LATE_GUARD = 0.4e-9
 # reference edge by two cells and the gates from ref to I. Those gates take about 1 ns at slow, and the
 # rest of the margin covers the stretch of a sample's own line error.
 SAMPLE_MARGIN = 1.4e-9
+# Mismatch in line_bias moves a sample's whole line by up to about 1.6 ns at the nominal lock point, so the
+# run may last this much longer, which costs nothing where the stop condition ends it first, and a sample
+# whose line is further than RECENTRE_LIMIT from one period is run again nearer its own lock point.
+LATE_REACH = 1.6e-9
+RECENTRE_LIMIT = 300e-12
+RECENTRE_RUNS = 2
+SLOPE_STEP = 0.01
 SEARCH_STEP = "10p"
 SAMPLE_STEP = "20p"
 SCALED_POINTS = 16384
@@ -172,6 +179,8 @@ class Search:
     def delay(self, band, vcontrol):
         """Line delay of one rising edge, sixteen times the cell delay that the chain's measured cells give,
         or None where the line is slower than the run can time."""
+        if self.session is None:
+            self.open()
         reach = CHAIN_REACH * self.period * MEASURED_CELLS / CELLS
         for _ in range(2):
             self.runs += 1
@@ -273,6 +282,13 @@ class Search:
                 return None
         return band, vcontrol, delay
 
+    def slope_at(self, band, vcontrol):
+        """d(1/delay)/dvctrl of the nominal chain from two runs either side of vcontrol."""
+        delays = [self.delay(band, vcontrol + offset) for offset in (-SLOPE_STEP, SLOPE_STEP)]
+        if None in delays:
+            raise measure.MeasurementError(f"the chain gives no delay near vctrl {vcontrol:.4f} V in band {band}")
+        return (1 / delays[1] - 1 / delays[0]) / (2 * SLOPE_STEP)
+
     def slope(self, vcontrol):
         """d(1/delay)/dvctrl near vcontrol, from the two search points nearest it."""
         (v1, r1), (v2, r2) = sorted(self.points, key=lambda point: abs(point[0] - vcontrol))[:2]
@@ -289,7 +305,7 @@ def nominal_includes(corner, folder):
 
 
 def sample_stop(period):
-    return LAUNCH + period * 35 / 32 + SAMPLE_MARGIN
+    return LAUNCH + period * 35 / 32 + SAMPLE_MARGIN + LATE_REACH
 
 
 def sample_deck(corner, frequency, folder, band, vcontrol, nodeset=True):
@@ -368,6 +384,46 @@ def edge_times(time, value, vdd):
             raise measure.MeasurementError(f"the first {edge} never reaches {end:.0%} of the supply")
         times.append(later[0] - first)
     return tuple(times)
+
+
+def line_error(data, vdd):
+    """Tap 16's first edge against tap 0's second, or None where the run holds no such pair."""
+    try:
+        tap0 = measure.crossings(data["time"], data["v(tap_b0)"], vdd / 2, "fall")
+        tap16 = measure.crossings(data["time"], data["v(tap_b16)"], vdd / 2, "fall")
+        errors = measure.phase_errors(tap0, tap16)
+    except measure.MeasurementError:
+        return None
+    return float(errors[0]) if errors.size == 1 else None
+
+
+def own_lock(corner, frequency, folder, search, trips, band, nominal, data):
+    """The sample run again at its own lock point where mismatch leaves its line far from one period.
+    Mismatch moves the whole line much as an offset of vctrl would, so the nominal chain, shifted by the offset
+    that the first run shows, gives the band that the search would take and the vctrl that locks it. A second
+    run, if needed, takes the chain's slope of 1/delay from there."""
+    period, vdd = 1 / frequency, search.vdd
+    low, high = trips
+    vcontrol, runs = nominal, 0
+    while True:
+        error = line_error(data, vdd)
+        if error is None:
+            raise measure.MeasurementError(f"tap 16 gives no edge to pair with tap 0 at vctrl {vcontrol:.4f} V")
+        if abs(error) <= RECENTRE_LIMIT or runs == RECENTRE_RUNS:
+            return band, vcontrol, data, runs
+        slope = search.slope_at(band, vcontrol)
+        guess = vcontrol + (1 / period - 1 / (period + error)) / slope
+        if runs == 0:
+            offset = nominal - guess
+            if not low <= guess <= high:
+                band, slow_delay = search.band(low + offset)
+                shifted, _ = search.lock(band, low + offset, high + offset, slow_delay)
+                guess = shifted - offset
+        if not 0 < guess < vdd:
+            raise measure.MeasurementError(f"the sample's own lock point lies outside the supply, at {guess:.3f} V")
+        vcontrol = guess
+        data = sample(corner, frequency, folder, band, vcontrol)
+        runs += 1
 
 
 def figures(data, period, vdd):
@@ -474,10 +530,13 @@ def main(argv=None):
         low, high = search.trip_points()
         search.open()
         recorded = search.recorded(low, high)
-        band, vcontrol, delay = recorded or search.lock_point(low, high)
+        nominal_band, nominal, delay = recorded or search.lock_point(low, high)
         search.close()
         search_seconds = ngspice.cpu_seconds()
-        data = sample(options.corner, frequency, folder, band, vcontrol)
+        data = sample(options.corner, frequency, folder, nominal_band, nominal)
+        band, vcontrol, data, recentred = own_lock(options.corner, frequency, folder, search, (low, high),
+                                                   nominal_band, nominal, data)
+        search.close()
         sample_seconds = ngspice.cpu_seconds() - search_seconds
         found = figures(data, 1 / frequency, search.vdd)
     except (ngspice.SimulationError, measure.MeasurementError) as error:
@@ -486,8 +545,11 @@ def main(argv=None):
         return 1
     print(f"trip_low_v = {low:.4f}")
     print(f"trip_high_v = {high:.4f}")
+    print(f"nominal_band = {nominal_band}")
+    print(f"lock_vctrl_v = {nominal:.5f}")
     print(f"band = {band}")
-    print(f"lock_vctrl_v = {vcontrol:.5f}")
+    print(f"sample_vctrl_v = {vcontrol:.5f}")
+    print(f"recentred_runs = {recentred}")
     print(f"nominal_error_ps = {(delay - 1 / frequency) * 1e12:.3f}")
     print(f"search_runs = {search.runs}")
     print(f"recorded_lock = {int(recorded is not None)}")
