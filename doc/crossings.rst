@@ -113,7 +113,7 @@ Pump and offset benches
      - 0.72 fC
      - -9.0 ps
 
-The wide-mode thresholds, 0.30 and 0.82 of the supply, lie at 0.342 and 0.935 V at 1.14 V and at 0.378 and 1.033 V at 1.26 V. At slow_fast_passives the pump holds its share over neither end of that range, and at fast_slow_passives not at its lower end. The PMOS copies leave saturation at the top and the NMOS sink near the bottom, where line_bias's higher current at the ends of the window now takes them. The static offset stays well inside 40 ps at every crossing.
+The wide-mode thresholds, 0.30 and 0.82 of the supply, lie at 0.342 and 0.935 V at 1.14 V and at 0.378 and 1.033 V at 1.26 V. At slow_fast_passives the pump holds its share over neither end of that range, and at fast_slow_passives not at its lower end. At the bottom of the range the range-repaired line_bias leaves ipump only a few microamperes, 0.34 uA at 0.30 of the supply at fast_slow_passives, so the pump's own offsets become a large share of it. The static offset stays well inside 40 ps at every crossing.
 
 iq and line_bias benches
 ------------------------

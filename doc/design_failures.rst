@@ -330,7 +330,7 @@ Doubled reference on transistors
 
 Line too slow at slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At the slow_cold crossing (ss, 1.14 V, -40 C) band 0's fastest cell is 547 ps at the upper trip, against 415.6 ps for 150 MHz, and no band holds 150 or 125 MHz. The degenerated control device gives a line current of about (vctrl - Vt) / R, and the cold slow threshold takes most of the window's headroom. The crossing stays on the pending list.
+At the slow_cold crossing (ss, 1.14 V, -40 C) band 0's fastest cell is 547 ps at the upper trip, against 415.6 ps for 150 MHz, and no band holds 150 or 125 MHz. The degenerated control device gives a line current of about (vctrl - Vt) / R, and the cold slow threshold takes most of the window's headroom. The range repair of line_bias, in its own section below, closed it.
 
 Behavioural settling run spent its time on transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -430,7 +430,7 @@ line_bias now puts the threshold back and takes out a current that follows the s
 
 Follower pole at the bottom of the window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-That first choice put line_bias's lowest pole at 65.9 MHz at slow, at vctrl 0.45 V, where the main follower carries little more than its own bias and its feed device is nearly off. Halving the degeneration and copying the feed one to one gave 81.5 MHz. A standing current of four references through the feed gave 115.8 MHz and eight gave 151.2 MHz, and a feed of four times 8 um for headroom at the top then gave 104.4 MHz (line_bias_ac bench at slow). A feed of six with six references of standing current kept more slope near vh but put the pole at 76.1 MHz and was not taken.
+That first choice put line_bias's lowest pole at 65.9 MHz at slow, at vctrl 0.45 V, where the main follower carries little more than its own bias and its feed device is nearly off. Halving the degeneration and copying the feed one to one gave 81.5 MHz. A standing current of four references through the feed gave 115.8 MHz and eight gave 151.2 MHz, and a feed of four times 8 um for headroom at the top then gave 104.4 MHz (line_bias_ac bench at slow). A feed of six with six references of standing current kept more slope near vh but put the pole at 76.1 MHz and was not taken. With the floor below in place, line_bias's lowest pole is 129.6, 101.6 and 129.8 MHz at tt, slow and fast (``make line-bias-ac``).
 
 Line stalls under the window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -447,7 +447,7 @@ Each band now spans from 1.8 to 3.5 times its current over the search window, so
 - A share that follows the reference current, which is 8.5, 10.5 and 13.3 uA at slow, tt and fast. Leaving the floor out of ipump takes about one reference off the pump at every corner, and more at fast. 1.47 to 4.66 MHz, with tt at 3.00 to 3.31 MHz, which is the form taken.
 - A wider feed with less standing current for the slope near vh at slow, where the main follower's drain sits only 78 mV over its source at vctrl 0.85 V. The pole fell to 76.1 MHz, so it was not taken.
 
-The remaining miss is band 7 at 125 MHz at slow, whose lock point lies near vh at 1.47 MHz, and four lock points between 1.90 and 1.97 MHz. It stands on the pending list.
+In the clean-clone run of the whole configuration the model bench gives 3.08 to 3.32 MHz at tt, 4.31 to 4.75 MHz at fast and 1.40 to 2.11 MHz at slow. Eight of the twelve lock points at slow lie under 2 MHz, band 7 at 125 MHz near vh at 1.40 MHz and seven more between 1.74 and 1.99 MHz. The trim table is one for every corner, and the fast corner's highest point and the slow corner's lowest are 3.4 to 1 apart, or 2.7 to 1 without band 7 at 125 MHz, against the 2.5 to 1 of the window, so no table holds both. The row stands on the pending list.
 
 Loop gain against the model
 ---------------------------
@@ -494,3 +494,19 @@ On the first line_bias of the drawn line, the higher gain moved the logic's rese
 First pair's correction in the gain fit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the loop bench runs on the extracted line behind the pending list, the first pair of the transistor run sat 81, 54 and 8 ps beyond the second at fast, tt and slow, because its tap 16 edge comes from a cell released from forced levels. Since the line takes part of each correction only on the next edge, that pair's large pulse still moved the second pair's step. At fast that step was 18.7 ps, where the pulse-pair charge and the static line give 12.4 ps. Fitted from the third pair, the same runs give a gain share of 114.5, 103.8 and 103.3% at tt, slow and fast, so the excess had followed the first pair's offset from corner to corner. The fit and the model comparison now start at the third pair, and the run takes twelve cycles to keep ten. The PFD shows no dead zone, since the net DN width followed the error within 1.5 to 3 ps down to 3.9 ps.
+
+Gain that grows as the error shrinks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the range-repaired line_bias and every step above, the clean-clone run's loop bench fits a gain share of 94.3, 96.1 and 128.3% at tt, slow and fast, and the model misses the transistor run by 20.6, 3.1 and 24.0%. From the third pair on, the ratio of one cycle's error to the last falls from 0.87 at -58 ps to 0.66 at -6 ps at tt, and from 0.77 at -44 ps to 0.59 at -5 ps at fast, so the transistor loop's gain grows as the error shrinks. A linear fit over those cycles reads the faster tail as a higher gain and a final error of +16.2 ps at tt and +4.9 ps at fast, where the run itself ends at -1.2 and -1.1 ps. The vctrl step of such a run is a few millivolts, over which the line's gain is constant, so the growth lies in the charge of short pulse pairs, which the model's excess, measured at 10 and 50 ps, does not follow below 10 ps. The fast corner also locks 2 mV above vl, in band 1, where the line's gain is 20.4 ns/V against 14.6 ns/V at the tt lock point. Both rows stay on the pending list with the three attempts above: the fit from the second pair, the pump's pulse-pair excess in the model, and the fit from the third pair.
+
+Line error over mismatch after the range repair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The range-repaired line_bias subtracts a supply-dependent current and adds back two thresholds from a replica, and each of those copies carries its devices' mismatch into the line current. At the nominal lock point the iq samples' lines lay from -1123 to +627 ps from one period at tt and from -1587 to +750 ps at fast, against -366 to +260 ps with the first line_bias (iq bench in the clean-clone run). Twelve of the 60 samples then failed, since a line more than about 430 ps slow leaves no quiet time to scale the waveforms about, and the quadrature and spur rows read no value. A part with such a line locks elsewhere, so a sample whose line lies more than 300 ps from one period now runs again at its own lock point. Its first run shows an offset in vctrl against the nominal chain, the nominal chain shifted by that offset gives the band that the search would take, and a second run, where needed, steps by the chain's slope. A recentred sample costs about 70 to 95 CPU seconds against 35 for one run. In the clean-clone run 30 of the 60 samples ran again, 12 of them in another band than the nominal one, every sample gave its figures, and the samples' own ngspice runs took 50.4 CPU minutes against 33.7 in the run before.
+
+Line bench operating point at the cold crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At slow_cold and fast_slow_passives the line bench's operating point failed every gmin and source step, as the cover bench's had at ss, 1.14 V and -40 C, so the line bench too puts 10 Gohm from every node to ground. The line bench at tt gave 262.18 ps for its fastest band and 43.45% of overlap with it, as the clean-clone run without it.
+
+Band reversal inside the overlap
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The planted fault that reverses the band bits of every cell used to break band_overlap. With each band spanning from 1.8 to 3.5 times its current over the search window, the reversed bands still overlap by 17.7 to 32.4%, so the fault is no longer caught there and stands as a listed miss on the pending list.

@@ -130,17 +130,17 @@ A second review read the first transistor loop as a designer would, with short s
      - About 1 pF of decoupling on vcn and vcp, driven through small diodes, puts two poles at 10 to 20 MHz and the slow loop rings.
      - serious
      - vcn and vcp come from a low-impedance replica bias with little decoupling, so both poles lie at or above 100 MHz at slow.
-     - An AC bench of line_bias loaded by the line at every corner (``make line-bias-ac``, lowest pole 104.6 MHz at slow), the pole in the model, and the loop bench's overshoot (0% at every corner).
+     - An AC bench of line_bias loaded by the line at every corner (``make line-bias-ac``, lowest pole 101.6 MHz at slow on the range-repaired line_bias), the pole in the model, and the loop bench's overshoot (0% at every corner).
    * - DR18
      - With a fixed pump current the loop gain runs from 0.068 at tt to about 1 at slow, against a window of 0.080 to 0.188.
      - serious
      - The pump current mirrors the line's starving current, and line_bias degenerates its input device with rppd, so g = k T g_m / C depends on R, C and the mirror ratio k, which trim sets.
-     - The loop bench's fitted gain (0.132, 0.069 and 0.221 at tt, slow and fast, against 0.125, 0.083 and 0.161 in the model), and the model's bandwidth rows at the ends and middle of every band at every corner, met at 2.05 to 4.48 MHz. The fast corner's gain share of 137% is open.
+     - The loop bench's fitted gain (0.114, 0.075 and 0.223 at tt, slow and fast, against 0.121, 0.078 and 0.174 in the model), and the model's bandwidth rows at every band's lock points at every corner, 3.08 to 3.32 MHz at tt and 4.31 to 4.75 MHz at fast, but 1.40 to 2.11 MHz at slow since the range repair (DR21). The slow bandwidth and the fast corner's gain share of 128% are open, both in the clean-clone run.
    * - DR19
      - The loop bench spent 6 to 13 CPU minutes on its preset, whose secant on delay landed 106 to 770 ps from its target, released hold at an arbitrary time and assumed its constants.
      - moderate
      - The preset runs a secant on 1/delay from line runs of two periods, hold falls on a logic clock edge, and trip points, filter capacitance and pump current are measured in the same run.
-     - The CPU time that the loop bench prints at every corner, 11.3, 14.0 and 10.8 minutes in the two-run form in the clean-clone CI run.
+     - The CPU time that the loop bench prints at every corner, 13.8, 14.6 and 12.8 minutes in the two-run form in the clean-clone run.
 
 The second cut added one case that the plan's arithmetic had missed.
 
@@ -179,7 +179,7 @@ A third review read the schematic loop at tt, slow and fast, the line at both en
      - At ss, 1.14 V and -40 C no band holds 150 MHz (band 0 at 520.0 ps at the upper trip point on the extracted line, 442.9 ps even with vctrl at vdd), and at ff, 1.26 V and 125 C band 7 falls below 501 ps.
      - serious
      - line_bias's V-to-I puts back its follower's threshold from a matched replica, takes out a current that rises with supply and falls with threshold, and keeps its follower fast at the bottom of the window with a standing current. The window of each band now spans 35 to 53% of overlap.
-     - The cover bench at -40 and 125 C at every corner gives a fastest band of 348.8 ps at ss, 1.14 V and -40 C and a slowest of 568.7 ps at ff, 1.26 V and 125 C, both its worst (cover and line benches in a run of both on the final netlist, recorded in the design failures). line_bias's lowest pole at slow and the bandwidth rows are given in the datasheet.
+     - The cover bench at -40 and 125 C at every corner gives a fastest band of 348.8 ps at ss, 1.14 V and -40 C and a slowest of 568.7 ps at ff, 1.26 V and 125 C, both its worst, and the line bench an overlap of 35.3 to 53.1% (clean-clone run). line_bias's lowest pole is 101.6 MHz at slow (``make line-bias-ac``). The bandwidth after trim at slow falls to 1.40 MHz and stays open.
    * - DR22
      - A change between 150 and 125 MHz in lock breaks the lock pattern for only 4 to 11 reference cycles, under the loss count, and the loop rests in its old band outside the search window.
      - serious
@@ -193,8 +193,8 @@ A third review read the schematic loop at tt, slow and fast, the line at both en
    * - DR24
      - The transistor loop gain at fast is 37% above the model's, untraced.
      - serious
-     - See the design failures, loop gain on transistors.
-     - The project's rows loop_gain_share and model_agreement at every corner.
+     - Four candidates measured side by side at fast. The line's answer to a vctrl step and the kickback on vcn and vcp account for none of the excess. Pulse pairs from the PFD carry 10 to 17% more charge than the static pump current near zero error, and the model now takes that excess at every corner from a pulse deck in its block measurements. The gain fit starts at the third pair.
+     - The project's rows loop_gain_share and model_agreement at every corner. In the clean-clone run the gain share is 94.3, 96.1 and 128.3% and the model error 20.6, 3.1 and 24.0% at tt, slow and fast, and both rows stay open with their attempts in the design failures.
    * - DR25
      - A flip-flop sampler's setup time lands on the falling-made edges.
      - serious

@@ -24,51 +24,52 @@ rivulet-quad is a multiplying delay-locked loop for IHP SG13G2 1.2 V CMOS. It ma
 
 ## Results
 
-The delay line is drawn in Magic and signed off alone in its own configuration, and every bench that holds it simulates its extraction with the parallel fingers merged (see `doc/delay_line_layout.rst`). Every other block is still its xschem schematic with estimated wire loads. Each figure below names its run and whether it comes from the extracted line, the schematics or the model. The line, offset, iq, model, loop, logic and reset figures and the drawn line's own figures come from a clean-clone run of `make test` with an empty HOME on this design. The pump and line_bias figures come from `signoff sim signoff/rivulet_quad.toml pump --corner C` and `make line-bias-ac` on the same design, because no sign-off row uses those benches.
+The delay line is drawn in Magic and signed off alone in its own configuration, and every bench that holds it simulates its extraction with the parallel fingers merged (see `doc/delay_line_layout.rst`). Every other block is still its xschem schematic with estimated wire loads. Each figure below names its run and whether it comes from the extracted line, the schematics or the model. The line, cover, offset, iq, model, loop, logic and reset figures and the drawn line's own figures come from a clean-clone run of `make test` with an empty HOME on this design. The pump and line_bias figures come from `signoff sim signoff/rivulet_quad.toml pump --corner C` and `make line-bias-ac` on the same design, because no sign-off row uses those benches.
 
 | Figure | Limit | tt | slow | fast | Run and source |
 |---|---|---|---|---|---|
 | Drawn line, DRC errors and LVS | 0, match | 0, match | | | delay_line configuration, extracted line |
 | Drawn line, area and wiring capacitance | | 21441 um2, 3484 fF | | | delay_line configuration, extracted line |
-| Fastest cell delay of the drawn line, band 0 at the upper trip | 415.6 ps | 317.0 ps | 402.7 ps | 238.4 ps | fastest-band bench of the delay_line configuration, extracted line |
-| Least overlap of adjacent bands | 10% | 27.2% | 25.4% | 25.8% | line bench, extracted line |
-| Fastest cell delay at the corner's own temperature | 415.6 ps | 317.0 ps | 402.7 ps | 238.4 ps | line bench, extracted line (the coverage rows at -40 and 125 C wait for the cover bench) |
-| Slowest cell delay at the corner's own temperature | 501 ps | 726.1 ps | 865.7 ps | 563.3 ps | line bench, extracted line |
+| Fastest cell delay of the drawn line, band 0 at the upper trip | 415.6 ps | | 336.1 ps | | fastest-band bench of the delay_line configuration, extracted line |
+| Fastest cell delay at -40 and 125 C, band 0 at the upper trip | 415.6 ps | 267.0 / 257.1 ps | 348.8 / 336.1 ps | 205.7 / 202.5 ps | cover bench, extracted line |
+| Slowest cell delay at -40 and 125 C, band 7 at the lower trip | 501 ps | 727.1 / 669.6 ps | 850.1 / 791.3 ps | 650.7 / 568.7 ps | cover bench, extracted line |
+| Least overlap of adjacent bands | 10% | 43.5% | 35.3% | 53.1% | line bench, extracted line |
+| Fastest and slowest cell delay at the corner's own temperature | | 262.2 / 706.0 ps | 336.0 / 791.3 ps | 205.7 / 650.7 ps | line bench, extracted line |
 | Comparator trip points coming down from vdd | | 0.498 / 0.854 V | 0.474 / 0.814 V | 0.522 / 0.898 V | line bench, schematic comparator |
-| Tap 0 fall-minus-rise referred to the ref pin, worst | | 11.1 ps | 14.1 ps | 9.2 ps | line bench, extracted line |
-| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 15.8 ps | 10.4 ps | 22.4 ps | line bench, extracted line |
-| Lowest line_bias pole over vctrl | 100 MHz (design target) | 133.3 MHz | 103.8 MHz | 175.5 MHz | line_bias_ac bench, schematic line_bias loaded by the extracted line |
+| Tap 0 fall-minus-rise referred to the ref pin, worst | | 13.1 ps | 16.8 ps | 11.2 ps | line bench, extracted line |
+| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 15.1 ps | 8.0 ps | 28.3 ps | line bench, extracted line |
+| Lowest line_bias pole over vctrl | 100 MHz (design target) | 129.6 MHz | 101.6 MHz | 129.8 MHz | line_bias_ac bench, schematic line_bias loaded by the extracted line |
 | Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run on the extracted line |
-| Static phase error, no mismatch | 40 ps | 5.1 ps | 3.8 ps | 3.0 ps | loop bench, transistor run |
-| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -27.9 dBc | -30.6 dBc | -21.5 dBc | loop bench, transistor run |
-| Duty cycle of I (stretch) | 48 to 52% | 49.1% | 48.8% | 48.8% | loop bench, transistor run |
-| Power in lock at 150 MHz | 8 mW | 2.95 mW | | | loop bench, transistor run |
-| Model against transistors on the phase step | 20% | 17.9% | 3.7% | 16.8% | loop bench, transistor run and model |
-| Fitted transistor gain as a share of the model's | 80 to 120% | 134.8% | 99.2% | 138.9% | loop bench, transistor run and model |
+| Static phase error, no mismatch, from the fitted step | 40 ps | 16.2 ps | 4.7 ps | 4.9 ps | loop bench, transistor run |
+| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -27.9 dBc | -30.6 dBc | -20.7 dBc | loop bench, transistor run |
+| Duty cycle of I (stretch) | 48 to 52% | 49.1% | 48.9% | 48.9% | loop bench, transistor run |
+| Power in lock at 150 MHz | 8 mW | 3.25 mW | | | loop bench, transistor run |
+| Model against transistors on the phase step | 20% | 20.6% | 3.1% | 24.0% | loop bench, transistor run and model |
+| Fitted transistor gain as a share of the model's | 80 to 120% | 94.3% | 96.1% | 128.3% | loop bench, transistor run and model |
 | Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, transistor run |
-| Settling of the behavioural run (cycles to 2%) | | 36 | 52 | 30 | loop bench, behavioural settling run |
-| Static phase offset, worst of 20 mismatch samples | 40 ps | 18.1 ps | 22.1 ps | 11.4 ps | offset bench, schematic |
-| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.07 deg | 2.68 deg | 2.55 deg | iq bench, extracted line and schematic combiners |
-| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -21.8 dBc | -24.6 dBc | -17.8 dBc | iq bench, extracted line and schematic combiners |
-| Combiner input rising-minus-falling delay, mean of 20 samples | 2 ps (design target) | +9.0 ps | +12.2 ps | +13.7 ps | iq bench, schematic combiners |
-| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 2.98 to 3.30 MHz | 2.07 to 2.30 MHz | 3.99 to 4.60 MHz | model bench, model from chains of the extracted cell |
-| Cold start to lock at 150 MHz | 6 us | 0.65 us | 0.65 us | 1.21 us | model bench, logic RTL under cocotb around the model |
-| Cold start to lock at 125 MHz | 6 us | 1.30 us | 0.78 us | 2.03 us | model bench, logic RTL under cocotb around the model |
-| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.61 ps | 3.23 ps | 1.84 ps | model bench, estimate from .noise and charge kicks on the extracted cell |
+| Settling of the behavioural run (cycles to 2%) | | 41 | 55 | 28 | loop bench, behavioural settling run |
+| Static phase offset, worst of 20 mismatch samples | 40 ps | 25.4 ps | 34.7 ps | 26.3 ps | offset bench, schematic |
+| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.33 deg | 2.98 deg | 2.58 deg | iq bench, extracted line and schematic combiners |
+| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -24.5 dBc | -27.1 dBc | -18.3 dBc | iq bench, extracted line and schematic combiners |
+| Combiner input rising-minus-falling delay, mean of 20 samples | 2 ps (design target) | +8.0 ps | +11.9 ps | +13.6 ps | iq bench, schematic combiners |
+| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 3.08 to 3.32 MHz | 1.40 to 2.11 MHz | 4.31 to 4.75 MHz | model bench, model from chains of the extracted cell |
+| Cold start to lock at 150 MHz | 6 us | 0.65 us | 0.65 us | 0.87 us | model bench, logic RTL under cocotb around the model |
+| Cold start to lock at 125 MHz | 6 us | 1.26 us | 0.78 us | 1.68 us | model bench, logic RTL under cocotb around the model |
+| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.60 ps | 3.27 ps | 1.91 ps | model bench, estimate from .noise and charge kicks on the extracted cell |
 | Reference rate limit | 4.0 to 6.667 ns | 5.20 ns | 6.35 ns | 4.18 ns | model bench, schematic |
-| UP/DN mismatch over trim codes and the tracking range | | 0.73% | 1.67% | 0.37% | pump bench, schematic |
-| Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.00 fC | 2.96 fC | 0.48 fC | pump bench, schematic |
-| Logic bench, failed cases | 0 | 0 of 32 | | | logic bench, RTL around the model at every corner's parameters |
+| UP/DN mismatch over trim codes and the tracking range | | 0.30% | 0.73% | 0.51% | pump bench, schematic |
+| Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.21 fC | 2.46 fC | 0.75 fC | pump bench, schematic |
+| Logic bench, failed cases | 0 | 2 of 45 | | | logic bench, RTL around the model at every corner's parameters |
 | Reset test, unknown output bits | 0 | 0 of 21 | | | reset test, RTL |
 
-The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. The whole transistor settling was run outside CI at tt at both rates on the extracted line:
+The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. Its static phase error is the final value of a first-order step fitted to those cycles. At tt and fast the transistor loop's gain grows as the error shrinks, so the fit reads a final error of +16.2 and +4.9 ps where the run itself ends at -1.2 and -1.1 ps (see the design failures). The whole transistor settling was run outside CI at tt at both rates on the extracted line with the first line_bias, before the range repair:
 
 | Run | Locked | Cycles to 2% | Static phase error | Spur on I | Power | Gain share | Model against transistors | CPU |
 |---|---|---|---|---|---|---|---|---|
 | `make lock-full`, 150 MHz, band 0, trim 10 | 1 | 23 | 3.1 ps | -27.4 dBc | 2.94 mW | 85.0% | 6.4% | 49 min |
 | `make lock-125`, 125 MHz, band 2, trim 9 | 1 | 20 | 5.7 ps | -27.6 dBc | 2.69 mW | 84.7% | 6.1% | 49 min |
 
-In the clean-clone run, by the benches' own CPU reports, the iq bench took 21.7, 15.6 and 18.9 CPU minutes at tt, slow and fast, the offset bench 11.5, 13.2 and 11.8, the loop bench 12.9, 13.4 and 12.0, and the model bench 4.8, 4.7 and 4.9. The line bench and the fastest-band bench print no CPU figure of their own. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 35.7 minutes of wall time on 8 cores and 194.0 CPU minutes, under the 200 that CI allows. The spurs follow the falling-made edges of I, the gain excess at tt and fast is not traced yet (see the design failures), and the crossings of the specification's ranges, last run on the schematic line, are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 15.7, 11.5 and 23.2 CPU minutes at tt, slow and fast, the offset bench 6.0, 5.9 and 6.5, the loop bench 9.0, 9.5 and 8.2, and the model bench 3.6, 3.4 and 3.9. The line and cover benches print no CPU figure of their own. Run alone with `signoff sim` on the same design, the line bench took 180, 170 and 201 CPU seconds and the cover bench, both temperatures together, 58, 67 and 56 CPU seconds at tt, slow and fast. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 24.1 minutes of wall time on 8 cores and 130.6 CPU minutes, under the 200 that CI allows. An earlier clean-clone run of the same benches, made while the crossings ran on the same machine, took 166.4 CPU minutes. The two logic-bench misses are the rate changes from 125 to 150 MHz at slow, which lock in the window with every other check met but at 1.93 and 1.74 MHz, under the bandwidth row at slow. The spurs follow the falling-made edges of I, which the edge calibration is to take out, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
@@ -97,7 +98,7 @@ Other targets, each run by hand and recorded where its result is quoted:
 | `make pump`, `make line-bias-ac` | the pump bench at tt, and line_bias's poles at every corner |
 | `make iq-search` | the one-transient quadrature figure against a per-sample lock search on three tt samples |
 | `make iq-nodesets` | the nominal iq deck's operating point and lock point at tt, slow and fast into `benches/iq_nodesets/`, from which every iq sample starts its own, to be run again after any change to the netlist |
-| `make crossings` | the line, line_bias, pump, offset and iq benches at the crossings of the specification's ranges |
+| `make crossings` | the line, line_bias, pump, offset and iq benches at the crossings of the specification's ranges, on the extracted line |
 
 `signoff sim signoff/rivulet_quad.toml BENCH --corner tt` runs one bench at one corner, and `signoff run signoff/delay_line.toml` signs off the drawn line alone.
 
