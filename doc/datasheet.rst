@@ -1,7 +1,7 @@
 rivulet-quad datasheet
 ======================
 
-rivulet-quad is a multiplying delay-locked loop on SG13G2 1.2 V CMOS. It multiplies a 150 MHz reference to 600 MHz quadrature clocks, or 125 MHz to 500 MHz. The measured figures are in the results table of the README, each with the run that made it. This page describes the design with the delay line drawn and extracted and every other block on its schematic, with the logic and the loop model.
+rivulet-quad is a multiplying delay-locked loop on SG13G2 1.2 V CMOS. It multiplies a 150 MHz reference to 600 MHz quadrature clocks, or 125 MHz to 500 MHz. It serves the transmitter's clocking with I, Q and their complements at four times the reference, a lock flag and a register block on the reference divided by four. This page describes the design with the delay line drawn and extracted and every other block on its schematic, with the logic and the loop model.
 
 Operation
 ---------
@@ -62,6 +62,218 @@ Ports
    * - vctrl
      - analog
      - control voltage, for test only
+
+Registers
+---------
+
+The logic's register block runs on clk_q and keeps its contents through a reference gap. The logic manual gives every bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Use
+   * - 0x0
+     - control
+     - enable, restart of the search, manual setting
+   * - 0x1
+     - manual
+     - band and trim while manual is set
+   * - 0x2
+     - status
+     - state, locked, loss of lock, calibration failure and its direction, rate failure
+   * - 0x3
+     - setting
+     - band and trim on the macro
+   * - 0x4 to 0x7
+     - hold, settling, lock and loss counts
+     - lengths of the sequencer's steps in logic cycles
+   * - 0x8
+     - loss events
+     - losses of lock, saturating
+   * - 0x9
+     - events
+     - sticky drift, new search and gap bits
+   * - 0xC to 0xF
+     - trim table
+     - pump trim of each band in lock
+
+Start-up and calibration
+------------------------
+
+The host holds rst_n low until the supply is up, and the sequencer stays in reset until ref_ok shows a running reference. The logic then holds the line at minimum delay for the hold count, releases it in band 0 at trim 15, and waits the settling count while vctrl slews into the search window. vc_lo steps the band up through another hold, vctrl inside the window starts the lock count with the band's table trim, and the completed count sets locked and moves the comparator to the tracking range. vc_lo in band 7, where the reference is slower than every band, vc_hi that outlasts a second settling count, a line held at two or three periods, or a reference faster than the rate limit ends the search in cal_fail with its direction in the status register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Logic cycles at reset
+     - At 150 MHz
+     - At 125 MHz
+   * - Hold
+     - 2
+     - 53 ns
+     - 64 ns
+   * - Settling count
+     - 12
+     - 320 ns
+     - 384 ns
+   * - Lock count
+     - 8
+     - 213 ns
+     - 256 ns
+   * - Each band left through vc_lo
+     - 12
+     - 320 ns
+     - 384 ns
+   * - Search through all eight bands with the release of reset, the longest
+     - 108
+     - 2.9 us
+     - 3.5 us
+
+The cold start to lock, band search and trim included, took 0.65, 0.65 and 0.87 us at 150 MHz and 1.26, 0.78 and 1.68 us at 125 MHz at tt, slow and fast (model bench in the clean-clone run, logic RTL around the model), against 6 us.
+
+Results at 150 MHz
+------------------
+
+Every row of the specification and the project's own rows, from the clean-clone run of ``make test`` on this design unless named otherwise. The line is the merged extraction of the drawn line, and every other block its schematic. A row marked missed stands on the pending list with its reasons, and the rows of the logic's OpenROAD flow are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Run and source
+   * - band_overlap
+     - at least 10%
+     - 43.5%
+     - 35.3%
+     - 53.1%
+     - line bench, extracted line
+   * - band_cover_fast, at -40 and 125 C
+     - at most 415.6 ps
+     - 267.0 and 257.1 ps
+     - 348.8 and 336.1 ps
+     - 205.7 and 202.5 ps
+     - cover bench, extracted line
+   * - band_cover_slow, at -40 and 125 C
+     - at least 501 ps
+     - 727.1 and 669.6 ps
+     - 850.1 and 791.3 ps
+     - 650.7 and 568.7 ps
+     - cover bench, extracted line
+   * - quad_error, worst of 20 samples
+     - at most 4 deg, stretch 2 deg
+     - 2.33 deg
+     - 2.98 deg
+     - 2.58 deg
+     - iq bench, extracted line and schematic combiners
+   * - spur_mismatch, worst of 20 samples
+     - at most -30 dBc
+     - -24.5 dBc, missed
+     - -27.1 dBc, missed
+     - -18.3 dBc, missed
+     - iq bench, extracted line and schematic combiners
+   * - lock_typical and lock_corners
+     - 1
+     - 1
+     - 1
+     - 1
+     - loop bench, transistor run on the extracted line and schematics
+   * - static_phase_error
+     - at most 40 ps
+     - 16.2 ps
+     - 4.7 ps
+     - 4.9 ps
+     - loop bench, transistor run
+   * - spur
+     - at most -30 dBc
+     - -27.9 dBc, missed
+     - -30.6 dBc
+     - -20.7 dBc, missed
+     - loop bench, transistor run
+   * - power
+     - at most 8 mW
+     - 3.25 mW
+     -
+     -
+     - loop bench, transistor run
+   * - duty_i_stretch
+     - 48 to 52%
+     - 49.1%
+     - 48.9%
+     - 48.9%
+     - loop bench, transistor run
+   * - model_agreement
+     - at most 20%
+     - 20.6%, missed
+     - 3.1%
+     - 24.0%, missed
+     - loop bench, transistor run and model
+   * - loop_gain_share
+     - 80 to 120%
+     - 94.3%
+     - 96.1%
+     - 128.3%, missed
+     - loop bench, transistor run and model
+   * - loop_overshoot
+     - at most 5%
+     - 0%
+     - 0%
+     - 0%
+     - loop bench, transistor run
+   * - static_phase_offset_mismatch, worst of 20 samples
+     - at most 40 ps
+     - 25.4 ps
+     - 34.7 ps
+     - 26.3 ps
+     - offset bench, schematic
+   * - bandwidth_low and bandwidth_high
+     - 2 to 5 MHz
+     - 3.08 to 3.32 MHz
+     - 1.40 to 2.11 MHz, missed
+     - 4.31 to 4.75 MHz
+     - model bench, model from the block measurements
+   * - cold_start_150
+     - at most 6 us
+     - 0.65 us
+     - 0.65 us
+     - 0.87 us
+     - model bench, logic RTL around the model
+   * - cold_start_125
+     - at most 6 us
+     - 1.26 us
+     - 0.78 us
+     - 1.68 us
+     - model bench, logic RTL around the model
+   * - random_jitter
+     - at most 8 ps
+     - 2.60 ps
+     - 3.27 ps
+     - 1.91 ps
+     - model bench, estimate from .noise and charge kicks on the extracted cell
+   * - reference_rate_limit
+     - 4.0 to 6.667 ns
+     - 5.20 ns
+     - 6.35 ns
+     - 4.18 ns
+     - model bench, schematic ref_monitor
+   * - logic_bench, logic_cases, logic_unreachable
+     - 0 failed, at least 6 passed, 1
+     - 2 failed, 43 passed, 1
+     -
+     -
+     - logic bench, RTL around the model at every corner's parameters
+   * - reset_unknowns and reset_coverage
+     - 0 unknown, at least 1 checked
+     - 0 of 21
+     -
+     -
+     - reset test, RTL
 
 Blocks
 ------
