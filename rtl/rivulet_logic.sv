@@ -75,7 +75,16 @@ module rivulet_logic #(
     end
   end
 
+  // The divided clock leaves through a kit buffer in synthesis, because the clock tree builder
+  // fails on a generated clock defined at the divider's own register output.
+`ifdef SYNTHESIS
+  sg13g2_buf_4 clock_q_buffer (
+    .A(divider[1]),
+    .X(clk_q)
+  );
+`else
   assign clk_q = divider[1];
+`endif
 
   reset_synchroniser logic_reset (
     .clk(clk_q),
