@@ -6,7 +6,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 
-.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
+.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset flow crossings unit test clean
 
 all: lock
 
@@ -73,6 +73,9 @@ logic: deps
 
 reset: deps
 	signoff sim $(CONFIG) reset --corner tt
+
+flow:
+	$(PYTHON) -m rivulet.flow
 
 line-bias-ac: deps extraction
 	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
