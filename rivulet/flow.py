@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import re
 import resource
@@ -16,6 +17,8 @@ DESIGN = "rivulet_logic"
 PLATFORM = "ihp-sg13g2"
 CORNERS = ("slow", "fast")
 CORES = 2
+# OpenSTA reports a slack of 1e30 where nothing is timed
+UNTIMED = 1e20
 TIMING_FIGURES = ("setup_slack_ns", "hold_slack_ns", "slew_violations", "capacitance_violations", "fanout_violations")
 LAYOUT_FIGURES = ("antenna_violations", "placement_violations", "unrouted_nets", "cell_count", "fill_count",
                   "cell_area_um2", "die_area_um2")
@@ -61,9 +64,12 @@ def figures(text, names, where):
         if len(values) != 1:
             raise FlowError(f"{where} printed {len(values)} values of {name}")
         try:
-            found[name] = float(values[0])
+            value = float(values[0])
         except ValueError:
             raise FlowError(f"{where} printed {name} = {values[0]}") from None
+        if not math.isfinite(value) or abs(value) >= UNTIMED:
+            raise FlowError(f"{where} printed {name} = {values[0]}, so nothing was timed")
+        found[name] = value
     return found
 
 
