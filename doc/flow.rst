@@ -52,7 +52,7 @@ Clocks
 
 In synthesis the divider's upper bit reaches the clk_q port through a kit buffer, clock_q_buffer, which the RTL instantiates when SYNTHESIS is defined, and the simulations keep the plain assignment. The clock tree builder fails on a generated clock defined at the register's own output, so clk_q is defined on the buffer's output. A hook marks the buffer untouchable so that no repair removes it, and releases it only while the power grid is built, since global connection skips an untouchable cell.
 
-The crossings from clk_ref into clk_q (the stretched slip flag and the release of the register block's reset) are timed as synchronous paths between the two related clocks, with no exception.
+The crossings from clk_ref into clk_q (the stretched slip flag and the reset releases) are timed as synchronous paths between the two related clocks, with no exception.
 
 Ports and exceptions
 --------------------
@@ -91,7 +91,7 @@ The script counts as violations the detailed router's DRC report of the routed l
 Results
 -------
 
-Every figure comes from one run of ``signoff sim signoff/rivulet_quad.toml flow`` on this design, timed with ``/usr/bin/time``.
+Every figure comes from the last run of ``signoff sim signoff/rivulet_quad.toml flow`` on this design, timed with ``/usr/bin/time``. An earlier run of the same bench, before the script refused untimed slacks, gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -123,4 +123,4 @@ Every figure comes from one run of ``signoff sim signoff/rivulet_quad.toml flow`
 
 The worst setup slack at both corners is the 2.0 ns bound on rst_n to the reset synchronisers. The routed logic holds 1355 cells (fill cells aside) of 21063 um² on a die of 59251 um², among them 183 flip-flops, 59 clock buffers and inverters, and 147 buffers from timing repair, 15 of them for hold. The detailed router starts from 481 violations and ends at none.
 
-The whole run took 437 CPU seconds (7.3 CPU minutes) and 4 minutes 42 seconds of wall time on two cores. The detailed router takes 340 CPU seconds of it and global routing 37.
+The whole run took 424 CPU seconds (7.1 CPU minutes) and 4 minutes 31 seconds of wall time on two cores, and the earlier one 437 CPU seconds. The detailed router takes 331 CPU seconds of it and global routing 36.
