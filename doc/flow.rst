@@ -1,7 +1,7 @@
 Logic implementation
 ====================
 
-The logic ``rivulet_logic`` is taken from its RTL to a routed layout by the stock OpenROAD-flow-scripts for ihp-sg13g2, which lie in ``$FLOW_HOME``. The project keeps only the design's configuration, its constraints and three small hooks in ``flow/``, and ``python3 -m rivulet.flow`` (``make flow``, and the flow bench of the sign-off configuration) runs the flow into ``build/`` and prints the sign-off figures. The bench removes its folder first, so every run starts from the RTL.
+The logic ``rivulet_logic`` is taken from its RTL to a routed layout by the stock OpenROAD-flow-scripts for ihp-sg13g2, which lie in ``$FLOW_HOME``. The project keeps only the design's configuration, its constraints, its hooks and its timing script in ``flow/``, and ``python3 -m rivulet.flow`` (``make flow``, and the flow bench of the sign-off configuration) runs the flow into ``build/`` and prints the sign-off figures. The bench removes its folder first, so every run starts from the RTL.
 
 Flow
 ----
