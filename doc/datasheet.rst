@@ -332,3 +332,5 @@ Benches
      - the same block measurements, with the line from band 0 only up to the band that holds the rate and without the rate limit, a preset by a secant on 1/delay, a behavioural settling run on a behavioural line with hold released on a logic clock edge, then ten to eighteen reference cycles of the whole macro on transistors started near lock with a phase step, compared with the model
    * - logic, reset
      - the RTL in Icarus under cocotb around the model, and the reset test
+   * - flow
+     - the logic through the OpenROAD flow for ihp-sg13g2, timed again at the slow and fast corners on the routed layout (see the logic implementation manual)
