@@ -137,7 +137,7 @@ The cold start to lock, band search and trim included, took 0.65, 0.65 and 0.87 
 Results at 150 MHz
 ------------------
 
-Every row of the specification and the project's own rows, from the clean-clone run of ``make test`` on this design unless named otherwise. The line is the merged extraction of the drawn line, and every other block its schematic. A row marked missed stands on the pending list with its reasons, and the rows of the logic's OpenROAD flow are not built yet.
+Every row of the specification and the project's own rows, from the clean-clone run of ``make test`` on this design unless named otherwise. The line is the merged extraction of the drawn line, and every other block its schematic. A row marked missed stands on the pending list with its reasons, and the rows not met page keeps its analysis and attempts.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +274,18 @@ Every row of the specification and the project's own rows, from the clean-clone 
      -
      -
      - reset test, RTL
+   * - flow_setup and flow_hold, with 5% derate
+     - at least 0 ns
+     -
+     - 1.411 and 0.237 ns
+     - 1.757 and 0.113 ns
+     - flow bench, logic RTL through the OpenROAD flow, timed at each corner alone
+   * - flow_violations and flow_derate
+     - 0, at least 5%
+     - 0, 5%
+     -
+     -
+     - flow bench, routed logic
 
 Blocks
 ------
