@@ -5,8 +5,9 @@ LAYOUTS = build/layout/delay_cell.gds build/layout/delay_line.gds
 CELLS = $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
+JOBS ?= 2
 
-.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
+.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 rate-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
 
 all: lock
 
@@ -49,6 +50,11 @@ lock-full: deps extraction
 
 lock-125: deps extraction
 	$(PYTHON) -m rivulet.loop --mode full --corner tt --rate 125 --folder build/lock_125 --plot build/lock_125/lock_transient.png
+
+# the table is printed even when a row fails, and the run's own status is kept
+rate-125: deps extraction
+	signoff sim $(CONFIG) iq offset loop -D rate=125 --corner tt,slow,fast -j $(JOBS) --out build/rate_125; \
+	status=$$?; cat build/rate_125/spec/table.md; exit $$status
 
 behavioural: deps extraction
 	$(PYTHON) -m rivulet.loop --mode behavioural --corner tt --folder build/behavioural --plot build/behavioural/lock_transient.png
