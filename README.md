@@ -90,6 +90,7 @@ Other targets, each run by hand and recorded where its result is quoted:
 | `make layout-png` | the picture of the drawn line in `doc/delay_line_layout.png` |
 | `make lock-full` | the whole transistor settling at tt, with no behavioural run |
 | `make lock-125` | the transistor loop at 125 MHz |
+| `make rate-125` | the offset, iq and loop benches at 125 MHz at tt, slow and fast, through `signoff sim` with the rate set in the configuration's vars, into `build/rate_125/` |
 | `make behavioural` | the loop on behavioural blocks alone |
 | `make doubled-reference` | band 0 released at 300 MHz on transistors, DN pulses against 2T - D |
 | `make reference-gap` | a 1 us reference gap on transistors at slow and fast |
