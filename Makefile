@@ -7,7 +7,7 @@ NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 JOBS ?= 2
 
-.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 rate-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings unit test clean
+.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 rate-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset crossings plots unit test clean
 
 all: lock
 
@@ -93,6 +93,9 @@ iq-nodesets: deps extraction
 
 crossings: deps extraction
 	$(PYTHON) -m rivulet.crossings --folder build/crossings
+
+plots: deps extraction
+	$(PYTHON) -m rivulet.plots --folder build/plots
 
 unit: deps extraction
 	$(PYTHON) -m pytest -q tests
