@@ -144,8 +144,8 @@ def jitter_sources(path, folder):
         rms = np.sqrt(np.trapezoid(spectrum, frequency))
         # edge-time density to phase noise of the 600 MHz fundamental of I
         noise = 10 * np.log10((2 * np.pi * OUTPUT_HZ) ** 2 * spectrum / 2)
-        axis.semilogx(frequency, noise, linewidth=1.4 if name == "sum" else 1, color="black" if name == "sum" else None,
-                      label=f"{name}, {rms * 1e12:.2f} ps rms")
+        style = dict(color="black", linewidth=1, linestyle="--") if name == "sum" else dict(linewidth=2)
+        axis.semilogx(frequency, noise, label=f"{name}, {rms * 1e12:.2f} ps rms", **style)
         print(f"rj_{name.replace(' ', '_')}_ps = {rms * 1e12:.3f}")
     axis.set_xlabel("offset from the carrier (Hz)")
     axis.set_ylabel("phase noise on I (dBc/Hz)")
