@@ -69,7 +69,7 @@ The loop bench runs the specification's two-run form. Its settling run uses beha
 | `make lock-full`, 150 MHz, band 0, trim 10 | 1 | 23 | 3.1 ps | -27.4 dBc | 2.94 mW | 85.0% | 6.4% | 49 min |
 | `make lock-125`, 125 MHz, band 2, trim 9 | 1 | 20 | 5.7 ps | -27.6 dBc | 2.69 mW | 84.7% | 6.1% | 49 min |
 
-In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 16.5, 11.6 and 25.8 CPU minutes at tt, slow and fast, the offset bench 6.8, 6.3 and 7.3, the loop bench 10.1, 11.1 and 9.6, and the model bench 4.4, 4.2 and 4.5. The line and cover benches print no CPU figure of their own. Run alone with `signoff sim` on the same design, the line bench took 180, 170 and 201 CPU seconds and the cover bench, both temperatures together, 58, 67 and 56 CPU seconds at tt, slow and fast. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 26.5 minutes of wall time on 8 cores and 144.4 CPU minutes, under the 200 that CI allows. Another clean-clone run of the same benches took 130.6 CPU minutes, and one of the commit before, whose iq bench did not yet run samples again, 166.4 CPU minutes while the crossings ran on the same machine, so the CPU time of these benches moves with the machine's load. The two logic-bench misses are the rate changes from 125 to 150 MHz at slow, which lock in the window with every other check met but at 1.93 and 1.74 MHz, under the bandwidth row at slow. The spurs follow the falling-made edges of I, which the edge calibration is to take out, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 16.5, 11.6 and 25.8 CPU minutes at tt, slow and fast, the offset bench 6.8, 6.3 and 7.3, the loop bench 10.1, 11.1 and 9.6, and the model bench 4.4, 4.2 and 4.5. The line and cover benches print no CPU figure of their own. Run alone with `signoff sim` on the same design, the line bench took 180, 170 and 201 CPU seconds and the cover bench, both temperatures together, 58, 67 and 56 CPU seconds at tt, slow and fast. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 26.5 minutes of wall time on 8 cores and 144.4 CPU minutes, under the 200 that CI allows. Another clean-clone run of the same benches took 130.6 CPU minutes, and one of the commit before, whose iq bench did not yet run samples again, 166.4 CPU minutes while the crossings ran on the same machine, so the CPU time of these benches moves with the machine's load. The two logic-bench misses are the rate changes from 125 to 150 MHz at slow, which lock in the window with every other check met but at 1.93 and 1.74 MHz, under the bandwidth row at slow. The spurs follow the falling-made edges of I, which the edge calibration is to take out, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. The offset, iq and loop figures at 125 MHz, from `make rate-125`, are in the datasheet's results at 125 MHz. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
