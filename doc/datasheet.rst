@@ -287,6 +287,168 @@ Every row of the specification and the project's own rows, from the clean-clone 
      -
      - flow bench, routed logic
 
+Results at 125 MHz
+------------------
+
+CI signs off every bench at 150 MHz. The offset, iq and loop benches take the reference rate from the ``rate`` entry of the configuration's vars, and ``make rate-125`` runs the three of them with that entry set to 125 at tt, slow and fast through ``signoff sim``, two cores at a time. The figures below come from one such run on this design. The limits are the specification's, and a spur at 125 MHz lies 125 or 250 MHz from the carrier. The iq bench searches its own lock point at 125 MHz, because the lock points recorded by ``make iq-nodesets`` hold for 150 MHz only. The bandwidth after trim and the cold start at 125 MHz are computed by the model bench in CI, and their figures come from the clean-clone run of ``make test`` that the README quotes. The line, cover, line_bias, pump, logic and reset figures do not depend on the rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Run and source
+   * - Band and trim of the loop bench's preset
+     -
+     - 2, 7
+     - 0, 7
+     - 4, 7
+     - ``make rate-125``, loop bench, block measurements
+   * - Transistor loop locks from a phase step
+     - 1
+     - 1
+     - 1
+     - 1
+     - ``make rate-125``, loop bench, transistor run on the extracted line
+   * - Static phase error, no mismatch, from the fitted step
+     - 40 ps
+     - 9.6 ps
+     - 11.8 ps
+     - 0.9 ps
+     - ``make rate-125``, loop bench, transistor run
+   * - Largest spur on I at 125 or 250 MHz offset
+     - -30 dBc
+     - -28.0 dBc
+     - -31.2 dBc
+     - -21.2 dBc
+     - ``make rate-125``, loop bench, transistor run
+   * - Duty cycle of I (stretch)
+     - 48 to 52%
+     - 49.1%
+     - 49.1%
+     - 49.0%
+     - ``make rate-125``, loop bench, transistor run
+   * - Power in lock at 125 MHz
+     - 8 mW at 150 MHz
+     - 3.00 mW
+     - 2.55 mW
+     - 3.63 mW
+     - ``make rate-125``, loop bench, transistor run
+   * - Model against transistors on the phase step
+     - 20%
+     - 20.7%
+     - 13.8%
+     - 24.0%
+     - ``make rate-125``, loop bench, transistor run and model
+   * - Fitted transistor gain as a share of the model's
+     - 80 to 120%
+     - 110.6%
+     - 96.5%
+     - 156.0%
+     - ``make rate-125``, loop bench, transistor run and model
+   * - Overshoot of the transistor run
+     - 5%
+     - 0%
+     - 0%
+     - 0%
+     - ``make rate-125``, loop bench, transistor run
+   * - Settling of the behavioural run (cycles to 2%)
+     -
+     - 30
+     - 48
+     - 24
+     - ``make rate-125``, loop bench, behavioural settling run
+   * - Static phase offset, worst of 20 mismatch samples
+     - 40 ps
+     - 25.8 ps
+     - 35.0 ps
+     - 26.3 ps
+     - ``make rate-125``, offset bench, schematic
+   * - Quadrature error, worst of 20 mismatch samples
+     - 4 deg, 2 deg stretch
+     - 2.08 deg
+     - 2.89 deg
+     - 2.57 deg of 19, sample 1 failed
+     - ``make rate-125``, iq bench, extracted line and schematic combiners
+   * - Largest spur on I, worst of 20 mismatch samples
+     - -30 dBc
+     - -24.6 dBc
+     - -27.7 dBc
+     - -18.6 dBc of 19, sample 1 failed
+     - ``make rate-125``, iq bench, extracted line and schematic combiners
+   * - Combiner input rising-minus-falling delay, mean of the samples
+     - 2 ps (design target)
+     - +10.2 ps
+     - +15.4 ps
+     - +16.4 ps of 19
+     - ``make rate-125``, iq bench, schematic combiners
+   * - Bands of the samples' lock points
+     -
+     - 2 to 5
+     - 0 to 2
+     - 4 to 6
+     - ``make rate-125``, iq bench, extracted line
+   * - Loop bandwidth after trim at the 125 MHz lock points
+     - 2 to 5 MHz
+     - 3.08 to 3.32 MHz, bands 2 to 7
+     - 1.40 to 2.11 MHz, bands 0 to 7
+     - 4.37 to 4.75 MHz, bands 4 to 7
+     - model bench of the clean-clone run, model from chains of the extracted cell
+   * - Cold start to lock at 125 MHz
+     - 6 us
+     - 1.26 us
+     - 0.78 us
+     - 1.68 us
+     - model bench of the clean-clone run, logic RTL under cocotb around the model
+
+The run meets the lock, static phase error, duty cycle, overshoot and static phase offset rows at every corner. The spur on I misses -30 dBc at tt and fast in the loop bench and at every corner over the mismatch samples, as it does at 150 MHz. The model's agreement with the transistor run misses 20% at tt and fast, and the fitted gain share misses 120% at fast. The quadrature error meets 4 degrees at every corner and misses the 2 degree stretch. At fast, mismatch sample 1 makes the line as fast as the nominal chain at about 0.10 V more vctrl, by the bench's own estimate, no band then reaches one period at the lower trip point, and the iq bench stops in that sample without figures. The quadrature and spur rows at fast are therefore taken over the other 19 samples here, while ``signoff sim`` reports those rows as not measured, which fails them. At slow, bands 4 to 7 hold 125 MHz with a bandwidth under 2 MHz after trim.
+
+By the benches' own CPU reports, summed over the samples, the runs took these CPU minutes. The fast iq figure leaves out sample 1, which stopped before its report. The whole ``make rate-125``, timed by ``/usr/bin/time`` on two cores, took 54.2 minutes of wall time and 107.8 CPU minutes, the Python set-up and the extraction of the line included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - iq
+     - 21.8
+     - 17.8
+     - 23.3
+   * - offset
+     - 5.9
+     - 5.7
+     - 6.1
+   * - loop
+     - 8.1
+     - 8.4
+     - 9.1
+
+Plots
+-----
+
+``make plots`` draws the three pictures below with ``rivulet/plots.py``, and each PNG says so in its description. ``make layout-png`` draws the picture of the drawn line below.
+
+.. figure:: tuning_curves.png
+
+   Cell delay against vctrl in every band at tt, slow and fast, from ``make plots``. The points are the block measurements in the model parameter files made by ``make parameters``, from a short chain of the extracted cell driven by the schematic line_bias, and the lines are the model's interpolation in 1/delay between them. Dashed lines mark the comparator's trip points coming down from vdd, which bound the search window, and dotted lines the cell delays of one period at 150 and 125 MHz.
+
+.. figure:: cold_start.png
+
+   Cold start at 150 MHz at tt, from ``make plots``. The logic RTL runs in Icarus under cocotb around the loop model with the typical parameter file, as in the model bench's cold start, and the trace continues 60 reference cycles past lock. The loop locks in band 0 at 0.645 us, where the model bench of the clean-clone run, on the blocks that it measures itself, gives 0.65 us. Dashed lines mark the search window.
+
+.. figure:: jitter_sources.png
+
+   Phase noise on I at 150 MHz at tt by source, from ``make plots``. The model bench's jitter estimate runs again on the typical parameter file, with .noise and charge kicks on the extracted cell and the schematic combiner and buffer, in the band and trim that the search and the reset trim table give. The line cells' edge noise is shaped by the loop and averaged over taps 0, 2, 4 and 6, and the combiner and buffer add theirs unshaped. Each source's edge-time density S(f) is drawn as 10 log10((2 pi 600 MHz)^2 S(f) / 2), and the legend gives each one's rms jitter from 10 kHz to 75 MHz. The sum, 2.60 ps, is the model bench's random jitter figure at tt in the clean-clone run.
+
+.. figure:: delay_line_layout.png
+
+   The drawn delay line in Magic, from ``make layout-png``, with its cells tiled in one row. The delay_line configuration signs it off with no DRC error and an LVS match, and every bench that holds the line simulates its extraction (delay line layout manual).
+
 Blocks
 ------
 
