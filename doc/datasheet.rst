@@ -447,7 +447,7 @@ Plots
 
 .. figure:: delay_line_layout.png
 
-   The drawn delay line in Magic, from ``make layout-png``, with its cells tiled in one row. The delay_line configuration signs it off with no DRC error and an LVS match, and every bench that holds the line simulates its extraction (delay line layout manual).
+   The left end of the drawn delay line, both rows of its folded line of cells, from ``make layout-png``. The delay_line configuration signs it off with no DRC error and an LVS match, and every bench that holds the line simulates its extraction (delay line layout manual).
 
 Blocks
 ------
