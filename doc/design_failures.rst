@@ -503,6 +503,8 @@ Line error over mismatch after the range repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The range-repaired line_bias subtracts a supply-dependent current and adds back two thresholds from a replica, and each of those copies carries its devices' mismatch into the line current. At the nominal lock point the iq samples' lines lay from -1123 to +627 ps from one period at tt and from -1587 to +750 ps at fast, against -366 to +260 ps with the first line_bias (iq bench in the clean-clone run). Twelve of the 60 samples then failed, since a line more than about 430 ps slow leaves no quiet time to scale the waveforms about, and the quadrature and spur rows read no value. A part with such a line locks elsewhere, so a sample whose line lies more than 300 ps from one period now runs again at its own lock point. Its first run shows an offset in vctrl against the nominal chain, the nominal chain shifted by that offset gives the band that the search would take, and a second run, where needed, steps by the chain's slope. A recentred sample costs about 70 to 95 CPU seconds against 35 for one run. In the clean-clone run 30 of the 60 samples ran again, 12 of them in another band than the nominal one, every sample gave its figures, and the samples' own ngspice runs took 50.4 CPU minutes against 33.7 in the run before.
 
+The spread is wide enough to lose a part. At 125 MHz at fast, mismatch sample 1's line runs as the nominal line does at about 0.10 V more vctrl, and no band then reaches one period at the lower trip point, so that part would end its search in a calibration failure (``make rate-125``). At 150 MHz the same sample locks in band 5 where the nominal line locks in band 1. The range rows are met on the nominal line only, and the mismatch of line_bias's replica and offset paths is the next thing to shrink, with larger devices in those copies.
+
 Line bench operating point at the cold crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At slow_cold and fast_slow_passives the line bench's operating point failed every gmin and source step, as the cover bench's had at ss, 1.14 V and -40 C, so the line bench too puts 10 Gohm from every node to ground. The line bench at tt gave 262.18 ps for its fastest band and 43.45% of overlap with it, as the clean-clone run without it.
