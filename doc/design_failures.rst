@@ -497,7 +497,7 @@ In the loop bench runs on the extracted line behind the pending list, the first 
 
 Gain that grows as the error shrinks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the range-repaired line_bias and every step above, the clean-clone run's loop bench fits a gain share of 94.3, 96.1 and 128.3% at tt, slow and fast, and the model misses the transistor run by 20.6, 3.1 and 24.0%. From the third pair on, the ratio of one cycle's error to the last falls from 0.87 at -58 ps to 0.66 at -6 ps at tt, and from 0.77 at -44 ps to 0.59 at -5 ps at fast, so the transistor loop's gain grows as the error shrinks. A linear fit over those cycles reads the faster tail as a higher gain and a final error of +16.2 ps at tt and +4.9 ps at fast, where the run itself ends at -1.2 and -1.1 ps. The vctrl step of such a run is a few millivolts, over which the line's gain is constant, so the growth lies in the charge of short pulse pairs, which the model's excess, measured at 10 and 50 ps, does not follow below 10 ps. The fast corner also locks 2 mV above vl, in band 1, where the line's gain is 20.4 ns/V against 14.6 ns/V at the tt lock point. Both rows stay on the pending list with the three attempts above: the fit from the second pair, the pump's pulse-pair excess in the model, and the fit from the third pair.
+With the range-repaired line_bias and every step above, the clean-clone run's loop bench fits a gain share of 94.3, 96.1 and 128.3% at tt, slow and fast, and the model misses the transistor run by 20.6, 3.1 and 24.0%. From the third pair on, the ratio of one cycle's error to the last falls from 0.87 at -58 ps to 0.66 at -6 ps at tt, and from 0.77 at -44 ps to 0.59 at -5 ps at fast, so the transistor loop's gain grows as the error shrinks. A linear fit over those cycles reads the faster tail as a higher gain and a final error of +16.2 ps at tt and +4.9 ps at fast, where the run itself ends at -1.2 and -1.1 ps. The vctrl step of such a run is a few millivolts, over which the line's gain is constant, so the growth lies in the charge of short pulse pairs, which the model's excess, measured at 10 and 50 ps, does not follow below 10 ps. The whole transistor settling at tt, from 573 ps of error at 150 MHz and 669 ps at 125 MHz, fits a gain share of 50.9 and 51.7% while the model follows it within 5.0% (``make lock-full`` and ``make lock-125``), so the model holds the large step and misses only the short pulses near lock. The fast corner also locks 2 mV above vl, in band 1, where the line's gain is 20.4 ns/V against 14.6 ns/V at the tt lock point. Both rows stay on the pending list with the three attempts above: the fit from the second pair, the pump's pulse-pair excess in the model, and the fit from the third pair.
 
 Line error over mismatch after the range repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -57,7 +57,7 @@ A trim that follows the corner, from a measurement of the loop gain in the part,
 Loop gain and model agreement
 -----------------------------
 
-The transistor run's gain share is 94.3, 96.1 and 128.3% and the model error 20.6, 3.1 and 24.0% at tt, slow and fast. From the third pair on, the ratio of one cycle's error to the last falls from 0.87 at -58 ps to 0.66 at -6 ps at tt and from 0.77 at -44 ps to 0.59 at -5 ps at fast. The transistor loop's gain therefore grows as the error shrinks, and a linear fit reads the faster tail as a higher gain and a positive final error. The vctrl step of the run is a few millivolts, over which the line's gain is constant, so the growth lies in the charge that short pulse pairs carry.
+The transistor run's gain share is 94.3, 96.1 and 128.3% and the model error 20.6, 3.1 and 24.0% at tt, slow and fast. From the third pair on, the ratio of one cycle's error to the last falls from 0.87 at -58 ps to 0.66 at -6 ps at tt and from 0.77 at -44 ps to 0.59 at -5 ps at fast. The transistor loop's gain therefore grows as the error shrinks, and a linear fit reads the faster tail as a higher gain and a positive final error. The vctrl step of the run is a few millivolts, over which the line's gain is constant, so the growth lies in the charge that short pulse pairs carry. The whole transistor settling at tt, from 573 ps of error at 150 MHz and 669 ps at 125 MHz, fits a gain share of 50.9 and 51.7% while the model follows it within 5.0% (``make lock-full`` and ``make lock-125``), so the model holds the large step and misses only the short pulses near lock.
 
 .. list-table::
    :header-rows: 1
