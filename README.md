@@ -73,7 +73,7 @@ The loop bench runs the specification's two-run form. Its settling run uses beha
 | `make lock-full`, 150 MHz, band 0, trim 7 | 1 | 30 | 8.1 ps | -27.7 dBc | 3.24 mW | 50.9% | 5.0% | 27 min |
 | `make lock-125`, 125 MHz, band 2, trim 7 | 1 | 25 | 10.8 ps | -27.7 dBc | 3.00 mW | 51.7% | 5.0% | 27 min |
 
-In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 15.7, 11.7 and 23.0 CPU minutes at tt, slow and fast, the offset bench 5.8, 5.5 and 6.0, the loop bench 8.5, 9.3 and 7.8, and the model bench 3.5, 3.3 and 3.8. The line, cover and flow benches print no CPU figure of their own. Run alone with `signoff sim` on the same design, the line bench took 180, 170 and 201 CPU seconds and the cover bench, both temperatures together, 58, 67 and 56 CPU seconds at tt, slow and fast, and the flow bench 424 CPU seconds and 4.5 minutes of wall time on two cores, most of it in the detailed router. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 24.1 minutes of wall time on 8 cores and 135.8 CPU minutes, the flow included, under the 200 that CI allows. Two clean-clone runs of the benches before the flow was added took 144.4 and 130.6 CPU minutes, and one of an earlier commit, whose iq bench did not yet run samples again, 166.4 CPU minutes while the crossings ran on the same machine, so the CPU time of these benches moves with the machine's load. The two logic-bench misses are the rate changes from 125 to 150 MHz at slow, which lock in the window with every other check met but at 1.93 and 1.74 MHz, under the bandwidth row at slow. The spurs follow the falling-made edges of I, which the edge calibration is to take out, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. The offset, iq and loop figures at 125 MHz, from `make rate-125`, are in the datasheet's results at 125 MHz. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 15.7, 11.7 and 23.0 CPU minutes at tt, slow and fast, the offset bench 5.8, 5.5 and 6.0, the loop bench 8.5, 9.3 and 7.8, the model bench 3.5, 3.3 and 3.8, and the flow bench 447 CPU seconds, most of it in the detailed router. The line and cover benches print no CPU figure of their own. Run alone with `signoff sim` on the same design, the line bench took 180, 170 and 201 CPU seconds and the cover bench, both temperatures together, 58, 67 and 56 CPU seconds at tt, slow and fast. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 24.1 minutes of wall time on 8 cores and 135.8 CPU minutes, the flow included, under the 200 that CI allows. Two clean-clone runs of the benches before the flow was added took 144.4 and 130.6 CPU minutes, and one of an earlier commit, whose iq bench did not yet run samples again, 166.4 CPU minutes while the crossings ran on the same machine, so the CPU time of these benches moves with the machine's load. The two logic-bench misses are the rate changes from 125 to 150 MHz at slow, which lock in the window with every other check met but at 1.93 and 1.74 MHz, under the bandwidth row at slow. The spurs follow the falling-made edges of I, which the edge calibration is to take out, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. The offset, iq and loop figures at 125 MHz, from `make rate-125`, are in the datasheet's results at 125 MHz. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
