@@ -432,12 +432,9 @@ def figures(data, period, vdd):
     time, half, spacing = data["time"], vdd / 2, period / 16
 
     # line error
-    tap0 = measure.crossings(time, data["v(tap_b0)"], half, "fall")
-    tap16 = measure.crossings(time, data["v(tap_b16)"], half, "fall")
-    errors = measure.phase_errors(tap0, tap16)
-    if errors.size != 1:
-        raise measure.MeasurementError(f"{errors.size} tap 16 edges pair with tap 0, not one")
-    delta = float(errors[0])
+    delta = line_error(data, vdd)
+    if delta is None:
+        raise measure.MeasurementError("no single tap 16 edge pairs with tap 0")
     scale = period / (period + delta)
 
     rises, falls = first_edges(data, vdd)
