@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice, waveform
+from . import edge_null, measure, ngspice, waveform
 
 DUTY = 0.5025
 BANDS = 8
@@ -426,7 +426,7 @@ def own_lock(corner, frequency, folder, search, trips, band, nominal, data):
         runs += 1
 
 
-def figures(data, period, vdd):
+def figures(data, period, vdd, calibration=None):
     if missing := [name for name in NAMES if name not in data]:
         raise measure.MeasurementError(f"the iq waveforms lack {', '.join(missing)}")
     time, half, spacing = data["time"], vdd / 2, period / 16
@@ -474,6 +474,14 @@ def figures(data, period, vdd):
     for name, values in scaled.items():
         if all_edges(grid, values, half).size != 8:
             raise measure.MeasurementError(f"the line error of {delta * 1e12:.0f} ps leaves no quiet time to scale {name} about")
+
+    # calibration null
+    if calibration is not None:
+        duty, cell = calibration
+        for name, taps in (("i", range(0, 8, 2)), ("q", range(1, 8, 2))):
+            edges = all_edges(grid, scaled[name], half)
+            shifts = np.concatenate([np.zeros(4), edge_null.falling_shifts(taps, duty, cell) * scale])
+            scaled[name] = edge_null.warped(grid, scaled[name], edges, shifts, start, stop)
 
     # quadrature and spurs
     i_delay = fundamental_delay(grid, scaled["i"], 4 / period, start, stop)

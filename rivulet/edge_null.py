@@ -1,0 +1,50 @@
+import numpy as np
+
+from . import measure
+
+# Cells from the duty corrector to tap 0 (the front cell and cell 0), and from tap 0 to tap 8.
+FRONT_CELLS = 2
+LINE_CELLS = 8
+
+
+def null(front_error, line_error):
+    """Duty shift and per-cell shift of the falling edges that null both arbiters.
+    front_error is tap 0's falling edge less tap 8's rising edge, line_error tap 8's falling edge less
+    tap 16's rising edge, both through the arbiters' input copies and with the line at one period. The
+    duty corrector moves every falling edge by the same time, and the balance trim moves tap k's falling
+    edge by k + FRONT_CELLS times the per-cell shift."""
+    cell = (front_error - line_error) / LINE_CELLS
+    duty = -front_error - FRONT_CELLS * cell
+    return duty, cell
+
+
+def quantised(duty, cell, duty_step, cell_step):
+    """Shifts that the nearest codes give, with the code changes, for steps of the duty corrector and
+    the balance trim measured at the same corner."""
+    if not duty_step > 0 or not cell_step > 0:
+        raise measure.MeasurementError("the code steps must be positive")
+    duty_code, cell_code = round(duty / duty_step), round(cell / cell_step)
+    return duty_code * duty_step, cell_code * cell_step, duty_code, cell_code
+
+
+def falling_shifts(taps, duty, cell):
+    """Shift of each listed tap's falling edge for a duty shift and a per-cell shift."""
+    return np.array([duty + (k + FRONT_CELLS) * cell for k in taps])
+
+
+def warped(time, value, edges, shifts, start, stop):
+    """The waveform with each listed edge moved by its shift, the time between edges stretched linearly.
+    Edges and shifts belong to one window [start, stop], whose ends stay fixed, and no edge may pass
+    its neighbour."""
+    edges, shifts = np.asarray(edges, dtype=float), np.asarray(shifts, dtype=float)
+    if edges.shape != shifts.shape or edges.size == 0:
+        raise measure.MeasurementError("each edge needs one shift")
+    old = np.concatenate([[start], edges, [stop]])
+    new = np.concatenate([[start], edges + shifts, [stop]])
+    if not (np.all(np.diff(old) > 0) and np.all(np.diff(new) > 0)):
+        raise measure.MeasurementError("a shifted edge passes its neighbour or leaves the window")
+    inside = (time >= start) & (time <= stop)
+    source = np.interp(time[inside], new, old)
+    result = np.array(value, dtype=float)
+    result[inside] = np.interp(source, time, value)
+    return result

@@ -1,0 +1,60 @@
+import numpy as np
+import pytest
+
+from rivulet import edge_null, iq
+from rivulet.measure import MeasurementError, crossings
+from test_iq import PERIOD, PS, VDD, run, wave
+
+
+@pytest.mark.parametrize("duty, cell", [(7 * PS, -3 * PS), (-12 * PS, 1.5 * PS)])
+def test_null_cancels_a_duty_error_and_a_cell_error(duty, cell):
+    front = duty + edge_null.FRONT_CELLS * cell
+    line = duty + (edge_null.FRONT_CELLS + edge_null.LINE_CELLS) * cell
+    shift_duty, shift_cell = edge_null.null(front, line)
+    assert shift_duty == pytest.approx(-duty, abs=1e-15)
+    assert shift_cell == pytest.approx(-cell, abs=1e-15)
+
+
+def test_null_tells_the_arbiters_apart():
+    assert edge_null.null(-4 * PS, -20 * PS) != pytest.approx(edge_null.null(-20 * PS, -4 * PS))
+    assert edge_null.null(-4 * PS, -20 * PS)[1] == pytest.approx(2 * PS)
+
+
+def test_quantised_takes_the_nearest_codes():
+    duty, cell, duty_code, cell_code = edge_null.quantised(-9.4 * PS, 11.5 * PS, 1 * PS, 0.5 * PS)
+    assert (duty_code, cell_code) == (-9, 23)
+    assert duty == pytest.approx(-9 * PS)
+    assert cell == pytest.approx(11.5 * PS)
+
+
+@pytest.mark.parametrize("steps", [(0.0, 0.5 * PS), (1 * PS, -0.5 * PS)])
+def test_quantised_refuses_a_step_that_is_not_positive(steps):
+    with pytest.raises(MeasurementError):
+        edge_null.quantised(1 * PS, 1 * PS, *steps)
+
+
+def test_falling_shifts_grow_along_the_line():
+    shifts = edge_null.falling_shifts([0, 2, 7], 5 * PS, 1 * PS)
+    assert shifts == pytest.approx([7 * PS, 9 * PS, 14 * PS])
+
+
+def test_warped_moves_only_the_listed_edges():
+    time = np.arange(0, 4e-9, 0.1 * PS)
+    value = wave(time, [1e-9, 3e-9], [2e-9])
+    moved = edge_null.warped(time, value, [1e-9, 2e-9, 3e-9], [0.0, 10 * PS, -4 * PS], 0.5e-9, 3.5e-9)
+    assert crossings(time, moved, VDD / 2, "rise") == pytest.approx([1e-9, 3e-9 - 4 * PS], abs=0.05 * PS)
+    assert crossings(time, moved, VDD / 2, "fall") == pytest.approx([2e-9 + 10 * PS], abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("edges, shifts", [([1e-9, 2e-9], [0.0]), ([1e-9, 2e-9], [0.0, -1.2e-9]), ([], [])])
+def test_warped_refuses_mismatched_or_crossing_shifts(edges, shifts):
+    time = np.arange(0, 4e-9, 1 * PS)
+    with pytest.raises(MeasurementError):
+        edge_null.warped(time, np.zeros_like(time), edges, shifts, 0.5e-9, 3.5e-9)
+
+
+def test_calibration_takes_out_late_falling_edges():
+    data = run(duty=0.5 + 26 * PS / PERIOD)
+    assert iq.figures(data, PERIOD, VDD, calibration=(-26 * PS, 0.0))["spur_dbc"] < -50
+    doubled = iq.figures(data, PERIOD, VDD, calibration=(26 * PS, 0.0))["spur_dbc"]
+    assert doubled == pytest.approx(20 * np.log10(2 * 600e6 * 52 * PS), abs=0.5)
