@@ -1,6 +1,7 @@
-.subckt delay_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd vss
+.subckt delay_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd vss
 * The behavioural cell's delay is fitted to the whole transistor line at the run's band, so the tap
-* loads, the dummy combiner inputs and the band complements are left out.
+* loads, the dummy combiner inputs and the band complements are left out, and sense8 and sense16
+* drive nothing.
 binput front_in vss v = 0.5*v(vdd)*(1+tanh((v(ref)-0.5*v(vdd))*10))
 xcell_front front_in front tap_b_front vcn vcp band2 band1 band0 band2 band1 band0 vdd vss delay_cell
 xcell0 front tap0 tap_b0 vcn vcp band2 band1 band0 band2 band1 band0 vdd vss delay_cell

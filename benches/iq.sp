@@ -19,7 +19,7 @@ vhold hold 0 0
 vcontrol vctrl 0 {vcontrol}
 
 * line with the loads of the macro
-xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
+xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd 0 delay_line
 xpfd tap_b0 tap_b16 hold up upb dn dnb vdd 0 pfd
 xsampler tap_b0 tap_b11 tap_b15 tap_b17 s11 s15 s17 vdd 0 lock_sampler
 xwire_vcn vcn 0 cparasitic C=5f

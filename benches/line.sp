@@ -36,7 +36,7 @@ vpump_current vdd pump_supply 0
 xpump_diode ipump ipump pump_supply pump_supply sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
 
-xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
+xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd 0 delay_line
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
 

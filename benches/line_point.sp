@@ -14,7 +14,7 @@ vcontrol vctrl 0 {vcontrol}
 
 xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
-xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line
+xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd 0 delay_line
 xcombiner_i tap0 tap2 tap4 tap6 combined_i vdd 0 xor_combiner
 xcombiner_q tap1 tap3 tap5 tap7 combined_q vdd 0 xor_combiner
 xwire_vcn vcn 0 cparasitic C=5f

@@ -388,6 +388,7 @@ load combiner_load
 set nodes [dict create out B]
 reset_wiring
 combiner $slot out dummy_input dummy_buffered
+set sense_x [dict get $joints dummy_buffered]
 draw_tracks
 
 # line plan: the lower row runs from cell 11 to the dummy, then the input buffer, the front cell
@@ -570,6 +571,12 @@ for {set cell 0} {$cell <= 17} {incr cell} {
 foreach cell {0 11 15 16 17} {
     lassign [point $cell $tap_x [row_y n tap_b]] x y
     port_label tap_b$cell metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# sense ports at the dummy buffers
+foreach cell {8 16} {
+    lassign [point $cell $sense_x [row_y n dummy_buffered]] x y
+    port_label sense$cell metal4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 gds write $output/delay_line.gds

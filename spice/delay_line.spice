@@ -1,4 +1,4 @@
-.subckt delay_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd vss
+.subckt delay_line ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd vss
 
 * band complements
 xband_b2 band_b2 band2 vdd vss sg13g2_inv_1
@@ -43,8 +43,8 @@ xdummy_buffer_n_front dummy_buffered_front dummy_input_front vss vss sg13_lv_nmo
 xdummy_buffer_p_front dummy_buffered_front dummy_input_front vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n8 dummy_input8 tap8 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p8 dummy_input8 tap8 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n8 dummy_buffered8 dummy_input8 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
-xdummy_buffer_p8 dummy_buffered8 dummy_input8 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
+xdummy_buffer_n8 sense8 dummy_input8 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p8 sense8 dummy_input8 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n9 dummy_input9 tap9 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p9 dummy_input9 tap9 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n9 dummy_buffered9 dummy_input9 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
@@ -75,8 +75,8 @@ xdummy_buffer_n15 dummy_buffered15 dummy_input15 vss vss sg13_lv_nmos w=2.25u l=
 xdummy_buffer_p15 dummy_buffered15 dummy_input15 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n16 dummy_input16 tap16 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p16 dummy_input16 tap16 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
-xdummy_buffer_n16 dummy_buffered16 dummy_input16 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
-xdummy_buffer_p16 dummy_buffered16 dummy_input16 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
+xdummy_buffer_n16 sense16 dummy_input16 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
+xdummy_buffer_p16 sense16 dummy_input16 vdd vdd sg13_lv_pmos w=6.75u l=0.13u ng=2
 xdummy_n17 dummy_input17 tap17 vss vss sg13_lv_nmos w=0.75u l=0.16u
 xdummy_p17 dummy_input17 tap17 vdd vdd sg13_lv_pmos w=2.35u l=0.16u
 xdummy_buffer_n17 dummy_buffered17 dummy_input17 vss vss sg13_lv_nmos w=2.25u l=0.13u ng=2
