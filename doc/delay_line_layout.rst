@@ -9,9 +9,52 @@ The delay line is the first drawn block of rivulet-quad. ``layout/delay_line.tcl
 Floorplan
 ---------
 
-The line is folded in two rows. The lower row holds cells 11 to 17, the dummy cell that loads tap 17, the input buffer, the front cell and cell 0, so taps 0, 11, 15, 16 and 17 lie together along the edge that faces the PFD and the lock sampler. The upper row is turned through 180 degrees and runs back from cell 1 to cell 10. The three band complement inverters and the lines that join the rows sit in the left margin. vcn, vcp and the band lines run on metal2 along each row, and the cell nodes and taps run on metal3 in a band that is mirrored about its middle, so that every node crosses the same bias and band tracks. The dummy combiner inputs sit beside the front cell and cells 8 to 17. Every port is labelled on metal in the top cell, as are taps 8 to 17, which the benches probe.
+The line is folded in two rows. The lower row holds cells 11 to 17, the dummy cell that loads tap 17, the input buffer, the front cell and cell 0, so taps 0, 11, 15, 16 and 17 lie together along the edge that faces the PFD and the lock sampler. The upper row is turned through 180 degrees and runs back from cell 1 to cell 10. The three band complement inverters and the lines that join the rows sit in the left margin. vcn, vcp and the band lines run on metal2 along each row, and the cell nodes and taps run on metal3 in a band that is mirrored about its middle, so that every node crosses the same bias and band tracks. The dummy combiner inputs sit beside the front cell and cells 8 to 17, and those of taps 8 and 16 drive the ports sense8 and sense16 for the edge sampler. Every port is labelled on metal in the top cell, as are taps 8 to 17, which the benches probe.
 
 Each cell draws its two stages alike, and its starving devices are split into fingers of 3 um (PMOS) and 2 um (NMOS) shared by both stages. The schematics carry the same finger counts, and line_bias draws its vcp and vcn diodes and the replica in fingers of the same widths, because the kit's devices carry a current per width that follows the finger width (see the design failures).
+
+Ports
+-----
+
+The extracted line keeps the port order of the schematic. A port on a net of a placed cell is a label in the top cell over that cell's wiring, so no port adds a device or a wire to the net it names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Drawn on
+     - Function
+   * - ref
+     - input
+     - metal1, the input of the first buffer inverter in the gap before the front cell
+     - reference from the host's divide-by-two
+   * - tap0 to tap7
+     - output
+     - metal3, the output node track of cells 0 to 7 at each cell's output end
+     - taps to the I and Q combiners
+   * - tap_b0, tap_b11, tap_b15, tap_b16, tap_b17
+     - output
+     - metal4, the output joint of the tap inverter of cells 0, 11, 15, 16 and 17
+     - inverted taps to the PFD and the lock sampler
+   * - sense8, sense16
+     - output
+     - metal4, the buffer's output joint in the dummy combiner input of cells 8 and 16
+     - copies of the combiner's input stage on taps 8 and 16, with the taps' polarity, to the edge sampler
+   * - vcn, vcp
+     - input
+     - metal2, the bias lines in the left margin
+     - starving bias from line_bias
+   * - band2, band1, band0
+     - input
+     - metal2, the band lines in the left margin
+     - band code
+   * - vdd, vss
+     - supply
+     - metal1, the left ends of the shared vdd rail and the lower vss rail
+     - supplies
+
+sense8 lies in cell 8 of the upper row and sense16 in cell 16 of the lower row. The two are the outputs of the same dummy stages that load every tap from 8 to 17, so each tap keeps its load, and whatever the edge sampler hangs on them sits two inverters away from the tap. Inside the block each carries 2.94 fF of wiring in the extraction of ``make extraction``, the same as the unused outputs on the other taps.
 
 Sign-off of the block
 ---------------------
