@@ -48,3 +48,33 @@ def warped(time, value, edges, shifts, start, stop):
     result = np.array(value, dtype=float)
     result[inside] = np.interp(source, time, value)
     return result
+
+
+def launched_groups(launches, edges, spacing):
+    """Index of the edge that each launch makes, for every launch followed by a whole period of eight edges.
+    A combiner's output edge follows its input within two tap spacings, so the first output edge after a
+    launch is that launch's own."""
+    edges = np.asarray(edges, dtype=float)
+    groups = []
+    for launch in launches:
+        first = int(np.searchsorted(edges, launch, side="right"))
+        if first + 8 > edges.size:
+            continue
+        if not edges[first] - launch < 2 * spacing:
+            raise measure.MeasurementError(f"no output edge within two tap spacings of the launch at {launch:.4e} s")
+        groups.append(first)
+    if not groups:
+        raise measure.MeasurementError("no launch is followed by a whole period of output edges")
+    return groups
+
+
+def calibrated(time, value, level, launches, taps, duty, cell, spacing):
+    """A combiner output over a whole run with every falling-made edge moved by the calibration's shift.
+    launches are the rising edges of the combiner's first tap; in each period the four edges made by
+    rising taps come first, then the four made by falling taps."""
+    edges = np.sort(np.concatenate([measure.crossings(time, value, level, edge) for edge in ("rise", "fall")]))
+    shifts = np.zeros(edges.size)
+    moved = falling_shifts(taps, duty, cell)
+    for first in launched_groups(launches, edges, spacing):
+        shifts[first + 4:first + 8] = moved
+    return warped(time, value, edges, shifts, time[0], time[-1])

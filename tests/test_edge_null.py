@@ -58,3 +58,30 @@ def test_calibration_takes_out_late_falling_edges():
     assert iq.figures(data, PERIOD, VDD, calibration=(-26 * PS, 0.0))["spur_dbc"] < -50
     doubled = iq.figures(data, PERIOD, VDD, calibration=(26 * PS, 0.0))["spur_dbc"]
     assert doubled == pytest.approx(20 * np.log10(2 * 600e6 * 52 * PS), abs=0.5)
+
+
+def periodic_output(launches, falling_late=0.0):
+    time = np.arange(0, launches[-1] + 2 * PERIOD, 1 * PS)
+    edges = []
+    for launch in launches:
+        edges += [launch + 300 * PS + k * PERIOD / 8 for k in range(4)]
+        edges += [launch + 300 * PS + PERIOD / 2 + k * PERIOD / 8 + falling_late for k in range(4)]
+    return time, wave(time, edges[0::2], edges[1::2]), edges
+
+
+def test_calibrated_moves_the_falling_made_edges_of_every_period():
+    launches = [1e-9 + n * PERIOD for n in range(3)]
+    time, value, edges = periodic_output(launches, falling_late=20 * PS)
+    moved = edge_null.calibrated(time, value, VDD / 2, launches, [0, 2, 4, 6], -20 * PS, 0.0, PERIOD / 16)
+    _, expected, _ = periodic_output(launches)
+    both = np.sort(np.concatenate([crossings(time, moved, VDD / 2, edge) for edge in ("rise", "fall")]))
+    ideal = np.sort(np.concatenate([crossings(time, expected, VDD / 2, edge) for edge in ("rise", "fall")]))
+    assert both == pytest.approx(ideal, abs=0.05 * PS)
+
+
+def test_calibrated_refuses_a_launch_with_no_edge_near_it():
+    launches = [1e-9 + n * PERIOD for n in range(3)]
+    time, value, _ = periodic_output(launches)
+    with pytest.raises(MeasurementError):
+        edge_null.calibrated(time, value, VDD / 2, [launch - 900 * PS for launch in launches], [0, 2, 4, 6], 0.0, 0.0,
+                             PERIOD / 16)
