@@ -426,6 +426,39 @@ def own_lock(corner, frequency, folder, search, trips, band, nominal, data):
         runs += 1
 
 
+ARBITER_NAMES = ("v(xline.tap8)", "v(xline.tap16)", "v(sense_i)", "v(xedge.true8)", "v(xedge.complement8)",
+                 "v(xedge.true16)")
+
+
+def first_after(time, value, level, edge, after):
+    found = measure.crossings(time, value, level, edge)
+    found = found[found > after]
+    if found.size == 0:
+        raise measure.MeasurementError(f"no {edge} edge at mid-rail after {after:.4e} s")
+    return float(found[0])
+
+
+def arbiter_errors(data, period, vdd, scale):
+    """Front and line arbiter input skews, falling-made edge first, with the line at one period.
+    The line's share of each time is scaled as the figures scale it, the copies' own delays are not."""
+    if missing := [name for name in ARBITER_NAMES if name not in data]:
+        raise measure.MeasurementError(f"the iq waveforms lack {', '.join(missing)}")
+    time, half = data["time"], vdd / 2
+    rise0 = measure.crossings(time, data["v(tap0)"], half, "rise")[0]
+    fall0 = first_after(time, data["v(tap0)"], half, "fall", rise0)
+    rise8 = first_after(time, data["v(xline.tap8)"], half, "rise", rise0)
+    fall8 = first_after(time, data["v(xline.tap8)"], half, "fall", rise8)
+    rise16 = first_after(time, data["v(xline.tap16)"], half, "rise", rise8)
+    complement0 = first_after(time, data["v(sense_i)"], half, "rise", fall0)
+    true8 = first_after(time, data["v(xedge.true8)"], half, "rise", rise8)
+    complement8 = first_after(time, data["v(xedge.complement8)"], half, "rise", fall8)
+    true16 = first_after(time, data["v(xedge.true16)"], half, "rise", rise16)
+    shrink = 1 - scale
+    front = complement0 - (true8 - shrink * (rise8 - rise0))
+    line = (complement8 - shrink * (fall8 - fall0)) - (true16 - shrink * (rise16 - rise0))
+    return front, line
+
+
 def figures(data, period, vdd, calibration=None):
     if missing := [name for name in NAMES if name not in data]:
         raise measure.MeasurementError(f"the iq waveforms lack {', '.join(missing)}")

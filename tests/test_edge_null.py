@@ -85,3 +85,37 @@ def test_calibrated_refuses_a_launch_with_no_edge_near_it():
     with pytest.raises(MeasurementError):
         edge_null.calibrated(time, value, VDD / 2, [launch - 900 * PS for launch in launches], [0, 2, 4, 6], 0.0, 0.0,
                              PERIOD / 16)
+
+
+def arbiter_waves(delta=0.0, falling_early=0.0, copy_true=220 * PS, copy_complement=210 * PS):
+    """The iq run's taps 0, 8 and 16 with the arbiters' input copies, tap 8 falling early by falling_early."""
+    data = run(delta=delta)
+    time = data["time"]
+    start, cell = 0.6e-9, (PERIOD + delta) / 16
+    rise0, fall0 = start, start + PERIOD / 2
+    rise8, fall8 = start + 8 * cell, fall0 + 8 * cell - falling_early
+    rise16 = start + 16 * cell
+    data["v(xline.tap8)"] = wave(time, [rise8], [fall8])
+    data["v(xline.tap16)"] = wave(time, [rise16], [])
+    data["v(sense_i)"] = VDD - wave(time, [rise0 + copy_complement], [fall0 + copy_complement])
+    data["v(xedge.true8)"] = wave(time, [rise8 + copy_true], [fall8 + copy_true])
+    data["v(xedge.complement8)"] = VDD - wave(time, [rise8 + copy_complement], [fall8 + copy_complement])
+    data["v(xedge.true16)"] = wave(time, [rise16 + copy_true], [])
+    return data
+
+
+@pytest.mark.parametrize("delta", [0.0, 150 * PS, -150 * PS])
+def test_arbiter_errors_of_a_line_at_one_period(delta):
+    scale = PERIOD / (PERIOD + delta)
+    front, line = iq.arbiter_errors(arbiter_waves(delta=delta, falling_early=12 * PS), PERIOD, VDD, scale)
+    # The complement path is 10 ps faster than the pass gate, and tap 8 falls 12 ps early along a line that
+    # the scaling brings to one period.
+    assert front == pytest.approx(-10 * PS, abs=0.1 * PS)
+    assert line == pytest.approx(-(10 + 12 * scale) * PS, abs=0.1 * PS)
+
+
+def test_arbiter_errors_need_every_copy():
+    data = arbiter_waves()
+    del data["v(xedge.true16)"]
+    with pytest.raises(MeasurementError):
+        iq.arbiter_errors(data, PERIOD, VDD, 1.0)
