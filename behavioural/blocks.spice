@@ -14,7 +14,7 @@ bout out vss v = 0.5*v(vdd)*(1+tanh((v(x)-0.5*v(vdd))*10))
 btap tap_b vss v = 0.5*v(vdd)*(1-tanh((v(out)-0.5*v(vdd))*10))
 .ends delay_cell
 
-.subckt line_bias vctrl vcn vcp ipump en vdd vss
+.subckt line_bias vctrl vcn vcp balance5 balance4 balance3 balance2 balance1 balance0 ipump en vdd vss
 * one pole at line_pole, as measured on line_bias loaded by the line
 bdrive drive vss v = v(vctrl)*(v(en)>0.5*v(vdd))
 rpole drive vcn 1k

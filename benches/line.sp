@@ -30,8 +30,17 @@ xwire_vc_hi vc_hi 0 cparasitic C=5f
 xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=2u m=5
 xwire_ibias_cp ibias_cp 0 cparasitic C=5f
 
+* balance code of line_bias, 32 at the nominal
+.param balance=32
+vbalance5 balance5 0 {vdd*(floor(balance/32))}
+vbalance4 balance4 0 {vdd*(floor(balance/16)-2*floor(balance/32))}
+vbalance3 balance3 0 {vdd*(floor(balance/8)-2*floor(balance/16))}
+vbalance2 balance2 0 {vdd*(floor(balance/4)-2*floor(balance/8))}
+vbalance1 balance1 0 {vdd*(floor(balance/2)-2*floor(balance/4))}
+vbalance0 balance0 0 {vdd*(floor(balance/1)-2*floor(balance/2))}
+
 * line bias into the pump's input diode
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp balance5 balance4 balance3 balance2 balance1 balance0 ipump en vdd 0 line_bias
 vpump_current vdd pump_supply 0
 xpump_diode ipump ipump pump_supply pump_supply sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f

@@ -11,7 +11,7 @@ vref ref 0 0
 vcontrol vctrl 0 0.6 ac 1
 
 * line bias into the pump's input diode and into the line
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 vpump_current vdd pump_supply 0
 xpump_diode ipump ipump pump_supply pump_supply sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f

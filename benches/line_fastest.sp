@@ -32,7 +32,7 @@ xpump_input ibias_cp ibias_cp 0 0 sg13_lv_nmos w=4u l=2u m=5
 xwire_ibias_cp ibias_cp 0 cparasitic C=5f
 
 * line bias into the pump's input diode
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xpump_diode ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
 

@@ -14,7 +14,7 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 vforce vctrl 0 {0.3*vdd}
 
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump vctrl vdd 0 charge_pump
 xwire_ipump ipump 0 cparasitic C=5f
 

@@ -12,7 +12,7 @@ vband1 band1 0 {band1*vdd}
 vband0 band0 0 {band0*vdd}
 vcontrol vctrl 0 {vcontrol}
 
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd 0 delay_line

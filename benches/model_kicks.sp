@@ -12,7 +12,7 @@ vcontrol vctrl 0 {vcontrol}
 xband_b2 band_b2 band2 vdd 0 sg13g2_inv_1
 xband_b1 band_b1 band1 vdd 0 sg13g2_inv_1
 xband_b0 band_b0 band0 vdd 0 sg13g2_inv_1
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
 xwire_vcn vcn 0 cparasitic C=5f

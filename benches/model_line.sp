@@ -27,7 +27,7 @@ vband0 band0 0 0
 vcontrol vctrl 0 {vdd}
 
 * line_bias and a short stretch of line cells, each tap loaded as in the line
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
 xwire_vcn vcn 0 cparasitic C=5f

@@ -14,7 +14,7 @@ vband0 band0 0 0
 vcontrol vctrl 0 dc {vdd} ac 1
 
 * line_bias and its load
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
 xband_b2 band_b2 band2 vdd 0 sg13g2_inv_1

@@ -22,7 +22,7 @@ vforce vctrl 0 dc {vdd} ac 1
 
 * blocks on vctrl
 xbias en ibias_cp ibias_cmp vdd vss bias
-xline_bias vctrl vcn vcp ipump en vdd vss line_bias
+xline_bias vctrl vcn vcp vdd vss vss vss vss vss ipump en vdd vss line_bias
 xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump vctrl vdd vss charge_pump
 xfilter vctrl vss loop_filter
 xcomparator vctrl wide ibias_cmp vc_lo vc_hi vdd vss window_comparator

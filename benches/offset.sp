@@ -52,7 +52,7 @@ xwire_sampler_clock sampler_clock 0 cparasitic C=15f
 
 * line_bias on the held vctrl sinks the line current from ipump
 ven en 0 {vdd}
-xline_bias vctrl vcn vcp ipump en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
 

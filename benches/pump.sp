@@ -20,7 +20,7 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 xpump up upb dn dnb trim3 trim2 trim1 trim0 hold ipump_static vctrl vdd 0 charge_pump
 vsense_static ipump_static line_static 0
-xline_bias vctrl vcn vcp line_static en vdd 0 line_bias
+xline_bias vctrl vcn vcp vdd 0 0 0 0 0 line_static en vdd 0 line_bias
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
 xfilter vctrl 0 loop_filter
@@ -48,7 +48,7 @@ xwire_dn dn_pulse 0 cparasitic C=5f
 xwire_dnb dnb_pulse 0 cparasitic C=5f
 xpump_pulse up_pulse upb_pulse dn_pulse dnb_pulse 0 vdd vdd vdd 0 ipump_pulse vctrl_pulse vdd 0 charge_pump
 vsense_pulse ipump_pulse line_pulse 0
-xline_bias_pulse vctrl_pulse vcn_pulse vcp_pulse line_pulse en vdd 0 line_bias
+xline_bias_pulse vctrl_pulse vcn_pulse vcp_pulse vdd 0 0 0 0 0 line_pulse en vdd 0 line_bias
 xwire_vcn_pulse vcn_pulse 0 cparasitic C=5f
 xwire_vcp_pulse vcp_pulse 0 cparasitic C=5f
 xfilter_pulse vctrl_pulse 0 loop_filter
@@ -58,7 +58,7 @@ vforce_pulse vctrl_pulse 0 {0.56*vdd}
 
 * hold instance, DN asserted as the preset detector leaves it, vctrl free on the filter
 xpump_hold 0 vdd vdd 0 vdd vdd vdd vdd vdd ipump_hold vctrl_hold vdd 0 charge_pump
-xline_bias_hold vctrl_hold vcn_hold vcp_hold ipump_hold en vdd 0 line_bias
+xline_bias_hold vctrl_hold vcn_hold vcp_hold vdd 0 0 0 0 0 ipump_hold en vdd 0 line_bias
 xwire_vcn_hold vcn_hold 0 cparasitic C=5f
 xwire_vcp_hold vcp_hold 0 cparasitic C=5f
 xfilter_hold vctrl_hold 0 loop_filter

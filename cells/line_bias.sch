@@ -7,6 +7,12 @@ E {}
 C {ipin.sym} -200 -400 0 0 {name=p1 lab=vctrl}
 C {opin.sym} 0 -370 0 0 {name=p2 lab=vcn}
 C {opin.sym} 0 -340 0 0 {name=p3 lab=vcp}
+C {ipin.sym} -200 -200 0 0 {name=p8 lab=balance5}
+C {ipin.sym} -200 -170 0 0 {name=p9 lab=balance4}
+C {ipin.sym} -200 -140 0 0 {name=p10 lab=balance3}
+C {ipin.sym} -200 -110 0 0 {name=p11 lab=balance2}
+C {ipin.sym} -200 -80 0 0 {name=p12 lab=balance1}
+C {ipin.sym} -200 -50 0 0 {name=p13 lab=balance0}
 C {iopin.sym} 0 -310 0 0 {name=p4 lab=ipump}
 C {ipin.sym} -200 -280 0 0 {name=p5 lab=en}
 C {iopin.sym} 0 -250 0 0 {name=p6 lab=vdd}
@@ -159,18 +165,18 @@ C {lab_pin.sym} 280 800 0 0 {name=l94 lab=stack_middle}
 C {lab_pin.sym} 320 830 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 320 800 0 0 {name=l96 lab=vss}
 T {five references beside MNR, a floor of five thirds of a reference a cell that keeps the line running where the subtraction empties ncopy} 340 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MPD l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MPD l=0.26u w=24u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l98 lab=vcp}
 C {lab_pin.sym} 620 830 0 0 {name=l99 lab=vcp}
 C {lab_pin.sym} 620 800 0 0 {name=l100 lab=vdd}
-T {three p starvers in the cell's 3 um fingers, three times the current for a fast vcp pole} 640 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=MPR l=0.26u w=24u ng=8 m=3 model=sg13_lv_pmos spiceprefix=X}
+T {two of the three p starvers in the cell's 3 um fingers, three times the current for a fast vcp pole} 640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 800 0 0 {name=MPR l=0.26u w=24u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 770 0 0 {name=l101 lab=vdd}
 C {lab_pin.sym} 880 800 0 0 {name=l102 lab=vcp}
 C {lab_pin.sym} 920 830 0 0 {name=l103 lab=vcn}
 C {lab_pin.sym} 920 800 0 0 {name=l104 lab=vdd}
-T {replica of three p starvers into the n diode, so both starvers carry the same current} 940 840 0 0 0.2 0.2 {}
+T {two of the three replica p starvers into the n diode, so both starvers carry the same current at code 32} 940 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MND l=0.26u w=8u ng=4 m=3 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 0 {name=l105 lab=vcn}
 C {lab_pin.sym} 1180 800 0 0 {name=l106 lab=vcn}
@@ -217,3 +223,187 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 900 1400 0 0 {name=XEN VDD=vdd VSS=vss pref
 C {lab_pin.sym} 860 1400 0 0 {name=l133 lab=en}
 C {lab_pin.sym} 940 1400 0 0 {name=l134 lab=en_b}
 T {enable complement} 860 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1400 0 0 {name=MPD2 l=0.26u w=17.18u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1370 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 1180 1400 0 0 {name=l201 lab=vcp}
+C {lab_pin.sym} 1220 1430 0 0 {name=l202 lab=vcp}
+C {lab_pin.sym} 1220 1400 0 0 {name=l203 lab=vdd}
+T {third p starver, short by the 6.82 um of P segments that code 32 switches on} 1240 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 1400 0 0 {name=MPR2 l=0.26u w=9.79u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 1370 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} 1480 1400 0 0 {name=l205 lab=vcp}
+C {lab_pin.sym} 1520 1430 0 0 {name=l206 lab=vcn}
+C {lab_pin.sym} 1520 1400 0 0 {name=l207 lab=vdd}
+T {third replica p starver, short by the 13.64 um of N segments that code 32 switches on and 0.57 um more, since the narrow segments carry more current a micrometre than the 3 um fingers} 1540 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=MPBALP0 l=0.26u w=0.22u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} -20 3800 0 0 {name=l209 lab=segment_gate0}
+C {lab_pin.sym} 20 3830 0 0 {name=l210 lab=vcp}
+C {lab_pin.sym} 20 3800 0 0 {name=l211 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3800 0 0 {name=MPBALN0 l=0.26u w=0.44u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3770 0 0 {name=l212 lab=vdd}
+C {lab_pin.sym} 280 3800 0 0 {name=l213 lab=segment_gate0}
+C {lab_pin.sym} 320 3830 0 0 {name=l214 lab=vcn}
+C {lab_pin.sym} 320 3800 0 0 {name=l215 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3800 0 0 {name=MPPASS0 l=0.13u w=1u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3770 0 0 {name=l216 lab=vcp}
+C {lab_pin.sym} 580 3800 0 0 {name=l217 lab=balance0}
+C {lab_pin.sym} 620 3830 0 0 {name=l218 lab=segment_gate0}
+C {lab_pin.sym} 620 3800 0 0 {name=l219 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3800 0 0 {name=MNPASS0 l=0.13u w=1u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3770 0 0 {name=l220 lab=segment_gate0}
+C {lab_pin.sym} 880 3800 0 0 {name=l221 lab=balance_complement0}
+C {lab_pin.sym} 920 3830 0 0 {name=l222 lab=vcp}
+C {lab_pin.sym} 920 3800 0 0 {name=l223 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3800 0 0 {name=MPLIFT0 l=0.13u w=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3770 0 0 {name=l224 lab=vdd}
+C {lab_pin.sym} 1180 3800 0 0 {name=l225 lab=balance_complement0}
+C {lab_pin.sym} 1220 3830 0 0 {name=l226 lab=segment_gate0}
+C {lab_pin.sym} 1220 3800 0 0 {name=l227 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 3800 0 0 {name=XBAL0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 3800 0 0 {name=l228 lab=balance0}
+C {lab_pin.sym} 1640 3800 0 0 {name=l229 lab=balance_complement0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3400 0 0 {name=MPBALP1 l=0.26u w=0.44u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 0 {name=l230 lab=vdd}
+C {lab_pin.sym} -20 3400 0 0 {name=l231 lab=segment_gate1}
+C {lab_pin.sym} 20 3430 0 0 {name=l232 lab=vcp}
+C {lab_pin.sym} 20 3400 0 0 {name=l233 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3400 0 0 {name=MPBALN1 l=0.26u w=0.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 3370 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} 280 3400 0 0 {name=l235 lab=segment_gate1}
+C {lab_pin.sym} 320 3430 0 0 {name=l236 lab=vcn}
+C {lab_pin.sym} 320 3400 0 0 {name=l237 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3400 0 0 {name=MPPASS1 l=0.13u w=1u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 3370 0 0 {name=l238 lab=vcp}
+C {lab_pin.sym} 580 3400 0 0 {name=l239 lab=balance1}
+C {lab_pin.sym} 620 3430 0 0 {name=l240 lab=segment_gate1}
+C {lab_pin.sym} 620 3400 0 0 {name=l241 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3400 0 0 {name=MNPASS1 l=0.13u w=1u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3370 0 0 {name=l242 lab=segment_gate1}
+C {lab_pin.sym} 880 3400 0 0 {name=l243 lab=balance_complement1}
+C {lab_pin.sym} 920 3430 0 0 {name=l244 lab=vcp}
+C {lab_pin.sym} 920 3400 0 0 {name=l245 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3400 0 0 {name=MPLIFT1 l=0.13u w=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3370 0 0 {name=l246 lab=vdd}
+C {lab_pin.sym} 1180 3400 0 0 {name=l247 lab=balance_complement1}
+C {lab_pin.sym} 1220 3430 0 0 {name=l248 lab=segment_gate1}
+C {lab_pin.sym} 1220 3400 0 0 {name=l249 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 3400 0 0 {name=XBAL1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 3400 0 0 {name=l250 lab=balance1}
+C {lab_pin.sym} 1640 3400 0 0 {name=l251 lab=balance_complement1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPBALP2 l=0.26u w=0.88u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2970 0 0 {name=l252 lab=vdd}
+C {lab_pin.sym} -20 3000 0 0 {name=l253 lab=segment_gate2}
+C {lab_pin.sym} 20 3030 0 0 {name=l254 lab=vcp}
+C {lab_pin.sym} 20 3000 0 0 {name=l255 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 3000 0 0 {name=MPBALN2 l=0.26u w=1.76u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2970 0 0 {name=l256 lab=vdd}
+C {lab_pin.sym} 280 3000 0 0 {name=l257 lab=segment_gate2}
+C {lab_pin.sym} 320 3030 0 0 {name=l258 lab=vcn}
+C {lab_pin.sym} 320 3000 0 0 {name=l259 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 3000 0 0 {name=MPPASS2 l=0.13u w=1u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2970 0 0 {name=l260 lab=vcp}
+C {lab_pin.sym} 580 3000 0 0 {name=l261 lab=balance2}
+C {lab_pin.sym} 620 3030 0 0 {name=l262 lab=segment_gate2}
+C {lab_pin.sym} 620 3000 0 0 {name=l263 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3000 0 0 {name=MNPASS2 l=0.13u w=1u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2970 0 0 {name=l264 lab=segment_gate2}
+C {lab_pin.sym} 880 3000 0 0 {name=l265 lab=balance_complement2}
+C {lab_pin.sym} 920 3030 0 0 {name=l266 lab=vcp}
+C {lab_pin.sym} 920 3000 0 0 {name=l267 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3000 0 0 {name=MPLIFT2 l=0.13u w=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2970 0 0 {name=l268 lab=vdd}
+C {lab_pin.sym} 1180 3000 0 0 {name=l269 lab=balance_complement2}
+C {lab_pin.sym} 1220 3030 0 0 {name=l270 lab=segment_gate2}
+C {lab_pin.sym} 1220 3000 0 0 {name=l271 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 3000 0 0 {name=XBAL2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 3000 0 0 {name=l272 lab=balance2}
+C {lab_pin.sym} 1640 3000 0 0 {name=l273 lab=balance_complement2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MPBALP3 l=0.26u w=1.76u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 0 {name=l274 lab=vdd}
+C {lab_pin.sym} -20 2600 0 0 {name=l275 lab=segment_gate3}
+C {lab_pin.sym} 20 2630 0 0 {name=l276 lab=vcp}
+C {lab_pin.sym} 20 2600 0 0 {name=l277 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2600 0 0 {name=MPBALN3 l=0.26u w=3.52u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 0 {name=l278 lab=vdd}
+C {lab_pin.sym} 280 2600 0 0 {name=l279 lab=segment_gate3}
+C {lab_pin.sym} 320 2630 0 0 {name=l280 lab=vcn}
+C {lab_pin.sym} 320 2600 0 0 {name=l281 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2600 0 0 {name=MPPASS3 l=0.13u w=1u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 0 {name=l282 lab=vcp}
+C {lab_pin.sym} 580 2600 0 0 {name=l283 lab=balance3}
+C {lab_pin.sym} 620 2630 0 0 {name=l284 lab=segment_gate3}
+C {lab_pin.sym} 620 2600 0 0 {name=l285 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2600 0 0 {name=MNPASS3 l=0.13u w=1u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 0 {name=l286 lab=segment_gate3}
+C {lab_pin.sym} 880 2600 0 0 {name=l287 lab=balance_complement3}
+C {lab_pin.sym} 920 2630 0 0 {name=l288 lab=vcp}
+C {lab_pin.sym} 920 2600 0 0 {name=l289 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MPLIFT3 l=0.13u w=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 0 {name=l290 lab=vdd}
+C {lab_pin.sym} 1180 2600 0 0 {name=l291 lab=balance_complement3}
+C {lab_pin.sym} 1220 2630 0 0 {name=l292 lab=segment_gate3}
+C {lab_pin.sym} 1220 2600 0 0 {name=l293 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 2600 0 0 {name=XBAL3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 2600 0 0 {name=l294 lab=balance3}
+C {lab_pin.sym} 1640 2600 0 0 {name=l295 lab=balance_complement3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MPBALP4 l=0.26u w=3.52u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 0 {name=l296 lab=vdd}
+C {lab_pin.sym} -20 2200 0 0 {name=l297 lab=segment_gate4}
+C {lab_pin.sym} 20 2230 0 0 {name=l298 lab=vcp}
+C {lab_pin.sym} 20 2200 0 0 {name=l299 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 2200 0 0 {name=MPBALN4 l=0.26u w=7.04u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 2170 0 0 {name=l300 lab=vdd}
+C {lab_pin.sym} 280 2200 0 0 {name=l301 lab=segment_gate4}
+C {lab_pin.sym} 320 2230 0 0 {name=l302 lab=vcn}
+C {lab_pin.sym} 320 2200 0 0 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 2200 0 0 {name=MPPASS4 l=0.13u w=1u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 2170 0 0 {name=l304 lab=vcp}
+C {lab_pin.sym} 580 2200 0 0 {name=l305 lab=balance4}
+C {lab_pin.sym} 620 2230 0 0 {name=l306 lab=segment_gate4}
+C {lab_pin.sym} 620 2200 0 0 {name=l307 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MNPASS4 l=0.13u w=1u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 0 {name=l308 lab=segment_gate4}
+C {lab_pin.sym} 880 2200 0 0 {name=l309 lab=balance_complement4}
+C {lab_pin.sym} 920 2230 0 0 {name=l310 lab=vcp}
+C {lab_pin.sym} 920 2200 0 0 {name=l311 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2200 0 0 {name=MPLIFT4 l=0.13u w=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2170 0 0 {name=l312 lab=vdd}
+C {lab_pin.sym} 1180 2200 0 0 {name=l313 lab=balance_complement4}
+C {lab_pin.sym} 1220 2230 0 0 {name=l314 lab=segment_gate4}
+C {lab_pin.sym} 1220 2200 0 0 {name=l315 lab=vdd}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 2200 0 0 {name=XBAL4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 2200 0 0 {name=l316 lab=balance4}
+C {lab_pin.sym} 1640 2200 0 0 {name=l317 lab=balance_complement4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPBALP5 l=0.26u w=7.04u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 0 {name=l318 lab=vdd}
+C {lab_pin.sym} -20 1800 0 0 {name=l319 lab=segment_gate5}
+C {lab_pin.sym} 20 1830 0 0 {name=l320 lab=vcp}
+C {lab_pin.sym} 20 1800 0 0 {name=l321 lab=vdd}
+T {P segments, 0.22 um a code in binary steps, join the vcp diode while their bit is low, so a higher code raises the P current} 40 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 1800 0 0 {name=MPBALN5 l=0.26u w=14.08u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1770 0 0 {name=l322 lab=vdd}
+C {lab_pin.sym} 280 1800 0 0 {name=l323 lab=segment_gate5}
+C {lab_pin.sym} 320 1830 0 0 {name=l324 lab=vcn}
+C {lab_pin.sym} 320 1800 0 0 {name=l325 lab=vdd}
+T {N segments, twice the P segments, join the replica while their bit is low, so the N current falls by the share that the P current rises} 340 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1800 0 0 {name=MPPASS5 l=0.13u w=1u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1770 0 0 {name=l326 lab=vcp}
+C {lab_pin.sym} 580 1800 0 0 {name=l327 lab=balance5}
+C {lab_pin.sym} 620 1830 0 0 {name=l328 lab=segment_gate5}
+C {lab_pin.sym} 620 1800 0 0 {name=l329 lab=vdd}
+T {passes vcp to the segment gates, which carry no current, so the segments copy vcp exactly} 640 1840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1800 0 0 {name=MNPASS5 l=0.13u w=1u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1770 0 0 {name=l330 lab=segment_gate5}
+C {lab_pin.sym} 880 1800 0 0 {name=l331 lab=balance_complement5}
+C {lab_pin.sym} 920 1830 0 0 {name=l332 lab=vcp}
+C {lab_pin.sym} 920 1800 0 0 {name=l333 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1800 0 0 {name=MPLIFT5 l=0.13u w=0.5u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1770 0 0 {name=l334 lab=vdd}
+C {lab_pin.sym} 1180 1800 0 0 {name=l335 lab=balance_complement5}
+C {lab_pin.sym} 1220 1830 0 0 {name=l336 lab=segment_gate5}
+C {lab_pin.sym} 1220 1800 0 0 {name=l337 lab=vdd}
+T {holds the segments off when the bit is high} 1240 1840 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1600 1800 0 0 {name=XBAL5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1560 1800 0 0 {name=l338 lab=balance5}
+C {lab_pin.sym} 1640 1800 0 0 {name=l339 lab=balance_complement5}

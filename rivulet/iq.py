@@ -79,7 +79,8 @@ def line_text(includes):
 
 
 def line_bias(includes):
-    """The line_bias instance for the port list that the netlisted cell has, with a pump input on ipump."""
+    """The line_bias instance for the port list that the netlisted cell has, with a pump input on ipump and
+    the balance code at its nominal of 32."""
     for path in includes:
         text = Path(path).read_text()
         if match := re.search(r"(?im)^\.subckt\s+line_bias\s+(.*)$", text):
@@ -87,8 +88,8 @@ def line_bias(includes):
             break
     else:
         raise ngspice.SimulationError("no line_bias cell among the included netlists")
-    nets = {"vss": "0"}
-    if unknown := [port for port in ports if port not in ("vctrl", "vcn", "vcp", "ipump", "en", "vdd", "vss")]:
+    nets = {"vss": "0", "balance5": "vdd", **{f"balance{bit}": "0" for bit in range(5)}}
+    if unknown := [port for port in ports if port not in ("vctrl", "vcn", "vcp", "ipump", "en", "vdd", "vss", *nets)]:
         raise ngspice.SimulationError(f"line_bias has ports the bench does not know: {', '.join(unknown)}")
     lines = ["xline_bias " + " ".join(nets.get(port, port) for port in ports) + " line_bias"]
     if "ipump" in ports:

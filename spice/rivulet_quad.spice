@@ -6,7 +6,7 @@ xhold_gate hold_int hold_b ref_ok vdd vss sg13g2_nand2_1
 
 * bias and line
 xbias en ibias_cp ibias_cmp vdd vss bias
-xline_bias vctrl vcn vcp ipump en vdd vss line_bias
+xline_bias vctrl vcn vcp vdd vss vss vss vss vss ipump en vdd vss line_bias
 xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 vcn vcp band2 band1 band0 vdd vss delay_line
 
 * combiners and buffers

@@ -224,6 +224,12 @@ def test_line_bias_follows_the_cell_ports(tmp_path):
     assert any(line.startswith("xpump_input ipump ipump vdd") for line in lines)
 
 
+def test_line_bias_ties_the_balance_code_to_its_nominal(tmp_path):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(".subckt line_bias vctrl vcn vcp balance5 balance4 balance3 balance2 balance1 balance0 ipump en vdd vss\n.ends\n")
+    assert iq.line_bias([cell])[0] == "xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias"
+
+
 def test_line_bias_with_an_unknown_port_or_none_fails(tmp_path):
     odd, empty = tmp_path / "odd.spice", tmp_path / "empty.spice"
     odd.write_text(".subckt line_bias vctrl vcn vcp itrim en vdd vss\n.ends\n")
