@@ -7,7 +7,7 @@ NETLISTS = $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CONFIG = signoff/rivulet_quad.toml
 JOBS ?= 2
 
-.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 rate-125 behavioural doubled-reference reference-gap pump line-bias-ac iq-search iq-nodesets parameters logic reset flow crossings plots unit test clean
+.PHONY: all deps netlist layout extraction layout-png lock lock-full lock-125 rate-125 behavioural doubled-reference reference-gap pump line-bias-ac line-balance iq-search iq-nodesets parameters logic reset flow crossings plots unit test clean
 
 all: lock
 
@@ -85,6 +85,10 @@ flow:
 
 line-bias-ac: deps extraction
 	for corner in tt slow fast; do signoff sim $(CONFIG) line_bias_ac --corner $$corner || exit 1; done
+
+# the line at balance codes 0, 32 and 63 and the band coverage at both ends, outside CI
+line-balance: deps extraction
+	for corner in tt slow fast; do $(PYTHON) -m rivulet.line_balance --corner $$corner --folder build/line_balance || exit 1; done
 
 iq-search: deps extraction
 	$(PYTHON) -m rivulet.iq_search --corner tt --folder build/iq_search
