@@ -512,3 +512,12 @@ At slow_cold and fast_slow_passives the line bench's operating point failed ever
 Band reversal inside the overlap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The planted fault that reverses the band bits of every cell used to break band_overlap. With each band spanning from 1.8 to 3.5 times its current over the search window, the reversed bands still overlap by 17.7 to 32.4%, so the fault is no longer caught there and stands as a listed miss on the pending list.
+
+Edge calibration
+----------------
+
+Reach and delay of the balance trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+line_bias's balance trim puts binary PMOS segments of 0.22 um a code beside the vcp diode and segments of twice that width beside the vcn replica, each joining while its bit is low, and code 32 leaves the line as it was within 0.1 ps a cell at fast (worst cell 28.4 ps against 28.3 ps before). A higher code makes every cell's fall-minus-rise larger, as the edge calibration expects. The nominal line's falling edges are early at every corner, so every null lies above code 32: the mean over cells 0 to 7 crosses zero at codes 43.5 to 47.4 at tt, 37.4 to 44.0 at slow and 52.1 to 54.4 at fast, over every band at both trip points (``make line-balance``). The fast null needs a P to N current ratio of about 1.18, much wider than the 8% that the architecture allows for, and the reach up from code 32 keeps about nine codes of margin there.
+
+A code moves one cell by 0.25 to 0.31 ps at the upper trip point but by up to 1.06, 0.98 and 1.23 ps at the lower trip point of band 7 at tt, slow and fast, because the step follows the cell delay, so the slow bands miss the 0.8 ps step. The trim raises and lowers the two currents by equal shares, but the cell delay does not answer them equally: from code 32 it moves by +2.37% and -1.46% at codes 0 and 63 at tt and by +3.37% and -2.66% at fast, a first-order change where the design review expects about 0.04%. Band coverage still holds at both ends of the code. At code 0 and 63 band 0 at the upper trip point is 271.2 and 267.6 ps at tt, 351.9 and 353.2 ps at slow and 210.5 and 204.7 ps at fast at -40 C, and band 7 at the lower trip point is 693.1 and 656.5 ps at tt, 808.0 and 788.6 ps at slow and 598.1 and 549.2 ps at fast at 125 C.
