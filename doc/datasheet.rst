@@ -477,6 +477,8 @@ Blocks
      - nine-segment rppd ladder, two comparators with hysteresis from switched ladder taps, thresholds 0.42 and 0.72 vdd, or 0.30 and 0.82 vdd when wide
    * - lock_sampler
      - three kit flip-flops clocked by tap 0 through a buffer
+   * - edge_sampler
+     - copies of the combiner's pass gate, complement inverter, weak pair and XOR gate load on sense8 and sense16, and two arbiters, each a mutex of two NAND gates with a 2/0.13 um request NMOS next to the output and a 0.15/0.13 um request PMOS, a threshold filter on each side and a set and reset latch that holds d_front or d_line until the next race. The front arbiter races complement0 against true8 and the line arbiter complement8 against true16, and d is 1 when the falling-made edge comes first. Each arbiter input carries the same 2/0.13 um NMOS and 0.15/0.13 um PMOS gate, on complement0 as on the copies' nodes
    * - ref_monitor
      - ramp charged by a long PMOS, emptied on each reference edge, Schmitt trigger threshold. The rate check compares an rppd and cap_cmim ramp, restarted after each rising edge, with 2/3 vdd in a clocked comparator at the next rising edge and holds the result in a latch
 
@@ -504,6 +506,8 @@ Benches
      - the blocks measured at the corner (line delay against vctrl in every band, trip points, pump current against trim, vctrl capacitance, line_bias's pole), the sampled loop model, the jitter estimate and the cold start of the logic under cocotb around the model
    * - loop
      - the same block measurements, with the line from band 0 only up to the band that holds the rate and without the rate limit, a preset by a secant on 1/delay, a behavioural settling run on a behavioural line with hold released on a logic clock edge, then ten to eighteen reference cycles of the whole macro on transistors started near lock with a phase step, compared with the model
+   * - edge
+     - edge_sampler driven from taps shaped by two kit inverters, tap 0 through a copy of the I combiner's input stage and taps 8 and 16 through copies of the line's dummy combiner inputs. One race at zero skew centres a bracket of 4 ps on each arbiter, seven halvings find the skew at which the decision flips, and a last race from the other held decision gives the settling in both directions, in each mismatch sample
    * - logic, reset
      - the RTL in Icarus under cocotb around the model, and the reset test
    * - flow

@@ -512,3 +512,14 @@ At slow_cold and fast_slow_passives the line bench's operating point failed ever
 Band reversal inside the overlap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The planted fault that reverses the band bits of every cell used to break band_overlap. With each band spanning from 1.8 to 3.5 times its current over the search window, the reversed bands still overlap by 17.7 to 32.4%, so the fault is no longer caught there and stands as a listed miss on the pending list.
+
+Edge sampler
+------------
+
+Arbiter null off mid-rail on unequal input edges
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The combiner's true node is a pass-gate output whose upper half is carried by the PMOS alone, so it rises from 20 to 80% in about 72 ps at tt, where the complement node, an inverter output, takes 37 to 44 ps. The first arbiters were mutexes of NAND gates with 0.5/0.13 um devices and the request at the rail end of the stack. They decided where the two edges were nearer 70% of the supply, and the skew between the arbiter inputs at mid-rail was -3.0 ps on the front arbiter and -4.9 ps on the line arbiter at the null (edge deck, tt, bisected to 0.0625 ps). A request NMOS of 1 um with a 0.3 um PMOS moved this by under 1 ps, and the request next to the output with 1 um by a further 1 ps. A 2 um request NMOS next to the output, over a 0.5 um cross-coupled NMOS at the rail end and a 0.15 um request PMOS, turns on early in both edges and puts the null within 0.2 ps of mid-rail at tt and fast, and within 0.4 ps on the front arbiter at slow.
+
+Line arbiter stuck at slow in the first deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first edge deck began with both line requests high and set the line mutex and its latch from initial conditions that disagreed, so the mutex reset the latch at the start, and it raced the two arbiters 1.2 ns apart with 1.2 ns to settle. At slow the taps take about 0.8 ns to reach the arbiter inputs, and the line decision had not reached the latch when the run ended. The deck now starts the line mutex granted to the side that made the held decision, and allows 2 ns between the races and after the last one.
