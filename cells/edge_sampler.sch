@@ -155,79 +155,79 @@ C {lab_pin.sym} 2260 170 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 2260 230 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2260 200 0 0 {name=l96 lab=vss}
 T {the combiner's four nmos gate legs of the XOR tree} 2280 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 200 0 0 {name=MP13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 200 0 0 {name=MP13 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 200 0 0 {name=l97 lab=complement16}
 C {lab_pin.sym} 2580 230 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 2580 170 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 2580 200 0 0 {name=l100 lab=vdd}
 T {arbiter input on the one copy node that races nothing} 2600 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2880 200 0 0 {name=MN13 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 200 0 0 {name=MN13 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 200 0 0 {name=l101 lab=complement16}
 C {lab_pin.sym} 2900 170 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 2900 230 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2900 200 0 0 {name=l104 lab=vss}
 T {arbiter input on the one copy node that races nothing} 2920 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MN14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 200 0 0 {name=MN14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 200 0 0 {name=l105 lab=front_mutex_b}
 C {lab_pin.sym} 3220 170 0 0 {name=l106 lab=front_stack_a}
 C {lab_pin.sym} 3220 230 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 3220 200 0 0 {name=l108 lab=vss}
-T {cross-coupled input at the rail end sets the race current} 3240 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 200 0 0 {name=MN15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled input at the rail end, wide for matching and a fast resolve} 3240 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 200 0 0 {name=MN15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3500 200 0 0 {name=l109 lab=complement0}
 C {lab_pin.sym} 3540 170 0 0 {name=l110 lab=front_mutex_a}
 C {lab_pin.sym} 3540 230 0 0 {name=l111 lab=front_stack_a}
 C {lab_pin.sym} 3540 200 0 0 {name=l112 lab=vss}
 T {wide request next to the output turns on early in the edge, which centres the null at mid-rail} 3560 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 200 0 0 {name=MP14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 200 0 0 {name=MP14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 200 0 0 {name=l113 lab=complement0}
 C {lab_pin.sym} 3860 230 0 0 {name=l114 lab=front_mutex_a}
 C {lab_pin.sym} 3860 170 0 0 {name=l115 lab=vdd}
 C {lab_pin.sym} 3860 200 0 0 {name=l116 lab=vdd}
-T {narrowest request pmos, it only resets the mutex} 3880 175 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4160 200 0 0 {name=MP15 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {request pmos resets the mutex, kept narrow so the null stays near mid-rail} 3880 175 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 200 0 0 {name=MP15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4140 200 0 0 {name=l117 lab=front_mutex_b}
 C {lab_pin.sym} 4180 230 0 0 {name=l118 lab=front_mutex_a}
 C {lab_pin.sym} 4180 170 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 4180 200 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4480 200 0 0 {name=MN16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 200 0 0 {name=MN16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4460 200 0 0 {name=l121 lab=front_mutex_a}
 C {lab_pin.sym} 4500 170 0 0 {name=l122 lab=front_stack_b}
 C {lab_pin.sym} 4500 230 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 4500 200 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 200 0 0 {name=MN17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 200 0 0 {name=MN17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 200 0 0 {name=l125 lab=true8}
 C {lab_pin.sym} 4820 170 0 0 {name=l126 lab=front_mutex_b}
 C {lab_pin.sym} 4820 230 0 0 {name=l127 lab=front_stack_b}
 C {lab_pin.sym} 4820 200 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP16 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MP16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l129 lab=true8}
 C {lab_pin.sym} 20 430 0 0 {name=l130 lab=front_mutex_b}
 C {lab_pin.sym} 20 370 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 20 400 0 0 {name=l132 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MP17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 400 0 0 {name=MP17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 400 0 0 {name=l133 lab=front_mutex_a}
 C {lab_pin.sym} 340 430 0 0 {name=l134 lab=front_mutex_b}
 C {lab_pin.sym} 340 370 0 0 {name=l135 lab=vdd}
 C {lab_pin.sym} 340 400 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MP18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 400 0 0 {name=MP18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 400 0 0 {name=l137 lab=front_mutex_a}
 C {lab_pin.sym} 660 430 0 0 {name=l138 lab=front_grant_a}
 C {lab_pin.sym} 660 370 0 0 {name=l139 lab=front_mutex_b}
 C {lab_pin.sym} 660 400 0 0 {name=l140 lab=vdd}
 T {conducts only once the two NAND outputs part by a threshold} 680 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MN18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 400 0 0 {name=MN18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 400 0 0 {name=l141 lab=front_mutex_a}
 C {lab_pin.sym} 980 370 0 0 {name=l142 lab=front_grant_a}
 C {lab_pin.sym} 980 430 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 980 400 0 0 {name=l144 lab=vss}
 T {holds the grant low while both NAND outputs sit high} 1000 375 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=MP19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=MP19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1260 400 0 0 {name=l145 lab=front_mutex_b}
 C {lab_pin.sym} 1300 430 0 0 {name=l146 lab=front_grant_b}
 C {lab_pin.sym} 1300 370 0 0 {name=l147 lab=front_mutex_a}
 C {lab_pin.sym} 1300 400 0 0 {name=l148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MN19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MN19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l149 lab=front_mutex_b}
 C {lab_pin.sym} 1620 370 0 0 {name=l150 lab=front_grant_b}
 C {lab_pin.sym} 1620 430 0 0 {name=l151 lab=vss}
@@ -316,67 +316,67 @@ C {lab_pin.sym} 1580 600 0 0 {name=l213 lab=front_held}
 C {lab_pin.sym} 1620 570 0 0 {name=l214 lab=front_spare}
 C {lab_pin.sym} 1620 630 0 0 {name=l215 lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=MN28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 600 0 0 {name=MN28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 600 0 0 {name=l217 lab=line_mutex_b}
 C {lab_pin.sym} 1940 570 0 0 {name=l218 lab=line_stack_a}
 C {lab_pin.sym} 1940 630 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 1940 600 0 0 {name=l220 lab=vss}
-T {cross-coupled input at the rail end sets the race current} 1960 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=MN29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled input at the rail end, wide for matching and a fast resolve} 1960 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 600 0 0 {name=MN29 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 600 0 0 {name=l221 lab=complement8}
 C {lab_pin.sym} 2260 570 0 0 {name=l222 lab=line_mutex_a}
 C {lab_pin.sym} 2260 630 0 0 {name=l223 lab=line_stack_a}
 C {lab_pin.sym} 2260 600 0 0 {name=l224 lab=vss}
 T {wide request next to the output turns on early in the edge, which centres the null at mid-rail} 2280 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 600 0 0 {name=MP28 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 600 0 0 {name=MP28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 600 0 0 {name=l225 lab=complement8}
 C {lab_pin.sym} 2580 630 0 0 {name=l226 lab=line_mutex_a}
 C {lab_pin.sym} 2580 570 0 0 {name=l227 lab=vdd}
 C {lab_pin.sym} 2580 600 0 0 {name=l228 lab=vdd}
-T {narrowest request pmos, it only resets the mutex} 2600 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 600 0 0 {name=MP29 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {request pmos resets the mutex, kept narrow so the null stays near mid-rail} 2600 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 600 0 0 {name=MP29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 600 0 0 {name=l229 lab=line_mutex_b}
 C {lab_pin.sym} 2900 630 0 0 {name=l230 lab=line_mutex_a}
 C {lab_pin.sym} 2900 570 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 2900 600 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MN30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MN30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 600 0 0 {name=l233 lab=line_mutex_a}
 C {lab_pin.sym} 3220 570 0 0 {name=l234 lab=line_stack_b}
 C {lab_pin.sym} 3220 630 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 3220 600 0 0 {name=l236 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3520 600 0 0 {name=MN31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3520 600 0 0 {name=MN31 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3500 600 0 0 {name=l237 lab=true16}
 C {lab_pin.sym} 3540 570 0 0 {name=l238 lab=line_mutex_b}
 C {lab_pin.sym} 3540 630 0 0 {name=l239 lab=line_stack_b}
 C {lab_pin.sym} 3540 600 0 0 {name=l240 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 600 0 0 {name=MP30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 600 0 0 {name=MP30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 600 0 0 {name=l241 lab=true16}
 C {lab_pin.sym} 3860 630 0 0 {name=l242 lab=line_mutex_b}
 C {lab_pin.sym} 3860 570 0 0 {name=l243 lab=vdd}
 C {lab_pin.sym} 3860 600 0 0 {name=l244 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4160 600 0 0 {name=MP31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 600 0 0 {name=MP31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4140 600 0 0 {name=l245 lab=line_mutex_a}
 C {lab_pin.sym} 4180 630 0 0 {name=l246 lab=line_mutex_b}
 C {lab_pin.sym} 4180 570 0 0 {name=l247 lab=vdd}
 C {lab_pin.sym} 4180 600 0 0 {name=l248 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4480 600 0 0 {name=MP32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4480 600 0 0 {name=MP32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4460 600 0 0 {name=l249 lab=line_mutex_a}
 C {lab_pin.sym} 4500 630 0 0 {name=l250 lab=line_grant_a}
 C {lab_pin.sym} 4500 570 0 0 {name=l251 lab=line_mutex_b}
 C {lab_pin.sym} 4500 600 0 0 {name=l252 lab=vdd}
 T {conducts only once the two NAND outputs part by a threshold} 4520 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 600 0 0 {name=MN32 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4800 600 0 0 {name=MN32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 600 0 0 {name=l253 lab=line_mutex_a}
 C {lab_pin.sym} 4820 570 0 0 {name=l254 lab=line_grant_a}
 C {lab_pin.sym} 4820 630 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 4820 600 0 0 {name=l256 lab=vss}
 T {holds the grant low while both NAND outputs sit high} 4840 575 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=MP33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 800 0 0 {name=l257 lab=line_mutex_b}
 C {lab_pin.sym} 20 830 0 0 {name=l258 lab=line_grant_b}
 C {lab_pin.sym} 20 770 0 0 {name=l259 lab=line_mutex_a}
 C {lab_pin.sym} 20 800 0 0 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=MN33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 800 0 0 {name=MN33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 800 0 0 {name=l261 lab=line_mutex_b}
 C {lab_pin.sym} 340 770 0 0 {name=l262 lab=line_grant_b}
 C {lab_pin.sym} 340 830 0 0 {name=l263 lab=vss}
