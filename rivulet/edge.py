@@ -7,11 +7,12 @@ from pathlib import Path
 
 from . import ngspice
 
-# the first race at zero skew centres a bracket of this half-width, which seven halvings bring to 0.0625 ps
-SPAN = 4e-12
-STEPS = 7
+# the race at zero skew centres a bracket of this half-width, probed at both ends, which eight halvings bring to 0.1 ps
+SPAN = 12.8e-12
+STEPS = 8
 RESOLUTION = 0.1e-12
-# a decision nearer mid-rail than this share of the supply at the end of the run is undecided
+RACES = STEPS + 4
+# a decision nearer mid-rail than this share of the supply when it is read is undecided
 DECIDED = 0.3
 # the held decision moves the null by a few tenths of a picosecond, so the race from a held 1 runs this far below it
 ALLOWANCE = 1e-12
@@ -23,8 +24,8 @@ ARBITERS = {
     "front": ("tap0_fall", "tap8_rise", "complement0_rise", "true8_rise"),
     "line": ("tap8_fall", "tap16_rise", "complement8_rise", "true16_rise"),
 }
-PARAMETERS = {"lead": "1n", "gap": "2n", "settle": "2n", "edge": "50p", "shape_load": "20f", "tap_load": "60f",
-              "front_skew": 0, "line_skew": 0, "front_start": 0, "line_start": 0}
+PARAMETERS = {"lead": "0.2n", "gap": "2n", "settle": "2n", "edge": "50p", "shape_load": "20f", "tap_load": "60f",
+              "front_start": 0, "line_start": 0}
 
 
 class EdgeError(ValueError):
@@ -50,8 +51,8 @@ def races(log):
         if record["pass"] != len(records):
             raise EdgeError(f"race {record['pass']:g} follows {len(records)} races")
         records.append(record)
-    if len(records) != STEPS + 2:
-        raise EdgeError(f"{len(records)} races in the log, not {STEPS + 2}")
+    if len(records) != RACES:
+        raise EdgeError(f"{len(records)} races in the log, not {RACES}")
     return records
 
 
@@ -74,28 +75,44 @@ def settling(record, arbiter, supply):
     return cross - later
 
 
+def bracket(records, arbiter, supply):
+    """The races that decided 0 and 1 nearest the null, after the probes at both ends of the bracket.
+
+    Every race of the bisection must have decided, the low probe 0 and the high probe 1, and the
+    ends must close to within the resolution.
+    """
+    skew = f"{arbiter}_skew"
+    probes = records[1:3]
+    if [decision(probe, arbiter, supply) for probe in probes] != [0, 1]:
+        raise EdgeError(f"d_{arbiter} decided {decision(probes[0], arbiter, supply)} at the low end and "
+                        f"{decision(probes[1], arbiter, supply)} at the high end of the ±{SPAN * 1e12:g} ps bracket, "
+                        "so the null lies outside it")
+    low, high = probes
+    for record in records[3:-1]:
+        if decision(record, arbiter, supply):
+            if not low[skew] < record[skew] < high[skew]:
+                raise EdgeError(f"race {record['pass']:g}: d_{arbiter} raced at {record[skew] * 1e12:.4g} ps, outside the bracket")
+            high = record
+        else:
+            if not low[skew] < record[skew] < high[skew]:
+                raise EdgeError(f"race {record['pass']:g}: d_{arbiter} raced at {record[skew] * 1e12:.4g} ps, outside the bracket")
+            low = record
+    width = high[skew] - low[skew]
+    if not 0 < width <= RESOLUTION * (1 + 1e-3):
+        raise EdgeError(f"the {arbiter} bracket ends {width * 1e12:.4g} ps apart, not within {RESOLUTION * 1e12:g} ps above zero")
+    return low, high
+
+
 def null(records, arbiter, supply):
     """Skews at the arbiter's null and the settling on both sides of it, from the bisection's races.
 
-    The null lies between the last skew that decided 0 and the last that decided 1, both of which must
-    have been raced, and the last race repeats the low end, less the allowance, from a latch that holds 1.
+    The last race repeats the low end, less the allowance, from a latch that holds 1.
     """
     fall, rise, falling_node, rising_node = ARBITERS[arbiter]
     skew = f"{arbiter}_skew"
-    low = high = None
-    for record in records[1:-1]:
-        if decision(record, arbiter, supply):
-            high = record
-        else:
-            low = record
-    for name, end in (("0", low), ("1", high)):
-        if end is None:
-            raise EdgeError(f"d_{arbiter} never decided {name} in the bisection, so the null lies outside its bracket")
-    width = high[skew] - low[skew]
-    if not 0 < width <= RESOLUTION:
-        raise EdgeError(f"the {arbiter} bracket ends {width * 1e12:.4g} ps apart, not within {RESOLUTION * 1e12:g} ps above zero")
+    low, high = bracket(records, arbiter, supply)
     repeat = records[-1]
-    if abs(repeat[skew] - (low[skew] - ALLOWANCE)) > 1e-3 * RESOLUTION or repeat[f"{arbiter}_start"] != 1:
+    if abs(repeat[skew] - (low[skew] - ALLOWANCE)) > 0.05 * RESOLUTION or repeat[f"{arbiter}_start"] != 1:
         raise EdgeError(f"the last race does not repeat the {arbiter} low end from a held 1")
     if decision(repeat, arbiter, supply) != 0:
         raise EdgeError(f"d_{arbiter} held 1 below the null, so the held value moves the null by more than {ALLOWANCE * 1e12:g} ps")
@@ -123,12 +140,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.edge")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
     parser.add_argument("--step", default="20p", help="transient print step")
+    parser.add_argument("--limit", default="20p", help="largest transient time step")
+    parser.add_argument("--reltol", default="1e-4", help="ngspice relative tolerance")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args(argv)
     folder = Path(options.folder or tempfile.mkdtemp(prefix="edge_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     supply = float(os.environ.get("SIGNOFF_VDD") or ngspice.CORNERS[options.corner][1])
-    parameters = PARAMETERS | {"step": options.step, "span": SPAN, "steps": STEPS, "allowance": ALLOWANCE}
+    parameters = PARAMETERS | {"step": options.step, "largest_step": options.limit, "reltol": options.reltol,
+                               "span": SPAN, "steps": STEPS, "allowance": ALLOWANCE}
     text = ngspice.deck("edge arbiters at their null", ngspice.includes(options.corner, folder), parameters,
                         ngspice.ROOT / "benches/edge.sp")
     try:

@@ -20,21 +20,27 @@ def record(index, front_skew, line_skew, front_end, line_end, start=0, front_nod
 
 def bisection(front_null, line_null, front_offset=2 * PS, line_offset=-1 * PS):
     """Races as the deck makes them, with each node skew the tap skew less a fixed offset."""
-    records = [record(0, 0.0, 0.0, SUPPLY, 0.0, front_node=-front_offset, line_node=-line_offset,
-                      front_cross=1600 * PS)]
-    front = [front_null - 3 * PS - edge.SPAN, front_null - 3 * PS + edge.SPAN]
-    line = [line_null + 2 * PS - edge.SPAN, line_null + 2 * PS + edge.SPAN]
-    for index in range(1, edge.STEPS + 1):
+    def race(index, front_skew, line_skew, start=0):
+        decided = [front_skew > front_null, line_skew > line_null]
+        if start:
+            decided = [front_skew > front_null - 0.3 * PS, line_skew > line_null - 0.3 * PS]
+        flipped = [decided[0] != start, decided[1] != start]
+        return record(index, front_skew, line_skew, SUPPLY * decided[0], SUPPLY * decided[1], start=start,
+                      front_node=front_skew - front_offset, line_node=line_skew - line_offset,
+                      front_cross=(1500 if start else 1700) * PS * flipped[0],
+                      line_cross=(3400 if start else 3600) * PS * flipped[1])
+
+    records = [race(0, 0.0, 0.0)]
+    front = [front_offset - edge.SPAN, front_offset + edge.SPAN]
+    line = [line_offset - edge.SPAN, line_offset + edge.SPAN]
+    records.append(race(1, front[0], line[0]))
+    records.append(race(2, front[1], line[1]))
+    for index in range(3, edge.STEPS + 3):
         skews = (sum(front) / 2, sum(line) / 2)
-        decided = [skews[0] > front_null, skews[1] > line_null]
-        records.append(record(index, *skews, SUPPLY * decided[0], SUPPLY * decided[1],
-                              front_node=skews[0] - front_offset, line_node=skews[1] - line_offset,
-                              front_cross=1700 * PS if decided[0] else 0.0, line_cross=3600 * PS if decided[1] else 0.0))
-        front[int(decided[0])] = skews[0]
-        line[int(decided[1])] = skews[1]
-    records.append(record(edge.STEPS + 1, front[0] - edge.ALLOWANCE, line[0] - edge.ALLOWANCE, 0.0, 0.0, start=1,
-                          front_node=front[0] - edge.ALLOWANCE - front_offset,
-                          line_node=line[0] - edge.ALLOWANCE - line_offset, front_cross=1500 * PS, line_cross=3400 * PS))
+        records.append(race(index, *skews))
+        front[int(skews[0] > front_null)] = skews[0]
+        line[int(skews[1] > line_null)] = skews[1]
+    records.append(race(edge.STEPS + 3, front[0] - edge.ALLOWANCE, line[0] - edge.ALLOWANCE, start=1))
     return records
 
 
@@ -44,11 +50,47 @@ def log(records):
 
 def test_null_lands_on_the_known_skews():
     found = edge.null(bisection(10 * PS, -5 * PS), "front", SUPPLY)
-    assert found["tap_skew"] == pytest.approx(10 * PS, abs=0.07 * PS)
-    assert found["node_skew"] == pytest.approx(8 * PS, abs=0.07 * PS)
+    assert found["tap_skew"] == pytest.approx(10 * PS, abs=0.1 * PS)
+    assert found["node_skew"] == pytest.approx(8 * PS, abs=0.1 * PS)
     line = edge.null(bisection(10 * PS, -5 * PS), "line", SUPPLY)
-    assert line["tap_skew"] == pytest.approx(-5 * PS, abs=0.07 * PS)
-    assert line["node_skew"] == pytest.approx(-4 * PS, abs=0.07 * PS)
+    assert line["tap_skew"] == pytest.approx(-5 * PS, abs=0.1 * PS)
+    assert line["node_skew"] == pytest.approx(-4 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("front_null, line_null", [(12 * PS, -11 * PS), (-11 * PS, 12 * PS)])
+def test_null_near_either_end_of_the_bracket(front_null, line_null):
+    records = bisection(front_null, line_null, front_offset=0.0, line_offset=0.0)
+    assert edge.null(records, "front", SUPPLY)["tap_skew"] == pytest.approx(front_null, abs=0.1 * PS)
+    assert edge.null(records, "line", SUPPLY)["tap_skew"] == pytest.approx(line_null, abs=0.1 * PS)
+
+
+def test_bracket_closes_to_the_resolution():
+    low, high = edge.bracket(bisection(3.33 * PS, 0.0), "front", SUPPLY)
+    assert 0 < high["front_skew"] - low["front_skew"] <= edge.RESOLUTION * (1 + 1e-3)
+    assert low["front_skew"] < 3.33 * PS < high["front_skew"]
+
+
+@pytest.mark.parametrize("probe, level", [(1, SUPPLY), (2, 0.0)])
+def test_probe_on_the_wrong_side_fails(probe, level):
+    records = bisection(0.0, 0.0)
+    records[probe]["line_end"] = level
+    with pytest.raises(EdgeError, match="outside it"):
+        edge.null(records, "line", SUPPLY)
+
+
+@pytest.mark.parametrize("probe", [1, 2])
+def test_undecided_probe_fails(probe):
+    records = bisection(0.0, 0.0)
+    records[probe]["front_end"] = 0.6
+    with pytest.raises(EdgeError, match="undecided"):
+        edge.null(records, "front", SUPPLY)
+
+
+def test_race_outside_the_bracket_fails():
+    records = bisection(0.0, 0.0)
+    records[5]["front_skew"] = 2 * edge.SPAN
+    with pytest.raises(EdgeError, match="outside the bracket"):
+        edge.null(records, "front", SUPPLY)
 
 
 def test_settling_runs_from_the_later_input():
@@ -87,10 +129,8 @@ def test_garbled_race_fails():
 
 
 def test_null_outside_the_bracket_fails():
-    records = bisection(0.0, 0.0)
-    for r in records[1:-1]:
-        r["front_end"] = SUPPLY
-    with pytest.raises(EdgeError, match="never decided 0"):
+    records = bisection(20 * PS, 0.0, front_offset=0.0)
+    with pytest.raises(EdgeError, match="decided 0 at the low end and 0 at the high end"):
         edge.null(records, "front", SUPPLY)
 
 
