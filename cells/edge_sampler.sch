@@ -190,11 +190,12 @@ C {lab_pin.sym} 4140 200 0 0 {name=l117 lab=front_mutex_b}
 C {lab_pin.sym} 4180 230 0 0 {name=l118 lab=front_mutex_a}
 C {lab_pin.sym} 4180 170 0 0 {name=l119 lab=vdd}
 C {lab_pin.sym} 4180 200 0 0 {name=l120 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4480 200 0 0 {name=MN16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4480 200 0 0 {name=MN16 l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4460 200 0 0 {name=l121 lab=front_mutex_a}
 C {lab_pin.sym} 4500 170 0 0 {name=l122 lab=front_stack_b}
 C {lab_pin.sym} 4500 230 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 4500 200 0 0 {name=l124 lab=vss}
+T {wider on the true side, which starts the slower pass-gate edge, to centre the null at mid-rail} 4520 175 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4800 200 0 0 {name=MN17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4780 200 0 0 {name=l125 lab=true8}
 C {lab_pin.sym} 4820 170 0 0 {name=l126 lab=front_mutex_b}
@@ -339,11 +340,12 @@ C {lab_pin.sym} 2860 600 0 0 {name=l229 lab=line_mutex_b}
 C {lab_pin.sym} 2900 630 0 0 {name=l230 lab=line_mutex_a}
 C {lab_pin.sym} 2900 570 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 2900 600 0 0 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MN30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 600 0 0 {name=MN30 l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3180 600 0 0 {name=l233 lab=line_mutex_a}
 C {lab_pin.sym} 3220 570 0 0 {name=l234 lab=line_stack_b}
 C {lab_pin.sym} 3220 630 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 3220 600 0 0 {name=l236 lab=vss}
+T {trimmed apart from the front arbiter, whose null lies 1.2 ps higher at equal sizes} 3240 575 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3520 600 0 0 {name=MN31 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3500 600 0 0 {name=l237 lab=true16}
 C {lab_pin.sym} 3540 570 0 0 {name=l238 lab=line_mutex_b}
