@@ -8,11 +8,11 @@ vsupply vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * tap 8 is fixed, tap 0 falls front_skew before its rise and tap 16 rises line_skew after its fall
-* tap 16 starts low for a line decision held at 1 and high for one held at 0, and falls with tap 8's rise as in the line
+* tap 16 starts high and falls with tap 8's rise as in the line, so the line mutex starts with both requests high
 * the control block sets both skews on sources 0 and 16 before each race
 vsource0 source0 0 pwl(0 {vdd} {front_race} {vdd} {front_race+edge} 0 {line_race} 0 {line_race+edge} {vdd})
 vsource8 source8 0 pwl(0 0 {front_race} 0 {front_race+edge} {vdd} {line_race} {vdd} {line_race+edge} 0)
-vsource16 source16 0 pwl(0 {(1-line_start)*vdd} {front_race} {(1-line_start)*vdd} {front_race+edge} 0 {line_race} 0 {line_race+edge} {vdd})
+vsource16 source16 0 pwl(0 {vdd} {front_race} {vdd} {front_race+edge} 0 {line_race} 0 {line_race+edge} {vdd})
 
 * two kit inverters shape each tap to the slope of a starved cell at lock
 xshape_first0 shaped0 source0 vdd_bench 0 sg13g2_inv_1
@@ -70,7 +70,7 @@ xwire_sense16 sense16 0 cparasitic C=5f
 .ic v(xsampler.line_held)={line_start*vdd} v(xsampler.line_held_b)={(1-line_start)*vdd}
 .ic v(xsampler.line_mutex_a)={(1-line_start)*vdd} v(xsampler.line_mutex_b)={line_start*vdd}
 
-.option reltol={reltol} trtol=1
+.option reltol={reltol} trtol={trtol}
 .csparam supply={vdd}
 .csparam front_race={front_race}
 .csparam line_race={line_race}
@@ -108,9 +108,8 @@ while pass <= last
   let line_risen = line_rise+edge
   let front_risen = front_race+edge
   let line_released = line_race+edge
-  let level16 = (1-start_now)*supply
   alter @vsource0[pwl] = [ 0 $&supply $&front_fall $&supply $&front_fallen 0 $&line_race 0 $&line_released $&supply ]
-  alter @vsource16[pwl] = [ 0 $&level16 $&front_race $&level16 $&front_risen 0 $&line_rise 0 $&line_risen $&supply ]
+  alter @vsource16[pwl] = [ 0 $&supply $&front_race $&supply $&front_risen 0 $&line_rise 0 $&line_risen $&supply ]
   tran $&step $&stop 0 $&largest_step
   meas tran tap0_fall when v(tap0)=$&half_supply fall=1
   meas tran tap8_rise when v(tap8)=$&half_supply rise=1

@@ -24,7 +24,7 @@ ARBITERS = {
     "front": ("tap0_fall", "tap8_rise", "complement0_rise", "true8_rise"),
     "line": ("tap8_fall", "tap16_rise", "complement8_rise", "true16_rise"),
 }
-PARAMETERS = {"lead": "0.2n", "gap": "2n", "settle": "2n", "edge": "50p", "shape_load": "20f", "tap_load": "60f",
+PARAMETERS = {"lead": "0.2n", "gap": "2.6n", "settle": "2.6n", "edge": "50p", "shape_load": "20f", "tap_load": "60f",
               "front_start": 0, "line_start": 0}
 
 
@@ -142,12 +142,13 @@ def main(argv=None):
     parser.add_argument("--step", default="20p", help="transient print step")
     parser.add_argument("--limit", default="20p", help="largest transient time step")
     parser.add_argument("--reltol", default="1e-4", help="ngspice relative tolerance")
+    parser.add_argument("--trtol", default="1", help="ngspice truncation error factor")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args(argv)
     folder = Path(options.folder or tempfile.mkdtemp(prefix="edge_")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     supply = float(os.environ.get("SIGNOFF_VDD") or ngspice.CORNERS[options.corner][1])
-    parameters = PARAMETERS | {"step": options.step, "largest_step": options.limit, "reltol": options.reltol,
+    parameters = PARAMETERS | {"step": options.step, "largest_step": options.limit, "reltol": options.reltol, "trtol": options.trtol,
                                "span": SPAN, "steps": STEPS, "allowance": ALLOWANCE}
     text = ngspice.deck("edge arbiters at their null", ngspice.includes(options.corner, folder), parameters,
                         ngspice.ROOT / "benches/edge.sp")
