@@ -478,7 +478,7 @@ Blocks
    * - lock_sampler
      - three kit flip-flops clocked by tap 0 through a buffer
    * - edge_sampler
-     - copies of the combiner's pass gate, complement inverter, weak pair and XOR gate load on sense8 and sense16, and two arbiters, each a mutex of two NAND gates with a 2/0.13 um request NMOS next to the output and a 0.15/0.13 um request PMOS, a threshold filter on each side and a set and reset latch that holds d_front or d_line until the next race. The front arbiter races complement0 against true8 and the line arbiter complement8 against true16, and d is 1 when the falling-made edge comes first. Each arbiter input carries the same 2/0.13 um NMOS and 0.15/0.13 um PMOS gate, on complement0 as on the copies' nodes
+     - copies of the combiner's pass gate, complement inverter, weak pair and XOR gate load on sense8 and sense16, and two arbiters, each a mutex of two NAND gates with a 4/0.13 um request NMOS next to the output over a cross-coupled NMOS of 2/0.13 um on the complement side and 2.1/0.13 um (front) or 2.3/0.13 um (line) on the true side, which centres the null at mid-rail, a 0.3/0.13 um request PMOS that resets the mutex and a 1/0.13 um cross-coupled PMOS, a threshold filter of a 2/0.13 um PMOS and a 0.5/0.13 um NMOS on each side, and a set and reset latch that holds d_front or d_line until the next race. The front arbiter races complement0 against true8 and the line arbiter complement8 against true16, and d is 1 when the falling-made edge comes first. Each arbiter input carries the same 4/0.13 um NMOS and 0.3/0.13 um PMOS gate, on complement0 as on the copies' nodes, and complement16 carries the same pair as a dummy
    * - ref_monitor
      - ramp charged by a long PMOS, emptied on each reference edge, Schmitt trigger threshold. The rate check compares an rppd and cap_cmim ramp, restarted after each rising edge, with 2/3 vdd in a clocked comparator at the next rising edge and holds the result in a latch
 
@@ -507,7 +507,7 @@ Benches
    * - loop
      - the same block measurements, with the line from band 0 only up to the band that holds the rate and without the rate limit, a preset by a secant on 1/delay, a behavioural settling run on a behavioural line with hold released on a logic clock edge, then ten to eighteen reference cycles of the whole macro on transistors started near lock with a phase step, compared with the model
    * - edge
-     - edge_sampler driven from taps shaped by two kit inverters, tap 0 through a copy of the I combiner's input stage and taps 8 and 16 through copies of the line's dummy combiner inputs. One race at zero skew centres a bracket of 4 ps on each arbiter, seven halvings find the skew at which the decision flips, and a last race from the other held decision gives the settling in both directions, in each mismatch sample
+     - edge_sampler driven from taps shaped by two kit inverters, tap 0 through a copy of the I combiner's input stage and taps 8 and 16 through copies of the line's dummy combiner inputs. All races of a sample run in one ngspice session, which alters the tap sources between them. One race at zero skew centres a bracket of 12.8 ps either side on each arbiter, one probe at each end must decide 0 and 1, eight halvings bring the bracket to 0.1 ps, and a last race from the other held decision gives the settling in both directions. Each race has 2.6 ns, so the decisions are read at least a quarter period after the later arbiter input and the front one before tap 8 falls, and any race left undecided fails the sample. The runs use reltol 1e-4 and time steps of at most 20 ps, which hold the null within 0.1 ps of a run at 5 ps
    * - logic, reset
      - the RTL in Icarus under cocotb around the model, and the reset test
    * - flow

@@ -523,3 +523,27 @@ The combiner's true node is a pass-gate output whose upper half is carried by th
 Line arbiter stuck at slow in the first deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first edge deck began with both line requests high and set the line mutex and its latch from initial conditions that disagreed, so the mutex reset the latch at the start, and it raced the two arbiters 1.2 ns apart with 1.2 ns to settle. At slow the taps take about 0.8 ns to reach the arbiter inputs, and the line decision had not reached the latch when the run ended. The deck now starts the line mutex granted to the side that made the held decision, and allows 2 ns between the races and after the last one.
+
+Arbiter mismatch and an undecided race at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With a 2/0.13 um request NMOS, a 0.5/0.13 um cross-coupled NMOS, a 0.3/0.13 um cross-coupled PMOS and a 0.15/0.13 um request PMOS, 20 mismatch samples put the null skew between the arbiter inputs from 0.26 to 3.84 ps at tt and from 0.39 to 2.67 ps at fast, and at slow four nulls fell outside the 4 ps bracket and three races were still undecided at the end of the run (edge deck with reltol 1e-3). The cross-coupled NMOS at the rail end sets the race current, and a 10% change in its width moves the null by 2.3 ps at tt and 3.3 ps at slow, so its current mismatch carries most of the spread. The request NMOS is now 4 um, the cross-coupled NMOS 2 um and PMOS 1 um, the request PMOS that resets the mutex 0.3 um and the filter 2 um PMOS over 0.5 um NMOS, which brought the standard deviation over samples from 1.5 and 1.7 ps down to 0.9 ps at tt.
+
+Arbiter null off centre at equal widths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With both halves of each mutex equal, the null sat at -1.1 ps on the front arbiter and -2.3 ps on the line arbiter at tt, and the line's mean over samples at -3.0 ps at slow, so 20 samples reached 4.2 ps at tt and 5.0 ps at slow (edge bench under ``signoff sim``). A narrower request PMOS, 0.2 um, moved the null by under 0.1 ps, so the threshold of the NAND is not the cause. The cross-coupled NMOS on the side of the true input, which starts the slower pass-gate edge, is now 2.1 um on the front arbiter and 2.3 um on the line arbiter, which puts both nominal nulls within 0.53 ps of zero at tt, slow and fast.
+
+Front null moved by the held line decision
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 6 um request NMOS, and separately a 4/0.26 um cross-coupled NMOS, made the front arbiter decide 1 from a held line decision of 1 at 1 ps below the null found from a held 0, where the check allows 1 ps. The line mutex resets as complement8 falls, its request NMOS couples that swing back onto complement8, and the copy's weak pair carries it onto true8, which arrived 0.38 ps later. The held front decision alone moved nothing. The request NMOS stays at 4 um and the cross-coupled NMOS at 0.13 um length. The same trials showed that the first bench began tap 16 low for a held line decision of 1, unlike the line, where tap 16 falls with tap 8's rise in every cycle, so tap 16 now starts high for both held decisions.
+
+No decision in a short window at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A bench with 1.2 ns between the races read no decision at slow, because the shaped taps reach the arbiter inputs about 0.85 ns after their sources the latch needs another 0.3 to 0.4 ns, and a race close to the null takes longer still. Each race now has 2.6 ns, so each decision is read at least a quarter period after the later arbiter input, and a race left undecided then fails the sample as it would fail the settling row.
+
+Bench tolerance and the null
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At tt nominal, against reltol 1e-4 with time steps of at most 5 ps, reltol 1e-3 with steps of at most 20 ps moved the front null by 0.17 ps, and trtol 7 in place of 1 moved the line null by 0.69 ps. The bench runs at reltol 1e-4, trtol 1 and 20 ps steps, which stay within 0.08 ps of the reference, at about 11 CPU seconds a sample against 21 to 23 for the reference settings.
+
+Arbiter spread at slow
+~~~~~~~~~~~~~~~~~~~~~~
+With the trimmed arbiters the null skew over 20 mismatch samples is 0.21 to 3.23 ps at tt, 0.44 to 3.64 ps at slow and 0.14 to 2.45 ps at fast, and 6 of the 60 samples exceed 3 ps, one at tt and five at slow (edge bench under ``signoff sim``). The standard deviation is 1.35 ps on the front arbiter and 1.78 ps on the line arbiter at slow. A 4/0.26 um request NMOS moved the nulls at slow by about +5 ps, and a 4 um cross-coupled NMOS with the trims scaled to it, and both broke the held-decision check in 4 and 3 of 10 samples at slow, so neither was kept.
