@@ -88,14 +88,14 @@ def bracket(records, arbiter, supply):
                         f"{decision(probes[1], arbiter, supply)} at the high end of the ±{SPAN * 1e12:g} ps bracket, "
                         "so the null lies outside it")
     low, high = probes
+    if abs(high[skew] - low[skew] - 2 * SPAN) > 0.05 * RESOLUTION:
+        raise EdgeError(f"the {arbiter} probes are {(high[skew] - low[skew]) * 1e12:.4g} ps apart, not {2 * SPAN * 1e12:g}")
     for record in records[3:-1]:
+        if not low[skew] < record[skew] < high[skew]:
+            raise EdgeError(f"race {record['pass']:g}: d_{arbiter} raced at {record[skew] * 1e12:.4g} ps, outside the bracket")
         if decision(record, arbiter, supply):
-            if not low[skew] < record[skew] < high[skew]:
-                raise EdgeError(f"race {record['pass']:g}: d_{arbiter} raced at {record[skew] * 1e12:.4g} ps, outside the bracket")
             high = record
         else:
-            if not low[skew] < record[skew] < high[skew]:
-                raise EdgeError(f"race {record['pass']:g}: d_{arbiter} raced at {record[skew] * 1e12:.4g} ps, outside the bracket")
             low = record
     width = high[skew] - low[skew]
     if not 0 < width <= RESOLUTION * (1 + 1e-3):

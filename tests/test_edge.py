@@ -86,6 +86,13 @@ def test_undecided_probe_fails(probe):
         edge.null(records, "front", SUPPLY)
 
 
+def test_probes_off_the_span_fail():
+    records = bisection(0.0, 0.0)
+    records[2]["line_skew"] -= 1 * PS
+    with pytest.raises(EdgeError, match="probes are"):
+        edge.null(records, "line", SUPPLY)
+
+
 def test_race_outside_the_bracket_fails():
     records = bisection(0.0, 0.0)
     records[5]["front_skew"] = 2 * edge.SPAN
