@@ -546,4 +546,4 @@ At tt nominal, against reltol 1e-4 with time steps of at most 5 ps, reltol 1e-3 
 
 Arbiter spread at slow
 ~~~~~~~~~~~~~~~~~~~~~~
-With the trimmed arbiters the null skew over 20 mismatch samples is 0.21 to 3.23 ps at tt, 0.44 to 3.64 ps at slow and 0.14 to 2.45 ps at fast, and 6 of the 60 samples exceed 3 ps, one at tt and five at slow (edge bench under ``signoff sim``). The standard deviation is 1.35 ps on the front arbiter and 1.78 ps on the line arbiter at slow. A 4/0.26 um request NMOS moved the nulls at slow by about +5 ps, and a 4 um cross-coupled NMOS with the trims scaled to it, and both broke the held-decision check in 4 and 3 of 10 samples at slow, so neither was kept. With the request NMOS moved to the rail end under the cross-coupled NMOS, the held-decision check passed, but the nulls moved to -3.1 and -3.3 ps at tt and the standard deviation over the same 10 samples at slow stayed at 1.45 and 1.66 ps, so the race current of the cross-coupled device is not the only source. The copies of the combiner's stage carry their own mismatch into the shape of the edges at the arbiter inputs, which a mid-rail skew does not remove.
+With the trimmed arbiters the null skew over 20 mismatch samples is 0.21 to 3.23 ps at tt, 0.44 to 3.64 ps at slow and 0.14 to 2.45 ps at fast, and 6 of the 60 samples exceed 3 ps, one at tt and five at slow (edge bench under ``signoff sim``). The standard deviation is 1.35 ps on the front arbiter and 1.78 ps on the line arbiter at slow. A 4/0.26 um request NMOS moved the nulls at slow by about +5 ps, and a 4 um cross-coupled NMOS with the trims scaled to it, and both broke the held-decision check in 4 and 3 of 10 samples at slow, so neither was kept. With the request NMOS moved to the rail end under the cross-coupled NMOS, the held-decision check passed, but the nulls moved to -3.1 and -3.3 ps at tt and the standard deviation over the same 10 samples at slow stayed at 1.45 and 1.66 ps, so the race current of the cross-coupled device is not the only source. The copies of the combiner's stage also carry mismatch into the shape of the edges at the arbiter inputs, which the mid-rail skew does not take out, but how much of the spread this gives was not measured.
