@@ -23,9 +23,16 @@ bp vcp vss v = v(vdd)-v(vcn)
 bpump ipump vss i = (v(en)>0.5*v(vdd))*max(v(vctrl)-0.45,0)/1.5k
 .ends line_bias
 
-.subckt xor_combiner a0 a1 a2 a3 y vdd vss
+.subckt xor_combiner a0 a1 a2 a3 y complement0 vdd vss
 by y vss v = 0.5*v(vdd)*(1 - (-tanh((v(a0)-0.5*v(vdd))*10))*(-tanh((v(a1)-0.5*v(vdd))*10))*(-tanh((v(a2)-0.5*v(vdd))*10))*(-tanh((v(a3)-0.5*v(vdd))*10)))
+bcomplement complement0 vss v = 0.5*v(vdd)*(1-tanh((v(a0)-0.5*v(vdd))*10))
 .ends xor_combiner
+
+* The settling run starts from preset codes and does not calibrate, so its arbiters hold both decisions low.
+.subckt edge_sampler complement0 sense8 sense16 d_line d_front vdd vss
+bline d_line vss v = 0
+bfront d_front vss v = 0
+.ends edge_sampler
 
 .subckt clock_buffer a y yb vdd vss
 by y vss v = 0.5*v(vdd)*(1+tanh((v(a)-0.5*v(vdd))*10))

@@ -53,7 +53,11 @@ xwire_dummy_input3 dummy_input3 vss cparasitic C=2f
 .subckt combiner_path ref y i vdd vss
 xdriver ref_b ref vdd vss sg13g2_inv_1
 xdriver_tap tap ref_b vdd vss sg13g2_inv_1
-xcombiner tap vss vss vss y vdd vss xor_combiner
+xcombiner tap vss vss vss y sense vdd vss xor_combiner
+* the edge arbiter's input on the complement node
+xsense_n vss sense vss vss sg13_lv_nmos w=4u l=0.13u
+xsense_p vdd sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xwire_sense sense vss cparasitic C=5f
 xbuffer y i ib vdd vss clock_buffer
 xload_i load_i_q load_i_qb i vdd vdd vdd vss sg13g2_dfrbp_1
 xload_ib load_ib_q load_ib_qb ib vdd vdd vdd vss sg13g2_dfrbp_1

@@ -29,7 +29,11 @@ iinject_cell 0 noise_cell dc 0 ac 1
 
 * combiner, one input moving, into its buffer
 vdrive_combiner drive_combiner 0 0
-xcombiner drive_combiner 0 0 0 noise_combiner vdd 0 xor_combiner
+xcombiner drive_combiner 0 0 0 noise_combiner sense vdd 0 xor_combiner
+* the edge arbiter's input on the complement node
+xsense_n 0 sense 0 0 sg13_lv_nmos w=4u l=0.13u
+xsense_p vdd sense vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xwire_sense sense 0 cparasitic C=5f
 xcombiner_buffer noise_combiner combiner_i combiner_ib vdd 0 clock_buffer
 xwire_combiner noise_combiner 0 cparasitic C=10f
 xwire_combiner_i combiner_i 0 cparasitic C=20f

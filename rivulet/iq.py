@@ -35,6 +35,8 @@ SAMPLE_MARGIN = 1.4e-9
 LATE_REACH = 1.6e-9
 RECENTRE_LIMIT = 300e-12
 RECENTRE_RUNS = 2
+DUTY_CODES, DUTY_NOMINAL = 128, 64
+BALANCE_CODES, BALANCE_NOMINAL = 64, 32
 SLOPE_STEP = 0.01
 SEARCH_STEP = "10p"
 SAMPLE_STEP = "20p"
@@ -460,7 +462,7 @@ def arbiter_errors(data, period, vdd, scale):
     return front, line
 
 
-def figures(data, period, vdd, calibration=None):
+def figures(data, period, vdd, steps=None):
     if missing := [name for name in NAMES if name not in data]:
         raise measure.MeasurementError(f"the iq waveforms lack {', '.join(missing)}")
     time, half, spacing = data["time"], vdd / 2, period / 16
@@ -509,22 +511,48 @@ def figures(data, period, vdd, calibration=None):
         if all_edges(grid, values, half).size != 8:
             raise measure.MeasurementError(f"the line error of {delta * 1e12:.0f} ps leaves no quiet time to scale {name} about")
 
-    # calibration null
-    if calibration is not None:
-        duty, cell = calibration
-        for name, taps in (("i", range(0, 8, 2)), ("q", range(1, 8, 2))):
-            edges = all_edges(grid, scaled[name], half)
-            shifts = np.concatenate([np.zeros(4), edge_null.falling_shifts(taps, duty, cell) * scale])
-            scaled[name] = edge_null.warped(grid, scaled[name], edges, shifts, start, stop)
+    # quadrature and spurs, then again at the calibration's codes
+    found.update(output_figures(grid, scaled, period, half, start, stop, "_uncalibrated"))
+    if steps is None:
+        return found
+    front, line = arbiter_errors(data, period, vdd, scale)
+    found["arbiter_front_ps"], found["arbiter_line_ps"] = front * 1e12, line * 1e12
+    duty, cell = edge_null.null(front, line)
+    *_, duty_codes, balance_codes = edge_null.quantised(duty, cell, *steps)
+    duty_code = min(DUTY_CODES - 1, max(0, DUTY_NOMINAL + duty_codes))
+    balance_code = min(BALANCE_CODES - 1, max(0, BALANCE_NOMINAL + balance_codes))
+    found["duty_code"], found["balance_code"] = duty_code, balance_code
+    found["calibration_failed"] = int(duty_code != DUTY_NOMINAL + duty_codes or balance_code != BALANCE_NOMINAL + balance_codes)
+    duty = (duty_code - DUTY_NOMINAL) * steps[0]
+    cell = (balance_code - BALANCE_NOMINAL) * steps[1]
+    for name, taps in (("i", range(0, 8, 2)), ("q", range(1, 8, 2))):
+        edges = all_edges(grid, scaled[name], half)
+        shifts = np.concatenate([np.zeros(4), edge_null.falling_shifts(taps, duty, cell) * scale])
+        scaled[name] = edge_null.warped(grid, scaled[name], edges, shifts, start, stop)
+    found.update(output_figures(grid, scaled, period, half, start, stop, ""))
+    return found
 
-    # quadrature and spurs
+
+def output_figures(grid, scaled, period, half, start, stop, suffix):
     i_delay = fundamental_delay(grid, scaled["i"], 4 / period, start, stop)
     q_delay = fundamental_delay(grid, scaled["q"], 4 / period, start, stop)
     error = ((q_delay - i_delay - 0.25 + 0.5) % 1 - 0.5) * 360
-    found["quad_error_deg"] = abs(error)
-    found["quad_error_signed_deg"] = error
-    found["spur_dbc"] = measure.spur_dbc(grid, scaled["i"], 1 / period, 4 / period, start, 1)
-    return found
+    return {f"quad_error{suffix}_deg": abs(error), f"quad_error_signed{suffix}_deg": error,
+            f"spur{suffix}_dbc": measure.spur_dbc(grid, scaled["i"], 1 / period, 4 / period, start, 1)}
+
+
+def calibration_steps(corner, period):
+    """Duty and per-cell balance steps of the corner, from the model's parameter file, which make parameters
+    measures on the same line, combiners and arbiters."""
+    path = ngspice.ROOT / "model" / f"{corner}.json"
+    try:
+        edges = json.loads(path.read_text())["edge_calibration"]
+        steps = edges["duty_step_share"] * period, edges["balance_step_s"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise measure.MeasurementError(f"{path.name} gives no calibration steps: {error}")
+    if not all(step > 0 for step in steps):
+        raise measure.MeasurementError(f"{path.name} gives calibration steps that are not positive")
+    return steps
 
 
 def fixed_point(corner, frequency, folder, band, vcontrol):
@@ -577,7 +605,7 @@ def main(argv=None):
                                                    nominal_band, nominal, data)
         search.close()
         sample_seconds = ngspice.cpu_seconds() - search_seconds
-        found = figures(data, 1 / frequency, search.vdd)
+        found = figures(data, 1 / frequency, search.vdd, calibration_steps(options.corner, 1 / frequency))
     except (ngspice.SimulationError, measure.MeasurementError) as error:
         search.close()
         print(f"error: {error}", file=sys.stderr)

@@ -28,6 +28,7 @@ class Sample:
     def __init__(self, corner, frequency, folder, seed, band, vcontrol):
         self.folder, self.seed, self.period = Path(folder), seed, 1 / frequency
         self.vdd = ngspice.CORNERS[corner][1]
+        self.steps = iq.calibration_steps(corner, self.period)
         models = self.folder / f"mismatch_{seed}.spice"
         models.write_text(mismatch_header(corner, seed))
         cells = [Path(os.environ["SIGNOFF_NETLIST"])] if "SIGNOFF_NETLIST" in os.environ else ngspice.netlists()
@@ -43,11 +44,12 @@ class Sample:
     def figures(self, vcontrol):
         self.runs += 1
         name = f"sample_{self.seed}_{self.runs}.dat"
-        self.session.command(f"alter vcontrol dc={vcontrol:.6f}", f"save {' '.join(iq.NAMES[1:])}",
+        names = " ".join([*iq.NAMES[1:], *iq.ARBITER_NAMES])
+        self.session.command(f"alter vcontrol dc={vcontrol:.6f}", f"save {names}",
                              f"tran {iq.SAMPLE_STEP} {self.stop:.6e}",
                              "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                             f"wrdata {name} {' '.join(iq.NAMES[1:])}", "destroy all")
-        return iq.figures(waveform.read_wrdata(self.folder / name), self.period, self.vdd)
+                             f"wrdata {name} {names}", "destroy all")
+        return iq.figures(waveform.read_wrdata(self.folder / name), self.period, self.vdd, self.steps)
 
     def own_lock(self, vcontrol, found, slope):
         """The sample's own lock point, by a secant on 1/delay that starts from the nominal line's slope."""

@@ -53,11 +53,6 @@ def test_warped_refuses_mismatched_or_crossing_shifts(edges, shifts):
         edge_null.warped(time, np.zeros_like(time), edges, shifts, 0.5e-9, 3.5e-9)
 
 
-def test_calibration_takes_out_late_falling_edges():
-    data = run(duty=0.5 + 26 * PS / PERIOD)
-    assert iq.figures(data, PERIOD, VDD, calibration=(-26 * PS, 0.0))["spur_dbc"] < -50
-    doubled = iq.figures(data, PERIOD, VDD, calibration=(26 * PS, 0.0))["spur_dbc"]
-    assert doubled == pytest.approx(20 * np.log10(2 * 600e6 * 52 * PS), abs=0.5)
 
 
 def periodic_output(launches, falling_late=0.0):
@@ -87,12 +82,12 @@ def test_calibrated_refuses_a_launch_with_no_edge_near_it():
                              PERIOD / 16)
 
 
-def arbiter_waves(delta=0.0, falling_early=0.0, copy_true=220 * PS, copy_complement=210 * PS):
+def arbiter_waves(delta=0.0, falling_early=0.0, copy_true=220 * PS, copy_complement=210 * PS, duty=0.5):
     """The iq run's taps 0, 8 and 16 with the arbiters' input copies, tap 8 falling early by falling_early."""
-    data = run(delta=delta)
+    data = run(delta=delta, duty=duty)
     time = data["time"]
     start, cell = 0.6e-9, (PERIOD + delta) / 16
-    rise0, fall0 = start, start + PERIOD / 2
+    rise0, fall0 = start, start + duty * PERIOD
     rise8, fall8 = start + 8 * cell, fall0 + 8 * cell - falling_early
     rise16 = start + 16 * cell
     data["v(xline.tap8)"] = wave(time, [rise8], [fall8])
@@ -119,3 +114,30 @@ def test_arbiter_errors_need_every_copy():
     del data["v(xedge.true16)"]
     with pytest.raises(MeasurementError):
         iq.arbiter_errors(data, PERIOD, VDD, 1.0)
+
+
+def test_calibration_takes_out_late_falling_edges():
+    data = arbiter_waves(duty=0.5 + 26 * PS / PERIOD, copy_complement=220 * PS)
+    found = iq.figures(data, PERIOD, VDD, steps=(1 * PS, 0.5 * PS))
+    # 26 ps on every falling-made edge is 20 log(2 f delta) = -30.1 dBc at 600 MHz before the calibration
+    assert found["spur_uncalibrated_dbc"] == pytest.approx(20 * np.log10(2 * 600e6 * 26 * PS), abs=0.3)
+    assert found["duty_code"] == iq.DUTY_NOMINAL - 26
+    assert found["balance_code"] == iq.BALANCE_NOMINAL
+    assert found["calibration_failed"] == 0
+    assert found["spur_dbc"] < -50
+
+
+def test_calibration_past_the_end_of_a_code_is_a_failure():
+    data = arbiter_waves(duty=0.5 + 26 * PS / PERIOD, copy_complement=220 * PS)
+    found = iq.figures(data, PERIOD, VDD, steps=(0.2 * PS, 0.5 * PS))
+    assert found["duty_code"] == 0
+    assert found["calibration_failed"] == 1
+    assert found["spur_dbc"] > found["spur_uncalibrated_dbc"] - 20
+
+
+def test_calibration_steps_from_a_garbled_parameter_file_fail(tmp_path, monkeypatch):
+    (tmp_path / "model").mkdir()
+    (tmp_path / "model" / "tt.json").write_text('{"edge_calibration": {"duty_step_share": 0.0001}}')
+    monkeypatch.setattr(iq.ngspice, "ROOT", tmp_path)
+    with pytest.raises(MeasurementError):
+        iq.calibration_steps("tt", PERIOD)

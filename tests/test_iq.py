@@ -52,37 +52,37 @@ def run(delta=0.0, duty=0.5, skews=None, q_late=0.0, tap_shift=None, start=0.6e-
 def test_ideal_line_has_no_error():
     found = iq.figures(run(), PERIOD, VDD)
     assert found["line_error_ps"] == pytest.approx(0, abs=0.05)
-    assert found["quad_error_deg"] == pytest.approx(0, abs=0.02)
+    assert found["quad_error_uncalibrated_deg"] == pytest.approx(0, abs=0.02)
     assert found["tap_spacing_error_ps"] == pytest.approx(0, abs=0.05)
     assert found["input_skew_ps"] == pytest.approx(0, abs=0.05)
-    assert found["spur_dbc"] < -60
+    assert found["spur_uncalibrated_dbc"] < -60
 
 
 def test_line_error_is_measured_and_scaled_out():
     found = iq.figures(run(delta=40 * PS), PERIOD, VDD)
     assert found["line_error_ps"] == pytest.approx(40, abs=0.05)
     # without the scaling Q would sit 2.5 ps, 0.54 degrees, away from quadrature
-    assert found["quad_error_deg"] == pytest.approx(0, abs=0.02)
+    assert found["quad_error_uncalibrated_deg"] == pytest.approx(0, abs=0.02)
     assert found["tap_spacing_1_ps"] == pytest.approx(SPACING / PS, abs=0.05)
 
 
 def test_short_line_gives_a_negative_error():
     found = iq.figures(run(delta=-25 * PS), PERIOD, VDD)
     assert found["line_error_ps"] == pytest.approx(-25, abs=0.05)
-    assert found["quad_error_deg"] == pytest.approx(0, abs=0.02)
+    assert found["quad_error_uncalibrated_deg"] == pytest.approx(0, abs=0.02)
 
 
 @pytest.mark.parametrize("late", [18.5 * PS, -18.5 * PS])
 def test_quadrature_error_is_a_magnitude_in_degrees(late):
     found = iq.figures(run(q_late=late), PERIOD, VDD)
-    assert found["quad_error_deg"] == pytest.approx(18.5 / (SPACING / PS) * 90, abs=0.03)
-    assert np.sign(found["quad_error_signed_deg"]) == np.sign(late)
+    assert found["quad_error_uncalibrated_deg"] == pytest.approx(18.5 / (SPACING / PS) * 90, abs=0.03)
+    assert np.sign(found["quad_error_signed_uncalibrated_deg"]) == np.sign(late)
 
 
 def test_spur_of_late_falling_edges():
     # 26 ps on every falling-made edge is 20 log(2 f delta) = -30.1 dBc at 600 MHz
     found = iq.figures(run(duty=0.5 + 26 * PS / PERIOD), PERIOD, VDD)
-    assert found["spur_dbc"] == pytest.approx(20 * np.log10(2 * 600e6 * 26 * PS), abs=0.3)
+    assert found["spur_uncalibrated_dbc"] == pytest.approx(20 * np.log10(2 * 600e6 * 26 * PS), abs=0.3)
 
 
 @pytest.mark.parametrize("worst", [0, 7])
@@ -205,8 +205,8 @@ def test_no_band_reaching_a_period_fails(tmp_path):
 def test_large_line_error_is_scaled_out(delta):
     found = iq.figures(run(delta=delta), PERIOD, VDD)
     assert found["line_error_ps"] == pytest.approx(delta / PS, abs=0.1)
-    assert found["quad_error_deg"] == pytest.approx(0, abs=0.03)
-    assert found["spur_dbc"] < -50
+    assert found["quad_error_uncalibrated_deg"] == pytest.approx(0, abs=0.03)
+    assert found["spur_uncalibrated_dbc"] < -50
 
 
 def test_line_error_too_large_to_scale_fails():
