@@ -38,10 +38,10 @@ xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 balance5 balance4 ba
 .csparam stop={cycles*tref+start}
 .csparam step={step}
 .control
-save v(xdut.tap_b0) v(xdut.tap_b16) v(i) v(vctrl) i(vmacro) v(ref) v(hold) v(s11) v(s15) v(s17) v(vc_lo) v(vc_hi) v(ref_ok) v(xdut.dn) v(xdut.up)
+save v(xdut.tap_b0) v(xdut.tap_b16) v(i) v(vctrl) i(vmacro) v(ref) v(hold) v(s11) v(s15) v(s17) v(vc_lo) v(vc_hi) v(ref_ok) v(xdut.dn) v(xdut.up) v(xdut.tap0) v(xdut.sense_i) v(xdut.xedge.true8) v(xdut.xedge.complement8) v(xdut.xedge.true16)
 tran $&step $&stop
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata loop.dat v(xdut.tap_b0) v(xdut.tap_b16) v(i) v(vctrl) i(vmacro) v(ref) v(hold) v(s11) v(s15) v(s17) v(vc_lo) v(vc_hi) v(ref_ok) v(xdut.dn) v(xdut.up)
+wrdata loop.dat v(xdut.tap_b0) v(xdut.tap_b16) v(i) v(vctrl) i(vmacro) v(ref) v(hold) v(s11) v(s15) v(s17) v(vc_lo) v(vc_hi) v(ref_ok) v(xdut.dn) v(xdut.up) v(xdut.tap0) v(xdut.sense_i) v(xdut.xedge.true8) v(xdut.xedge.complement8) v(xdut.xedge.true16)
 .endc

@@ -35,8 +35,6 @@ SAMPLE_MARGIN = 1.4e-9
 LATE_REACH = 1.6e-9
 RECENTRE_LIMIT = 300e-12
 RECENTRE_RUNS = 2
-DUTY_CODES, DUTY_NOMINAL = 128, 64
-BALANCE_CODES, BALANCE_NOMINAL = 64, 32
 SLOPE_STEP = 0.01
 SEARCH_STEP = "10p"
 SAMPLE_STEP = "20p"
@@ -517,14 +515,8 @@ def figures(data, period, vdd, steps=None):
         return found
     front, line = arbiter_errors(data, period, vdd, scale)
     found["arbiter_front_ps"], found["arbiter_line_ps"] = front * 1e12, line * 1e12
-    duty, cell = edge_null.null(front, line)
-    *_, duty_codes, balance_codes = edge_null.quantised(duty, cell, *steps)
-    duty_code = min(DUTY_CODES - 1, max(0, DUTY_NOMINAL + duty_codes))
-    balance_code = min(BALANCE_CODES - 1, max(0, BALANCE_NOMINAL + balance_codes))
-    found["duty_code"], found["balance_code"] = duty_code, balance_code
-    found["calibration_failed"] = int(duty_code != DUTY_NOMINAL + duty_codes or balance_code != BALANCE_NOMINAL + balance_codes)
-    duty = (duty_code - DUTY_NOMINAL) * steps[0]
-    cell = (balance_code - BALANCE_NOMINAL) * steps[1]
+    duty_code, balance_code, failed, duty, cell = edge_null.codes(front, line, *steps)
+    found.update(duty_code=duty_code, balance_code=balance_code, calibration_failed=failed)
     for name, taps in (("i", range(0, 8, 2)), ("q", range(1, 8, 2))):
         edges = all_edges(grid, scaled[name], half)
         shifts = np.concatenate([np.zeros(4), edge_null.falling_shifts(taps, duty, cell) * scale])

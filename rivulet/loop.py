@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import blocks, measure, model, ngspice, waveform
+from . import blocks, edge_null, iq, measure, model, ngspice, waveform
 
 PRESET_ERROR = 300e-12
 PRESET_TOLERANCE = 30e-12
@@ -103,6 +103,10 @@ class Bench:
         self.period = 1 / frequency
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
         self.runs = 0
+
+    @property
+    def steps(self):
+        return iq.calibration_steps(self.corner, self.period)
 
     def includes(self, behavioural=False):
         line = [ngspice.ROOT / "behavioural/line.spice"] if behavioural else []
@@ -290,16 +294,45 @@ def settling_figures(data, period, vdd, hold=HOLD_CYCLES):
     return found, errors
 
 
-def output_figures(data, period, vdd, cycles=8):
+def arbiter_skews(data, period, vdd, start, end):
+    """Mean front and line arbiter input skews over the window, falling-made edge first."""
+    time, half = data["time"], vdd / 2
+    skews = []
+    for late, early in (("v(xdut.sense_i)", "v(xdut.xedge.true8)"), ("v(xdut.xedge.complement8)", "v(xdut.xedge.true16)")):
+        falling = measure.crossings(time, data[late], half, "rise")
+        rising = measure.crossings(time, data[early], half, "rise")
+        falling = falling[(falling >= start) & (falling <= end)]
+        if falling.size == 0 or rising.size == 0:
+            raise measure.MeasurementError(f"no arbiter input edges of {late} and {early} in the window")
+        nearest = rising[np.argmin(np.abs(falling[:, None] - rising[None, :]), axis=1)]
+        if np.any(np.abs(falling - nearest) > period / 4):
+            raise measure.MeasurementError(f"{late} and {early} have edges more than a quarter period apart")
+        skews.append(float(np.mean(falling - nearest)))
+    return tuple(skews)
+
+
+def output_figures(data, period, vdd, steps, cycles=8):
     time, half = data["time"], vdd / 2
     end = time[-1]
     start = end - cycles * period
-    return {
-        "spur_dbc": measure.spur_dbc(time, data["v(i)"], 1 / period, 4 / period, start, cycles),
-        "duty_i_pct": measure.duty_cycle(time, data["v(i)"], half, start, end),
+    found = {
+        "spur_uncalibrated_dbc": measure.spur_dbc(time, data["v(i)"], 1 / period, 4 / period, start, cycles),
+        "duty_i_uncalibrated_pct": measure.duty_cycle(time, data["v(i)"], half, start, end),
         "power_mw": measure.average(time, -data["i(vmacro)"], start, end) * vdd * 1e3,
         "vctrl_v": measure.average(time, data["v(vctrl)"], start, end),
     }
+
+    # The run holds the middle codes. The calibration's codes come from its own arbiter inputs, and the
+    # falling-made edges of I are moved by what those codes give.
+    front, line = arbiter_skews(data, period, vdd, start, end)
+    duty_code, balance_code, failed, duty, cell = edge_null.codes(front, line, *steps)
+    launches = measure.crossings(time, data["v(xdut.tap0)"], half, "rise")
+    moved = edge_null.calibrated(time, data["v(i)"], half, launches, range(0, 8, 2), duty, cell, period / 16)
+    found.update(arbiter_front_ps=front * 1e12, arbiter_line_ps=line * 1e12, duty_code=duty_code,
+                 balance_code=balance_code, calibration_failed=failed,
+                 spur_dbc=measure.spur_dbc(time, moved, 1 / period, 4 / period, start, cycles),
+                 duty_i_pct=measure.duty_cycle(time, moved, half, start, end))
+    return found
 
 
 def short_figures(data, period, vdd):
@@ -489,7 +522,7 @@ def two_run(bench, preset, options):
         raise measure.MeasurementError(f"the transistor run gave {len(errors)} cycles, not {transistor}")
     modelled = model_errors(preset.parameters, preset.band, preset.trim, bench.frequency, errors[0], len(errors))
     found = {"start_vctrl_v": vstart, "start_line_error_ps": (delay - bench.period) * 1e12, "start_line_runs": len(line.points) - len(preset.line.points), **short,
-             **output_figures(data, bench.period, bench.vdd), "model_error_pct": model_error_pct(errors, modelled)}
+             **output_figures(data, bench.period, bench.vdd, bench.steps), "model_error_pct": model_error_pct(errors, modelled)}
     if "loop_gain" in short:
         found["gain_share_pct"] = short["loop_gain"] / preset.gain * 100
     report(found, f"transistor: {transistor} cycles on transistors started in lock with vctrl {LOCK_STEP * 1e12:.0f} ps "
@@ -504,7 +537,7 @@ def full(bench, preset, options):
     cycles = settling_cycles(preset.gain)
     data = bench.close(preset.band, preset.trim, preset.vpreset, cycles)
     found, errors = settling_figures(data, bench.period, bench.vdd)
-    found.update(output_figures(data, bench.period, bench.vdd))
+    found.update(output_figures(data, bench.period, bench.vdd, bench.steps))
     if "loop_gain" in found:
         found["gain_share_pct"] = found["loop_gain"] / preset.gain * 100
     # The first pair after release closes a DN pulse that started at the release, so the model starts one cycle later.

@@ -121,8 +121,8 @@ def test_calibration_takes_out_late_falling_edges():
     found = iq.figures(data, PERIOD, VDD, steps=(1 * PS, 0.5 * PS))
     # 26 ps on every falling-made edge is 20 log(2 f delta) = -30.1 dBc at 600 MHz before the calibration
     assert found["spur_uncalibrated_dbc"] == pytest.approx(20 * np.log10(2 * 600e6 * 26 * PS), abs=0.3)
-    assert found["duty_code"] == iq.DUTY_NOMINAL - 26
-    assert found["balance_code"] == iq.BALANCE_NOMINAL
+    assert found["duty_code"] == edge_null.DUTY_NOMINAL - 26
+    assert found["balance_code"] == edge_null.BALANCE_NOMINAL
     assert found["calibration_failed"] == 0
     assert found["spur_dbc"] < -50
 

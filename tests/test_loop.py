@@ -24,7 +24,7 @@ def edges_to_wave(time, falls, rises, transition=40e-12):
     return np.interp(time, knots, values)
 
 
-def loop_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_lo=0.0, vctrl_step=-0.05):
+def loop_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_lo=0.0, vctrl_step=-0.05, front=0.0, line=0.0):
     time = np.arange(0, cycles * PERIOD, 2e-12)
     starts = np.arange(cycles) * PERIOD + PERIOD / 4
     errors = final + (first - final) * (1 - gain) ** np.arange(cycles)
@@ -45,6 +45,11 @@ def loop_run(gain=0.2, first=-300e-12, final=-20e-12, cycles=48, s11=VDD, vc_lo=
         "v(s17)": np.zeros_like(time),
         "v(vc_lo)": np.full_like(time, vc_lo),
         "v(vc_hi)": np.zeros_like(time),
+        "v(xdut.tap0)": VDD - tap0,
+        "v(xdut.sense_i)": edges_to_wave(time, starts + 200e-12, starts + PERIOD / 2 + 200e-12 + front),
+        "v(xdut.xedge.true8)": edges_to_wave(time, starts + 200e-12, starts + PERIOD / 2 + 200e-12),
+        "v(xdut.xedge.complement8)": edges_to_wave(time, starts + PERIOD / 2 + 200e-12, starts + PERIOD + 200e-12 + line),
+        "v(xdut.xedge.true16)": edges_to_wave(time, starts + PERIOD / 2 + 200e-12, starts + PERIOD + 200e-12),
     }
 
 
@@ -187,7 +192,7 @@ def test_overshoot_counts_from_the_largest_error_after_a_release_pulse():
 def test_settled_loop_is_locked_with_its_error_gain_and_output():
     data = loop_run()
     found, errors = loop.settling_figures(data, PERIOD, VDD)
-    found.update(loop.output_figures(data, PERIOD, VDD))
+    found.update(loop.output_figures(data, PERIOD, VDD, (1e-12, 0.5e-12)))
     assert found["locked"] == 1
     assert found["static_phase_error_ps"] == pytest.approx(20, abs=0.5)
     assert found["initial_error_ps"] == pytest.approx(-300, abs=1)
@@ -195,7 +200,22 @@ def test_settled_loop_is_locked_with_its_error_gain_and_output():
     assert found["overshoot_pct"] == pytest.approx(0, abs=0.5)
     assert found["power_mw"] == pytest.approx(1.8, rel=0.01)
     assert found["duty_i_pct"] == pytest.approx(50, abs=0.2)
+    assert found["spur_dbc"] == pytest.approx(found["spur_uncalibrated_dbc"], abs=0.1)
+    assert (found["duty_code"], found["balance_code"], found["calibration_failed"]) == (64, 32, 0)
     assert errors[0] < 0
+
+
+@pytest.mark.parametrize("front, line", [(6e-12, -10e-12), (-10e-12, 6e-12)])
+def test_arbiter_skews_are_the_mean_over_the_window(front, line):
+    data = loop_run(front=front, line=line)
+    found = loop.arbiter_skews(data, PERIOD, VDD, 30 * PERIOD, 47 * PERIOD)
+    assert found == pytest.approx((front, line), abs=0.1e-12)
+
+
+def test_arbiter_skews_with_no_edge_in_the_window_fail():
+    data = loop_run()
+    with pytest.raises(MeasurementError):
+        loop.arbiter_skews(data, PERIOD, VDD, 60 * PERIOD, 70 * PERIOD)
 
 
 def test_error_of_either_sign_is_reported_as_a_magnitude():
