@@ -1,7 +1,7 @@
 Logic
 =====
 
-The logic of rivulet-quad is the SystemVerilog module ``rivulet_logic`` in ``rtl/``. It runs the start-up sequence of the macro, searches for the band that holds one reference period, applies a pump trim per band, watches lock and the lock point, and offers a register block to the host. Everything runs in one clock domain, clk_q, which a two-bit register divider makes from clk_ref at a quarter of the reference (37.5 MHz at 150 MHz, 31.25 MHz at 125 MHz).
+The logic of rivulet-quad is the SystemVerilog module ``rivulet_logic`` in ``rtl/``. It runs the start-up sequence of the macro, searches for the band that holds one reference period, applies a pump trim per band, calibrates the falling-made edges, watches lock and the lock point, and offers a register block to the host. Everything runs in one clock domain, clk_q, which a two-bit register divider makes from clk_ref at a quarter of the reference (37.5 MHz at 150 MHz, 31.25 MHz at 125 MHz).
 
 Ports
 -----
@@ -30,12 +30,21 @@ Ports
    * - ref_fast
      - input
      - rate check of the reference monitor, high when the reference period is below the macro's rate limit
+   * - d_line, d_front
+     - input
+     - edge sampler decisions, 1 when tap 8's falling edge beats tap 16's rising edge, or tap 0's falling edge beats tap 8's rising edge
    * - band[2:0]
      - output
      - load bank code, 0 is the fastest band
    * - trim[3:0]
      - output
      - pump current code
+   * - balance[5:0]
+     - output
+     - P/N balance code of line_bias, 32 nominal, a higher code makes every cell's fall-minus-rise larger
+   * - duty[5:0]
+     - output
+     - duty corrector code of the input buffer, 32 nominal, a higher code delays the falling edge against the rising edge
    * - hold
      - output
      - 1 holds the line at minimum delay and presets the PFD
@@ -67,7 +76,7 @@ rst_n alone resets the register block, which returns every register to its reset
 
 hold and wide come straight from bits of the state register, and band and trim from their own flip-flops, so no input of the macro glitches while the state changes. band and trim follow the state one logic cycle later, which falls inside the hold that every band step starts.
 
-vc_lo, vc_hi, s11, s15, s17 and ref_fast are asynchronous to clk_q and each passes a two-flip-flop synchroniser before any decision uses it. Every decision therefore sees the macro two to three logic cycles late, and the counts below include that delay.
+vc_lo, vc_hi, s11, s15, s17, ref_fast, d_line and d_front are asynchronous to clk_q and each passes a two-flip-flop synchroniser before any decision uses it. Every decision therefore sees the macro two to three logic cycles late, and the counts below include that delay.
 
 A logic cycle lasts four reference cycles, so a break in the sampler pattern can fall between two samples on clk_q. The sampler outputs therefore also pass a two-flip-flop synchroniser on clk_ref, and every reference cycle whose pattern differs from the lock pattern is stretched over six reference cycles before it crosses to clk_q. In lock the sequencer takes a break from either path as a break in the lock pattern, while the lock count and the loss-of-lock count follow the pattern on clk_q alone.
 
@@ -80,11 +89,26 @@ A synchronised vc_lo at any time before lock means that the band is too fast eve
 
 At the end of the settling count vctrl inside the window starts the lock count, with the band's entry of the trim table on the pump. vc_hi at that point starts a second settling count. vctrl that enters the window during it starts the lock count, and vc_hi that persists to its end is a calibration failure with the reference too fast.
 
-During the lock count every logic cycle must see vctrl inside the window and the sampler pattern s11 = 1, s15 = 1, s17 = 0. A cycle that does not restarts the count. When the count completes, locked and wide are set and the comparator thresholds move out to the tracking range. A line that settles at two or three periods reads s11 = 0 with s15 = 1 and s17 = 0. That pattern held for the lock count ends the search as a calibration failure with the reference too fast. vc_hi during the lock count returns the sequencer to the second settling count.
+During the lock count every logic cycle must see vctrl inside the window and the sampler pattern s11 = 1, s15 = 1, s17 = 0. A cycle that does not restarts the count. When the count completes the edge calibration runs, and when it ends locked and wide are set and the comparator thresholds move out to the tracking range. A line that settles at two or three periods reads s11 = 0 with s15 = 1 and s17 = 0. That pattern held for the lock count ends the search as a calibration failure with the reference too fast. vc_hi during the lock count returns the sequencer to the second settling count.
 
 A reference faster than the macro's rate limit is refused whatever the band. The reference monitor raises ref_fast when the time from one rising reference edge to the next is shorter than an rppd and cap_cmim ramp needs to reach 2/3 of vdd, and that limit lies between 4.0 ns (250 MHz) and 6.67 ns (150 MHz) at every corner. A synchronised ref_fast held for four consecutive logic cycles in hold, in the search or in lock ends in a calibration failure with the reference too fast, and the rate failure bit of the status register is set beside it. This catches a doubled reference (a bypassed divider) that band 0 could otherwise hold at one period. No sampler pattern can tell such a lock from a proper one, because the logic is clocked by the reference itself.
 
 After a calibration failure hold stays at 1 and cal_fail stays set until the host writes restart or the logic is reset. The status register gives the direction of the failure.
+
+Edge calibration
+----------------
+
+The loop aligns rising tap edges only, while half the edges of I and Q are made by falling tap edges. The reference's duty error, the line's fall-minus-rise and the combiner's input skew displace them. Two arbiters in the macro's edge sampler give the signs. d_front is 1 when tap 0's falling edge reaches its arbiter before tap 8's rising edge, and d_line is 1 when tap 8's falling edge beats tap 16's rising edge. A 1 means that the falling-made edges are early and the matching code must go up. duty follows d_front and balance follows d_line.
+
+The calibration starts when the lock count completes. Both codes start from 32 and run by successive approximation at once, most significant bit first, and a trial bit stays set when its decision is 1. A decision is the majority of three samples of the synchronised arbiter output, taken after two cycles for the synchroniser and one for the arbiters' filters, so each bit takes six logic cycles and the six bits 36.
+
+A dither follows. A code steps by one only when two successive majority windows agree, up on two 1s and down on two 0s, so that a supply droop during one window cannot pull it a step off (design review, DR29). A window after a step waits for the synchroniser again and lasts six cycles, any other window three. A code has found its null when two windows disagree, when it steps back against its previous step, or when two agreeing windows point past an end of its range. The calibration ends at the first window at which both codes have found their nulls.
+
+Tap 8's falling edge carries tap 0's error, so d_line sees the front error as well as the line's, and the balance code also moves the front cell and cell 0 and with them tap 0. Where one balance code moves tap 0 by more than one duty code, the successive approximation of both codes at once ends several codes from the nulls, and the dither walks the rest.
+
+A code at 0 or 63 when the calibration ends is a calibration failure. hold rises, cal_fail is set and locked is never asserted, and bit 6 of the balance or duty register marks the code, whose value gives the end it reached. A break of the lock count during the calibration, vc_hi, vc_lo, a loss of lock, a restart and a new search all end the calibration, and it starts again from 32 after the next lock count.
+
+In lock the dither keeps tracking with one window every 64 logic cycles, and a step still needs two agreeing windows. The fall-minus-rise follows the P to N current ratio, which moves with temperature and supply, and the equal-share balance trim leaves the lock point in place (design review, DR27), so a step in lock costs no lock. A step moves the falling-made edges by one step of its code. In lock a code stops at the ends of its range without a failure, so that the clocks keep running.
 
 The cold-start budget of the architecture follows from the reset values of the counts.
 
@@ -107,8 +131,12 @@ The cold-start budget of the architecture follows from the reset values of the c
      - 12
    * - Final band, hold, settling and lock count
      - 22
+   * - Edge calibration, six bits of both codes at once
+     - 36
+   * - Dither, at least two windows
+     - 9
 
-Seven bands left through vc_lo and the final band take 106 logic cycles, 3.4 µs at 125 MHz and 2.8 µs at 150 MHz, plus two logic cycles for the release of reset.
+Seven bands left through vc_lo, the final band and the calibration take 151 logic cycles, 4.8 µs at 125 MHz and 4.0 µs at 150 MHz, plus two logic cycles for the release of reset. Each step that the dither takes adds nine logic cycles.
 
 Lock and loss of lock
 ---------------------
@@ -133,7 +161,9 @@ The register bus runs on clk_q, which stops with the reference. A write during a
 Manual setting
 --------------
 
-With the manual bit set, band and trim come from the manual register. The sequencer still holds, settles and runs the lock count, the loss-of-lock detection and the window checks, but it never steps the band and never declares a calibration failure, from the rate check or otherwise. A check that finds vctrl outside the window sets the drift bit and never starts a new search. A write with restart applies a new manual setting through a hold. Clearing enable lowers en and holds the line until enable is set again.
+With the manual bit set, band and trim come from the manual register, and an edge calibration failure does not stop lock. The sequencer still holds, settles and runs the lock count, the loss-of-lock detection and the window checks, but it never steps the band and never declares a calibration failure, from the rate check or otherwise. A check that finds vctrl outside the window sets the drift bit and never starts a new search. A write with restart applies a new manual setting through a hold. Clearing enable lowers en and holds the line until enable is set again.
+
+Each edge code has its own override. A write to the balance or duty register with bit 7 set puts the written code on the macro from the next logic cycle, and the calibration leaves that code alone and counts it as settled. A write with bit 7 clear hands the code back to the calibration, which sets it at the next calibration.
 
 Registers
 ---------
@@ -206,7 +236,7 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
    * -
      -
      - 6
-     - failure direction, 1 too slow, 0 too fast
+     - band search failure direction, 1 too slow, 0 too fast, 0 after an edge calibration failure
      - read
      - 0
    * -
@@ -275,6 +305,42 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - gap, ref_ok fell after the sequencer had run
      - read, write 1 to clear
      - 0
+   * - 0xA
+     - balance
+     - 5:0
+     - balance on the macro when read, the override code when written
+     - read, write
+     - 60
+   * -
+     -
+     - 6
+     - the calibration ended with balance at an end of its range
+     - read
+     - 0
+   * -
+     -
+     - 7
+     - balance override
+     - read, write
+     - 0
+   * - 0xB
+     - duty
+     - 5:0
+     - duty on the macro when read, the override code when written
+     - read, write
+     - 26
+   * -
+     -
+     - 6
+     - the calibration ended with duty at an end of its range
+     - read
+     - 0
+   * -
+     -
+     - 7
+     - duty override
+     - read, write
+     - 0
    * - 0xC to 0xF
      - trim table
      - 3:0, 7:4
@@ -283,6 +349,8 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - see below
 
 The trim table resets to the model's table for the typical corner (``reset_trim_table`` in ``rivulet/model.py``). For each band it holds the code whose loop bandwidth at the band's own lock points, at whichever of 150 and 125 MHz the band holds, lies nearest the middle of the 2 to 5 MHz window, and a band that holds neither rate takes the code that puts the loop gain nearest 0.123 per cycle in the middle of the search window. For bands 0 to 7 it is 7, 8, 7, 7, 7, 7, 6 and 7, from the parameter files made by ``make parameters``. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
+
+The balance and duty codes and their override codes reset to the typical corner's nulls in the model at 150 MHz with a reference of 50% duty (``reset_edge_codes`` in ``rivulet/model.py``), and the logic bench compares them with the model. The calibration itself always starts from 32.
 
 A count of 0 acts as 1. The hold count must be at least 2, so that a new band reaches the macro before hold falls, and it must cover the time that vctrl and the comparator need to clear vc_lo after hold rises, or a stale vc_lo steps the band twice.
 
@@ -300,7 +368,7 @@ A count of 0 acts as 1. The hold count must be at least 2, so that a new band re
    * - 3
      - second settling count, vc_hi seen
    * - 4
-     - lock count
+     - lock count or edge calibration
    * - 5
      - locked
    * - 6
@@ -311,7 +379,7 @@ A count of 0 acts as 1. The hold count must be at least 2, so that a new band re
 Verification
 ------------
 
-The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. It raises ref_fast when its reference period is below the rate limit that the model bench measures at the same corner (``rate_limit_s``). The bench drives ref_ok and drops it 100 ns after the reference stops, and it can change the model's reference rate in lock with the loop's state kept (``Bench.change_rate``). Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
+The model gives each arbiter's error from the edge section of the parameter file. The front error is the reference's duty error plus the combiner's rising-minus-falling skew, less tap 0's fall-minus-rise and the shifts of the duty code and of the balance code over the front cell and cell 0. The line error is the front error less the fall-minus-rise of the eight cells from tap 8 to tap 16. An arbiter reads 1 when its error exceeds its offset. The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. It raises ref_fast when its reference period is below the rate limit that the model bench measures at the same corner (``rate_limit_s``). The bench drives ref_ok and drops it 100 ns after the reference stops, and it can change the model's reference rate in lock with the loop's state kept (``Bench.change_rate``). Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +434,16 @@ The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around th
      - band 0 and hold at once, then lock within 6 µs
    * - register_reset_values, manual_setting
      - tt
-     - reset values, the trim table against the model, write and read back, manual lock, power down
+     - reset values, the trim table and the edge codes against the model, write and read back, manual lock, power down
+   * - calibration
+     - each corner at 150 and 125 MHz, reference at 49.75% and 50.25% duty
+     - locked within 6 µs, each arbiter's residual error within one step of each code as that arbiter sees it, at lock and 400 cycles later
+   * - edge_unreachable
+     - tt, the line's fall-minus-rise or the combiner skew pushed one step past the reach of balance or duty, either way
+     - calibration failure with that code at the end it points to and its end bit set, lock never declared
+   * - edge_override, edge_tracking
+     - tt
+     - overridden codes kept through the calibration and calibrated after release, balance following a drift of three steps in lock
 
 The line steps of loss_and_relock and reference_gap go up because below vl the line spans more delay down to vmin than the eight bands span between them, so a lock point below vmin leaves no band to relock in. The rate_change cases check the bandwidth last, so a case that misses only the bandwidth has passed every other check.
 

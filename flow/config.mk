@@ -6,7 +6,7 @@ export DESIGN_NICKNAME = rivulet_logic
 export PLATFORM = ihp-sg13g2
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(addprefix $(PROJECT_FOLDER)/rtl/,synchroniser.sv reset_synchroniser.sv sequencer.sv registers.sv rivulet_logic.sv)
+export VERILOG_FILES = $(addprefix $(PROJECT_FOLDER)/rtl/,synchroniser.sv reset_synchroniser.sv sequencer.sv edge_code.sv edge_calibration.sv registers.sv rivulet_logic.sv)
 export SDC_FILE = $(FLOW_FOLDER)/rivulet_logic.sdc
 
 export CORNERS = slow fast

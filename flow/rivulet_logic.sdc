@@ -22,10 +22,10 @@ set_output_delay -clock clk_q -reference_pin [get_ports clk_q] -min 0.0 $bus_out
 
 # macro controls
 # The macro samples none of its controls on a clock, so each only has to settle within the logic cycle that sets it.
-set_output_delay -clock clk_q 0.0 [get_ports {band[*] trim[*] hold wide en}]
+set_output_delay -clock clk_q 0.0 [get_ports {band[*] trim[*] balance[*] duty[*] hold wide en}]
 
 # asynchronous inputs
-set macro_flags [get_ports {vc_lo vc_hi s11 s15 s17 ref_fast}]
+set macro_flags [get_ports {vc_lo vc_hi s11 s15 s17 ref_fast d_line d_front}]
 set resets [get_ports {rst_n ref_ok}]
 set_input_delay -clock clk_ref 0.0 [concat $macro_flags $resets]
 # The macro's flags bear no phase to clk_ref and each enters a two-flip-flop synchroniser, so only the wire to the first stage is bounded.

@@ -31,6 +31,21 @@ RATE_STEPS = 8
 RATE_CYCLES = 4
 RATE_DESIGN = 150e6
 
+# The edge sampler, the duty corrector and line_bias's balance trim have no bench yet, so the edge
+# figures are estimates, replaced by measurements once those benches exist. The fall-minus-rise
+# figures are the line bench's at each rate's search band, interpolated to the lock point, with
+# the larger of the two rates taken. The combiner skew is the iq bench's mean over 20 samples. The
+# balance step takes a quarter per cent of the P to N current ratio for a code at the sensitivity
+# of the ratio that nulled the schematic line at each corner (design review, DR20). The duty step
+# is the largest that the duty corrector may have (DR26), and the arbiters are taken as symmetric.
+EDGE_SOURCE = "estimate from the line and iq benches and the design review, not a measurement"
+EDGE_ESTIMATES = {
+    "tt": dict(cell_fall_minus_rise_s=-9.1e-12, front_fall_minus_rise_s=-4.3e-12, combiner_skew_s=8.0e-12, balance_step_s=0.325e-12),
+    "slow": dict(cell_fall_minus_rise_s=-4.1e-12, front_fall_minus_rise_s=-9.6e-12, combiner_skew_s=11.9e-12, balance_step_s=0.26e-12),
+    "fast": dict(cell_fall_minus_rise_s=-20.0e-12, front_fall_minus_rise_s=-8.2e-12, combiner_skew_s=13.6e-12, balance_step_s=0.92e-12),
+}
+EDGE_COMMON = dict(duty_step_s=1.0e-12, front_cells=2, line_cells=8, front_offset_s=0.0, line_offset_s=0.0)
+
 
 class BlockDataError(ValueError):
     pass
@@ -317,6 +332,9 @@ class Blocks:
         limit, self.monitor_power_w = read_rate_limit(self.run("rate", parameters), self.vdd)
         return limit
 
+    def edge_calibration(self):
+        return dict(source=EDGE_SOURCE, **EDGE_COMMON, **EDGE_ESTIMATES[self.corner])
+
     def measure(self, generator):
         thresholds = read_thresholds(self.run("comparator"))
         pump = read_pump(self.run("pump"), self.vdd)
@@ -349,7 +367,7 @@ class Blocks:
         try:
             return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
                               cell_delay_s=list(delays), thresholds_v=thresholds, pole_control_v=pole_controls,
-                              pole_hz=poles, rate_limit_s=rate_limit, **pump)
+                              pole_hz=poles, rate_limit_s=rate_limit, edge_calibration=self.edge_calibration(), **pump)
         except ParameterError as error:
             raise BlockDataError(f"the block measurements do not make a parameter set: {error}") from None
 

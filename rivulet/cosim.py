@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 from rivulet.model import Loop, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["synchroniser.sv", "reset_synchroniser.sv", "sequencer.sv", "registers.sv", "rivulet_logic.sv"]
+SOURCES = ["synchroniser.sv", "reset_synchroniser.sv", "sequencer.sv", "edge_code.sv", "edge_calibration.sv", "registers.sv", "rivulet_logic.sv"]
 TOPLEVEL = "rivulet_logic"
 REQUEST = "RIVULET_COSIM"
 REF_OK_TIMEOUT_S = 100e-9
@@ -26,7 +26,10 @@ LOCK_COUNT = 0x6
 LOSS_COUNT = 0x7
 LOSS_EVENTS = 0x8
 EVENTS = 0x9
+BALANCE = 0xA
+DUTY = 0xB
 TABLE = 0xC
+MACRO_FLAGS = ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast", "d_line", "d_front")
 
 
 class Bench:
@@ -43,7 +46,7 @@ class Bench:
         dut.clk_ref.value = 0
         dut.rst_n.value = 0
         dut.ref_ok.value = 0
-        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast", "reg_we"):
+        for name in (*MACRO_FLAGS, "reg_we"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -70,7 +73,8 @@ class Bench:
 
     def controls(self):
         dut = self.dut
-        return dict(band=int(dut.band.value), trim=int(dut.trim.value), hold=int(dut.hold.value), wide=int(dut.wide.value))
+        return dict(band=int(dut.band.value), trim=int(dut.trim.value), hold=int(dut.hold.value), wide=int(dut.wide.value),
+                    balance=int(dut.balance.value), duty=int(dut.duty.value))
 
     # A cycle starts and ends a quarter period before the rising edge to keep changes of the
     # bus and of rst_n off the clock edges.
@@ -85,7 +89,7 @@ class Bench:
         dut.ref_ok.value = 1
         controls = self.controls()
         flags = self.loop.cycle(**controls)
-        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast"):
+        for name in MACRO_FLAGS:
             getattr(dut, name).value = int(flags[name])
         self.trace.append((self.time_s, controls, flags))
         await self._wait(1)
@@ -146,6 +150,9 @@ class Bench:
         cycles = int(limit_s * self.reference_hz)
         await self.run(cycles, self.settled)
         status = await self.read(STATUS)
+        balance = await self.read(BALANCE)
+        duty = await self.read(DUTY)
+        flags = self.trace[-1][2]
         return dict(
             locked=self.locked(),
             time_us=(self.time_s - start_s) * 1e6,
@@ -155,6 +162,12 @@ class Bench:
             too_slow=bool(status >> 6 & 1),
             rate_fail=bool(status >> 7 & 1),
             loss_events=await self.read(LOSS_EVENTS),
+            balance=balance & 0x3F,
+            duty=duty & 0x3F,
+            balance_end=bool(balance >> 6 & 1),
+            duty_end=bool(duty >> 6 & 1),
+            front_error_ps=flags["front_error_s"] * 1e12,
+            line_error_ps=flags["line_error_s"] * 1e12,
         )
 
 

@@ -14,6 +14,10 @@ TARGET_GAIN = 0.123
 RATES = (150e6, 125e6)
 BANDWIDTH_MIDDLE = math.sqrt(2e6 * 5e6)
 THRESHOLDS = ("vl", "vh", "vmin", "vmax")
+EDGE_CODES = 64
+EDGE_MIDDLE = 32
+EDGE_FIELDS = ("source", "duty_step_s", "balance_step_s", "cell_fall_minus_rise_s", "front_fall_minus_rise_s", "combiner_skew_s",
+               "front_cells", "line_cells", "front_offset_s", "line_offset_s")
 TYPICAL = Path(__file__).resolve().parent.parent / "model" / "tt.json"
 
 
@@ -42,6 +46,7 @@ class Parameters:
     pole_control_v: list
     pole_hz: list
     rate_limit_s: float
+    edge_calibration: dict
     # The logic's flip-flop and the hold gate release hold this long after a reference edge. It is an
     # estimate for kit cells, not a measurement, and only sets the width of the first DN pulse.
     release_delay_s: float = 0.3e-9
@@ -93,6 +98,16 @@ class Parameters:
         if self.rate_limit_s is not None and (isinstance(self.rate_limit_s, bool) or not isinstance(self.rate_limit_s, (int, float))
                                               or not 1e-9 < self.rate_limit_s < 100e-9):
             raise ParameterError(f"rate_limit_s of {self.rate_limit_s!r} is not a reference period")
+        edge = self.edge_calibration
+        if not isinstance(edge, dict) or sorted(edge) != sorted(EDGE_FIELDS):
+            raise ParameterError(f"edge_calibration must hold {', '.join(EDGE_FIELDS)}")
+        if not isinstance(edge["source"], str) or not edge["source"]:
+            raise ParameterError("edge_calibration must name the source of its figures")
+        numbers("edge_calibration", [edge[name] for name in EDGE_FIELDS[1:]], (len(EDGE_FIELDS) - 1,))
+        if edge["duty_step_s"] <= 0 or edge["balance_step_s"] <= 0:
+            raise ParameterError("the duty and balance steps must be positive")
+        if edge["front_cells"] < 0 or edge["line_cells"] <= 0:
+            raise ParameterError("the cells before tap 0 and between taps 8 and 16 must be counted")
         if not isinstance(self.thresholds_v, dict) or sorted(self.thresholds_v) != sorted(THRESHOLDS):
             raise ParameterError(f"thresholds_v must hold {', '.join(THRESHOLDS)}")
         for name, pair in self.thresholds_v.items():
@@ -190,6 +205,40 @@ class Parameters:
         return int(1 / reference_hz < self.rate_limit_s)
 
 
+def edge_errors(parameters, balance, duty, reference_hz, duty_cycle=0.5):
+    """How early the falling-made edges reach the arbiters, in s, as (front, line). The front arbiter
+    races tap 0 falling against tap 8 rising and the line arbiter tap 8 falling against tap 16
+    rising, each through a copy of the combiner's input stage. Tap 8's falling edge carries tap 0's
+    error, so the line arbiter sees the front error as well as the eight cells between the taps."""
+    edge = parameters.edge_calibration
+    cell = edge["cell_fall_minus_rise_s"] + edge["balance_step_s"] * (balance - EDGE_MIDDLE)
+    front = ((0.5 - duty_cycle) / reference_hz + edge["combiner_skew_s"] - edge["front_fall_minus_rise_s"]
+             - edge["balance_step_s"] * edge["front_cells"] * (balance - EDGE_MIDDLE) - edge["duty_step_s"] * (duty - EDGE_MIDDLE))
+    return front, front - edge["line_cells"] * cell
+
+
+def edge_decisions(parameters, balance, duty, reference_hz, duty_cycle=0.5):
+    """d_front and d_line, 1 where the falling-made edge wins its race by more than the arbiter's offset."""
+    edge = parameters.edge_calibration
+    front, line = edge_errors(parameters, balance, duty, reference_hz, duty_cycle)
+    return int(front > edge["front_offset_s"]), int(line > edge["line_offset_s"])
+
+
+def edge_null(parameters, reference_hz, duty_cycle=0.5):
+    """The balance and duty codes nearest both arbiters' nulls, each limited to its range."""
+    edge = parameters.edge_calibration
+    front, _ = edge_errors(parameters, EDGE_MIDDLE, EDGE_MIDDLE, reference_hz, duty_cycle)
+    balance = ((edge["front_offset_s"] - edge["line_offset_s"]) / edge["line_cells"] - edge["cell_fall_minus_rise_s"]) / edge["balance_step_s"]
+    duty = (front - edge["front_offset_s"] - edge["balance_step_s"] * edge["front_cells"] * balance) / edge["duty_step_s"]
+    return tuple(min(max(round(EDGE_MIDDLE + code), 0), EDGE_CODES - 1) for code in (balance, duty))
+
+
+def reset_edge_codes():
+    """The manual balance and duty codes that the logic takes at reset, the typical corner's nulls at
+    150 MHz with a reference of 50% duty."""
+    return edge_null(Parameters.load(TYPICAL), RATES[0])
+
+
 def closed_loop_bandwidth(gain, reference_hz):
     """The -3 dB frequency of g / (z - 1 + g) with z = exp(j 2 pi f / reference_hz)."""
     if not 0 < gain < 2:
@@ -274,6 +323,7 @@ class Loop:
         self.parameters = parameters
         self.reference_hz = reference_hz
         self.delay_scale = 1.0
+        self.duty_cycle = 0.5
         self.vctrl = parameters.vdd
         self.line_control = parameters.vdd
         self.pairing = None
@@ -339,7 +389,9 @@ class Loop:
         self.comparator(wide)
         return error
 
-    def cycle(self, band, trim, hold, wide):
+    def cycle(self, band, trim, hold, wide, balance=EDGE_MIDDLE, duty=EDGE_MIDDLE):
         error = self.step(band, trim, hold, wide)
+        front, line = edge_errors(self.parameters, balance, duty, self.reference_hz, self.duty_cycle)
+        d_front, d_line = edge_decisions(self.parameters, balance, duty, self.reference_hz, self.duty_cycle)
         return {"vc_lo": self.low, "vc_hi": self.high, **self.sampler(band), "ref_fast": self.parameters.reference_fast(self.reference_hz),
-                "vctrl": self.vctrl, "error_s": error}
+                "d_front": d_front, "d_line": d_line, "vctrl": self.vctrl, "error_s": error, "front_error_s": front, "line_error_s": line}

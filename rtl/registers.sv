@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 module registers #(
-  parameter logic [31:0] TRIM_TABLE = 32'h0000_0000
+  parameter logic [31:0] TRIM_TABLE = 32'h0000_0000,
+  parameter logic [5:0]  BALANCE_CODE = 6'd32,
+  parameter logic [5:0]  DUTY_CODE = 6'd32
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -20,6 +22,10 @@ module registers #(
   input  logic        drift,
   input  logic        moved,
   input  logic        sequencer_running,
+  input  logic [5:0]  balance,
+  input  logic [5:0]  duty,
+  input  logic        balance_end,
+  input  logic        duty_end,
   output logic        enable,
   output logic        restart,
   output logic        manual,
@@ -29,7 +35,11 @@ module registers #(
   output logic [7:0]  hold_count,
   output logic [7:0]  settle_count,
   output logic [7:0]  lock_count,
-  output logic [7:0]  loss_count
+  output logic [7:0]  loss_count,
+  output logic        balance_override,
+  output logic [5:0]  manual_balance,
+  output logic        duty_override,
+  output logic [5:0]  manual_duty
 );
 
   localparam logic [3:0] CONTROL = 4'h0;
@@ -42,6 +52,8 @@ module registers #(
   localparam logic [3:0] LOSS_COUNT = 4'h7;
   localparam logic [3:0] LOSS_EVENTS = 4'h8;
   localparam logic [3:0] EVENTS = 4'h9;
+  localparam logic [3:0] BALANCE = 4'ha;
+  localparam logic [3:0] DUTY = 4'hb;
   localparam logic [3:0] TABLE_01 = 4'hc;
   localparam logic [3:0] TABLE_23 = 4'hd;
   localparam logic [3:0] TABLE_45 = 4'he;
@@ -78,6 +90,10 @@ module registers #(
       gap_sticky <= 1'b0;
       started <= 1'b0;
       loss_events <= 8'd0;
+      balance_override <= 1'b0;
+      manual_balance <= BALANCE_CODE;
+      duty_override <= 1'b0;
+      manual_duty <= DUTY_CODE;
     end else begin
       restart <= reg_we && reg_addr == CONTROL && reg_wdata[1];
 
@@ -136,6 +152,14 @@ module registers #(
           SETTLE_COUNT: settle_count <= reg_wdata;
           LOCK_COUNT: lock_count <= reg_wdata;
           LOSS_COUNT: loss_count <= reg_wdata;
+          BALANCE: begin
+            manual_balance <= reg_wdata[5:0];
+            balance_override <= reg_wdata[7];
+          end
+          DUTY: begin
+            manual_duty <= reg_wdata[5:0];
+            duty_override <= reg_wdata[7];
+          end
           TABLE_01: trim_table[7:0] <= reg_wdata;
           TABLE_23: trim_table[15:8] <= reg_wdata;
           TABLE_45: trim_table[23:16] <= reg_wdata;
@@ -158,6 +182,8 @@ module registers #(
       LOSS_COUNT: reg_rdata = loss_count;
       LOSS_EVENTS: reg_rdata = loss_events;
       EVENTS: reg_rdata = {5'd0, gap_sticky, moved_sticky, drift_sticky};
+      BALANCE: reg_rdata = {balance_override, balance_end, balance};
+      DUTY: reg_rdata = {duty_override, duty_end, duty};
       TABLE_01: reg_rdata = table_01;
       TABLE_23: reg_rdata = table_23;
       TABLE_45: reg_rdata = table_45;

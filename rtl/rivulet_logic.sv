@@ -1,7 +1,9 @@
 `timescale 1ns / 1ps
 
 module rivulet_logic #(
-  parameter logic [31:0] TRIM_TABLE = 32'h7677_7787
+  parameter logic [31:0] TRIM_TABLE = 32'h7677_7787,
+  parameter logic [5:0]  BALANCE_CODE = 6'd60,
+  parameter logic [5:0]  DUTY_CODE = 6'd26
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -12,11 +14,15 @@ module rivulet_logic #(
   input  logic       s17,
   input  logic       ref_ok,
   input  logic       ref_fast,
+  input  logic       d_line,
+  input  logic       d_front,
   output logic [2:0] band,
   output logic [3:0] trim,
   output logic       hold,
   output logic       wide,
   output logic       en,
+  output logic [5:0] balance,
+  output logic [5:0] duty,
   output logic       clk_q,
   output logic       locked,
   output logic       cal_fail,
@@ -57,6 +63,18 @@ module rivulet_logic #(
   logic        lost;
   logic        drift;
   logic        moved;
+  logic        line_early;
+  logic        front_early;
+  logic        calibrating;
+  logic        edges_tracking;
+  logic        edges_done;
+  logic        edges_failed;
+  logic        balance_end;
+  logic        duty_end;
+  logic        balance_override;
+  logic [5:0]  manual_balance;
+  logic        duty_override;
+  logic [5:0]  manual_duty;
 
   assign reset_n = rst_n && ref_ok;
 
@@ -129,11 +147,11 @@ module rivulet_logic #(
   end
 
   // macro flags
-  synchroniser #(.WIDTH(7)) flags (
+  synchroniser #(.WIDTH(9)) flags (
     .clk(clk_q),
     .rst_n(logic_reset_n),
-    .d({vc_lo, vc_hi, s11, s15, s17, ref_fast, slip_stretched}),
-    .q({low, high, pattern, fast, slip})
+    .d({vc_lo, vc_hi, s11, s15, s17, ref_fast, slip_stretched, d_line, d_front}),
+    .q({low, high, pattern, fast, slip, line_early, front_early})
   );
 
   sequencer control (
@@ -154,11 +172,15 @@ module rivulet_logic #(
     .pattern(pattern),
     .fast(fast),
     .slip(slip),
+    .edges_done(edges_done),
+    .edges_failed(edges_failed),
     .band(band),
     .trim(trim),
     .hold(hold),
     .wide(wide),
     .locked(locked),
+    .calibrating(calibrating),
+    .edges_tracking(edges_tracking),
     .cal_fail(cal_fail),
     .too_slow(too_slow),
     .rate_fail(rate_fail),
@@ -168,7 +190,26 @@ module rivulet_logic #(
     .moved(moved)
   );
 
-  registers #(.TRIM_TABLE(TRIM_TABLE)) bus (
+  edge_calibration #(.BALANCE_CODE(BALANCE_CODE), .DUTY_CODE(DUTY_CODE)) edges (
+    .clk(clk_q),
+    .rst_n(logic_reset_n),
+    .calibrating(calibrating),
+    .tracking(edges_tracking),
+    .line_early(line_early),
+    .front_early(front_early),
+    .balance_override(balance_override),
+    .manual_balance(manual_balance),
+    .duty_override(duty_override),
+    .manual_duty(manual_duty),
+    .balance(balance),
+    .duty(duty),
+    .done(edges_done),
+    .failed(edges_failed),
+    .balance_end(balance_end),
+    .duty_end(duty_end)
+  );
+
+  registers #(.TRIM_TABLE(TRIM_TABLE), .BALANCE_CODE(BALANCE_CODE), .DUTY_CODE(DUTY_CODE)) bus (
     .clk(clk_q),
     .rst_n(register_reset_n),
     .reg_addr(reg_addr),
@@ -186,6 +227,10 @@ module rivulet_logic #(
     .drift(drift),
     .moved(moved),
     .sequencer_running(sequencer_running),
+    .balance(balance),
+    .duty(duty),
+    .balance_end(balance_end),
+    .duty_end(duty_end),
     .enable(enable),
     .restart(restart),
     .manual(manual),
@@ -195,7 +240,11 @@ module rivulet_logic #(
     .hold_count(hold_count),
     .settle_count(settle_count),
     .lock_count(lock_count),
-    .loss_count(loss_count)
+    .loss_count(loss_count),
+    .balance_override(balance_override),
+    .manual_balance(manual_balance),
+    .duty_override(duty_override),
+    .manual_duty(manual_duty)
   );
 
   assign en = enable;

@@ -18,11 +18,15 @@ module sequencer (
   input  logic [2:0]  pattern,
   input  logic        fast,
   input  logic        slip,
+  input  logic        edges_done,
+  input  logic        edges_failed,
   output logic [2:0]  band,
   output logic [3:0]  trim,
   output logic        hold,
   output logic        wide,
   output logic        locked,
+  output logic        calibrating,
+  output logic        edges_tracking,
   output logic        cal_fail,
   output logic        too_slow,
   output logic        rate_fail,
@@ -35,14 +39,15 @@ module sequencer (
   // Bit 4 of the state is locked, bit 3 is hold and bit 2 is wide, so all three leave straight
   // from a flip-flop and never glitch while the state changes.
   typedef enum logic [4:0] {
-    SETTLE   = 5'b00000,
-    CONFIRM  = 5'b00001,
-    LOCKING  = 5'b00010,
-    LOCKED   = 5'b10100,
-    CHECK    = 5'b10000,
-    OFF      = 5'b01000,
-    HOLD     = 5'b01001,
-    FAILED   = 5'b01010
+    SETTLE    = 5'b00000,
+    CONFIRM   = 5'b00001,
+    LOCKING   = 5'b00010,
+    CALIBRATE = 5'b00011,
+    LOCKED    = 5'b10100,
+    CHECK     = 5'b10000,
+    OFF       = 5'b01000,
+    HOLD      = 5'b01001,
+    FAILED    = 5'b01010
   } state_t;
 
   localparam logic [3:0] SEARCH_TRIM = 4'd15;
@@ -82,7 +87,7 @@ module sequencer (
   logic [3:0] trim_select;
 
   assign in_window = !low && !high;
-  assign step = low && !manual && (state == SETTLE || state == CONFIRM || state == LOCKING);
+  assign step = low && !manual && (state == SETTLE || state == CONFIRM || state == LOCKING || state == CALIBRATE);
   assign lock_pattern = pattern == LOCK_PATTERN;
   assign multiple_pattern = pattern == MULTIPLE_PATTERN;
   assign pattern_break = !lock_pattern || slip;
@@ -109,10 +114,12 @@ module sequencer (
 
   // outputs
   assign band_select = manual ? manual_band : band_index;
-  assign trim_select = manual ? manual_trim : (state == LOCKING || state == LOCKED || state == CHECK) ? table_trim : SEARCH_TRIM;
+  assign trim_select = manual ? manual_trim : (state == LOCKING || state == CALIBRATE || state == LOCKED || state == CHECK) ? table_trim : SEARCH_TRIM;
   assign hold = state[3];
   assign wide = state[2];
   assign locked = state[4];
+  assign calibrating = state == CALIBRATE;
+  assign edges_tracking = state == LOCKED || state == CHECK;
 
   // band and trim follow one cycle later, inside the hold that a band step starts
   always_ff @(posedge clk or negedge rst_n) begin
@@ -131,7 +138,7 @@ module sequencer (
       HOLD: state_code = 3'd1;
       SETTLE: state_code = 3'd2;
       CONFIRM: state_code = 3'd3;
-      LOCKING: state_code = 3'd4;
+      LOCKING, CALIBRATE: state_code = 3'd4;
       LOCKED: state_code = 3'd5;
       CHECK: state_code = 3'd7;
       default: state_code = 3'd6;
@@ -234,10 +241,7 @@ module sequencer (
             end else if (in_window && lock_pattern) begin
               multiple_run <= 8'd0;
               if (good_done) begin
-                state <= LOCKED;
-                timer <= 8'd0;
-                since_check <= 8'd0;
-                broken <= 1'b0;
+                state <= CALIBRATE;
               end else begin
                 good_run <= good_run + 8'd1;
               end
@@ -253,6 +257,25 @@ module sequencer (
             end else begin
               good_run <= 8'd0;
               multiple_run <= 8'd0;
+            end
+          end
+
+          CALIBRATE: begin
+            // a cycle out of lock ends the calibration, which starts again after the next lock count
+            if (high && !manual) begin
+              state <= CONFIRM;
+              timer <= 8'd0;
+            end else if (!in_window || !lock_pattern) begin
+              state <= LOCKING;
+              good_run <= 8'd0;
+            end else if (edges_done && edges_failed && !manual) begin
+              state <= FAILED;
+              cal_fail <= 1'b1;
+            end else if (edges_done) begin
+              state <= LOCKED;
+              timer <= 8'd0;
+              since_check <= 8'd0;
+              broken <= 1'b0;
             end
           end
 

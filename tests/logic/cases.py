@@ -1,3 +1,4 @@
+import copy
 import json
 import os
 from pathlib import Path
@@ -5,10 +6,12 @@ from pathlib import Path
 import cocotb
 
 from rivulet.cosim import (
-    CONTROL, EVENTS, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
+    BALANCE, CONTROL, DUTY, EVENTS, HOLD_COUNT, LOCK_COUNT, LOSS_COUNT, LOSS_EVENTS, MANUAL, SETTING, SETTLE_COUNT, STATUS, TABLE,
     Bench, load_model,
 )
-from rivulet.model import Loop, closed_loop_bandwidth, lock_point, loop_gain, reset_trim_table
+from rivulet.model import (
+    EDGE_CODES, Loop, closed_loop_bandwidth, edge_errors, edge_null, lock_point, loop_gain, reset_edge_codes, reset_trim_table,
+)
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "slow", "fast")
@@ -20,6 +23,11 @@ BANDWIDTH_HZ = (2e6, 5e6)
 DRIFT, NEW_SEARCH, GAP = 1, 2, 4
 SEARCH_TRIM = 15
 LOGIC_CYCLE = 4
+DUTY_CYCLES = (0.4975, 0.5025)
+OVERRIDE = 0x80
+END = 0x40
+TRACKING_STEPS = 3
+TRACKING_CYCLES = 4000
 
 
 def parameter_file(corner):
@@ -97,7 +105,31 @@ async def check_lock(bench, name, limit_s=LOCK_LIMIT_S):
     assert (flags["s11"], flags["s15"], flags["s17"]) == (1, 1, 0)
     entry = await bench.read(TABLE + result["band"] // 2)
     assert result["trim"] == entry >> 4 * (result["band"] % 2) & 0xF
+    assert not result["balance_end"] and not result["duty_end"]
     return result
+
+
+def edge_steps(loop):
+    # one code's step as its own arbiter sees it
+    edge = loop.parameters.edge_calibration
+    return edge["duty_step_s"], edge["balance_step_s"] * (edge["front_cells"] + edge["line_cells"])
+
+
+def residual_steps(loop):
+    # Each arbiter's error moves with both codes, and each code may sit one step to either side of
+    # its null, so the residual is held to one step of each code as that arbiter sees it.
+    edge = loop.parameters.edge_calibration
+    front_step, line_step = edge_steps(loop)
+    return front_step + edge["balance_step_s"] * edge["front_cells"], line_step + front_step
+
+
+def check_edges(bench, result):
+    loop = bench.loop
+    edge = loop.parameters.edge_calibration
+    front, line = edge_errors(loop.parameters, result["balance"], result["duty"], loop.reference_hz, loop.duty_cycle)
+    front_step, line_step = residual_steps(loop)
+    assert abs(front - edge["front_offset_s"]) <= front_step * 1.001, f"front error {front * 1e12:.2f} ps at duty {result['duty']}"
+    assert abs(line - edge["line_offset_s"]) <= line_step * 1.001, f"line error {line * 1e12:.2f} ps at balance {result['balance']}"
 
 
 async def check_failure(bench, name, too_slow, rate_fail=None):
@@ -161,6 +193,57 @@ async def unreachable_scaled(dut, name, corner):
 async def doubled(dut, name, corner, reference_hz):
     bench = await start(dut, corner, reference_hz)
     await check_failure(bench, name, too_slow=False, rate_fail=True)
+
+
+async def calibration(dut, name, corner, reference_hz, duty_cycle):
+    bench = await start(dut, corner, reference_hz)
+    bench.loop.duty_cycle = duty_cycle
+    result = await bench.search(LOCK_LIMIT_S)
+    null = edge_null(bench.loop.parameters, reference_hz, duty_cycle)
+    record(name, null_balance=null[0], null_duty=null[1], **result)
+    assert result["locked"] and not result["cal_fail"], f"no lock within {LOCK_LIMIT_S * 1e6:g} us: {result}"
+    check_edges(bench, result)
+
+    # the codes hold in lock
+    await bench.run(400)
+    assert bench.locked()
+    check_edges(bench, bench.controls())
+
+
+async def edge_unreachable(dut, name, corner, code, early):
+    # The named error is pushed one step past the reach of its code, so the calibration must end on
+    # that code's end with a failure and never declare lock.
+    reference_hz = 150e6
+    bench = await start(dut, corner, reference_hz)
+    loop = bench.loop
+    loop.parameters = copy.deepcopy(loop.parameters)
+    edge = loop.parameters.edge_calibration
+    front_step, line_step = edge_steps(loop)
+    sign = 1 if early else -1
+    balance, duty = edge_null(loop.parameters, reference_hz)
+    if code == "balance":
+        reach = (EDGE_CODES - balance if early else balance + 1) * edge["balance_step_s"]
+        edge["cell_fall_minus_rise_s"] -= sign * reach
+    else:
+        reach = (EDGE_CODES - duty if early else duty + 1) * front_step
+        edge["combiner_skew_s"] += sign * reach
+    result = await bench.search(FAILURE_LIMIT_S)
+    record(name, **result)
+    assert result["cal_fail"] and not result["locked"], f"no calibration failure: {result}"
+    assert not result["too_slow"] and not result["rate_fail"]
+    assert int(bench.dut.hold.value) == 1
+    assert not any(controls["wide"] for _, controls, _ in bench.trace)
+    assert result[f"{code}_end"]
+    assert result[code] == (EDGE_CODES - 1 if early else 0)
+
+
+for corner in CORNERS:
+    for reference_hz in (150e6, 125e6):
+        for duty_cycle in DUTY_CYCLES:
+            case(f"calibration_{corner}_{reference_hz / 1e6:g}_{duty_cycle * 100:g}", calibration, corner, reference_hz, duty_cycle)
+for code in ("balance", "duty"):
+    for early in (True, False):
+        case(f"edge_unreachable_{code}_{'early' if early else 'late'}", edge_unreachable, "tt", code, early)
 
 
 for corner in CORNERS:
@@ -383,6 +466,9 @@ async def register_reset_values(dut):
     await bench.run(8)
     expected = {CONTROL: 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0, EVENTS: 0}
 
+    # the typical-corner nulls of the model
+    expected[BALANCE], expected[DUTY] = reset_edge_codes()
+
     # the typical-corner table of the model
     table = reset_trim_table()
     for offset in range(4):
@@ -396,6 +482,54 @@ async def register_reset_values(dut):
         assert await bench.read(address) == 0xA5, f"register {address:#x}"
     await bench.write(MANUAL, 0x5A)
     assert await bench.read(MANUAL) == 0x52
+    await bench.write(BALANCE, OVERRIDE | 0x3F)
+    await bench.run(8)
+    assert await bench.read(BALANCE) == OVERRIDE | 0x3F
+    await bench.write(DUTY, 0x15)
+    assert await bench.read(DUTY) >> 7 == 0
+
+
+@cocotb.test()
+async def edge_override(dut):
+    reference_hz = 150e6
+    bench = await start(dut, "tt", reference_hz)
+    await bench.run(16)
+    balance, duty = 40, 20
+    await bench.write(BALANCE, OVERRIDE | balance)
+    await bench.write(DUTY, OVERRIDE | duty)
+    result = await check_lock(bench, "edge_override")
+    assert (result["balance"], result["duty"]) == (balance, duty)
+    assert int(dut.balance.value) == balance and int(dut.duty.value) == duty
+
+    # released codes calibrate after a restart
+    await bench.write(BALANCE, 0)
+    await bench.write(DUTY, 0)
+    await bench.write(CONTROL, 0x03)
+    await bench.run(8)
+    result = await check_lock(bench, "edge_override_released")
+    check_edges(bench, result)
+
+
+@cocotb.test()
+async def edge_tracking(dut):
+    # In lock the line's fall-minus-rise grows by three balance steps, and the balance code follows
+    # with two agreeing windows a step, while lock holds.
+    reference_hz = 150e6
+    bench = await start(dut, "tt", reference_hz)
+    first = await check_lock(bench, "edge_tracking_first")
+    loop = bench.loop
+    loop.parameters = copy.deepcopy(loop.parameters)
+    edge = loop.parameters.edge_calibration
+    start_value = edge["cell_fall_minus_rise_s"]
+    for step in range(1, TRACKING_CYCLES + 1):
+        edge["cell_fall_minus_rise_s"] = start_value + TRACKING_STEPS * edge["balance_step_s"] * min(step / (TRACKING_CYCLES / 2), 1)
+        await bench.run(1)
+        assert bench.locked()
+    controls = bench.controls()
+    record("edge_tracking", first_balance=first["balance"], balance=controls["balance"], duty=controls["duty"])
+    assert first["balance"] - controls["balance"] >= TRACKING_STEPS - 1
+    check_edges(bench, controls)
+    assert await bench.read(LOSS_EVENTS) == 0
 
 
 @cocotb.test()

@@ -2,7 +2,7 @@
 
 module reset_bench;
 
-  localparam int OUTPUT_BITS = 21;
+  localparam int OUTPUT_BITS = 33;
   localparam int RESET_CYCLES = 24;
   localparam int RUN_CYCLES = 256;
   localparam int GAP_SAMPLES = 32;
@@ -17,6 +17,8 @@ module reset_bench;
   logic       s11 = 1'b0;
   logic       s15 = 1'b0;
   logic       s17 = 1'b0;
+  logic       d_line = 1'b0;
+  logic       d_front = 1'b1;
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
@@ -26,6 +28,8 @@ module reset_bench;
   logic       hold;
   logic       wide;
   logic       en;
+  logic [5:0] balance;
+  logic [5:0] duty;
   logic       clk_q;
   logic       locked;
   logic       cal_fail;
@@ -46,11 +50,15 @@ module reset_bench;
     .s17(s17),
     .ref_ok(ref_ok),
     .ref_fast(ref_fast),
+    .d_line(d_line),
+    .d_front(d_front),
     .band(band),
     .trim(trim),
     .hold(hold),
     .wide(wide),
     .en(en),
+    .balance(balance),
+    .duty(duty),
     .clk_q(clk_q),
     .locked(locked),
     .cal_fail(cal_fail),
@@ -60,7 +68,7 @@ module reset_bench;
     .reg_rdata(reg_rdata)
   );
 
-  assign outputs = {band, trim, hold, wide, en, clk_q, locked, cal_fail, reg_rdata};
+  assign outputs = {band, trim, hold, wide, en, balance, duty, clk_q, locked, cal_fail, reg_rdata};
 
   // 150 MHz reference
   always #3.333 if (running) clk_ref = !clk_ref;
@@ -92,6 +100,8 @@ module reset_bench;
     for (int cycle = 0; cycle < RUN_CYCLES; cycle++) begin
       reg_addr = cycle[3:0];
       ref_fast = cycle[5];
+      d_line = cycle[2];
+      d_front = cycle[3];
       @(negedge clk_ref);
       check();
     end
