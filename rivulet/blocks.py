@@ -31,20 +31,22 @@ RATE_STEPS = 8
 RATE_CYCLES = 4
 RATE_DESIGN = 150e6
 
-# The edge sampler, the duty corrector and line_bias's balance trim have no bench yet, so the edge
-# figures are estimates, replaced by measurements once those benches exist. The fall-minus-rise
-# figures are the line bench's at each rate's search band, interpolated to the lock point, with
-# the larger of the two rates taken. The combiner skew is the iq bench's mean over 20 samples. The
-# balance step takes a quarter per cent of the P to N current ratio for a code at the sensitivity
-# of the ratio that nulled the schematic line at each corner (design review, DR20). The duty step
-# is the largest that the duty corrector may have (DR26), and the arbiters are taken as symmetric.
-EDGE_SOURCE = "estimate from the line and iq benches and the design review, not a measurement"
-EDGE_ESTIMATES = {
+# The edge sampler, the duty corrector and line_bias's balance trim are not measured by benches of
+# their own yet, so every edge figure below is an estimate that the parameter files carry under that
+# name until those benches replace it. The fall-minus-rise figures are the line bench's at each rate's
+# search band, interpolated to the lock point, with the larger of the two rates taken. The combiner
+# skew is the iq bench's mean over 20 samples. The balance step takes a quarter per cent of the P to N
+# current ratio for a code at the sensitivity of the ratio that nulled the schematic line at each
+# corner (design review, DR20). The duty corrector is starved from the line's vcn and vcp, so its step
+# is a share of the reference period, 0.8 ps at 150 MHz and 0.96 ps at 125 MHz. The arbiters are taken
+# as symmetric.
+EDGE_SOURCE = "estimate, not a measurement, until the edge sampler, duty corrector and balance trim benches measure it"
+ESTIMATED_EDGE_FIGURES = {
     "tt": dict(cell_fall_minus_rise_s=-9.1e-12, front_fall_minus_rise_s=-4.3e-12, combiner_skew_s=8.0e-12, balance_step_s=0.325e-12),
     "slow": dict(cell_fall_minus_rise_s=-4.1e-12, front_fall_minus_rise_s=-9.6e-12, combiner_skew_s=11.9e-12, balance_step_s=0.26e-12),
     "fast": dict(cell_fall_minus_rise_s=-20.0e-12, front_fall_minus_rise_s=-8.2e-12, combiner_skew_s=13.6e-12, balance_step_s=0.92e-12),
 }
-EDGE_COMMON = dict(duty_step_s=1.0e-12, front_cells=2, line_cells=8, front_offset_s=0.0, line_offset_s=0.0)
+ESTIMATED_EDGE_COMMON = dict(duty_step_share=1.2e-4, front_cells=2, line_cells=8, front_offset_s=0.0, line_offset_s=0.0)
 
 
 class BlockDataError(ValueError):
@@ -333,7 +335,7 @@ class Blocks:
         return limit
 
     def edge_calibration(self):
-        return dict(source=EDGE_SOURCE, **EDGE_COMMON, **EDGE_ESTIMATES[self.corner])
+        return dict(source=EDGE_SOURCE, **ESTIMATED_EDGE_COMMON, **ESTIMATED_EDGE_FIGURES[self.corner])
 
     def measure(self, generator):
         thresholds = read_thresholds(self.run("comparator"))

@@ -152,6 +152,7 @@ class Bench:
         status = await self.read(STATUS)
         balance = await self.read(BALANCE)
         duty = await self.read(DUTY)
+        events = await self.read(EVENTS)
         flags = self.trace[-1][2]
         return dict(
             locked=self.locked(),
@@ -163,9 +164,9 @@ class Bench:
             rate_fail=bool(status >> 7 & 1),
             loss_events=await self.read(LOSS_EVENTS),
             balance=balance & 0x3F,
-            duty=duty & 0x3F,
-            balance_end=bool(balance >> 6 & 1),
-            duty_end=bool(duty >> 6 & 1),
+            duty=duty & 0x7F,
+            balance_end=bool(events >> 3 & 1),
+            duty_end=bool(events >> 4 & 1),
             front_error_ps=flags["front_error_s"] * 1e12,
             line_error_ps=flags["line_error_s"] * 1e12,
         )

@@ -14,9 +14,12 @@ TARGET_GAIN = 0.123
 RATES = (150e6, 125e6)
 BANDWIDTH_MIDDLE = math.sqrt(2e6 * 5e6)
 THRESHOLDS = ("vl", "vh", "vmin", "vmax")
-EDGE_CODES = 64
-EDGE_MIDDLE = 32
-EDGE_FIELDS = ("source", "duty_step_s", "balance_step_s", "cell_fall_minus_rise_s", "front_fall_minus_rise_s", "combiner_skew_s",
+BALANCE_CODES = 64
+BALANCE_MIDDLE = 32
+DUTY_CODES = 128
+DUTY_MIDDLE = 64
+RATIO_UNIT = 16
+EDGE_FIELDS = ("source", "duty_step_share", "balance_step_s", "cell_fall_minus_rise_s", "front_fall_minus_rise_s", "combiner_skew_s",
                "front_cells", "line_cells", "front_offset_s", "line_offset_s")
 TYPICAL = Path(__file__).resolve().parent.parent / "model" / "tt.json"
 
@@ -104,7 +107,7 @@ class Parameters:
         if not isinstance(edge["source"], str) or not edge["source"]:
             raise ParameterError("edge_calibration must name the source of its figures")
         numbers("edge_calibration", [edge[name] for name in EDGE_FIELDS[1:]], (len(EDGE_FIELDS) - 1,))
-        if edge["duty_step_s"] <= 0 or edge["balance_step_s"] <= 0:
+        if edge["duty_step_share"] <= 0 or edge["balance_step_s"] <= 0:
             raise ParameterError("the duty and balance steps must be positive")
         if edge["front_cells"] < 0 or edge["line_cells"] <= 0:
             raise ParameterError("the cells before tap 0 and between taps 8 and 16 must be counted")
@@ -205,15 +208,22 @@ class Parameters:
         return int(1 / reference_hz < self.rate_limit_s)
 
 
+def duty_step(parameters, reference_hz):
+    """One duty code's shift of the falling edge, in s. The duty corrector is starved from the line's
+    vcn and vcp, so its step follows the locked cell delay and so the reference period."""
+    return parameters.edge_calibration["duty_step_share"] / reference_hz
+
+
 def edge_errors(parameters, balance, duty, reference_hz, duty_cycle=0.5):
     """How early the falling-made edges reach the arbiters, in s, as (front, line). The front arbiter
     races tap 0 falling against tap 8 rising and the line arbiter tap 8 falling against tap 16
     rising, each through a copy of the combiner's input stage. Tap 8's falling edge carries tap 0's
     error, so the line arbiter sees the front error as well as the eight cells between the taps."""
     edge = parameters.edge_calibration
-    cell = edge["cell_fall_minus_rise_s"] + edge["balance_step_s"] * (balance - EDGE_MIDDLE)
+    cell = edge["cell_fall_minus_rise_s"] + edge["balance_step_s"] * (balance - BALANCE_MIDDLE)
     front = ((0.5 - duty_cycle) / reference_hz + edge["combiner_skew_s"] - edge["front_fall_minus_rise_s"]
-             - edge["balance_step_s"] * edge["front_cells"] * (balance - EDGE_MIDDLE) - edge["duty_step_s"] * (duty - EDGE_MIDDLE))
+             - edge["balance_step_s"] * edge["front_cells"] * (balance - BALANCE_MIDDLE)
+             - duty_step(parameters, reference_hz) * (duty - DUTY_MIDDLE))
     return front, front - edge["line_cells"] * cell
 
 
@@ -227,16 +237,28 @@ def edge_decisions(parameters, balance, duty, reference_hz, duty_cycle=0.5):
 def edge_null(parameters, reference_hz, duty_cycle=0.5):
     """The balance and duty codes nearest both arbiters' nulls, each limited to its range."""
     edge = parameters.edge_calibration
-    front, _ = edge_errors(parameters, EDGE_MIDDLE, EDGE_MIDDLE, reference_hz, duty_cycle)
+    front, _ = edge_errors(parameters, BALANCE_MIDDLE, DUTY_MIDDLE, reference_hz, duty_cycle)
     balance = ((edge["front_offset_s"] - edge["line_offset_s"]) / edge["line_cells"] - edge["cell_fall_minus_rise_s"]) / edge["balance_step_s"]
-    duty = (front - edge["front_offset_s"] - edge["balance_step_s"] * edge["front_cells"] * balance) / edge["duty_step_s"]
-    return tuple(min(max(round(EDGE_MIDDLE + code), 0), EDGE_CODES - 1) for code in (balance, duty))
+    duty = (front - edge["front_offset_s"] - edge["balance_step_s"] * edge["front_cells"] * balance) / duty_step(parameters, reference_hz)
+    return (min(max(round(BALANCE_MIDDLE + balance), 0), BALANCE_CODES - 1),
+            min(max(round(DUTY_MIDDLE + duty), 0), DUTY_CODES - 1))
+
+
+def feed_forward_ratio(parameters, reference_hz):
+    """The duty steps that keep the front arbiter at its null for one balance step, in sixteenths."""
+    edge = parameters.edge_calibration
+    return RATIO_UNIT * edge["balance_step_s"] * edge["front_cells"] / duty_step(parameters, reference_hz)
 
 
 def reset_edge_codes():
     """The manual balance and duty codes that the logic takes at reset, the typical corner's nulls at
     150 MHz with a reference of 50% duty."""
     return edge_null(Parameters.load(TYPICAL), RATES[0])
+
+
+def reset_feed_forward_ratio():
+    """The logic's feed-forward ratio at reset, the typical corner's at 150 MHz."""
+    return round(feed_forward_ratio(Parameters.load(TYPICAL), RATES[0]))
 
 
 def closed_loop_bandwidth(gain, reference_hz):
@@ -389,7 +411,7 @@ class Loop:
         self.comparator(wide)
         return error
 
-    def cycle(self, band, trim, hold, wide, balance=EDGE_MIDDLE, duty=EDGE_MIDDLE):
+    def cycle(self, band, trim, hold, wide, balance=BALANCE_MIDDLE, duty=DUTY_MIDDLE):
         error = self.step(band, trim, hold, wide)
         front, line = edge_errors(self.parameters, balance, duty, self.reference_hz, self.duty_cycle)
         d_front, d_line = edge_decisions(self.parameters, balance, duty, self.reference_hz, self.duty_cycle)

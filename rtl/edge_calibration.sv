@@ -2,7 +2,7 @@
 
 module edge_calibration #(
   parameter logic [5:0] BALANCE_CODE = 6'd32,
-  parameter logic [5:0] DUTY_CODE = 6'd32
+  parameter logic [6:0] DUTY_CODE = 7'd64
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -10,23 +10,27 @@ module edge_calibration #(
   input  logic       tracking,
   input  logic       line_early,
   input  logic       front_early,
+  input  logic [4:0] ratio,
   input  logic       balance_override,
   input  logic [5:0] manual_balance,
   input  logic       duty_override,
-  input  logic [5:0] manual_duty,
+  input  logic [6:0] manual_duty,
   output logic [5:0] balance,
-  output logic [5:0] duty,
+  output logic [6:0] duty,
   output logic       done,
   output logic       failed,
   output logic       balance_end,
   output logic       duty_end
 );
 
-  typedef enum logic [1:0] {
-    IDLE   = 2'd0,
-    SEARCH = 2'd1,
-    DITHER = 2'd2,
-    SETTLED = 2'd3
+  typedef enum logic [2:0] {
+    IDLE     = 3'd0,
+    COARSE   = 3'd1,
+    NARROW   = 3'd2,
+    FINE     = 3'd3,
+    HANDOVER = 3'd4,
+    DITHER   = 3'd5,
+    SETTLED  = 3'd6
   } mode_t;
 
   // A window after a code change waits two cycles for the synchroniser and one for the arbiters'
@@ -34,40 +38,68 @@ module edge_calibration #(
   localparam logic [5:0] CHANGED_WINDOW = 6'd5;
   localparam logic [5:0] STEADY_WINDOW = 6'd2;
   localparam logic [5:0] TRACKING_WINDOW = 6'd63;
+  localparam logic [2:0] COARSE_STEPS = 3'd6;
+  localparam logic [2:0] FINE_STEPS = 3'd5;
+  localparam int         BALANCE_FINE_BITS = 4;
+  localparam int         DUTY_FINE_BITS = 6;
 
-  mode_t      mode;
-  logic [5:0] timer;
-  logic [5:0] window_end;
-  logic [2:0] bit_index;
-  logic       begin_search;
-  logic       sample;
-  logic       decide;
-  logic       searching;
-  logic       balance_settled;
-  logic       duty_settled;
-  logic       balance_stepped;
-  logic       duty_stepped;
-  logic       balance_at_end;
-  logic       duty_at_end;
+  mode_t             mode;
+  logic [5:0]        timer;
+  logic [5:0]        window_end;
+  logic [2:0]        step;
+  logic [5:0]        reference;
+  logic              begin_coarse;
+  logic              begin_fine;
+  logic              searching;
+  logic              feeding;
+  logic              sample;
+  logic              decide;
+  logic              balance_active;
+  logic [2:0]        balance_index;
+  logic              balance_settled;
+  logic              duty_settled;
+  logic              balance_stepped;
+  logic              duty_stepped;
+  logic [6:0]        duty_code;
+  logic signed [6:0] balance_moved;
+  logic signed [12:0] feed_product;
+  logic signed [8:0] feed;
+  logic signed [8:0] duty_fed;
 
-  assign begin_search = mode == IDLE && calibrating;
-  assign searching = mode == SEARCH;
-  assign sample = mode != IDLE && (timer + 6'd2 == window_end || timer + 6'd1 == window_end);
-  assign decide = mode != IDLE && timer == window_end;
-  assign balance_at_end = balance == 6'd0 || balance == 6'd63;
-  assign duty_at_end = duty == 6'd0 || duty == 6'd63;
+  assign begin_coarse = mode == IDLE && calibrating;
+  assign begin_fine = mode == NARROW;
+  assign searching = mode == COARSE || mode == FINE;
+  assign feeding = searching || mode == NARROW || mode == HANDOVER;
+  assign sample = searching || mode == DITHER || mode == SETTLED ? timer + 6'd2 == window_end || timer + 6'd1 == window_end : 1'b0;
+  assign decide = (searching || mode == DITHER || mode == SETTLED) && timer == window_end;
   assign done = mode == SETTLED;
   assign failed = balance_end || duty_end;
 
-  edge_code #(.RESET_CODE(BALANCE_CODE)) line_balance (
+  // The balance runs its bits in the first windows of each pass and the duty in all of them.
+  assign balance_active = mode == COARSE ? step != 3'd0 : step >= 3'd2;
+  assign balance_index = mode == COARSE ? step - 3'd1 : step - 3'd2;
+
+  // The duty follows each balance trial by the feed-forward ratio, in sixteenths of a duty step
+  // for two balance steps, so that the front arbiter stays near its null while the balance moves.
+  assign balance_moved = $signed({1'b0, balance}) - $signed({1'b0, reference});
+  assign feed_product = balance_moved * $signed({1'b0, ratio});
+  assign feed = feeding && !duty_override ? 9'((feed_product + 13'sd8) >>> 4) : 9'sd0;
+  assign duty_fed = $signed({2'b00, duty_code}) - feed;
+  assign duty = duty_fed < 9'sd0 ? 7'd0 : duty_fed > 9'sd127 ? 7'd127 : duty_fed[6:0];
+
+  edge_code #(.WIDTH(6), .FINE_BITS(BALANCE_FINE_BITS), .RESET_CODE(BALANCE_CODE)) line_balance (
     .clk(clk),
     .rst_n(rst_n),
-    .begin_search(begin_search),
+    .begin_coarse(begin_coarse),
+    .begin_fine(begin_fine),
+    .active(balance_active),
     .searching(searching),
-    .bit_index(bit_index),
+    .bit_index(balance_index),
     .sample(sample),
     .decide(decide),
     .early(line_early),
+    .absorb(1'b0),
+    .absorbed_code(balance),
     .override(balance_override),
     .manual_code(manual_balance),
     .code(balance),
@@ -75,18 +107,22 @@ module edge_calibration #(
     .stepped(balance_stepped)
   );
 
-  edge_code #(.RESET_CODE(DUTY_CODE)) front_duty (
+  edge_code #(.WIDTH(7), .FINE_BITS(DUTY_FINE_BITS), .RESET_CODE(DUTY_CODE)) front_duty (
     .clk(clk),
     .rst_n(rst_n),
-    .begin_search(begin_search),
+    .begin_coarse(begin_coarse),
+    .begin_fine(begin_fine),
+    .active(1'b1),
     .searching(searching),
-    .bit_index(bit_index),
+    .bit_index(step),
     .sample(sample),
     .decide(decide),
     .early(front_early),
+    .absorb(mode == HANDOVER),
+    .absorbed_code(duty),
     .override(duty_override),
     .manual_code(manual_duty),
-    .code(duty),
+    .code(duty_code),
     .settled(duty_settled),
     .stepped(duty_stepped)
   );
@@ -96,31 +132,43 @@ module edge_calibration #(
       mode <= IDLE;
       timer <= 6'd0;
       window_end <= CHANGED_WINDOW;
-      bit_index <= 3'd5;
+      step <= COARSE_STEPS;
+      reference <= 6'd32;
       balance_end <= 1'b0;
       duty_end <= 1'b0;
     end else if (!calibrating && !tracking) begin
       // the end flags stay readable after a failure
       mode <= IDLE;
       timer <= 6'd0;
-    end else if (begin_search) begin
-      mode <= SEARCH;
+    end else if (begin_coarse) begin
+      mode <= COARSE;
       timer <= 6'd0;
       window_end <= CHANGED_WINDOW;
-      bit_index <= 3'd5;
+      step <= COARSE_STEPS;
+      reference <= 6'd32;
       balance_end <= 1'b0;
       duty_end <= 1'b0;
+    end else if (mode == NARROW) begin
+      mode <= FINE;
+      timer <= 6'd0;
+      step <= FINE_STEPS;
+      reference <= balance;
+    end else if (mode == HANDOVER) begin
+      mode <= DITHER;
+      timer <= 6'd0;
     end else if (!decide) begin
       timer <= timer + 6'd1;
     end else begin
       timer <= 6'd0;
       case (mode)
-        SEARCH: begin
+        COARSE, FINE: begin
           window_end <= CHANGED_WINDOW;
-          if (bit_index == 3'd0) begin
-            mode <= DITHER;
+          if (step != 3'd0) begin
+            step <= step - 3'd1;
+          end else if (mode == COARSE) begin
+            mode <= NARROW;
           end else begin
-            bit_index <= bit_index - 3'd1;
+            mode <= HANDOVER;
           end
         end
         DITHER: begin
@@ -129,8 +177,8 @@ module edge_calibration #(
             // a code left at either end of its range is a failure
             mode <= SETTLED;
             window_end <= TRACKING_WINDOW;
-            balance_end <= balance_at_end && !balance_override;
-            duty_end <= duty_at_end && !duty_override;
+            balance_end <= (balance == 6'd0 || balance == 6'd63) && !balance_override;
+            duty_end <= (duty == 7'd0 || duty == 7'd127) && !duty_override;
           end
         end
         default: begin

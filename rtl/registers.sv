@@ -3,7 +3,8 @@
 module registers #(
   parameter logic [31:0] TRIM_TABLE = 32'h0000_0000,
   parameter logic [5:0]  BALANCE_CODE = 6'd32,
-  parameter logic [5:0]  DUTY_CODE = 6'd32
+  parameter logic [6:0]  DUTY_CODE = 7'd64,
+  parameter logic [4:0]  RATIO = 5'd13
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -23,7 +24,7 @@ module registers #(
   input  logic        moved,
   input  logic        sequencer_running,
   input  logic [5:0]  balance,
-  input  logic [5:0]  duty,
+  input  logic [6:0]  duty,
   input  logic        balance_end,
   input  logic        duty_end,
   output logic        enable,
@@ -39,7 +40,8 @@ module registers #(
   output logic        balance_override,
   output logic [5:0]  manual_balance,
   output logic        duty_override,
-  output logic [5:0]  manual_duty
+  output logic [6:0]  manual_duty,
+  output logic [4:0]  ratio
 );
 
   localparam logic [3:0] CONTROL = 4'h0;
@@ -94,6 +96,7 @@ module registers #(
       manual_balance <= BALANCE_CODE;
       duty_override <= 1'b0;
       manual_duty <= DUTY_CODE;
+      ratio <= RATIO;
     end else begin
       restart <= reg_we && reg_addr == CONTROL && reg_wdata[1];
 
@@ -143,6 +146,7 @@ module registers #(
           CONTROL: begin
             enable <= reg_wdata[0];
             manual <= reg_wdata[2];
+            ratio <= reg_wdata[7:3];
           end
           MANUAL: begin
             manual_band <= reg_wdata[2:0];
@@ -157,7 +161,7 @@ module registers #(
             balance_override <= reg_wdata[7];
           end
           DUTY: begin
-            manual_duty <= reg_wdata[5:0];
+            manual_duty <= reg_wdata[6:0];
             duty_override <= reg_wdata[7];
           end
           TABLE_01: trim_table[7:0] <= reg_wdata;
@@ -172,7 +176,7 @@ module registers #(
 
   always_comb begin
     case (reg_addr)
-      CONTROL: reg_rdata = {5'd0, manual, 1'b0, enable};
+      CONTROL: reg_rdata = {ratio, manual, 1'b0, enable};
       MANUAL: reg_rdata = {manual_trim, 1'b0, manual_band};
       STATUS: reg_rdata = {rate_fail, too_slow, cal_fail, lost_sticky, locked, state_code};
       SETTING: reg_rdata = {trim, 1'b0, band};
@@ -181,9 +185,9 @@ module registers #(
       LOCK_COUNT: reg_rdata = lock_count;
       LOSS_COUNT: reg_rdata = loss_count;
       LOSS_EVENTS: reg_rdata = loss_events;
-      EVENTS: reg_rdata = {5'd0, gap_sticky, moved_sticky, drift_sticky};
-      BALANCE: reg_rdata = {balance_override, balance_end, balance};
-      DUTY: reg_rdata = {duty_override, duty_end, duty};
+      EVENTS: reg_rdata = {3'd0, duty_end, balance_end, gap_sticky, moved_sticky, drift_sticky};
+      BALANCE: reg_rdata = {balance_override, 1'b0, balance};
+      DUTY: reg_rdata = {duty_override, duty};
       TABLE_01: reg_rdata = table_01;
       TABLE_23: reg_rdata = table_23;
       TABLE_45: reg_rdata = table_45;

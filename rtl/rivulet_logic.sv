@@ -3,7 +3,8 @@
 module rivulet_logic #(
   parameter logic [31:0] TRIM_TABLE = 32'h7677_7787,
   parameter logic [5:0]  BALANCE_CODE = 6'd60,
-  parameter logic [5:0]  DUTY_CODE = 6'd26
+  parameter logic [6:0]  DUTY_CODE = 7'd57,
+  parameter logic [4:0]  RATIO = 5'd13
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,
@@ -22,7 +23,7 @@ module rivulet_logic #(
   output logic       wide,
   output logic       en,
   output logic [5:0] balance,
-  output logic [5:0] duty,
+  output logic [6:0] duty,
   output logic       clk_q,
   output logic       locked,
   output logic       cal_fail,
@@ -74,7 +75,8 @@ module rivulet_logic #(
   logic        balance_override;
   logic [5:0]  manual_balance;
   logic        duty_override;
-  logic [5:0]  manual_duty;
+  logic [6:0]  manual_duty;
+  logic [4:0]  ratio;
 
   assign reset_n = rst_n && ref_ok;
 
@@ -197,6 +199,7 @@ module rivulet_logic #(
     .tracking(edges_tracking),
     .line_early(line_early),
     .front_early(front_early),
+    .ratio(ratio),
     .balance_override(balance_override),
     .manual_balance(manual_balance),
     .duty_override(duty_override),
@@ -209,7 +212,7 @@ module rivulet_logic #(
     .duty_end(duty_end)
   );
 
-  registers #(.TRIM_TABLE(TRIM_TABLE), .BALANCE_CODE(BALANCE_CODE), .DUTY_CODE(DUTY_CODE)) bus (
+  registers #(.TRIM_TABLE(TRIM_TABLE), .BALANCE_CODE(BALANCE_CODE), .DUTY_CODE(DUTY_CODE), .RATIO(RATIO)) bus (
     .clk(clk_q),
     .rst_n(register_reset_n),
     .reg_addr(reg_addr),
@@ -244,7 +247,8 @@ module rivulet_logic #(
     .balance_override(balance_override),
     .manual_balance(manual_balance),
     .duty_override(duty_override),
-    .manual_duty(manual_duty)
+    .manual_duty(manual_duty),
+    .ratio(ratio)
   );
 
   assign en = enable;

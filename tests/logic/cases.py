@@ -10,7 +10,8 @@ from rivulet.cosim import (
     Bench, load_model,
 )
 from rivulet.model import (
-    EDGE_CODES, Loop, closed_loop_bandwidth, edge_errors, edge_null, lock_point, loop_gain, reset_edge_codes, reset_trim_table,
+    BALANCE_CODES, DUTY_CODES, Loop, closed_loop_bandwidth, duty_step, edge_errors, edge_null, lock_point, loop_gain, reset_edge_codes,
+    reset_feed_forward_ratio, reset_trim_table,
 )
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -25,7 +26,7 @@ SEARCH_TRIM = 15
 LOGIC_CYCLE = 4
 DUTY_CYCLES = (0.4975, 0.5025)
 OVERRIDE = 0x80
-END = 0x40
+RATIO = reset_feed_forward_ratio() << 3
 TRACKING_STEPS = 3
 TRACKING_CYCLES = 4000
 
@@ -112,7 +113,7 @@ async def check_lock(bench, name, limit_s=LOCK_LIMIT_S):
 def edge_steps(loop):
     # one code's step as its own arbiter sees it
     edge = loop.parameters.edge_calibration
-    return edge["duty_step_s"], edge["balance_step_s"] * (edge["front_cells"] + edge["line_cells"])
+    return duty_step(loop.parameters, loop.reference_hz), edge["balance_step_s"] * (edge["front_cells"] + edge["line_cells"])
 
 
 def residual_steps(loop):
@@ -222,10 +223,10 @@ async def edge_unreachable(dut, name, corner, code, early):
     sign = 1 if early else -1
     balance, duty = edge_null(loop.parameters, reference_hz)
     if code == "balance":
-        reach = (EDGE_CODES - balance if early else balance + 1) * edge["balance_step_s"]
+        reach = (BALANCE_CODES - balance if early else balance + 1) * edge["balance_step_s"]
         edge["cell_fall_minus_rise_s"] -= sign * reach
     else:
-        reach = (EDGE_CODES - duty if early else duty + 1) * front_step
+        reach = (DUTY_CODES - duty if early else duty + 1) * front_step
         edge["combiner_skew_s"] += sign * reach
     result = await bench.search(FAILURE_LIMIT_S)
     record(name, **result)
@@ -234,7 +235,7 @@ async def edge_unreachable(dut, name, corner, code, early):
     assert int(bench.dut.hold.value) == 1
     assert not any(controls["wide"] for _, controls, _ in bench.trace)
     assert result[f"{code}_end"]
-    assert result[code] == (EDGE_CODES - 1 if early else 0)
+    assert result[code] == ((BALANCE_CODES if code == "balance" else DUTY_CODES) - 1 if early else 0)
 
 
 for corner in CORNERS:
@@ -419,7 +420,7 @@ async def doubled_in_lock(dut):
 
     # restart with the divider back
     bench.change_rate(150e6)
-    await bench.write(CONTROL, 0x03)
+    await bench.write(CONTROL, RATIO | 0x03)
     await bench.run(8)
     status = await bench.read(STATUS)
     assert status >> 5 & 1 == 0 and status >> 7 & 1 == 0
@@ -464,7 +465,7 @@ async def reset_mid_search(dut):
 async def register_reset_values(dut):
     bench = await start(dut, "tt", 150e6)
     await bench.run(8)
-    expected = {CONTROL: 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0, EVENTS: 0}
+    expected = {CONTROL: RATIO | 0x01, MANUAL: 0x80, HOLD_COUNT: 2, SETTLE_COUNT: 12, LOCK_COUNT: 8, LOSS_COUNT: 4, LOSS_EVENTS: 0, EVENTS: 0}
 
     # the typical-corner nulls of the model
     expected[BALANCE], expected[DUTY] = reset_edge_codes()
@@ -504,7 +505,7 @@ async def edge_override(dut):
     # released codes calibrate after a restart
     await bench.write(BALANCE, 0)
     await bench.write(DUTY, 0)
-    await bench.write(CONTROL, 0x03)
+    await bench.write(CONTROL, RATIO | 0x03)
     await bench.run(8)
     result = await check_lock(bench, "edge_override_released")
     check_edges(bench, result)
@@ -541,7 +542,7 @@ async def manual_setting(dut):
 
     # same setting by hand
     await bench.write(MANUAL, code)
-    await bench.write(CONTROL, 0x07)
+    await bench.write(CONTROL, RATIO | 0x07)
     await bench.run(4)
     assert not bench.locked()
     result = await check_lock(bench, "manual_setting")
@@ -549,7 +550,7 @@ async def manual_setting(dut):
     assert await bench.read(SETTING) == code
 
     # power down holds the line
-    await bench.write(CONTROL, 0x00)
+    await bench.write(CONTROL, RATIO)
     await bench.run(8)
     assert int(dut.en.value) == 0 and int(dut.hold.value) == 1 and not bench.locked()
 

@@ -29,7 +29,7 @@ module reset_bench;
   logic       wide;
   logic       en;
   logic [5:0] balance;
-  logic [5:0] duty;
+  logic [6:0] duty;
   logic       clk_q;
   logic       locked;
   logic       cal_fail;
