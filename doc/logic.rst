@@ -42,9 +42,9 @@ Ports
    * - balance[5:0]
      - output
      - P/N balance code of line_bias, 32 nominal, a higher code makes every cell's fall-minus-rise larger
-   * - duty[5:0]
+   * - duty[6:0]
      - output
-     - duty corrector code of the input buffer, 32 nominal, a higher code delays the falling edge against the rising edge
+     - duty corrector code, 64 nominal, a higher code delays the falling edge against the rising edge
    * - hold
      - output
      - 1 holds the line at minimum delay and presets the PFD
@@ -100,13 +100,40 @@ Edge calibration
 
 The loop aligns rising tap edges only, while half the edges of I and Q are made by falling tap edges. The reference's duty error, the line's fall-minus-rise and the combiner's input skew displace them. Two arbiters in the macro's edge sampler give the signs. d_front is 1 when tap 0's falling edge reaches its arbiter before tap 8's rising edge, and d_line is 1 when tap 8's falling edge beats tap 16's rising edge. A 1 means that the falling-made edges are early and the matching code must go up. duty follows d_front and balance follows d_line.
 
-The calibration starts when the lock count completes. Both codes start from 32 and run by successive approximation at once, most significant bit first, and a trial bit stays set when its decision is 1. A decision is the majority of three samples of the synchronised arbiter output, taken after two cycles for the synchroniser and one for the arbiters' filters, so each bit takes six logic cycles and the six bits 36.
+The two codes are coupled. With D the duty part of tap 0's falling-edge error, C the fall-minus-rise of one cell and a_f, a_l the offsets of the sampler copies and arbiters, the front arbiter sees D + 2C + a_f and the line arbiter D + 10C + a_l, so a balance step moves the front through the front cell and cell 0. The duty step follows the locked cell delay, about 0.8 ps at 150 MHz and 0.96 ps at 125 MHz, while two balance steps move the front by 0.52 to 1.84 ps over the corners. Run at once and alone, the two searches land several codes off, and the dither takes that many double windows to walk them back.
+
+The calibration starts when the lock count completes, with balance at 32 and duty at 64. A coarse pass runs both codes by successive approximation in the same windows, most significant bit first, the balance over its 6 bits in the first six windows and the duty over its 7 bits in all seven. A trial bit stays set when its decision is 1. Every balance trial moves the duty along by the feed-forward ratio, the duty steps that keep the front at its null for one balance step, so that the front arbiter stays near its null while the balance searches. A narrowed pass follows with the same feed-forward from the balance that the coarse pass found, the balance over 16 codes in its first four windows and the duty over 64 codes in all six, each window placed around the coarse result and kept inside the range. The duty then takes the fed-forward code as its own.
+
+A decision is the majority of three samples of the synchronised arbiter output, taken after two cycles for the synchroniser and one for the arbiters' filters, so each pass window takes six logic cycles.
 
 A dither follows. A code steps by one only when two successive majority windows agree, up on two 1s and down on two 0s, so that a supply droop during one window cannot pull it a step off (design review, DR29). A window after a step waits for the synchroniser again and lasts six cycles, any other window three. A code has found its null when two windows disagree, when it steps back against its previous step, or when two agreeing windows point past an end of its range. The calibration ends at the first window at which both codes have found their nulls.
 
-Tap 8's falling edge carries tap 0's error, so d_line sees the front error as well as the line's, and the balance code also moves the front cell and cell 0 and with them tap 0. Where one balance code moves tap 0 by more than one duty code, the successive approximation of both codes at once ends several codes from the nulls, and the dither walks the rest.
+.. list-table::
+   :header-rows: 1
 
-A code at 0 or 63 when the calibration ends is a calibration failure. hold rises, cal_fail is set and locked is never asserted, and bit 6 of the balance or duty register marks the code, whose value gives the end it reached. A break of the lock count during the calibration, vc_hi, vc_lo, a loss of lock, a restart and a new search all end the calibration, and it starts again from 32 after the next lock count.
+   * - Sequence
+     - Logic cycles
+     - At 125 MHz
+   * - architecture, both codes at once over 6 bits
+     - 36
+     - 1.15 µs
+   * - coarse pass, 7 windows
+     - 42
+     - 1.34 µs
+   * - narrowed pass, 6 windows
+     - 36
+     - 1.15 µs
+   * - dither, both codes to their nulls
+     - 18 to 36
+     - 0.58 to 1.15 µs
+   * - whole calibration
+     - 96 to 114
+     - 3.07 to 3.65 µs
+
+The architecture's 36 cycles for 6 bits at once are not enough under this coupling. The joint search of the first design left 11 logic-bench cases failing, 6 of them fast cold starts over 6 µs, because its codes landed up to several steps off and the dither walked them at nine cycles a step. The cycle counts above come from the logic bench at every corner, both rates and both duty limits, and the whole cold start stays within 6 µs with the figures given under Verification.
+
+
+A balance code at 0 or 63 or a duty code at 0 or 127 when the calibration ends is a calibration failure. hold rises, cal_fail is set and locked is never asserted, and bit 3 or 4 of the events register marks the code, whose value gives the end it reached. A break of the lock count during the calibration, vc_hi, vc_lo, a loss of lock, a restart and a new search all end the calibration, and it starts again from balance 32 and duty 64 after the next lock count.
 
 In lock the dither keeps tracking with one window every 64 logic cycles, and a step still needs two agreeing windows. The fall-minus-rise follows the P to N current ratio, which moves with temperature and supply, and the equal-share balance trim leaves the lock point in place (design review, DR27), so a step in lock costs no lock. A step moves the falling-made edges by one step of its code. In lock a code stops at the ends of its range without a failure, so that the clocks keep running.
 
@@ -197,6 +224,12 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - manual
      - read, write
      - 0
+   * -
+     -
+     - 7:3
+     - feed-forward ratio, duty steps for one balance step in sixteenths
+     - read, write
+     - 13
    * - 0x1
      - manual
      - 2:0
@@ -305,6 +338,18 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - gap, ref_ok fell after the sequencer had run
      - read, write 1 to clear
      - 0
+   * -
+     -
+     - 3
+     - edge calibration failure, the calibration ended with balance at an end of its range
+     - read
+     - 0
+   * -
+     -
+     - 4
+     - edge calibration failure, the calibration ended with duty at an end of its range
+     - read
+     - 0
    * - 0xA
      - balance
      - 5:0
@@ -313,28 +358,16 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - 60
    * -
      -
-     - 6
-     - the calibration ended with balance at an end of its range
-     - read
-     - 0
-   * -
-     -
      - 7
      - balance override
      - read, write
      - 0
    * - 0xB
      - duty
-     - 5:0
+     - 6:0
      - duty on the macro when read, the override code when written
      - read, write
-     - 26
-   * -
-     -
-     - 6
-     - the calibration ended with duty at an end of its range
-     - read
-     - 0
+     - 57
    * -
      -
      - 7
@@ -350,7 +383,7 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
 
 The trim table resets to the model's table for the typical corner (``reset_trim_table`` in ``rivulet/model.py``). For each band it holds the code whose loop bandwidth at the band's own lock points, at whichever of 150 and 125 MHz the band holds, lies nearest the middle of the 2 to 5 MHz window, and a band that holds neither rate takes the code that puts the loop gain nearest 0.123 per cycle in the middle of the search window. For bands 0 to 7 it is 7, 8, 7, 7, 7, 7, 6 and 7, from the parameter files made by ``make parameters``. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
 
-The balance and duty codes and their override codes reset to the typical corner's nulls in the model at 150 MHz with a reference of 50% duty (``reset_edge_codes`` in ``rivulet/model.py``), and the logic bench compares them with the model. The calibration itself always starts from 32.
+The balance and duty codes and their override codes reset to the typical corner's nulls in the model at 150 MHz with a reference of 50% duty (``reset_edge_codes`` in ``rivulet/model.py``), and the logic bench compares them with the model. The calibration itself always starts from 32 and 64. The feed-forward ratio resets to the typical corner's two balance steps over one duty step at 150 MHz, in sixteenths (``reset_feed_forward_ratio``, 13). Every write to the control register sets the ratio as well, so the host writes control by reading it first.
 
 A count of 0 acts as 1. The hold count must be at least 2, so that a new band reaches the macro before hold falls, and it must cover the time that vctrl and the comparator need to clear vc_lo after hold rises, or a stale vc_lo steps the band twice.
 
@@ -379,7 +412,7 @@ A count of 0 acts as 1. The hold count must be at least 2, so that a new band re
 Verification
 ------------
 
-The model gives each arbiter's error from the edge section of the parameter file. The front error is the reference's duty error plus the combiner's rising-minus-falling skew, less tap 0's fall-minus-rise and the shifts of the duty code and of the balance code over the front cell and cell 0. The line error is the front error less the fall-minus-rise of the eight cells from tap 8 to tap 16. An arbiter reads 1 when its error exceeds its offset. The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. It raises ref_fast when its reference period is below the rate limit that the model bench measures at the same corner (``rate_limit_s``). The bench drives ref_ok and drops it 100 ns after the reference stops, and it can change the model's reference rate in lock with the loop's state kept (``Bench.change_rate``). Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
+The model gives each arbiter's error from the edge section of the parameter file. The front error is the reference's duty error plus the combiner's rising-minus-falling skew, less tap 0's fall-minus-rise and the shifts of the duty code and of the balance code over the front cell and cell 0. The duty step is a share of the reference period, because the duty corrector is starved from the line's vcn and vcp. Every edge figure in the parameter files is an estimate until the benches of the edge sampler, the duty corrector and the balance trim measure it. The line error is the front error less the fall-minus-rise of the eight cells from tap 8 to tap 16. An arbiter reads 1 when its error exceeds its offset. The logic bench (``tests/logic/``) runs the RTL in Icarus under cocotb around the loop model, one model cycle per reference cycle at the falling edge of clk_ref, on the parameter files of the three corners. The model reads band, trim, hold and wide, and its comparator and sampler outputs drive vc_lo, vc_hi, s11, s15 and s17. It raises ref_fast when its reference period is below the rate limit that the model bench measures at the same corner (``rate_limit_s``). The bench drives ref_ok and drops it 100 ns after the reference stops, and it can change the model's reference rate in lock with the loop's state kept (``Bench.change_rate``). Where a case needs a lock point at a chosen vctrl, the bench scales the model's line delay (``delay_scale``) to put it there. ``rivulet/cosim.py`` offers the same co-simulation to the model bench as a single cold start.
 
 .. list-table::
    :header-rows: 1

@@ -33,14 +33,15 @@ module edge_calibration #(
     SETTLED  = 3'd6
   } mode_t;
 
-  // A window after a code change waits two cycles for the synchroniser and one for the arbiters'
-  // filters before its three samples. In lock a window runs every 64 cycles.
-  localparam logic [5:0] CHANGED_WINDOW = 6'd5;
+  // A window after a code change waits two cycles for the synchroniser before its three samples,
+  // because the codes act and the arbiters decide within two reference cycles of the change. In
+  // lock a window runs every 64 cycles.
+  localparam logic [5:0] CHANGED_WINDOW = 6'd4;
   localparam logic [5:0] STEADY_WINDOW = 6'd2;
   localparam logic [5:0] TRACKING_WINDOW = 6'd63;
   localparam logic [2:0] COARSE_STEPS = 3'd6;
   localparam logic [2:0] FINE_STEPS = 3'd5;
-  localparam int         BALANCE_FINE_BITS = 4;
+  localparam int         BALANCE_FINE_BITS = 3;
   localparam int         DUTY_FINE_BITS = 6;
 
   mode_t             mode;
@@ -55,7 +56,6 @@ module edge_calibration #(
   logic              sample;
   logic              decide;
   logic              balance_active;
-  logic [2:0]        balance_index;
   logic              balance_settled;
   logic              duty_settled;
   logic              balance_stepped;
@@ -75,9 +75,8 @@ module edge_calibration #(
   assign done = mode == SETTLED;
   assign failed = balance_end || duty_end;
 
-  // The balance runs its bits in the first windows of each pass and the duty in all of them.
-  assign balance_active = mode == COARSE ? step != 3'd0 : step >= 3'd2;
-  assign balance_index = mode == COARSE ? step - 3'd1 : step - 3'd2;
+  // The balance runs its bits in the last windows of each pass, after the duty's first decisions.
+  assign balance_active = mode == COARSE ? step <= 3'd5 : step <= 3'd2;
 
   // The duty follows each balance trial by the feed-forward ratio, in sixteenths of a duty step
   // for two balance steps, so that the front arbiter stays near its null while the balance moves.
@@ -94,7 +93,7 @@ module edge_calibration #(
     .begin_fine(begin_fine),
     .active(balance_active),
     .searching(searching),
-    .bit_index(balance_index),
+    .bit_index(step),
     .sample(sample),
     .decide(decide),
     .early(line_early),
