@@ -168,7 +168,7 @@ Seven bands left through vc_lo, the final band and the calibration take 151 logi
 Lock and loss of lock
 ---------------------
 
-In lock the pump runs at the band's table trim and the comparator flags refer to vmin and vmax. A flag in wide mode, or a sampler pattern other than the lock pattern, held for the loss-of-lock count drops lock. The logic then increments the loss event counter, sets the sticky loss bit, clears wide and restarts the search from band 0 through a hold. A flag or pattern that recovers within the count only restarts the count. The rate check stays active in lock, so a reference that becomes too fast ends in a calibration failure.
+In lock the pump runs at the band's table trim and the comparator flags refer to vmin and vmax. A flag in wide mode, or a sampler pattern other than the lock pattern, held for the loss-of-lock count drops lock. The logic then increments the loss event counter, sets the sticky loss bit, clears wide and restarts the search from band 0 through a hold. A flag or pattern that recovers within the count only restarts the count. The samples on clk_q are a logic cycle apart, so n successive samples may cover a break of only a little over n - 1 logic cycles. A loss therefore needs one sample more than the count, and a break shorter than the count never drops lock. The rate check stays active in lock, so a reference that becomes too fast ends in a calibration failure.
 
 In wide mode the comparator tells nothing about the search window, so the sequencer returns the thresholds to vl and vh for a short window check. During a check wide is 0, locked stays 1 and the pump keeps the table trim. The verdict waits for synchronised flags that the comparator gave after a whole logic cycle at the window thresholds, so a check lasts four logic cycles. The tracking flags go unwatched for five logic cycles around each check, and the loss-of-lock count then follows the sampler pattern alone. A check runs every 64 logic cycles in lock, and after every break in the lock pattern once the pattern has held again for the settling count. A break during a check ends it without a verdict.
 

@@ -96,7 +96,9 @@ module sequencer (
   assign timer_done = {1'b0, timer} + 9'd1 >= {1'b0, state == HOLD ? hold_count : settle_count};
   assign good_done = {1'b0, good_run} + 9'd1 >= {1'b0, lock_count};
   assign multiple_done = {1'b0, multiple_run} + 9'd1 >= {1'b0, lock_count};
-  assign loss_done = {1'b0, timer} + 9'd1 >= {1'b0, loss_count};
+  // A break sampled on n successive cycles may have lasted only a little over n - 1 of them, so a
+  // loss needs one sample more than the count and a break shorter than the count never drops lock.
+  assign loss_done = {1'b0, timer} >= {1'b0, loss_count} && timer != 8'd0;
   assign steady_done = {1'b0, good_run} + 9'd1 >= {1'b0, settle_count};
   assign check_due = {1'b0, since_check} + 9'd1 >= {1'b0, CHECK_INTERVAL};
 

@@ -226,7 +226,9 @@ async def edge_unreachable(dut, name, corner, code, early):
         reach = (BALANCE_CODES - balance if early else balance + 1) * edge["balance_step_s"]
         edge["cell_fall_minus_rise_s"] -= sign * reach
     else:
-        reach = (DUTY_CODES - duty if early else duty + 1) * front_step
+        # A balance step moves the front as well, so the push goes one front step past the duty's end
+        # as the front arbiter sees it with the balance a step off.
+        reach = (DUTY_CODES - 1 - duty if early else duty) * front_step + residual_steps(loop)[0]
         edge["combiner_skew_s"] += sign * reach
     result = await bench.search(FAILURE_LIMIT_S)
     record(name, **result)
