@@ -29,6 +29,7 @@ EVENTS = 0x9
 BALANCE = 0xA
 DUTY = 0xB
 TABLE = 0xC
+REFERENCE_CYCLES = 4
 MACRO_FLAGS = ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast", "d_line", "d_front")
 
 
@@ -40,6 +41,7 @@ class Bench:
         self.time_s = 0.0
         self.quarters = 0
         self.trace = []
+        self.calibrating_cycles = 0
 
     async def power_up(self):
         dut = self.dut
@@ -92,6 +94,7 @@ class Bench:
         for name in MACRO_FLAGS:
             getattr(dut, name).value = int(flags[name])
         self.trace.append((self.time_s, controls, flags))
+        self.calibrating_cycles += int(dut.calibrating.value)
         await self._wait(1)
         return flags
 
@@ -147,8 +150,10 @@ class Bench:
 
     async def search(self, limit_s):
         start_s = self.time_s
+        self.calibrating_cycles = 0
         cycles = int(limit_s * self.reference_hz)
         await self.run(cycles, self.settled)
+        calibration_cycles = self.calibrating_cycles / REFERENCE_CYCLES
         status = await self.read(STATUS)
         balance = await self.read(BALANCE)
         duty = await self.read(DUTY)
@@ -157,6 +162,7 @@ class Bench:
         return dict(
             locked=self.locked(),
             time_us=(self.time_s - start_s) * 1e6,
+            calibration_cycles=calibration_cycles,
             band=int(self.dut.band.value),
             trim=int(self.dut.trim.value),
             cal_fail=self.failed(),

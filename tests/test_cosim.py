@@ -20,9 +20,17 @@ def test_cold_start_known_band(tmp_path, reference_hz):
     assert result["locked"] and not result["cal_fail"]
     assert result["band"] == band
 
-    # each band left costs at least a hold and a slew, at most a hold and a settling count
+    # The edge calibration takes the two passes' 13 windows, the two cycles that place the narrowed
+    # windows and hand the duty over, and at least two dither windows. At most 12 dither steps of
+    # two windows follow on the model's parameters.
     cycle_us = 4e6 / reference_hz
-    assert (22 + 4 * band) * cycle_us <= result["time_us"] <= (30 + 14 * band) * cycle_us
+    calibration = result["calibration_cycles"]
+    assert 13 * 5 + 2 + 5 + 3 <= calibration <= 13 * 5 + 2 + 12 * 8
+    assert result["time_us"] <= 6
+
+    # each band left costs at least a hold and a slew, at most a hold and a settling count
+    search_us = result["time_us"] - calibration * cycle_us
+    assert (22 + 4 * band) * cycle_us <= search_us <= (30 + 14 * band) * cycle_us
 
 
 def test_unreachable_reference_fails_too_slow(tmp_path):
