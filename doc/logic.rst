@@ -102,11 +102,11 @@ The loop aligns rising tap edges only, while half the edges of I and Q are made 
 
 The two codes are coupled. With D the duty part of tap 0's falling-edge error, C the fall-minus-rise of one cell and a_f, a_l the offsets of the sampler copies and arbiters, the front arbiter sees D + 2C + a_f and the line arbiter D + 10C + a_l, so a balance step moves the front through the front cell and cell 0. The duty step follows the locked cell delay, about 0.8 ps at 150 MHz and 0.96 ps at 125 MHz, while two balance steps move the front by 0.52 to 1.84 ps over the corners. Run at once and alone, the two searches land several codes off, and the dither takes that many double windows to walk them back.
 
-The calibration starts when the lock count completes, with balance at 32 and duty at 64. A coarse pass runs both codes by successive approximation in the same windows, most significant bit first, the balance over its 6 bits in the first six windows and the duty over its 7 bits in all seven. A trial bit stays set when its decision is 1. Every balance trial moves the duty along by the feed-forward ratio, the duty steps that keep the front at its null for one balance step, so that the front arbiter stays near its null while the balance searches. A narrowed pass follows with the same feed-forward from the balance that the coarse pass found, the balance over 16 codes in its first four windows and the duty over 64 codes in all six, each window placed around the coarse result and kept inside the range. The duty then takes the fed-forward code as its own.
+The calibration starts when the lock count completes, with balance at 32 and duty at 64. A coarse pass runs both codes by successive approximation in the same seven windows, most significant bit first, the duty over its 7 bits in all of them and the balance over its 6 bits in the last six, after the duty's first decision. A trial bit stays set when its decision is 1. Every balance trial moves the duty along by the feed-forward ratio, the duty steps that keep the front at its null for one balance step, so that the front arbiter stays near its null while the balance searches. A narrowed pass of six windows follows with the same feed-forward from the balance that the coarse pass found, the duty over 64 codes in all of them and the balance over 8 codes in the last three, each window placed around the coarse result and kept inside the range. The duty then takes the fed-forward code as its own.
 
-A decision is the majority of three samples of the synchronised arbiter output, taken after two cycles for the synchroniser and one for the arbiters' filters, so each pass window takes six logic cycles.
+A decision is the majority of three samples of the synchronised arbiter output. The codes act and the arbiters decide within two reference cycles of a change, so the first sample waits only for the two flip-flops of the synchroniser, and a window after a change lasts five logic cycles.
 
-A dither follows. A code steps by one only when two successive majority windows agree, up on two 1s and down on two 0s, so that a supply droop during one window cannot pull it a step off (design review, DR29). A window after a step waits for the synchroniser again and lasts six cycles, any other window three. A code has found its null when two windows disagree, when it steps back against its previous step, or when two agreeing windows point past an end of its range. The calibration ends at the first window at which both codes have found their nulls.
+A dither follows. A code steps by one only when two successive majority windows agree, up on two 1s and down on two 0s, so that a supply droop during one window cannot pull it a step off (design review, DR29). A window after a step lasts five cycles, any other window three. A code has found its null when two windows disagree, when it steps back against its previous step, or when two agreeing windows point past an end of its range. The calibration ends at the first window at which both codes have found their nulls.
 
 .. list-table::
    :header-rows: 1
@@ -114,23 +114,20 @@ A dither follows. A code steps by one only when two successive majority windows 
    * - Sequence
      - Logic cycles
      - At 125 MHz
-   * - architecture, both codes at once over 6 bits
+   * - architecture, both codes at once over 6 bits, six cycles a window
      - 36
      - 1.15 µs
    * - coarse pass, 7 windows
-     - 42
-     - 1.34 µs
-   * - narrowed pass, 6 windows
-     - 36
-     - 1.15 µs
-   * - dither, both codes to their nulls
-     - 18 to 36
-     - 0.58 to 1.15 µs
-   * - whole calibration
-     - 96 to 114
-     - 3.07 to 3.65 µs
+     - 35
+     - 1.12 µs
+   * - narrowed pass, 6 windows, with a cycle to place it and one to hand the duty over
+     - 32
+     - 1.02 µs
+   * - whole calibration, dither included, logic bench
+     - 90 to 98
+     - 2.88 to 3.14 µs
 
-The architecture's 36 cycles for 6 bits at once are not enough under this coupling. The joint search of the first design left 11 logic-bench cases failing, 6 of them fast cold starts over 6 µs, because its codes landed up to several steps off and the dither walked them at nine cycles a step. The cycle counts above come from the logic bench at every corner, both rates and both duty limits, and the whole cold start stays within 6 µs with the figures given under Verification.
+The architecture's 36 cycles for 6 bits at once are not enough under this coupling. One balance step moves the front by 0.54 duty steps at slow and 125 MHz and by 2.3 at fast and 150 MHz, so a search of both codes at once from 32 ends up to several codes from the nulls, and the dither, at eight cycles a step, walks the rest. The feed-forward ratio is the typical corner's, so at fast the narrowed pass still finds the front a few steps off, and the duty covers 64 codes there for that reason. The whole calibration figures come from the logic bench's calibration and cold-start cases at every corner, both rates and both duty limits, whose cold starts end within 6 µs as given under Verification.
 
 
 A balance code at 0 or 63 or a duty code at 0 or 127 when the calibration ends is a calibration failure. hold rises, cal_fail is set and locked is never asserted, and bit 3 or 4 of the events register marks the code, whose value gives the end it reached. A break of the lock count during the calibration, vc_hi, vc_lo, a loss of lock, a restart and a new search all end the calibration, and it starts again from balance 32 and duty 64 after the next lock count.
@@ -472,17 +469,60 @@ The model gives each arbiter's error from the edge section of the parameter file
      - each corner at 150 and 125 MHz, reference at 49.75% and 50.25% duty
      - locked within 6 µs, each arbiter's residual error within one step of each code as that arbiter sees it, at lock and 400 cycles later
    * - edge_unreachable
-     - tt, the line's fall-minus-rise or the combiner skew pushed one step past the reach of balance or duty, either way
-     - calibration failure with that code at the end it points to and its end bit set, lock never declared
+     - tt, the line's fall-minus-rise pushed one balance step past the balance's reach, or the combiner skew one front step (a duty step and two balance steps) past the duty's reach, either way
+     - calibration failure with that code at the end it points to and its bit of the events register set, lock never declared
    * - edge_override, edge_tracking
      - tt
      - overridden codes kept through the calibration and calibrated after release, balance following a drift of three steps in lock
+
+The calibration and cold-start cases of ``signoff sim signoff/rivulet_quad.toml logic`` end as below. The time runs from power-up to locked, and the calibration's logic cycles are those with the sequencer in the calibration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Rate
+     - Cold start
+     - Calibration cycles
+     - Calibration cases, 49.75% and 50.25% duty
+   * - tt
+     - 150 MHz
+     - 3.07 µs
+     - 90
+     - 3.07 and 3.29 µs
+   * - tt
+     - 125 MHz
+     - 4.17 µs
+     - 90
+     - 4.17 and 4.42 µs
+   * - slow
+     - 150 MHz
+     - 3.29 µs
+     - 98
+     - 3.07 and 3.29 µs
+   * - slow
+     - 125 MHz
+     - 3.69 µs
+     - 90
+     - 3.69 and 3.94 µs
+   * - fast
+     - 150 MHz
+     - 3.29 µs
+     - 90
+     - 3.29 and 3.50 µs
+   * - fast
+     - 125 MHz
+     - 4.58 µs
+     - 90
+     - 4.58 and 4.84 µs
+
+lock_near_lower_125, whose search runs to band 7, locks at 5.38 µs.
 
 The line steps of loss_and_relock and reference_gap go up because below vl the line spans more delay down to vmin than the eight bands span between them, so a lock point below vmin leaves no band to relock in. The rate_change cases check the bandwidth last, so a case that misses only the bandwidth has passed every other check.
 
 The bench prints the number of failed and passed cases, and ``unreachable_flagged`` is 1 when every unreachable case passes. The reset test holds rst_n low for the first half of the reset and ref_ok low throughout it, with the clock running and ref_fast high, then releases ref_ok and runs with ref_fast in bursts. It then stops the clock with ref_ok low for a gap and runs again. It reads every register on the way and counts output bits that are X or Z at any sample.
 
-Four rate_change cases miss only the bandwidth in the logic run of the sign-off tool (``signoff sim signoff/rivulet_quad.toml logic``). The reset trim table is the typical corner's, and it leaves the loop under the 2 MHz row at slow and over the 5 MHz row at fast, as the model's own bandwidth rows show for those corners.
+Two rate_change cases miss only the bandwidth in the logic run of the sign-off tool (``signoff sim signoff/rivulet_quad.toml logic``). The reset trim table is the typical corner's, and it leaves the loop under the 2 MHz row at slow in band 0 at 150 MHz, as the model's own bandwidth rows show for that corner.
 
 .. list-table::
    :header-rows: 1
@@ -492,18 +532,10 @@ Four rate_change cases miss only the bandwidth in the logic run of the sign-off 
      - vctrl
      - Bandwidth
    * - rate_change_slow_125_150
-     - 0, 6
+     - 0, 7
      - 0.592 V
-     - 1.97 MHz
+     - 1.93 MHz
    * - rate_change_outside_slow_125_150
-     - 0, 6
+     - 0, 7
      - 0.753 V
-     - 1.69 MHz
-   * - rate_change_fast_150_125
-     - 4, 7
-     - 0.542 V
-     - 5.29 MHz
-   * - rate_change_outside_fast_150_125
-     - 3, 7
-     - 0.532 V
-     - 5.48 MHz
+     - 1.74 MHz
