@@ -26,8 +26,8 @@ module edge_calibration #(
   typedef enum logic [2:0] {
     IDLE     = 3'd0,
     COARSE   = 3'd1,
-    NARROW   = 3'd2,
-    FINE     = 3'd3,
+    PLACE    = 3'd2,
+    NARROWED = 3'd3,
     HANDOVER = 3'd4,
     DITHER   = 3'd5,
     SETTLED  = 3'd6
@@ -40,9 +40,9 @@ module edge_calibration #(
   localparam logic [5:0] STEADY_WINDOW = 6'd2;
   localparam logic [5:0] TRACKING_WINDOW = 6'd63;
   localparam logic [2:0] COARSE_STEPS = 3'd6;
-  localparam logic [2:0] FINE_STEPS = 3'd5;
-  localparam int         BALANCE_FINE_BITS = 3;
-  localparam int         DUTY_FINE_BITS = 6;
+  localparam logic [2:0] NARROWED_STEPS = 3'd5;
+  localparam int         BALANCE_NARROWED_BITS = 3;
+  localparam int         DUTY_NARROWED_BITS = 6;
 
   mode_t             mode;
   logic [5:0]        timer;
@@ -50,7 +50,7 @@ module edge_calibration #(
   logic [2:0]        step;
   logic [5:0]        reference;
   logic              begin_coarse;
-  logic              begin_fine;
+  logic              begin_narrowed;
   logic              searching;
   logic              feeding;
   logic              sample;
@@ -67,9 +67,9 @@ module edge_calibration #(
   logic signed [8:0] duty_fed;
 
   assign begin_coarse = mode == IDLE && calibrating;
-  assign begin_fine = mode == NARROW;
-  assign searching = mode == COARSE || mode == FINE;
-  assign feeding = searching || mode == NARROW || mode == HANDOVER;
+  assign begin_narrowed = mode == PLACE;
+  assign searching = mode == COARSE || mode == NARROWED;
+  assign feeding = searching || mode == PLACE || mode == HANDOVER;
   assign sample = searching || mode == DITHER || mode == SETTLED ? timer + 6'd2 == window_end || timer + 6'd1 == window_end : 1'b0;
   assign decide = (searching || mode == DITHER || mode == SETTLED) && timer == window_end;
   assign done = mode == SETTLED;
@@ -86,11 +86,11 @@ module edge_calibration #(
   assign duty_fed = $signed({2'b00, duty_code}) - feed;
   assign duty = duty_fed < 9'sd0 ? 7'd0 : duty_fed > 9'sd127 ? 7'd127 : duty_fed[6:0];
 
-  edge_code #(.WIDTH(6), .FINE_BITS(BALANCE_FINE_BITS), .RESET_CODE(BALANCE_CODE)) line_balance (
+  edge_code #(.WIDTH(6), .NARROWED_BITS(BALANCE_NARROWED_BITS), .RESET_CODE(BALANCE_CODE)) line_balance (
     .clk(clk),
     .rst_n(rst_n),
     .begin_coarse(begin_coarse),
-    .begin_fine(begin_fine),
+    .begin_narrowed(begin_narrowed),
     .active(balance_active),
     .searching(searching),
     .bit_index(step),
@@ -106,11 +106,11 @@ module edge_calibration #(
     .stepped(balance_stepped)
   );
 
-  edge_code #(.WIDTH(7), .FINE_BITS(DUTY_FINE_BITS), .RESET_CODE(DUTY_CODE)) front_duty (
+  edge_code #(.WIDTH(7), .NARROWED_BITS(DUTY_NARROWED_BITS), .RESET_CODE(DUTY_CODE)) front_duty (
     .clk(clk),
     .rst_n(rst_n),
     .begin_coarse(begin_coarse),
-    .begin_fine(begin_fine),
+    .begin_narrowed(begin_narrowed),
     .active(1'b1),
     .searching(searching),
     .bit_index(step),
@@ -147,10 +147,10 @@ module edge_calibration #(
       reference <= 6'd32;
       balance_end <= 1'b0;
       duty_end <= 1'b0;
-    end else if (mode == NARROW) begin
-      mode <= FINE;
+    end else if (mode == PLACE) begin
+      mode <= NARROWED;
       timer <= 6'd0;
-      step <= FINE_STEPS;
+      step <= NARROWED_STEPS;
       reference <= balance;
     end else if (mode == HANDOVER) begin
       mode <= DITHER;
@@ -160,12 +160,12 @@ module edge_calibration #(
     end else begin
       timer <= 6'd0;
       case (mode)
-        COARSE, FINE: begin
+        COARSE, NARROWED: begin
           window_end <= CHANGED_WINDOW;
           if (step != 3'd0) begin
             step <= step - 3'd1;
           end else if (mode == COARSE) begin
-            mode <= NARROW;
+            mode <= PLACE;
           end else begin
             mode <= HANDOVER;
           end

@@ -2,13 +2,13 @@
 
 module edge_code #(
   parameter int          WIDTH = 6,
-  parameter int          FINE_BITS = 4,
+  parameter int          NARROWED_BITS = 4,
   parameter logic [WIDTH-1:0] RESET_CODE = WIDTH'(1 << (WIDTH - 1))
 ) (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             begin_coarse,
-  input  logic             begin_fine,
+  input  logic             begin_narrowed,
   input  logic             active,
   input  logic             searching,
   input  logic [2:0]       bit_index,
@@ -26,8 +26,8 @@ module edge_code #(
 
   localparam logic [WIDTH-1:0] TOP = '1;
   localparam logic [WIDTH-1:0] MIDDLE = WIDTH'(1 << (WIDTH - 1));
-  localparam logic [WIDTH-1:0] FINE_HALF = WIDTH'(1 << (FINE_BITS - 1));
-  localparam logic [WIDTH-1:0] FINE_LAST = WIDTH'((1 << WIDTH) - (1 << FINE_BITS));
+  localparam logic [WIDTH-1:0] NARROWED_HALF = WIDTH'(1 << (NARROWED_BITS - 1));
+  localparam logic [WIDTH-1:0] NARROWED_LAST = WIDTH'((1 << WIDTH) - (1 << NARROWED_BITS));
 
   logic             first_sample;
   logic             second_sample;
@@ -41,7 +41,7 @@ module edge_code #(
   logic [WIDTH-1:0] low;
   logic [WIDTH-1:0] offset;
   logic [WIDTH-1:0] trial_bit;
-  logic [WIDTH-1:0] fine_low;
+  logic [WIDTH-1:0] narrowed_low;
 
   // majority of three
   assign vote = first_sample && second_sample || first_sample && early || second_sample && early;
@@ -51,7 +51,7 @@ module edge_code #(
   assign stepped = decide && !searching && !override && agree && !outward;
   assign trial_bit = WIDTH'(1) << bit_index;
   assign offset = code - low;
-  assign fine_low = absorbed_code < FINE_HALF ? '0 : absorbed_code - FINE_HALF > FINE_LAST ? FINE_LAST : absorbed_code - FINE_HALF;
+  assign narrowed_low = absorbed_code < NARROWED_HALF ? '0 : absorbed_code - NARROWED_HALF > NARROWED_LAST ? NARROWED_LAST : absorbed_code - NARROWED_HALF;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -81,9 +81,9 @@ module edge_code #(
         previous_valid <= 1'b0;
         moved <= 1'b0;
         settled <= 1'b0;
-      end else if (begin_fine) begin
-        code <= fine_low + FINE_HALF;
-        low <= fine_low;
+      end else if (begin_narrowed) begin
+        code <= narrowed_low + NARROWED_HALF;
+        low <= narrowed_low;
       end else if (absorb) begin
         code <= absorbed_code;
       end else if (decide && searching) begin
