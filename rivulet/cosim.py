@@ -10,7 +10,7 @@ from cocotb.triggers import Timer
 from rivulet.model import Loop, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["synchroniser.sv", "reset_synchroniser.sv", "sequencer.sv", "registers.sv", "rivulet_logic.sv"]
+SOURCES = ["synchroniser.sv", "reset_synchroniser.sv", "sequencer.sv", "edge_code.sv", "edge_calibration.sv", "registers.sv", "rivulet_logic.sv"]
 TOPLEVEL = "rivulet_logic"
 REQUEST = "RIVULET_COSIM"
 REF_OK_TIMEOUT_S = 100e-9
@@ -26,7 +26,11 @@ LOCK_COUNT = 0x6
 LOSS_COUNT = 0x7
 LOSS_EVENTS = 0x8
 EVENTS = 0x9
+BALANCE = 0xA
+DUTY = 0xB
 TABLE = 0xC
+REFERENCE_CYCLES = 4
+MACRO_FLAGS = ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast", "d_line", "d_front")
 
 
 class Bench:
@@ -37,13 +41,14 @@ class Bench:
         self.time_s = 0.0
         self.quarters = 0
         self.trace = []
+        self.calibrating_cycles = 0
 
     async def power_up(self):
         dut = self.dut
         dut.clk_ref.value = 0
         dut.rst_n.value = 0
         dut.ref_ok.value = 0
-        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast", "reg_we"):
+        for name in (*MACRO_FLAGS, "reg_we"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -70,7 +75,8 @@ class Bench:
 
     def controls(self):
         dut = self.dut
-        return dict(band=int(dut.band.value), trim=int(dut.trim.value), hold=int(dut.hold.value), wide=int(dut.wide.value))
+        return dict(band=int(dut.band.value), trim=int(dut.trim.value), hold=int(dut.hold.value), wide=int(dut.wide.value),
+                    balance=int(dut.balance.value), duty=int(dut.duty.value))
 
     # A cycle starts and ends a quarter period before the rising edge to keep changes of the
     # bus and of rst_n off the clock edges.
@@ -85,9 +91,10 @@ class Bench:
         dut.ref_ok.value = 1
         controls = self.controls()
         flags = self.loop.cycle(**controls)
-        for name in ("vc_lo", "vc_hi", "s11", "s15", "s17", "ref_fast"):
+        for name in MACRO_FLAGS:
             getattr(dut, name).value = int(flags[name])
         self.trace.append((self.time_s, controls, flags))
+        self.calibrating_cycles += int(dut.calibrating.value)
         await self._wait(1)
         return flags
 
@@ -143,18 +150,31 @@ class Bench:
 
     async def search(self, limit_s):
         start_s = self.time_s
+        self.calibrating_cycles = 0
         cycles = int(limit_s * self.reference_hz)
         await self.run(cycles, self.settled)
+        calibration_cycles = self.calibrating_cycles / REFERENCE_CYCLES
         status = await self.read(STATUS)
+        balance = await self.read(BALANCE)
+        duty = await self.read(DUTY)
+        events = await self.read(EVENTS)
+        flags = self.trace[-1][2]
         return dict(
             locked=self.locked(),
             time_us=(self.time_s - start_s) * 1e6,
+            calibration_cycles=calibration_cycles,
             band=int(self.dut.band.value),
             trim=int(self.dut.trim.value),
             cal_fail=self.failed(),
             too_slow=bool(status >> 6 & 1),
             rate_fail=bool(status >> 7 & 1),
             loss_events=await self.read(LOSS_EVENTS),
+            balance=balance & 0x3F,
+            duty=duty & 0x7F,
+            balance_end=bool(events >> 3 & 1),
+            duty_end=bool(events >> 4 & 1),
+            front_error_ps=flags["front_error_s"] * 1e12,
+            line_error_ps=flags["line_error_s"] * 1e12,
         )
 
 
