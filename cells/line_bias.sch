@@ -44,7 +44,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l15 lab=degenerate}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=stack_middle}
 C {lab_pin.sym} 1220 30 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1220 0 0 0 {name=l18 lab=vss}
-T {eight references of standing current in MPC, so the follower loop stays fast at the bottom of the window} 1240 40 0 0 0.2 0.2 {}
+T {twice MNA, eight references of standing current in MPC, so the follower loop stays fast at the bottom of the window} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MPQ l=0.26u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l20 lab=follower_gate}
@@ -73,80 +73,80 @@ C {lab_pin.sym} 2680 0 0 0 {name=l34 lab=reference}
 C {lab_pin.sym} 2720 30 0 0 {name=l35 lab=follower_gate}
 C {lab_pin.sym} 2720 0 0 0 {name=l36 lab=vdd}
 T {follower current, one reference} 2740 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPSTACK l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=MPSTACK l=1u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 2980 0 0 0 {name=l38 lab=reference}
 C {lab_pin.sym} 3020 30 0 0 {name=l39 lab=stack_top}
 C {lab_pin.sym} 3020 0 0 0 {name=l40 lab=vdd}
-T {one reference into the threshold stack} 3040 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=MNB l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {four references into the threshold stack} 3040 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 0 0 0 {name=MNB l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 0 {name=l41 lab=stack_top}
 C {lab_pin.sym} 3280 0 0 0 {name=l42 lab=stack_top}
 C {lab_pin.sym} 3320 30 0 0 {name=l43 lab=stack_middle}
 C {lab_pin.sym} 3320 0 0 0 {name=l44 lab=vss}
 T {upper stack diode, at MNT's current and source level, so the two thresholds cancel} 3340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MNA l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l45 lab=stack_middle}
 C {lab_pin.sym} -20 400 0 0 {name=l46 lab=stack_middle}
 C {lab_pin.sym} 20 430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l48 lab=vss}
-T {lower stack diode, the threshold that the replica puts back} 40 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNT l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lower stack diode, the threshold that the replica puts back, four devices at four references so that its mismatch moves MNK and the replica less, at MNI's current density} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MNT l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l49 lab=replica_drain}
 C {lab_pin.sym} 280 400 0 0 {name=l50 lab=stack_top}
 C {lab_pin.sym} 320 430 0 0 {name=l51 lab=replica_source}
 C {lab_pin.sym} 320 400 0 0 {name=l52 lab=vss}
-T {replica follower, as MNI, so replica_source sits at MNA's threshold} 340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNE3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica follower, four times MNI at four times its current, so replica_source sits at MNA's threshold} 340 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MNE3 l=0.13u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=l53 lab=replica_gate}
 C {lab_pin.sym} 580 400 0 0 {name=l54 lab=en}
 C {lab_pin.sym} 620 430 0 0 {name=l55 lab=replica_drain}
 C {lab_pin.sym} 620 400 0 0 {name=l56 lab=vss}
 T {enable} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPIR l=1u w=2u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MPIR l=1u w=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 880 400 0 0 {name=l58 lab=reference}
 C {lab_pin.sym} 920 430 0 0 {name=l59 lab=replica_gate}
 C {lab_pin.sym} 920 400 0 0 {name=l60 lab=vdd}
-T {replica follower current, one reference} 940 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1220 400 0 0 {name=RREP w=1e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {replica follower current, four references} 940 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 400 0 0 {name=RREP w=1e-6 l=35e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 1220 370 0 0 {name=l61 lab=replica_source}
 C {lab_pin.sym} 1220 430 0 0 {name=l62 lab=vss}
-T {four times RDEG} 1240 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MPT l=0.26u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four strips of four times RDEG, one RDEG in all} 1240 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 400 0 0 {name=MPT l=0.26u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1480 400 0 0 {name=l64 lab=replica_gate}
 C {lab_pin.sym} 1520 430 0 0 {name=l65 lab=replica_source}
 C {lab_pin.sym} 1520 400 0 0 {name=l66 lab=vdd}
-T {feeds RREP under the replica loop} 1540 440 0 0 0.2 0.2 {}
+T {feeds RREP under the replica loop, four devices so that MPTQ copies it at only two to one} 1540 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 400 0 0 {name=MPTQ l=0.26u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 1780 400 0 0 {name=l68 lab=replica_gate}
 C {lab_pin.sym} 1820 430 0 0 {name=l69 lab=ncopy}
 C {lab_pin.sym} 1820 400 0 0 {name=l70 lab=vdd}
-T {eight times MPT, which adds back twice the threshold that MNI loses, so the line gets more current where the devices are slow} 1840 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2120 400 0 0 {name=ROFF w=1e-6 l=58.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {twice MPT, which adds back twice the threshold that MNI loses, so the line gets more current where the devices are slow} 1840 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2120 400 0 0 {name=ROFF w=1e-6 l=58.5e-6 model=rppd body=vss spiceprefix=X b=0 m=4}
 C {lab_pin.sym} 2120 370 0 0 {name=l71 lab=offset_enable}
 C {lab_pin.sym} 2120 430 0 0 {name=l72 lab=offset}
-T {takes vdd less a threshold, so the current taken out rises with supply and falls with threshold} 2140 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MPE2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four strips, each taking vdd less a threshold, so the current taken out rises with supply and falls with threshold} 2140 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 400 0 0 {name=MPE2 l=0.13u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 2380 400 0 0 {name=l74 lab=en_b}
 C {lab_pin.sym} 2420 430 0 0 {name=l75 lab=offset_enable}
 C {lab_pin.sym} 2420 400 0 0 {name=l76 lab=vdd}
 T {enable} 2440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MNF l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=MNF l=0.5u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 370 0 0 {name=l77 lab=offset}
 C {lab_pin.sym} 2680 400 0 0 {name=l78 lab=offset}
 C {lab_pin.sym} 2720 430 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2720 400 0 0 {name=l80 lab=vss}
-T {offset diode} 2740 440 0 0 0.2 0.2 {}
+T {offset diode, four devices at four times the current of one ROFF strip, so that MNG copies it with less mismatch} 2740 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MNG l=0.5u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 0 {name=l81 lab=ncopy}
 C {lab_pin.sym} 2980 400 0 0 {name=l82 lab=offset}
 C {lab_pin.sym} 3020 430 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 3020 400 0 0 {name=l84 lab=vss}
-T {six times MNF, out of the output diode} 3040 440 0 0 0.2 0.2 {}
+T {one and a half times MNF, six strips' current out of the output diode} 3040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3300 400 0 0 {name=MNQ l=0.5u w=4u ng=1 m=5 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 370 0 0 {name=l85 lab=ncopy}
 C {lab_pin.sym} 3280 400 0 0 {name=l86 lab=ncopy}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 320 770 0 0 {name=l93 lab=vcp}
 C {lab_pin.sym} 280 800 0 0 {name=l94 lab=stack_middle}
 C {lab_pin.sym} 320 830 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 320 800 0 0 {name=l96 lab=vss}
-T {five references beside MNR, a floor of five thirds of a reference a cell that keeps the line running where the subtraction empties ncopy} 340 840 0 0 0.2 0.2 {}
+T {five quarters of MNA, five references beside MNR, a floor of five thirds of a reference a cell that keeps the line running where the subtraction empties ncopy} 340 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MPD l=0.26u w=24u ng=8 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 770 0 0 {name=l97 lab=vdd}
 C {lab_pin.sym} 580 800 0 0 {name=l98 lab=vcp}
