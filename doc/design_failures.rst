@@ -503,7 +503,55 @@ Line error over mismatch after the range repair
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The range-repaired line_bias subtracts a supply-dependent current and adds back two thresholds from a replica, and each of those copies carries its devices' mismatch into the line current. At the nominal lock point the iq samples' lines lay from -1123 to +627 ps from one period at tt and from -1587 to +750 ps at fast, against -366 to +260 ps with the first line_bias (iq bench in the clean-clone run). Twelve of the 60 samples then failed, since a line more than about 430 ps slow leaves no quiet time to scale the waveforms about, and the quadrature and spur rows read no value. A part with such a line locks elsewhere, so a sample whose line lies more than 300 ps from one period now runs again at its own lock point. Its first run shows an offset in vctrl against the nominal chain, the nominal chain shifted by that offset gives the band that the search would take, and a second run, where needed, steps by the chain's slope. A recentred sample costs about 70 to 95 CPU seconds against 35 for one run. In the clean-clone run 30 of the 60 samples ran again, 12 of them in another band than the nominal one, every sample gave its figures, and the samples' own ngspice runs took 50.4 CPU minutes against 33.7 in the run before.
 
-The spread is wide enough to lose a part. At 125 MHz at fast, mismatch sample 1's line runs as the nominal line does at about 0.10 V more vctrl, and no band then reaches one period at the lower trip point, so that part would end its search in a calibration failure (``make rate-125``). At 150 MHz the same sample locks in band 5 where the nominal line locks in band 1. The range rows are met on the nominal line only, and the mismatch of line_bias's replica and offset paths is the next thing to shrink, with larger devices in those copies.
+The spread is wide enough to lose a part. At 125 MHz at fast, mismatch sample 1's line runs as the nominal line does at about 0.10 V more vctrl, and no band then reaches one period at the lower trip point, so that part would end its search in a calibration failure (``make rate-125``). At 150 MHz the same sample locks in band 5 where the nominal line locks in band 1. The range rows are met on the nominal line only, and the mismatch of line_bias's replica and offset paths was the next thing to shrink, with larger devices in those copies.
+
+line_bias now runs its threshold stack, its replica and its offset diode at four times their former current, each device or resistor strip there as four copies of the one before. MNA, MNB and MNT carry four references each, MPT and RREP four times the replica current, and MNF, ROFF and ROFF's enable four times the offset current. MNK copies MNA at two to one and MNFLOOR at five to four, MPTQ copies MPT at two to one and MNG copies MNF at three to two, so every current density, node voltage and copied current stays as it was and only the mismatch of those devices falls. Longer devices at the same width-to-length ratio would match as well, but their thresholds differ from those of the 0.5 um devices that they cancel, which moves the nominal line current, and MNI, MNK and MNFLOOR would then follow with more capacitance on degenerate and vcp. The copies draw six more references and three times the former replica and offset currents from the supply, and the loop bench's power figure was taken before them.
+
+Over the iq bench's first four samples at tt, the lines at the nominal lock point now lie from -730 to +386 ps from one period, against -1140 to +521 ps before, and their root mean square falls from 633 to 415 ps. Samples 1 and 3 still lie more than 300 ps out and run again at their own lock points, so their nominal-point errors come from each sample's deck run once more at the nominal lock point. The quadrature error and the spur hardly move, since each sample is measured near its own lock point either way. Over twenty samples at fast the spread falls by about a third as well. Those samples ran through the bench with the new line_bias only, and the errors before come from each sample's deck run at the nominal lock point with the former line_bias in its place, which gives the same draws, since the two netlists hold the same devices in the same order. At 125 MHz at fast, sample 1 now locks in band 6 at 0.532 V after one recentred run, where with the former line_bias the same bench found no band that reaches one period at the lower trip point (iq bench, ``-D rate=125 --corner fast --samples 2``, run on both netlists). The spread still sends half of the fast samples to their own lock points, so the range rows remain met on the nominal line only. line_bias's lowest poles rise by 3.6 to 9.5 MHz, and the line's delays and fall-minus-rise at code 32 and the band coverage stay within 0.4 ps of what they were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Run
+   * - Line error at the nominal lock point, tt samples 1 to 4
+     - -1139.8, -69.7, +521.4, -171.9 ps
+     - -730.4, +58.1, +386.1, -35.4 ps
+     - iq bench, ``--corner tt --samples 4``
+   * - Line error at the sample's own lock point, tt samples 1 to 4
+     - -97.9, -69.7, -4.5, -171.9 ps
+     - -37.5, +58.1, 0.0, -35.4 ps
+     - iq bench, ``--corner tt --samples 4``
+   * - Worst quadrature error and spur at tt
+     - 0.184 deg, -24.80 dBc
+     - 0.178 deg, -24.73 dBc
+     - iq bench, ``--corner tt --samples 4``
+   * - Line error at the nominal lock point, fast samples 1 to 20
+     - -1601.6 to +2002.4 ps, root mean square 794 ps, 15 samples beyond 300 ps
+     - -1063.0 to +1082.7 ps, root mean square 514 ps, 10 samples beyond 300 ps
+     - iq bench, ``--corner fast --samples 20``
+   * - Worst quadrature error and spur at fast
+     - not run
+     - 2.41 deg, -18.05 dBc
+     - iq bench, ``--corner fast --samples 20``
+   * - Lowest pole at tt, slow and fast
+     - 129.0, 101.1 and 129.1 MHz
+     - 132.6, 106.1 and 138.6 MHz
+     - line_bias_ac bench
+   * - Cell delay at tt, band 0 at the upper and lower trip points, then band 7
+     - 262.97, 440.15, 405.44 and 708.41 ps
+     - 262.96, 440.13, 405.43 and 708.38 ps
+     - line bench
+   * - Fall-minus-rise of tap 7 against ref at tt, band 0 at the upper and lower trip points, then band 7
+     - -38.30, -60.86, -47.59 and -92.98 ps
+     - -38.27, -60.72, -47.56 and -92.59 ps
+     - line bench
+   * - Band 0 at the upper trip point and band 7 at the lower, worst over tt, slow and fast at -40 and 125 C
+     - 349.76 and 571.52 ps
+     - 349.76 and 571.35 ps
+     - cover bench
 
 Line bench operating point at the cold crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
