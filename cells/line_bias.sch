@@ -140,7 +140,7 @@ C {lab_pin.sym} 2720 370 0 0 {name=l77 lab=offset}
 C {lab_pin.sym} 2680 400 0 0 {name=l78 lab=offset}
 C {lab_pin.sym} 2720 430 0 0 {name=l79 lab=vss}
 C {lab_pin.sym} 2720 400 0 0 {name=l80 lab=vss}
-T {offset diode, four devices at four times the current of one ROFF strip, so that MNG copies it with less mismatch} 2740 440 0 0 0.2 0.2 {}
+T {offset diode, four devices at the current of the four ROFF strips, so that MNG copies it with less mismatch} 2740 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=MNG l=0.5u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 0 {name=l81 lab=ncopy}
 C {lab_pin.sym} 2980 400 0 0 {name=l82 lab=offset}
