@@ -512,3 +512,32 @@ At slow_cold and fast_slow_passives the line bench's operating point failed ever
 Band reversal inside the overlap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The planted fault that reverses the band bits of every cell used to break band_overlap. With each band spanning from 1.8 to 3.5 times its current over the search window, the reversed bands still overlap by 17.7 to 32.4%, so the fault is no longer caught there and stands as a listed miss on the pending list.
+
+Duty corrector
+--------------
+
+The figures of this section come from a short deck of codes 0, 31, 32, 33 and 63 at 150 MHz, with the corrector driven from the host's two kit inverters and loading one sg13g2_inv_1 and 5 fF, except where the duty bench is named.
+
+Trimmed legs on the ref pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first corrector put its binary-weighted legs, 160 base units and 63 trimmed units on each side with their own input devices 0.5 um long, directly on the ref pin. Their gates loaded the host's sg13g2_inv_4 with about 400 fF, so the ref edge came 0.45 ns late and the host's driver alone shortened the high time by about 150 ps. A pre-driver of 8 and 4 um now drives the legs, and the ref pin sees one inverter.
+
+Starving legs behind a shared source node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Switched starving legs between the rails and a shared source node of one input inverter trimmed only 1.1 to 2.9 ps from code 32 to either end. The drains of 183 starving devices gave the source node several times the capacitance of the output, and its charge carried nearly the whole transition before the starving current mattered.
+
+Starving legs at the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the starving legs moved between the input devices and the output node, the trim worked, but the legs' own capacitance made the output their load. With 170 base units 0.3 um long the edges came 460 to 960 ps after the input, and the step at code 32 was 1.19, 1.80 and 2.56 ps at fast, tt and slow, so no size gave both the reach at fast and the step at slow.
+
+Switches beside the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+Legs with the code switch next to the trimmed node and the input device at the rail lost monotonicity at the change from code 31 to 32, by 0.91 ps at tt and 1.30 ps at slow. Each conducting leg's inner node joins the trimmed node on the edge that the other side drives, so the code moves that node's load between the two sides along with the current. The switches now sit at the rails, and the same sizes step 0.63 and 0.60 ps on either side of code 32 at tt.
+
+Step and reach over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Code 32 lies 32 steps above code 0 and 31 below code 63, so a reach of 30 ps each way in steps of at most 1 ps needs every step between 0.97 and 1 ps at every corner and temperature. A step set by a current and a capacitance in the block moves with the drive of the devices, by about 2 to 1 between slow and fast, and the corrector has no bias that follows the locked line. The kept sizes give the reach at tt at the cost of a 1.5 ps step there (duty bench, tt at 25, -40 and 125 C). Holding both rows needs about 7 bits of code, or a step that follows the corner from the locked line current.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+The trimmed node ramps over about 300 fF from legs of minimum devices, so the corrector's edges move 16 and 22 ps for a 10 mV step of its own supply at tt, against 0.7 and 0.8 ps for a plain pair of kit inverters into the same load (duty bench). This sits ahead of the whole line and is not yet answered.

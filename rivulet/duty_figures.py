@@ -1,0 +1,126 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+RESULTS = "duty_edges.txt"
+RATES = ("150", "125")
+CODES = range(64)
+NOMINAL = 32
+RAISED_MV = 10
+
+
+class DutyDataError(ValueError):
+    pass
+
+
+def _numbers(words, line_number):
+    values = []
+    for text in words:
+        try:
+            value = float(text)
+        except ValueError:
+            raise DutyDataError(f"line {line_number}: {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise DutyDataError(f"line {line_number}: {text!r} is not finite")
+        values.append(value)
+    return values
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DutyDataError(f"{path} is missing")
+    data = {"code": {}, "pair": {}}
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        kind = words[0]
+        if kind == "code" and len(words) == 7 and words[1] in RATES:
+            code, *edges = _numbers(words[2:], line_number)
+            if code != int(code) or int(code) not in CODES:
+                raise DutyDataError(f"line {line_number}: {words[2]!r} is not a code")
+            key = (words[1], int(code))
+            if key in data["code"]:
+                raise DutyDataError(f"line {line_number}: code {key[1]} at {key[0]} MHz appears twice")
+            data["code"][key] = edges
+        elif kind == "pair" and len(words) == 6 and words[1] in RATES:
+            data["pair"][words[1]] = _numbers(words[2:], line_number)
+        elif kind == "slope" and len(words) == 3:
+            data["slope"] = _numbers(words[1:], line_number)
+        elif kind == "raised" and len(words) == 9:
+            data["raised"] = _numbers(words[1:], line_number)
+        elif kind == "supply" and len(words) == 2:
+            data["supply"] = _numbers(words[1:], line_number)[0]
+        else:
+            raise DutyDataError(f"line {line_number}: cannot read {line.strip()!r}")
+    missing = [f"code {c} at {r} MHz" for r in RATES for c in CODES if (r, c) not in data["code"]]
+    missing += [f"plain pair at {r} MHz" for r in RATES if r not in data["pair"]]
+    missing += [name for name in ("slope", "raised", "supply") if name not in data]
+    if missing:
+        raise DutyDataError(f"{path} lacks {len(missing)} values, first {missing[0]}")
+    for key, (rise_in, fall_in, rise_out, fall_out) in data["code"].items():
+        if not rise_in < fall_in or not rise_out < fall_out or rise_out < rise_in or fall_out < fall_in:
+            raise DutyDataError(f"code {key[1]} at {key[0]} MHz has its edges out of order")
+    if min(data["slope"]) <= 0:
+        raise DutyDataError("an output transition time is not positive")
+    return data
+
+
+def high_time(rise_in, fall_in, rise_out, fall_out):
+    """Output high time less the input's, in seconds."""
+    return (fall_out - rise_out) - (fall_in - rise_in)
+
+
+def figures(data):
+    downs, ups, steps, offsets = [], [], [], []
+    monotonic = 1
+    for rate in RATES:
+        high = [high_time(*data["code"][(rate, c)]) for c in CODES]
+        rate_steps = [high[c + 1] - high[c] for c in CODES[:-1]]
+        if min(rate_steps) <= 0:
+            monotonic = 0
+        downs.append(high[NOMINAL] - high[0])
+        ups.append(high[-1] - high[NOMINAL])
+        steps.append(max(abs(step) for step in rate_steps))
+        offsets.append(high[NOMINAL] - high_time(*data["pair"][rate]))
+    nominal = data["code"][("150", NOMINAL)]
+    raised = data["raised"]
+    rise_shift = (raised[2] - raised[0]) - (nominal[2] - nominal[0])
+    fall_shift = (raised[3] - raised[1]) - (nominal[3] - nominal[1])
+    pair = data["pair"]["150"]
+    pair_rise_shift = (raised[6] - raised[4]) - (pair[2] - pair[0])
+    pair_fall_shift = (raised[7] - raised[5]) - (pair[3] - pair[1])
+    return [
+        ("reach_down_ps", min(downs) * 1e12),
+        ("reach_up_ps", min(ups) * 1e12),
+        ("step_max_ps", max(steps) * 1e12),
+        ("monotonic", monotonic),
+        ("nominal_offset_150_ps", offsets[0] * 1e12),
+        ("nominal_offset_125_ps", offsets[1] * 1e12),
+        ("rise_delay_ps", (nominal[2] - nominal[0]) * 1e12),
+        ("fall_delay_ps", (nominal[3] - nominal[1]) * 1e12),
+        ("rise_time_ps", data["slope"][0] * 1e12),
+        ("fall_time_ps", data["slope"][1] * 1e12),
+        ("rise_supply_ps", abs(rise_shift) * 1e12),
+        ("fall_supply_ps", abs(fall_shift) * 1e12),
+        ("pair_rise_supply_ps", abs(pair_rise_shift) * 1e12),
+        ("pair_fall_supply_ps", abs(pair_fall_shift) * 1e12),
+    ]
+
+
+def main():
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / RESULTS
+    try:
+        results = figures(read(path))
+    except DutyDataError as error:
+        print(f"duty_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
