@@ -536,7 +536,7 @@ Legs with the code switch next to the trimmed node and the input device at the r
 
 Step and reach over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Code 32 lies 32 steps above code 0 and 31 below code 63, so a reach of 30 ps each way in steps of at most 1 ps needs every step between 0.97 and 1 ps at every corner and temperature. A step set by a current and a capacitance in the block moves with the drive of the devices, by about 2 to 1 between slow and fast, and the corrector has no bias that follows the locked line. The kept sizes give the reach at tt at the cost of a 1.5 ps step there (duty bench, tt at 25, -40 and 125 C). Holding both rows needs about 7 bits of code, or a step that follows the corner from the locked line current.
+Code 32 lies 32 steps above code 0 and 31 below code 63, so a reach of 30 ps each way in steps of at most 1 ps needs every step between 0.97 and 1 ps at every corner and temperature. A step set by a current and a capacitance in the block moves with the drive of the devices, by about 2 to 1 between slow and fast, and the corrector has no bias that follows the locked line. The kept sizes reach 35.4 and 39.4 ps at tt in steps of up to 1.5 ps, but only 22.3 and 25.3 ps at fast in steps of 0.97 ps, while slow steps by up to 2.46 ps (duty bench at each corner's own temperature). Monotonicity holds at every corner and temperature. Holding both rows needs about 7 bits of code, or a step that follows the corner from the locked line current.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
