@@ -5,8 +5,8 @@ from pathlib import Path
 
 RESULTS = "duty_edges.txt"
 RATES = ("150", "125")
-CODES = range(64)
-NOMINAL = 32
+CODES = range(128)
+NOMINAL = 64
 RAISED_MV = 10
 
 
@@ -60,21 +60,21 @@ def read(path):
     missing += [name for name in ("slope", "raised", "supply") if name not in data]
     if missing:
         raise DutyDataError(f"{path} lacks {len(missing)} values, first {missing[0]}")
-    for key, (rise_in, fall_in, rise_out, fall_out) in data["code"].items():
-        if not rise_in < fall_in or not rise_out < fall_out or rise_out < rise_in or fall_out < fall_in:
+    for key, (rise_in, fall_in, rise_delay, fall_delay) in data["code"].items():
+        if not rise_in < fall_in or rise_delay <= 0 or fall_delay <= 0:
             raise DutyDataError(f"code {key[1]} at {key[0]} MHz has its edges out of order")
     if min(data["slope"]) <= 0:
         raise DutyDataError("an output transition time is not positive")
     return data
 
 
-def high_time(rise_in, fall_in, rise_out, fall_out):
+def high_time(rise_in, fall_in, rise_delay, fall_delay):
     """Output high time less the input's, in seconds."""
-    return (fall_out - rise_out) - (fall_in - rise_in)
+    return fall_delay - rise_delay
 
 
 def figures(data):
-    downs, ups, steps, offsets = [], [], [], []
+    downs, ups, steps, offsets, by_rate = [], [], [], [], []
     monotonic = 1
     for rate in RATES:
         high = [high_time(*data["code"][(rate, c)]) for c in CODES]
@@ -85,28 +85,34 @@ def figures(data):
         ups.append(high[-1] - high[NOMINAL])
         steps.append(max(abs(step) for step in rate_steps))
         offsets.append(high[NOMINAL] - high_time(*data["pair"][rate]))
+        by_rate += [(f"reach_down_{rate}_ps", downs[-1] * 1e12), (f"reach_up_{rate}_ps", ups[-1] * 1e12),
+                    (f"step_max_{rate}_ps", steps[-1] * 1e12)]
     nominal = data["code"][("150", NOMINAL)]
     raised = data["raised"]
-    rise_shift = (raised[2] - raised[0]) - (nominal[2] - nominal[0])
-    fall_shift = (raised[3] - raised[1]) - (nominal[3] - nominal[1])
+    rise_shift = raised[2] - nominal[2]
+    fall_shift = raised[3] - nominal[3]
     pair = data["pair"]["150"]
-    pair_rise_shift = (raised[6] - raised[4]) - (pair[2] - pair[0])
-    pair_fall_shift = (raised[7] - raised[5]) - (pair[3] - pair[1])
+    pair_rise_shift = raised[6] - pair[2]
+    pair_fall_shift = raised[7] - pair[3]
+    high_shift = fall_shift - rise_shift
     return [
         ("reach_down_ps", min(downs) * 1e12),
         ("reach_up_ps", min(ups) * 1e12),
         ("step_max_ps", max(steps) * 1e12),
         ("monotonic", monotonic),
+        *by_rate,
         ("nominal_offset_150_ps", offsets[0] * 1e12),
         ("nominal_offset_125_ps", offsets[1] * 1e12),
-        ("rise_delay_ps", (nominal[2] - nominal[0]) * 1e12),
-        ("fall_delay_ps", (nominal[3] - nominal[1]) * 1e12),
+        ("rise_delay_ps", nominal[2] * 1e12),
+        ("fall_delay_ps", nominal[3] * 1e12),
         ("rise_time_ps", data["slope"][0] * 1e12),
         ("fall_time_ps", data["slope"][1] * 1e12),
+        ("high_supply_ps", abs(high_shift) * 1e12),
         ("rise_supply_ps", abs(rise_shift) * 1e12),
         ("fall_supply_ps", abs(fall_shift) * 1e12),
         ("pair_rise_supply_ps", abs(pair_rise_shift) * 1e12),
         ("pair_fall_supply_ps", abs(pair_fall_shift) * 1e12),
+        ("pair_high_supply_ps", abs(pair_fall_shift - pair_rise_shift) * 1e12),
     ]
 
 

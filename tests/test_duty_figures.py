@@ -16,20 +16,16 @@ def edges(step_ps=0.9, down_extra_ps=0.0, offset_ps=5.0):
     """A corrector whose high time grows by step_ps a code, its falling edge carrying the change."""
     lines = ["supply 1.2"]
     for rate, half in (("150", 3.3333e-9), ("125", 4e-9)):
-        rise_in, fall_in = 0.3e-9, 0.3e-9 + half
-        for code in range(64):
-            change = (code - 32) * step_ps * PS
+        rise_in, fall_in = 7.0e-9, 7.0e-9 + half
+        for code in range(128):
+            change = (code - 64) * step_ps * PS
             if code == 0:
                 change -= down_extra_ps * PS
-            rise_out = rise_in + 240 * PS
-            fall_out = fall_in + 240 * PS + change
-            lines.append(f"code {rate} {code} {rise_in:.6e} {fall_in:.6e} {rise_out:.6e} {fall_out:.6e}")
-        lines.append(f"pair {rate} {rise_in:.6e} {fall_in:.6e} {rise_in + 60 * PS:.6e} "
-                     f"{fall_in + 60 * PS - offset_ps * PS:.6e}")
+            lines.append(f"code {rate} {code} {rise_in:.6e} {fall_in:.6e} {240 * PS:.6e} {240 * PS + change:.6e}")
+        lines.append(f"pair {rate} {rise_in:.6e} {fall_in:.6e} {60 * PS:.6e} {(60 - offset_ps) * PS:.6e}")
     lines.append(f"slope {25 * PS:.6e} {22 * PS:.6e}")
-    nominal_fall = 0.3e-9 + 3.3333e-9
-    lines.append(f"raised 0.3e-9 {nominal_fall:.6e} {0.3e-9 + 230 * PS:.6e} {nominal_fall + 220 * PS:.6e} "
-                 f"0.3e-9 {nominal_fall:.6e} {0.3e-9 + 59 * PS:.6e} {nominal_fall + 57 * PS:.6e}")
+    lines.append(f"raised 7e-9 1.03333e-08 {230 * PS:.6e} {220 * PS:.6e} "
+                 f"7e-9 1.03333e-08 {59 * PS:.6e} {57 * PS:.6e}")
     return "\n".join(lines) + "\n"
 
 
@@ -48,8 +44,10 @@ def test_known_answer(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
     values = printed(result.stdout)
-    assert values["reach_down_ps"] == pytest.approx(32 * 0.9, abs=1e-3)
-    assert values["reach_up_ps"] == pytest.approx(31 * 0.9, abs=1e-3)
+    assert values["reach_down_ps"] == pytest.approx(64 * 0.9, abs=1e-3)
+    assert values["reach_up_ps"] == pytest.approx(63 * 0.9, abs=1e-3)
+    assert values["reach_down_125_ps"] == pytest.approx(64 * 0.9, abs=1e-3)
+    assert values["step_max_150_ps"] == pytest.approx(0.9, abs=1e-3)
     assert values["step_max_ps"] == pytest.approx(0.9, abs=1e-3)
     assert values["monotonic"] == 1
     assert values["nominal_offset_150_ps"] == pytest.approx(5.0, abs=1e-3)
@@ -58,8 +56,10 @@ def test_known_answer(tmp_path):
     assert values["fall_time_ps"] == pytest.approx(22.0, abs=1e-6)
     assert values["rise_supply_ps"] == pytest.approx(10.0, abs=1e-3)
     assert values["fall_supply_ps"] == pytest.approx(20.0, abs=1e-3)
+    assert values["high_supply_ps"] == pytest.approx(10.0, abs=1e-3)
     assert values["pair_rise_supply_ps"] == pytest.approx(1.0, abs=1e-3)
     assert values["pair_fall_supply_ps"] == pytest.approx(2.0, abs=1e-3)
+    assert values["pair_high_supply_ps"] == pytest.approx(3.0, abs=1e-3)
 
 
 def test_large_first_step_sets_step_and_reach(tmp_path):
@@ -67,7 +67,7 @@ def test_large_first_step_sets_step_and_reach(tmp_path):
     path.write_text(edges(down_extra_ps=1.5))
     values = dict(duty_figures.figures(duty_figures.read(path)))
     assert values["step_max_ps"] == pytest.approx(2.4, abs=1e-3)
-    assert values["reach_down_ps"] == pytest.approx(30.3, abs=1e-3)
+    assert values["reach_down_ps"] == pytest.approx(59.1, abs=1e-3)
 
 
 def test_swapped_edges_read_as_falling_trim(tmp_path):
@@ -75,7 +75,7 @@ def test_swapped_edges_read_as_falling_trim(tmp_path):
     path.write_text(edges(step_ps=-0.9))
     values = dict(duty_figures.figures(duty_figures.read(path)))
     assert values["monotonic"] == 0
-    assert values["reach_up_ps"] == pytest.approx(-27.9, abs=1e-3)
+    assert values["reach_up_ps"] == pytest.approx(-56.7, abs=1e-3)
 
 
 def test_missing_file_fails(tmp_path):
@@ -101,8 +101,24 @@ def test_garbled_line_fails(tmp_path):
 
 
 def test_failed_measure_fails(tmp_path):
-    text = edges().replace("code 150 40 3.000000e-10", "code 150 40 nan", 1)
+    text = edges().replace("code 150 40 7.000000e-09", "code 150 40 nan", 1)
     path = tmp_path / duty_figures.RESULTS
     path.write_text(text)
+    with pytest.raises(DutyDataError):
+        duty_figures.read(path)
+
+
+def test_six_bit_file_fails(tmp_path):
+    text = "".join(line + "\n" for line in edges().splitlines()
+                   if not (line.startswith("code ") and int(line.split()[2]) >= 64))
+    (tmp_path / duty_figures.RESULTS).write_text(text)
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "code 64 at 150 MHz" in result.stderr
+
+
+def test_code_beyond_seven_bits_fails(tmp_path):
+    path = tmp_path / duty_figures.RESULTS
+    path.write_text(edges() + "code 150 128 7e-9 1.03e-8 2.4e-10 2.4e-10\n")
     with pytest.raises(DutyDataError):
         duty_figures.read(path)
