@@ -1,11 +1,13 @@
-* rivulet-quad duty corrector, high time over every code at both rates, biased from line_bias at lock
+* rivulet-quad duty corrector, high time over every code at both rates, biased as line_bias is at lock
 
 .param edge=80p
 .param period=6.6667n
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
-.csparam lock150={vcontrol150}
-.csparam lock125={vcontrol125}
+.csparam vcn150={bias_n150}
+.csparam vcp150={bias_p150}
+.csparam vcn125={bias_n125}
+.csparam vcp125={bias_p125}
 
 * supplies
 vline vdd 0 {vdd}
@@ -20,11 +22,9 @@ xdriver2 ref source_b vdd_bench 0 sg13g2_inv_4
 xdriver1_pair source_b_pair source vdd_bench 0 sg13g2_inv_2
 xdriver2_pair ref_pair source_b_pair vdd_bench 0 sg13g2_inv_4
 
-* line bias at the lock point
-ven en 0 {vdd}
-vcontrol vctrl 0 {vcontrol150}
-xwire_vcn vcn 0 cparasitic C=5f
-xwire_vcp vcp 0 cparasitic C=5f
+* line_bias's outputs at the lock point
+vbias_n vcn 0 {bias_n150}
+vbias_p vcp 0 {bias_p150}
 
 * code
 vduty6 duty6 0 {vdd}
@@ -60,14 +60,17 @@ echo "supply $&vsupply" > $results
 foreach rate 150 125
   if $rate eq 150
     let cycle = 6.6667e-9
-    let lock = $&lock150
+    let bias_n = $&vcn150
+    let bias_p = $&vcp150
   else
     let cycle = 8e-9
-    let lock = $&lock125
+    let bias_n = $&vcn125
+    let bias_p = $&vcp125
   end
   alterparam period = $&cycle
   reset
-  alter vcontrol dc = $&lock
+  alter vbias_n dc = $&bias_n
+  alter vbias_p dc = $&bias_p
   let finish = 0.2e-9 + 1.5 * cycle + 1.2e-9
   let code = 0
   while code < 128

@@ -29,37 +29,37 @@ C {lab_pin.sym} 320 30 0 0 {name=l6 lab=nsrc_trim}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 lab=mid}
 C {lab_pin.sym} 320 0 0 0 {name=l8 lab=vss}
 T {stage one, eleven times the cell's} 340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPBASE l=0.26u w=0.42u ng=1 m=360 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MPBASE l=0.26u w=0.55u ng=1 m=400 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l9 lab=vcp}
 C {lab_pin.sym} 620 -30 0 0 {name=l10 lab=base_p}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=psrc_trim}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=vdd}
 T {fixed share, same unit as a leg} 640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPBASESWITCH l=0.13u w=0.42u ng=1 m=360 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPBASESWITCH l=0.13u w=0.55u ng=1 m=400 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 920 -30 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=base_p}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=vdd}
 T {always on, same stack as a leg} 940 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNBASE l=0.26u w=0.15u ng=1 m=360 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNBASE l=0.26u w=0.15u ng=1 m=400 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l17 lab=vcn}
 C {lab_pin.sym} 1220 30 0 0 {name=l18 lab=base_n}
 C {lab_pin.sym} 1220 -30 0 0 {name=l19 lab=nsrc_trim}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=vss}
 T {fixed share, same unit as a leg} 1240 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNBASESWITCH l=0.13u w=0.15u ng=1 m=360 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MNBASESWITCH l=0.13u w=0.15u ng=1 m=400 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 0 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1520 30 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 1520 -30 0 0 {name=l23 lab=base_n}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=vss}
 T {always on, same stack as a leg} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPLEG0 l=0.26u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=MPLEG0 l=0.26u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l25 lab=vcp}
 C {lab_pin.sym} 1820 -30 0 0 {name=l26 lab=leg_p0}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=psrc_trim}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 lab=vdd}
 T {weight 1, on while duty0 is low} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPSWITCH0 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=MPSWITCH0 l=0.13u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 0 0 0 {name=l29 lab=duty0}
 C {lab_pin.sym} 2120 -30 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 2120 30 0 0 {name=l31 lab=leg_p0}
@@ -77,13 +77,13 @@ C {lab_pin.sym} 320 290 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 320 230 0 0 {name=l39 lab=leg_n0}
 C {lab_pin.sym} 320 260 0 0 {name=l40 lab=vss}
 T {switch at the rail} 340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MPLEG1 l=0.26u w=0.42u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 260 0 0 {name=MPLEG1 l=0.26u w=0.55u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 260 0 0 {name=l41 lab=vcp}
 C {lab_pin.sym} 620 230 0 0 {name=l42 lab=leg_p1}
 C {lab_pin.sym} 620 290 0 0 {name=l43 lab=psrc_trim}
 C {lab_pin.sym} 620 260 0 0 {name=l44 lab=vdd}
 T {weight 2, on while duty1 is low} 640 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MPSWITCH1 l=0.13u w=0.42u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 260 0 0 {name=MPSWITCH1 l=0.13u w=0.55u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 260 0 0 {name=l45 lab=duty1}
 C {lab_pin.sym} 920 230 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 920 290 0 0 {name=l47 lab=leg_p1}
@@ -101,13 +101,13 @@ C {lab_pin.sym} 1520 290 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1520 230 0 0 {name=l55 lab=leg_n1}
 C {lab_pin.sym} 1520 260 0 0 {name=l56 lab=vss}
 T {switch at the rail} 1540 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPLEG2 l=0.26u w=0.42u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 260 0 0 {name=MPLEG2 l=0.26u w=0.55u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 260 0 0 {name=l57 lab=vcp}
 C {lab_pin.sym} 1820 230 0 0 {name=l58 lab=leg_p2}
 C {lab_pin.sym} 1820 290 0 0 {name=l59 lab=psrc_trim}
 C {lab_pin.sym} 1820 260 0 0 {name=l60 lab=vdd}
 T {weight 4, on while duty2 is low} 1840 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=MPSWITCH2 l=0.13u w=0.42u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=MPSWITCH2 l=0.13u w=0.55u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 260 0 0 {name=l61 lab=duty2}
 C {lab_pin.sym} 2120 230 0 0 {name=l62 lab=vdd}
 C {lab_pin.sym} 2120 290 0 0 {name=l63 lab=leg_p2}
@@ -125,13 +125,13 @@ C {lab_pin.sym} 320 550 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 320 490 0 0 {name=l71 lab=leg_n2}
 C {lab_pin.sym} 320 520 0 0 {name=l72 lab=vss}
 T {switch at the rail} 340 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MPLEG3 l=0.26u w=0.42u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 520 0 0 {name=MPLEG3 l=0.26u w=0.55u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 520 0 0 {name=l73 lab=vcp}
 C {lab_pin.sym} 620 490 0 0 {name=l74 lab=leg_p3}
 C {lab_pin.sym} 620 550 0 0 {name=l75 lab=psrc_trim}
 C {lab_pin.sym} 620 520 0 0 {name=l76 lab=vdd}
 T {weight 8, on while duty3 is low} 640 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 520 0 0 {name=MPSWITCH3 l=0.13u w=0.42u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 520 0 0 {name=MPSWITCH3 l=0.13u w=0.55u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 520 0 0 {name=l77 lab=duty3}
 C {lab_pin.sym} 920 490 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 920 550 0 0 {name=l79 lab=leg_p3}
@@ -149,13 +149,13 @@ C {lab_pin.sym} 1520 550 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 1520 490 0 0 {name=l87 lab=leg_n3}
 C {lab_pin.sym} 1520 520 0 0 {name=l88 lab=vss}
 T {switch at the rail} 1540 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=MPLEG4 l=0.26u w=0.42u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 520 0 0 {name=MPLEG4 l=0.26u w=0.55u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 520 0 0 {name=l89 lab=vcp}
 C {lab_pin.sym} 1820 490 0 0 {name=l90 lab=leg_p4}
 C {lab_pin.sym} 1820 550 0 0 {name=l91 lab=psrc_trim}
 C {lab_pin.sym} 1820 520 0 0 {name=l92 lab=vdd}
 T {weight 16, on while duty4 is low} 1840 560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=MPSWITCH4 l=0.13u w=0.42u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=MPSWITCH4 l=0.13u w=0.55u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 520 0 0 {name=l93 lab=duty4}
 C {lab_pin.sym} 2120 490 0 0 {name=l94 lab=vdd}
 C {lab_pin.sym} 2120 550 0 0 {name=l95 lab=leg_p4}
@@ -173,13 +173,13 @@ C {lab_pin.sym} 320 810 0 0 {name=l102 lab=vss}
 C {lab_pin.sym} 320 750 0 0 {name=l103 lab=leg_n4}
 C {lab_pin.sym} 320 780 0 0 {name=l104 lab=vss}
 T {switch at the rail} 340 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MPLEG5 l=0.26u w=0.42u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 780 0 0 {name=MPLEG5 l=0.26u w=0.55u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 780 0 0 {name=l105 lab=vcp}
 C {lab_pin.sym} 620 750 0 0 {name=l106 lab=leg_p5}
 C {lab_pin.sym} 620 810 0 0 {name=l107 lab=psrc_trim}
 C {lab_pin.sym} 620 780 0 0 {name=l108 lab=vdd}
 T {weight 32, on while duty5 is low} 640 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MPSWITCH5 l=0.13u w=0.42u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 0 {name=MPSWITCH5 l=0.13u w=0.55u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 780 0 0 {name=l109 lab=duty5}
 C {lab_pin.sym} 920 750 0 0 {name=l110 lab=vdd}
 C {lab_pin.sym} 920 810 0 0 {name=l111 lab=leg_p5}
@@ -197,13 +197,13 @@ C {lab_pin.sym} 1520 810 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 1520 750 0 0 {name=l119 lab=leg_n5}
 C {lab_pin.sym} 1520 780 0 0 {name=l120 lab=vss}
 T {switch at the rail} 1540 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 780 0 0 {name=MPLEG6 l=0.26u w=0.42u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 780 0 0 {name=MPLEG6 l=0.26u w=0.55u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 780 0 0 {name=l121 lab=vcp}
 C {lab_pin.sym} 1820 750 0 0 {name=l122 lab=leg_p6}
 C {lab_pin.sym} 1820 810 0 0 {name=l123 lab=psrc_trim}
 C {lab_pin.sym} 1820 780 0 0 {name=l124 lab=vdd}
 T {weight 64, on while duty6 is low} 1840 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=MPSWITCH6 l=0.13u w=0.42u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=MPSWITCH6 l=0.13u w=0.55u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2080 780 0 0 {name=l125 lab=duty6}
 C {lab_pin.sym} 2120 750 0 0 {name=l126 lab=vdd}
 C {lab_pin.sym} 2120 810 0 0 {name=l127 lab=leg_p6}

@@ -34,6 +34,21 @@ def lock_point(corner, frequency, folder, files):
     return band, vcontrol, delay
 
 
+def bias(files, locks, folder):
+    """vcn and vcp of line_bias at each rate's lock point, from its operating point."""
+    parameters = {f"vcontrol{frequency / 1e6:g}": f"{vcontrol:.6f}" for frequency, (_, vcontrol, _) in zip(RATES, locks)}
+    text = ngspice.deck("duty corrector bias", files, parameters, ngspice.ROOT / "benches/duty_bias.sp")
+    log = ngspice.run(iq.with_lines(text, *iq.line_bias(files)), folder, "duty_bias")
+    found = {}
+    for name in ("vcn", "vcp"):
+        values = [float(value) for value in re.findall(rf"(?im)^\s*v\({name}\)\s*=\s*([-+0-9.eE]+)", log)]
+        if len(values) != len(RATES):
+            raise ngspice.SimulationError(f"duty_bias: {len(values)} operating points of {name}, not {len(RATES)}")
+        for frequency, value in zip(RATES, values):
+            found[f"bias_{name[-1]}{frequency / 1e6:g}"] = f"{value:.6f}"
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.duty")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(ngspice.CORNERS))
@@ -46,10 +61,8 @@ def main(argv=None):
     try:
         locks = [lock_point(options.corner, frequency, folder, files) for frequency in RATES]
         search_seconds = ngspice.cpu_seconds()
-        parameters = {f"vcontrol{frequency / 1e6:g}": f"{vcontrol:.6f}"
-                      for frequency, (_, vcontrol, _) in zip(RATES, locks)}
+        parameters = bias(files, locks, folder)
         text = ngspice.deck("duty corrector over every code", files, parameters, ngspice.ROOT / "benches/duty.sp")
-        text = iq.with_lines(text, *iq.line_bias(files))
         ngspice.run(text, folder, "duty")
         results = duty_figures.figures(duty_figures.read(folder / duty_figures.RESULTS))
     except (ngspice.SimulationError, measure.MeasurementError, duty_figures.DutyDataError) as error:
@@ -59,6 +72,8 @@ def main(argv=None):
         rate = f"{frequency / 1e6:g}"
         print(f"lock_band_{rate} = {band}")
         print(f"lock_vctrl_{rate}_v = {vcontrol:.5f}")
+        print(f"vcn_{rate}_v = {parameters[f'bias_n{rate}']}")
+        print(f"vcp_{rate}_v = {parameters[f'bias_p{rate}']}")
         print(f"lock_error_{rate}_ps = {(delay - 1 / frequency) * 1e12:.3f}")
     print(f"search_cpu_s = {search_seconds:.1f}")
     print(f"sweep_cpu_s = {ngspice.cpu_seconds() - search_seconds:.1f}")
