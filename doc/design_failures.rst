@@ -516,7 +516,7 @@ The planted fault that reverses the band bits of every cell used to break band_o
 Duty corrector
 --------------
 
-The figures of this section come from a short deck of codes 0, 31, 32, 33 and 63 at 150 MHz, with the corrector driven from the host's two kit inverters and loading one sg13g2_inv_1 and 5 fF, except where the duty bench is named.
+The figures of the first six subsections, on the 6-bit corrector of trimmed legs, come from a short deck of codes 0, 31, 32, 33 and 63 at 150 MHz, with the corrector driven from the host's two kit inverters and loading one sg13g2_inv_1 and 5 fF, except where the duty bench is named. The later subsections cover the 7-bit starved stage pair on the line's vcn and vcp.
 
 Trimmed legs on the ref pin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -536,8 +536,84 @@ Legs with the code switch next to the trimmed node and the input device at the r
 
 Step and reach over corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Code 32 lies 32 steps above code 0 and 31 below code 63, so a reach of 30 ps each way in steps of at most 1 ps needs every step between 0.97 and 1 ps at every corner and temperature. A step set by a current and a capacitance in the block moves with the drive of the devices, by about 2 to 1 between slow and fast, and the corrector has no bias that follows the locked line. The kept sizes reach 35.4 and 39.4 ps at tt in steps of up to 1.5 ps, but only 22.3 and 25.3 ps at fast in steps of 0.97 ps, while slow steps by up to 2.46 ps (duty bench at each corner's own temperature). Monotonicity holds at every corner and temperature. Holding both rows needs about 7 bits of code, or a step that follows the corner from the locked line current.
+Code 32 lies 32 steps above code 0 and 31 below code 63, so a reach of 30 ps each way in steps of at most 1 ps needs every step between 0.97 and 1 ps at every corner and temperature. A step set by a current and a capacitance in the block moves with the drive of the devices, by about 2 to 1 between slow and fast, and the corrector has no bias that follows the locked line. That design's sizes reached 35.4 and 39.4 ps at tt in steps of up to 1.5 ps, but only 22.3 and 25.3 ps at fast in steps of 0.97 ps, while slow steps by up to 2.46 ps (duty bench at each corner's own temperature). Monotonicity holds at every corner and temperature. Holding both rows needs about 7 bits of code, or a step that follows the corner from the locked line current.
 
 Supply sensitivity
 ~~~~~~~~~~~~~~~~~~
-The trimmed node ramps over about 300 fF from legs of minimum devices, so the corrector's edges move 16 and 22 ps for a 10 mV step of its own supply at tt, against 0.7 and 0.8 ps for a plain pair of kit inverters into the same load (duty bench). This sits ahead of the whole line and is not yet answered.
+In that design the trimmed node ramped over about 300 fF from legs of minimum devices, so the corrector's edges moved 16 and 22 ps for a 10 mV step of its own supply at tt, against 0.7 and 0.8 ps for a plain pair of kit inverters into the same load (duty bench). That design is not kept.
+
+Starved stage pair on the line's bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The corrector is now two inverters starved from vcn and vcp as in the delay cell. The first stage's source nodes take a base share of 400 unit legs on each side and 127 trimmed units in binary weights, each leg a starving device 0.26 um long with its code switch at the rail, 0.15 um wide on vcn and 0.55 um on vcp. A code bit that is high turns its N legs on and its P legs off, so every code step moves one unit of current from P to N. The first stage carries about ten times the cell's current, with its node load scaled to match, and the second stage is the cell's own. The duty bench finds each rate's lock point as the iq bench does, holds vcn and vcp at line_bias's operating point there, and times the second period of a two-period run at each of the 128 codes.
+
+With line_bias in the transient and 5 fF on its outputs, the corrector's edges pulled vcn and vcp along and moved its edge delays by about 50 ps against held bias voltages. In the macro the line's gates hold those nodes, so the bench holds them with sources. A first sizing of 360 base units and 0.38 um P legs reached 52.9 and 51.4 ps at tt and 150 MHz in steps of 0.71 to 0.95 ps with line_bias in the transient. With held bias and 0.42 um P legs the same base stepped 1.2 ps at tt and up to 1.46 ps at slow and 125 MHz, and the high time at code 0 lay 108 ps above the input's at fast and 78 ps below it at slow (duty bench cut to its first four or six codes). Legs of 0.55 um with 470 base units stepped 0.49 to 0.68 ps at tt and slow, and the kept 400 units sit between the two.
+
+The step follows the bias current, not the cell delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop holds the cell delay at one sixteenth of a period with both the band and vctrl, and the corrector sees only vctrl. At tt and fast the search takes a slower band at 125 MHz, band 2 against band 0 at tt and band 4 against band 1 at fast, at nearly the same vctrl, so vcn and vcp hardly move and the step stays at its 150 MHz size. At slow both rates lock in band 0 and vctrl falls from 0.592 to 0.484 V at 125 C, so the step grows by 1.38 and exceeds 1 ps at the low codes, where the N legs carry the least current. The corrector's delay follows the cell's only where the band does not change, and no band port reaches it.
+
+P to N balance over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At code 64 the corrector's high time lies 62.7 ps above a plain pair's at fast and 150 MHz and 174.6 ps below it at slow, -40 C and 125 MHz (duty bench). The legs are 0.15 and 0.55 um wide against the cell's fingers of 2 and 3 um, and their P to N current ratio does not follow the cell's over corners, which line_bias sets. Such an offset takes up the calibration's reach before the reference's duty error is met, so the code 64 high time needs legs whose ratio tracks the cell's, or a trim range that covers about 175 ps.
+
+Duty bench figures
+~~~~~~~~~~~~~~~~~~
+Each row is one run of ``python3 -m rivulet.duty --corner CORNER --temp TEMP`` on the schematic corrector, with the lock point searched on the extracted delay cell. Reach and step are the lesser reach and the largest step of the two rates, and the supply figures raise the corrector's own supply by 10 mV at code 64 and 150 MHz with vcn and vcp held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reach down (ps)
+     - reach up (ps)
+     - largest step (ps)
+     - code 64 against a plain pair at 150 and 125 MHz (ps)
+     - 20 to 80% rise and fall (ps)
+     - high time, rise and fall per 10 mV (ps)
+     - CPU (s)
+   * - tt, 25 C
+     - 47.3
+     - 41.9
+     - 0.86
+     - -20.6 and -19.9
+     - 296 and 299
+     - 7.5, 8.1 and 15.6
+     - 684
+   * - slow, 125 C
+     - 41.9
+     - 35.7
+     - 1.01
+     - -79.0 and -104.7
+     - 243 and 240
+     - 6.3, 3.8 and 10.1
+     - 691
+   * - slow, -40 C
+     - 50.9
+     - 43.6
+     - 1.16
+     - -132.0 and -174.6
+     - 209 and 198
+     - 9.2, 4.4 and 13.6
+     - 711
+   * - fast, -40 C
+     - 41.2
+     - 38.9
+     - 0.80
+     - +62.7 and +52.2
+     - 328 and 317
+     - 5.6, 12.7 and 18.3
+     - 711
+   * - fast, 125 C
+     - 41.2
+     - 38.7
+     - 0.79
+     - +58.1 and +54.2
+     - 318 and 296
+     - 2.7, 9.3 and 12.1
+     - 777
+
+The plain pair of kit inverters moves its high time by 0.04 to 0.31 ps and its edges by 0.4 to 1.5 ps per 10 mV. Monotonicity holds at every corner and temperature. The step row misses at slow, and a corner takes 684 s of CPU at tt, 1402 s at slow and 1488 s at fast over its temperatures against the 90 s planned, nearly all of it in the 257 transients of each sweep.
+
+Load on the line's bias
+~~~~~~~~~~~~~~~~~~~~~~~
+The corrector's starving legs hang 22.6 um2 of gate on vcn and 81.6 um2 on vcp, against 41.6 and 124.8 um2 for the line's 20 cells, so they add about 54% and 65% to the gate load that line_bias drives.
