@@ -30,8 +30,7 @@ def lock_point(corner, frequency, folder, files):
         found = search.recorded(low, high) or search.lock_point(low, high)
     finally:
         search.close()
-    band, vcontrol, delay = found
-    return band, vcontrol, delay
+    return found
 
 
 def bias(files, locks, folder):
