@@ -5,7 +5,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import duty_figures, iq, measure, ngspice
+from . import blocks, duty_figures, iq, measure, ngspice
 
 RATES = (150e6, 125e6)
 
@@ -33,18 +33,19 @@ def lock_point(corner, frequency, folder, files):
     return found
 
 
-def bias(files, locks, folder):
-    """vcn and vcp of line_bias at each rate's lock point, from its operating point."""
-    parameters = {f"vcontrol{frequency / 1e6:g}": f"{vcontrol:.6f}" for frequency, (_, vcontrol, _) in zip(RATES, locks)}
-    text = ngspice.deck("duty corrector bias", files, parameters, ngspice.ROOT / "benches/duty_bias.sp")
-    log = ngspice.run(iq.with_lines(text, *iq.line_bias(files)), folder, "duty_bias")
+def line_load():
+    """The line's cells at rest on vcn and vcp as one instance multiplied by their count."""
+    count = len(blocks.line_load(ngspice.ROOT / "spice/delay_line.spice"))
+    return f"xline_load 0 load_out load_tap vcn vcp band2 band1 band0 band_b2 band_b1 band_b0 vdd 0 delay_cell m={count}"
+
+
+def parameters(locks):
+    """Each rate's lock band and vctrl, at which the bench runs line_bias."""
     found = {}
-    for name in ("vcn", "vcp"):
-        values = [float(value) for value in re.findall(rf"(?im)^\s*v\({name}\)\s*=\s*([-+0-9.eE]+)", log)]
-        if len(values) != len(RATES):
-            raise ngspice.SimulationError(f"duty_bias: {len(values)} operating points of {name}, not {len(RATES)}")
-        for frequency, value in zip(RATES, values):
-            found[f"bias_{name[-1]}{frequency / 1e6:g}"] = f"{value:.6f}"
+    for frequency, (band, vcontrol, _) in zip(RATES, locks):
+        rate = f"{frequency / 1e6:g}"
+        found[f"lock_band{rate}"] = str(band)
+        found[f"vcontrol{rate}"] = f"{vcontrol:.6f}"
     return found
 
 
@@ -60,19 +61,16 @@ def main(argv=None):
     try:
         locks = [lock_point(options.corner, frequency, folder, files) for frequency in RATES]
         search_seconds = ngspice.cpu_seconds()
-        parameters = bias(files, locks, folder)
-        text = ngspice.deck("duty corrector over every code", files, parameters, ngspice.ROOT / "benches/duty.sp")
-        ngspice.run(text, folder, "duty")
+        text = ngspice.deck("duty corrector bit weights", files, parameters(locks), ngspice.ROOT / "benches/duty.sp")
+        ngspice.run(iq.with_lines(text, *iq.line_bias(files), line_load()), folder, "duty")
         results = duty_figures.figures(duty_figures.read(folder / duty_figures.RESULTS))
-    except (ngspice.SimulationError, measure.MeasurementError, duty_figures.DutyDataError) as error:
+    except (ngspice.SimulationError, measure.MeasurementError, duty_figures.DutyDataError, blocks.BlockDataError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for frequency, (band, vcontrol, delay) in zip(RATES, locks):
         rate = f"{frequency / 1e6:g}"
         print(f"lock_band_{rate} = {band}")
         print(f"lock_vctrl_{rate}_v = {vcontrol:.5f}")
-        print(f"vcn_{rate}_v = {parameters[f'bias_n{rate}']}")
-        print(f"vcp_{rate}_v = {parameters[f'bias_p{rate}']}")
         print(f"lock_error_{rate}_ps = {(delay - 1 / frequency) * 1e12:.3f}")
     print(f"search_cpu_s = {search_seconds:.1f}")
     print(f"sweep_cpu_s = {ngspice.cpu_seconds() - search_seconds:.1f}")

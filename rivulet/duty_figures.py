@@ -5,8 +5,13 @@ from pathlib import Path
 
 RESULTS = "duty_edges.txt"
 RATES = ("150", "125")
-CODES = range(128)
 NOMINAL = 64
+BITS = 7
+FULL = 2 ** BITS - 1
+FLIPPED = tuple(NOMINAL ^ (1 << bit) for bit in range(BITS))
+TRANSITIONS = ((31, 32), (63, 64), (95, 96))
+CODES = sorted({0, NOMINAL, FULL, *FLIPPED, *(code for pair in TRANSITIONS for code in pair)})
+AGREEMENT_PS = 0.2
 RAISED_MV = 10
 
 
@@ -39,7 +44,7 @@ def read(path):
         kind = words[0]
         if kind == "code" and len(words) == 7 and words[1] in RATES:
             code, *edges = _numbers(words[2:], line_number)
-            if code != int(code) or int(code) not in CODES:
+            if code != int(code) or int(code) not in range(FULL + 1):
                 raise DutyDataError(f"line {line_number}: {words[2]!r} is not a code")
             key = (words[1], int(code))
             if key in data["code"]:
@@ -47,6 +52,8 @@ def read(path):
             data["code"][key] = edges
         elif kind == "pair" and len(words) == 6 and words[1] in RATES:
             data["pair"][words[1]] = _numbers(words[2:], line_number)
+        elif kind == "ripple" and len(words) == 4 and words[1] in RATES:
+            data.setdefault("ripple", {})[words[1]] = _numbers(words[2:], line_number)
         elif kind == "slope" and len(words) == 3:
             data["slope"] = _numbers(words[1:], line_number)
         elif kind == "raised" and len(words) == 9:
@@ -57,6 +64,7 @@ def read(path):
             raise DutyDataError(f"line {line_number}: cannot read {line.strip()!r}")
     missing = [f"code {c} at {r} MHz" for r in RATES for c in CODES if (r, c) not in data["code"]]
     missing += [f"plain pair at {r} MHz" for r in RATES if r not in data["pair"]]
+    missing += [f"bias ripple at {r} MHz" for r in RATES if r not in data.get("ripple", {})]
     missing += [name for name in ("slope", "raised", "supply") if name not in data]
     if missing:
         raise DutyDataError(f"{path} lacks {len(missing)} values, first {missing[0]}")
@@ -73,20 +81,48 @@ def high_time(rise_in, fall_in, rise_delay, fall_delay):
     return fall_delay - rise_delay
 
 
+def weights(high):
+    """Each bit's change of high time from code 64 outward, the top bit's from code 0 up to 64."""
+    found = [high[NOMINAL ^ (1 << bit)] - high[NOMINAL] for bit in range(BITS - 1)]
+    return found + [high[NOMINAL] - high[0]]
+
+
+def superposed(high):
+    """High time of every code as code 0's plus the weights of its set bits."""
+    found = weights(high)
+    return [high[0] + sum(weight for bit, weight in enumerate(found) if code >> bit & 1) for code in range(FULL + 1)]
+
+
+def rate_figures(high):
+    """Reach, largest step, monotonicity and the superposition's worst miss at the major transitions, for one rate."""
+    if missing := [code for code in CODES if code not in high]:
+        raise DutyDataError(f"code {missing[0]} is missing")
+    every = superposed(high)
+    steps = [every[code + 1] - every[code] for code in range(FULL)]
+    direct = [high[upper] - high[lower] for lower, upper in TRANSITIONS]
+    misses = [abs(measured - steps[lower]) for (lower, _), measured in zip(TRANSITIONS, direct)]
+    monotonic = int(min(steps) > 0 and min(direct) > 0)
+    step = max(max(abs(value) for value in steps), max(abs(value) for value in direct))
+    return high[NOMINAL] - high[0], high[FULL] - high[NOMINAL], step, monotonic, max(misses)
+
+
 def figures(data):
-    downs, ups, steps, offsets, by_rate = [], [], [], [], []
+    downs, ups, steps, offsets, misses, by_rate = [], [], [], [], [], []
     monotonic = 1
     for rate in RATES:
-        high = [high_time(*data["code"][(rate, c)]) for c in CODES]
-        rate_steps = [high[c + 1] - high[c] for c in CODES[:-1]]
-        if min(rate_steps) <= 0:
-            monotonic = 0
-        downs.append(high[NOMINAL] - high[0])
-        ups.append(high[-1] - high[NOMINAL])
-        steps.append(max(abs(step) for step in rate_steps))
+        high = {code: high_time(*edges) for (key, code), edges in data["code"].items() if key == rate}
+        down, up, step, rate_monotonic, miss = rate_figures(high)
+        if miss > AGREEMENT_PS * 1e-12:
+            raise DutyDataError(f"at {rate} MHz the bit weights miss a major transition by {miss * 1e12:.3f} ps, "
+                                f"over {AGREEMENT_PS} ps")
+        monotonic = min(monotonic, rate_monotonic)
+        downs.append(down)
+        ups.append(up)
+        steps.append(step)
+        misses.append(miss)
         offsets.append(high[NOMINAL] - high_time(*data["pair"][rate]))
-        by_rate += [(f"reach_down_{rate}_ps", downs[-1] * 1e12), (f"reach_up_{rate}_ps", ups[-1] * 1e12),
-                    (f"step_max_{rate}_ps", steps[-1] * 1e12)]
+        by_rate += [(f"reach_down_{rate}_ps", down * 1e12), (f"reach_up_{rate}_ps", up * 1e12),
+                    (f"step_max_{rate}_ps", step * 1e12), (f"superposition_miss_{rate}_ps", miss * 1e12)]
     nominal = data["code"][("150", NOMINAL)]
     raised = data["raised"]
     rise_shift = raised[2] - nominal[2]
@@ -103,6 +139,10 @@ def figures(data):
         *by_rate,
         ("nominal_offset_150_ps", offsets[0] * 1e12),
         ("nominal_offset_125_ps", offsets[1] * 1e12),
+        ("vcn_ripple_150_mv", data["ripple"]["150"][0] * 1e3),
+        ("vcp_ripple_150_mv", data["ripple"]["150"][1] * 1e3),
+        ("vcn_ripple_125_mv", data["ripple"]["125"][0] * 1e3),
+        ("vcp_ripple_125_mv", data["ripple"]["125"][1] * 1e3),
         ("rise_delay_ps", nominal[2] * 1e12),
         ("fall_delay_ps", nominal[3] * 1e12),
         ("rise_time_ps", data["slope"][0] * 1e12),
