@@ -54,7 +54,7 @@ xwire_pair_ref pair_ref 0 cparasitic C=5f
 xpair_input_a pair_ref_b pair_ref vdd 0 sg13g2_inv_1
 xpair_input_b pair_front_in pair_ref_b vdd 0 sg13g2_inv_1
 
-.option method=trap reltol=1e-5
+.option method=trap reltol=1e-4
 .control
 set results = duty_edges.txt
 shell rm -f $results

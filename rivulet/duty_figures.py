@@ -94,7 +94,7 @@ def superposed(high):
 
 
 def rate_figures(high):
-    """Reach, largest step, monotonicity and the superposition's worst miss at the major transitions, for one rate."""
+    """Reach, largest step, monotonicity, the superposition's worst miss at the major transitions and its account, for one rate."""
     if missing := [code for code in CODES if code not in high]:
         raise DutyDataError(f"code {missing[0]} is missing")
     every = superposed(high)
@@ -103,7 +103,11 @@ def rate_figures(high):
     misses = [abs(measured - steps[lower]) for (lower, _), measured in zip(TRANSITIONS, direct)]
     monotonic = int(min(steps) > 0 and min(direct) > 0)
     step = max(max(abs(value) for value in steps), max(abs(value) for value in direct))
-    return high[NOMINAL] - high[0], high[FULL] - high[NOMINAL], step, monotonic, max(misses)
+    account = ", ".join(f"{weight * 1e12:.2f}" for weight in weights(high))
+    account = f"bit weights {account} ps, " + ", ".join(
+        f"{lower} to {upper} {measured * 1e12:.2f} against {steps[lower] * 1e12:.2f} ps"
+        for (lower, upper), measured in zip(TRANSITIONS, direct))
+    return high[NOMINAL] - high[0], high[FULL] - high[NOMINAL], step, monotonic, max(misses), account
 
 
 def figures(data):
@@ -111,10 +115,10 @@ def figures(data):
     monotonic = 1
     for rate in RATES:
         high = {code: high_time(*edges) for (key, code), edges in data["code"].items() if key == rate}
-        down, up, step, rate_monotonic, miss = rate_figures(high)
+        down, up, step, rate_monotonic, miss, account = rate_figures(high)
         if miss > AGREEMENT_PS * 1e-12:
             raise DutyDataError(f"at {rate} MHz the bit weights miss a major transition by {miss * 1e12:.3f} ps, "
-                                f"over {AGREEMENT_PS} ps")
+                                f"over {AGREEMENT_PS} ps ({account})")
         monotonic = min(monotonic, rate_monotonic)
         downs.append(down)
         ups.append(up)
