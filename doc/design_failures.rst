@@ -617,3 +617,87 @@ The plain pair of kit inverters moves its high time by 0.04 to 0.31 ps and its e
 Load on the line's bias
 ~~~~~~~~~~~~~~~~~~~~~~~
 The corrector's starving legs hang 22.6 um2 of gate on vcn and 81.6 um2 on vcp, against 41.6 and 124.8 um2 for the line's 20 cells, so they add about 54% and 65% to the gate load that line_bias drives.
+
+Low-pass on the corrector's bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The corrector's starving gates now take vcn and vcp through an rppd of 0.5 by 8 um, 16 squares or about 4.3 kohm, into a cap_cmim of 20 by 20 um on vcn and 10 by 10 um on vcp, held against the rail of each side's legs. With the legs' own gates the time constant is about 4 to 5 ns, long against an edge and short against the loop. The duty bench no longer holds vcn and vcp. It runs line_bias in the transient at each rate's lock band and vctrl, loaded by the line's cells at rest, and reads the swing of the line's vcn and vcp over the first period at code 64. At tt and 150 MHz the swing is 4.9 and 6.0 mV with the filter and 42.3 and 77.1 mV with the resistor cut to about 25 ohm (duty bench cut to code 64). Over the corners it stays between 2.6 and 7.9 mV.
+
+Legs of the cell's fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The legs are now fingers of the delay cell's starving devices, 3 um on vcp and 2 um on vcn, both 0.26 um long. A unit is a quarter of a P finger and an eighth of an N finger, one thirty-second of the cell's starving pair, so a code step moves the same share of current from P to N as the cell's ratio holds. Bits 3 to 6 are whole fingers in parallel, and the smaller legs are fingers in series, four and two P fingers for bits 0 and 1, eight, four and two N fingers for bits 0 to 2. With 448 base units on each side and stage one's load at 16 copies of the cell's next stage, the trim reached only 11.4 ps down and 7.6 ps up at tt, almost all of it in the rise delay, since the P source node of wide fingers carries the rising edge of the first stage by charge sharing. At 40 and 64 copies the reach grew to 32.0 and 20.8 ps and to 52.2 and 32.6 ps, but code 64 lay 50 and 82 ps below the plain pair. An off pad of 64 fingers on nsrc_trim, as the cell pads nsrc, left it at 75 ps below. A base of 392 P units and 504 N units, 98 and 63 fingers, with 64 copies and no pad centres code 64 within 3.3 ps of the pair at tt (duty bench cut to codes 0, 64 and 127, then all thirteen codes).
+
+Series fingers for the low bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bits made of fingers in series move the high time the wrong way. At tt and 150 MHz the bit weights from code 64 are -5.28, -4.16, +0.50, +5.74, +11.44, +22.90 and +46.67 ps for bits 0 to 6, where a unit step of about 0.7 ps would give +0.7 to +45. Bits 3 to 6, whole fingers only, weigh what their units ask. Each leg in series adds about -2.3 to -3 ps whatever its length: with the P leg of bit 0 left out, bit 0 weighs -2.9 ps, and with its N leg left out, -2.5 ps. The corrector is therefore not monotonic, code 65 lying below code 64 at every corner and temperature, and the major transitions step by 9 to 19 ps. The cause is not settled. Moving the switch of each series leg next to the source node made bit 0 weigh +13.6 ps, and a single long device in place of each series leg, which the legs may not use, made it weigh -11.3 ps, while both moved code 64 itself by 27 and 15 ps, so the low bits carry an effect on the source nodes far larger than their current (duty bench cut to codes 63 to 68).
+
+The superposition holds across the bits. At 150 MHz the weights predict the direct steps at codes 31 to 32 and 95 to 96 within 0.03 to 0.58 ps and at 63 to 64 within 0.28 to 1.03 ps, so the bench fails on its agreement check at every corner and temperature, and sign-off reads no figure for the six duty rows.
+
+Bench time
+~~~~~~~~~~
+The bench times thirteen codes and a raised supply at each rate, 27 transients of one period from the operating point, in one session. With line_bias in the transient, the line's cells as one instance multiplied by their count and a relative tolerance of 1e-4, a run takes about 94 s of CPU at tt and 99 s at slow and fast, 11 s of it in the lock search, so a corner with its temperatures takes 281 to 300 s against the 90 s planned. The twenty cells as separate instances took about 35 s for each transient. A relative tolerance of 1e-4 moves the high times by at most 0.1 ps against 1e-5, and a largest time step of 10 ps by up to 0.25 ps.
+
+Duty bench figures of the finger legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each row is one run of ``signoff sim signoff/rivulet_quad.toml duty`` at the corner, read from the high times that the bench records before its agreement check fails, with the corrector's schematic and the extracted delay cell. Each cell gives the figure at 150 and at 125 MHz. The direct step is the largest of the three major transitions, and the swing is that of the line's vcn and vcp over the first period at code 64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reach down (ps)
+     - reach up (ps)
+     - bit 0 weight (ps)
+     - largest direct step (ps)
+     - code 64 against a plain pair (ps)
+     - vcn and vcp swing at 150 MHz (mV)
+   * - tt, 25 C
+     - 46.7 and 48.0
+     - 31.8 and 32.6
+     - -5.28 and -5.57
+     - 15.1 and 15.6
+     - +3.2 and +2.9
+     - 4.6 and 5.7
+   * - tt, -40 C
+     - 41.3 and 42.4
+     - 26.9 and 27.6
+     - -5.29 and -5.45
+     - 14.6 and 15.2
+     - -6.2 and -7.0
+     - 3.8 and 4.7
+   * - tt, 125 C
+     - 52.0 and 54.4
+     - 38.7 and 40.0
+     - -4.42 and -4.90
+     - 13.9 and 14.6
+     - +17.0 and +17.9
+     - 5.7 and 6.8
+   * - slow, 125 C
+     - 49.1 and 60.1
+     - 40.1 and 46.1
+     - -2.64 and -4.15
+     - 9.8 and 14.1
+     - -5.8 and -13.5
+     - 4.1 and 5.0
+   * - slow, -40 C
+     - 43.1 and 49.5
+     - 33.9 and 35.7
+     - -3.17 and -4.73
+     - 10.5 and 14.4
+     - -10.4 and -26.4
+     - 2.6 and 3.2
+   * - fast, -40 C
+     - 42.3 and 39.8
+     - 24.7 and 23.7
+     - -7.31 and -6.56
+     - 18.5 and 16.8
+     - +21.8 and +17.8
+     - 5.0 and 6.1
+   * - fast, 125 C
+     - 51.5 and 50.2
+     - 36.3 and 35.6
+     - -5.59 and -5.45
+     - 15.7 and 15.1
+     - +34.0 and +31.5
+     - 6.7 and 7.9
+
+Against the 7-bit corrector on narrow legs, code 64 moves from -79 to -175 ps at slow and +52 to +63 ps at fast to -26.4 to +34.0 ps, within about 10 ps only at tt at 25 and -40 C and at slow, 125 C and 150 MHz. The step and monotonicity rows wait on the low bits.
