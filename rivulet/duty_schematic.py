@@ -4,7 +4,7 @@ from pathlib import Path
 
 P, N = "pmos", "nmos"
 FINGER = {P: ("3u", "0.26u"), N: ("2u", "0.26u")}
-SWITCH = {P: ("3u", "0.13u"), N: ("2u", "0.13u")}
+GATE_SWITCH = ("0.5u", "0.13u")
 UNITS_PER_FINGER = {P: 4, N: 8}
 RAIL = {P: "vdd", N: "vss"}
 SOURCE = {P: "psrc_trim", N: "nsrc_trim"}
@@ -12,8 +12,8 @@ GATE = {P: "vcp_filtered", N: "vcn_filtered"}
 PORTS = "in out duty6 duty5 duty4 duty3 duty2 duty1 duty0 vcn vcp vdd vss".split()
 
 
-def leg(devices, kind, name, units, switch_gate, note):
-    """Starving fingers of the cell's size for the given units, in series below one finger, with a code switch at the rail."""
+def leg(devices, kind, name, units, gate, note):
+    """Starving fingers of the cell's size for the given units, in series below one finger, from the source node to the rail."""
     letter = kind[0].upper()
     per_finger = UNITS_PER_FINGER[kind]
     series = max(1, per_finger // units)
@@ -21,13 +21,26 @@ def leg(devices, kind, name, units, switch_gate, note):
     width, length = FINGER[kind]
     top = SOURCE[kind]
     for k in range(series):
-        bottom = f"{name}_{kind[0]}_stack{k + 1}" if k + 1 < series else f"{name}_{kind[0]}"
-        devices.append((f"M{letter}{name.upper()}{f'_{k + 1}' if series > 1 else ''}", kind, top, GATE[kind], bottom, width, length, 1, parallel,
+        bottom = f"{name}_{kind[0]}_stack{k + 1}" if k + 1 < series else RAIL[kind]
+        devices.append((f"M{letter}{name.upper()}{f'_{k + 1}' if series > 1 else ''}", kind, top, gate, bottom, width, length, 1, parallel,
                         note if k == 0 else "in series, same finger"))
         top = bottom
-    width, length = SWITCH[kind]
-    devices.append((f"M{letter}{name.upper()}SWITCH", kind, top, switch_gate, RAIL[kind], width, length, 1, parallel,
-                    "switch at the rail"))
+
+
+def gate_switch(devices, kind, bit):
+    """Passes the filtered bias to the leg's gates while the leg is on, else holds them at the leg's rail."""
+    gate = f"leg{bit}_{kind[0]}_gate"
+    high_on, low_on = (f"duty{bit}_b", f"duty{bit}") if kind == P else (f"duty{bit}", f"duty{bit}_b")
+    width, length = GATE_SWITCH
+    devices += [
+        (f"MN{kind[0].upper()}PASS{bit}", N, gate, high_on, GATE[kind], width, length, 1, 1, "pass, with its pair"),
+        (f"MP{kind[0].upper()}PASS{bit}", P, gate, low_on, GATE[kind], width, length, 1, 1, "pass, with its pair"),
+    ]
+    if kind == P:
+        devices.append((f"MPLIFT{bit}", P, gate, high_on, "vdd", width, length, 1, 1, "holds the P leg off at vdd"))
+    else:
+        devices.append((f"MNSINK{bit}", N, gate, low_on, "vss", width, length, 1, 1, "holds the N leg off at vss"))
+    return gate
 
 
 def devices(base_p, base_n, dummy, pad):
@@ -38,12 +51,12 @@ def devices(base_p, base_n, dummy, pad):
     if pad:
         found.append(("MNPAD", N, "nsrc_trim", "vss", "vss", "2.75u", "0.26u", 1, pad,
                       "off, pads nsrc_trim to the capacitance of psrc_trim as the cell pads nsrc"))
-    leg(found, P, "base", base_p, "vss", "fixed share in the cell's fingers")
-    leg(found, N, "base", base_n, "vdd", "fixed share in the cell's fingers")
+    leg(found, P, "base", base_p, GATE[P], "fixed share in the cell's fingers")
+    leg(found, N, "base", base_n, GATE[N], "fixed share in the cell's fingers")
     for bit in range(7):
         units = 2 ** bit
-        leg(found, P, f"leg{bit}", units, f"duty{bit}", f"{units} units, on while duty{bit} is low")
-        leg(found, N, f"leg{bit}", units, f"duty{bit}", f"{units} units, on while duty{bit} is high")
+        leg(found, P, f"leg{bit}", units, gate_switch(found, P, bit), f"{units} units, on while duty{bit} is low")
+        leg(found, N, f"leg{bit}", units, gate_switch(found, N, bit), f"{units} units, on while duty{bit} is high")
     found += [
         ("MPNEXT", P, "next_dummy", "mid", "vdd", "6u", "0.13u", 2, dummy, "stage two's share of the cell load"),
         ("MNNEXT", N, "next_dummy", "mid", "vss", "3u", "0.13u", 2, dummy, "stage two's share of the cell load"),
@@ -81,6 +94,14 @@ def schematic(base_p, base_n, dummy, pad, filters):
             label += 1
         lines.append(f"T {{{note}}} {x + 40} {y + 40} 0 0 0.2 0.2 {{}}")
     y = 260 * (len(found) // 8 + 1)
+    for bit in range(7):
+        x = 300 * bit
+        lines.append(f"C {{sg13g2_stdcells/sg13g2_inv_1.sym}} {x} {y} 0 0 {{name=XDUTY{bit} VDD=vdd VSS=vss prefix=sg13g2_}}")
+        for dx, net in ((-40, f"duty{bit}"), (40, f"duty{bit}_b")):
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y} 0 0 {{name=l{label} lab={net}}}")
+            label += 1
+        lines.append(f"T {{complement of duty{bit} for the gate switches}} {x - 40} {y + 30} 0 0 0.2 0.2 {{}}")
+    y += 260
     (resistor_width, resistor_length), (cap_n, cap_p) = filters
     passives = [
         ("rppd", "RFILTERN", "vcn", "vcn_filtered", f"w={resistor_width} l={resistor_length} model=rppd body=vss spiceprefix=X b=0 m=1",
@@ -106,7 +127,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.duty_schematic")
     parser.add_argument("--base-p", type=int, default=392, help="fixed P units, a unit being a quarter of a P finger")
     parser.add_argument("--base-n", type=int, default=504, help="fixed N units, a unit being an eighth of an N finger")
-    parser.add_argument("--dummy", type=int, default=64, help="copies of the cell's next-stage load on stage one")
+    parser.add_argument("--dummy", type=int, default=24, help="copies of the cell's next-stage load on stage one")
     parser.add_argument("--pad", type=int, default=0, help="off fingers of the cell's nsrc pad on stage one's nsrc_trim")
     parser.add_argument("--resistor", default="0.5u,8u", help="rppd width and length of each filter resistor")
     parser.add_argument("--caps", default="20u,10u", help="cap_cmim side on vcn and on vcp")
