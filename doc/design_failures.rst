@@ -701,3 +701,91 @@ Each row is one run of ``signoff sim signoff/rivulet_quad.toml duty`` at the cor
      - 6.7 and 7.9
 
 Against the 7-bit corrector on narrow legs, code 64 moves from -79 to -175 ps at slow and +52 to +63 ps at fast to -26.4 to +34.0 ps, within about 10 ps only at tt at 25 and -40 C and at slow, 125 C and 150 MHz. The step and monotonicity rows wait on the low bits.
+
+Legs switched at their gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every leg now hangs on its source node at every code and is switched at its gates, between the filtered bias through a pass pair of 0.5 by 0.13 um devices when on and its own rail through a third such device when off, as line_bias's balance segments are, with a kit inverter giving each code bit its complement. The legs' rail switches are gone, the base legs take the filtered bias directly, and the legs below one finger keep their fingers in series with all their gates on one switched node. With the rail switches gone, the 64 copies of the next-stage load that centred the finger legs gave 1.8 ps a unit and 129 ps of reach down at tt. At 24 copies a unit weighs 0.60 to 0.73 ps at tt and 150 MHz and code 64 lies within 0.7 ps of the plain pair, so the base stays at 392 P and 504 N units (duty bench cut to the bit codes, then signoff at tt). Doubling and tripling the base with 48 and 72 copies gave only 19.5 and 11.6 ps of reach down.
+
+The bits now weigh the right way at every corner and temperature, and code 65 lies above code 64, but the three legs in series still weigh more than their units, bit 0 1.15 ps at tt and 150 MHz against the 0.60 ps of a unit near code 64. An on leg in series joins its inner nodes to the source node and an off leg leaves them floating, so the stacked legs still carry a parasitic that follows the code, smaller than through the rail switch. The trim is also not straight. A unit weighs 0.60 ps from code 64 up by bit 3 and 0.73 ps from code 0 to 64, as the high time follows the inverse of each side's current and its slope is least where the two sides balance. Both make the superposed step at code 63 to 64 reach 2.5 to 4.4 ps at tt, while the direct step there is 1.9 to 2.7 ps, so the bench fails its agreement check at every temperature (table below).
+
+Duty bench figures of the gate-switched legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each row is one run of ``signoff sim signoff/rivulet_quad.toml duty`` at the corner, tt on its own and slow and fast together, read from the high times that the bench records before its agreement check fails, with the corrector's schematic and the extracted delay cell. Each cell gives the figure at 150 and at 125 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reach down (ps)
+     - reach up (ps)
+     - bit 0 weight (ps)
+     - largest direct step (ps)
+     - largest superposed step (ps)
+     - code 64 against a plain pair (ps)
+     - vcn and vcp swing at 150 MHz (mV)
+   * - tt, 25 C
+     - 46.4 and 47.9
+     - 43.1 and 44.6
+     - 1.15 and 1.25
+     - 2.52 and 2.67
+     - 4.29 and 3.83
+     - +0.7 and +0.7
+     - 2.4 and 3.2
+   * - tt, -40 C
+     - 42.4 and 44.1
+     - 39.0 and 40.4
+     - 0.95 and 0.98
+     - 2.31 and 2.48
+     - 4.19 and 4.36
+     - -2.3 and -2.2
+     - 2.0 and 2.7
+   * - tt, 125 C
+     - 47.1 and 49.7
+     - 45.7 and 48.0
+     - 1.37 and 1.46
+     - 1.88 and 2.13
+     - 2.47 and 2.73
+     - +6.2 and +6.8
+     - 2.8 and 3.7
+   * - slow, 125 C
+     - 35.4 and 50.9
+     - 34.1 and 47.8
+     - 0.97 and 1.35
+     - 0.92 and 2.11
+     - 2.11 and 4.11
+     - -5.4 and -4.2
+     - 1.9 and 2.5
+   * - slow, -40 C
+     - 31.2 and 43.7
+     - 29.4 and 40.1
+     - 0.68 and 0.88
+     - 0.86 and 1.66
+     - 2.40 and 4.19
+     - -10.1 and -10.8
+     - 1.2 and 1.7
+   * - fast, -40 C
+     - 48.3 and 44.5
+     - 45.0 and 41.7
+     - 1.16 and 1.05
+     - 3.22 and 2.70
+     - 3.83 and 3.42
+     - +10.5 and +8.9
+     - 2.8 and 3.7
+   * - fast, 125 C
+     - 49.8 and 48.0
+     - 49.2 and 47.6
+     - 1.41 and 1.36
+     - 2.01 and 1.81
+     - 2.01 and 1.81
+     - +17.3 and +16.2
+     - 3.4 and 4.5
+
+Against the finger legs switched at the rail, the bits weigh the right way, code 65 lies above code 64 and the direct steps fall from 9 to 19 ps to 0.9 to 3.2 ps. Code 64 lies within 7 ps of the plain pair at tt and within 11 ps at slow and at fast, -40 C, and 17.3 ps above it at fast, 125 C. Reach up misses 30 ps only at slow, -40 C and 150 MHz, by 0.6 ps. The step rows wait on the stacked legs' parasitic and the bend of the trim.
+
+Open twins of the series legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A twin of each leg in series, the same fingers open at the rail end and switched on while the leg is off, was to keep the inner nodes on the source node at every code. It overcorrects. At tt and 150 MHz bits 0 to 2 weigh -0.54, -0.52 and +1.32 ps, code 64 moves 3.8 ps higher, and the direct steps at the major transitions grow to 5.7 to 7.6 ps (duty bench with the twins, all thirteen codes). The twins are not kept.
+
+Bench time of the gate-switched legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A run takes about 96 s of CPU at tt, so a corner with its temperatures takes about 290 s against the 100 s asked. On the bench cut to the nine bit codes, which runs in 61 s, the 19 operating points, each reached by gmin stepping, take 5.6 s. Raising the iteration limit of the direct Newton step to 1000 leaves the gmin stepping as it is and the figures unchanged, and the KLU solver gives the same figures in 61.8 s. The transients, each held to 5 ps steps by the time step of the run, take the rest, and a 10 ps step moved the high times by up to 0.25 ps, so no cut is made.
