@@ -561,6 +561,7 @@ Band reversal inside the overlap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The planted fault that reverses the band bits of every cell used to break band_overlap. With each band spanning from 1.8 to 3.5 times its current over the search window, the reversed bands still overlap by 17.7 to 32.4%, so the fault is no longer caught there and stands as a listed miss on the pending list.
 
+<<<<<<< HEAD
 Edge calibration
 ----------------
 
@@ -604,3 +605,280 @@ At tt nominal, against reltol 1e-4 with time steps of at most 5 ps, reltol 1e-3 
 Arbiter spread at slow
 ~~~~~~~~~~~~~~~~~~~~~~
 With the trimmed arbiters the null skew over 20 mismatch samples is 0.21 to 3.23 ps at tt, 0.44 to 3.64 ps at slow and 0.14 to 2.45 ps at fast, and 6 of the 60 samples exceed 3 ps, one at tt and five at slow (edge bench under ``signoff sim``). The standard deviation is 1.35 ps on the front arbiter and 1.78 ps on the line arbiter at slow. A 4/0.26 um request NMOS moved the nulls at slow by about +5 ps, and a 4 um cross-coupled NMOS with the trims scaled to it, and both broke the held-decision check in 4 and 3 of 10 samples at slow, so neither was kept. With the request NMOS moved to the rail end under the cross-coupled NMOS, the held-decision check passed, but the nulls moved to -3.1 and -3.3 ps at tt and the standard deviation over the same 10 samples at slow stayed at 1.45 and 1.66 ps, so the race current of the cross-coupled device is not the only source. The copies of the combiner's stage also carry mismatch into the shape of the edges at the arbiter inputs, which the mid-rail skew does not take out, but how much of the spread this gives was not measured.
+
+Duty corrector
+--------------
+
+The figures of the first six subsections, on the 6-bit corrector of trimmed legs, come from a short deck of codes 0, 31, 32, 33 and 63 at 150 MHz, with the corrector driven from the host's two kit inverters and loading one sg13g2_inv_1 and 5 fF, except where the duty bench is named. The later subsections cover the 7-bit starved stage pair on the line's vcn and vcp.
+
+Trimmed legs on the ref pin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first corrector put its binary-weighted legs, 160 base units and 63 trimmed units on each side with their own input devices 0.5 um long, directly on the ref pin. Their gates loaded the host's sg13g2_inv_4 with about 400 fF, so the ref edge came 0.45 ns late and the host's driver alone shortened the high time by about 150 ps. A pre-driver of 8 and 4 um now drives the legs, and the ref pin sees one inverter.
+
+Starving legs behind a shared source node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Switched starving legs between the rails and a shared source node of one input inverter trimmed only 1.1 to 2.9 ps from code 32 to either end. The drains of 183 starving devices gave the source node several times the capacitance of the output, and its charge carried nearly the whole transition before the starving current mattered.
+
+Starving legs at the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the starving legs moved between the input devices and the output node, the trim worked, but the legs' own capacitance made the output their load. With 170 base units 0.3 um long the edges came 460 to 960 ps after the input, and the step at code 32 was 1.19, 1.80 and 2.56 ps at fast, tt and slow, so no size gave both the reach at fast and the step at slow.
+
+Switches beside the output
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+Legs with the code switch next to the trimmed node and the input device at the rail lost monotonicity at the change from code 31 to 32, by 0.91 ps at tt and 1.30 ps at slow. Each conducting leg's inner node joins the trimmed node on the edge that the other side drives, so the code moves that node's load between the two sides along with the current. The switches now sit at the rails, and the same sizes step 0.63 and 0.60 ps on either side of code 32 at tt.
+
+Step and reach over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Code 32 lies 32 steps above code 0 and 31 below code 63, so a reach of 30 ps each way in steps of at most 1 ps needs every step between 0.97 and 1 ps at every corner and temperature. A step set by a current and a capacitance in the block moves with the drive of the devices, by about 2 to 1 between slow and fast, and the corrector has no bias that follows the locked line. That design's sizes reached 35.4 and 39.4 ps at tt in steps of up to 1.5 ps, but only 22.3 and 25.3 ps at fast in steps of 0.97 ps, while slow steps by up to 2.46 ps (duty bench at each corner's own temperature). Monotonicity holds at every corner and temperature. Holding both rows needs about 7 bits of code, or a step that follows the corner from the locked line current.
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+In that design the trimmed node ramped over about 300 fF from legs of minimum devices, so the corrector's edges moved 16 and 22 ps for a 10 mV step of its own supply at tt, against 0.7 and 0.8 ps for a plain pair of kit inverters into the same load (duty bench). That design is not kept.
+
+Starved stage pair on the line's bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The corrector is now two inverters starved from vcn and vcp as in the delay cell. The first stage's source nodes take a base share of 400 unit legs on each side and 127 trimmed units in binary weights, each leg a starving device 0.26 um long with its code switch at the rail, 0.15 um wide on vcn and 0.55 um on vcp. A code bit that is high turns its N legs on and its P legs off, so every code step moves one unit of current from P to N. The first stage carries about ten times the cell's current, with its node load scaled to match, and the second stage is the cell's own. The duty bench finds each rate's lock point as the iq bench does, holds vcn and vcp at line_bias's operating point there, and times the second period of a two-period run at each of the 128 codes.
+
+With line_bias in the transient and 5 fF on its outputs, the corrector's edges pulled vcn and vcp along and moved its edge delays by about 50 ps against held bias voltages. In the macro the line's gates hold those nodes, so the bench holds them with sources. A first sizing of 360 base units and 0.38 um P legs reached 52.9 and 51.4 ps at tt and 150 MHz in steps of 0.71 to 0.95 ps with line_bias in the transient. With held bias and 0.42 um P legs the same base stepped 1.2 ps at tt and up to 1.46 ps at slow and 125 MHz, and the high time at code 0 lay 108 ps above the input's at fast and 78 ps below it at slow (duty bench cut to its first four or six codes). Legs of 0.55 um with 470 base units stepped 0.49 to 0.68 ps at tt and slow, and the kept 400 units sit between the two.
+
+The step follows the bias current, not the cell delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop holds the cell delay at one sixteenth of a period with both the band and vctrl, and the corrector sees only vctrl. At tt and fast the search takes a slower band at 125 MHz, band 2 against band 0 at tt and band 4 against band 1 at fast, at nearly the same vctrl, so vcn and vcp hardly move and the step stays at its 150 MHz size. At slow both rates lock in band 0 and vctrl falls from 0.592 to 0.484 V at 125 C, so the step grows by 1.38 and exceeds 1 ps at the low codes, where the N legs carry the least current. The corrector's delay follows the cell's only where the band does not change, and no band port reaches it.
+
+P to N balance over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At code 64 the corrector's high time lies 62.7 ps above a plain pair's at fast and 150 MHz and 174.6 ps below it at slow, -40 C and 125 MHz (duty bench). The legs are 0.15 and 0.55 um wide against the cell's fingers of 2 and 3 um, and their P to N current ratio does not follow the cell's over corners, which line_bias sets. Such an offset takes up the calibration's reach before the reference's duty error is met, so the code 64 high time needs legs whose ratio tracks the cell's, or a trim range that covers about 175 ps.
+
+Duty bench figures
+~~~~~~~~~~~~~~~~~~
+Each row is one run of ``python3 -m rivulet.duty --corner CORNER --temp TEMP`` on the schematic corrector, with the lock point searched on the extracted delay cell. Reach and step are the lesser reach and the largest step of the two rates, and the supply figures raise the corrector's own supply by 10 mV at code 64 and 150 MHz with vcn and vcp held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reach down (ps)
+     - reach up (ps)
+     - largest step (ps)
+     - code 64 against a plain pair at 150 and 125 MHz (ps)
+     - 20 to 80% rise and fall (ps)
+     - high time, rise and fall per 10 mV (ps)
+     - CPU (s)
+   * - tt, 25 C
+     - 47.3
+     - 41.9
+     - 0.86
+     - -20.6 and -19.9
+     - 296 and 299
+     - 7.5, 8.1 and 15.6
+     - 684
+   * - slow, 125 C
+     - 41.9
+     - 35.7
+     - 1.01
+     - -79.0 and -104.7
+     - 243 and 240
+     - 6.3, 3.8 and 10.1
+     - 691
+   * - slow, -40 C
+     - 50.9
+     - 43.6
+     - 1.16
+     - -132.0 and -174.6
+     - 209 and 198
+     - 9.2, 4.4 and 13.6
+     - 711
+   * - fast, -40 C
+     - 41.2
+     - 38.9
+     - 0.80
+     - +62.7 and +52.2
+     - 328 and 317
+     - 5.6, 12.7 and 18.3
+     - 711
+   * - fast, 125 C
+     - 41.2
+     - 38.7
+     - 0.79
+     - +58.1 and +54.2
+     - 318 and 296
+     - 2.7, 9.3 and 12.1
+     - 777
+
+The plain pair of kit inverters moves its high time by 0.04 to 0.31 ps and its edges by 0.4 to 1.5 ps per 10 mV. Monotonicity holds at every corner and temperature. The step row misses at slow, and a corner takes 684 s of CPU at tt, 1402 s at slow and 1488 s at fast over its temperatures against the 90 s planned, nearly all of it in the 257 transients of each sweep.
+
+Load on the line's bias
+~~~~~~~~~~~~~~~~~~~~~~~
+The corrector's starving legs hang 22.6 um2 of gate on vcn and 81.6 um2 on vcp, against 41.6 and 124.8 um2 for the line's 20 cells, so they add about 54% and 65% to the gate load that line_bias drives.
+
+Low-pass on the corrector's bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The corrector's starving gates now take vcn and vcp through an rppd of 0.5 by 8 um, 16 squares or about 4.3 kohm, into a cap_cmim of 20 by 20 um on vcn and 10 by 10 um on vcp, held against the rail of each side's legs. With the legs' own gates the time constant is about 4 to 5 ns, long against an edge and short against the loop. The duty bench no longer holds vcn and vcp. It runs line_bias in the transient at each rate's lock band and vctrl, loaded by the line's cells at rest, and reads the swing of the line's vcn and vcp over the first period at code 64. At tt and 150 MHz the swing is 4.9 and 6.0 mV with the filter and 42.3 and 77.1 mV with the resistor cut to about 25 ohm (duty bench cut to code 64). Over the corners it stays between 2.6 and 7.9 mV.
+
+Legs of the cell's fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The legs are now fingers of the delay cell's starving devices, 3 um on vcp and 2 um on vcn, both 0.26 um long. A unit is a quarter of a P finger and an eighth of an N finger, one thirty-second of the cell's starving pair, so a code step moves the same share of current from P to N as the cell's ratio holds. Bits 3 to 6 are whole fingers in parallel, and the smaller legs are fingers in series, four and two P fingers for bits 0 and 1, eight, four and two N fingers for bits 0 to 2. With 448 base units on each side and stage one's load at 16 copies of the cell's next stage, the trim reached only 11.4 ps down and 7.6 ps up at tt, almost all of it in the rise delay, since the P source node of wide fingers carries the rising edge of the first stage by charge sharing. At 40 and 64 copies the reach grew to 32.0 and 20.8 ps and to 52.2 and 32.6 ps, but code 64 lay 50 and 82 ps below the plain pair. An off pad of 64 fingers on nsrc_trim, as the cell pads nsrc, left it at 75 ps below. A base of 392 P units and 504 N units, 98 and 63 fingers, with 64 copies and no pad centres code 64 within 3.3 ps of the pair at tt (duty bench cut to codes 0, 64 and 127, then all thirteen codes).
+
+Series fingers for the low bits
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bits made of fingers in series move the high time the wrong way. At tt and 150 MHz the bit weights from code 64 are -5.28, -4.16, +0.50, +5.74, +11.44, +22.90 and +46.67 ps for bits 0 to 6, where a unit step of about 0.7 ps would give +0.7 to +45. Bits 3 to 6, whole fingers only, weigh what their units ask. Each leg in series adds about -2.3 to -3 ps whatever its length: with the P leg of bit 0 left out, bit 0 weighs -2.9 ps, and with its N leg left out, -2.5 ps. The corrector is therefore not monotonic, code 65 lying below code 64 at every corner and temperature, and the major transitions step by 9 to 19 ps. The cause is not settled. Moving the switch of each series leg next to the source node made bit 0 weigh +13.6 ps, and a single long device in place of each series leg, which the legs may not use, made it weigh -11.3 ps, while both moved code 64 itself by 27 and 15 ps, so the low bits carry an effect on the source nodes far larger than their current (duty bench cut to codes 63 to 68).
+
+The superposition holds across the bits. At 150 MHz the weights predict the direct steps at codes 31 to 32 and 95 to 96 within 0.03 to 0.58 ps and at 63 to 64 within 0.28 to 1.03 ps, so the bench fails on its agreement check at every corner and temperature, and sign-off reads no figure for the six duty rows.
+
+Bench time
+~~~~~~~~~~
+The bench times thirteen codes and a raised supply at each rate, 27 transients of one period from the operating point, in one session. With line_bias in the transient, the line's cells as one instance multiplied by their count and a relative tolerance of 1e-4, a run takes about 94 s of CPU at tt and 99 s at slow and fast, 11 s of it in the lock search, so a corner with its temperatures takes 281 to 300 s against the 90 s planned. The twenty cells as separate instances took about 35 s for each transient. A relative tolerance of 1e-4 moves the high times by at most 0.1 ps against 1e-5, and a largest time step of 10 ps by up to 0.25 ps.
+
+Duty bench figures of the finger legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each row is one run of ``signoff sim signoff/rivulet_quad.toml duty`` at the corner, read from the high times that the bench records before its agreement check fails, with the corrector's schematic and the extracted delay cell. Each cell gives the figure at 150 and at 125 MHz. The direct step is the largest of the three major transitions, and the swing is that of the line's vcn and vcp over the first period at code 64.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reach down (ps)
+     - reach up (ps)
+     - bit 0 weight (ps)
+     - largest direct step (ps)
+     - code 64 against a plain pair (ps)
+     - vcn and vcp swing at 150 MHz (mV)
+   * - tt, 25 C
+     - 46.7 and 48.0
+     - 31.8 and 32.6
+     - -5.28 and -5.57
+     - 15.1 and 15.6
+     - +3.2 and +2.9
+     - 4.6 and 5.7
+   * - tt, -40 C
+     - 41.3 and 42.4
+     - 26.9 and 27.6
+     - -5.29 and -5.45
+     - 14.6 and 15.2
+     - -6.2 and -7.0
+     - 3.8 and 4.7
+   * - tt, 125 C
+     - 52.0 and 54.4
+     - 38.7 and 40.0
+     - -4.42 and -4.90
+     - 13.9 and 14.6
+     - +17.0 and +17.9
+     - 5.7 and 6.8
+   * - slow, 125 C
+     - 49.1 and 60.1
+     - 40.1 and 46.1
+     - -2.64 and -4.15
+     - 9.8 and 14.1
+     - -5.8 and -13.5
+     - 4.1 and 5.0
+   * - slow, -40 C
+     - 43.1 and 49.5
+     - 33.9 and 35.7
+     - -3.17 and -4.73
+     - 10.5 and 14.4
+     - -10.4 and -26.4
+     - 2.6 and 3.2
+   * - fast, -40 C
+     - 42.3 and 39.8
+     - 24.7 and 23.7
+     - -7.31 and -6.56
+     - 18.5 and 16.8
+     - +21.8 and +17.8
+     - 5.0 and 6.1
+   * - fast, 125 C
+     - 51.5 and 50.2
+     - 36.3 and 35.6
+     - -5.59 and -5.45
+     - 15.7 and 15.1
+     - +34.0 and +31.5
+     - 6.7 and 7.9
+
+Against the 7-bit corrector on narrow legs, code 64 moves from -79 to -175 ps at slow and +52 to +63 ps at fast to -26.4 to +34.0 ps, within about 10 ps only at tt at 25 and -40 C and at slow, 125 C and 150 MHz. The step and monotonicity rows wait on the low bits.
+
+Legs switched at their gates
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every leg now hangs on its source node at every code and is switched at its gates, between the filtered bias through a pass pair of 0.5 by 0.13 um devices when on and its own rail through a third such device when off, as line_bias's balance segments are, with a kit inverter giving each code bit its complement. The legs' rail switches are gone, the base legs take the filtered bias directly, and the legs below one finger keep their fingers in series with all their gates on one switched node. With the rail switches gone, the 64 copies of the next-stage load that centred the finger legs gave 1.8 ps a unit and 129 ps of reach down at tt. At 24 copies a unit weighs 0.60 to 0.73 ps at tt and 150 MHz and code 64 lies within 0.7 ps of the plain pair, so the base stays at 392 P and 504 N units (duty bench cut to the bit codes, then signoff at tt). Doubling and tripling the base with 48 and 72 copies gave only 19.5 and 11.6 ps of reach down.
+
+The bits now weigh the right way at every corner and temperature, and code 65 lies above code 64, but the three legs in series still weigh more than their units, bit 0 1.15 ps at tt and 150 MHz against the 0.60 ps of a unit near code 64. An on leg in series joins its inner nodes to the source node and an off leg leaves them floating, so the stacked legs still carry a parasitic that follows the code, smaller than through the rail switch. The trim is also not straight. A unit weighs 0.60 ps from code 64 up by bit 3 and 0.73 ps from code 0 to 64, as the high time follows the inverse of each side's current and its slope is least where the two sides balance. Both make the superposed step at code 63 to 64 reach 2.5 to 4.4 ps at tt, while the direct step there is 1.9 to 2.7 ps, so the bench fails its agreement check at every temperature (table below).
+
+Duty bench figures of the gate-switched legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each row is one run of ``signoff sim signoff/rivulet_quad.toml duty`` at the corner, tt on its own and slow and fast together, read from the high times that the bench records before its agreement check fails, with the corrector's schematic and the extracted delay cell. Each cell gives the figure at 150 and at 125 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - reach down (ps)
+     - reach up (ps)
+     - bit 0 weight (ps)
+     - largest direct step (ps)
+     - largest superposed step (ps)
+     - code 64 against a plain pair (ps)
+     - vcn and vcp swing at 150 MHz (mV)
+   * - tt, 25 C
+     - 46.4 and 47.9
+     - 43.1 and 44.6
+     - 1.15 and 1.25
+     - 2.52 and 2.67
+     - 4.29 and 3.83
+     - +0.7 and +0.7
+     - 2.4 and 3.2
+   * - tt, -40 C
+     - 42.4 and 44.1
+     - 39.0 and 40.4
+     - 0.95 and 0.98
+     - 2.31 and 2.48
+     - 4.19 and 4.36
+     - -2.3 and -2.2
+     - 2.0 and 2.7
+   * - tt, 125 C
+     - 47.1 and 49.7
+     - 45.7 and 48.0
+     - 1.37 and 1.46
+     - 1.88 and 2.13
+     - 2.47 and 2.73
+     - +6.2 and +6.8
+     - 2.8 and 3.7
+   * - slow, 125 C
+     - 35.4 and 50.9
+     - 34.1 and 47.8
+     - 0.97 and 1.35
+     - 0.92 and 2.11
+     - 2.11 and 4.11
+     - -5.4 and -4.2
+     - 1.9 and 2.5
+   * - slow, -40 C
+     - 31.2 and 43.7
+     - 29.4 and 40.1
+     - 0.68 and 0.88
+     - 0.86 and 1.66
+     - 2.40 and 4.19
+     - -10.1 and -10.8
+     - 1.2 and 1.7
+   * - fast, -40 C
+     - 48.3 and 44.5
+     - 45.0 and 41.7
+     - 1.16 and 1.05
+     - 3.22 and 2.70
+     - 3.83 and 3.42
+     - +10.5 and +8.9
+     - 2.8 and 3.7
+   * - fast, 125 C
+     - 49.8 and 48.0
+     - 49.2 and 47.6
+     - 1.41 and 1.36
+     - 2.01 and 1.81
+     - 2.01 and 1.81
+     - +17.3 and +16.2
+     - 3.4 and 4.5
+
+Against the finger legs switched at the rail, the bits weigh the right way, code 65 lies above code 64 and the direct steps fall from 9 to 19 ps to 0.9 to 3.2 ps. Code 64 lies within 7 ps of the plain pair at tt and within 11 ps at slow and at fast, -40 C, and 17.3 ps above it at fast, 125 C. Reach up misses 30 ps only at slow, -40 C and 150 MHz, by 0.6 ps. The step rows wait on the stacked legs' parasitic and the bend of the trim.
+
+Open twins of the series legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A twin of each leg in series, the same fingers open at the rail end and switched on while the leg is off, was to keep the inner nodes on the source node at every code. It overcorrects. At tt and 150 MHz bits 0 to 2 weigh -0.54, -0.52 and +1.32 ps, code 64 moves 3.8 ps higher, and the direct steps at the major transitions grow to 5.7 to 7.6 ps (duty bench with the twins, all thirteen codes). The twins are not kept.
+
+Bench time of the gate-switched legs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A run takes about 96 s of CPU at tt, so a corner with its temperatures takes about 290 s against the 100 s asked. On the bench cut to the nine bit codes, which runs in 61 s, the 19 operating points, each reached by gmin stepping, take 5.6 s. Raising the iteration limit of the direct Newton step to 1000 leaves the gmin stepping as it is and the figures unchanged, and the KLU solver gives the same figures in 61.8 s. The transients, each held to 5 ps steps by the time step of the run, take the rest, and a 10 ps step moved the high times by up to 0.25 ps, so no cut is made.
