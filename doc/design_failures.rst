@@ -561,7 +561,6 @@ Band reversal inside the overlap
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The planted fault that reverses the band bits of every cell used to break band_overlap. With each band spanning from 1.8 to 3.5 times its current over the search window, the reversed bands still overlap by 17.7 to 32.4%, so the fault is no longer caught there and stands as a listed miss on the pending list.
 
-<<<<<<< HEAD
 Edge calibration
 ----------------
 
