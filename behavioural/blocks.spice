@@ -28,8 +28,19 @@ by y vss v = 0.5*v(vdd)*(1 - (-tanh((v(a0)-0.5*v(vdd))*10))*(-tanh((v(a1)-0.5*v(
 bcomplement complement0 vss v = 0.5*v(vdd)*(1-tanh((v(a0)-0.5*v(vdd))*10))
 .ends xor_combiner
 
+* The settling run's line is fitted from the ref pin, so the duty corrector passes the reference on.
+.subckt duty_corrector in out duty6 duty5 duty4 duty3 duty2 duty1 duty0 vcn vcp vdd vss
+bout out vss v = 0.5*v(vdd)*(1+tanh((v(in)-0.5*v(vdd))*10))
+.ends duty_corrector
+
 * The settling run starts from preset codes and does not calibrate, so its arbiters hold both decisions low.
+* The copies pass the line's sense nodes on, which the behavioural line leaves open.
 .subckt edge_sampler complement0 sense8 sense16 d_line d_front vdd vss
+rsense8 sense8 vss 1g
+rsense16 sense16 vss 1g
+btrue8 true8 vss v = v(sense8)
+bcomplement8 complement8 vss v = v(vdd)-v(sense8)
+btrue16 true16 vss v = v(sense16)
 bline d_line vss v = 0
 bfront d_front vss v = 0
 .ends edge_sampler

@@ -5,10 +5,13 @@
 vmacro vdd 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
-* reference through a two-stage driver
+* reference through a two-stage driver, then the duty corrector into the line
 vsource source 0 pulse(0 {vdd} 200p {edge} {edge} {duty*tref-edge} {tref})
 xdriver1 source_b source vdd_bench 0 sg13g2_inv_2
-xdriver2 ref source_b vdd_bench 0 sg13g2_inv_4
+xdriver2 ref_pin source_b vdd_bench 0 sg13g2_inv_4
+xduty ref_pin ref duty6 duty5 duty4 duty3 duty2 duty1 duty0 vcn vcp vdd 0 duty_corrector
+xwire_ref_pin ref_pin 0 cparasitic C=5f
+xwire_ref ref 0 cparasitic C=5f
 
 * controls
 ven en 0 {vdd}
@@ -16,6 +19,13 @@ vband2 band2 0 {band2*vdd}
 vband1 band1 0 {band1*vdd}
 vband0 band0 0 {band0*vdd}
 vhold hold 0 0
+vduty6 duty6 0 {duty6*vdd}
+vduty5 duty5 0 {duty5*vdd}
+vduty4 duty4 0 {duty4*vdd}
+vduty3 duty3 0 {duty3*vdd}
+vduty2 duty2 0 {duty2*vdd}
+vduty1 duty1 0 {duty1*vdd}
+vduty0 duty0 0 {duty0*vdd}
 vcontrol vctrl 0 {vcontrol}
 
 * line with the loads of the macro

@@ -22,15 +22,22 @@ vtrim2 trim2 0 {trim2*vdd}
 vtrim1 trim1 0 {trim1*vdd}
 vtrim0 trim0 0 {trim0*vdd}
 vwide wide 0 0
-* balance at its middle code, the calibration's null being taken from the run's own edges
+* balance and duty at their middle codes, the calibration's null being taken from the run's own edges
 vbalance5 balance5 0 {vdd}
 vbalance4 balance4 0 0
 vbalance3 balance3 0 0
 vbalance2 balance2 0 0
 vbalance1 balance1 0 0
 vbalance0 balance0 0 0
+vduty6 duty6 0 {vdd}
+vduty5 duty5 0 0
+vduty4 duty4 0 0
+vduty3 duty3 0 0
+vduty2 duty2 0 0
+vduty1 duty1 0 0
+vduty0 duty0 0 0
 
-xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 balance5 balance4 balance3 balance2 balance1 balance0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 d_line d_front ref_ok ref_fast vctrl rivulet_quad
+xdut vdd 0 ref en band2 band1 band0 trim3 trim2 trim1 trim0 balance5 balance4 balance3 balance2 balance1 balance0 duty6 duty5 duty4 duty3 duty2 duty1 duty0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 d_line d_front ref_ok ref_fast vctrl rivulet_quad
 
 .ic v(vctrl)={vpreset}
 

@@ -15,7 +15,17 @@ vcontrol vctrl 0 {vcontrol}
 xline_bias vctrl vcn vcp vdd 0 0 0 0 0 ipump en vdd 0 line_bias
 xpump_input ipump ipump vdd vdd sg13_lv_pmos w=4u l=2u m=40
 xwire_ipump ipump 0 cparasitic C=5f
-xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd 0 delay_line
+* the duty corrector at its middle code, as the macro holds it in the loop bench
+vduty6 duty6 0 {vdd}
+vduty5 duty5 0 0
+vduty4 duty4 0 0
+vduty3 duty3 0 0
+vduty2 duty2 0 0
+vduty1 duty1 0 0
+vduty0 duty0 0 0
+xduty ref ref_line duty6 duty5 duty4 duty3 duty2 duty1 duty0 vcn vcp vdd 0 duty_corrector
+xwire_ref_line ref_line 0 cparasitic C=5f
+xline ref_line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd 0 delay_line
 xwire_vcn vcn 0 cparasitic C=5f
 xwire_vcp vcp 0 cparasitic C=5f
 

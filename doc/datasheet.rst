@@ -10,6 +10,8 @@ The reference passes the macro's input buffer and a front cell, identical to the
 
 Two XOR combiners merge taps 0, 2, 4 and 6 into I and taps 1, 3, 5 and 7 into Q. Each combiner uses both edges of its four taps, which is why the reference duty cycle and the cells' rise and fall delays reach the output spurs. The clock buffers give true and complement outputs of equal delay into one flip-flop clock pin each.
 
+The loop aligns rising edges only, so the falling-made edges of I and Q carry the reference's duty error, the line's fall-minus-rise, which follows the P to N current ratio of the shared starving pair, and the combiner's rising-minus-falling input delay. The edge calibration takes them out after the lock count. The front arbiter of edge_sampler races tap 0's falling edge against tap 8's rising edge, and the line arbiter races tap 8's falling edge against tap 16's rising edge. Each arbiter is a mutex of cross-coupled NAND gates with a metastability filter and a latch that holds its decision for the logic. Each edge reaches its arbiter through a copy of the combiner's input stage. Tap 0's copy is the I combiner's own stage, whose complement node is brought out, and taps 8 and 16 take the dummy combiner stages of the drawn line (sense8 and sense16) followed by copies of the combiner's true and complement stage, so no tap carries more load than another. The logic sets duty, a 7-bit corrector between the ref pin and the line's input buffer, from d_front, and balance, a 6-bit equal-share trim of line_bias's starving currents, from d_line. Tap 8's falling edge carries tap 0's error, and the balance trim moves the front cell and cell 0 as well, so the two codes are coupled. The logic therefore runs a coarse and a narrowed pass of both codes with the duty fed forward from the balance, then a dither that steps a code only on two agreeing windows. locked is asserted when both codes have found their nulls, and the dither keeps tracking in lock.
+
 While hold is high, vctrl is pulled to vdd (the line's minimum delay), DN is steered away from vctrl and the PFD's feedback flip-flop is set. After hold falls, the first reference edge closes that pair, so the line can only lengthen towards one period. ref_ok falls when no reference edge has come for about 100 ns and asserts hold inside the macro. ref_fast rises when a reference period, from one rising edge to the next, is shorter than the rate limit of about 4.2 to 6.4 ns, which no divided reference reaches but a doubled one does, and the logic then ends the search with a too-fast failure.
 
 A change between 150 and 125 MHz in lock breaks the lock pattern for a few reference cycles. After any such break the logic turns the comparator back to the search window for four logic cycles, and where the lock point at the new rate lies outside the search window it starts a new search from band 0 and sets a sticky bit. A lock point that drifts outside the window with no break, as after a supply that settles low, keeps lock and sets the drift bit. A stopped reference resets the sequencer and the macro controls, while the register block keeps the host's settings and the loss record and sets the gap bit when the reference returns. The logic manual gives the registers and the sequence.
@@ -38,6 +40,12 @@ Ports
    * - trim3 to trim0
      - input
      - pump current, (10 + trim) / 40 of ipump
+   * - balance5 to balance0
+     - input
+     - P to N balance of the line's starving currents, 32 the middle, a higher code delays the falling tap edges
+   * - duty6 to duty0
+     - input
+     - duty corrector on the input, 64 the middle, a higher code lengthens the high time
    * - hold
      - input
      - 1 forces minimum delay and presets the PFD
@@ -53,6 +61,9 @@ Ports
    * - s11, s15, s17
      - output
      - taps 11, 15 and 17 sampled by tap 0; 1, 1, 0 in lock at one period
+   * - d_line, d_front
+     - output
+     - edge arbiter decisions, 1 when tap 8's falling edge reaches the line arbiter before tap 16's rising edge, or tap 0's falling edge reaches the front arbiter before tap 8's rising edge
    * - ref_ok
      - output
      - 0 when the reference has stopped
@@ -76,7 +87,7 @@ The logic's register block runs on clk_q and keeps its contents through a refere
      - Use
    * - 0x0
      - control
-     - enable, restart of the search, manual setting
+     - enable, restart of the search, manual setting, the calibration's feed-forward ratio
    * - 0x1
      - manual
      - band and trim while manual is set
@@ -94,7 +105,10 @@ The logic's register block runs on clk_q and keeps its contents through a refere
      - losses of lock, saturating
    * - 0x9
      - events
-     - sticky drift, new search and gap bits
+     - sticky drift, new search and gap bits, and an edge code left at an end of its range
+   * - 0xA, 0xB
+     - balance, duty
+     - the edge codes on the macro, with an override
    * - 0xC to 0xF
      - trim table
      - pump trim of each band in lock

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import edge_null, iq, ngspice
 from .model import BANDS, CODES, ParameterError, Parameters, band_holds
 
 BENCHES = ngspice.ROOT / "benches"
@@ -31,22 +31,12 @@ RATE_STEPS = 8
 RATE_CYCLES = 4
 RATE_DESIGN = 150e6
 
-# The edge sampler, the duty corrector and line_bias's balance trim are not measured by benches of
-# their own yet, so every edge figure below is an estimate that the parameter files carry under that
-# name until those benches replace it. The fall-minus-rise figures are the line bench's at each rate's
-# search band, interpolated to the lock point, with the larger of the two rates taken. The combiner
-# skew is the iq bench's mean over 20 samples. The balance step takes a quarter per cent of the P to N
-# current ratio for a code at the sensitivity of the ratio that nulled the schematic line at each
-# corner (design review, DR20). The duty corrector is starved from the line's vcn and vcp, so its step
-# is a share of the reference period, 0.8 ps at 150 MHz and 0.96 ps at 125 MHz. The arbiters are taken
-# as symmetric.
-EDGE_SOURCE = "estimate, not a measurement, until the edge sampler, duty corrector and balance trim benches measure it"
-ESTIMATED_EDGE_FIGURES = {
-    "tt": dict(cell_fall_minus_rise_s=-9.1e-12, front_fall_minus_rise_s=-4.3e-12, combiner_skew_s=8.0e-12, balance_step_s=0.325e-12),
-    "slow": dict(cell_fall_minus_rise_s=-4.1e-12, front_fall_minus_rise_s=-9.6e-12, combiner_skew_s=11.9e-12, balance_step_s=0.26e-12),
-    "fast": dict(cell_fall_minus_rise_s=-20.0e-12, front_fall_minus_rise_s=-8.2e-12, combiner_skew_s=13.6e-12, balance_step_s=0.92e-12),
-}
-ESTIMATED_EDGE_COMMON = dict(duty_step_share=1.2e-4, front_cells=2, line_cells=8, front_offset_s=0.0, line_offset_s=0.0)
+# The edge figures come from two transients of the iq deck at the 150 MHz lock point with a reference of
+# 50% duty, one at the middle codes and one with both codes moved up by these steps. The arbiters' own
+# offsets are the edge bench's figures and are taken as zero here.
+EDGE_SOURCE = "iq deck at the 150 MHz lock point, middle codes and codes moved up, arbiter offsets taken as zero"
+EDGE_BALANCE_STEP = 8
+EDGE_DUTY_STEP = 16
 
 
 class BlockDataError(ValueError):
@@ -292,6 +282,7 @@ class Blocks:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", ngspice.CORNERS[corner][1]))
         self.includes = ngspice.includes(corner, self.folder)
         self.monitor_power_w = None
+        self.edges = None
 
     def run(self, name, parameters=None, lines=(), label=None):
         text = ngspice.deck(f"model {name}", self.includes, parameters or {}, BENCHES / f"model_{name}.sp")
@@ -335,7 +326,37 @@ class Blocks:
         return limit
 
     def edge_calibration(self):
-        return dict(source=EDGE_SOURCE, **ESTIMATED_EDGE_COMMON, **ESTIMATED_EDGE_FIGURES[self.corner])
+        """The arbiters' input skews at the middle codes and the codes' steps, measured once."""
+        if self.edges is not None:
+            return self.edges
+        period, folder = 1 / LINE_RATE, self.folder / "edge"
+        folder.mkdir(exist_ok=True)
+        search = iq.Search(self.corner, LINE_RATE, folder)
+        try:
+            low, high = search.trip_points()
+            search.open()
+            band, vcontrol, _ = search.recorded(low, high) or search.lock_point(low, high)
+        finally:
+            search.close()
+        skews = []
+        for balance, duty in ((edge_null.BALANCE_NOMINAL, edge_null.DUTY_NOMINAL),
+                              (edge_null.BALANCE_NOMINAL + EDGE_BALANCE_STEP, edge_null.DUTY_NOMINAL + EDGE_DUTY_STEP)):
+            data = iq.sample(self.corner, LINE_RATE, folder, band, vcontrol, balance=balance, duty=duty, duty_cycle=0.5)
+            error = iq.line_error(data, self.vdd)
+            if error is None:
+                raise BlockDataError("the edge run gives no tap 16 edge to pair with tap 0")
+            skews.append(iq.arbiter_errors(data, period, self.vdd, period / (period + error)))
+        (front, line), (front_moved, line_moved) = skews
+        balance_step = ((line_moved - line) - (front_moved - front)) / edge_null.LINE_CELLS / EDGE_BALANCE_STEP
+        duty_step = ((front_moved - front) - edge_null.FRONT_CELLS * balance_step * EDGE_BALANCE_STEP) / EDGE_DUTY_STEP
+        if not (balance_step > 0 and duty_step > 0):
+            raise BlockDataError(f"the codes move the falling edges the wrong way: {balance_step * 1e12:.3f} ps a cell "
+                                 f"and {duty_step * 1e12:.3f} ps a code")
+        self.edges = dict(source=EDGE_SOURCE, duty_step_share=duty_step * LINE_RATE, front_cells=edge_null.FRONT_CELLS,
+                          line_cells=edge_null.LINE_CELLS, front_offset_s=0.0, line_offset_s=0.0,
+                          cell_fall_minus_rise_s=(line - front) / edge_null.LINE_CELLS, front_fall_minus_rise_s=front,
+                          combiner_skew_s=0.0, balance_step_s=balance_step)
+        return self.edges
 
     def measure(self, generator):
         thresholds = read_thresholds(self.run("comparator"))

@@ -78,9 +78,9 @@ def line_text(includes):
     raise ngspice.SimulationError("no delay_line cell among the included netlists")
 
 
-def line_bias(includes):
+def line_bias(includes, balance=edge_null.BALANCE_NOMINAL):
     """The line_bias instance for the port list that the netlisted cell has, with a pump input on ipump and
-    the balance code at its nominal of 32."""
+    the balance code tied to its rails."""
     for path in includes:
         text = Path(path).read_text()
         if match := re.search(r"(?im)^\.subckt\s+line_bias\s+(.*)$", text):
@@ -88,7 +88,7 @@ def line_bias(includes):
             break
     else:
         raise ngspice.SimulationError("no line_bias cell among the included netlists")
-    nets = {"vss": "0", "balance5": "vdd", **{f"balance{bit}": "0" for bit in range(5)}}
+    nets = {"vss": "0", **{f"balance{bit}": "vdd" if (balance >> bit) & 1 else "0" for bit in range(6)}}
     if unknown := [port for port in ports if port not in ("vctrl", "vcn", "vcp", "ipump", "en", "vdd", "vss", *nets)]:
         raise ngspice.SimulationError(f"line_bias has ports the bench does not know: {', '.join(unknown)}")
     lines = ["xline_bias " + " ".join(nets.get(port, port) for port in ports) + " line_bias"]
@@ -309,21 +309,22 @@ def sample_stop(period):
     return LAUNCH + period * 35 / 32 + SAMPLE_MARGIN + LATE_REACH
 
 
-def sample_deck(corner, frequency, folder, band, vcontrol, nodeset=True):
-    """The deck of the sample's own line, combiners and buffers at the given band and vctrl."""
+def sample_deck(corner, frequency, folder, band, vcontrol, nodeset=True, balance=edge_null.BALANCE_NOMINAL,
+                duty=edge_null.DUTY_NOMINAL, duty_cycle=DUTY):
+    """The deck of the sample's own line, combiners, buffers and arbiters at the given band, vctrl and codes."""
     period = 1 / frequency
-    parameters = {"fref": frequency, "duty": DUTY, "vcontrol": f"{vcontrol:.6f}", "step": SAMPLE_STEP,
-                  "stop": f"{sample_stop(period):.6e}", **bits("band", band, 3)}
+    parameters = {"fref": frequency, "duty": duty_cycle, "vcontrol": f"{vcontrol:.6f}", "step": SAMPLE_STEP,
+                  "stop": f"{sample_stop(period):.6e}", **bits("band", band, 3), **bits("duty", duty, 7)}
     includes = ngspice.includes(corner, folder)
     text = ngspice.deck("line, combiners and buffers", includes, parameters, ngspice.ROOT / "benches/iq.sp")
     line = line_text(includes)
     opening = start(corner, line) if nodeset else gmin_start(line)
-    return with_lines(text, *opening, *line_bias(includes))
+    return with_lines(text, *opening, *line_bias(includes, balance))
 
 
-def sample(corner, frequency, folder, band, vcontrol):
-    """One transient of the sample's own line, combiners and buffers at the given band and vctrl."""
-    ngspice.run(sample_deck(corner, frequency, folder, band, vcontrol), folder, "iq")
+def sample(corner, frequency, folder, band, vcontrol, **codes):
+    """One transient of the sample's own line, combiners, buffers and arbiters at the given band and vctrl."""
+    ngspice.run(sample_deck(corner, frequency, folder, band, vcontrol, **codes), folder, "iq")
     return waveform.read_wrdata(Path(folder) / "iq.dat")
 
 

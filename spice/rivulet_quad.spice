@@ -1,13 +1,14 @@
-.subckt rivulet_quad vdd vss ref en band2 band1 band0 trim3 trim2 trim1 trim0 balance5 balance4 balance3 balance2 balance1 balance0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 d_line d_front ref_ok ref_fast vctrl
+.subckt rivulet_quad vdd vss ref en band2 band1 band0 trim3 trim2 trim1 trim0 balance5 balance4 balance3 balance2 balance1 balance0 duty6 duty5 duty4 duty3 duty2 duty1 duty0 hold wide i ib q qb vc_lo vc_hi s11 s15 s17 d_line d_front ref_ok ref_fast vctrl
 
 * hold, forced while the reference is missing
 xhold_inv hold_b hold vdd vss sg13g2_inv_1
 xhold_gate hold_int hold_b ref_ok vdd vss sg13g2_nand2_1
 
-* bias and line
+* bias, duty corrector and line
 xbias en ibias_cp ibias_cmp vdd vss bias
 xline_bias vctrl vcn vcp balance5 balance4 balance3 balance2 balance1 balance0 ipump en vdd vss line_bias
-xline ref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd vss delay_line
+xduty ref ref_line duty6 duty5 duty4 duty3 duty2 duty1 duty0 vcn vcp vdd vss duty_corrector
+xline ref_line tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap_b0 tap_b11 tap_b15 tap_b16 tap_b17 sense8 sense16 vcn vcp band2 band1 band0 vdd vss delay_line
 
 * combiners and buffers
 xcombiner_i tap0 tap2 tap4 tap6 combined_i sense_i vdd vss xor_combiner
@@ -47,6 +48,7 @@ xwire_ibias_cmp ibias_cmp vss cparasitic C=5f
 xwire_vc_lo vc_lo vss cparasitic C=5f
 xwire_vc_hi vc_hi vss cparasitic C=5f
 xwire_ref ref vss cparasitic C=5f
+xwire_ref_line ref_line vss cparasitic C=5f
 xwire_sense_i sense_i vss cparasitic C=5f
 xwire_sense_q sense_q vss cparasitic C=5f
 xwire_sense8 sense8 vss cparasitic C=5f

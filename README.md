@@ -3,23 +3,23 @@
 rivulet-quad is a multiplying delay-locked loop for IHP SG13G2 1.2 V CMOS. It makes 600 MHz quadrature clocks from a 150 MHz reference, or 500 MHz from 125 MHz, for a quarter-rate serial transmitter at 2.4 and 2.0 Gb/s. A line of sixteen current-starved cells is held at exactly one reference period, and two XOR combiners turn its taps into clocks at four times the reference, using both edges of every tap. The reference must come from the host's divide-by-two with a duty cycle within 50 ± 0.25%.
 
 ```
-            +------------------------------------ delay_line ------------------------------------+
- ref ------>| input buffer -> front cell -> cell 0 -> ... -> cell 16 -> cell 17  (3-bit band bank) |
-            |   each tap: next cell + combiner input (dummy on 8..17) + tap inverter               |
-            +---+---------------+-----------------+-------------+-------------------------------+
-                |taps 0,2,4,6   |taps 1,3,5,7     |tap_b0,b16   |tap_b0,b11,b15,b17
-                v               v                 v             v
-          xor_combiner    xor_combiner           pfd       lock_sampler -> s11 s15 s17
-                |               |                 |up/dn
-          clock_buffer    clock_buffer      charge_pump <- ipump (copy of the line current)
-             i, ib           q, qb                |trim[3:0], hold
-                                                  v
-                                   vctrl -- loop_filter (cap_cmim)
-                                     |--> line_bias --> vcn, vcp (starving currents), ipump
-                                     '--> window_comparator --> vc_lo, vc_hi  <- bias (constant gm on rppd)
+                                   +------------------------------------ delay_line ------------------------------------+
+ ref --> duty_corrector (duty) --->| input buffer -> front cell -> cell 0 -> ... -> cell 16 -> cell 17  (3-bit band bank) |
+                                   |   each tap: next cell + combiner input (dummy on 8..17) + tap inverter               |
+                                   +---+---------------+-----------------+-------------+---------------------------+------+
+                                       |taps 0,2,4,6   |taps 1,3,5,7     |tap_b0,b16   |tap_b0,b11,b15,b17         |sense8, sense16
+                                       v               v                 v             v                           v
+                                 xor_combiner    xor_combiner           pfd       lock_sampler -> s11 s15 s17   edge_sampler -> d_line, d_front
+                                   |    '--complement of tap 0------------------------------------------------------^
+                                 clock_buffer    clock_buffer      charge_pump <- ipump (copy of the line current)
+                                    i, ib           q, qb                |trim[3:0], hold
+                                                                         v
+                                                          vctrl -- loop_filter (cap_cmim)
+                                                            |--> line_bias (balance) --> vcn, vcp (starving currents), ipump
+                                                            '--> window_comparator --> vc_lo, vc_hi  <- bias (constant gm on rppd)
  ref --> ref_monitor --> ref_ok (low forces hold), ref_fast (period under the rate limit)
 
- rivulet_logic (SystemVerilog, ref/4): start-up, band search, trim table, lock detection, registers
+ rivulet_logic (SystemVerilog, ref/4): start-up, band search, trim table, lock detection, edge calibration, registers
 ```
 
 ## Results
