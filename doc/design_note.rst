@@ -158,7 +158,7 @@ Both designs are first-order loops on one capacitor, which cannot ring and need 
 
 rivulet-quad's gain per reference cycle is g = K_DL I_cp / C, and the bandwidth is the -3 dB frequency of the sampled loop g / (z - 1 + g). In lock the line delay is fixed at T, so K_DL = T g_m / I_line, and with I_cp = k I_line the gain becomes k T g_m / C. line_bias degenerates its follower with rppd, so g_m is close to 1/R and g depends on R, C and k, which trim sets. With a fixed pump current the first transistor loop's gain ran from 0.068 at tt to about 1 at slow (first transistor loop, design review DR18). C is six cap_cmim units, about 3.3 pF on vctrl at tt (model parameter files made by ``make parameters``). line_bias must add no pole below 100 MHz. The 1 pF of decoupling that the first cut put on vcn and vcp made the slow loop overshoot from -97 to +74 ps (loop bench, first cut), and since its removal the transistor run's overshoot is 0% at every corner (loop bench transistor run, clean-clone run, extracted line).
 
-The logic's trim table holds one code per band, 7, 8, 7, 7, 7, 7, 6 and 7 for bands 0 to 7, which the model chooses at tt to put each band's lock points nearest the middle of the 2 to 5 MHz window (model parameter files made by ``make parameters``). After trim the model gives 3.08 to 3.32 MHz at tt, 4.31 to 4.75 MHz at fast and 1.40 to 2.11 MHz at slow over all bands and both rates (model bench, clean-clone run, model from chains of the extracted cell). Slow misses the window because one table serves all corners and the logic cannot tell the corner. The fast corner's highest point and the slow corner's lowest are 3.4 to 1 apart, against the window's 2.5 to 1. The rebuilt line_bias widened each band's span, so lock points reach the ends of the window, where the cell's delay answers the current less near vh and more near the floor. Band 7 at 125 MHz locks near vh at slow at 1.40 MHz. Four attempts are recorded in the design failures (Loop gain spread after the range repair), and the row stands on the pending list.
+The logic's trim table holds one code per band, 8, 8, 7, 7, 7, 7, 6 and 7 for bands 0 to 7, which the model chooses at tt to put each band's lock points nearest the middle of the 2 to 5 MHz window (model parameter files made by ``make parameters``). After trim the model gives 3.08 to 3.32 MHz at tt, 4.31 to 4.75 MHz at fast and 1.40 to 2.11 MHz at slow over all bands and both rates (model bench, clean-clone run, model from chains of the extracted cell). Slow misses the window because one table serves all corners and the logic cannot tell the corner. The fast corner's highest point and the slow corner's lowest are 3.4 to 1 apart, against the window's 2.5 to 1. The rebuilt line_bias widened each band's span, so lock points reach the ends of the window, where the cell's delay answers the current less near vh and more near the floor. Band 7 at 125 MHz locks near vh at slow at 1.40 MHz. Four attempts are recorded in the design failures (Loop gain spread after the range repair), and the row stands on the pending list.
 
 The transistor loop's fitted gain is 94.3, 96.1 and 128.3% of the model's at tt, slow and fast, and the model misses the transistor run by 20.6, 3.1 and 24.0% (loop bench, clean-clone run, transistor run and model). At fast the transistor loop's gain grows as the error shrinks, which the pulse-pair excess measured at 10 and 50 ps does not follow, and both rows stand on the pending list.
 

@@ -378,9 +378,9 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - read, write
      - see below
 
-The trim table resets to the model's table for the typical corner (``reset_trim_table`` in ``rivulet/model.py``). For each band it holds the code whose loop bandwidth at the band's own lock points, at whichever of 150 and 125 MHz the band holds, lies nearest the middle of the 2 to 5 MHz window, and a band that holds neither rate takes the code that puts the loop gain nearest 0.123 per cycle in the middle of the search window. For bands 0 to 7 it is 7, 8, 7, 7, 7, 7, 6 and 7, from the parameter files made by ``make parameters``. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
+The trim table resets to the model's table for the typical corner (``reset_trim_table`` in ``rivulet/model.py``). For each band it holds the code whose loop bandwidth at the band's own lock points, at whichever of 150 and 125 MHz the band holds, lies nearest the middle of the 2 to 5 MHz window, and a band that holds neither rate takes the code that puts the loop gain nearest 0.123 per cycle in the middle of the search window. For bands 0 to 7 it is 8, 8, 7, 7, 7, 7, 6 and 7, from the parameter files made by ``make parameters``. The logic bench compares the reset values with the model's table and fails when the parameter file changes without them.
 
-The balance and duty codes and their override codes reset to the typical corner's nulls in the model at 150 MHz with a reference of 50% duty (``reset_edge_codes`` in ``rivulet/model.py``), and the logic bench compares them with the model. The calibration itself always starts from 32 and 64. The feed-forward ratio resets to the typical corner's two balance steps over one duty step at 150 MHz, in sixteenths (``reset_feed_forward_ratio``, 13). Every write to the control register sets the ratio as well, so the host writes control by reading it first.
+The balance and duty codes and their override codes reset to the typical corner's nulls in the model at 150 MHz with a reference of 50% duty (``reset_edge_codes`` in ``rivulet/model.py``), and the logic bench compares them with the model. The calibration itself always starts from 32 and 64. The feed-forward ratio resets to the typical corner's two balance steps over one duty step at 150 MHz, in sixteenths (``reset_feed_forward_ratio``, 24). Every write to the control register sets the ratio as well, so the host writes control by reading it first.
 
 A count of 0 acts as 1. The hold count must be at least 2, so that a new band reaches the macro before hold falls, and it must cover the time that vctrl and the comparator need to clear vc_lo after hold rises, or a stale vc_lo steps the band twice.
 

@@ -125,8 +125,8 @@ def schematic(base_p, base_n, dummy, pad, filters):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m rivulet.duty_schematic")
-    parser.add_argument("--base-p", type=int, default=392, help="fixed P units, a unit being a quarter of a P finger")
-    parser.add_argument("--base-n", type=int, default=504, help="fixed N units, a unit being an eighth of an N finger")
+    parser.add_argument("--base-p", type=int, default=352, help="fixed P units, a unit being a quarter of a P finger")
+    parser.add_argument("--base-n", type=int, default=544, help="fixed N units, a unit being an eighth of an N finger")
     parser.add_argument("--dummy", type=int, default=24, help="copies of the cell's next-stage load on stage one")
     parser.add_argument("--pad", type=int, default=0, help="off fingers of the cell's nsrc pad on stage one's nsrc_trim")
     parser.add_argument("--resistor", default="0.5u,8u", help="rppd width and length of each filter resistor")

@@ -4,7 +4,7 @@ module registers #(
   parameter logic [31:0] TRIM_TABLE = 32'h0000_0000,
   parameter logic [5:0]  BALANCE_CODE = 6'd32,
   parameter logic [6:0]  DUTY_CODE = 7'd64,
-  parameter logic [4:0]  RATIO = 5'd13
+  parameter logic [4:0]  RATIO = 5'd24
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 module rivulet_logic #(
-  parameter logic [31:0] TRIM_TABLE = 32'h7677_7787,
-  parameter logic [5:0]  BALANCE_CODE = 6'd60,
-  parameter logic [6:0]  DUTY_CODE = 7'd57,
-  parameter logic [4:0]  RATIO = 5'd13
+  parameter logic [31:0] TRIM_TABLE = 32'h7677_7788,
+  parameter logic [5:0]  BALANCE_CODE = 6'd39,
+  parameter logic [6:0]  DUTY_CODE = 7'd67,
+  parameter logic [4:0]  RATIO = 5'd24
 ) (
   input  logic       clk_ref,
   input  logic       rst_n,
