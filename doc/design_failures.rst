@@ -881,3 +881,15 @@ A twin of each leg in series, the same fingers open at the rail end and switched
 Bench time of the gate-switched legs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 A run takes about 96 s of CPU at tt, so a corner with its temperatures takes about 290 s against the 100 s asked. On the bench cut to the nine bit codes, which runs in 61 s, the 19 operating points, each reached by gmin stepping, take 5.6 s. Raising the iteration limit of the direct Newton step to 1000 leaves the gmin stepping as it is and the figures unchanged, and the KLU solver gives the same figures in 61.8 s. The transients, each held to 5 ps steps by the time step of the run, take the rest, and a 10 ps step moved the high times by up to 0.25 ps, so no cut is made.
+
+Corrector kickback on the line's taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the starved stage pair of the second corrector on the line's own vcn and vcp, at code 64 in the iq deck of the line, combiners and arbiters at tt, the corrector's switching on the reference's falling edge pulled vcn and vcp while cell 6 was in transit, and the spacing from tap 5 to tap 6 fell from about 420 to 375 ps, a tap spacing error of 41.6 ps against 5.0 ps without the corrector. Feeding the corrector's vcn and vcp through an ideal 20 kohm and 500 fF, a trial only, restored 5.0 ps. The corrector now takes its bias through its own rppd and cap_cmim low-pass, and the same deck gives a tap spacing error of 7.7 ps.
+
+Corrector delay inside the loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The corrector sits inside the loop, since both compared edges pass it a period apart, and its delay follows vctrl through the low-pass. With the third corrector, which loaded its first stage with 64 copies of the next-stage load, the loop bench's transistor run at tt gave a fitted gain share of 205.7% and a model error of 40.8%. The same run with the corrector taken out of the path gave 103.0% and 22.8%, and with the gate-switched corrector on 24 copies 117.3% and 21.7% (loop bench at tt). The delay of the corrector's stage, and with it its answer to vctrl, has to stay small against the line's.
+
+Corrector centre and the calibration's reach
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Measured on the iq deck at the 150 MHz lock point with a reference of 50% duty (``make parameters``), the gate-switched corrector at code 64 left the falling-made edges 37.7, 42.7 and 45.5 ps early at tt, slow and fast, the line's own share included, and its step was 0.61 ps at slow. At slow with a reference of 49.75% the duty code needed lay beyond 127, so the logic bench's calibration cases at slow and 49.75% and the cold start at slow ended in a calibration failure. The corrector's base now takes 40 codes' worth of units from the P side to the N side (352 P and 544 N units), which leaves the edges 10.8, 21.5 and 17.3 ps early at code 64, and every calibration and cold-start case of the logic bench locks.

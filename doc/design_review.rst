@@ -159,7 +159,7 @@ The second cut added one case that the plan's arithmetic had missed.
      - ref_monitor checks every reference period against an rppd and cap_cmim ramp compared with 2/3 vdd at the next rising edge, and drives a new output ref_fast. A synchronised ref_fast held for four logic cycles in hold, search or lock ends in a too-fast calibration failure with status bit 7 set. No band plan serves instead, because no band 0 can both cover 415.6 ps at slow and stay above 250 ps at fast.
      - The project's row reference_rate_limit holds the limit between 4.0 and 6.667 ns at every corner (model bench). The logic-bench cases doubled at 250 and 300 MHz on every corner's parameters, doubled_in_lock and unreachable_scaled, and the reset test with ref_fast driven. The rate bench at the four crossings (4.34 to 6.21 ns) and over ten mismatch seeds at slow and fast (4.16 to 6.51 ns) was run outside CI.
 
-A third review read the schematic loop at tt, slow and fast, the line at both ends of the temperature range, and the logic closed around the model in cases that the logic bench did not yet hold. A further review of the changed plan added DR25 to DR30. DR20 and DR25 to DR29 belong to the edge calibration, which is not built yet, so their rows stand on the pending list under cell/edge_sampler and the two spur rows stay open.
+A third review read the schematic loop at tt, slow and fast, the line at both ends of the temperature range, and the logic closed around the model in cases that the logic bench did not yet hold. A further review of the changed plan added DR25 to DR30. DR20 and DR25 to DR29 belong to the edge calibration. It is built, with three departures from the plan that its measurements forced: the duty code has 7 bits, the two codes are searched in a coarse and a narrowed pass with the duty fed forward from the balance, and the arbiters take taps 8 and 16 from the line's own dummy combiner stages. The duty corrector's rows stay open.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ A third review read the schematic loop at tt, slow and fast, the line at both en
      - The shared source nodes make each cell's fall-minus-rise follow the P to N current ratio (about 1 to 1.6 ps a cell for each per cent), so the falling-made edges of tap 16 arrive 177 ps early at fast and 66 ps late at slow.
      - serious
      - A 6-bit equal-share P/N balance trim in line_bias, set by calibration from bang-bang edge samplers on the line.
-     - Not built yet. The line bench prints the per-cell and per-tap fall-minus-rise at every band and trip point, and the spur rows stay open.
+     - ``make line-balance`` gives the balance code that nulls the mean fall-minus-rise over cells 0 to 7 at every band and trip point (43.5 to 47.4 at tt, 37.4 to 44.0 at slow, 52.1 to 54.4 at fast) and up to 1.23 ps a cell a code, so the residual at the nearest code reaches 0.62 ps and case/line_fall_minus_rise stays on the pending list. The spur rows take the calibration's codes in the iq and loop benches.
    * - DR21
      - At ss, 1.14 V and -40 C no band holds 150 MHz (band 0 at 520.0 ps at the upper trip point on the extracted line, 442.9 ps even with vctrl at vdd), and at ff, 1.26 V and 125 C band 7 falls below 501 ps.
      - serious
@@ -198,28 +198,28 @@ A third review read the schematic loop at tt, slow and fast, the line at both en
    * - DR25
      - A flip-flop sampler's setup time lands on the falling-made edges.
      - serious
-     - Arbiters of cross-coupled NAND gates with metastability filters.
-     - Not built yet (edge calibration).
+     - Arbiters of cross-coupled NAND gates with metastability filters, each followed by a latch that holds its decision for the logic.
+     - The edge bench at every corner over 20 mismatch samples, rows edge_null_skew and edge_settle. The null skew reaches 3.64 ps at slow against 3 ps, and the row stays open with its attempts in the design failures.
    * - DR26
      - A front-cell balance trim cannot reach the reference's duty error at slow.
      - serious
-     - A duty corrector on the input buffer with its own rise and fall current trims of at least 30 ps in steps of at most 1 ps.
-     - Not built yet (edge calibration).
+     - A duty corrector between the ref pin and the line's input buffer, a starved stage pair on the line's bias behind a low-pass, with a 7-bit equal-share trim of its first stage. Six bits cannot hold at least 30 ps in steps of at most 1 ps over the corners.
+     - The duty bench at every corner and at -40 and 125 C, rows duty_reach_down, duty_reach_up and duty_step. Four designs are recorded in the design failures, and the bench still fails its own check of the bit weights against the major transitions, so these rows stay open. The logic bench's calibration cases at 49.75% and 50.25% duty at every corner and both rates lock, and run/reference_low_duty lists that the transistor benches run 50.25% only.
    * - DR27
      - A trim on vcp alone moves the line's delay and so its lock point and coverage.
      - serious
-     - An equal-share DAC that raises one current and lowers the other.
-     - Not built yet (edge calibration).
+     - An equal-share DAC of binary PMOS segments beside the vcp diode and the vcn replica. The cell delay still moves by up to 3.4% between code 32 and either end at fast.
+     - ``make line-balance`` gives band coverage at codes 0 and 63 at -40 and 125 C at every corner, all inside the limits (band 0 at most 353.2 ps, band 7 at least 549.2 ps).
    * - DR28
      - Nominal calibration codes in the mismatch run would hide per-part errors.
      - moderate
-     - Each iq sample takes its calibration null from its own edge times.
-     - Not built yet (edge calibration).
+     - Each iq sample takes its codes from the arbiters' input edges of its own transient, with the copies of the combiner's stage in the deck, and moves its falling-made edges by what the codes give at the corner's measured steps.
+     - The spur_mismatch row over 20 samples at every corner.
    * - DR29
      - Calibration stepped one code at a time does not fit the cold start.
      - moderate
-     - Both codes by successive approximation at once, then a short dither, and locked waits for the calibration.
-     - Not built yet (edge calibration).
+     - A coarse and a narrowed pass of both codes with the duty fed forward from the balance, then a dither that steps on two agreeing windows, and locked waits for the calibration. It takes 90 to 98 logic cycles, not the 36 of the plan, because the balance moves the front arbiter as well.
+     - The cold-start rows of the model bench and the logic bench's calibration and cold-start cases at every corner and both rates, all within 6 us.
    * - DR30
      - A restart on a lock point outside the window alone would stop the clocks for microseconds after a supply that settles 2% low.
      - serious

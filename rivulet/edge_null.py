@@ -86,8 +86,9 @@ def launched_groups(launches, edges, spacing):
 
 def calibrated(time, value, level, launches, taps, duty, cell, spacing):
     """A combiner output over a whole run with every falling-made edge moved by the calibration's shift.
-    launches are the rising edges of the combiner's first tap; in each period the four edges made by
-    rising taps come first, then the four made by falling taps."""
+    launches mark the start of each period's edges, before the edge that the first tap's rise makes and
+    after the previous one; in each period the four edges made by rising taps come first, then the four
+    made by falling taps."""
     edges = np.sort(np.concatenate([measure.crossings(time, value, level, edge) for edge in ("rise", "fall")]))
     shifts = np.zeros(edges.size)
     moved = falling_shifts(taps, duty, cell)

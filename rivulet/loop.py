@@ -326,7 +326,10 @@ def output_figures(data, period, vdd, steps, cycles=8):
     # falling-made edges of I are moved by what those codes give.
     front, line = arbiter_skews(data, period, vdd, start, end)
     duty_code, balance_code, failed, duty, cell = edge_null.codes(front, line, *steps)
-    launches = measure.crossings(time, data["v(xdut.tap0)"], half, "rise")
+    # Tap 0's complement node in the I combiner falls before the edge that tap 0's rise makes at I, and
+    # after the edge of the previous half period, at every corner, where tap 0 itself can lead by more
+    # than two tap spacings at slow.
+    launches = measure.crossings(time, data["v(xdut.sense_i)"], half, "fall")
     moved = edge_null.calibrated(time, data["v(i)"], half, launches, range(0, 8, 2), duty, cell, period / 16)
     found.update(arbiter_front_ps=front * 1e12, arbiter_line_ps=line * 1e12, duty_code=duty_code,
                  balance_code=balance_code, calibration_failed=failed,

@@ -105,6 +105,8 @@ Other targets, each run by hand and recorded where its result is quoted:
 | `make iq-search` | the one-transient quadrature figure against a per-sample lock search on three tt samples |
 | `make iq-nodesets` | the nominal iq deck's operating point and lock point at tt, slow and fast into `benches/iq_nodesets/`, from which every iq sample starts its own, to be run again after any change to the netlist |
 | `make crossings` | the line, line_bias, pump, offset and iq benches at the crossings of the specification's ranges, on the extracted line |
+| `make line-balance` | the line and cover benches at balance codes 0, 32 and 63 at tt, slow and fast, with the code that nulls the fall-minus-rise and the coverage at both ends of the code |
+| `python3 -m rivulet.duty_schematic` | writes `cells/duty_corrector.sch`, whose legs follow from the base and the code |
 | `make plots` | the tuning curves, the cold start and the jitter by source in `doc/`, from the model parameter files, the logic RTL around the model and the model's jitter estimate |
 
 `signoff sim signoff/rivulet_quad.toml BENCH --corner tt` runs one bench at one corner, and `signoff run signoff/delay_line.toml` signs off the drawn line alone.
