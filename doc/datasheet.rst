@@ -150,7 +150,7 @@ The host holds rst_n low until the supply is up, and the sequencer stays in rese
      - 2.9 us
      - 3.5 us
 
-The cold start to lock, band search and trim included, took 0.65, 0.65 and 0.87 us at 150 MHz and 1.26, 0.78 and 1.68 us at 125 MHz at tt, slow and fast (model bench in the clean-clone run, logic RTL around the model), against 6 us.
+The cold start to lock, band search, trim and edge calibration included, took 3.07, 3.07 and 3.50 us at 150 MHz and 4.17, 3.69 and 4.87 us at 125 MHz at tt, slow and fast (model bench in the clean-clone run, logic RTL around the model), against 6 us.
 
 Results at 150 MHz
 ------------------
@@ -170,32 +170,32 @@ Every row of the specification and the project's own rows, from the clean-clone 
      - at least 10%
      - 43.5%
      - 35.3%
-     - 53.1%
+     - 53.2%
      - line bench, extracted line
    * - band_cover_fast, at -40 and 125 C
      - at most 415.6 ps
-     - 267.0 and 257.1 ps
-     - 348.8 and 336.1 ps
-     - 205.7 and 202.5 ps
+     - 267.6 and 257.8 ps
+     - 349.8 and 336.8 ps
+     - 206.5 and 203.1 ps
      - cover bench, extracted line
    * - band_cover_slow, at -40 and 125 C
      - at least 501 ps
-     - 727.1 and 669.6 ps
-     - 850.1 and 791.3 ps
-     - 650.7 and 568.7 ps
+     - 729.3 and 671.9 ps
+     - 852.6 and 793.6 ps
+     - 653.6 and 571.4 ps
      - cover bench, extracted line
    * - quad_error, worst of 20 samples
      - at most 4 deg, stretch 2 deg
-     - 2.33 deg
-     - 2.98 deg
-     - 2.58 deg
-     - iq bench, extracted line and schematic combiners
+     - 2.52 deg
+     - 2.83 deg, stretch missed
+     - 2.18 deg, stretch missed
+     - iq bench, extracted line and schematic combiners, at the calibration's codes
    * - spur_mismatch, worst of 20 samples
      - at most -30 dBc
-     - -24.5 dBc, missed
      - -27.1 dBc, missed
-     - -18.3 dBc, missed
-     - iq bench, extracted line and schematic combiners
+     - -26.1 dBc, missed
+     - -25.2 dBc, missed
+     - iq bench, extracted line and schematic combiners, each sample at the codes of its own arbiter inputs
    * - lock_typical and lock_corners
      - 1
      - 1
@@ -204,39 +204,39 @@ Every row of the specification and the project's own rows, from the clean-clone 
      - loop bench, transistor run on the extracted line and schematics
    * - static_phase_error
      - at most 40 ps
-     - 16.2 ps
-     - 4.7 ps
-     - 4.9 ps
+     - 10.5 ps
+     - 0.3 ps
+     - 5.6 ps
      - loop bench, transistor run
    * - spur
      - at most -30 dBc
-     - -27.9 dBc, missed
-     - -30.6 dBc
-     - -20.7 dBc, missed
-     - loop bench, transistor run
+     - -30.3 dBc
+     - -28.3 dBc, missed
+     - -31.2 dBc
+     - loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs
    * - power
      - at most 8 mW
-     - 3.25 mW
+     - 3.96 mW
      -
      -
      - loop bench, transistor run
    * - duty_i_stretch
      - 48 to 52%
-     - 49.1%
-     - 48.9%
-     - 48.9%
+     - 49.4%
+     - 48.8%
+     - 49.7%
      - loop bench, transistor run
    * - model_agreement
      - at most 20%
-     - 20.6%, missed
-     - 3.1%
-     - 24.0%, missed
+     - 21.7%, missed
+     - 4.4%
+     - 20.8%, missed
      - loop bench, transistor run and model
    * - loop_gain_share
      - 80 to 120%
-     - 94.3%
-     - 96.1%
-     - 128.3%, missed
+     - 117.3%
+     - 112.3%
+     - 123.4%, missed
      - loop bench, transistor run and model
    * - loop_overshoot
      - at most 5%
@@ -246,33 +246,33 @@ Every row of the specification and the project's own rows, from the clean-clone 
      - loop bench, transistor run
    * - static_phase_offset_mismatch, worst of 20 samples
      - at most 40 ps
+     - 18.7 ps
      - 25.4 ps
-     - 34.7 ps
-     - 26.3 ps
+     - 23.0 ps
      - offset bench, schematic
    * - bandwidth_low and bandwidth_high
      - 2 to 5 MHz
-     - 3.08 to 3.32 MHz
-     - 1.40 to 2.11 MHz, missed
-     - 4.31 to 4.75 MHz
+     - 3.07 to 3.32 MHz
+     - 1.72 to 2.24 MHz, missed
+     - 4.28 to 4.77 MHz
      - model bench, model from the block measurements
    * - cold_start_150
      - at most 6 us
-     - 0.65 us
-     - 0.65 us
-     - 0.87 us
-     - model bench, logic RTL around the model
+     - 3.07 us
+     - 3.07 us
+     - 3.50 us
+     - model bench, logic RTL under cocotb around the model, edge calibration included
    * - cold_start_125
      - at most 6 us
-     - 1.26 us
-     - 0.78 us
-     - 1.68 us
-     - model bench, logic RTL around the model
+     - 4.17 us
+     - 3.69 us
+     - 4.87 us
+     - model bench, logic RTL under cocotb around the model, edge calibration included
    * - random_jitter
      - at most 8 ps
-     - 2.60 ps
-     - 3.27 ps
-     - 1.91 ps
+     - 2.61 ps
+     - 3.30 ps
+     - 1.96 ps
      - model bench, estimate from .noise and charge kicks on the extracted cell
    * - reference_rate_limit
      - 4.0 to 6.667 ns
@@ -282,21 +282,21 @@ Every row of the specification and the project's own rows, from the clean-clone 
      - model bench, schematic ref_monitor
    * - logic_bench, logic_cases, logic_unreachable
      - 0 failed, at least 6 passed, 1
-     - 2 failed, 43 passed, 1
+     - 1 failed, 62 passed, 1
      -
      -
      - logic bench, RTL around the model at every corner's parameters
    * - reset_unknowns and reset_coverage
      - 0 unknown, at least 1 checked
-     - 0 of 21
+     - 0 of 33
      -
      -
      - reset test, RTL
    * - flow_setup and flow_hold, with 5% derate
      - at least 0 ns
      -
-     - 1.411 and 0.237 ns
-     - 1.757 and 0.113 ns
+     - 1.420 and 0.232 ns
+     - 1.761 and 0.116 ns
      - flow bench, logic RTL through the OpenROAD flow, timed at each corner alone
    * - flow_violations and flow_derate
      - 0, at least 5%
@@ -308,7 +308,7 @@ Every row of the specification and the project's own rows, from the clean-clone 
 Results at 125 MHz
 ------------------
 
-CI signs off every bench at 150 MHz. The offset, iq and loop benches take the reference rate from the ``rate`` entry of the configuration's vars, and ``make rate-125`` runs the three of them with that entry set to 125 at tt, slow and fast through ``signoff sim``, two cores at a time. The figures below come from one such run on this design. The limits are the specification's, and a spur at 125 MHz lies 125 or 250 MHz from the carrier. The iq bench searches its own lock point at 125 MHz, because the lock points recorded by ``make iq-nodesets`` hold for 150 MHz only. The bandwidth after trim and the cold start at 125 MHz are computed by the model bench in CI, and their figures come from the clean-clone run of ``make test`` that the README quotes. The line, cover, line_bias, pump, logic and reset figures do not depend on the rate.
+CI signs off every bench at 150 MHz. The offset, iq and loop benches take the reference rate from the ``rate`` entry of the configuration's vars, and ``make rate-125`` runs the three of them with that entry set to 125 at tt, slow and fast through ``signoff sim``, two cores at a time. The figures below come from one such run made before the edge calibration, the duty corrector and the smaller mismatch of line_bias were built, and that run has not been made again since, so they describe the earlier design (pending list, run/rate_125). The limits are the specification's, and a spur at 125 MHz lies 125 or 250 MHz from the carrier. The iq bench searches its own lock point at 125 MHz, because the lock points recorded by ``make iq-nodesets`` hold for 150 MHz only. The bandwidth after trim and the cold start at 125 MHz are computed by the model bench in CI, and their figures come from the clean-clone run of ``make test`` that the README quotes. The line, cover, line_bias, pump, logic and reset figures do not depend on the rate.
 
 .. list-table::
    :header-rows: 1

@@ -10,23 +10,29 @@ This page keeps, for every row of the specification that the design does not mee
      - Best figure
      - State
    * - bandwidth_low
-     - 1.40 MHz at slow, against at least 2 MHz
+     - 1.72 MHz at slow, against at least 2 MHz
      - out of reach with one trim table, four attempts
    * - loop_gain_share
-     - 128.3% at fast, against 80 to 120%
+     - 123.4% at fast, against 80 to 120%
      - three attempts, the cause found but not modelled
    * - model_agreement
-     - 20.6% at tt and 24.0% at fast, against at most 20%
+     - 21.7% at tt and 20.8% at fast, against at most 20%
      - the same cause and attempts as loop_gain_share
    * - logic_bench
-     - 2 failed cases, both on the bandwidth at slow
+     - 1 failed case, on the bandwidth at slow
      - follows bandwidth_low
    * - spur
-     - -27.9 dBc at tt and -20.7 dBc at fast, against at most -30 dBc
-     - waits for the edge calibration, four attempts on the line and combiner
+     - -28.3 dBc at slow at the calibration's codes, against at most -30 dBc (tt and fast met)
+     - the edge calibration built, the duty corrector's rows open
+   * - edge_null_skew
+     - 3.64 ps at slow over 20 samples, against at most 3 ps (0.21 to 3.23 ps at tt, 0.14 to 2.45 ps at fast)
+     - three attempts on the arbiters' sizes
+   * - duty_reach_down, duty_reach_up, duty_step and their rows at -40 and 125 C
+     - no figure, the duty bench failing its own check of the bit weights at every corner
+     - four designs of the corrector
    * - spur_mismatch
-     - -24.5, -27.1 and -18.3 dBc at tt, slow and fast
-     - waits for the edge calibration, as spur
+     - -27.1, -26.1 and -25.2 dBc at tt, slow and fast at each sample's own codes
+     - the edge calibration built, the duty corrector's rows and the arbiters' spread open
 
 Bandwidth at slow
 -----------------
@@ -80,4 +86,16 @@ The next step is the pulse deck at errors below 10 ps, where the excess grows fa
 Spurs on I
 ----------
 
-The combiners use both edges of every tap, so any difference between the delays of rising and falling edges moves the falling-made edges of I. The line's fall-minus-rise builds along the extracted line to 92.6 ps at tap 7 at tt and 182.2 ps at fast, and the combiner inputs add a mean rising-minus-falling delay of +8.0 to +13.6 ps (line and iq benches). The attempts so far were the front cell, identical cell stages with equal source-node capacitance, combiner inputs of one device type per polarity and an enlarged input inverter centred at mid-rail, each recorded in the design failures. The architecture answers the rest with an edge calibration (a P/N balance trim in line_bias, a duty corrector on the input buffer and bang-bang edge samplers), which is not built yet, so these two rows are not yet out of reach.
+The combiners use both edges of every tap, so any difference between the delays of rising and falling edges moves the falling-made edges of I. The line's fall-minus-rise builds along the extracted line to 92.6 ps at tap 7 at tt and 182.2 ps at fast, and the combiner inputs add a mean rising-minus-falling delay of +8.0 to +13.6 ps (line and iq benches). The attempts so far were the front cell, identical cell stages with equal source-node capacitance, combiner inputs of one device type per polarity and an enlarged input inverter centred at mid-rail, each recorded in the design failures. The architecture answers the rest with an edge calibration (a P/N balance trim in line_bias, a duty corrector on the input buffer and bang-bang edge samplers), which is now built.
+
+With the edge calibration the iq bench takes each sample's codes from its own arbiter inputs and the loop bench from its run's, and the spurs improve from -24.5, -27.1 and -18.3 dBc to -27.1, -26.1 and -25.2 dBc over 20 samples, and in the transistor run to -30.3, -28.3 and -31.2 dBc at tt, slow and fast (clean-clone run). What is left is the random part of taps 2, 4 and 6 that the arbiters do not see, the arbiters' own offsets of up to 3.6 ps, the codes' steps, and at slow a spur that the calibration hardly moves (-29.0 dBc before it), which the 300 MHz term of tap spacing may carry; that has not been separated yet. One fast sample runs its duty code to 0, since the corrector's base now favours the slow corner. The rows are not out of reach while the corrector's own rows are open.
+
+Edge arbiters
+-------------
+
+The arbiters' null skew follows the mismatch of the race current in each mutex. Its standard deviation over 20 samples is 0.76, 1.11 and 0.66 ps at tt, slow and fast, so the worst of 20 samples lands near three sigma, on the 3 ps row at slow (edge bench). Wider cross-coupled devices halved the spread from the first sizing, but a longer request device and a wider cross-coupled device each let the line's held decision couple onto the front arbiter's input and broke the bench's held-decision check, and moving the request device to the rail end left the spread at slow unchanged. Each is recorded in the design failures. An arbiter offset of 3.6 ps moves the falling-made edges of I by that much, worth about -47 dBc on its own, so the spur rows carry it with little cost.
+
+Duty corrector
+--------------
+
+The corrector must move the high time by at least 30 ps each way in steps of at most 1 ps at every corner, temperature and rate, and it sits inside the loop, so its delay must not pull the line's bias or follow vctrl strongly. Four designs are recorded in the design failures: binary legs at the rails on a capacitive node (steps of 0.97 to 2.46 ps and a supply sensitivity twenty times a plain pair), a starved pair on the line's bias with narrow legs (code 64 up to 175 ps off centre and kickback that moved a tap by 41.6 ps), legs of the cell's own fingers switched in series (a leg's parasitic outweighed its current, steps of 9 to 19 ps), and the same legs switched at their gates behind a low-pass (direct steps of 0.86 to 3.22 ps, the trim not straight enough for the bench's check of the bit weights against the major transitions). The last is the one in the macro. Its base now sits 40 codes towards a longer high time, so that every calibration and cold-start case of the logic bench finds both nulls inside the codes. The calibration's figures in the iq and loop benches take the corrector's measured average step from the model parameter file, not its largest step.

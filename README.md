@@ -31,40 +31,42 @@ The delay line is drawn in Magic and signed off alone in its own configuration, 
 | Drawn line, DRC errors and LVS | 0, match | 0, match | | | delay_line configuration, extracted line |
 | Drawn line, area and wiring capacitance | | 21441 um2, 3484 fF | | | delay_line configuration, extracted line |
 | Fastest cell delay of the drawn line, band 0 at the upper trip | 415.6 ps | | 336.1 ps | | fastest-band bench of the delay_line configuration, extracted line |
-| Fastest cell delay at -40 and 125 C, band 0 at the upper trip | 415.6 ps | 267.0 / 257.1 ps | 348.8 / 336.1 ps | 205.7 / 202.5 ps | cover bench, extracted line |
-| Slowest cell delay at -40 and 125 C, band 7 at the lower trip | 501 ps | 727.1 / 669.6 ps | 850.1 / 791.3 ps | 650.7 / 568.7 ps | cover bench, extracted line |
-| Least overlap of adjacent bands | 10% | 43.5% | 35.3% | 53.1% | line bench, extracted line |
-| Fastest and slowest cell delay at the corner's own temperature | | 262.2 / 706.0 ps | 336.0 / 791.3 ps | 205.7 / 650.7 ps | line bench, extracted line |
+| Fastest cell delay at -40 and 125 C, band 0 at the upper trip | 415.6 ps | 267.6 / 257.8 ps | 349.8 / 336.8 ps | 206.5 / 203.1 ps | cover bench, extracted line |
+| Slowest cell delay at -40 and 125 C, band 7 at the lower trip | 501 ps | 729.3 / 671.9 ps | 852.6 / 793.6 ps | 653.6 / 571.4 ps | cover bench, extracted line |
+| Least overlap of adjacent bands | 10% | 43.5% | 35.3% | 53.2% | line bench, extracted line |
+| Fastest and slowest cell delay at the corner's own temperature | | 263.0 / 708.4 ps | 336.8 / 793.6 ps | 206.4 / 653.5 ps | line bench, extracted line |
 | Comparator trip points coming down from vdd | | 0.498 / 0.854 V | 0.474 / 0.814 V | 0.522 / 0.898 V | line bench, schematic comparator |
-| Tap 0 fall-minus-rise referred to the ref pin, worst | | 13.1 ps | 16.8 ps | 11.2 ps | line bench, extracted line |
-| Worst single-cell fall-minus-rise | 0.5 ps (design target) | 15.1 ps | 8.0 ps | 28.3 ps | line bench, extracted line |
+| Tap 0 fall-minus-rise referred to the ref pin, worst, balance code 32 | | 13.2 ps | 16.8 ps | 10.9 ps | line bench, extracted line |
+| Worst single-cell fall-minus-rise, balance code 32 | 0.5 ps after calibration (design target) | 15.0 ps | 7.2 ps | 28.4 ps | line bench, extracted line |
 | Lowest line_bias pole over vctrl | 100 MHz (design target) | 129.6 MHz | 101.6 MHz | 129.8 MHz | line_bias_ac bench, schematic line_bias loaded by the extracted line |
 | Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run on the extracted line |
-| Static phase error, no mismatch, from the fitted step | 40 ps | 16.2 ps | 4.7 ps | 4.9 ps | loop bench, transistor run |
-| Largest spur on I at 150 or 300 MHz offset | -30 dBc | -27.9 dBc | -30.6 dBc | -20.7 dBc | loop bench, transistor run |
-| Duty cycle of I (stretch) | 48 to 52% | 49.1% | 48.9% | 48.9% | loop bench, transistor run |
-| Power in lock at 150 MHz | 8 mW | 3.25 mW | | | loop bench, transistor run |
-| Model against transistors on the phase step | 20% | 20.6% | 3.1% | 24.0% | loop bench, transistor run and model |
-| Fitted transistor gain as a share of the model's | 80 to 120% | 94.3% | 96.1% | 128.3% | loop bench, transistor run and model |
+| Static phase error, no mismatch, from the fitted step | 40 ps | 10.5 ps | 0.3 ps | 5.6 ps | loop bench, transistor run |
+| Largest spur on I at 150 or 300 MHz offset, at the calibration's codes | -30 dBc | -30.3 dBc | -28.3 dBc | -31.2 dBc | loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs |
+| Largest spur on I before calibration | | -28.5 dBc | -29.0 dBc | -21.6 dBc | loop bench, transistor run at the middle codes |
+| Duty cycle of I (stretch) | 48 to 52% | 49.4% | 48.8% | 49.7% | loop bench, transistor run |
+| Power in lock at 150 MHz | 8 mW | 3.96 mW | | | loop bench, transistor run |
+| Model against transistors on the phase step | 20% | 21.7% | 4.4% | 20.8% | loop bench, transistor run and model |
+| Fitted transistor gain as a share of the model's | 80 to 120% | 117.3% | 112.3% | 123.4% | loop bench, transistor run and model |
 | Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, transistor run |
-| Settling of the behavioural run (cycles to 2%) | | 41 | 55 | 28 | loop bench, behavioural settling run |
-| Static phase offset, worst of 20 mismatch samples | 40 ps | 25.4 ps | 34.7 ps | 26.3 ps | offset bench, schematic |
-| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.33 deg | 2.98 deg | 2.58 deg | iq bench, extracted line and schematic combiners |
-| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -24.5 dBc | -27.1 dBc | -18.3 dBc | iq bench, extracted line and schematic combiners |
-| Combiner input rising-minus-falling delay, mean of 20 samples | 2 ps (design target) | +8.0 ps | +11.9 ps | +13.6 ps | iq bench, schematic combiners |
-| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 3.08 to 3.32 MHz | 1.40 to 2.11 MHz | 4.31 to 4.75 MHz | model bench, model from chains of the extracted cell |
-| Cold start to lock at 150 MHz | 6 us | 0.65 us | 0.65 us | 0.87 us | model bench, logic RTL under cocotb around the model |
-| Cold start to lock at 125 MHz | 6 us | 1.26 us | 0.78 us | 1.68 us | model bench, logic RTL under cocotb around the model |
-| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.60 ps | 3.27 ps | 1.91 ps | model bench, estimate from .noise and charge kicks on the extracted cell |
+| Settling of the behavioural run (cycles to 2%) | | 43 | 54 | 27 | loop bench, behavioural settling run |
+| Static phase offset, worst of 20 mismatch samples | 40 ps | 18.7 ps | 25.4 ps | 23.0 ps | offset bench, schematic |
+| Quadrature error, worst of 20 mismatch samples | 4 deg | 2.52 deg | 2.83 deg | 2.18 deg | iq bench, extracted line and schematic combiners, at the calibration's codes |
+| Largest spur on I, worst of 20 mismatch samples | -30 dBc | -27.1 dBc | -26.1 dBc | -25.2 dBc | iq bench, extracted line and schematic combiners, each sample at the codes of its own arbiter inputs |
+| Arbiter null skew, worst of 20 mismatch samples | 3 ps | 3.23 ps | 3.64 ps | 2.44 ps | edge bench, schematic |
+| Combiner input rising-minus-falling delay, mean of 20 samples, before calibration | 2 ps (design target) | +11.1 ps | +15.8 ps | +16.1 ps | iq bench, schematic combiners with the arbiter's input gate on every true and complement node |
+| Loop bandwidth after trim, over bands and rates | 2 to 5 MHz | 3.07 to 3.32 MHz | 1.72 to 2.24 MHz | 4.28 to 4.77 MHz | model bench, model from chains of the extracted cell |
+| Cold start to lock at 150 MHz, edge calibration included | 6 us | 3.07 us | 3.07 us | 3.50 us | model bench, logic RTL under cocotb around the model |
+| Cold start to lock at 125 MHz, edge calibration included | 6 us | 4.17 us | 3.69 us | 4.87 us | model bench, logic RTL under cocotb around the model |
+| Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.61 ps | 3.30 ps | 1.96 ps | model bench, estimate from .noise and charge kicks on the extracted cell |
 | Reference rate limit | 4.0 to 6.667 ns | 5.20 ns | 6.35 ns | 4.18 ns | model bench, schematic |
 | UP/DN mismatch over trim codes and the tracking range | | 0.30% | 0.73% | 0.51% | pump bench, schematic |
 | Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.21 fC | 2.46 fC | 0.75 fC | pump bench, schematic |
-| Logic bench, failed cases | 0 | 2 of 45 | | | logic bench, RTL around the model at every corner's parameters |
-| Reset test, unknown output bits | 0 | 0 of 21 | | | reset test, RTL |
-| Routed logic, worst setup slack with 5% derate | 0 ns | | 1.411 ns | 1.757 ns | flow bench, `signoff sim signoff/rivulet_quad.toml flow`, logic RTL through the OpenROAD flow |
-| Routed logic, worst hold slack with 5% derate | 0 ns | | 0.237 ns | 0.113 ns | flow bench, `signoff sim signoff/rivulet_quad.toml flow`, logic RTL through the OpenROAD flow |
+| Logic bench, failed cases | 0 | 1 of 63 | | | logic bench, RTL around the model at every corner's parameters |
+| Reset test, unknown output bits | 0 | 0 of 33 | | | reset test, RTL |
+| Routed logic, worst setup slack with 5% derate | 0 ns | | 1.420 ns | 1.761 ns | flow bench, `signoff sim signoff/rivulet_quad.toml flow`, logic RTL through the OpenROAD flow |
+| Routed logic, worst hold slack with 5% derate | 0 ns | | 0.232 ns | 0.116 ns | flow bench, `signoff sim signoff/rivulet_quad.toml flow`, logic RTL through the OpenROAD flow |
 | Routed logic, routing DRC, antenna, placement and electrical violations | 0 | 0 | | | flow bench, `signoff sim signoff/rivulet_quad.toml flow`, logic RTL through the OpenROAD flow |
-| Routed logic, cells and cell area | | 1355, 21063 um2 | | | flow bench, `signoff sim signoff/rivulet_quad.toml flow`, logic RTL through the OpenROAD flow |
+| Routed logic, cells and cell area | | 2866, 40488 um2 | | | flow bench, `signoff sim signoff/rivulet_quad.toml flow`, logic RTL through the OpenROAD flow |
 
 The loop bench runs the specification's two-run form. Its settling run uses behavioural blocks on a behavioural line fitted to the same run's block measurements, with hold released on a logic clock edge, and then ten to eighteen reference cycles of the whole macro on transistors start in lock, 100 ps short of one period, with no hold. Its static phase error is the final value of a first-order step fitted to those cycles. At tt and fast the transistor loop's gain grows as the error shrinks, so the fit reads a final error of +16.2 and +4.9 ps where the run itself ends at -1.2 and -1.1 ps (see the design failures). The whole transistor settling was run outside CI at tt at both rates on the extracted line and this design. Its gain share is a fit over the whole settling from 573 and 669 ps of error, where the loop's gain is lowest, and the model follows it within 5%:
 
@@ -73,7 +75,7 @@ The loop bench runs the specification's two-run form. Its settling run uses beha
 | `make lock-full`, 150 MHz, band 0, trim 7 | 1 | 30 | 8.1 ps | -27.7 dBc | 3.24 mW | 50.9% | 5.0% | 27 min |
 | `make lock-125`, 125 MHz, band 2, trim 7 | 1 | 25 | 10.8 ps | -27.7 dBc | 3.00 mW | 51.7% | 5.0% | 27 min |
 
-In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 15.7, 11.7 and 23.0 CPU minutes at tt, slow and fast, the offset bench 5.8, 5.5 and 6.0, the loop bench 8.5, 9.3 and 7.8, the model bench 3.5, 3.3 and 3.8, and the flow bench 447 CPU seconds, most of it in the detailed router. The line and cover benches print no CPU figure of their own. Run alone with `signoff sim` on the same design, the line bench took 180, 170 and 201 CPU seconds and the cover bench, both temperatures together, 58, 67 and 56 CPU seconds at tt, slow and fast. The faults rerun the line bench, after drawing and extracting the line again, and the model bench at every corner, and the layout fault reruns Magic and netgen. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 24.1 minutes of wall time on 8 cores and 135.8 CPU minutes, the flow included, under the 200 that CI allows. Two clean-clone runs of the benches before the flow was added took 144.4 and 130.6 CPU minutes, and one of an earlier commit, whose iq bench did not yet run samples again, 166.4 CPU minutes while the crossings ran on the same machine, so the CPU time of these benches moves with the machine's load. The two logic-bench misses are the rate changes from 125 to 150 MHz at slow, which lock in the window with every other check met but at 1.93 and 1.74 MHz, under the bandwidth row at slow. The spurs follow the falling-made edges of I, which the edge calibration is to take out, and the crossings of the specification's ranges are recorded in `doc/crossings.rst`. The offset, iq and loop figures at 125 MHz, from `make rate-125`, are in the datasheet's results at 125 MHz. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 18.4, 15.3 and 20.3 CPU minutes at tt, slow and fast, the offset bench 9.3, 9.0 and 10.2, the loop bench 12.1, 13.0 and 11.9, the model bench 5.5, 5.0 and 5.9, the edge bench 4.7, 4.0 and 4.1, and the flow bench 883 CPU seconds. The duty bench runs about 96 CPU seconds for each corner and temperature, nine runs in all. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 35.7 minutes of wall time on 8 cores and 220.3 CPU minutes, over the 200 that CI allows. The edge calibration added the edge and duty benches, the arbiters and the duty corrector to every iq, model and loop run and two iq runs to each model and loop bench, and the logic's growth doubled the flow's time. The logic-bench miss is the rate change from 125 to 150 MHz outside the window at slow, which locks with every other check met but at 1.86 MHz, under the bandwidth row at slow. The spur figures take the codes that the edge calibration would set from each run's own arbiter inputs. The crossings of the specification's ranges in `doc/crossings.rst` and the figures at 125 MHz in the datasheet were made before the edge calibration was built. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
