@@ -893,3 +893,7 @@ The corrector sits inside the loop, since both compared edges pass it a period a
 Corrector centre and the calibration's reach
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Measured on the iq deck at the 150 MHz lock point with a reference of 50% duty (``make parameters``), the gate-switched corrector at code 64 left the falling-made edges 37.7, 42.7 and 45.5 ps early at tt, slow and fast, the line's own share included, and its step was 0.61 ps at slow. At slow with a reference of 49.75% the duty code needed lay beyond 127, so the logic bench's calibration cases at slow and 49.75% and the cold start at slow ended in a calibration failure. The corrector's base now takes 40 codes' worth of units from the P side to the N side (352 P and 544 N units), which leaves the edges 10.8, 21.5 and 17.3 ps early at code 64, and every calibration and cold-start case of the logic bench locks.
+
+Period boundaries of I in the loop bench at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The loop bench first took each period of I from tap 0's rising edge and required the edge that it makes at I within two tap spacings. At slow that edge comes 908 ps after tap 0, over the 833 ps of two spacings, and the edge 25 ps after tap 0 is the previous half period's, so the bench stopped without a figure (loop bench at slow and fast under ``signoff sim``). The periods now start at the fall of the I combiner's own complement node of tap 0, 339 ps after tap 0 at slow, which lies after the previous half period's edge and before tap 0's own at every corner, and the same check stays.

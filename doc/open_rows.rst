@@ -93,7 +93,7 @@ With the edge calibration the iq bench takes each sample's codes from its own ar
 Edge arbiters
 -------------
 
-The arbiters' null skew follows the mismatch of the race current in each mutex. Its standard deviation over 20 samples is 0.76, 1.11 and 0.66 ps at tt, slow and fast, so the worst of 20 samples lands near three sigma, on the 3 ps row at slow (edge bench). Wider cross-coupled devices halved the spread from the first sizing, but a longer request device and a wider cross-coupled device each let the line's held decision couple onto the front arbiter's input and broke the bench's held-decision check, and moving the request device to the rail end left the spread at slow unchanged. Each is recorded in the design failures. An arbiter offset of 3.6 ps moves the falling-made edges of I by that much, worth about -47 dBc on its own, so the spur rows carry it with little cost.
+The arbiters' null skew follows the mismatch of the race current in each mutex. Its standard deviation over 20 samples is 0.76, 1.11 and 0.66 ps at tt, slow and fast, so the worst of 20 samples lands near three sigma, on the 3 ps row at slow (edge bench under ``signoff sim`` at every corner, schematic, whose worst figures the clean-clone run repeats). Wider cross-coupled devices halved the spread from the first sizing, but a longer request device and a wider cross-coupled device each let the line's held decision couple onto the front arbiter's input and broke the bench's held-decision check, and moving the request device to the rail end left the spread at slow unchanged. Each is recorded in the design failures. An arbiter offset of 3.6 ps moves the falling-made edges of I by that much, worth about -47 dBc on its own, so the spur rows carry it with little cost.
 
 Duty corrector
 --------------

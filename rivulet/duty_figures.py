@@ -1,6 +1,4 @@
 import math
-import os
-import sys
 from pathlib import Path
 
 RESULTS = "duty_edges.txt"
@@ -159,18 +157,3 @@ def figures(data):
         ("pair_high_supply_ps", abs(pair_fall_shift - pair_rise_shift) * 1e12),
     ]
 
-
-def main():
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / RESULTS
-    try:
-        results = figures(read(path))
-    except DutyDataError as error:
-        print(f"duty_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in results:
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,14 +1,8 @@
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import pytest
 
 from rivulet import duty_figures
 from rivulet.duty_figures import DutyDataError
 
-ROOT = Path(__file__).parent.parent
 PS = 1e-12
 
 
@@ -33,21 +27,22 @@ def edges(step_ps=0.9, bumps=None, offset_ps=5.0, codes=duty_figures.CODES, weig
     return "\n".join(lines) + "\n"
 
 
-def run(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "rivulet.duty_figures"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
+def measured(folder):
+    return dict(duty_figures.figures(duty_figures.read(folder / duty_figures.RESULTS)))
 
 
-def printed(output):
-    return {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
+def refused(text, folder):
+    """The error that a results file with this text raises, or that a missing one raises where text is None."""
+    if text is not None:
+        (folder / duty_figures.RESULTS).write_text(text)
+    with pytest.raises(DutyDataError) as error:
+        measured(folder)
+    return str(error.value)
 
 
 def test_known_answer(tmp_path):
     (tmp_path / duty_figures.RESULTS).write_text(edges())
-    result = run(tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = printed(result.stdout)
+    values = measured(tmp_path)
     assert values["reach_down_ps"] == pytest.approx(64 * 0.9, abs=1e-3)
     assert values["reach_up_ps"] == pytest.approx(63 * 0.9, abs=1e-3)
     assert values["reach_down_125_ps"] == pytest.approx(64 * 0.9, abs=1e-3)
@@ -101,17 +96,12 @@ def test_swapped_edges_read_as_falling_trim(tmp_path):
 
 
 def test_missing_file_fails(tmp_path):
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "missing" in result.stderr
+    assert "missing" in refused(None, tmp_path)
 
 
 def test_missing_code_fails(tmp_path):
     text = "".join(line + "\n" for line in edges().splitlines() if not line.startswith("code 125 72 "))
-    (tmp_path / duty_figures.RESULTS).write_text(text)
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "code 72 at 125 MHz" in result.stderr
+    assert "code 72 at 125 MHz" in refused(text, tmp_path)
 
 
 def test_garbled_line_fails(tmp_path):
@@ -132,19 +122,13 @@ def test_failed_measure_fails(tmp_path):
 
 def test_missing_ripple_fails(tmp_path):
     text = "".join(line + "\n" for line in edges().splitlines() if not line.startswith("ripple 150"))
-    (tmp_path / duty_figures.RESULTS).write_text(text)
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "ripple at 150 MHz" in result.stderr
+    assert "ripple at 150 MHz" in refused(text, tmp_path)
 
 
 def test_six_bit_file_fails(tmp_path):
     text = "".join(line + "\n" for line in edges().splitlines()
                    if not (line.startswith("code ") and int(line.split()[2]) >= 64))
-    (tmp_path / duty_figures.RESULTS).write_text(text)
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "code 64 at 150 MHz" in result.stderr
+    assert "code 64 at 150 MHz" in refused(text, tmp_path)
 
 
 def test_code_beyond_seven_bits_fails(tmp_path):
