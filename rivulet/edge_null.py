@@ -33,12 +33,13 @@ BALANCE_CODES, BALANCE_NOMINAL = 64, 32
 
 def codes(front_error, line_error, duty_step, cell_step):
     """Duty and balance codes that the calibration settles on, each held to its range, whether either
-    code ran into an end, and the shifts that the codes give."""
+    code ends at an end of its range, which the logic flags as a calibration failure, and the shifts
+    that the codes give."""
     duty, cell = null(front_error, line_error)
     *_, duty_codes, balance_codes = quantised(duty, cell, duty_step, cell_step)
     duty_code = min(DUTY_CODES - 1, max(0, DUTY_NOMINAL + duty_codes))
     balance_code = min(BALANCE_CODES - 1, max(0, BALANCE_NOMINAL + balance_codes))
-    failed = duty_code != DUTY_NOMINAL + duty_codes or balance_code != BALANCE_NOMINAL + balance_codes
+    failed = duty_code in (0, DUTY_CODES - 1) or balance_code in (0, BALANCE_CODES - 1)
     return (duty_code, balance_code, int(failed),
             (duty_code - DUTY_NOMINAL) * duty_step, (balance_code - BALANCE_NOMINAL) * cell_step)
 

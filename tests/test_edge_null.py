@@ -141,3 +141,12 @@ def test_calibration_steps_from_a_garbled_parameter_file_fail(tmp_path, monkeypa
     monkeypatch.setattr(iq.ngspice, "ROOT", tmp_path)
     with pytest.raises(MeasurementError):
         iq.calibration_steps("tt", PERIOD)
+
+
+@pytest.mark.parametrize("front, failed", [(-31.5 * PS, 1), (-30.5 * PS, 0)])
+def test_a_code_ending_on_its_last_step_is_a_failure(front, failed):
+    # with the cell shift at zero the duty code is 64 plus the front error in steps
+    duty_code, balance_code, found, *_ = edge_null.codes(front, front, 0.5 * PS, 0.5 * PS)
+    assert balance_code == edge_null.BALANCE_NOMINAL
+    assert found == failed
+    assert duty_code == min(127, edge_null.DUTY_NOMINAL + round(-front / (0.5 * PS)))
