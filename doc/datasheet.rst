@@ -213,7 +213,7 @@ Every row of the specification and the project's own rows, from the clean-clone 
      - -30.3 dBc
      - -28.3 dBc, missed
      - -31.2 dBc
-     - loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs
+     - loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs, an estimate, not a run at those codes
    * - power
      - at most 8 mW
      - 3.96 mW

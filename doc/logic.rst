@@ -226,7 +226,7 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - 7:3
      - feed-forward ratio, duty steps for one balance step in sixteenths
      - read, write
-     - 13
+     - 24
    * - 0x1
      - manual
      - 2:0
@@ -352,7 +352,7 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - 5:0
      - balance on the macro when read, the override code when written
      - read, write
-     - 60
+     - 39
    * -
      -
      - 7
@@ -364,7 +364,7 @@ Writes take effect on the rising edge of clk_q that samples reg_we. Reserved add
      - 6:0
      - duty on the macro when read, the override code when written
      - read, write
-     - 57
+     - 67
    * -
      -
      - 7

@@ -22,7 +22,7 @@ This page keeps, for every row of the specification that the design does not mee
      - 1 failed case, on the bandwidth at slow
      - follows bandwidth_low
    * - spur
-     - -28.3 dBc at slow at the calibration's codes, against at most -30 dBc (tt and fast met)
+     - -28.3 dBc at slow at the calibration's codes, against at most -30 dBc (tt and fast estimated from moved edges, not shown met on transistors)
      - the edge calibration built, the duty corrector's rows open
    * - edge_null_skew
      - 3.64 ps at slow over 20 samples, against at most 3 ps (0.21 to 3.23 ps at tt, 0.14 to 2.45 ps at fast)

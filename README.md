@@ -41,7 +41,7 @@ The delay line is drawn in Magic and signed off alone in its own configuration, 
 | Lowest line_bias pole over vctrl | 100 MHz (design target) | 129.6 MHz | 101.6 MHz | 129.8 MHz | line_bias_ac bench, schematic line_bias loaded by the extracted line |
 | Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run on the extracted line |
 | Static phase error, no mismatch, from the fitted step | 40 ps | 10.5 ps | 0.3 ps | 5.6 ps | loop bench, transistor run |
-| Largest spur on I at 150 or 300 MHz offset, at the calibration's codes | -30 dBc | -30.3 dBc | -28.3 dBc | -31.2 dBc | loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs |
+| Largest spur on I at 150 or 300 MHz offset, at the calibration's codes | -30 dBc | -30.3 dBc | -28.3 dBc | -31.2 dBc | loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs, an estimate, not a run at those codes |
 | Largest spur on I before calibration | | -28.5 dBc | -29.0 dBc | -21.6 dBc | loop bench, transistor run at the middle codes |
 | Duty cycle of I (stretch) | 48 to 52% | 49.4% | 48.8% | 49.7% | loop bench, transistor run |
 | Power in lock at 150 MHz | 8 mW | 3.96 mW | | | loop bench, transistor run |
