@@ -10,7 +10,8 @@ from . import ngspice
 
 CONFIG = ngspice.ROOT / "signoff/rivulet_quad.toml"
 DECK_BENCHES = ("line", "line_bias_ac", "pump")
-COMMAND_BENCHES = {"offset": ["python3", "-m", "rivulet.offset"], "iq": ["python3", "-m", "rivulet.iq"]}
+COMMAND_BENCHES = {"offset": ["python3", "-m", "rivulet.offset"], "iq": ["python3", "-m", "rivulet.iq"],
+                   "rate_release": ["python3", "-m", "rivulet.rate_release"]}
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
