@@ -108,147 +108,193 @@ C {lab_pin.sym} 1250 -30 0 0 {name=l59 sig_type=std_logic lab=ref_ok}
 C {lab_pin.sym} 1250 30 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {estimated wire to the logic} 1190 45 0 0 0.2 0.2 {}
 T {each edge of ref, rising or falling, empties the ramp, so the time-out holds for any duty cycle and either stop level.} -500 250 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1500 -500 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 -500 0 0 {name=l101 sig_type=std_logic lab=ref_b}
-C {lab_pin.sym} 1540 -500 2 0 {name=l102 sig_type=std_logic lab=rate_clock}
-T {min size, one more load on ref_b only} 1440 -455 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 -700 0 0 {name=x8 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1410 -720 0 0 {name=l201 sig_type=std_logic lab=ref_b}
+C {lab_pin.sym} 1410 -700 0 0 {name=l202 sig_type=std_logic lab=phase_b}
+C {lab_pin.sym} 1410 -680 0 0 {name=l203 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1590 -720 2 0 {name=l204 sig_type=std_logic lab=phase}
+C {lab_pin.sym} 1590 -700 2 0 {name=l205 sig_type=std_logic lab=phase_b}
+T {toggles on each falling ref edge, so the phase is steady at every rising edge} 1440 -655 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1800 -700 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1760 -700 0 0 {name=l206 sig_type=std_logic lab=ref_b}
+C {lab_pin.sym} 1840 -700 2 0 {name=l207 sig_type=std_logic lab=low_late}
+T {outlasts the flop's clock to output, so neither reset glitches} 1740 -655 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2050 -700 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2010 -700 0 0 {name=l208 sig_type=std_logic lab=low_late}
+C {lab_pin.sym} 2090 -700 2 0 {name=l209 sig_type=std_logic lab=rate_clock}
+T {clocks the comparator and releases the ramps} 1990 -655 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2300 -700 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2240 -720 0 0 {name=l210 sig_type=std_logic lab=phase_b}
+C {lab_pin.sym} 2240 -680 0 0 {name=l211 sig_type=std_logic lab=rate_clock}
+C {lab_pin.sym} 2360 -700 2 0 {name=l212 sig_type=std_logic lab=reset_first}
+T {first ramp held empty in the low half before its period} 2240 -655 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2600 -700 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2540 -720 0 0 {name=l213 sig_type=std_logic lab=phase}
+C {lab_pin.sym} 2540 -680 0 0 {name=l214 sig_type=std_logic lab=rate_clock}
+C {lab_pin.sym} 2660 -700 2 0 {name=l215 sig_type=std_logic lab=reset_second}
+T {second ramp held empty in the low half before its period} 2540 -655 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=M23 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 100 0 0 {name=l216 sig_type=std_logic lab=reset_first}
+C {lab_pin.sym} 1520 70 2 0 {name=l217 sig_type=std_logic lab=ramp_first}
+C {lab_pin.sym} 1520 130 2 0 {name=l218 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1520 100 2 0 {name=l219 sig_type=std_logic lab=vss}
+T {empties the ramp well inside half a period} 1440 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 100 0 0 {name=M24 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1680 100 0 0 {name=l220 sig_type=std_logic lab=reset_second}
+C {lab_pin.sym} 1720 70 2 0 {name=l221 sig_type=std_logic lab=ramp_second}
+C {lab_pin.sym} 1720 130 2 0 {name=l222 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 100 2 0 {name=l223 sig_type=std_logic lab=vss}
+T {empties the ramp well inside half a period} 1640 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1900 100 0 0 {name=R1 w=1e-6 l=94e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1900 70 0 0 {name=l224 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 130 0 0 {name=l225 sig_type=std_logic lab=ramp_first}
+T {ramp resistor, sets the rate limit with C4} 1840 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2100 100 0 0 {name=R5 w=1e-6 l=94e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 70 0 0 {name=l226 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2100 130 0 0 {name=l227 sig_type=std_logic lab=ramp_second}
+T {ramp resistor, sets the rate limit with C6} 2040 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 100 0 0 {name=C4 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 70 0 0 {name=l228 sig_type=std_logic lab=ramp_first}
+C {lab_pin.sym} 2300 130 0 0 {name=l229 sig_type=std_logic lab=vss}
+T {about 200 fF, most of the ramp capacitance} 2240 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2500 100 0 0 {name=C6 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2500 70 0 0 {name=l230 sig_type=std_logic lab=ramp_second}
+C {lab_pin.sym} 2500 130 0 0 {name=l231 sig_type=std_logic lab=vss}
+T {about 200 fF, most of the ramp capacitance} 2440 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 -100 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1680 -100 0 0 {name=l103 sig_type=std_logic lab=rate_clock}
-C {lab_pin.sym} 1720 -130 2 0 {name=l104 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1720 -70 2 0 {name=l105 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1720 -100 2 0 {name=l106 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 -100 0 0 {name=l232 sig_type=std_logic lab=rate_clock}
+C {lab_pin.sym} 1720 -130 2 0 {name=l233 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1720 -70 2 0 {name=l234 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1720 -100 2 0 {name=l235 sig_type=std_logic lab=vss}
 T {tail, fires on each rising ref edge} 1640 -55 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -250 0 0 {name=M13 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -250 0 0 {name=l107 sig_type=std_logic lab=ramp_rate}
-C {lab_pin.sym} 1620 -280 2 0 {name=l108 sig_type=std_logic lab=node_p}
-C {lab_pin.sym} 1620 -220 2 0 {name=l109 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1620 -250 2 0 {name=l110 sig_type=std_logic lab=vss}
-T {input pair, large area for a small offset} 1540 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=M14 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -250 0 0 {name=l111 sig_type=std_logic lab=threshold}
-C {lab_pin.sym} 1820 -280 2 0 {name=l112 sig_type=std_logic lab=node_n}
-C {lab_pin.sym} 1820 -220 2 0 {name=l113 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1820 -250 2 0 {name=l114 sig_type=std_logic lab=vss}
-T {input pair, large area for a small offset} 1740 -205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M15 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -400 0 0 {name=l115 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1620 -430 2 0 {name=l116 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1620 -370 2 0 {name=l117 sig_type=std_logic lab=node_p}
-C {lab_pin.sym} 1620 -400 2 0 {name=l118 sig_type=std_logic lab=vss}
-T {regenerative pair, twice min length for offset} 1540 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=M16 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -400 0 0 {name=l119 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1820 -430 2 0 {name=l120 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1820 -370 2 0 {name=l121 sig_type=std_logic lab=node_n}
-C {lab_pin.sym} 1820 -400 2 0 {name=l122 sig_type=std_logic lab=vss}
-T {regenerative pair, twice min length for offset} 1740 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -550 0 0 {name=M17 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -550 0 0 {name=l123 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1620 -580 2 0 {name=l124 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1620 -520 2 0 {name=l125 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1620 -550 2 0 {name=l126 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -250 0 0 {name=M25 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 -250 0 0 {name=l236 sig_type=std_logic lab=phase_b}
+C {lab_pin.sym} 1520 -280 2 0 {name=l237 sig_type=std_logic lab=tail_first}
+C {lab_pin.sym} 1520 -220 2 0 {name=l238 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1520 -250 2 0 {name=l239 sig_type=std_logic lab=vss}
+T {selects the ramp that has run a whole period} 1440 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -250 0 0 {name=M26 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1880 -250 0 0 {name=l240 sig_type=std_logic lab=phase}
+C {lab_pin.sym} 1920 -280 2 0 {name=l241 sig_type=std_logic lab=tail_second}
+C {lab_pin.sym} 1920 -220 2 0 {name=l242 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1920 -250 2 0 {name=l243 sig_type=std_logic lab=vss}
+T {selects the ramp that has run a whole period} 1840 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -400 0 0 {name=M13 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -400 0 0 {name=l244 sig_type=std_logic lab=ramp_first}
+C {lab_pin.sym} 1420 -430 2 0 {name=l245 sig_type=std_logic lab=node_p}
+C {lab_pin.sym} 1420 -370 2 0 {name=l246 sig_type=std_logic lab=tail_first}
+C {lab_pin.sym} 1420 -400 2 0 {name=l247 sig_type=std_logic lab=vss}
+T {input pair, long for offset, narrow for little kickback} 1340 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -400 0 0 {name=M14 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -400 0 0 {name=l248 sig_type=std_logic lab=threshold}
+C {lab_pin.sym} 1620 -430 2 0 {name=l249 sig_type=std_logic lab=node_n}
+C {lab_pin.sym} 1620 -370 2 0 {name=l250 sig_type=std_logic lab=tail_first}
+C {lab_pin.sym} 1620 -400 2 0 {name=l251 sig_type=std_logic lab=vss}
+T {input pair, long for offset, narrow for little kickback} 1540 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -400 0 0 {name=M27 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -400 0 0 {name=l252 sig_type=std_logic lab=ramp_second}
+C {lab_pin.sym} 1820 -430 2 0 {name=l253 sig_type=std_logic lab=node_p}
+C {lab_pin.sym} 1820 -370 2 0 {name=l254 sig_type=std_logic lab=tail_second}
+C {lab_pin.sym} 1820 -400 2 0 {name=l255 sig_type=std_logic lab=vss}
+T {input pair, long for offset, narrow for little kickback} 1740 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -400 0 0 {name=M28 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1980 -400 0 0 {name=l256 sig_type=std_logic lab=threshold}
+C {lab_pin.sym} 2020 -430 2 0 {name=l257 sig_type=std_logic lab=node_n}
+C {lab_pin.sym} 2020 -370 2 0 {name=l258 sig_type=std_logic lab=tail_second}
+C {lab_pin.sym} 2020 -400 2 0 {name=l259 sig_type=std_logic lab=vss}
+T {input pair, long for offset, narrow for little kickback} 1940 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -550 0 0 {name=M15 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -550 0 0 {name=l260 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1620 -580 2 0 {name=l261 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1620 -520 2 0 {name=l262 sig_type=std_logic lab=node_p}
+C {lab_pin.sym} 1620 -550 2 0 {name=l263 sig_type=std_logic lab=vss}
 T {regenerative pair, twice min length for offset} 1540 -505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -550 0 0 {name=M18 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 -550 0 0 {name=l127 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 1820 -580 2 0 {name=l128 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1820 -520 2 0 {name=l129 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 1820 -550 2 0 {name=l130 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -550 0 0 {name=M16 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1780 -550 0 0 {name=l264 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 1820 -580 2 0 {name=l265 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 1820 -520 2 0 {name=l266 sig_type=std_logic lab=node_n}
+C {lab_pin.sym} 1820 -550 2 0 {name=l267 sig_type=std_logic lab=vss}
 T {regenerative pair, twice min length for offset} 1740 -505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -550 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 -550 0 0 {name=l131 sig_type=std_logic lab=rate_clock}
-C {lab_pin.sym} 2020 -580 2 0 {name=l132 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -520 2 0 {name=l133 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2020 -550 2 0 {name=l134 sig_type=std_logic lab=vdd}
-T {precharge, min size} 1940 -505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -550 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2130 -550 0 0 {name=l135 sig_type=std_logic lab=rate_clock}
-C {lab_pin.sym} 2170 -580 2 0 {name=l136 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2170 -520 2 0 {name=l137 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 2170 -550 2 0 {name=l138 sig_type=std_logic lab=vdd}
-T {precharge, min size} 2090 -505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -400 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 -400 0 0 {name=l139 sig_type=std_logic lab=rate_clock}
-C {lab_pin.sym} 2020 -430 2 0 {name=l140 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2020 -370 2 0 {name=l141 sig_type=std_logic lab=node_p}
-C {lab_pin.sym} 2020 -400 2 0 {name=l142 sig_type=std_logic lab=vdd}
-T {precharge, min size} 1940 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -400 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2130 -400 0 0 {name=l143 sig_type=std_logic lab=rate_clock}
-C {lab_pin.sym} 2170 -430 2 0 {name=l144 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2170 -370 2 0 {name=l145 sig_type=std_logic lab=node_n}
-C {lab_pin.sym} 2170 -400 2 0 {name=l146 sig_type=std_logic lab=vdd}
-T {precharge, min size} 2090 -355 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2400 -550 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2340 -570 0 0 {name=l147 sig_type=std_logic lab=out_p}
-C {lab_pin.sym} 2340 -530 0 0 {name=l148 sig_type=std_logic lab=fast_level}
-C {lab_pin.sym} 2460 -550 2 0 {name=l149 sig_type=std_logic lab=slow_level}
-T {holds the decision through precharge} 2340 -505 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2400 -400 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2340 -420 0 0 {name=l150 sig_type=std_logic lab=out_n}
-C {lab_pin.sym} 2340 -380 0 0 {name=l151 sig_type=std_logic lab=slow_level}
-C {lab_pin.sym} 2460 -400 2 0 {name=l152 sig_type=std_logic lab=fast_level}
-T {holds the decision through precharge} 2340 -355 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2650 -550 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2610 -550 0 0 {name=l153 sig_type=std_logic lab=slow_level}
-C {lab_pin.sym} 2690 -550 2 0 {name=l154 sig_type=std_logic lab=ref_fast}
-T {min size, drives a logic input} 2590 -505 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2650 -400 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2610 -400 0 0 {name=l155 sig_type=std_logic lab=fast_level}
-C {lab_pin.sym} 2690 -400 2 0 {name=l156 sig_type=std_logic lab=fast_dummy}
-T {equal load on both latch nodes} 2590 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2850 -550 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2850 -580 0 0 {name=l157 sig_type=std_logic lab=ref_fast}
-C {lab_pin.sym} 2850 -520 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {estimated wire to the logic} 2790 -505 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1500 100 0 0 {name=x13 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1460 100 0 0 {name=l159 sig_type=std_logic lab=rate_clock}
-C {lab_pin.sym} 1540 100 2 0 {name=l160 sig_type=std_logic lab=clock_first}
-T {waits out the comparator decision} 1440 145 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dlygate4sd2_1.sym} 1700 100 0 0 {name=x14 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1660 100 0 0 {name=l161 sig_type=std_logic lab=clock_first}
-C {lab_pin.sym} 1740 100 2 0 {name=l162 sig_type=std_logic lab=clock_second}
-T {sets the reset pulse width} 1640 145 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1900 100 0 0 {name=x15 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1860 100 0 0 {name=l163 sig_type=std_logic lab=clock_second}
-C {lab_pin.sym} 1940 100 2 0 {name=l164 sig_type=std_logic lab=clock_second_b}
-T {min size} 1840 145 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 2150 100 0 0 {name=x16 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2090 80 0 0 {name=l165 sig_type=std_logic lab=clock_first}
-C {lab_pin.sym} 2090 120 0 0 {name=l166 sig_type=std_logic lab=clock_second_b}
-C {lab_pin.sym} 2210 100 2 0 {name=l167 sig_type=std_logic lab=reset_b}
-T {pulse between the two delays} 2090 145 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 2400 100 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2360 100 0 0 {name=l168 sig_type=std_logic lab=reset_b}
-C {lab_pin.sym} 2440 100 2 0 {name=l169 sig_type=std_logic lab=reset_rate}
-T {drives the wide reset device} 2340 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 100 0 0 {name=M23 l=0.13u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2580 100 0 0 {name=l170 sig_type=std_logic lab=reset_rate}
-C {lab_pin.sym} 2620 70 2 0 {name=l171 sig_type=std_logic lab=ramp_rate}
-C {lab_pin.sym} 2620 130 2 0 {name=l172 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2620 100 2 0 {name=l173 sig_type=std_logic lab=vss}
-T {empties the ramp to a few mV in the pulse} 2540 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2800 100 0 0 {name=R1 w=1e-6 l=78.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2800 70 0 0 {name=l174 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2800 130 0 0 {name=l175 sig_type=std_logic lab=ramp_rate}
-T {ramp resistor, sets the rate limit with C4} 2740 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 100 0 0 {name=C4 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3000 70 0 0 {name=l176 sig_type=std_logic lab=ramp_rate}
-C {lab_pin.sym} 3000 130 0 0 {name=l177 sig_type=std_logic lab=vss}
-T {about 200 fF, most of the ramp capacitance} 2940 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 -30 0 0 {name=l178 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3200 30 0 0 {name=l179 sig_type=std_logic lab=threshold}
-T {equal units make 2/3 vdd, about 8 uA} 3140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 150 0 0 {name=R3 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 120 0 0 {name=l180 sig_type=std_logic lab=threshold}
-C {lab_pin.sym} 3200 180 0 0 {name=l181 sig_type=std_logic lab=divider_middle}
-T {equal units make 2/3 vdd, about 8 uA} 3140 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 300 0 0 {name=R4 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 3200 270 0 0 {name=l182 sig_type=std_logic lab=divider_middle}
-C {lab_pin.sym} 3200 330 0 0 {name=l183 sig_type=std_logic lab=vss}
-T {equal units make 2/3 vdd, about 8 uA} 3140 345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 150 0 0 {name=C5 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3400 120 0 0 {name=l184 sig_type=std_logic lab=threshold}
-C {lab_pin.sym} 3400 180 0 0 {name=l185 sig_type=std_logic lab=vss}
-T {holds the threshold against comparator kickback} 3340 195 0 0 0.2 0.2 {}
-T {ref_fast is high when the time from one rising ref edge to the next is shorter than the ramp R1 C4 needs, from the end of its reset, to reach 2/3 vdd. Both ends of that comparison are ratios of vdd, so the limit follows R1 C4 and not the supply.} 1500 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -550 0 0 {name=M17 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -550 0 0 {name=l268 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2220 -580 2 0 {name=l269 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -520 2 0 {name=l270 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2220 -550 2 0 {name=l271 sig_type=std_logic lab=vdd}
+T {regenerative pair, twice min length for offset} 2140 -505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -550 0 0 {name=M18 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -550 0 0 {name=l272 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2420 -580 2 0 {name=l273 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -520 2 0 {name=l274 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2420 -550 2 0 {name=l275 sig_type=std_logic lab=vdd}
+T {regenerative pair, twice min length for offset} 2340 -505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -400 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -400 0 0 {name=l276 sig_type=std_logic lab=rate_clock}
+C {lab_pin.sym} 2220 -430 2 0 {name=l277 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -370 2 0 {name=l278 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2220 -400 2 0 {name=l279 sig_type=std_logic lab=vdd}
+T {precharge, min size} 2140 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -400 0 0 {name=l280 sig_type=std_logic lab=rate_clock}
+C {lab_pin.sym} 2420 -430 2 0 {name=l281 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -370 2 0 {name=l282 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2420 -400 2 0 {name=l283 sig_type=std_logic lab=vdd}
+T {precharge, min size} 2340 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -250 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -250 0 0 {name=l284 sig_type=std_logic lab=rate_clock}
+C {lab_pin.sym} 2220 -280 2 0 {name=l285 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2220 -220 2 0 {name=l286 sig_type=std_logic lab=node_p}
+C {lab_pin.sym} 2220 -250 2 0 {name=l287 sig_type=std_logic lab=vdd}
+T {precharge, min size} 2140 -205 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -250 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 -250 0 0 {name=l288 sig_type=std_logic lab=rate_clock}
+C {lab_pin.sym} 2420 -280 2 0 {name=l289 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2420 -220 2 0 {name=l290 sig_type=std_logic lab=node_n}
+C {lab_pin.sym} 2420 -250 2 0 {name=l291 sig_type=std_logic lab=vdd}
+T {precharge, min size} 2340 -205 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2700 -550 0 0 {name=x9 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2660 -550 0 0 {name=l292 sig_type=std_logic lab=out_p}
+C {lab_pin.sym} 2740 -550 2 0 {name=l293 sig_type=std_logic lab=slow_pulse}
+T {equal loads on both comparator outputs} 2640 -505 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 2700 -400 0 0 {name=x10 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2660 -400 0 0 {name=l294 sig_type=std_logic lab=out_n}
+C {lab_pin.sym} 2740 -400 2 0 {name=l295 sig_type=std_logic lab=fast_pulse}
+T {equal loads on both comparator outputs} 2640 -355 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2950 -550 0 0 {name=x17 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2890 -570 0 0 {name=l296 sig_type=std_logic lab=slow_pulse}
+C {lab_pin.sym} 2890 -530 0 0 {name=l297 sig_type=std_logic lab=slow_level}
+C {lab_pin.sym} 3010 -550 2 0 {name=l298 sig_type=std_logic lab=fast_level}
+T {holds the decision through precharge} 2890 -505 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2950 -400 0 0 {name=x18 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2890 -420 0 0 {name=l299 sig_type=std_logic lab=fast_pulse}
+C {lab_pin.sym} 2890 -380 0 0 {name=l300 sig_type=std_logic lab=fast_level}
+C {lab_pin.sym} 3010 -400 2 0 {name=l301 sig_type=std_logic lab=slow_level}
+T {holds the decision through precharge} 2890 -355 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3200 -550 0 0 {name=x11 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 3160 -550 0 0 {name=l302 sig_type=std_logic lab=slow_level}
+C {lab_pin.sym} 3240 -550 2 0 {name=l303 sig_type=std_logic lab=ref_fast}
+T {min size, drives a logic input} 3140 -505 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3200 -400 0 0 {name=x12 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 3160 -400 0 0 {name=l304 sig_type=std_logic lab=fast_level}
+C {lab_pin.sym} 3240 -400 2 0 {name=l305 sig_type=std_logic lab=fast_dummy}
+T {equal load on both latch nodes} 3140 -355 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3400 -550 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3400 -580 0 0 {name=l306 sig_type=std_logic lab=ref_fast}
+C {lab_pin.sym} 3400 -520 0 0 {name=l307 sig_type=std_logic lab=vss}
+T {estimated wire to the logic} 3340 -505 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2900 0 0 0 {name=R2 w=0.5e-6 l=460e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 -30 0 0 {name=l308 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2900 30 0 0 {name=l309 sig_type=std_logic lab=divider_top}
+T {rsil and rhigh in the ratio that cancels their temperature coefficients} 2840 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2900 150 0 0 {name=R3 w=1e-6 l=6.3e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 120 0 0 {name=l310 sig_type=std_logic lab=divider_top}
+C {lab_pin.sym} 2900 180 0 0 {name=l311 sig_type=std_logic lab=threshold}
+T {the top spreads more than rppd, so the threshold falls where R1 C4 runs slow} 2840 195 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 300 0 0 {name=R4 w=0.5e-6 l=57.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2900 270 0 0 {name=l312 sig_type=std_logic lab=threshold}
+C {lab_pin.sym} 2900 330 0 0 {name=l313 sig_type=std_logic lab=vss}
+T {twice the top for 2/3 vdd, about 27 uA} 2840 345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3150 150 0 0 {name=C5 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3150 120 0 0 {name=l314 sig_type=std_logic lab=threshold}
+C {lab_pin.sym} 3150 180 0 0 {name=l315 sig_type=std_logic lab=vss}
+T {as large as a ramp's, so that kickback lands on both inputs alike} 3090 195 0 0 0.2 0.2 {}
+T {Two ramps take turns. Each starts at a rising ref edge, is compared at the next and is emptied in the low half of the period after that, so the comparator has decided long before its ramp is reset and no decision carries into the next. ref_fast is high when a ramp is still under the threshold at the edge that ends its period. Both ends of the comparison are ratios of vdd, so the limit follows the passives and not the supply.} 1400 450 0 0 0.2 0.2 {}

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Before the corners count as closed, each block's shortest bench is run once, outside sign-off, at the crossings that the specification's ranges allow. ``make crossings`` runs the line, line_bias, pump, offset and iq benches at each of them, with the kit's corner files and the leaf netlists assembled as sign-off would. Every figure below comes from one run of ``python3 -m rivulet.crossings --crossing NAME`` for each crossing (the four runs that ``make crossings`` makes in turn) on the design with the drawn line and the line_bias that holds the range at both temperature ends. The line is the merged extraction of the drawn line and every other block its schematic. In that run the line bench failed its operating point at slow_cold and fast_slow_passives. Its figures there come from ``python3 -m rivulet.crossings --crossing NAME --bench line`` once the bench had gained a 10 Gohm shunt on every node, and the other two crossings' line figures from the first run without it.
+Before the corners count as closed, each block's shortest bench is run once, outside sign-off, at the crossings that the specification's ranges allow. ``make crossings`` runs the line, line_bias, pump, offset, iq and rate_release benches at each of them, with the kit's corner files and the leaf netlists assembled as sign-off would. Every figure below comes from one run of ``python3 -m rivulet.crossings --crossing NAME`` for each crossing (the four runs that ``make crossings`` makes in turn) on the design with the drawn line and the line_bias that holds the range at both temperature ends. The line is the merged extraction of the drawn line and every other block its schematic. In that run the line bench failed its operating point at slow_cold and fast_slow_passives. Its figures there come from ``python3 -m rivulet.crossings --crossing NAME --bench line`` once the bench had gained a 10 Gohm shunt on every node, and the other two crossings' line figures from the first run without it.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +153,27 @@ iq and line_bias benches
      - 101.5 MHz
 
 The iq bench is one nominal run at each crossing without mismatch. The quadrature error keeps its margin. The spur misses -30 dBc at every crossing but slow_fast_passives even without mismatch, from the fall-minus-rise that builds along the line when the NMOS devices are strong, which the edge calibration is to take out. line_bias's lowest pole stays above 100 MHz at every crossing. The crossings that miss a row are on the pending list.
+
+Reference monitor
+-----------------
+
+The rate_release bench and the rate bisection ran at each crossing on the schematic ref_monitor, the first through ``python3 -m rivulet.crossings --crossing NAME --bench rate_release`` and the second through ``python3 -m rivulet.blocks --rate --corner NAME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rate limit (4.0 to 6.667 ns)
+     - ref_fast high at the steady 150 MHz reference (0)
+   * - slow_cold
+     - 5.84 ns
+     - 0
+   * - fast_hot_low
+     - 4.40 ns
+     - 0
+   * - slow_fast_passives
+     - 4.51 ns
+     - 0
+   * - fast_slow_passives
+     - 5.76 ns
+     - 0

@@ -276,10 +276,16 @@ Every row of the specification and the project's own rows, from the clean-clone 
      - model bench, estimate from .noise and charge kicks on the extracted cell
    * - reference_rate_limit
      - 4.0 to 6.667 ns
-     - 5.20 ns
-     - 6.35 ns
-     - 4.18 ns
+     - 5.14 ns
+     - 6.06 ns
+     - 4.40 ns
      - model bench, schematic ref_monitor
+   * - reference_rate_release
+     - 0 high readings
+     - 0
+     - 0
+     - 0
+     - rate_release bench, schematic ref_monitor
    * - logic_bench, logic_cases, logic_unreachable
      - 0 failed, at least 6 passed, 1
      - 1 failed, 62 passed, 1
@@ -500,7 +506,7 @@ Blocks
    * - edge_sampler
      - copies of the combiner's pass gate, complement inverter, weak pair and XOR gate load on sense8 and sense16, and two arbiters, each a mutex of two NAND gates with a 4/0.13 um request NMOS next to the output over a cross-coupled NMOS of 2/0.13 um on the complement side and 2.1/0.13 um (front) or 2.3/0.13 um (line) on the true side, which centres the null at mid-rail, a 0.3/0.13 um request PMOS that resets the mutex and a 1/0.13 um cross-coupled PMOS, a threshold filter of a 2/0.13 um PMOS and a 0.5/0.13 um NMOS on each side, and a set and reset latch that holds d_front or d_line until the next race. The front arbiter races complement0 against true8 and the line arbiter complement8 against true16, and d is 1 when the falling-made edge comes first. Each arbiter input carries the same 4/0.13 um NMOS and 0.3/0.13 um PMOS gate, on complement0 as on the copies' nodes, and complement16 carries the same pair as a dummy
    * - ref_monitor
-     - ramp charged by a long PMOS, emptied on each reference edge, Schmitt trigger threshold. The rate check compares an rppd and cap_cmim ramp, restarted after each rising edge, with 2/3 vdd in a clocked comparator at the next rising edge and holds the result in a latch
+     - ramp charged by a long PMOS, emptied on each reference edge, Schmitt trigger threshold. The rate check runs two rppd and cap_cmim ramps in turn, each released by a rising edge, compared at the next one and emptied half a period later. A flip-flop toggled by the falling edges selects one of two input pairs on a shared clocked comparator, the threshold is rsil and rhigh above rppd at about 2/3 vdd, and a latch holds the decision
 
 Benches
 -------
@@ -528,6 +534,8 @@ Benches
      - the blocks measured at the corner (line delay against vctrl in every band, trip points, pump current against trim, vctrl capacitance, line_bias's pole, and the arbiters' input skews and the codes' steps from two transients of the iq deck at the 150 MHz lock point), the sampled loop model, the jitter estimate and the cold start of the logic under cocotb around the model
    * - loop
      - the same block measurements, with the line from band 0 only up to the band that holds the rate and without the rate limit, a preset by a secant on 1/delay, a behavioural settling run on a behavioural line with hold released on a logic clock edge, then ten to eighteen reference cycles of the whole macro on transistors started near lock with a phase step at the middle edge codes, compared with the model. The spur and the duty cycle of I are taken after moving its falling-made edges by the codes that the run's own arbiter inputs call for
+   * - rate_release
+     - ref_monitor through 100 ohm with 60 ps edges at 50.25% duty and 5 fF on ref, one transient of 20 periods at 300 MHz, 40 periods settling from 165 MHz and ten periods at 150 MHz with one period of 6.2 ns after them, each followed by 40 periods at 150 MHz, with ref_fast read a tenth of a period before each of the last 30 edges of each steady stretch. A reading near mid-rail fails the run
    * - edge
      - edge_sampler driven from taps shaped by two kit inverters, tap 0 through a copy of the I combiner's input stage and taps 8 and 16 through copies of the line's dummy combiner inputs. All races of a sample run in one ngspice session, which alters the tap sources between them. One race at zero skew centres a bracket of 12.8 ps either side on each arbiter, one probe at each end must decide 0 and 1, eight halvings bring the bracket to 0.1 ps, and a last race from the other held decision gives the settling in both directions. Each race has 2.6 ns, so the decisions are read at least a quarter period after the later arbiter input and the front one before tap 8 falls, and any race left undecided fails the sample. The runs use reltol 1e-4 and time steps of at most 20 ps, which hold the null within 0.1 ps of a run at 5 ps
    * - duty

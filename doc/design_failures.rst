@@ -897,3 +897,14 @@ Measured on the iq deck at the 150 MHz lock point with a reference of 50% duty (
 Period boundaries of I in the loop bench at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The loop bench first took each period of I from tap 0's rising edge and required the edge that it makes at I within two tap spacings. At slow that edge comes 908 ps after tap 0, over the 833 ps of two spacings, and the edge 25 ps after tap 0 is the previous half period's, so the bench stopped without a figure (loop bench at slow and fast under ``signoff sim``). The periods now start at the fall of the I combiner's own complement node of tap 0, 339 ps after tap 0 at slow, which lies after the previous half period's edge and before tap 0's own at every corner, and the same check stays.
+
+Reference monitor
+-----------------
+
+Rate check latched at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first rate check reset its single ramp with a pulse about 0.39 ns after the clock that started its comparator. At slow the 150 MHz period sat at the limit, the ramp lay about 11 mV under the threshold at the clock and crossed it some 50 ps later, and the reset pulled the comparator's input down before it had regenerated. With the flag clear the comparator leant towards slow before the reset, and with the flag set the latch's unequal load on its outputs left it balanced until the reset decided it as fast. The check therefore held a hysteresis across the 150 MHz period. After 20 periods at 300 MHz, a reference settling from 165 MHz or one period of 6.2 ns, ref_fast stayed high at all 90 readings of the steady 150 MHz reference at slow, and at none at tt (rate_release bench, schematic). The model bench's bisection never showed it, since each of its runs starts from rest.
+
+Two ramps now take turns, each released by a rising edge, compared at the next and emptied in the low half of the period after that, so every decision is made long before its ramp is touched. Each ramp has its own input pair on one regenerative latch, selected by a flip-flop that toggles on falling edges, and inverters give the comparator's outputs equal loads ahead of a NOR latch. A first version switched the ramps onto one input pair through transmission gates. The comparator's kickback then pulled its small input node about 250 mV down through the gates, and a ramp 150 mV over the threshold read as fast. The threshold took the same 200 fF as a ramp so that the kickback lands on both inputs alike.
+
+The threshold divider's top is rsil and rhigh in the ratio that cancels their temperature coefficients, above an rppd bottom. rsil and rhigh spread more over the passive corners than rppd, so the threshold falls where rppd and cap_cmim run slow. The limit is 5.14, 6.06 and 4.40 ns at tt, slow and fast, 4.40 to 5.84 ns at the four crossings (``python3 -m rivulet.blocks --rate``), and ref_fast reads low at every steady edge of the rate_release bench at tt, slow and fast and in three mismatch samples at slow and at fast.

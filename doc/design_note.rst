@@ -185,7 +185,7 @@ Three kit flip-flops clocked by tap 0 sample taps 11, 15 and 17. s15 = 1 and s17
      - away from a whole number of periods
      - restarts the lock count before lock, and drops lock when held for the loss-of-lock count
 
-The sampler cannot see a doubled reference (a bypassed divider) that band 0 holds at one period, and band 0 at fast is fast enough to do so. ref_monitor therefore compares an rppd and cap_cmim ramp, restarted at each rising reference edge, with 2/3 vdd at the next rising edge and raises ref_fast when the period is shorter than the rate limit. The limit is 5.20, 6.35 and 4.18 ns at tt, slow and fast (model bench, clean-clone run, schematic), inside the project's 4.0 to 6.667 ns, and ref_fast held for four logic cycles ends the search with a too-fast failure. Another ramp, emptied at each reference edge and read by a Schmitt trigger, drops ref_ok when no reference edge has come for about 100 ns.
+The sampler cannot see a doubled reference (a bypassed divider) that band 0 holds at one period, and band 0 at fast is fast enough to do so. ref_monitor therefore times each reference period against an rppd and cap_cmim ramp and raises ref_fast when the period is shorter than the rate limit. Two ramps take turns, so the decision never races a reset. Each ramp is released by a rising reference edge, compared with the threshold in a clocked comparator at the next rising edge, and emptied in the low half of the period after that, a whole half period after its decision. A flip-flop toggled on falling edges picks the ramp, and the comparator's two input pairs share one regenerative latch, each ramp on its own pair. The threshold divides vdd with rsil and rhigh above rppd, the two top resistors in the ratio that cancels their temperature coefficients. The top spreads over the passive corners more than rppd, so the threshold falls where rppd and cap_cmim run slow, so the slow limit is 1.38 times the fast one, where rppd and cap_cmim alone spread 1.54 to 1. The limit is 5.14, 6.06 and 4.40 ns at tt, slow and fast, and 4.40 to 5.84 ns at the crossings (``python3 -m rivulet.blocks --rate``, schematic), inside the project's 4.0 to 6.667 ns with about 10% to spare at each end. After 20 periods at 300 MHz, a reference that settles from 165 MHz, or one period of 6.2 ns, ref_fast reads low at every edge of a steady 150 MHz reference at every corner and in three mismatch samples at slow and at fast (rate_release bench, schematic). ref_fast held for four logic cycles ends the search with a too-fast failure. Another ramp, emptied at each reference edge and read by a Schmitt trigger, drops ref_ok when no reference edge has come for about 100 ns.
 
 The window comparator compares vctrl with an rppd ladder, at 0.42 and 0.72 of vdd during the search and at 0.30 and 0.82 of vdd once wide is set in lock, with a hysteresis step of 1.25% of vdd. Band limits are taken at the trip points that vctrl meets coming down from vdd, 0.498 and 0.854 V at tt (line bench, clean-clone run, schematic comparator).
 

@@ -156,8 +156,8 @@ The second cut added one case that the plan's arithmetic had missed.
    * - Doubled reference at fast
      - Band 0 at fast spans about 183 to 279 ps a cell, so a reference at 250 or 300 MHz locks at one period, s11 reads 1, and DR1's sampler cannot tell it from a true lock.
      - serious
-     - ref_monitor checks every reference period against an rppd and cap_cmim ramp compared with 2/3 vdd at the next rising edge, and drives a new output ref_fast. A synchronised ref_fast held for four logic cycles in hold, search or lock ends in a too-fast calibration failure with status bit 7 set. No band plan serves instead, because no band 0 can both cover 415.6 ps at slow and stay above 250 ps at fast.
-     - The project's row reference_rate_limit holds the limit between 4.0 and 6.667 ns at every corner (model bench). The logic-bench cases doubled at 250 and 300 MHz on every corner's parameters, doubled_in_lock and unreachable_scaled, and the reset test with ref_fast driven. The rate bench at the four crossings (4.34 to 6.21 ns) and over ten mismatch seeds at slow and fast (4.16 to 6.51 ns) was run outside CI.
+     - ref_monitor checks every reference period against one of two rppd and cap_cmim ramps, compared with a threshold near 2/3 vdd at the next rising edge, and drives a new output ref_fast. A synchronised ref_fast held for four logic cycles in hold, search or lock ends in a too-fast calibration failure with status bit 7 set. No band plan serves instead, because no band 0 can both cover 415.6 ps at slow and stay above 250 ps at fast.
+     - The project's row reference_rate_limit holds the limit between 4.0 and 6.667 ns at every corner (model bench). The logic-bench cases doubled at 250 and 300 MHz on every corner's parameters, doubled_in_lock and unreachable_scaled, and the reset test with ref_fast driven. The row reference_rate_release at every corner. The rate bisection at the four crossings (4.40 to 5.84 ns) was run outside CI, and the limit's spread over mismatch has not been run on the two-ramp check.
 
 A third review read the schematic loop at tt, slow and fast, the line at both ends of the temperature range, and the logic closed around the model in cases that the logic bench did not yet hold. A further review of the changed plan added DR25 to DR30. DR20 and DR25 to DR29 belong to the edge calibration. It is built, with three departures from the plan that its measurements forced: the duty code has 7 bits, the two codes are searched in a coarse and a narrowed pass with the duty fed forward from the balance, and the arbiters take taps 8 and 16 from the line's own dummy combiner stages. The duty corrector's rows stay open.
 
@@ -225,6 +225,11 @@ A third review read the schematic loop at tt, slow and fast, the line at both en
      - serious
      - A new search needs a break in the lock pattern first. Drift outside the window with no break keeps lock and sets a sticky drift bit.
      - The logic-bench droop cases hold lock with no loss event and no new search and set the drift bit.
+   * - DR31
+     - At slow the rate check stayed set at 150 MHz after a shorter period, its ramp reset racing the comparator.
+     - serious
+     - Two ramps in turn, each emptied half a period after its decision.
+     - Row reference_rate_release at every corner.
 
 Smaller points of the same reading are handled as follows. The two design-failure notes that described about 1 pF of cap_cmim on vcn and vcp now say that the decoupling was removed. The heavier tap_b wiring of taps 0, 11, 15, 16 and 17 is carried by the extraction of the drawn line, which every bench that holds the line simulates. The off NMOS that pads nsrc is left as it is.
 

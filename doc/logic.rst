@@ -91,7 +91,7 @@ At the end of the settling count vctrl inside the window starts the lock count, 
 
 During the lock count every logic cycle must see vctrl inside the window and the sampler pattern s11 = 1, s15 = 1, s17 = 0. A cycle that does not restarts the count. When the count completes the edge calibration runs, and when it ends locked and wide are set and the comparator thresholds move out to the tracking range. A line that settles at two or three periods reads s11 = 0 with s15 = 1 and s17 = 0. That pattern held for the lock count ends the search as a calibration failure with the reference too fast. vc_hi during the lock count returns the sequencer to the second settling count.
 
-A reference faster than the macro's rate limit is refused whatever the band. The reference monitor raises ref_fast when the time from one rising reference edge to the next is shorter than an rppd and cap_cmim ramp needs to reach 2/3 of vdd, and that limit lies between 4.0 ns (250 MHz) and 6.67 ns (150 MHz) at every corner. A synchronised ref_fast held for four consecutive logic cycles in hold, in the search or in lock ends in a calibration failure with the reference too fast, and the rate failure bit of the status register is set beside it. This catches a doubled reference (a bypassed divider) that band 0 could otherwise hold at one period. No sampler pattern can tell such a lock from a proper one, because the logic is clocked by the reference itself.
+A reference faster than the macro's rate limit is refused whatever the band. The reference monitor raises ref_fast when the time from one rising reference edge to the next is shorter than an rppd and cap_cmim ramp needs to reach a threshold near 2/3 of vdd, and that limit lies between 4.0 ns (250 MHz) and 6.67 ns (150 MHz) at every corner. A synchronised ref_fast held for four consecutive logic cycles in hold, in the search or in lock ends in a calibration failure with the reference too fast, and the rate failure bit of the status register is set beside it. This catches a doubled reference (a bypassed divider) that band 0 could otherwise hold at one period. No sampler pattern can tell such a lock from a proper one, because the logic is clocked by the reference itself.
 
 After a calibration failure hold stays at 1 and cal_fail stays set until the host writes restart or the logic is reset. The status register gives the direction of the failure.
 

@@ -58,7 +58,8 @@ The delay line is drawn in Magic and signed off alone in its own configuration, 
 | Cold start to lock at 150 MHz, edge calibration included | 6 us | 3.07 us | 3.07 us | 3.50 us | model bench, logic RTL under cocotb around the model |
 | Cold start to lock at 125 MHz, edge calibration included | 6 us | 4.17 us | 3.69 us | 4.87 us | model bench, logic RTL under cocotb around the model |
 | Integrated random jitter on I, 10 kHz to 75 MHz | 8 ps | 2.61 ps | 3.30 ps | 1.96 ps | model bench, estimate from .noise and charge kicks on the extracted cell |
-| Reference rate limit | 4.0 to 6.667 ns | 5.20 ns | 6.35 ns | 4.18 ns | model bench, schematic |
+| Reference rate limit | 4.0 to 6.667 ns | 5.14 ns | 6.06 ns | 4.40 ns | model bench, schematic |
+| ref_fast high at a steady 150 MHz reference after a doubled, a settling or one short period | 0 | 0 | 0 | 0 | rate_release bench, schematic |
 | UP/DN mismatch over trim codes and the tracking range | | 0.30% | 0.73% | 0.51% | pump bench, schematic |
 | Overlapped-pair charge, intercept | 0.1 fC (design target) | 1.21 fC | 2.46 fC | 0.75 fC | pump bench, schematic |
 | Logic bench, failed cases | 0 | 1 of 63 | | | logic bench, RTL around the model at every corner's parameters |
