@@ -533,7 +533,7 @@ Benches
    * - model
      - the blocks measured at the corner (line delay against vctrl in every band, trip points, pump current against trim, vctrl capacitance, line_bias's pole, and the arbiters' input skews and the codes' steps from two transients of the iq deck at the 150 MHz lock point), the sampled loop model, the jitter estimate and the cold start of the logic under cocotb around the model
    * - loop
-     - the same block measurements, with the line from band 0 only up to the band that holds the rate and without the rate limit, a preset by a secant on 1/delay, a behavioural settling run on a behavioural line with hold released on a logic clock edge, then ten to eighteen reference cycles of the whole macro on transistors started near lock with a phase step at the middle edge codes, compared with the model. The spur and the duty cycle of I are taken after moving its falling-made edges by the codes that the run's own arbiter inputs call for
+     - the same block measurements, with the line from band 0 only up to the band that holds the rate and without the rate limit or the edge calibration's two transients, a preset by a secant on 1/delay, a behavioural settling run on a behavioural line with hold released on a logic clock edge, then ten to eighteen reference cycles of the whole macro on transistors started near lock with a phase step at the middle edge codes, compared with the model. The spur and the duty cycle of I are taken after moving its falling-made edges by the codes that the run's own arbiter inputs call for
    * - rate_release
      - ref_monitor through 100 ohm with 60 ps edges at 50.25% duty and 5 fF on ref, one transient of 20 periods at 300 MHz, 40 periods settling from 165 MHz and ten periods at 150 MHz with one period of 6.2 ns after them, each followed by 40 periods at 150 MHz, with ref_fast read a tenth of a period before each of the last 30 edges of each steady stretch. A reading near mid-rail fails the run
    * - edge

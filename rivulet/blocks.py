@@ -365,11 +365,11 @@ class Blocks:
         controls, delays = self.line()
         pole_controls, poles = self.poles()
         rate_limit = self.rate_limit()
-        return self.parameters(generator, thresholds, pump, controls, delays, pole_controls, poles, rate_limit)
+        return self.parameters(generator, thresholds, pump, controls, delays, pole_controls, poles, rate_limit, self.edge_calibration())
 
     def measure_search(self, generator, reference_hz):
         """The measurements that the band search at one rate reads: the line from band 0 up to the
-        first band that holds the rate, and no rate limit."""
+        first band that holds the rate, and neither the rate limit nor the edge calibration."""
         thresholds = read_thresholds(self.run("comparator"))
         pump = read_pump(self.run("pump"), self.vdd)
         pump.update(self.pulses(pump))
@@ -381,16 +381,16 @@ class Blocks:
                 raise BlockDataError(f"band {band} was measured at other vctrl points than band 0")
             controls = found
             delays.append(row)
-            parameters = self.parameters(generator, thresholds, pump, controls, delays, pole_controls, poles, None)
+            parameters = self.parameters(generator, thresholds, pump, controls, delays, pole_controls, poles, None, None)
             if band_holds(parameters, band, reference_hz):
                 return parameters
         raise BlockDataError(f"no band holds {reference_hz / 1e6:g} MHz at the {self.corner} corner")
 
-    def parameters(self, generator, thresholds, pump, controls, delays, pole_controls, poles, rate_limit):
+    def parameters(self, generator, thresholds, pump, controls, delays, pole_controls, poles, rate_limit, edges):
         try:
             return Parameters(corner=self.corner, vdd=self.vdd, generator=generator, delay_control_v=controls,
                               cell_delay_s=list(delays), thresholds_v=thresholds, pole_control_v=pole_controls,
-                              pole_hz=poles, rate_limit_s=rate_limit, edge_calibration=self.edge_calibration(), **pump)
+                              pole_hz=poles, rate_limit_s=rate_limit, edge_calibration=edges, **pump)
         except ParameterError as error:
             raise BlockDataError(f"the block measurements do not make a parameter set: {error}") from None
 

@@ -102,15 +102,16 @@ class Parameters:
                                               or not 1e-9 < self.rate_limit_s < 100e-9):
             raise ParameterError(f"rate_limit_s of {self.rate_limit_s!r} is not a reference period")
         edge = self.edge_calibration
-        if not isinstance(edge, dict) or sorted(edge) != sorted(EDGE_FIELDS):
-            raise ParameterError(f"edge_calibration must hold {', '.join(EDGE_FIELDS)}")
-        if not isinstance(edge["source"], str) or not edge["source"]:
-            raise ParameterError("edge_calibration must name the source of its figures")
-        numbers("edge_calibration", [edge[name] for name in EDGE_FIELDS[1:]], (len(EDGE_FIELDS) - 1,))
-        if edge["duty_step_share"] <= 0 or edge["balance_step_s"] <= 0:
-            raise ParameterError("the duty and balance steps must be positive")
-        if edge["front_cells"] < 0 or edge["line_cells"] <= 0:
-            raise ParameterError("the cells before tap 0 and between taps 8 and 16 must be counted")
+        if edge is not None:
+            if not isinstance(edge, dict) or sorted(edge) != sorted(EDGE_FIELDS):
+                raise ParameterError(f"edge_calibration must hold {', '.join(EDGE_FIELDS)}")
+            if not isinstance(edge["source"], str) or not edge["source"]:
+                raise ParameterError("edge_calibration must name the source of its figures")
+            numbers("edge_calibration", [edge[name] for name in EDGE_FIELDS[1:]], (len(EDGE_FIELDS) - 1,))
+            if edge["duty_step_share"] <= 0 or edge["balance_step_s"] <= 0:
+                raise ParameterError("the duty and balance steps must be positive")
+            if edge["front_cells"] < 0 or edge["line_cells"] <= 0:
+                raise ParameterError("the cells before tap 0 and between taps 8 and 16 must be counted")
         if not isinstance(self.thresholds_v, dict) or sorted(self.thresholds_v) != sorted(THRESHOLDS):
             raise ParameterError(f"thresholds_v must hold {', '.join(THRESHOLDS)}")
         for name, pair in self.thresholds_v.items():
@@ -143,16 +144,16 @@ class Parameters:
         except (TypeError, ValueError) as error:
             raise ParameterError(f"{path}: {error}") from None
         if not parameters.complete:
-            raise ParameterError(f"{path} lacks a band or the rate limit")
+            raise ParameterError(f"{path} lacks a band, the rate limit or the edge calibration")
         return parameters
 
     @property
     def complete(self):
-        return len(self.cell_delay_s) == BANDS and self.rate_limit_s is not None
+        return len(self.cell_delay_s) == BANDS and self.rate_limit_s is not None and self.edge_calibration is not None
 
     def save(self, path):
         if not self.complete:
-            raise ParameterError("a parameter set without every band and the rate limit is not written to a file")
+            raise ParameterError("a parameter set without every band, the rate limit and the edge calibration is not written to a file")
         data = {field.name: getattr(self, field.name) for field in dataclasses.fields(self)}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -208,10 +209,16 @@ class Parameters:
         return int(1 / reference_hz < self.rate_limit_s)
 
 
+def edge_figures(parameters):
+    if parameters.edge_calibration is None:
+        raise ParameterError(f"the edge calibration was not measured at the {parameters.corner} corner")
+    return parameters.edge_calibration
+
+
 def duty_step(parameters, reference_hz):
     """One duty code's shift of the falling edge, in s. The duty corrector is starved from the line's
     vcn and vcp, so its step follows the locked cell delay and so the reference period."""
-    return parameters.edge_calibration["duty_step_share"] / reference_hz
+    return edge_figures(parameters)["duty_step_share"] / reference_hz
 
 
 def edge_errors(parameters, balance, duty, reference_hz, duty_cycle=0.5):
@@ -219,7 +226,7 @@ def edge_errors(parameters, balance, duty, reference_hz, duty_cycle=0.5):
     races tap 0 falling against tap 8 rising and the line arbiter tap 8 falling against tap 16
     rising, each through a copy of the combiner's input stage. Tap 8's falling edge carries tap 0's
     error, so the line arbiter sees the front error as well as the eight cells between the taps."""
-    edge = parameters.edge_calibration
+    edge = edge_figures(parameters)
     cell = edge["cell_fall_minus_rise_s"] + edge["balance_step_s"] * (balance - BALANCE_MIDDLE)
     front = ((0.5 - duty_cycle) / reference_hz + edge["combiner_skew_s"] - edge["front_fall_minus_rise_s"]
              - edge["balance_step_s"] * edge["front_cells"] * (balance - BALANCE_MIDDLE)
@@ -229,14 +236,14 @@ def edge_errors(parameters, balance, duty, reference_hz, duty_cycle=0.5):
 
 def edge_decisions(parameters, balance, duty, reference_hz, duty_cycle=0.5):
     """d_front and d_line, 1 where the falling-made edge wins its race by more than the arbiter's offset."""
-    edge = parameters.edge_calibration
+    edge = edge_figures(parameters)
     front, line = edge_errors(parameters, balance, duty, reference_hz, duty_cycle)
     return int(front > edge["front_offset_s"]), int(line > edge["line_offset_s"])
 
 
 def edge_null(parameters, reference_hz, duty_cycle=0.5):
     """The balance and duty codes nearest both arbiters' nulls, each limited to its range."""
-    edge = parameters.edge_calibration
+    edge = edge_figures(parameters)
     front, _ = edge_errors(parameters, BALANCE_MIDDLE, DUTY_MIDDLE, reference_hz, duty_cycle)
     balance = ((edge["front_offset_s"] - edge["line_offset_s"]) / edge["line_cells"] - edge["cell_fall_minus_rise_s"]) / edge["balance_step_s"]
     duty = (front - edge["front_offset_s"] - edge["balance_step_s"] * edge["front_cells"] * balance) / duty_step(parameters, reference_hz)
@@ -246,7 +253,7 @@ def edge_null(parameters, reference_hz, duty_cycle=0.5):
 
 def feed_forward_ratio(parameters, reference_hz):
     """The duty steps that keep the front arbiter at its null for one balance step, in sixteenths."""
-    edge = parameters.edge_calibration
+    edge = edge_figures(parameters)
     return RATIO_UNIT * edge["balance_step_s"] * edge["front_cells"] / duty_step(parameters, reference_hz)
 
 

@@ -150,14 +150,24 @@ def test_missing_rate_limit_fails(tmp_path):
 
 
 def test_search_set_holds_only_the_bands_it_measured(parameters, tmp_path):
-    search = dataclasses.replace(parameters, cell_delay_s=parameters.cell_delay_s[:3], rate_limit_s=None)
+    search = dataclasses.replace(parameters, cell_delay_s=parameters.cell_delay_s[:3], rate_limit_s=None, edge_calibration=None)
     assert search.cell_delay(0.6, 2) == parameters.cell_delay(0.6, 2)
     assert model.band_holds(search, 2, 150e6)
     for call in (lambda: search.cell_delay(0.6, 3), lambda: search.line_gain(0.6, 3), lambda: model.band_holds(search, 3, 150e6),
-                 lambda: search.reference_fast(150e6), lambda: search.save(tmp_path / "search.json")):
+                 lambda: search.reference_fast(150e6), lambda: model.edge_null(search, 150e6),
+                 lambda: model.edge_decisions(search, 32, 64, 150e6), lambda: search.save(tmp_path / "search.json")):
         with pytest.raises(model.ParameterError):
             call()
     assert not (tmp_path / "search.json").exists()
+
+
+def test_parameter_file_lacking_the_edge_calibration_fails(tmp_path):
+    data = json.loads((CASES / "model_synthetic.json").read_text())
+    data["edge_calibration"] = None
+    path = tmp_path / "edges.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.ParameterError, match="edge calibration"):
+        model.Parameters.load(path)
 
 
 def test_parameter_file_lacking_a_band_fails(tmp_path):
