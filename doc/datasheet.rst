@@ -204,39 +204,39 @@ Every row of the specification and the project's own rows, from the clean-clone 
      - loop bench, transistor run on the extracted line and schematics
    * - static_phase_error
      - at most 40 ps
-     - 10.5 ps
-     - 0.3 ps
-     - 5.6 ps
+     - 11.3 ps
+     - 0.2 ps
+     - 20.0 ps
      - loop bench, transistor run
    * - spur
      - at most -30 dBc
-     - -30.3 dBc
+     - -30.8 dBc
      - -28.3 dBc, missed
-     - -31.2 dBc
+     - -31.8 dBc
      - loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs, an estimate, not a run at those codes
    * - power
      - at most 8 mW
-     - 3.96 mW
+     - 4.02 mW
      -
      -
      - loop bench, transistor run
    * - duty_i_stretch
      - 48 to 52%
-     - 49.4%
+     - 49.5%
      - 48.8%
      - 49.7%
      - loop bench, transistor run
    * - model_agreement
      - at most 20%
-     - 21.7%, missed
-     - 4.4%
-     - 20.8%, missed
+     - 23.4%, missed
+     - 4.5%
+     - 39.4%, missed
      - loop bench, transistor run and model
    * - loop_gain_share
      - 80 to 120%
-     - 117.3%
-     - 112.3%
-     - 123.4%, missed
+     - 118.2%
+     - 112.0%
+     - 89.7%
      - loop bench, transistor run and model
    * - loop_overshoot
      - at most 5%

@@ -12,12 +12,9 @@ This page keeps, for every row of the specification that the design does not mee
    * - bandwidth_low
      - 1.72 MHz at slow, against at least 2 MHz
      - out of reach with one trim table, four attempts
-   * - loop_gain_share
-     - 123.4% at fast, against 80 to 120%
-     - three attempts, the cause found but not modelled
    * - model_agreement
-     - 21.7% at tt and 20.8% at fast, against at most 20%
-     - the same cause and attempts as loop_gain_share
+     - 23.4% at tt and 39.4% at fast, against at most 20%
+     - three attempts on the gain fit, the cause found but not modelled
    * - logic_bench
      - 1 failed case, on the bandwidth at slow
      - follows bandwidth_low

@@ -40,15 +40,15 @@ The delay line is drawn in Magic and signed off alone in its own configuration, 
 | Worst single-cell fall-minus-rise, balance code 32 | 0.5 ps after calibration (design target) | 15.0 ps | 7.2 ps | 28.4 ps | line bench, extracted line |
 | Lowest line_bias pole over vctrl | 100 MHz (design target) | 129.6 MHz | 101.6 MHz | 129.8 MHz | line_bias_ac bench, schematic line_bias loaded by the extracted line |
 | Transistor loop locks from a phase step | 1 | 1 | 1 | 1 | loop bench, transistor run on the extracted line |
-| Static phase error, no mismatch, from the fitted step | 40 ps | 10.5 ps | 0.3 ps | 5.6 ps | loop bench, transistor run |
-| Largest spur on I at 150 or 300 MHz offset, at the calibration's codes | -30 dBc | -30.3 dBc | -28.3 dBc | -31.2 dBc | loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs, an estimate, not a run at those codes |
-| Largest spur on I before calibration | | -28.5 dBc | -29.0 dBc | -21.6 dBc | loop bench, transistor run at the middle codes |
-| Duty cycle of I (stretch) | 48 to 52% | 49.4% | 48.8% | 49.7% | loop bench, transistor run |
-| Power in lock at 150 MHz | 8 mW | 3.96 mW | | | loop bench, transistor run |
-| Model against transistors on the phase step | 20% | 21.7% | 4.4% | 20.8% | loop bench, transistor run and model |
-| Fitted transistor gain as a share of the model's | 80 to 120% | 117.3% | 112.3% | 123.4% | loop bench, transistor run and model |
+| Static phase error, no mismatch, from the fitted step | 40 ps | 11.3 ps | 0.2 ps | 20.0 ps | loop bench, transistor run |
+| Largest spur on I at 150 or 300 MHz offset, at the calibration's codes | -30 dBc | -30.8 dBc | -28.3 dBc | -31.8 dBc | loop bench, transistor run, falling-made edges moved by the codes of the run's own arbiter inputs, an estimate, not a run at those codes |
+| Largest spur on I before calibration | | -28.9 dBc | -29.0 dBc | -21.7 dBc | loop bench, transistor run at the middle codes |
+| Duty cycle of I (stretch) | 48 to 52% | 49.5% | 48.8% | 49.7% | loop bench, transistor run |
+| Power in lock at 150 MHz | 8 mW | 4.02 mW | | | loop bench, transistor run |
+| Model against transistors on the phase step | 20% | 23.4% | 4.5% | 39.4% | loop bench, transistor run and model |
+| Fitted transistor gain as a share of the model's | 80 to 120% | 118.2% | 112.0% | 89.7% | loop bench, transistor run and model |
 | Overshoot of the transistor run | 5% | 0% | 0% | 0% | loop bench, transistor run |
-| Settling of the behavioural run (cycles to 2%) | | 43 | 54 | 27 | loop bench, behavioural settling run |
+| Settling of the behavioural run (cycles to 2%) | | 40 | 56 | 28 | loop bench, behavioural settling run |
 | Static phase offset, worst of 20 mismatch samples | 40 ps | 18.7 ps | 25.4 ps | 23.0 ps | offset bench, schematic |
 | Quadrature error, worst of 20 mismatch samples | 4 deg | 2.52 deg | 2.83 deg | 2.18 deg | iq bench, extracted line and schematic combiners, at the calibration's codes |
 | Largest spur on I, worst of 20 mismatch samples | -30 dBc | -27.1 dBc | -26.1 dBc | -25.2 dBc | iq bench, extracted line and schematic combiners, each sample at the codes of its own arbiter inputs |
@@ -76,7 +76,7 @@ The loop bench runs the specification's two-run form. Its settling run uses beha
 | `make lock-full`, 150 MHz, band 0, trim 7 | 1 | 30 | 8.1 ps | -27.7 dBc | 3.24 mW | 50.9% | 5.0% | 27 min |
 | `make lock-125`, 125 MHz, band 2, trim 7 | 1 | 25 | 10.8 ps | -27.7 dBc | 3.00 mW | 51.7% | 5.0% | 27 min |
 
-In the clean-clone run, by the benches' own CPU reports, the iq bench's ngspice runs took 18.4, 15.3 and 20.3 CPU minutes at tt, slow and fast, the offset bench 9.3, 9.0 and 10.2, the loop bench 12.1, 13.0 and 11.9, the model bench 5.5, 5.0 and 5.9, the edge bench 4.7, 4.0 and 4.1, and the flow bench 883 CPU seconds. The duty bench runs about 96 CPU seconds for each corner and temperature, nine runs in all. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 35.7 minutes of wall time on 8 cores and 220.3 CPU minutes, over the 200 that CI allows. The edge calibration added the edge and duty benches, the arbiters and the duty corrector to every iq, model and loop run and two iq runs to each model and loop bench, and the logic's growth doubled the flow's time. The logic-bench miss is the rate change from 125 to 150 MHz outside the window at slow, which locks with every other check met but at 1.86 MHz, under the bandwidth row at slow. The spur figures take the codes that the edge calibration would set from each run's own arbiter inputs. The crossings of the specification's ranges in `doc/crossings.rst` and the figures at 125 MHz in the datasheet were made before the edge calibration was built. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+In the clean-clone run of the rate check's repair, by the benches' own CPU reports, the iq bench's ngspice runs took 31.6, 23.0 and 37.0 CPU minutes at tt, slow and fast, the offset bench 13.9, 13.3 and 13.5, the loop bench 18.5, 19.8 and 17.9, the model bench 11.7, 10.8 and 12.1, the edge bench 7.0, 7.3 and 7.9, the rate_release bench 1.5, 1.4 and 1.5, and the flow bench 1831 CPU seconds. The whole `.ci/run`, timed by `/usr/bin/time` with an empty HOME, took 61.2 minutes of wall time on 8 cores and 376 CPU minutes, far over the 200 that CI allows. The flow, whose logic did not change, took 883 CPU seconds in the run before on another machine, so about half of the rise comes from the machine, and the rest of the overrun was already there at 211 CPU minutes. The logic-bench miss is the rate change from 125 to 150 MHz outside the window at slow, which locks with every other check met but at 1.86 MHz, under the bandwidth row at slow. The spur figures take the codes that the edge calibration would set from each run's own arbiter inputs. The crossings of the specification's ranges in `doc/crossings.rst` and the figures at 125 MHz in the datasheet were made before the edge calibration was built. Rows that are not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
